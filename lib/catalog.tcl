@@ -47,6 +47,43 @@ proc ::iffy::catalog::width {name} {
     return [mag_width [::iffy::kit::read_file $f]]
 }
 
+# Why the built cell NAME cannot be signed off, or "" when it can. A cell
+# drawn without the kit (Magic's "minimum" tech) is an empty box whose DRC
+# counts 0: every sign-off step asks this first, so an empty or foreign
+# build fails instead of passing. Each kind must hold what makes it that
+# kind: a logic cell its n and p transistors, a tap both tap contacts, every
+# cell its met1 rails.
+namespace eval ::iffy::catalog {
+    variable must_hold {
+        logic {metal1 nmos pmos}
+        tap   {metal1 nsubdiffcont psubdiffcont}
+        fill  {metal1}
+    }
+}
+proc ::iffy::catalog::built_problem {name} {
+    variable must_hold
+    set kind [get $name kind]
+    set f [file join [::iffy::kit::build] mag [full $name].mag]
+    if {![file exists $f]} { return "$name is not built (make cells)" }
+    set text [::iffy::kit::read_file $f]
+    if {![regexp {\ntech (\S+)} $text -> tech] || $tech ne $::iffy::tpl::kit} {
+        return "$name was built in tech '[expr {[info exists tech] ? $tech : {?}}]', not $::iffy::tpl::kit (built without the kit? run make cells)"
+    }
+    set layers [regexp -all -inline {<< (\S+) >>} $text]
+    set missing {}
+    foreach l [dict get $must_hold $kind] {
+        if {"<< $l >>" ni $layers} { lappend missing $l }
+    }
+    if {[llength $missing]} { return "$name ($kind) holds no [join $missing {, }]: not a $kind cell" }
+    return ""
+}
+
+# Raise (as a failed check, IFFY_CHECK) when NAME's build cannot be signed off
+proc ::iffy::catalog::require_built {name} {
+    set p [built_problem $name]
+    if {$p ne ""} { return -code error -errorcode IFFY_CHECK $p }
+}
+
 # Magic writes a .mag in lambda (10 nm) unless the cell needs finer, when
 # it says "magscale 1 2" (5 nm units). nm per unit of a .mag's text:
 proc ::iffy::catalog::mag_unit {text} {

@@ -11,13 +11,13 @@ namespace eval ::iffy::char {
     # wire to about twenty inverter inputs. Steps are ~2x: STA reads the tables
     # by bilinear interpolation, and with 4x steps (5 x 5 over the same span)
     # inv_2's delay mid-way between points missed its simulation by 8%; at ~2x
-    # every mid-cell point of both cells stays within 3% at tt (the 5%
-    # re-simulation check, tests/60_liberty.tcl, keeps the margin honest).
+    # every mid-cell point of both cells stays within 3% at tt (the bench,
+    # tests/65_bench.tcl, holds the tables against simulation off the grid).
     variable slews {0.01 0.02 0.04 0.08 0.15 0.3 0.55 0.9 1.5}
     variable loads {0.0005 0.001 0.002 0.004 0.008 0.016 0.032 0.064 0.12}
     # The nominal point (indices into slews and loads: 0.15 ns, 0.008 pF, about
-    # two inverter inputs and a short wire): Verilog specify delays, the logic
-    # vector simulations and the re-simulation check use it.
+    # two inverter inputs and a short wire): Verilog specify delays and the
+    # logic vector simulations use it.
     variable nominal {4 4}
     # Transient step: caps ngspice's internal step (TOOLS.md: 10p moved delays
     # by < 0.3 ps against 1p); 5p keeps the smallest slew's edge resolved.
@@ -584,75 +584,4 @@ proc ::iffy::char::corners {corners} {
     }
     if {[llength $errors]} { error "characterization failed: [join $errors {; }]" }
     return $out
-}
-
-# --- re-simulation of a Liberty file ------------------------------------------
-# One arc per logic cell (its first input to its first output, the output
-# rising: cell_rise), simulated afresh at the corner the file names and
-# compared with the file's table: at the nominal grid point, and at the point
-# mid-way between it and the next grid point in both slew and load, where the
-# table is read by bilinear interpolation. The input is driven exactly as in
-# characterization (the same input-edge chain and shape, scaled to each
-# point's slew), so the check compares like with like. Pass: within max(5%, 2 ps).
-# Returns a list of {cell C arc A->Y point grid|offgrid slew S load L sim D lib D ok 0|1}
-namespace eval ::iffy::char {
-    variable resim_rel 0.05
-    variable resim_abs 0.002   ;# ns
-}
-proc ::iffy::char::resim {libfile corner} {
-    variable slews; variable loads; variable nominal; variable resim_rel; variable resim_abs
-    variable driver
-    set L [::iffy::liberty::read $libfile]
-    # the file's own operating point must be the corner's
-    set vdd [::iffy::tpl::corner $corner vdd]; set temp [::iffy::tpl::corner $corner temp]
-    if {abs([::iffy::liberty::attr $L nom_voltage] - $vdd) > 1e-9 ||
-        abs([::iffy::liberty::attr $L nom_temperature] - $temp) > 1e-9} {
-        error "$libfile is not at corner $corner ($vdd V, $temp C)"
-    }
-    set cells [::iffy::catalog::logic]
-    set dir [::iffy::kit::rundir resim_$corner]
-    set models [models $dir $corner]
-    set nets [extract $dir [lsort -unique [concat $cells $driver]]]
-    lassign $nominal ni nj
-    set points [list grid [lindex $slews $ni] [lindex $loads $nj] \
-                    offgrid [expr {([lindex $slews $ni] + [lindex $slews $ni+1]) / 2.0}] \
-                            [expr {([lindex $loads $nj] + [lindex $loads $nj+1]) / 2.0}]]
-    # the same input edge as the characterization: taken afresh, same chain
-    set sessions [edge_session $dir $nets $models $vdd $temp]
-    set arcs {}
-    foreach c $cells {
-        set pin [lindex [::iffy::catalog::get $c inputs] 0]
-        set out [lindex [::iffy::catalog::get $c outputs] 0]
-        set sens [sensitize $c $pin $out]
-        dict set arcs $c [list $pin $out $sens]
-        set lines {}
-        foreach {name slew load} $points {
-            lappend lines {*}[transient $c $pin $out $sens $slew $load $vdd [list $c $name]]
-        }
-        lappend sessions [circuit $dir $c [dict get $nets $c] $models $vdd $temp] $lines
-    }
-    set sims {}
-    set rs [session $dir resim_$corner $sessions]
-    edge_check $rs
-    foreach r $rs {
-        if {[lindex $r 0] ne "arc"} continue
-        dict set sims [lindex $r 1] [lindex $r 2] [lrange $r 3 end]
-    }
-    set results {}
-    foreach c $cells {
-        lassign [dict get $arcs $c] pin out sens
-        set table [::iffy::liberty::timing_table $L [::iffy::catalog::full $c] $out $pin cell_rise]
-        foreach {name slew load} $points {
-            if {![dict exists $sims $c $name]} { error "no re-simulation result for $c at $name" }
-            # cell_rise: the output rises on edge 1 if positive unate, else on edge 2
-            lassign [dict get $sims $c $name] d1 - - - - d2
-            set d [expr {[dict get $sens sense] eq "positive_unate" ? $d1 : $d2}]
-            set sim [expr {[number $d "$c $name delay"] * 1e9}]
-            set lib [::iffy::liberty::lookup $table $slew $load]
-            set ok [expr {abs($sim - $lib) <= max($resim_abs, $resim_rel * abs($sim))}]
-            lappend results [dict create cell $c arc "$pin->$out cell_rise" point $name \
-                             slew $slew load $load sim $sim lib $lib ok $ok]
-        }
-    }
-    return $results
 }

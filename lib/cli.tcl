@@ -16,6 +16,28 @@ proc ::iffy::cli::usage_error {msg} {
     return -code error -errorcode IFFY_USAGE $msg
 }
 
+# Refuse anything left over after a command's own arguments.
+proc ::iffy::cli::no_more {cmd rest} {
+    if {[llength $rest]} { usage_error "$cmd takes no more arguments: stray '[join $rest { }]'" }
+}
+
+# A whole number written in decimal ("011" is eleven: Tcl's expr would read
+# a leading zero as octal, so the digits are scanned, never evaluated).
+proc ::iffy::cli::decimal_int {value what} {
+    if {![regexp {^[+-]?[0-9]+$} $value]} { usage_error "$what must be a whole number, not '$value'" }
+    scan $value %d n
+    return $n
+}
+
+# A decimal number (integer or not), read the same way.
+proc ::iffy::cli::decimal_num {value what} {
+    if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
+        usage_error "$what wants a number, not '$value'"
+    }
+    scan $value %f x
+    return $x
+}
+
 # Parse "-key value" options against a dict of defaults.
 proc ::iffy::cli::options {argv defaults} {
     set opts $defaults
@@ -51,9 +73,16 @@ proc ::iffy::cli::main {argv} {
     }
     set rc [catch {cmd_$cmd {*}$args} result opts]
     if {$rc == 0} { return $result }
-    if {[dict get $opts -errorcode] eq "IFFY_USAGE"} {
-        puts stderr "iffy $cmd: $result"
-        return $::iffy::cli::EXIT_USAGE
+    switch -- [dict get $opts -errorcode] {
+        IFFY_USAGE {
+            puts stderr "iffy $cmd: $result"
+            return $::iffy::cli::EXIT_USAGE
+        }
+        IFFY_CHECK {
+            # a check that could not pass (e.g. a cell built without the kit)
+            puts "iffy $cmd: FAIL: $result"
+            return $::iffy::cli::EXIT_FAIL
+        }
     }
     puts stderr "iffy $cmd: $result"
     if {[info exists ::env(IFFY_DEBUG)]} { puts stderr [dict get $opts -errorinfo] }
@@ -65,9 +94,7 @@ proc ::iffy::cli::cmd_drc {{name ""} args} {
     if {[llength $args]} { usage_error "drc takes one cell" }
     set r [::iffy::drc::cell $name]
     puts [::iffy::drc::line $r]
-    foreach style {fast full} {
-        dict for {rule n} [dict get $r ${style}_rules] { puts "  $style: $rule ($n)" }
-    }
+    foreach line [::iffy::drc::rule_lines $r] { puts "  $line" }
     return [expr {[::iffy::drc::clean $r] ? 0 : 1}]
 }
 
@@ -91,8 +118,7 @@ proc ::iffy::cli::cmd_char {{name ""} args} {
         usage_error "unknown corner '$corner' (known: [join [dict keys $::iffy::tpl::corners] {, }])"
     }
     set temp [dict get $o temp]
-    if {$temp eq ""} { set temp [::iffy::tpl::corner $corner temp] }
-    if {![string is double -strict $temp]} { usage_error "-temp wants a number, not '$temp'" }
+    if {$temp eq ""} { set temp [::iffy::tpl::corner $corner temp] } else { set temp [decimal_num $temp -temp] }
     if {$name eq "all"} {
         set cells [::iffy::catalog::logic]
     } else {
@@ -111,10 +137,9 @@ proc ::iffy::cli::cmd_struct {{kind ""} args} {
     switch -- $kind {
         ro {
             set o [options $args {stages 5 cell inv_2}]
-            set n [dict get $o stages]
-            if {![string is integer -strict $n] || $n < 3 || $n % 2 == 0} {
-                usage_error "-stages must be an odd whole number >= 3 (a ring of an even count latches), not '$n'"
-            }
+            set given [dict get $o stages]
+            set why "-stages must be an odd whole number >= 3 (a ring of an even count latches), not '$given'"
+            if {[catch {decimal_int $given -stages} n] || $n < 3 || $n % 2 == 0} { usage_error $why }
             need_cell [dict get $o cell]
             return [::iffy::route::ring $n [dict get $o cell]]
         }
@@ -127,6 +152,7 @@ proc ::iffy::cli::cmd_lef {{what ""} args} {
         merge {
             set out [lindex $args 0]
             if {$out eq ""} { usage_error "lef merge FILE" }
+            no_more "lef merge FILE" [lrange $args 1 end]
             ::iffy::lef::merge $out
             return 0
         }
@@ -135,12 +161,15 @@ proc ::iffy::cli::cmd_lef {{what ""} args} {
 }
 
 proc ::iffy::cli::cmd_views {args} {
+    no_more views $args
     ::iffy::views::write_all
     return 0
 }
 
 # The tap-pitch tightness row and its report (reports/tap_pitch.md)
 proc ::iffy::cli::cmd_pitch {{out ""} args} {
+    no_more "pitch \[FILE\]" $args
+    if {[string match -* $out]} { usage_error "pitch takes a file name, not the option '$out'" }
     if {$out eq ""} { set out [file join [::iffy::kit::root] reports tap_pitch.md] }
     set t [::iffy::rowcheck::tightness]
     ::iffy::kit::write_file $out [::iffy::rowcheck::report_text $t]

@@ -14,12 +14,31 @@ proc ::iffy::drc::run {job build} {
 # A cell as it is used: between two tap cells (a lone cell has no taps, and
 # full DRC rightly reports nwell.4, LU.2 and LU.3 on it).
 proc ::iffy::drc::cell {name} {
-    ::iffy::catalog::get $name
+    ::iffy::catalog::require_built $name
+    ::iffy::catalog::require_built [lindex [::iffy::catalog::of_kind tap] 0]
     return [run drc_$name [cell_build $name]]
 }
 
 proc ::iffy::drc::line {r} {
     return "fast [dict get $r fast]  full [dict get $r full]"
+}
+
+# What the two totals count, and the rules behind them. The totals are
+# Magic's `drc count total`: error tiles on its DRC plane, where the areas of
+# every rule that fired are merged. Per rule, `drc listall why` lists error
+# boxes, which overlap one another and other rules' boxes, so their sum is
+# not the total and is printed as what it is.
+proc ::iffy::drc::rule_lines {r} {
+    set out {}
+    foreach style {fast full} {
+        set parts {}
+        dict for {rule n} [dict get $r ${style}_rules] { lappend parts "$rule $n" }
+        if {[llength $parts]} { lappend out "$style rules (error boxes, overlapping): [join $parts {, }]" }
+    }
+    if {[llength $out]} {
+        lappend out "(the totals are Magic's 'drc count total': error tiles with every rule's areas merged, not the sum of the boxes)"
+    }
+    return $out
 }
 
 proc ::iffy::drc::clean {r} {

@@ -2,7 +2,12 @@
 # how every step runs them (one run folder per job, logs kept beside it).
 namespace eval ::iffy::kit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    # the build tree: build/ under the project, or IFFY_BUILD (the Makefile's
+    # BUILD passes it on, so `make BUILD=dir` and the tools agree)
     variable build $root/build
+    if {[info exists ::env(IFFY_BUILD)] && $::env(IFFY_BUILD) ne ""} {
+        set build [file normalize $::env(IFFY_BUILD)]
+    }
 }
 
 proc ::iffy::kit::root {} { variable root; return $root }
@@ -26,6 +31,15 @@ proc ::iffy::kit::problem {} {
         }
     }
     return ""
+}
+
+# What the kit's Magic build stamp says: the kit and its tech file, with
+# the tech file's size and time, so a cell drawn under another kit (or none)
+# is never taken as up to date. "" when the kit cannot be used.
+proc ::iffy::kit::stamp_text {} {
+    if {[problem] ne ""} { return "" }
+    set tech [path libs.tech/magic/$::iffy::tpl::kit.tech]
+    return "kit $::iffy::tpl::kit tech $tech size [file size $tech] mtime [file mtime $tech]\n"
 }
 
 proc ::iffy::kit::path {rel} {

@@ -10,9 +10,14 @@ namespace eval ::iffy::klayout {
     variable sections {{FEOL section} {BEOL section} {OFFGRID-ANGLES section}}
 }
 
+# The project's Python (`make venv`: Debian's python3 with requirements.txt),
+# or IFFY_PYTHON where a user names another. Never a python3 found on PATH
+# or in HOME: the checks must run on the interpreter CI installs.
 proc ::iffy::klayout::python {} {
-    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
-    return python3
+    if {[info exists ::env(IFFY_PYTHON)] && $::env(IFFY_PYTHON) ne ""} { return $::env(IFFY_PYTHON) }
+    set py [file join [::iffy::kit::root] .venv bin python]
+    if {![file executable $py]} { error "no project Python at $py: run make venv" }
+    return $py
 }
 
 proc ::iffy::klayout::deck {} {

@@ -3,6 +3,7 @@
 namespace eval ::iffy::lef {}
 
 proc ::iffy::lef::macro_text {cell} {
+    ::iffy::catalog::require_built $cell
     set full [::iffy::catalog::full $cell]
     set text [::iffy::kit::read_file [file join [::iffy::kit::build] lef $full.lef]]
     if {![regexp "(MACRO $full\n.*?\nEND $full\n)" $text -> macro]} {

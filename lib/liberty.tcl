@@ -318,22 +318,19 @@ proc ::iffy::liberty::segment {xs x} {
 }
 
 # --- regeneration check ------------------------------------------------------
-# Tolerances for "every committed figure within 1% of the new one", each with
-# an absolute floor for figures near zero, where 1% means nothing:
-#   time    0.5 ps (the issue's figure);
-#   energy  1e-5 pJ: 1.6% of the smallest switching energy the grid holds
-#           (1/2 C V^2 of 0.5 fF at 1.6 V = 6.4e-4 pJ); fall_power crosses
-#           zero, where only an absolute floor can compare;
-#   cap     1e-5 pF (10 aF): the size of the smallest coupling terms Magic
-#           extracts in these cells (8-14 aF), 0.5% of the smallest input
-#           capacitance (buf_2, 2.2 fF);
-#   power   1e-5 nW (10 fW) of leakage: 0.15% of the smallest leakage state
-#           (inv_2 at tt with A low, 7 pW), and 50x the operating point's
-#           current tolerance (abstol 1e-16 A) times VDD.
+# "Every committed figure within 1% of the new one (or 0.5 ps)", the mission's
+# words; tests/cases/spec.tcl holds both numbers and a test pins these to it.
+# A floor applies only where figures reach zero:
+#   time    0.5 ps (the mission's figure);
+#   energy  1e-5 pJ: internal energies cross zero (fall_power), where only an
+#           absolute floor can compare; 1.6% of the smallest switching energy
+#           the grid holds (1/2 C V^2 of 0.5 fF at 1.6 V = 6.4e-4 pJ).
+# Capacitance and leakage have none: their smallest figures (1.9 fF, 7 pW)
+# are far from zero, so 1% alone applies.
 # Everything else (indices, areas, names, functions, units) must be equal.
 namespace eval ::iffy::liberty {
     variable rel 0.01
-    variable floor {time 0.0005 energy 1e-5 cap 1e-5 power 1e-5}
+    variable floor {time 0.0005 energy 1e-5 cap 0 power 0}
 }
 
 # The kind of figure a value is, from where it sits (group path and name)

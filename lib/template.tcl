@@ -53,11 +53,18 @@ namespace eval ::iffy::tpl {
     variable nfet_wmin_stdc 360       ;# under areaid.standardc
     variable nfet_wmin       420      ;# anywhere else
 
-    # Corners: process section, supply (V), temperature (C), Liberty name.
+    # LVS: device W and L must match to this fraction (Netgen's property
+    # tolerance; the kit's setup allows 1%, which lets a finger one 5 nm grid
+    # step off pass)
+    variable lvs_property_tolerance 5e-5
+
+    # Corners: process section, supply (V), temperature (C), and the
+    # interconnect corner paired with the process (the kit's OpenRCX rule
+    # set rules.openrcx.<kit>.<rc>.calibre: slow devices with the largest RC).
     variable corners {
-        tt {section tt vdd 1.80 temp 27}
-        ss {section ss vdd 1.60 temp 125}
-        ff {section ff vdd 1.95 temp -40}
+        tt {section tt vdd 1.80 temp 27 rc nom}
+        ss {section ss vdd 1.60 temp 125 rc max}
+        ff {section ff vdd 1.95 temp -40 rc min}
     }
     variable ci_corners {tt ss}
     # The one model set, used for our cells and for any kit cell measured beside them.
@@ -125,6 +132,13 @@ proc ::iffy::tpl::pin_tracks_x {nsites} {
     set out {}
     for {set i 0} {$i < $nsites} {incr i} { lappend out [expr {$li_offset + $i * $li_pitch}] }
     return $out
+}
+
+# The kit's OpenRCX rule file of a corner's interconnect corner (relative to
+# the kit's folder)
+proc ::iffy::tpl::rc_rules {name} {
+    variable kit
+    return libs.tech/openlane/rules.openrcx.$kit.[corner $name rc].calibre
 }
 
 proc ::iffy::tpl::corner {name key} {

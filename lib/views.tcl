@@ -88,10 +88,14 @@ proc ::iffy::views::write_verilog {lib out} {
 # --- logic vectors -----------------------------------------------------------
 # The vector file (tests/cases/liberty/vectors.txt):
 #   period P        ns between input changes (one row per change)
-#   sample S1 S2..  ns after each change at which every output is sampled
+#   sample S1 S2..  when each output is sampled after each change: a number
+#                   is ns after the change; a number with a "d" after it is
+#                   that fraction of the delay the Liberty gives the arc that
+#                   switched (so a sample just before and one just after the
+#                   table's delay pin the model's delay, not only its level)
 #   <pin names>     a header row naming the input columns
 #   <0/1 rows>      row 0 is the initial state (sampled at the last sample
-#                   time only: the model's outputs start unknown)
+#                   only: the model's outputs start unknown)
 # Every logic cell whose inputs are all columns is driven.
 proc ::iffy::views::read_vectors {file} {
     set v [dict create period {} sample {} pins {} rows {}]
@@ -101,7 +105,12 @@ proc ::iffy::views::read_vectors {file} {
         if {$line eq ""} continue
         switch -- [lindex $line 0] {
             period { dict set v period [lindex $line 1] }
-            sample { dict set v sample [lrange $line 1 end] }
+            sample {
+                foreach x [lrange $line 1 end] {
+                    if {![regexp {^([0-9]*\.?[0-9]+)(d?)$} $x]} { error "$file: sample '$x' is neither ns nor a fraction of a delay (Nd)" }
+                }
+                dict set v sample [lrange $line 1 end]
+            }
             default {
                 if {[dict get $v pins] eq ""} { dict set v pins $line } else {
                     if {[llength $line] != [llength [dict get $v pins]]} { error "$file: row '$line' has the wrong width" }
@@ -137,24 +146,66 @@ proc ::iffy::views::add {dv c o x} {
     dict set d $c $o $l
 }
 
-# Sample points: {row sample-index time}
-proc ::iffy::views::sample_points {vec} {
+# The delay (ns) LIB (parsed) gives output OUT of CELL after row K of VEC:
+# the nominal-point cell_rise or cell_fall of the one input that changed,
+# by the direction the output takes; where the output holds (or several
+# inputs changed) the largest nominal delay of the output's arcs.
+proc ::iffy::views::row_delay {L vec cell out k} {
+    lassign $::iffy::char::nominal ni nj
+    set full [::iffy::catalog::full $cell]
+    set ins [::iffy::catalog::get $cell inputs]
+    set fn [dict get [::iffy::catalog::get $cell function] $out]
+    set pins [dict get $vec pins]
+    set now {}; set before {}; set changed {}
+    foreach p $ins {
+        set col [lsearch -exact $pins $p]
+        set a [lindex [dict get $vec rows] $k-1 $col]; set b [lindex [dict get $vec rows] $k $col]
+        lappend before $p $a; lappend now $p $b
+        if {$a != $b} { lappend changed $p }
+    }
+    set y0 [::iffy::char::eval_fn $fn $before]; set y1 [::iffy::char::eval_fn $fn $now]
+    if {[llength $changed] == 1 && $y0 != $y1} {
+        set kind [expr {$y1 ? "cell_rise" : "cell_fall"}]
+        set t [::iffy::liberty::timing_table $L $full $out [lindex $changed 0] $kind]
+        return [lindex [dict get $t values] $ni $nj]
+    }
+    set d 0.0
+    foreach p $ins {
+        foreach kind {cell_rise cell_fall} {
+            set t [::iffy::liberty::timing_table $L $full $out $p $kind]
+            set d [expr {max($d, [lindex [dict get $t values] $ni $nj])}]
+        }
+    }
+    return $d
+}
+
+# Sample points of output OUT of CELL: {row sample-index time-ns}, the
+# delay-relative samples placed by LIB's delays (a Liberty file).
+proc ::iffy::views::sample_points {vec lib cell out} {
+    set L [::iffy::liberty::read $lib]
     set P [dict get $vec period]; set S [dict get $vec sample]
-    set out {}
+    set out_pts {}
     for {set k 0} {$k < [llength [dict get $vec rows]]} {incr k} {
         for {set s 0} {$s < [llength $S]} {incr s} {
             if {$k == 0 && $s < [llength $S] - 1} continue
-            lappend out [list $k $s [expr {$k * $P + [lindex $S $s]}]]
+            set x [lindex $S $s]
+            if {[string match *d $x]} {
+                set after [expr {[string range $x 0 end-1] * [row_delay $L $vec $cell $out $k]}]
+            } else {
+                set after $x
+            }
+            lappend out_pts [list $k $s [expr {$k * $P + $after}]]
         }
     }
-    return $out
+    return $out_pts
 }
 
-# Icarus on the Verilog model. Returns {cell {out {{row s level} ...}}}
-proc ::iffy::views::vectors_icarus {vfile vecfile} {
+# Icarus on the Verilog model VFILE, sampled where LIB's delays say. Returns
+# {cell {out {{row s level} ...}}}
+proc ::iffy::views::vectors_icarus {vfile vecfile lib {job vectors_icarus}} {
     set vec [read_vectors $vecfile]
     set cells [vector_cells $vec]
-    set dir [::iffy::kit::rundir vectors_icarus]
+    set dir [::iffy::kit::rundir $job]
     set P [dict get $vec period]
     set tb "`timescale 1ns / 1ps\nmodule tb;\n"
     foreach p [dict get $vec pins] { append tb "    reg $p;\n" }
@@ -178,15 +229,13 @@ proc ::iffy::views::vectors_icarus {vfile vecfile} {
     }
     append tb "    end\n"
     # samples, each at its absolute time
-    foreach pt [sample_points $vec] {
-        lassign $pt k s time
-        append tb "    initial #[format %.3f $time] begin\n"
-        foreach c $cells {
-            foreach o [::iffy::catalog::get $c outputs] {
-                append tb "        \$display(\"S $c $o $k $s %b\", ${c}_$o);\n"
+    foreach c $cells {
+        foreach o [::iffy::catalog::get $c outputs] {
+            foreach pt [sample_points $vec $lib $c $o] {
+                lassign $pt k s time
+                append tb "    initial #[format %.4f $time] \$display(\"S $c $o $k $s %b\", ${c}_$o);\n"
             }
         }
-        append tb "    end\n"
     }
     append tb "    initial #[format %.3f [expr {$t + 1}]] \$finish;\nendmodule\n"
     ::iffy::kit::write_file [file join $dir tb.v] $tb
@@ -203,16 +252,20 @@ proc ::iffy::views::vectors_icarus {vfile vecfile} {
         lassign $line - c o k s level
         add out $c $o [list $k $s $level]
     }
+    # in row and sample order, as ngspice's
+    dict for {c outs} $out { dict for {o l} $outs { dict set out $c $o [lsort -integer -index 0 [lsort -integer -index 1 $l]] } }
     return $out
 }
 
-# ngspice on the extracted netlists, the same vectors, at CORNER: each input
-# a ramp of the nominal slew centred on the change time, each output loaded
-# with the nominal load; one session per corner. Level = 1 above VDD/2.
+# ngspice on the extracted netlists, the same vectors, at CORNER (sampled
+# where that corner's committed Liberty puts the delays): each input a ramp
+# of the nominal slew centred on the change time, each output loaded with
+# the nominal load; one session per corner. Level = 1 above VDD/2.
 # Returns {cell {out {{row s level volts} ...}}}
 proc ::iffy::views::vectors_ngspice {corner vecfile} {
     set vec [read_vectors $vecfile]
     set cells [vector_cells $vec]
+    set lib [liberty $corner]
     set vdd [::iffy::tpl::corner $corner vdd]
     set temp [::iffy::tpl::corner $corner temp]
     set dir [::iffy::kit::rundir vectors_ngspice_$corner]
@@ -249,9 +302,9 @@ proc ::iffy::views::vectors_ngspice {corner vecfile} {
         lappend lines "tran $::iffy::char::tstep [::iffy::char::si [expr {$tstop + 0.1}]]"
         set echo "echo \"IFFY vec $c"
         set n 0
-        foreach pt [sample_points $vec] {
-            lassign $pt k s time
-            foreach o [::iffy::catalog::get $c outputs] {
+        foreach o [::iffy::catalog::get $c outputs] {
+            foreach pt [sample_points $vec $lib $c $o] {
+                lassign $pt k s time
                 lappend lines "meas tran m$n find v([string tolower $o]) at=[::iffy::char::si $time]"
                 append echo " $o $k $s \$&m$n"
                 incr n

@@ -45,35 +45,67 @@ case cli_bad_input {
     assert {[llength [split [string trim $out] \n]] == 1} "one line: $out"
     lassign [::iffy::test::cli char inv_2 -corner xx -temp 27] rc out
     assert {$rc == 2 && [string match "*unknown corner 'xx'*" $out]} "unknown corner: $rc $out"
-    foreach n {4 1 -3 five} {
+    foreach n {4 1 -3 five 0x7 7.0 "" 0} {
         lassign [::iffy::test::cli struct ro -stages $n -cell inv_2] rc out
-        assert {$rc == 2 && [string match "*odd whole number*" $out]} "stages $n refused: $rc $out"
+        assert {$rc == 2 && [string match "*odd whole number*" $out]} "stages '$n' refused: $rc $out"
     }
     lassign [::iffy::test::cli frobnicate] rc out
     assert {$rc == 2} "unknown command: $rc"
 }
 
+case cli_numbers_are_decimal {
+    # a leading zero is not octal: Tcl's expr would read 011 as 9 and 027 as 23
+    assert {[::iffy::cli::decimal_int 011 -stages] == 11} "011 is eleven"
+    assert {[::iffy::cli::decimal_int 009 -stages] == 9} "009 is nine (not an octal error)"
+    assert {[::iffy::cli::decimal_num 027 -temp] == 27} "-temp 027 is 27 C"
+    assert {[::iffy::cli::decimal_num -040 -temp] == -40} "-temp -040 is -40 C"
+    assert {[catch {::iffy::cli::decimal_int 0x11 -stages}]} "hex refused"
+    assert {[catch {::iffy::cli::decimal_num 1e2x -temp}]} "junk refused"
+    # -stages 010 is ten, an even count: refused as even, not read as 8
+    lassign [::iffy::test::cli struct ro -stages 010 -cell inv_2] rc out
+    assert {$rc == 2 && [string match "*not '010'*" $out]} "010 (ten) is even and refused: $rc $out"
+    # and the library name at -temp 085 is 85 C
+    assert {[::iffy::char::libname tt [::iffy::cli::decimal_num 085 -temp]] eq "iffy__tt_085C_1v80"} "085 C"
+}
+
+case cli_stray_arguments_refused {
+    # each command takes exactly its arguments; anything more is one line, exit 2
+    set dir [::iffy::kit::rundir cli_stray]
+    foreach cmd [list {drc inv_2 extra} {lvs inv_2 extra} {views extra} [list pitch $dir/a $dir/b] \
+                     [list lef merge $dir/x.lef extra] {char inv_2 -corner} {char inv_2 extra} \
+                     {struct ro -stages 5 -cell inv_2 extra} {struct ro -stages 5 -cell} {pitch -x}] {
+        lassign [::iffy::test::cli {*}$cmd] rc out
+        assert {$rc == 2} "'$cmd' refused with exit 2: $rc $out"
+        assert {[llength [split [string trim $out] \n]] == 1} "'$cmd': one line: $out"
+    }
+    assert {![file exists $dir/a] && ![file exists $dir/x.lef]} "nothing written by a refused command"
+}
+
 case nokit_every_command {
-    # each command, without the kit and with an unknown one, says nokit and
-    # exits with its own code
+    # Each command, with PDK_ROOT unset, pointing nowhere, and PDK naming a
+    # kit that is not this one (the made-up name nokit), says nokit and
+    # exits with its own code; the environment is put back exactly.
+    set before [array get ::env]
+    set dir [::iffy::kit::rundir nokit]
+    set cmds [list {drc inv_2} {lvs inv_2} {char inv_2 -corner tt} {struct ro -stages 5 -cell inv_2} \
+                  [list lef merge $dir/x.lef] {views} [list pitch $dir/pitch.md]]
     set codes {}
-    foreach cmd {{drc inv_2} {lvs inv_2} {char inv_2 -corner tt} {struct ro -stages 5 -cell inv_2}} {
-        foreach where {unset /nonexistent/kit} {
-            set saved [array get ::env PDK_ROOT]
-            if {$where eq "unset"} { unset -nocomplain ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $where }
-            lassign [::iffy::test::cli {*}$cmd] rc out
-            array set ::env $saved
-            assert {[string match "nokit*" $out]} "$cmd ($where) says nokit: $out"
-            assert {$rc ni {0 1 2 4}} "$cmd nokit code $rc differs from pass/fail/usage"
+    foreach cmd $cmds {
+        foreach change [list {PDK_ROOT -unset} [list PDK_ROOT $dir/nowhere] {PDK nokit}] {
+            lassign [::iffy::test::with_env $change { ::iffy::test::cli {*}$cmd }] rc out
+            assert {[string match "nokit*" $out] && [llength [split [string trim $out] \n]] == 1} "$cmd ($change) says nokit in one line: $out"
+            assert {$rc ni {0 1 2 4}} "$cmd ($change): nokit code $rc differs from pass/fail/usage/tool"
+            if {[dict exists $codes [lindex $cmd 0]]} {
+                assert {[dict get $codes [lindex $cmd 0]] == $rc} "$cmd: one code whatever the kit problem"
+            }
             dict set codes [lindex $cmd 0] $rc
         }
     }
+    assert {[dict size $codes] == 7} "every command tried: [dict keys $codes]"
     assert {[llength [lsort -unique [dict values $codes]]] == [dict size $codes]} "distinct codes: $codes"
-    set saved $::env(PDK_ROOT)
-    set ::env(PDK) sky130B
-    lassign [::iffy::test::cli drc inv_2] rc out
-    unset ::env(PDK)
-    assert {[string match "nokit*" $out] && $rc == 21} "PDK naming another kit is nokit: $rc $out"
+    assert {![file exists $dir/x.lef] && ![file exists $dir/pitch.md]} "nothing written without the kit"
+    assert {[lsort -stride 2 $before] eq [lsort -stride 2 [array get ::env]]} "the environment is as it was"
+    assert {[::iffy::kit::problem] eq ""} "and the kit is found again"
 }
 
 case corner_tag_with_temperature {

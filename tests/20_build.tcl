@@ -70,3 +70,51 @@ case signal_pins_on_tracks {
         }
     }
 }
+
+case build_without_kit_is_never_a_pass {
+    # In a build tree of its own: `make cells` without the kit fails and
+    # draws nothing; cells as a broken build leaves them (an empty box from
+    # Magic's "minimum" tech, a logic cell with no transistor) fail DRC, LVS
+    # and LEF; `make cells` with the kit rebuilds them, and the counts are
+    # right again.
+    set root [::iffy::kit::root]
+    set b [file join [::iffy::kit::build] nokit_build]
+    file delete -force $b
+    set make [list make -C $root BUILD=$b cells]
+    foreach change [list {PDK_ROOT -unset} {PDK nokit}] {
+        set rc [::iffy::test::with_env $change { ::iffy::kit::run $b/make_nokit.log {*}$make }]
+        set log [::iffy::kit::read_file $b/make_nokit.log]
+        assert {$rc != 0 && [string match "*nokit*" $log]} "make cells without the kit ($change) fails saying nokit: $rc"
+        assert {[glob -nocomplain $b/mag/*.mag] eq {}} "nothing drawn without the kit ($change): [glob -nocomplain $b/mag/*.mag]"
+    }
+    # the broken build's cells, newer than every source
+    file mkdir $b/mag
+    set cases [file join $root tests cases build]
+    file copy $cases/iffy__inv_2.minimum.mag $b/mag/iffy__inv_2.mag
+    file copy $cases/iffy__buf_2.nodevices.mag $b/mag/iffy__buf_2.mag
+    ::iffy::test::with_env [list IFFY_BUILD $b] {
+        foreach {cmd why} {{drc inv_2} {built in tech 'minimum'} {lvs inv_2} {built in tech 'minimum'}
+                           {drc buf_2} {holds no nmos, pmos} {lvs buf_2} {holds no nmos, pmos}} {
+            lassign [::iffy::test::cli {*}$cmd] rc out
+            assert {$rc == 1 && [string match "*FAIL*$why*" $out]} "$cmd on the broken build fails ($why): $rc $out"
+        }
+        lassign [::iffy::test::cli lef merge $b/lef/iffy.lef] rc out
+        assert {$rc == 1 && ![file exists $b/lef/iffy.lef]} "lef merge of the broken build fails: $rc $out"
+    }
+    # with the kit: the broken cells are rebuilt, not taken as up to date
+    set rc [::iffy::kit::run $b/make_kit.log {*}$make]
+    assert {$rc == 0} "make cells with the kit (see $b/make_kit.log)"
+    foreach c {inv_2 buf_2} {
+        set mag [::iffy::kit::read_file $b/mag/[::iffy::catalog::full $c].mag]
+        assert {[string match "*\ntech $::iffy::tpl::kit\n*" $mag] && [string match "*<< nmos >>*" $mag]} "$c rebuilt in the kit"
+    }
+    ::iffy::test::with_env [list IFFY_BUILD $b] {
+        foreach c {inv_2 buf_2} {
+            lassign [::iffy::test::cli drc $c] rc out
+            assert {$rc == 0 && [string match "fast 0  full 0*" $out]} "drc $c on the rebuilt cell: $rc $out"
+            lassign [::iffy::test::cli lvs $c] rc out
+            assert {$rc == 0 && [string match "match*" $out]} "lvs $c on the rebuilt cell: $rc $out"
+        }
+    }
+    puts "    without the kit: make fails, nothing drawn; broken cells fail drc/lvs/lef; rebuilt with the kit: clean"
+}

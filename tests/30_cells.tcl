@@ -52,6 +52,60 @@ case fault_spacing_cut_inv_2 {
     assert {"li.3" in [::iffy::drc::rules $r fast]} "as li.3: [dict get $r fast_rules]"
 }
 
+# li1 rules just past and just at their limits. A row [tap fill x4 tap]
+# (the fill holds no li1) with li1 drawn in the open middle: CASE width, one
+# strip W wide; CASE spacing, two strips at the rule's width, GAP apart.
+# Widths and gaps come from the spec (tests/cases/spec.tcl: the kit's li.1
+# and li.3), one grid step under, and exactly at.
+proc ::iffy::test::li1_rule_build {top case size} {
+    set tap [::iffy::catalog::full [lindex [::iffy::catalog::of_kind tap] 0]]
+    set fill [::iffy::catalog::full [lindex [::iffy::catalog::of_kind fill] 0]]
+    set w [expr {round([::iffy::spec::get li1_width_um] * 1000)}]
+    set s "::iffy::asm::new_top $top\n::iffy::asm::row [list [list $tap $fill $fill $fill $fill $tap]]\n"
+    switch -- $case {
+        width   { append s "::iffy::lay::paint locali 960 1000 [expr {960 + $size}] 2000\n" }
+        spacing {
+            append s "::iffy::lay::paint locali 720 1000 [expr {720 + $w}] 2000\n"
+            set x [expr {720 + $w + $size}]
+            append s "::iffy::lay::paint locali $x 1000 [expr {$x + $w}] 2000\n"
+        }
+    }
+    return $s
+}
+
+# {name case size rule verdict}: one grid step under each rule, and at it
+proc ::iffy::test::li1_rule_cases {} {
+    set g [::iffy::spec::get grid_nm]
+    set w [expr {round([::iffy::spec::get li1_width_um] * 1000)}]
+    set sp [expr {round([::iffy::spec::get li1_spacing_um] * 1000)}]
+    return [list \
+        li1_width_past   width   [expr {$w - $g}]  li.1 fail \
+        li1_width_at     width   $w                li.1 pass \
+        li1_spacing_past spacing [expr {$sp - $g}] li.3 fail \
+        li1_spacing_at   spacing $sp               li.3 pass]
+}
+
+foreach {name kind size rule verdict} [::iffy::test::li1_rule_cases] {
+    case drc_$name [list apply {{name kind size rule verdict} {
+        set r [::iffy::drc::run drc_$name [::iffy::test::li1_rule_build $name $kind $size]]
+        puts "    $name ($kind [expr {$size / 1000.0}] um): [::iffy::drc::line $r] [dict get $r fast_rules]"
+        if {$verdict eq "fail"} {
+            foreach style {fast full} {
+                assert {[dict get $r $style] > 0 && [::iffy::drc::rules $r $style] eq [list $rule]} \
+                    "$kind one grid step under the rule fires $rule alone in drc($style): [dict get $r ${style}_rules]"
+            }
+            # what `drc` prints says what its totals count: they are not the rule boxes' sum
+            set lines [::iffy::drc::rule_lines $r]
+            assert {[string match "fast rules (error boxes, overlapping): $rule *" [lindex $lines 0]] \
+                    && [string match "*the totals are Magic's 'drc count total'*not the sum of the boxes*" [lindex $lines end]]} \
+                "the rule lines name $rule and say what the totals count: $lines"
+        } else {
+            assert {[::iffy::drc::clean $r]} "$kind at the rule is clean: [::iffy::drc::line $r] [dict get $r full_rules]"
+            assert {[::iffy::drc::rule_lines $r] eq {}} "a clean result prints no rule lines"
+        }
+    }} $name $kind $size $rule $verdict]
+}
+
 # LVS of a faulted copy of CELL against CELL's own schematic
 proc ::iffy::test::lvs_fault {cell fault} {
     set dir [::iffy::kit::rundir fault_$fault]
@@ -70,6 +124,58 @@ case fault_contact_removed_inv_2 {
 case fault_inner_node_cut_buf_2 {
     set r [::iffy::test::lvs_fault buf_2 buf_2_inner_cut]
     assert {![dict get $r match]} "LVS catches the cut inner node: [dict get $r verdict]"
+}
+
+# LVS of CELL's extraction against a copy of its schematic passed through
+# LAMBDA (schematic text in, text out). Returns the comparison.
+proc ::iffy::test::lvs_schematic_fault {cell job lambda} {
+    set dir [::iffy::kit::rundir $job]
+    set full [::iffy::catalog::full $cell]
+    set lay [::iffy::lvs::extract $dir [list load $full] $full]
+    set text [::iffy::kit::read_file [::iffy::lvs::schematic $cell]]
+    set new [apply $lambda $text]
+    if {$new eq $text} { error "$job: the schematic copy is unchanged" }
+    ::iffy::kit::write_file [file join $dir sch.spice] $new
+    return [::iffy::lvs::compare $dir $lay $full [file join $dir sch.spice] $full]
+}
+
+case lvs_fault_width_one_grid_step {
+    # one nfet finger of inv_2 one 5 nm grid step wider, then narrower: a
+    # property-only difference, which the kit's 1% tolerance would let pass
+    set g [expr {[::iffy::spec::get grid_nm] / 1000.0}]
+    foreach {tag dw} [list wider $g narrower -$g] {
+        set lambda [list t [string map [list @DW@ $dw] {
+            regsub {(\nXN1 [^\n]*w=)([0-9.]+)} $t "\\1[format %.3f [expr {0.74 + @DW@}]]" t
+            return $t
+        }]]
+        set r [::iffy::test::lvs_schematic_fault inv_2 lvs_fault_w_$tag $lambda]
+        assert {![dict get $r match] && [dict get $r property_errors]} "XN1 W one step $tag is a property error: [dict get $r verdict] (see [dict get $r report])"
+        puts "    XN1 one grid step $tag: [dict get $r verdict], property errors"
+    }
+    # and the case bites only through the template's tolerance: at the kit's 1% it passes
+    set tol $::iffy::tpl::lvs_property_tolerance
+    set ::iffy::tpl::lvs_property_tolerance 0.01
+    set r [::iffy::test::lvs_schematic_fault inv_2 lvs_fault_w_loose [list t {
+        regsub {(\nXN1 [^\n]*w=)([0-9.]+)} $t {\10.745} t; return $t
+    }]]
+    set ::iffy::tpl::lvs_property_tolerance $tol
+    assert {[dict get $r match]} "at 1% the one-step W passes (so the tolerance is what catches it): [dict get $r verdict]"
+}
+
+case lvs_fault_pins_swapped {
+    # buf_2's input and output exchanged in the schematic: the same devices,
+    # the pins on the wrong nets
+    set r [::iffy::test::lvs_schematic_fault buf_2 lvs_fault_pins [list t {
+        # device lines only: the .subckt line keeps its pin order
+        set out {}
+        foreach line [split $t \n] {
+            if {[string match X* $line]} { set line [string map {" A " " X " " X " " A "} $line] }
+            lappend out $line
+        }
+        return [join $out \n]
+    }]]
+    assert {![dict get $r match]} "A and X swapped fail LVS: [dict get $r verdict] (see [dict get $r report])"
+    puts "    buf_2 A<->X: [dict get $r verdict]"
 }
 
 case fault_uncontacted_tap {

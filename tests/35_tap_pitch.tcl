@@ -37,3 +37,41 @@ case row_check_catches_tap_past_pitch {
     assert {[string match "*from the row start*" $v]} "row start too far from a tap: $v"
     assert {[::iffy::rowcheck::rows {{r 0 4800 {}}}] ne {}} "a row with no tap is caught"
 }
+
+case row_check_limits_exact {
+    # each limit of the row check, exactly at it (passes) and one site past
+    # it (fails, naming that limit): the tap pitch, and both row ends
+    set site $::iffy::tpl::site
+    set tapw [expr {$::iffy::tpl::tap_sites * $site}]
+    set p [::iffy::tpl::max_tap_pitch_sites]
+    set e [::iffy::tpl::max_tap_end_sites]
+    foreach extra {0 1} {
+        # left end: E (+1) sites before the first tap, the second at the pitch
+        set t0 [expr {($e + $extra) * $site}]
+        set row [list left 0 [expr {$t0 + $p * $site + $tapw}] [list $t0 [expr {$t0 + $p * $site}]]]
+        set v [::iffy::rowcheck::rows [list $row]]
+        if {$extra} {
+            assert {[llength $v] == 1 && [string match "left: [expr {$e + 1}].0 sites from the row start*" [lindex $v 0]]} "left end one site past: $v"
+        } else {
+            assert {$v eq {}} "left end at $e sites passes: $v"
+        }
+        # right end: taps at 0 and the pitch, then E (+1) sites to the row end
+        set t1 [expr {$p * $site}]
+        set row [list right 0 [expr {$t1 + $tapw + ($e + $extra) * $site}] [list 0 $t1]]
+        set v [::iffy::rowcheck::rows [list $row]]
+        if {$extra} {
+            assert {[llength $v] == 1 && [string match "right: [expr {$e + 1}].0 sites from the last tap to the row end*" [lindex $v 0]]} "right end one site past: $v"
+        } else {
+            assert {$v eq {}} "right end at $e sites passes: $v"
+        }
+        # the pitch: taps exactly P (+1) sites apart, ends at zero
+        set row [list pitch 0 [expr {($p + $extra) * $site + $tapw}] [list 0 [expr {($p + $extra) * $site}]]]
+        set v [::iffy::rowcheck::rows [list $row]]
+        if {$extra} {
+            assert {[llength $v] == 1 && [string match "pitch: taps at * are [expr {$p + 1}].0 sites apart*" [lindex $v 0]]} "pitch one site past: $v"
+        } else {
+            assert {$v eq {}} "taps at exactly $p sites pass: $v"
+        }
+    }
+    puts "    pitch $p sites, row ends $e sites: each passes at its limit and fails one site past"
+}

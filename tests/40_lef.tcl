@@ -32,21 +32,24 @@ proc ::iffy::test::lef::problems {job lef} {
     return $out
 }
 
-# A copy of LEF (text) with the first RECT of PIN in MACRO moved by DX nm.
-proc ::iffy::test::lef::move_pin {text macro pin dx} {
+# A copy of LEF (text) with every RECT of PIN in MACRO moved by DX, DY nm.
+proc ::iffy::test::lef::move_pin {text macro pin dx {dy 0}} {
     set start [string first "MACRO $macro\n" $text]
     set pstart [string first "  PIN $pin\n" $text $start]
     set end [string first "END $macro\n" $text $start]
-    if {$start < 0 || $pstart < 0 || $pstart > $end} { error "no PIN $pin in MACRO $macro" }
-    if {![regexp -start $pstart -indices {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $text all x0 y0 x1 y1]} {
-        error "PIN $pin has no RECT"
+    set pend [string first "  END $pin\n" $text $pstart]
+    if {$start < 0 || $pstart < 0 || $pstart > $end || $pend < 0} { error "no PIN $pin in MACRO $macro" }
+    set body [string range $text $pstart $pend]
+    set n 0
+    set ux [expr {$dx / 1000.0}]; set uy [expr {$dy / 1000.0}]
+    while {[regexp -indices {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $body all]} {
+        regexp {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} [string range $body {*}$all] -> a b c d
+        set new [format "MOVED %.3f %.3f %.3f %.3f ;" [expr {$a + $ux}] [expr {$b + $uy}] [expr {$c + $ux}] [expr {$d + $uy}]]
+        set body [string replace $body {*}$all $new]
+        incr n
     }
-    set v {}
-    foreach idx [list $x0 $y0 $x1 $y1] { lappend v [string range $text {*}$idx] }
-    lassign $v a b c d
-    set um [expr {$dx / 1000.0}]
-    set new [format "RECT %.3f %s %.3f %s ;" [expr {$a + $um}] $b [expr {$c + $um}] $d]
-    return [string replace $text {*}$all $new]
+    if {!$n} { error "PIN $pin has no RECT" }
+    return [string replace $text $pstart $pend [string map {MOVED RECT} $body]]
 }
 
 case lef_committed_equals_regenerated {
@@ -84,6 +87,36 @@ case lef_fault_pin_moved {
     puts "  caught: $p"
     assert {[llength $p] == 2 && [lindex $p 0] eq $macro && [string match "pin $pin *" [lindex $p 1]]} \
         "the pin check reports $macro pin $pin and nothing else: $p"
+}
+
+case lef_fault_pin_moved_one_grid_step {
+    # every signal pin of every logic cell moved one 5 nm grid step, in each
+    # of the four directions: the pin check reports each pin moved, and the
+    # comparison with the regenerated LEF sees the change
+    set g [::iffy::spec::get grid_nm]
+    set pins {}
+    foreach c [::iffy::catalog::logic] {
+        foreach p [concat [::iffy::catalog::get $c inputs] [::iffy::catalog::get $c outputs]] {
+            lappend pins [::iffy::catalog::full $c] $p
+        }
+    }
+    foreach {dir dx dy} [list right $g 0 left -$g 0 up 0 $g down 0 -$g] {
+        set text [::iffy::kit::read_file [::iffy::test::lef::committed]]
+        foreach {m p} $pins { set text [::iffy::test::lef::move_pin $text $m $p $dx $dy] }
+        set d [::iffy::kit::rundir lef_fault_5nm_$dir]
+        ::iffy::kit::write_file $d/iffy.lef $text
+        assert {[::iffy::test::lef::diff $d/iffy.lef [::iffy::test::lef::regenerated]] ne ""} "moved $dir: the regenerated LEF differs"
+        set found [::iffy::test::lef::problems lef_fault_5nm_check_$dir $d/iffy.lef]
+        foreach {m p} $pins {
+            set hit 0
+            foreach {fm fp} $found { if {$fm eq $m && [string match "pin $p *" $fp]} { set hit 1 } }
+            assert {$hit} "$m pin $p moved $g nm $dir is reported: $found"
+        }
+        foreach {fm fp} $found {
+            assert {[regexp {^pin (\S+) } $fp -> fpin] && "$fm/$fpin" in [lmap {m p} $pins {string cat $m / $p}]} "only moved pins are reported: $fm $fp"
+        }
+        puts "    moved $g nm $dir: [expr {[llength $pins] / 2}] pins, each reported"
+    }
 }
 
 case lef_fault_size_and_site {

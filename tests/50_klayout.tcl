@@ -1,5 +1,6 @@
 # Stage 50: the kit's KLayout deck (feol, beol, offgrid on) on every cell
-# between taps and on the abutment array; the XOR of diff, poly, li1 and met1
+# between taps and on the abutment array, and on li1 one grid step under its
+# width and spacing rules (caught) and at them (clean); the XOR of diff, poly, li1 and met1
 # against the kit's same-size cells. Each check has a planted fault beside it.
 
 namespace eval ::iffy::test::kl {
@@ -32,6 +33,10 @@ proc ::iffy::test::kl::drc_all {} {
     set bad [file join $dir drc_inv_2.gds]
     puts "  [fault $dir/fault.log narrow $src $bad [::iffy::catalog::full inv_2] 67/20 140]"
     lappend runs [list fault_li1 $bad drc_inv_2]
+    # li1 width and spacing one grid step under the kit's rule, and at it
+    foreach {name kind size rule verdict} [::iffy::test::li1_rule_cases] {
+        lappend runs [list $name [::iffy::drc::assembly_gds klgds_$name [::iffy::test::li1_rule_build $name $kind $size]] $name]
+    }
     set t0 [clock milliseconds]
     foreach r $runs res [::iffy::klayout::drc_batch $runs] { dict set drc [lindex $r 0] $res }
     puts [format "  %d deck runs in %.1f s (%d at a time)" [llength $runs] \
@@ -60,6 +65,19 @@ case klayout_drc_fault_li1_narrowed {
     assert {[dict exists $bad rules li.1] && [dict get $bad rules li.1] > $n_good} \
         "the deck reports the narrowed li1 as li.1: [::iffy::test::kl::show $bad]"
     assert {[dict get $bad total] > [dict get $good total]} "the fault raises the total"
+}
+
+foreach {name kind size rule verdict} [::iffy::test::li1_rule_cases] {
+    case klayout_$name [list apply {{name kind size rule verdict} {
+        set r [dict get [::iffy::test::kl::drc_all] $name]
+        puts "    klayout $name ($kind [expr {$size / 1000.0}] um): [::iffy::test::kl::show $r]"
+        if {$verdict eq "fail"} {
+            assert {[dict get $r total] > 0 && [dict keys [dict get $r rules]] eq [list $rule]} \
+                "$kind one grid step under the rule: the deck reports $rule alone: [::iffy::test::kl::show $r]"
+        } else {
+            assert {[dict get $r total] == 0} "$kind at the rule: the deck is clean: [::iffy::test::kl::show $r]"
+        }
+    }} $name $kind $size $rule $verdict]
 }
 
 case klayout_pins_copied_to_drawn {

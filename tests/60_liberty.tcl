@@ -1,13 +1,15 @@
 # Stage 60: the views that come from simulation. Both CI corners are
 # re-characterized (two processes, one ngspice thread each) and every
-# committed Liberty figure must lie within 1% of the new one (absolute floors
-# in lib/liberty.tcl); OpenSTA and yosys-abc read each committed file
-# cleanly; the Verilog model regenerates to the committed file and agrees
-# with ngspice on the extracted netlists over one vector file at tt and ss;
-# one arc per cell re-simulates within max(5%, 2 ps) of its table at a grid
-# point and off the grid. Planted faults in copies: a figure drifted by 2%, a
-# broken function, an inverted and a delay-less Verilog model, a Liberty
-# delay halved. Each must be caught.
+# committed Liberty figure must lie within 1% of the new one (or 0.5 ps; the
+# limits in lib/liberty.tcl, pinned to the spec by tests/15_spec.tcl); a
+# copy with one figure of each kind moved just past the limit must be caught
+# and one just inside must not. OpenSTA and yosys-abc read each committed
+# file cleanly, and a file that only draws a warning fails. The Verilog model
+# regenerates to the committed file and agrees with ngspice on the extracted
+# netlists over one vector file at tt and ss, sampled just before and just
+# after each arc's delay, so models with wrong functions, or delays x2 or
+# x0.5, are caught. (Every Liberty entry is held against an independent
+# simulation by the bench, tests/65_bench.tcl.)
 
 namespace eval ::iffy::test::lib {
     variable fresh {}        ;# corner -> freshly characterized Liberty (build/)
@@ -59,21 +61,110 @@ case liberty_recharacterized_within_1pct {
     assert {[llength $msgs] == 0} [join $msgs " | "]
 }
 
-case liberty_compare_catches_drift {
-    # one delay 2% off, one energy 2% off: both must be named, nothing else
-    set tt [lindex $::iffy::tpl::ci_corners 0]
-    set a [::iffy::test::lib::damaged_copy liberty_drift_t $tt buf_2 cell_fall {x {format %.6f [expr {$x * 1.02}]}}]
-    set bad [::iffy::liberty::compare $a [::iffy::views::liberty $tt]]
-    # exactly the delays whose 2% exceeds both 1% and the 0.5 ps floor
-    set t [::iffy::liberty::timing_table [::iffy::liberty::read [::iffy::views::liberty $tt]] iffy__buf_2 X A cell_fall]
-    set want 0
-    foreach v [concat {*}[dict get $t values]] { if {0.02 * abs($v) > max(0.0005, 0.01 * abs($v))} { incr want } }
-    assert {$want > 0 && [llength $bad] == $want} "drifted delays are caught: [llength $bad] of $want"
-    foreach b $bad { assert {[string match *cell_fall* $b]} "only cell_fall is named: $b" }
-    set e [::iffy::test::lib::damaged_copy liberty_drift_e $tt inv_2 rise_power {x {format %.8f [expr {$x * 1.02}]}}]
-    set bad [::iffy::liberty::compare $e [::iffy::views::liberty $tt]]
-    assert {[llength $bad] > 0} "drifted energies are caught"
-    foreach b $bad { assert {[string match *rise_power* $b]} "only rise_power is named: $b" }
+# A copy of TEXT with one number changed: the K-th number after ANCHORS
+# (each searched after the one before) passed through LAMBDA (one number in,
+# one number out). Returns {text old new}.
+proc ::iffy::test::lib::edit_number {text anchors k lambda} {
+    set at 0
+    foreach a $anchors {
+        set at [string first $a $text $at]
+        if {$at < 0} { error "no '$a' in the Liberty text" }
+    }
+    set re {-?[0-9]+\.[0-9]+(?:e-?[0-9]+)?}
+    set all [regexp -all -inline -indices -start $at -- $re $text]
+    if {$k >= [llength $all]} { error "fewer than [expr {$k + 1}] numbers after $anchors" }
+    lassign [lindex $all $k] i j
+    set old [string range $text $i $j]
+    set new [apply $lambda $old]
+    return [list [string replace $text $i $j $new] $old $new]
+}
+
+# The numbers of one values(...) table after ANCHORS (table name last)
+proc ::iffy::test::lib::table_numbers {text anchors} {
+    set at 0
+    foreach a [concat $anchors values(] { set at [string first $a $text $at] }
+    set end [string first ");" $text $at]
+    return [regexp -all -inline {\-?[0-9]+\.[0-9]+} [string range $text $at $end]]
+}
+
+# Compare a copy of the committed Liberty of CORNER (one number edited) with
+# the committed file, both ways. Returns the discrepancies found.
+proc ::iffy::test::lib::drift {corner text} {
+    set dir [::iffy::kit::rundir liberty_drift_$corner]
+    set f [file join $dir drifted.lib]
+    ::iffy::kit::write_file $f $text
+    set committed [::iffy::views::liberty $corner]
+    return [concat [::iffy::liberty::compare $f $committed] [::iffy::liberty::compare $committed $f]]
+}
+
+# Where each figure kind of the regeneration check is tried: anchors in the
+# committed Liberty and the kind the comparison files it under.
+namespace eval ::iffy::test::lib {
+    variable drift_sites {
+        delay       {kind time   anchors {{cell ("iffy__inv_2")} {cell_rise (} values(}}
+        transition  {kind time   anchors {{cell ("iffy__inv_2")} {rise_transition (} values(}}
+        energy      {kind energy anchors {{cell ("iffy__inv_2")} {rise_power (} values(}}
+        capacitance {kind cap    anchors {{cell ("iffy__inv_2")} {pin ("A")} {rise_capacitance :}}}
+        leakage     {kind power  anchors {{cell ("iffy__inv_2")} {leakage_power ()} {value :}}}
+    }
+}
+
+foreach corner $::iffy::tpl::ci_corners {
+    case liberty_regen_just_past_limit_$corner [list apply {{corner} {
+        set text [::iffy::kit::read_file [::iffy::views::liberty $corner]]
+        set rel $::iffy::liberty::rel
+        dict for {name site} $::iffy::test::lib::drift_sites {
+            set kind [dict get $site kind]
+            set floor [dict get $::iffy::liberty::floor $kind]
+            # the first figure of this kind where the relative limit binds
+            # for every factor tried (its 0.9% lies above the floor)
+            set anchors [dict get $site anchors]
+            set k 0
+            while {1} {
+                lassign [::iffy::test::lib::edit_number $text $anchors $k {x {set x}}] - v
+                if {0.009 * abs($v) > 1.5 * $floor} break
+                incr k
+            }
+            foreach f {1.011 0.989 1.009 0.991} {
+                lassign [::iffy::test::lib::edit_number $text $anchors $k [list x "format %.10g \[expr {\$x * $f}\]"]] t old new
+                set bad [::iffy::test::lib::drift $corner $t]
+                if {abs($f - 1) > $rel} {
+                    assert {[llength $bad] == 2 && [string match "*($kind)" [lindex $bad 0]]} "$corner $name x$f ($old -> $new) is caught both ways: $bad"
+                    # and it would pass were the limit loosened to 2%
+                    set ::iffy::liberty::rel 0.02
+                    set loose [::iffy::test::lib::drift $corner $t]
+                    set ::iffy::liberty::rel $rel
+                    assert {$loose eq {}} "$corner $name x$f passes at 2%: the case pins 1%"
+                } else {
+                    assert {$bad eq {}} "$corner $name x$f ($old -> $new) is within 1%: $bad"
+                }
+            }
+            puts [format "    %s %-11s %s: x1.011 and x0.989 caught, x1.009 and x0.991 pass" $corner $name $old]
+        }
+        # the floors, where 1% of a figure is less than the floor: time 0.5 ps
+        # (the mission's), energy (figures crossing zero)
+        set tried {}
+        foreach {name anchors} {delay {{cell ("iffy__inv_2")} {cell_rise (}}
+                                transition {{cell ("iffy__inv_2")} {rise_transition (}}
+                                energy {{cell ("iffy__inv_2")} {fall_power (}}} {
+            set kind [dict get $::iffy::test::lib::drift_sites $name kind]
+            set floor [dict get $::iffy::liberty::floor $kind]
+            set k [lsearch -exact -index 0 [lmap x [::iffy::test::lib::table_numbers $text $anchors] {list [expr {$rel * abs($x) < 0.8 * $floor}]}] 1]
+            if {$k < 0} continue
+            foreach {d verdict} [list [expr {1.02 * $floor}] caught [expr {0.98 * $floor}] passes [expr {-1.02 * $floor}] caught [expr {-0.98 * $floor}] passes] {
+                lassign [::iffy::test::lib::edit_number $text [concat $anchors values(] $k [list x "format %.10g \[expr {\$x + $d}\]"]] t old new
+                set bad [::iffy::test::lib::drift $corner $t]
+                if {$verdict eq "caught"} {
+                    assert {[llength $bad] == 2} "$corner $name $old -> $new (floor [expr {$floor}]) is caught: $bad"
+                } else {
+                    assert {$bad eq {}} "$corner $name $old -> $new is within the floor: $bad"
+                }
+            }
+            lappend tried $name
+            puts [format "    %s %-11s %s: +/-1.02 x floor caught, +/-0.98 x floor passes (1%% of it is under the floor)" $corner $name $old]
+        }
+        assert {"delay" in $tried || "transition" in $tried} "$corner: the 0.5 ps floor was tried on a time where it binds: $tried"
+    }} $corner]
 }
 
 foreach corner $::iffy::tpl::ci_corners {
@@ -96,6 +187,21 @@ case liberty_read_catches_bad_function {
     assert {![dict get $r ok]} "a broken function is caught"
     assert {[lsearch -glob [dict get $r problems] sta:*] >= 0} "OpenSTA names it: [dict get $r problems]"
     assert {[lsearch -glob [dict get $r problems] yosys-abc:*] >= 0} "yosys-abc names it: [dict get $r problems]"
+}
+
+case liberty_read_catches_warning_only {
+    # a table naming a template the file does not define: OpenSTA warns and
+    # exits 0, yosys-abc says nothing; a warning alone must fail the read
+    set tt [lindex $::iffy::tpl::ci_corners 0]
+    set text [::iffy::kit::read_file [::iffy::views::liberty $tt]]
+    assert {[regsub {cell_rise \("delay_9x9"\)} $text {cell_rise ("delay_undefined")} text] == 1} "planted an undefined template"
+    set dir [::iffy::kit::rundir liberty_read_warn]
+    set f [file join $dir warn.lib]
+    ::iffy::kit::write_file $f $text
+    set r [::iffy::liberty::tools_read $f $dir]
+    assert {![dict get $r ok]} "a file that only draws warnings fails"
+    set p [dict get $r problems]
+    assert {[llength $p] > 0 && [lsearch -glob -not $p {sta: Warning *}] < 0} "only OpenSTA's warnings are the problems: $p"
 }
 
 case verilog_regenerated_equals_committed {
@@ -138,12 +244,27 @@ proc ::iffy::test::lib::disagreements {icarus spice} {
     return $bad
 }
 
+# The Verilog model whose delays are CORNER's: the committed one at the
+# first CI corner, else one generated from that corner's committed Liberty.
+proc ::iffy::test::lib::model {corner} {
+    if {$corner eq [::iffy::views::verilog_corner]} { return [::iffy::views::verilog] }
+    set dir [::iffy::kit::rundir verilog_$corner]
+    return [::iffy::views::write_verilog [::iffy::views::liberty $corner] [file join $dir iffy_$corner.v]]
+}
+
+proc ::iffy::test::lib::spice {corner} {
+    variable spice
+    if {![dict exists $spice $corner]} {
+        dict set spice $corner [::iffy::views::vectors_ngspice $corner [vectors]]
+    }
+    return [dict get $spice $corner]
+}
+
 foreach corner $::iffy::tpl::ci_corners {
     case verilog_matches_ngspice_$corner [list apply {{corner} {
         set vec [::iffy::test::lib::vectors]
-        set spice [::iffy::views::vectors_ngspice $corner $vec]
-        dict set ::iffy::test::lib::spice $corner $spice
-        set icarus [::iffy::views::vectors_icarus [::iffy::views::verilog] $vec]
+        set spice [::iffy::test::lib::spice $corner]
+        set icarus [::iffy::views::vectors_icarus [::iffy::test::lib::model $corner] $vec [::iffy::views::liberty $corner]]
         assert {[lsort [dict keys $spice]] eq [lsort [::iffy::catalog::logic]]} "every logic cell driven: [dict keys $spice]"
         set bad [::iffy::test::lib::disagreements $icarus $spice]
         assert {[llength $bad] == 0} "$corner: [join [lrange $bad 0 4] {; }]"
@@ -155,56 +276,37 @@ foreach corner $::iffy::tpl::ci_corners {
             if {$s == $last} { assert {min($v, $vdd - $v) < 0.1 * $vdd} "$c.$o row $k settles to a rail: $v V" }
         }}}
     }} $corner]
-}
 
-case verilog_vectors_catch_wrong_models {
-    set tt [lindex $::iffy::tpl::ci_corners 0]
-    if {![dict exists $::iffy::test::lib::spice $tt]} {
-        dict set ::iffy::test::lib::spice $tt [::iffy::views::vectors_ngspice $tt [::iffy::test::lib::vectors]]
-    }
-    set spice [dict get $::iffy::test::lib::spice $tt]
-    set text [::iffy::kit::read_file [::iffy::views::verilog]]
-    set dir [::iffy::kit::rundir verilog_wrong]
-    # an inverter that does not invert
-    set f [file join $dir inverted.v]
-    assert {[regsub {assign Y = ~A;} $text {assign Y = A;} t1] == 1} "planted an inverted function"
-    ::iffy::kit::write_file $f $t1
-    assert {[llength [::iffy::test::lib::disagreements [::iffy::views::vectors_icarus $f [::iffy::test::lib::vectors]] $spice]] > 0} \
-        "a wrong function is caught"
-    # a model without delays: the early samples see the new value too soon
-    set f [file join $dir nodelay.v]
-    assert {[regsub -all {specify\n[^\n]*\n\s*endspecify\n} $text {} t2] == [llength [::iffy::catalog::logic]]} "removed every specify block"
-    ::iffy::kit::write_file $f $t2
-    set bad [::iffy::test::lib::disagreements [::iffy::views::vectors_icarus $f [::iffy::test::lib::vectors]] $spice]
-    assert {[llength $bad] > 0} "a zero-delay model is caught"
-    foreach b $bad { assert {[string match "*sample 0:*" $b]} "only early samples differ: $b" }
-}
-
-foreach corner $::iffy::tpl::ci_corners {
-    case liberty_resim_one_arc_$corner [list apply {{corner} {
-        set r [::iffy::char::resim [::iffy::views::liberty $corner] $corner]
-        set points {}
-        foreach x $r {
-            dict with x {
-                puts [format "    %s %-6s %-18s %-7s slew %.4f ns load %.4f pF: sim %.4f ns, Liberty %.4f ns (%+.2f%%)" \
-                          $corner $cell $arc $point $slew $load $sim $lib [expr {100 * ($lib - $sim) / $sim}]]
-                assert {$ok} "$cell $arc at $point: sim $sim vs Liberty $lib ns"
-                lappend points $cell/$point
+    case verilog_vectors_catch_wrong_models_$corner [list apply {{corner} {
+        set vec [::iffy::test::lib::vectors]
+        set lib [::iffy::views::liberty $corner]
+        set spice [::iffy::test::lib::spice $corner]
+        set text [::iffy::kit::read_file [::iffy::test::lib::model $corner]]
+        set dir [::iffy::kit::rundir verilog_wrong_$corner]
+        # an inverter that does not invert
+        set f [file join $dir inverted.v]
+        assert {[regsub {assign Y = ~A;} $text {assign Y = A;} t1] == 1} "planted an inverted function"
+        ::iffy::kit::write_file $f $t1
+        assert {[llength [::iffy::test::lib::disagreements [::iffy::views::vectors_icarus $f $vec $lib verilog_wrong_inv] $spice]] > 0} \
+            "a wrong function is caught"
+        # every delay x2 and x0.5: the samples at 1.35 and 0.75 of the
+        # table's delay see the model switch too late, or too early
+        set samples [dict get [::iffy::views::read_vectors $vec] sample]
+        foreach {factor where} [list 2.0 [lsearch -exact $samples 1.35d] 0.5 [lsearch -exact $samples 0.75d]] {
+            set n 0
+            set t2 [regsub -all {= \(([0-9.]+), ([0-9.]+)\);} $text "= (\[format %.4f \[expr {\\1 * $factor}\]\], \[format %.4f \[expr {\\2 * $factor}\]\]);"]
+            set t2 [subst -novariables -nobackslashes $t2]
+            assert {$t2 ne $text} "planted delays x$factor"
+            set f [file join $dir delays_x$factor.v]
+            ::iffy::kit::write_file $f $t2
+            set bad [::iffy::test::lib::disagreements [::iffy::views::vectors_icarus $f $vec $lib verilog_wrong_x$factor] $spice]
+            set cells {}
+            foreach b $bad {
+                assert {[string match "* sample $where:*" $b]} "x$factor differs only at sample $where ([lindex $samples $where]): $b"
+                lappend cells [lindex [split $b .] 0]
             }
-        }
-        foreach c [::iffy::catalog::logic] {
-            assert {"$c/grid" in $points && "$c/offgrid" in $points} "$c checked on and off the grid"
+            assert {[lsort -unique $cells] eq [lsort [::iffy::catalog::logic]]} "delays x$factor caught in every cell: $bad"
         }
     }} $corner]
 }
 
-case liberty_resim_catches_halved_delay {
-    set tt [lindex $::iffy::tpl::ci_corners 0]
-    set f [::iffy::test::lib::damaged_copy liberty_halved $tt inv_2 cell_rise {x {format %.6f [expr {$x / 2}]}}]
-    set failed {}
-    foreach x [::iffy::char::resim $f $tt] {
-        if {![dict get $x ok]} { lappend failed [dict get $x cell]/[dict get $x point] }
-    }
-    assert {"inv_2/grid" in $failed && "inv_2/offgrid" in $failed} "the halved delay fails re-simulation: $failed"
-    assert {[lsearch -glob $failed buf_2/*] < 0} "untouched buf_2 still passes: $failed"
-}

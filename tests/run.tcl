@@ -5,7 +5,8 @@
 # after it do not run: expensive stages wait for the cheap ones. Ends with
 #   N passed, N failed
 # and exits non-zero on any failure. A case that cannot run for want of the
-# kit prints `nokit` and counts as failed, never as passed.
+# kit prints `nokit` and counts as failed, never as passed (the cases that
+# take the kit away themselves need it there to begin with, and put it back).
 source [file join [file dirname [file normalize [info script]]] .. lib iffy.tcl]
 
 namespace eval ::iffy::test {
@@ -27,11 +28,25 @@ proc ::iffy::test::near {a b rel abs msg} {
     }
 }
 
+# Run SCRIPT in the caller with the environment changed by CHANGES ({NAME
+# VALUE ...}; VALUE "-unset" removes NAME), then put the environment back
+# exactly as it was, whether SCRIPT passed or raised.
+proc ::iffy::test::with_env {changes script} {
+    set saved [array get ::env]
+    foreach {k v} $changes {
+        if {$v eq "-unset"} { unset -nocomplain ::env($k) } else { set ::env($k) $v }
+    }
+    set rc [catch {uplevel 1 $script} res opts]
+    foreach k [array names ::env] { if {![dict exists $saved $k]} { unset ::env($k) } }
+    foreach {k v} $saved { if {![info exists ::env($k)] || $::env($k) ne $v} { set ::env($k) $v } }
+    return -options $opts $res
+}
+
 proc ::iffy::test::case {name body} {
     variable passed; variable failed; variable failures; variable pattern; variable file
     if {![string match $pattern $name]} { return }
     set t0 [clock milliseconds]
-    if {[set problem [::iffy::kit::problem]] ne "" && ![string match nokit* $name]} {
+    if {[set problem [::iffy::kit::problem]] ne ""} {
         puts [format "FAIL %-48s nokit: %s" $name $problem]
         incr failed; lappend failures $name
         return

@@ -1,0 +1,241 @@
+# Stage 15: the spec (tests/cases/spec.tcl) against its sources, and every
+# value the code uses against the spec: the template, the corners and their
+# RC sets, every tolerance, the committed Liberty headers, the platform's
+# supplies, the structures' SDC, derates, the CI budget. Loosening a limit in
+# the code, or retyping a row of the spec, fails here.
+
+source [file join [::iffy::kit::root] tests cases spec.tcl]
+
+namespace eval ::iffy::test::spec {}
+
+proc ::iffy::test::spec::mission {} {
+    set f [file join [file dirname [::iffy::kit::root]] shared reference mission.txt]
+    if {![file exists $f]} { error "no $f: clone the project with ../shared beside it" }
+    return [::iffy::kit::read_file $f]
+}
+
+# A number of the spec in the code's units: um -> nm (integer)
+proc ::iffy::test::spec::nm {name} { return [expr {round([::iffy::spec::get $name] * 1000)}] }
+
+case spec_rows_hold_their_sources {
+    set text [::iffy::test::spec::mission]
+    set n 0
+    foreach name [::iffy::spec::names] {
+        set row [dict get $::iffy::spec::rows $name]
+        assert {[dict exists $row value] && [dict exists $row source]} "$name has a value and a source"
+        switch -- [dict get $row source] {
+            mission {
+                set q [dict get $row quote]
+                assert {[string first $q $text] >= 0} "$name: '$q' is in mission.txt"
+                # the value as written is in the quote (numbers and names alike)
+                foreach v [dict get $row value] {
+                    assert {[regexp "(^|\[^0-9.\])[string map {. \\.} $v](\[^0-9\]|$)" $q]} "$name: $v is what the mission says ('$q')"
+                }
+                incr n
+            }
+            kit {
+                set f [::iffy::kit::path [dict get $row file]]
+                assert {[file exists $f]} "$name: the kit has $f"
+                set pats {}
+                if {[dict exists $row pattern]} { lappend pats [dict get $row pattern] }
+                if {[dict exists $row patterns]} { lappend pats {*}[dict get $row patterns] }
+                if {[llength $pats]} {
+                    set body [::iffy::kit::read_file $f]
+                    foreach p $pats { assert {[regexp -- $p $body]} "$name: $f holds /$p/" }
+                }
+            }
+            issue {
+                assert {[dict exists $row issue] && [dict exists $row why] && [dict get $row why] ne ""} "$name says which issue set it and why"
+            }
+            default { error "$name: unknown source [dict get $row source]" }
+        }
+    }
+    assert {$n >= 15} "the mission's figures are all there ($n rows)"
+}
+
+case spec_kit_values_in_their_files {
+    # the kit rows' values are the ones their files give
+    foreach c {tt ss ff} {
+        set f [::iffy::spec::get vdd_${c}_v file]
+        assert {[string match "*_[string map {. v} [format %.2f [::iffy::spec::get vdd_${c}_v]]].lib" $f]} "vdd_$c is the kit Liberty's supply: $f"
+        set rc [::iffy::spec::get rc_$c]
+        assert {[string match "*.$rc.calibre" [::iffy::spec::get rc_$c file]]} "rc_$c is the file's RC set"
+    }
+    set tech [::iffy::kit::read_file [::iffy::kit::path [::iffy::spec::get li1_width_um file]]]
+    assert {[regexp {width \*li (\d+) } $tech -> w] && $w == [::iffy::test::spec::nm li1_width_um]} "li.1 width in Magic's tech"
+    assert {[regexp {spacing \*locali,rli \*locali,rli,\*obsli (\d+) touching_ok} $tech -> s] && $s == [::iffy::test::spec::nm li1_spacing_um]} "li.3 spacing in Magic's tech"
+}
+
+case spec_template {
+    set T ::iffy::tpl
+    assert {[set ${T}::lu_limit] == [::iffy::test::spec::nm lu_limit_um]} "LU limit"
+    assert {[set ${T}::height] == [::iffy::test::spec::nm row_height_um]} "row height"
+    assert {[set ${T}::site] == [::iffy::test::spec::nm site_um]} "site"
+    assert {[set ${T}::m1_pitch] == [::iffy::test::spec::nm met1_pitch_um]} "met1 pitch"
+    assert {[set ${T}::gate_length] == [::iffy::test::spec::nm gate_length_um]} "gate length"
+    assert {[set ${T}::nfet_wmin_stdc] == [::iffy::test::spec::nm nfet_wmin_stdc_um]} "nfet W under areaid.standardc"
+    assert {[set ${T}::nfet_wmin] == [::iffy::test::spec::nm nfet_wmin_um]} "nfet W elsewhere"
+    lassign [::iffy::spec::get devices] n p
+    assert {[set ${T}::nfet] eq "[set ${T}::models]__$n" && [set ${T}::pfet] eq "[set ${T}::models]__$p"} "devices"
+    assert {[set ${T}::lvs_property_tolerance] == [::iffy::spec::get lvs_property_tolerance]} "LVS property tolerance"
+    # one grid step on the widest merged W the tolerance is said to cover (50 um) still fails
+    assert {[::iffy::spec::get grid_nm] / 50000.0 > [set ${T}::lvs_property_tolerance]} "a grid step on 50 um exceeds the tolerance"
+}
+
+case spec_layers {
+    # rails on met1, signal pins on li1, in the committed LEF
+    set lef [::iffy::kit::read_file [file join [::iffy::kit::root] views iffy.lef]]
+    foreach c [::iffy::catalog::names] {
+        set full [::iffy::catalog::full $c]
+        regexp "MACRO $full\n(.*?)\nEND $full\n" $lef -> m
+        foreach p {VPWR VGND} {
+            assert {[regexp "PIN $p\n(.*?)END $p" $m -> body] && [string match "*LAYER [::iffy::spec::get rail_layer] ;*" $body]} "$c $p on met1"
+        }
+        if {[::iffy::catalog::get $c kind] ne "logic"} continue
+        foreach p [concat [::iffy::catalog::get $c inputs] [::iffy::catalog::get $c outputs]] {
+            regexp "PIN $p\n(.*?)END $p" $m -> body
+            set layers [lsort -unique [regexp -all -inline {LAYER (\S+) ;} $body]]
+            assert {[lsort -unique [lmap {a l} $layers {set l}]] eq [::iffy::spec::get pin_layer]} "$c $p on li1 only: $layers"
+        }
+    }
+}
+
+case spec_corners_and_rc {
+    assert {$::iffy::tpl::ci_corners eq [::iffy::spec::get ci_corners]} "CI corners"
+    foreach c {tt ss ff} {
+        assert {[::iffy::tpl::corner $c temp] == [::iffy::spec::get temp_${c}_c]} "$c temperature"
+        assert {abs([::iffy::tpl::corner $c vdd] - [::iffy::spec::get vdd_${c}_v]) < 1e-9} "$c supply"
+        assert {[::iffy::tpl::corner $c section] eq $c && $c in [::iffy::spec::get model_sections]} "$c model section"
+        assert {[::iffy::tpl::corner $c rc] eq [::iffy::spec::get rc_$c]} "$c pairs with RC [::iffy::spec::get rc_$c]"
+        assert {[::iffy::tpl::rc_rules $c] eq [::iffy::spec::get rc_$c file]} "$c RC rule file"
+        assert {[file exists [::iffy::kit::path [::iffy::tpl::rc_rules $c]]]} "$c RC rule file exists"
+    }
+    assert {[lsort [dict keys $::iffy::tpl::corners]] eq [lsort {tt ss ff}]} "no corner without a spec row: [dict keys $::iffy::tpl::corners]"
+    # make corners adds ff at its temperature
+    set mk [::iffy::kit::read_file [file join [::iffy::kit::root] Makefile]]
+    assert {[regexp {(?n)^corners:.*\n\t.*char all -corner ff -temp (\S+)} $mk -> t] && $t == [::iffy::spec::get temp_ff_c]} "make corners runs ff at -40"
+}
+
+case spec_tolerances {
+    # Liberty regeneration: 1% or 0.5 ps; floors only where the spec has them
+    assert {$::iffy::liberty::rel == [::iffy::spec::get liberty_regen_pct] / 100.0} "regeneration 1%"
+    assert {abs([dict get $::iffy::liberty::floor time] - [::iffy::spec::get liberty_regen_floor_ps] / 1000.0) < 1e-12} "regeneration floor 0.5 ps (in ns)"
+    assert {[dict get $::iffy::liberty::floor energy] == [::iffy::spec::get liberty_regen_energy_floor_pj]} "energy floor"
+    foreach k {cap power} {
+        assert {[dict get $::iffy::liberty::floor $k] == 0} "no $k floor (spec: [::iffy::spec::get liberty_regen_floors_other why])"
+    }
+    assert {[lsort [dict keys $::iffy::liberty::floor]] eq {cap energy power time}} "no other figure kind: [dict keys $::iffy::liberty::floor]"
+    # structure prediction 5%
+    assert {$::iffy::ring::tolerance == [::iffy::spec::get structure_prediction_pct] / 100.0} "structure prediction 5%"
+}
+
+case spec_liberty_headers {
+    foreach corner $::iffy::tpl::ci_corners {
+        set f [::iffy::views::liberty $corner]
+        set L [::iffy::liberty::read $f]
+        set vdd [::iffy::spec::get vdd_${corner}_v]; set temp [::iffy::spec::get temp_${corner}_c]
+        set tag [string range [::iffy::char::libname $corner $temp] [string length $::iffy::tpl::prefix] end]
+        assert {[lindex $L 1 0] eq "$::iffy::tpl::prefix$tag"} "$corner library name"
+        assert {abs([::iffy::liberty::attr $L nom_voltage] - $vdd) < 1e-9} "$corner nom_voltage"
+        assert {abs([::iffy::liberty::attr $L nom_temperature] - $temp) < 1e-9} "$corner nom_temperature"
+        assert {abs([::iffy::liberty::attr $L nom_process] - [::iffy::spec::get nom_process]) < 1e-9} "$corner nom_process"
+        assert {[::iffy::liberty::attr $L default_operating_conditions] eq $tag} "$corner default operating conditions"
+        set oc [::iffy::liberty::child $L operating_conditions $tag]
+        assert {abs([::iffy::liberty::attr $oc voltage] - $vdd) < 1e-9 && abs([::iffy::liberty::attr $oc temperature] - $temp) < 1e-9 \
+                && abs([::iffy::liberty::attr $oc process] - [::iffy::spec::get nom_process]) < 1e-9} "$corner operating conditions"
+        set vm {}
+        foreach it [lindex $L 2] { if {[lrange $it 0 1] eq {cattr voltage_map}} { dict set vm {*}[lindex $it 2] } }
+        assert {[lsort [dict keys $vm]] eq {VGND VNB VPB VPWR}} "$corner voltage_map names: $vm"
+        foreach {n v} [list VPWR $vdd VPB $vdd VGND 0 VNB 0] {
+            assert {abs([dict get $vm $n] - $v) < 1e-9} "$corner voltage_map $n = $v"
+        }
+        # the grid's ends bound every table
+        set slew_end [lindex $::iffy::char::slews end]; set load_end [lindex $::iffy::char::loads end]
+        assert {abs([::iffy::liberty::attr $L default_max_transition] - $slew_end) < 1e-9} "$corner default_max_transition is the last slew"
+        foreach cell [::iffy::liberty::children $L cell] {
+            foreach pin [::iffy::liberty::children $cell pin] {
+                assert {abs([::iffy::liberty::attr $pin max_transition] - $slew_end) < 1e-9} "$corner [lindex $cell 1 0]/[lindex $pin 1 0] max_transition"
+                if {[::iffy::liberty::attr $pin direction] eq "output"} {
+                    assert {abs([::iffy::liberty::attr $pin max_capacitance] - $load_end) < 1e-9} "$corner [lindex $cell 1 0]/[lindex $pin 1 0] max_capacitance"
+                }
+            }
+        }
+        foreach t {lu_table_template power_lut_template} {
+            foreach g [::iffy::liberty::children $L $t] {
+                set i1 [::iffy::liberty::nums [lindex [::iffy::liberty::cattr $g index_1] 0]]
+                set i2 [::iffy::liberty::nums [lindex [::iffy::liberty::cattr $g index_2] 0]]
+                assert {abs([lindex $i1 end] - $slew_end) < 1e-9 && abs([lindex $i2 end] - $load_end) < 1e-9} "$corner $t ends at the grid's ends"
+            }
+        }
+    }
+}
+
+case spec_platform_supplies {
+    set mk [::iffy::kit::read_file [file join [::iffy::kit::root] platform config.mk]]
+    # the flow times the block at the first CI corner
+    set c [lindex $::iffy::tpl::ci_corners 0]
+    assert {[regexp {(?n)^export PWR_NETS_VOLTAGES \??= VPWR (\S+)$} $mk -> v] && abs($v - [::iffy::spec::get vdd_${c}_v]) < 1e-9} "platform VPWR is the $c supply"
+    assert {[regexp {(?n)^export GND_NETS_VOLTAGES \??= VGND (\S+)$} $mk -> g] && $g == 0} "platform VGND is 0"
+}
+
+case spec_no_derates {
+    # no timing derate anywhere the flow or the checks read one, unless the
+    # spec has a row for it
+    set spec_derates [::iffy::spec::get derates]
+    set found {}
+    foreach f [concat [glob -directory [file join [::iffy::kit::root] platform] *] \
+                      [glob -directory [file join [::iffy::kit::root] lib] *.tcl]] {
+        foreach line [split [::iffy::kit::read_file $f] \n] {
+            if {[regexp {^\s*#} $line]} continue
+            if {[regexp {set_timing_derate|TIMING_DERATE} $line]} { lappend found "[file tail $f]: [string trim $line]" }
+        }
+    }
+    assert {[llength $found] == [llength $spec_derates]} "derates without a spec row: $found"
+}
+
+case spec_ci_budget {
+    set ci [::iffy::kit::read_file [file join [::iffy::kit::root] .ci run]]
+    assert {[regexp {(?n)^budget_minutes=(\d+)} $ci -> m] && $m == [::iffy::spec::get ci_minutes]} ".ci/run's budget is the mission's 60 minutes"
+}
+
+case unmet_tells_the_truth {
+    # UNMET.md's cell rows against the catalog and the mission's lists: the
+    # count present, each missing cell named, none present named missing
+    set text [::iffy::test::spec::mission]
+    set unmet [::iffy::kit::read_file [file join [::iffy::kit::root] UNMET.md]]
+    assert {[regexp {Cells: ([^\n]*)} $text -> first]} "the mission lists the first release's cells"
+    set first [regexp -all -inline {[a-z0-9]+_[0-9]+} $first]
+    assert {[regexp {The full core adds these cells: ([^\n]*)} $text -> core]} "the mission lists the full core"
+    set core [regexp -all -inline {[a-z0-9]+_[0-9]+} $core]
+    assert {[llength $first] == 5 && [llength $core] == 17} "5 first-release cells, 17 more in the core: $first / $core"
+    set have [::iffy::catalog::names]
+    foreach {row list} [list "first-release cells" $first "full core cells" $core] {
+        set present [lmap c $list {expr {$c in $have ? $c : [continue]}}]
+        set missing [lmap c $list {expr {$c in $have ? [continue] : $c}}]
+        set line [lsearch -inline [split $unmet \n] "| $row |*"]
+        if {![llength $missing]} {
+            assert {$line eq ""} "every one of the $row is in; UNMET.md must drop its row: $line"
+            continue
+        }
+        assert {$line ne ""} "UNMET.md has a row for the $row ([llength $missing] missing)"
+        set measured [string trim [lindex [split $line |] 3]]
+        assert {[string match "[llength $present] of [llength $list]; missing *" $measured]} "$row: '[llength $present] of [llength $list]' in: $measured"
+        regexp {missing (.*)$} $measured -> named
+        assert {[lsort [regexp -all -inline {[a-z0-9]+_[0-9]+} $named]] eq [lsort $missing]} "$row: the missing named are $missing: $named"
+    }
+    # the structures wait on their cells
+    foreach {row needs} {"NAND-enabled ring oscillator" nand2_1 "64-stage dfrtp shift chain*" dfrtp_1 "addressable dfbbp array*" dfbbp_1} {
+        set line [lsearch -inline [split $unmet \n] "| $row |*"]
+        if {$needs ni $have} { assert {$line ne ""} "UNMET.md lists the $row (no $needs yet)" }
+    }
+    # corners: the template's against the kit's model sections
+    set secs [regexp -all -inline -line {^\.lib (\S+)$} [::iffy::kit::read_file [::iffy::kit::path $::iffy::tpl::model_file]]]
+    # (mc and the *_mm sections are Monte Carlo statistics, not corners)
+    set secs [lmap {- s} $secs {expr {[string match *_mm $s] || $s eq "mc" ? [continue] : $s}}]
+    set beyond [lmap s $secs {expr {$s in [dict keys $::iffy::tpl::corners] ? [continue] : $s}}]
+    if {[llength $beyond]} {
+        set line [lsearch -inline [split $unmet \n] "| corners |*"]
+        assert {$line ne ""} "UNMET.md lists the corners not characterized: $beyond"
+        foreach s $beyond { assert {[string match "*$s*" [lindex [split $line |] 3]]} "corner $s named in: $line" }
+    }
+}

@@ -1,0 +1,83 @@
+# The spec as data: every figure the checks enforce, each with its source.
+# tests/15_spec.tcl holds every value the code uses against these rows, and
+# each row against its source, so a limit loosened in the code (or a row
+# retyped here) fails CI.
+#
+#   source mission  QUOTE appears word for word in ../shared/reference/mission.txt
+#                   and holds the value as written there
+#   source kit      FILE (under $PDK_ROOT/<kit>) exists and holds PATTERN
+#                   (or each of PATTERNS), regular expressions holding the value
+#   source issue    set by the issue named, where mission and kit are silent;
+#                   WHY says what it must achieve
+#
+# Values are in the units a designer writes them (um, V, C, %, ps, pJ).
+namespace eval ::iffy::spec {
+    variable rows {
+        lu_limit_um {value 15.0 source mission quote "every N-diff within 15.0 um of a P-tap"}
+        row_height_um {value 3.33 source mission quote "The template is 3.33 um high"}
+        site_um {value 0.48 source mission quote "on a 0.48 um site"}
+        met1_pitch_um {value 0.37 source mission quote "a 0.37 um met1 pitch"}
+        rail_layer {value met1 source mission quote "Power rails are met1"}
+        pin_layer {value li1 source mission quote "pins are li1"}
+        devices {value {nfet_01v8 pfet_01v8} source mission quote "Devices are nfet_01v8 and pfet_01v8"}
+        gate_length_um {value 0.15 source mission quote "at L 0.15 um"}
+        nfet_wmin_stdc_um {value 0.36 source mission quote "W at least 0.36 um for nfets under areaid.standardc"}
+        nfet_wmin_um {value 0.42 source mission quote "0.42 um otherwise"}
+        ci_corners {value {tt ss} source mission quote "CI runs tt at 27 C and ss at 125 C"}
+        temp_tt_c {value 27 source mission quote "tt at 27 C"}
+        temp_ss_c {value 125 source mission quote "ss at 125 C"}
+        temp_ff_c {value -40 source mission quote "make corners adds ff at -40 C"}
+        liberty_regen_pct {value 1 source mission quote "each committed Liberty figure lies within 1% of it (or 0.5 ps)"}
+        liberty_regen_floor_ps {value 0.5 source mission quote "within 1% of it (or 0.5 ps)"}
+        resim_pct {value 5 source mission quote "within 5% or 2 ps of its table, whichever is larger"}
+        resim_floor_ps {value 2 source mission quote "within 5% or 2 ps of its table, whichever is larger"}
+        structure_prediction_pct {value 5 source mission quote "checked against ngspice on the extracted ring within 5%"}
+        ci_minutes {value 60 source mission quote "ends within 60 minutes"}
+        ring_sdc {value {no clock} source issue issue 5
+            why "the mission's ring oscillator runs free: its SDC states no clock, nothing for the flow to time or repair"}
+
+        vdd_tt_v {value 1.80 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+            pattern {voltage_map\("VPWR", 1\.80+\)}}
+        vdd_ss_v {value 1.60 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+            pattern {voltage_map\("VPWR", 1\.60+\)}}
+        vdd_ff_v {value 1.95 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+            pattern {voltage_map\("VPWR", 1\.950*\)}}
+        nom_process {value 1.0 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+            pattern {nom_process : 1\.0+;}}
+        model_sections {value {tt ss ff} source kit file libs.tech/combined/sky130.lib.spice
+            patterns {{(?n)^\.lib tt$} {(?n)^\.lib ss$} {(?n)^\.lib ff$}}}
+        rc_tt {value nom source kit file libs.tech/openlane/rules.openrcx.sky130A.nom.calibre
+            why "typical process with the nominal interconnect"}
+        rc_ss {value max source kit file libs.tech/openlane/rules.openrcx.sky130A.max.calibre
+            why "slow process with the largest interconnect RC"}
+        rc_ff {value min source kit file libs.tech/openlane/rules.openrcx.sky130A.min.calibre
+            why "fast process with the smallest interconnect RC"}
+        li1_width_um {value 0.17 source kit file libs.tech/magic/sky130A.tech
+            pattern {width \*li 170 "Local interconnect width < %d \(li\.1\)"}}
+        li1_spacing_um {value 0.17 source kit file libs.tech/klayout/drc/sky130A_mr.drc
+            pattern {li_outside_or_touching_areaidce\.space\(0\.17, euclidian\)\.output\("li\.3"}}
+        grid_nm {value 5 source kit file libs.tech/magic/sky130A.magicrc pattern {scalegrid 1 2}
+            why "Magic's internal unit: half a 10 nm lambda"}
+
+        lvs_property_tolerance {value 5e-5 source issue issue 5
+            why "one device W one 5 nm grid step off must fail LVS: the kit's netgen setup allows 1% on W and L, which lets a 0.74 um finger pass at 0.745; 5e-5 of W catches a grid step on any merged W below 100 um, with a factor of 2 to spare at 50 um"}
+        liberty_regen_energy_floor_pj {value 1e-5 source issue issue 5
+            why "internal energies cross zero (fall_power), where 1% means nothing; 1e-5 pJ is 1.6% of the smallest switching energy on the grid (1/2 C V^2 of 0.5 fF at 1.6 V)"}
+        liberty_regen_floors_other {value {} source issue issue 5
+            why "capacitance and leakage have no floor: their smallest figures (1.9 fF, 7 pW) are far from zero, so 1% alone applies"}
+        max_transition {value {last slew index} source issue issue 5
+            why "default_max_transition and every pin's max_transition are the slew grid's end: no table is read past its grid"}
+        max_capacitance {value {last load index} source issue issue 5
+            why "every output's max_capacitance is the load grid's end"}
+        derates {value {} source issue issue 5
+            why "no timing derate today; one that appears needs its row here"}
+    }
+}
+
+proc ::iffy::spec::get {name {key value}} {
+    variable rows
+    if {![dict exists $rows $name]} { error "no spec row $name" }
+    return [dict get $rows $name $key]
+}
+
+proc ::iffy::spec::names {} { variable rows; return [dict keys $rows] }
