@@ -224,6 +224,37 @@ proc ::iffy::route::design {dir n cell} {
     return [dict merge $p [list top $top config [file join $dir config.mk]]]
 }
 
+# Run a make of the flow with its output into LOG (as ::iffy::kit::run),
+# saying one line per flow stage as the stage starts, with the seconds since
+# T0 (ms), so a long route is not silent. Returns the exit status.
+proc ::iffy::route::follow {log t0 args} {
+    file mkdir [file dirname $log]
+    set out [open $log w]
+    if {[catch {open |[concat $args [list < /dev/null 2>@1]] r} f]} {
+        puts $out "exec failed: $f"; close $out
+        return 127
+    }
+    while {[gets $f line] >= 0} {
+        puts $out $line
+        set what {}
+        if {[regexp {^Running (\S+), stage (\S+)} $line -> script stage]} {
+            set what "$stage ([file rootname $script])"
+        } elseif {[string match "*def2stream*" $line] && ![info exists merged]} {
+            set what "merge GDS (KLayout)"; set merged 1
+        } elseif {[string match "*cdl.tcl*" $line] && ![info exists cdl]} {
+            set what "write CDL"; set cdl 1
+        }
+        if {$what ne {}} {
+            puts [format "  route %5.1f s  %s" [expr {([clock milliseconds] - $t0) / 1000.0}] $what]
+            flush stdout
+        }
+    }
+    close $out
+    if {![catch {close $f} msg opts]} { return 0 }
+    set ec [dict get $opts -errorcode]
+    return [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 127}]
+}
+
 # Place and route the ring in a fresh run folder. Returns a dict with the
 # run folder and the flow's results (odb def v gds cdl), plus the plan.
 proc ::iffy::route::flow {n cell} {
@@ -236,10 +267,10 @@ proc ::iffy::route::flow {n cell} {
     set here [pwd]
     cd $dir
     set t0 [clock milliseconds]
-    set rc [::iffy::kit::run [file join $dir flow.log] {*}$mk finish]
-    if {$rc == 0} {
-        set rc [::iffy::kit::run [file join $dir cdl.log] {*}$mk [file join $results 6_final.cdl]]
-    }
+    # one make for both goals: a second make would run the whole flow again
+    # (synthesis from a structural netlist writes no 1_1_yosys_canonicalize
+    # .rtlil, so make always finds synthesis out of date)
+    set rc [follow [file join $dir flow.log] $t0 {*}$mk finish [file join $results 6_final.cdl]]
     cd $here
     if {$rc != 0} { error "the flow failed (exit $rc), see [file join $dir flow.log]" }
     dict set d dir $dir
