@@ -10,7 +10,9 @@ namespace eval ::iffy::ring {
     variable meas_periods 8      ;# periods averaged
     variable periods_iterated 10 ;# slew propagation round the loop, whole periods
     variable tolerance 0.05      ;# predicted vs simulated period
+    variable cap_tolerance 0.01  ;# sign-off netlist vs flat extraction, total capacitance per net
 }
+source [file join [file dirname [file normalize [info script]]] netcap.tcl]
 
 # --- the block in Magic --------------------------------------------------------
 # Magic Tcl that reads GDS and loads TOP. Fill cells are flattened on read
@@ -30,11 +32,90 @@ proc ::iffy::ring::drc {job gds top} {
     return [::iffy::drc::run $job [gds_build $gds $top ${top}_flat]]
 }
 
-# Magic extraction (with coupling caps) of the block: hierarchical, so each
-# cell's own parasitics stay inside its subcircuit, as in characterization.
+# The block's sign-off netlist (SPICE, every coupling capacitance): Magic's
+# hierarchical extraction for the cells, each with its own parasitics in its
+# subcircuit as characterization saw them, and a top level whose capacitors
+# are a flat extraction of the same GDS less the cells' own (lib/netcap.tcl:
+# the hierarchical netlist alone loses the device-less via and tap cells'
+# capacitance and the neighbours' effect on unrouted cell nodes). Both
+# extractions run in one Magic session; Magic's own netlists stay beside it
+# (hier/TOP.spice, flat/TOP_flat.spice). Returns the sign-off netlist.
 proc ::iffy::ring::extract {job gds top} {
     set dir [::iffy::kit::rundir $job]
-    return [::iffy::lvs::extract $dir [gds_build $gds $top] $top]
+    set hier [hier_netlist $dir $top]; set flat [flat_netlist $dir $top]
+    set body "[gds_build $gds $top]\n::iffy::asm::extract_netlist [list $hier]\n"
+    append body "flatten [list ${top}_flat]\nload [list ${top}_flat]\nselect top cell\n"
+    append body "::iffy::asm::extract_netlist [list $flat]\n"
+    ::iffy::kit::magic $dir $body
+    foreach f [list $hier $flat] { if {![file exists $f]} { error "extraction wrote no $f" } }
+    set out [file join $dir $top.spice]
+    ::iffy::netcap::annotate $hier $top $flat ${top}_flat $out
+    return $out
+}
+
+proc ::iffy::ring::hier_netlist {dir top} { return [file join $dir hier $top.spice] }
+proc ::iffy::ring::flat_netlist {dir top} { return [file join $dir flat ${top}_flat.spice] }
+
+# A flat extraction of the block on its own (Magic run of its own), the
+# reference a netlist's capacitance is checked against. Returns its netlist;
+# the top subcircuit is TOP_flat.
+proc ::iffy::ring::extract_flat {job gds top} {
+    set dir [::iffy::kit::rundir $job]
+    return [::iffy::lvs::extract $dir [gds_build $gds $top ${top}_flat] ${top}_flat]
+}
+
+# Total capacitance per net of NETLIST (top TOP) against the flat
+# extraction FLAT: {ok 0|1 worst REL nets {{NET F F REL} ..} unmatched ..
+# extra ..}. ok when every net is within cap_tolerance and every node of
+# each side has its counterpart.
+proc ::iffy::ring::caps_vs_flat {netlist top flat} {
+    set c [::iffy::netcap::compare $netlist $top $flat ${top}_flat]
+    set worst 0.0; set ok 1
+    foreach r [dict get $c nets] {
+        set rel [lindex $r 3]
+        if {![cap_within $rel]} { set ok 0 }
+        if {[string is double -strict $rel] && abs($rel) > $worst} { set worst [expr {abs($rel)}] }
+    }
+    if {[dict get $c unmatched] ne {} || [dict get $c extra] ne {}} { set ok 0 }
+    return [dict merge $c [list ok $ok worst $worst]]
+}
+
+# The cells of NETLIST (top TOP) against each cell extracted on its own, as
+# characterization extracts it: the same devices and the same capacitors,
+# so a cell's own capacitance sits in its subcircuit and in its Liberty
+# tables, and the top level holds only what the block adds. Returns
+# {CELL {same 0|1 why ..} ..}.
+proc ::iffy::ring::cells_as_characterized {job netlist top} {
+    set subs [read_netlist $netlist]
+    set dir [::iffy::kit::rundir $job]
+    set out {}
+    foreach m [lsort -unique [lmap {i d} [dict get $subs $top insts] { dict get $d master }]] {
+        file mkdir [file join $dir $m]
+        set alone [dict get [read_netlist [::iffy::lvs::extract [file join $dir $m] [list load $m] $m]] $m]
+        set why {}
+        foreach k {caps devices} {
+            set a {}; set b {}
+            foreach {list from} [list a $alone b [dict get $subs $m]] {
+                foreach e [dict get $from $k] {
+                    if {$k eq "caps"} {
+                        lappend $list [list [lsort [lrange $e 0 1]] [format %.5g [lindex $e 2]]]
+                    } else {
+                        lappend $list [lrange $e 1 end]
+                    }
+                }
+            }
+            if {[lsort $a] ne [lsort $b]} { lappend why "$k differ" }
+        }
+        dict set out $m [list same [expr {$why eq {}}] why [join $why {, }]]
+    }
+    return $out
+}
+
+# The capacitance gate: a net's relative difference REL from the flat
+# extraction is within cap_tolerance
+proc ::iffy::ring::cap_within {rel} {
+    variable cap_tolerance
+    return [expr {[string is double -strict $rel] && abs($rel) <= $cap_tolerance}]
 }
 
 # The flow's netlist with our schematics as masters, one file for netgen.
@@ -121,44 +202,17 @@ proc ::iffy::ring::si {v} {
 }
 
 # The subcircuits of a Magic netlist: {NAME {pins {..} insts {INST {master M
-# pins {PIN NET ..}} ..} caps {{a b farads} ..}}}. An X line's master is its
-# last word; its pins are named from that master's own .subckt line.
+# pins {PIN NET ..}} ..} devices {..} caps {{a b farads} ..}}} (lib/netcap.tcl).
 proc ::iffy::ring::read_netlist {file} {
-    set text [::iffy::kit::read_file $file]
-    regsub -all {\n\+} $text { } text
-    set subs {}; set cur {}
-    foreach line [split $text \n] {
-        set w [string tolower [lindex $line 0]]
-        if {$w eq ".subckt"} {
-            set cur [lindex $line 1]
-            dict set subs $cur [list pins [lrange $line 2 end] xs {} caps {}]
-        } elseif {$w eq ".ends"} {
-            set cur {}
-        } elseif {$cur ne {} && [string match x* $w]} {
-            dict with subs $cur { lappend xs [list [lindex $line 0] [lrange $line 1 end-1] [lindex $line end]] }
-        } elseif {$cur ne {} && [string match c* $w]} {
-            dict with subs $cur { lappend caps [list [lindex $line 1] [lindex $line 2] [si [lindex $line 3]]] }
-        }
-    }
-    dict for {name d} $subs {
-        set insts {}
-        foreach x [dict get $d xs] {
-            lassign $x inst nets master
-            if {![dict exists $subs $master]} continue   ;# a device, not a cell
-            set pins {}
-            foreach p [dict get $subs $master pins] net $nets { lappend pins $p $net }
-            dict set insts $inst [list master $master pins $pins]
-        }
-        dict set subs $name insts $insts
-    }
-    return $subs
+    return [::iffy::netcap::parse $file]
 }
 
 # Wire capacitance of NET in the top cell (F): every capacitor of the top
-# level with one end on it. Magic's hierarchical extraction keeps each cell's
-# own parasitics in the cell (where characterization saw them) and puts the
-# routing and its interaction with the cells at the top, with negative
-# corrections where routing shields a cell's own capacitance to substrate.
+# level with one end on it. The sign-off netlist keeps each cell's own
+# parasitics in the cell, where characterization saw them (the Liberty
+# delays hold the output's, the pin capacitance the input's), and puts at the
+# top what the block adds: the routing, and the change the neighbours and
+# wires make to the cells' own capacitance (negative where they shield it).
 proc ::iffy::ring::wire_cap {caps net} {
     set c 0.0
     foreach k $caps {
@@ -360,6 +414,28 @@ proc ::iffy::ring::swap_cells {gds top master subst out} {
     return $n
 }
 
+# A copy of NETLIST in which net NET of TOP has lost FRAC of its total
+# capacitance (hierarchy resolved): a negative capacitor of that size from
+# NET to TO added at the top. Returns the capacitance taken (F).
+proc ::iffy::ring::cap_dropped {netlist top net frac to out} {
+    set t [::iffy::netcap::totals [dict get [::iffy::netcap::resolve [read_netlist $netlist] $top] caps]]
+    if {![dict exists $t $net]} { error "no net $net in $netlist" }
+    set c [expr {$frac * [dict get $t $net]}]
+    set lines {}; set cur {}; set n 0
+    foreach line [split [::iffy::kit::read_file $netlist] \n] {
+        set w [string tolower [lindex $line 0]]
+        if {$w eq ".subckt"} { set cur [lindex $line 1] }
+        if {$w eq ".ends" && $cur eq $top} {
+            lappend lines [format "Cplanted %s %s %.9gf" $net $to [expr {-$c * 1e15}]]
+            incr n
+        }
+        lappend lines $line
+    }
+    if {$n != 1} { error "no .subckt $top in $netlist" }
+    ::iffy::kit::write_file $out [join $lines \n]
+    return $c
+}
+
 # A copy of DEF with the tap instance INST moved right by SITES sites.
 proc ::iffy::ring::def_move {def inst sites out} {
     set text [::iffy::kit::read_file $def]
@@ -373,6 +449,20 @@ proc ::iffy::ring::def_move {def inst sites out} {
 }
 
 # --- sign-off of a routed ring ------------------------------------------------------
+# Why caps_vs_flat said no, in one line
+proc ::iffy::ring::caps_why {c} {
+    set why {}
+    foreach r [dict get $c nets] {
+        lassign $r n h f rel
+        if {![cap_within $rel]} {
+            lappend why [format "%s %.4g fF vs flat %.4g fF" $n [expr {$h * 1e15}] [expr {$f * 1e15}]]
+        }
+    }
+    if {[dict get $c unmatched] ne {}} { lappend why "flat nodes without a net: [dict get $c unmatched]" }
+    if {[dict get $c extra] ne {}} { lappend why "nets without a flat node: [dict get $c extra]" }
+    return [join $why {; }]
+}
+
 # Run SCRIPT in the caller, adding its wall time (s) as STEP to the dict TIMES
 proc ::iffy::ring::timed {var step script} {
     upvar 1 $var times
@@ -427,6 +517,14 @@ proc ::iffy::ring::signoff {run n cell} {
     dict set out lvs $v
     puts "lvs:     [expr {[dict get $v match] ? {match} : {mismatch}}] ([dict get $v verdict])"
     if {![dict get $v match]} { set ok 0 }
+
+    # the netlist's capacitance per net against the flat extraction it was
+    # annotated from: every node matched, every net within cap_tolerance
+    set c [timed times caps { caps_vs_flat $net $top [flat_netlist [file dirname $net] $top] }]
+    dict set out caps $c
+    puts [format "caps:    %d nets vs flat extraction, worst %.2f%%%s" [llength [dict get $c nets]] \
+              [expr {[dict get $c worst] * 100}] [expr {[dict get $c ok] ? "  ok" : "  FAIL: [caps_why $c]"}]]
+    if {![dict get $c ok]} { set ok 0 }
 
     set p [timed times periods { periods ${top}_sim $net $top $cell $::iffy::tpl::ci_corners }]
     dict set out periods $p

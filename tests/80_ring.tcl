@@ -61,6 +61,89 @@ case ring_lvs_unique_match {
     assert {[dict get $v match]} "[dict get $v verdict] (see [dict get $v report])"
 }
 
+# --- capacitance per net: the sign-off netlist against a flat extraction -------
+# A flat extraction of the routed GDS in a Magic run of its own, made once
+proc ::iffy::test::ring::flat {} {
+    variable flat
+    if {![info exists flat]} {
+        set s [signoff]
+        set flat [::iffy::ring::extract_flat [dict get $s run top]_flatref [dict get $s run gds] [dict get $s run top]]
+    }
+    return $flat
+}
+
+# The loop's nets in the sign-off netlist
+proc ::iffy::test::ring::loop_nets {} {
+    variable cell
+    set s [signoff]
+    set x [::iffy::ring::read_netlist [dict get $s netlist]]
+    return [dict get [::iffy::ring::loop [dict get $x [dict get $s run top] insts] $cell] nets]
+}
+
+proc ::iffy::test::ring::caps {netlist} {
+    set s [signoff]
+    return [::iffy::ring::caps_vs_flat $netlist [dict get $s run top] [flat]]
+}
+
+case ring_caps_match_flat_extraction {
+    set s [::iffy::test::ring::signoff]
+    set c [::iffy::test::ring::caps [dict get $s netlist]]
+    set raw [::iffy::test::ring::caps [::iffy::ring::hier_netlist [file dirname [dict get $s netlist]] [dict get $s run top]]]
+    puts [format "    %-26s %9s %9s %8s   %s" net "sign-off" flat diff "(Magic hierarchical alone)"]
+    foreach r [dict get $c nets] {
+        lassign $r n h f rel
+        set old [lsearch -inline -index 0 [dict get $raw nets] $n]
+        puts [format "    %-26s %6.4f fF %6.4f fF %+7.3f%%   %6.4f fF %+6.2f%%" $n [expr {$h * 1e15}] [expr {$f * 1e15}] \
+                  [expr {$rel * 100}] [expr {[lindex $old 1] * 1e15}] [expr {[lindex $old 3] * 100}]]
+    }
+    # the comparison covers the block: every loop net, the output, the supplies
+    set nets [lmap r [dict get $c nets] { lindex $r 0 }]
+    foreach n [concat [::iffy::test::ring::loop_nets] out VPWR VGND] {
+        assert {$n in $nets} "net $n compared ($nets)"
+    }
+    assert {[dict get $c ok]} "sign-off netlist vs flat extraction: [::iffy::ring::caps_why $c]"
+}
+
+case ring_caps_cells_as_characterized {
+    # each cell's subcircuit in the sign-off netlist is the cell as
+    # characterization extracts it, so the prediction's Liberty tables hold
+    # exactly the capacitance the top level leaves out
+    set s [::iffy::test::ring::signoff]
+    set r [::iffy::ring::cells_as_characterized [dict get $s run top]_cells [dict get $s netlist] [dict get $s run top]]
+    assert {[dict size $r] >= 2} "the ring's cells: [dict keys $r]"
+    dict for {cell v} $r {
+        puts "    $cell: [expr {[dict get $v same] ? {same devices and capacitors as alone} : [dict get $v why]}]"
+        assert {[dict get $v same]} "$cell in the sign-off netlist vs alone: [dict get $v why]"
+    }
+}
+
+case ring_caps_fault_hierarchical_netlist {
+    # Magic's hierarchical netlist as ext2spice writes it (what signed off
+    # before): the via and tap cells' capacitance is missing
+    set s [::iffy::test::ring::signoff]
+    set c [::iffy::test::ring::caps [::iffy::ring::hier_netlist [file dirname [dict get $s netlist]] [dict get $s run top]]]
+    puts [format "    hierarchical netlist alone: worst net %.1f%% off" [expr {[dict get $c worst] * 100}]]
+    assert {![dict get $c ok]} "the comparison catches the hierarchical netlist's missing capacitance"
+}
+
+case ring_caps_fault_one_net_short {
+    # one loop net's capacitance cut in a copy: by 2% and by 1.1% (just past
+    # the 1% limit) the comparison fails, by 0.9% it passes
+    set s [::iffy::test::ring::signoff]
+    set top [dict get $s run top]
+    set net [lindex [::iffy::test::ring::loop_nets] 0]
+    set dir [::iffy::kit::rundir ${top}_capfault]
+    foreach {frac want} {0.02 0 0.011 0 0.009 1} {
+        set copy [file join $dir [format "%s_short_%.4f.spice" $top $frac]]
+        ::iffy::ring::cap_dropped [dict get $s netlist] $top $net $frac VGND $copy
+        set c [::iffy::test::ring::caps $copy]
+        set row [lsearch -inline -index 0 [dict get $c nets] $net]
+        puts [format "    %s short by %.2f%%: %+.3f%% vs flat -> %s" $net [expr {$frac * 100}] \
+                  [expr {[lindex $row 3] * 100}] [expr {[dict get $c ok] ? "pass" : "fail"}]]
+        assert {[dict get $c ok] == $want} "$net short by [expr {$frac * 100}]%: ok [dict get $c ok], expected $want"
+    }
+}
+
 foreach corner $::iffy::tpl::ci_corners {
     case ring_period_$corner [list apply {{corner} {
         set p [dict get [::iffy::test::ring::signoff] periods $corner]
