@@ -449,6 +449,16 @@ proc ::iffy::ring::def_move {def inst sites out} {
 }
 
 # --- sign-off of a routed ring ------------------------------------------------------
+# The structure prediction gate: the Liberty-predicted period PREDICTED
+# lies within tolerance of the simulated SIMULATED (both in seconds).
+proc ::iffy::ring::period_ok {predicted simulated} {
+    variable tolerance
+    if {![string is double -strict $predicted] || ![string is double -strict $simulated] || $simulated <= 0} {
+        error "period_ok: not a pair of periods: '$predicted' '$simulated'"
+    }
+    return [expr {abs($predicted - $simulated) <= $tolerance * $simulated}]
+}
+
 # Why caps_vs_flat said no, in one line
 proc ::iffy::ring::caps_why {c} {
     set why {}
@@ -529,11 +539,10 @@ proc ::iffy::ring::signoff {run n cell} {
     set p [timed times periods { periods ${top}_sim $net $top $cell $::iffy::tpl::ci_corners }]
     dict set out periods $p
     dict for {c d} $p {
-        set e [dict get $d error]
-        set hit [expr {abs($e) <= $tolerance}]
+        set hit [period_ok [dict get $d predicted] [dict get $d simulated]]
         puts [format "period %s: predicted %.1f ps  simulated %.1f ps  (%+.1f%%)%s" $c \
                   [expr {[dict get $d predicted] * 1e12}] [expr {[dict get $d simulated] * 1e12}] \
-                  [expr {$e * 100}] [expr {$hit ? "  ok" : "  MISS (limit [expr {$tolerance * 100}]%)"}]]
+                  [expr {[dict get $d error] * 100}] [expr {$hit ? "  ok" : "  MISS (limit [expr {$tolerance * 100}]%)"}]]
         if {!$hit} { set ok 0 }
     }
     dict set out seconds $times

@@ -151,8 +151,24 @@ foreach corner $::iffy::tpl::ci_corners {
         puts [format "    %s: Liberty %.1f ps, ngspice %.1f ps (%+.2f%%)" $corner \
                   [expr {$pred * 1e12}] [expr {$sim * 1e12}] [expr {[dict get $p error] * 100}]]
         assert {[dict get $p change] < 1e-3 * $pred} "slew iteration settled"
-        near $pred $sim $::iffy::ring::tolerance 0 "predicted vs simulated period at $corner"
+        assert {[::iffy::ring::period_ok $pred $sim]} \
+            "predicted vs simulated period at $corner within [expr {$::iffy::ring::tolerance * 100}]%"
     }} $corner]
+}
+
+case ring_period_gate {
+    # the gate itself, on planted predictions around the real simulated
+    # periods: just past the mission's 5% either way fails, just inside passes
+    set s [::iffy::test::ring::signoff]
+    foreach corner $::iffy::tpl::ci_corners {
+        set sim [dict get $s periods $corner simulated]
+        foreach {k want} {1.051 0 0.949 0 1.049 1 0.951 1} {
+            set got [::iffy::ring::period_ok [expr {$sim * $k}] $sim]
+            puts [format "    %s: predicted = simulated %.1f ps x %.3f -> %s" $corner [expr {$sim * 1e12}] $k \
+                      [expr {$got ? "pass" : "fail"}]]
+            assert {$got == $want} "$corner x $k: period_ok $got, expected $want"
+        }
+    }
 }
 
 case ring_fault_taps_removed {
