@@ -108,10 +108,23 @@ proc ::iffy::route::platform {dir} {
     append mk "IFFY_FILL = $fills\n"
     append mk "IFFY_BUF = [::iffy::catalog::full $buf] [dict get $bd inputs] [dict get $bd outputs]\n"
     append mk "IFFY_LEF = [lef]\n"
-    append mk "IFFY_LIB = [liberty [lindex $::iffy::tpl::ci_corners 0]]\n"
+    # the flow places and routes with the first CI corner's Liberty
+    append mk "IFFY_LIB = [liberty [timing_corner]]\n"
     append mk "IFFY_GDS = [gds_files]\n"
     ::iffy::kit::write_file [file join $dir iffy.mk] $mk
     return $dir
+}
+
+# The corner the flow times a block at
+proc ::iffy::route::timing_corner {} { return [lindex $::iffy::tpl::ci_corners 0] }
+
+# The SDC a structure states, by kind. The ring oscillator runs free: no
+# clock, nothing for the flow to time or repair (tests/cases/spec.tcl).
+proc ::iffy::route::sdc {kind} {
+    switch -- $kind {
+        ro { return "# free-running ring oscillator: no clock, no timing to repair\n" }
+        default { error "no SDC for structure kind $kind" }
+    }
 }
 
 # The catalog's buffer: a one-input logic cell whose output is its input.
@@ -189,7 +202,7 @@ proc ::iffy::route::design {dir n cell} {
     set gen [platform [file join $dir platform]]
     ::iffy::kit::write_file [file join $dir ring.v] [ring_verilog $n $cell]
     # no clock: the ring runs free; nothing for the resizer to repair
-    ::iffy::kit::write_file [file join $dir constraint.sdc] "# free-running ring oscillator: no clock, no timing to repair\n"
+    ::iffy::kit::write_file [file join $dir constraint.sdc] [sdc ro]
     # every net of the ring is kept as written: the resizer may not buffer
     # a net or remove the cell driving it. (Instances are not marked: a
     # dont-touch instance is skipped by the PDN's global connections.)
@@ -262,8 +275,10 @@ proc ::iffy::route::flow {n cell} {
     set dir [::iffy::kit::rundir $top]
     set d [design $dir $n $cell]
     set results [file join $dir results iffy $top base]
+    # the flow's Python scripts run on the project's interpreter, never on
+    # one the environment points into a home folder
     set mk [list make -f [file join [flow_home] Makefile] DESIGN_CONFIG=[dict get $d config] \
-                WORK_HOME=$dir FLOW_HOME=[flow_home]]
+                WORK_HOME=$dir FLOW_HOME=[flow_home] PYTHON_EXE=[::iffy::klayout::python]]
     set here [pwd]
     cd $dir
     set t0 [clock milliseconds]

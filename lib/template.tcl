@@ -60,7 +60,11 @@ namespace eval ::iffy::tpl {
 
     # Corners: process section, supply (V), temperature (C), and the
     # interconnect corner paired with the process (the kit's OpenRCX rule
-    # set rules.openrcx.<kit>.<rc>.calibre: slow devices with the largest RC).
+    # set rules.openrcx.<kit>.<rc>.calibre: slow devices with the largest RC),
+    # for OpenRCX where OpenROAD times a block at a corner. (The ring's
+    # figures come from Magic's extraction, which has no corners; the flow's
+    # final report runs OpenRCX only with an IR-drop analysis that the
+    # tech LEF's resistance-less vias stop.)
     variable corners {
         tt {section tt vdd 1.80 temp 27 rc nom}
         ss {section ss vdd 1.60 temp 125 rc max}

@@ -127,6 +127,7 @@ case spec_tolerances {
     assert {[lsort [dict keys $::iffy::liberty::floor]] eq {cap energy power time}} "no other figure kind: [dict keys $::iffy::liberty::floor]"
     # structure prediction 5%
     assert {$::iffy::ring::tolerance == [::iffy::spec::get structure_prediction_pct] / 100.0} "structure prediction 5%"
+    assert {$::iffy::ring::cap_tolerance == [::iffy::spec::get block_cap_pct] / 100.0} "block capacitance per net 1%"
 }
 
 case spec_liberty_headers {
@@ -176,6 +177,17 @@ case spec_platform_supplies {
     set c [lindex $::iffy::tpl::ci_corners 0]
     assert {[regexp {(?n)^export PWR_NETS_VOLTAGES \??= VPWR (\S+)$} $mk -> v] && abs($v - [::iffy::spec::get vdd_${c}_v]) < 1e-9} "platform VPWR is the $c supply"
     assert {[regexp {(?n)^export GND_NETS_VOLTAGES \??= VGND (\S+)$} $mk -> g] && $g == 0} "platform VGND is 0"
+}
+
+case spec_structure_sdc {
+    # the ring states no clock (nor any other timing: nothing for the flow to
+    # repair); every structure kind the command line builds has its SDC here
+    set sdc [::iffy::route::sdc ro]
+    assert {[::iffy::spec::get ring_sdc] eq "no clock"} "the spec's ring SDC"
+    set cmds [lsearch -all -inline -not -regexp [split [string trim $sdc] \n] {^\s*(#|$)}]
+    assert {$cmds eq {}} "the ring's SDC states nothing but comments: $cmds"
+    assert {![regexp {create_clock|create_generated_clock|set_timing_derate} $sdc]} "no clock, no derate"
+    assert {[catch {::iffy::route::sdc nokind}]} "a structure kind without an SDC is an error, not an empty file"
 }
 
 case spec_no_derates {

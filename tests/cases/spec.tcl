@@ -69,6 +69,8 @@ namespace eval ::iffy::spec {
             why "default_max_transition and every pin's max_transition are the slew grid's end: no table is read past its grid"}
         max_capacitance {value {last load index} source issue issue 5
             why "every output's max_capacitance is the load grid's end"}
+        block_cap_pct {value 1 source issue issue 5
+            why "the netlist that signs off a routed block (and feeds its prediction and ngspice run) holds every net's total capacitance within 1% of a flat extraction of the same GDS"}
         derates {value {} source issue issue 5
             why "no timing derate today; one that appears needs its row here"}
     }
