@@ -1,17 +1,23 @@
     make cells        # main job: rebuild every cell (.mag, GDS, LEF) from its Magic Tcl source into build/
-    make test         # the tests: every sign-off check and planted fault (what .ci/run calls)
+    make test         # the tests: every sign-off check, gate and planted fault (what .ci/run calls)
 
 # iffy-taps
 
 An open standard-cell library for sky130A on a 3.33 um row, drawn in Tcl on Magic 8.3, with
 test structures that prove it holds its wells (taps). This first spine carries four cells through
 every sign-off step: `inv_2`, `buf_2`, `tapvpwrvgnd_1` and `fill_1`. Every view names them
-`iffy__<cell>`; the command line takes the short name.
+`iffy__<cell>`; the command line takes the short name. No release is cut while `UNMET.md` holds
+a row: it lists what the mission asks that is not met yet (today: three of the five
+first-release cells, the three shuttle structures as the mission wants them, 15 of the full
+core's 17 cells, the corners beyond tt, ss and ff).
 
-Needs, all already on the machine (the project installs nothing): the sky130A kit in `$PDK_ROOT`
-(`PDK`, if set, must be `sky130A`); Magic 8.3, Netgen, ngspice 45, KLayout with `$PYTHON_EXE`
-carrying its Python module, OpenROAD and OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys
-(`yosys-abc`), Icarus Verilog, tclsh 8.6.
+Needs the sky130A kit in `$PDK_ROOT` (`PDK`, if set, must be `sky130A`) and the machine's EDA
+tools: Magic 8.3, Netgen, ngspice 45, KLayout, OpenROAD and OpenSTA, OpenROAD-flow-scripts in
+`$FLOW_HOME`, Yosys (`yosys-abc`), Icarus Verilog. Beyond those the project uses Debian's `tcl`,
+`make`, `python3`, `python3-venv` and `python3-yaml` (which the flow's scripts import), and from
+PyPI the `klayout` module (`requirements.txt`), which `make venv` (and so `make test`) installs
+into `.venv` on Debian's python3: the checks never run on an interpreter found in a home
+folder, and the flow's Python scripts run on the same one. `.ci/run` installs all of it.
 
 ## Commands
 
@@ -27,26 +33,33 @@ carrying its Python module, OpenROAD and OpenSTA, OpenROAD-flow-scripts in `$FLO
     make corners                                # ff -40 C as well (build/lib/, not committed)
 
 Exit codes: 0 pass, 1 a check failed, 2 bad input (one line says why), 4 a tool failed.
-Without the kit (PDK_ROOT unset, or pointing at another kit) every command prints a line starting
-`nokit` and exits with a code of its own: drc 21, lvs 22, char 23, struct 24, lef 25, views 26,
-pitch 27. The test runner counts a test that meets no kit as failed, never as passed.
+Numbers are read as decimal (`-stages 011` is eleven, `-temp 027` is 27 C) and anything past a
+command's own arguments is refused (exit 2). Without the kit (PDK_ROOT unset, pointing nowhere,
+or PDK naming another kit) every command prints a line starting `nokit` and exits with a code of
+its own: drc 21, lvs 22, char 23, struct 24, lef 25, views 26, pitch 27; `make cells` fails and
+draws nothing. A cell that is not what its kind must be (built in another tech, a logic cell
+with no transistor, a tap with no contact) fails `drc`, `lvs` and `lef` (exit 1) instead of
+counting 0. The test runner counts a test that meets no kit as failed, never as passed.
 
 ## Where things are
 
 | path | what |
 |---|---|
-| `lib/template.tcl` | the template: the one place every number of the row lives (height, site and its name, met1 pitch, rail widths, pin tracks, nwell and implant edges, tap cell and its contact column, the corners and their supplies, the model set) and the maximum tap pitch, computed from the LU.2/LU.3 limit with its derivation beside it |
-| `lib/catalog.tcl` | the cells and what each computes (kind, pins, function) |
+| `lib/template.tcl` | the template: the one place every number of the row lives (height, site and its name, met1 pitch, rail widths, pin tracks, nwell and implant edges, tap cell and its contact column, the corners with their supplies and RC sets, the model set, the LVS property tolerance) and the maximum tap pitch, computed from the LU.2/LU.3 limit with its derivation beside it |
+| `tests/cases/spec.tcl` | the spec as data: every figure a check enforces, each with its source (a quote of `../shared/reference/mission.txt`, a file of the kit, or the issue that set it); `tests/15_spec.tcl` holds the code to it |
+| `lib/catalog.tcl` | the cells and what each computes (kind, pins, function), and what a built cell of each kind must hold |
 | `cells/<cell>.tcl` | one Magic Tcl source per cell, drawn with `lib/magic/layout.tcl` |
 | `cells/<cell>.spice` | one hand-written schematic per cell (X-instances of sky130_fd_pr devices) |
-| `lib/drc.tcl`, `lib/lvs.tcl` | Magic DRC in both styles; extraction with coupling caps and Netgen |
+| `lib/drc.tcl`, `lib/lvs.tcl` | Magic DRC in both styles; extraction with coupling caps and Netgen (its setup written per run: the kit's, `ignore class c`, the template's W/L tolerance) |
+| `lib/kit.tcl`, `lib/kit_stamp.tcl` | the kit and the tools, run folders, the parallel runner; the kit stamp `make cells` rebuilds against |
 | `lib/char.tcl`, `lib/liberty.tcl`, `lib/views.tcl` | characterization (one ngspice session per corner), Liberty writer/reader, Verilog from Liberty, vector checks |
 | `lib/lef.tcl`, `lib/klayout.tcl`, `lib/klayout/checks.py` | the library LEF; the kit's KLayout deck, XOR against the kit's cells, LEF pins on their shapes |
 | `lib/rowcheck.tcl` | the tap policy on placed rows, and the tightness row behind `reports/tap_pitch.md` |
-| `lib/route.tcl`, `lib/ring.tcl`, `platform/` | the ring through OpenROAD-flow-scripts on the project's own platform, and its sign-off |
+| `lib/route.tcl`, `lib/ring.tcl`, `lib/netcap.tcl`, `platform/` | the ring through OpenROAD-flow-scripts on the project's own platform, its sign-off, and the block netlist that keeps every capacitance |
+| `requirements.txt` | the PyPI packages the project imports (`make venv`) |
 | `views/` | committed views, regenerated and compared by CI: `iffy.lef`, `iffy__tt_027C_1v80.lib`, `iffy__ss_125C_1v60.lib`, `iffy.v` |
 | `reports/` | short committed reports (tap pitch margin) |
-| `tests/NN_*.tcl` | the tests, cheap to expensive; `tests/cases/` inputs the project writes (planted faults, vectors) |
+| `tests/NN_*.tcl` | the tests, cheap to expensive; `tests/cases/` inputs the project writes (the spec, planted faults, vectors, cells as a broken build leaves them) |
 | `UNMET.md` | the one list of figures not yet met |
 
 Generated files go to `build/` (ignored): `.mag`, GDS, per-cell LEF, run folders (`build/run/<job>`,
