@@ -1,0 +1,870 @@
+# The bench: an independent check of every Liberty entry against ngspice.
+# Nothing here comes from characterization (lib/char.tcl): the deck text,
+# the model route, the input drive, the measurements, the function evaluator
+# and the table interpolation are the bench's own. What it shares with the
+# library is what any user shares with it: the sign-off extraction
+# (::iffy::lvs::extract, Magic with parasitic caps), the catalog (which cells
+# exist, their pins and functions) and the corners of the template.
+#
+# Per corner, one deck (SPICE text, `.meas` statements, one `.tran`) holds
+#   - for every arc of every logic cell, POINTS copies of the cell, each with
+#     its own supply source (its energy is the DUT's alone), its output
+#     loaded by a capacitor of known value, its input driven by a real gate:
+#     a PWL source into a chain of our own extracted inv_2 whose last stage
+#     drives the pin through a 0 V ammeter, with extra capacitance on that
+#     net to make slow edges (the driver strengths). Side inputs of a
+#     multi-input cell sit at values that sensitize the arc, found by the
+#     bench's own evaluation of the catalog function;
+#   - for every input state of every logic cell, a static copy with its own
+#     supply: its leakage and its output level.
+# Each switching copy sees one rising and one falling input edge. The slew
+# that actually arrives at the pin (20-80%) is measured in the deck, and each
+# Liberty figure is looked up at that slew and the known load from the
+# COMMITTED Liberty file by the bench's own bilinear interpolation.
+namespace eval ::iffy::bench {
+    # Driver chain: stages of DRIVER from the PWL source to the DUT pin; the
+    # last stage drives the pin net, loaded by one of DRIVE_CAPS (pF) on top
+    # of the pin itself. Three strengths: no extra load (the fastest edge an
+    # inv_2 makes), a few fanouts, and a heavy net. The heaviest stays inside
+    # the driver's own max_capacitance (0.12 pF with the pin): an overloaded
+    # driver's edge is one no legal netlist makes (at 0.2 pF the bench read
+    # 5-6% slower than the tables).
+    variable driver inv_2
+    variable driver_stages 2
+    variable drive_caps {0 0.03 0.1}
+    # Output loads (pF): capacitors, off the table's grid points, spread over it.
+    variable loads {0.0013 0.011 0.05}
+    # Pin capacitance depends on the edge (the Miller charge that arrives
+    # before the pin's 50% point grows with its slew: inv_2's A took 4.6 fF
+    # at 0.03 ns and 5.4 fF at 0.75 ns), so the Liberty scalar means one
+    # condition. This library's: slew 0.15 ns at the pin, 0.008 pF on the
+    # output (README, "Characterization"). The bench drives each pin at
+    # CAP_DRIVES around it at that load and interpolates its measured
+    # capacitance to that slew between the two bracketing strengths.
+    variable cap_condition {slew 0.15 load 0.008}
+    variable cap_drives {0.02 0.04 0.07 0.1}
+    # The source edge into the chain, the edge times and each edge's window
+    # (ns). Every window must see the DUT output settle at a rail: checked.
+    variable source_ramp 0.05
+    variable t_edge 0.3
+    variable window 5.0
+    # Time step. The extracted cells switch in ~10 ps, and ngspice's default
+    # charge tolerance (chgtol 1e-14 C) is about the whole charge of such a
+    # node, so its step control never refines an edge: the step is just the
+    # maximum step, and with a 5 ps cap the fastest 20-80% transitions came
+    # out 7% long against a fixed 1 ps run (10 ps: 26%). With chgtol 1e-18 the
+    # truncation-error control places the steps on the edges: against a fixed
+    # 1 ps step (itself within 0.8% of 2 ps) this deck's slews, delays,
+    # transitions, supply charges and pin charges agree within 0.3%, 0.14%,
+    # 2.5% (0.55 ps on a 22 ps edge), 0.4% and 0.04%, at an eighth of the cost.
+    variable tstep 5p
+    variable tmax 50p
+    variable options {reltol=3e-4 chgtol=1e-18}
+    variable settle_frac 0.02
+    # `.meas integ` takes only fixed limits, and the pin's charge is wanted up
+    # to its measured 50% point, so the ammeter's current is integrated in the
+    # deck: a current-controlled current source (gain 1) into CQ farads, whose
+    # voltage (charge / CQ) `.meas find ... when` reads at that point. The
+    # resistor only gives the node a DC path (1e12 x 10 fF = 10 ms).
+    variable cq 1e-14
+    variable rq 1e12
+    # Cells per deck: one deck per corner today (the model load, ~6 s, is
+    # most of a deck's cost); more cells split into decks of this many.
+    variable cells_per_deck 8
+
+    # THE tolerances, one per kind of Liberty entry (kind_of below maps the
+    # entries): a Liberty figure LIB passes against the simulated SIM when
+    # |LIB - SIM| <= max(rel x |SIM|, abs), in the unit given (the Liberty's
+    # own); kinds marked exact must be equal. The worst errors quoted are the
+    # committed tt and ss files against this bench.
+    variable tolerance {
+        delay {rel 0.05 abs 0.002 unit ns
+            why "the mission's figure for re-simulated delays: within 5% or 2 ps of the table, whichever is larger (worst measured: 4.8% tt, 3.7% ss, the table reading fast where the slew sits mid-way between its 2x-spaced indices and the edge is a heavily loaded gate's)"}
+        transition {rel 0.07 abs 0.002 unit ns
+            why "worst measured 4.9% tt and 4.5% ss, for the same reasons as the delays (slew interpolation about 2%, the rest the edge's shape); 7% keeps 1.4x margin and still lies far inside a factor of 2 and the rise/fall gap. The 2 ps floor is the delay's: at the fastest edges (16-20 ps) the bench's own time step is good to 0.55 ps"}
+        energy {rel 0.04 abs 0.0005 unit pJ
+            why "worst measured 1.8% where |E| > 5 fJ and 0.18 fJ absolute near zero (fall_power crosses zero, where only a floor can compare); the windows over which bench and characterization integrate the supply differ, and leakage over a 5 ns window is up to 0.09 fJ at ss. 4% and 0.5 fJ are twice and about three times the worst"}
+        capacitance {rel 0.01 abs 0 unit pF
+            why "worst measured 0.19% at the library's condition; the bench's pin charge is good to 0.04% of a 1 ps run. 1% is 5x the worst and under half the smallest rise/fall gap of the library (buf_2 at ss, 2.3%), so a swap is caught. No floor: a pin's capacitance is never near zero"}
+        leakage {rel 0.01 abs 0.0001 unit nW
+            why "every input state is a DC operating point of the same netlist and models: measured within 0.002%. 1% leaves room for solver settings; the 0.1 pW floor (1.4% of the smallest state, inv_2 with A low at tt, whose 3.9 pA is a few times ngspice's 1 pA current tolerance) keeps that state from being judged finer than the solver promises"}
+        sense {exact 1
+            why "a direction: the output either rose or fell when the input rose, at every point"}
+        function {exact 1
+            why "a logic level: every output settles within 10% of a rail (checked), read against VDD/2"}
+    }
+    # Simulated results per corner, kept for the session (the checks of
+    # planted Liberty copies reuse them).
+    variable measured {}
+    variable failure {}
+}
+
+# --- Liberty boolean functions: the bench's own evaluator -----------------------
+# Grammar (Liberty's precedence, lowest first):
+#   or   := and  (('|' | '+') and)*
+#   and  := xor  (('&' | '*' | juxtaposition) xor)*
+#   xor  := unary ('^' unary)*
+#   unary:= '!' unary | primary "'"*
+#   primary := NAME | '0' | '1' | '(' or ')'
+proc ::iffy::bench::tokens {fn} {
+    set toks {}
+    foreach t [regexp -all -inline {[A-Za-z_][A-Za-z0-9_\[\]\.]*|[01]|[!'&*|+^()]|\S} $fn] {
+        lappend toks $t
+    }
+    return $toks
+}
+
+proc ::iffy::bench::evaluate {fn values} {
+    set toks [tokens $fn]
+    set pos 0
+    set v [ev_or $toks pos $values]
+    if {$pos != [llength $toks]} { error "function '$fn': unexpected '[lindex $toks $pos]'" }
+    return $v
+}
+
+proc ::iffy::bench::ev_or {toks posv values} {
+    upvar 1 $posv pos
+    set v [ev_and $toks pos $values]
+    while {[lindex $toks $pos] in {| +}} {
+        incr pos
+        set v [expr {[ev_and $toks pos $values] | $v}]
+    }
+    return $v
+}
+
+proc ::iffy::bench::ev_and {toks posv values} {
+    upvar 1 $posv pos
+    set v [ev_xor $toks pos $values]
+    while {1} {
+        set t [lindex $toks $pos]
+        if {$t in {& *}} {
+            incr pos
+        } elseif {$t eq "" || $t in {| + ) ^ '}} {
+            break
+        }
+        # an operand straight after another: juxtaposition is AND
+        set v [expr {[ev_xor $toks pos $values] & $v}]
+    }
+    return $v
+}
+
+proc ::iffy::bench::ev_xor {toks posv values} {
+    upvar 1 $posv pos
+    set v [ev_unary $toks pos $values]
+    while {[lindex $toks $pos] eq "^"} {
+        incr pos
+        set v [expr {[ev_unary $toks pos $values] ^ $v}]
+    }
+    return $v
+}
+
+proc ::iffy::bench::ev_unary {toks posv values} {
+    upvar 1 $posv pos
+    set t [lindex $toks $pos]
+    if {$t eq "!"} {
+        incr pos
+        return [expr {1 - [ev_unary $toks pos $values]}]
+    }
+    if {$t eq "("} {
+        incr pos
+        set v [ev_or $toks pos $values]
+        if {[lindex $toks $pos] ne ")"} { error "missing ) in function" }
+        incr pos
+    } elseif {$t in {0 1}} {
+        incr pos
+        set v $t
+    } elseif {[regexp {^[A-Za-z_]} $t]} {
+        if {![dict exists $values $t]} { error "function names '$t', not an input ([dict keys $values])" }
+        incr pos
+        set v [expr {[dict get $values $t] ? 1 : 0}]
+    } else {
+        error "unexpected '$t' in function"
+    }
+    while {[lindex $toks $pos] eq "'"} { incr pos; set v [expr {1 - $v}] }
+    return $v
+}
+
+# Every input state of CELL as a dict {PIN 0|1 ...}, first input the lowest bit.
+proc ::iffy::bench::states {cell} {
+    set inputs [::iffy::catalog::get $cell inputs]
+    set out {}
+    for {set k 0} {$k < (1 << [llength $inputs])} {incr k} {
+        set s {}
+        set i 0
+        foreach p $inputs { dict set s $p [expr {($k >> $i) & 1}]; incr i }
+        lappend out $s
+    }
+    return $out
+}
+
+# Liberty `when` text of a state: !A&B
+proc ::iffy::bench::state_name {state} {
+    set t {}
+    dict for {p v} $state { lappend t [expr {$v ? $p : "!$p"}] }
+    return [join $t &]
+}
+
+# Side-input values under which OUT follows PIN, from the catalog function
+# evaluated here: the first assignment of the other inputs (in state order)
+# for which the output differs between PIN low and PIN high. {} if none.
+proc ::iffy::bench::sensitize {cell pin out} {
+    set fn [dict get [::iffy::catalog::get $cell function] $out]
+    foreach s [states $cell] {
+        if {[dict get $s $pin] != 0} continue
+        set hi $s; dict set hi $pin 1
+        if {[evaluate $fn $s] != [evaluate $fn $hi]} {
+            return [list [dict remove $s $pin]]
+        }
+    }
+    return {}
+}
+
+# --- the deck ---------------------------------------------------------------------
+proc ::iffy::bench::ns {x} { return [format %.6gn $x] }
+
+# A subcircuit instance line: NAME, the cell's pin order from its extracted
+# netlist, the supply node for VPWR/VPB (VGND/VNB on ground) and a dict
+# mapping signal pins to nodes.
+proc ::iffy::bench::instance {name netlist cell supply nodes} {
+    set full [::iffy::catalog::full $cell]
+    set conn {}
+    foreach p [::iffy::lvs::subckt_pins $netlist $full] {
+        switch -- $p {
+            VPWR - VPB { lappend conn $supply }
+            VGND - VNB { lappend conn 0 }
+            default {
+                if {![dict exists $nodes $p]} { error "$full: pin $p has no node in the bench" }
+                lappend conn [dict get $nodes $p]
+            }
+        }
+    }
+    return "$name $conn $full"
+}
+
+# The points of CELLS: every arc (input -> output with a sensitizing state)
+# at every grid drive and load, and at every capacitance drive at the
+# capacitance condition's load. Each point is a DUT of its own with a driver
+# chain of its own. Returns a list of dicts
+#   {id pN cell C pin P out O role grid|cap sides {..} drive D load L}
+proc ::iffy::bench::points {cells} {
+    variable drive_caps; variable loads; variable cap_drives; variable cap_condition
+    set out {}
+    set n 0
+    foreach c $cells {
+        foreach pin [::iffy::catalog::get $c inputs] {
+            foreach o [::iffy::catalog::get $c outputs] {
+                set sens [sensitize $c $pin $o]
+                if {![llength $sens]} continue
+                set plan {}
+                foreach d $drive_caps { foreach l $loads { lappend plan grid $d $l } }
+                foreach d $cap_drives { lappend plan cap $d [dict get $cap_condition load] }
+                foreach {role d l} $plan {
+                    lappend out [dict create id p$n cell $c pin $pin out $o role $role \
+                                     sides [lindex $sens 0] drive $d load $l]
+                    incr n
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# Edge times (ns): input rising edge at the chain's source at t_edge, falling
+# one window later; the run ends at the second window's end.
+proc ::iffy::bench::edges {} {
+    variable t_edge; variable window
+    return [list r $t_edge f [expr {$t_edge + $window}]]
+}
+
+# Write the deck of CELLS at CORNER into DIR; NETS: cell -> extracted netlist.
+# Returns {deck PATH points {...} statics {...}}; statics are
+#   {id sN cell C state {..}}
+proc ::iffy::bench::deck {dir name cells corner nets} {
+    variable driver; variable driver_stages; variable source_ramp; variable window
+    variable tstep; variable tmax; variable options; variable cq; variable rq
+    set vdd [::iffy::tpl::corner $corner vdd]
+    set temp [::iffy::tpl::corner $corner temp]
+    set section [::iffy::tpl::corner $corner section]
+    set models [::iffy::kit::path $::iffy::tpl::model_file]
+    set half [format %.6g [expr {$vdd / 2.0}]]
+    set lo [format %.6g [expr {0.2 * $vdd}]]; set hi [format %.6g [expr {0.8 * $vdd}]]
+    # the driver: one input, one output, inverting or not (its own function)
+    set din [::iffy::catalog::get $driver inputs]; set dout [::iffy::catalog::get $driver outputs]
+    if {[llength $din] != 1 || [llength $dout] != 1} { error "bench driver $driver must have one input and one output" }
+    set dfn [dict get [::iffy::catalog::get $driver function] $dout]
+    set dinv [expr {[evaluate $dfn [list $din 1]] == 0}]
+    # the source's polarity such that the pin rises on the first edge
+    set flip [expr {$dinv && ($driver_stages % 2)}]
+    set v0 [expr {$flip ? $vdd : 0}]; set v1 [expr {$flip ? 0 : $vdd}]
+    set e [edges]
+    set tr [dict get $e r]; set tf [dict get $e f]
+    set tend [expr {$tf + $window + 0.1}]
+
+    set s "* iffy-taps bench: [join $cells {, }] at $corner ($vdd V, $temp C)\n"
+    append s "* written by lib/bench.tcl; models by the kit's own route\n"
+    append s ".lib $models $section\n"
+    foreach c [lsort -unique [concat $cells $driver]] { append s ".include [dict get $nets $c]\n" }
+    append s ".temp $temp\n"
+    append s "vdrv vdrv 0 $vdd\nvhigh high 0 $vdd\n"
+    append s "vsrc src 0 pwl(0 $v0 [ns $tr] $v0 [ns [expr {$tr + $source_ramp}]] $v1 [ns $tf] $v1 [ns [expr {$tf + $source_ramp}]] $v0)\n"
+    set points [points $cells]
+    set meas {}
+    foreach p $points {
+        dict with p {
+            # the driver chain, and the drive's extra load on its last net
+            set prev src
+            for {set k 1} {$k <= $driver_stages} {incr k} {
+                set node [expr {$k == $driver_stages ? "${id}_drv" : "${id}_c$k"}]
+                append s [instance x${id}_d$k [dict get $nets $driver] $driver vdrv [dict create $din $prev $dout $node]]\n
+                set prev $node
+            }
+            if {$drive > 0} { append s "c${id}_drv ${id}_drv 0 [format %.6gp $drive]\n" }
+            # the ammeter into the DUT pin, and its charge integrator
+            append s "vam_$id ${id}_drv ${id}_in 0\n"
+            append s "f${id}_q 0 ${id}_q vam_$id 1\nc${id}_q ${id}_q 0 $cq\nr${id}_q ${id}_q 0 $rq\n"
+            # the DUT on its own supply
+            append s "vdd_$id ${id}_vdd 0 $vdd\n"
+            set nodes [dict create $pin ${id}_in]
+            dict for {sp sv} $sides { dict set nodes $sp [expr {$sv ? "high" : 0}] }
+            foreach o [::iffy::catalog::get $cell outputs] {
+                dict set nodes $o ${id}_[string tolower $o]
+                append s "cl_${id}_[string tolower $o] ${id}_[string tolower $o] 0 [format %.6gp $load]\n"
+            }
+            append s [instance x${id}_dut [dict get $nets $cell] $cell ${id}_vdd $nodes]\n
+            set y ${id}_[string tolower $out]
+            foreach {ed t0} [list r $tr f $tf] {
+                set td [ns $t0]; set t1 [ns [expr {$t0 + $window}]]
+                set m ${id}_$ed
+                lappend meas \
+                    "${m}_slew trig v(${id}_in) val=$lo cross=1 td=$td targ v(${id}_in) val=$hi cross=1 td=$td" \
+                    "${m}_delay trig v(${id}_in) val=$half cross=1 td=$td targ v($y) val=$half cross=1 td=$td" \
+                    "${m}_trans trig v($y) val=$lo cross=1 td=$td targ v($y) val=$hi cross=1 td=$td" \
+                    "${m}_in0 find v(${id}_in) at=$td" "${m}_in1 find v(${id}_in) at=$t1" \
+                    "${m}_out0 find v($y) at=$td" "${m}_out1 find v($y) at=$t1" \
+                    "${m}_supply integ i(vdd_$id) from=$td to=$t1" \
+                    "${m}_q0 find v(${id}_q) at=$td" \
+                    "${m}_q50 find v(${id}_q) when v(${id}_in)=$half cross=1 td=$td"
+            }
+        }
+    }
+    # static copies: every input state of every cell
+    set statics {}
+    set n 0
+    foreach c $cells {
+        foreach st [states $c] {
+            set id s$n; incr n
+            lappend statics [dict create id $id cell $c state $st]
+            append s "vdd_$id ${id}_vdd 0 $vdd\n"
+            set nodes {}
+            dict for {p v} $st { dict set nodes $p [expr {$v ? "high" : 0}] }
+            foreach o [::iffy::catalog::get $c outputs] { dict set nodes $o ${id}_[string tolower $o] }
+            append s [instance x${id}_dut [dict get $nets $c] $c ${id}_vdd $nodes]\n
+            lappend meas "${id}_supply avg i(vdd_$id) from=0 to=[ns $tend]"
+            foreach o [::iffy::catalog::get $c outputs] {
+                lappend meas "${id}_[string tolower $o] find v(${id}_[string tolower $o]) at=[ns $tend]"
+            }
+        }
+    }
+    append s ".options $options\n"
+    append s ".tran $tstep [ns $tend] 0 $tmax\n"
+    foreach m $meas { append s ".meas tran $m\n" }
+    append s ".end\n"
+    set path [file join $dir $name.sp]
+    ::iffy::kit::write_file $path $s
+    return [dict create deck $path points $points statics $statics vdd $vdd]
+}
+
+# The measure results in an ngspice log: {name value ...}; names lower case.
+# A measure that failed ("... failed!") is absent.
+proc ::iffy::bench::read_meas {log} {
+    set out {}
+    foreach line [split [::iffy::kit::read_file $log] \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> k v] && [string is double -strict $v]} {
+            dict set out [string tolower $k] $v
+        }
+    }
+    return $out
+}
+
+proc ::iffy::bench::m {meas name what} {
+    set name [string tolower $name]
+    if {![dict exists $meas $name]} { error "bench: ngspice measured no $name ($what): the measurement failed" }
+    return [dict get $meas $name]
+}
+
+# --- simulation ------------------------------------------------------------------
+# Simulate CORNERS: extraction once, the decks (one per corner and group of
+# cells) side by side through ::iffy::kit::parallel. Returns and keeps
+#   corner -> {vdd V seconds S points {..results..} statics {..}}
+proc ::iffy::bench::simulate {corners} {
+    variable measured; variable driver; variable cells_per_deck
+    set cells [::iffy::catalog::logic]
+    set xdir [::iffy::kit::rundir bench_extract]
+    set nets {}
+    foreach c [lsort -unique [concat $cells $driver]] {
+        set full [::iffy::catalog::full $c]
+        dict set nets $c [::iffy::lvs::extract $xdir [list load $full] $full]
+    }
+    set jobs {}; set decks {}
+    foreach corner $corners {
+        for {set i 0} {$i < [llength $cells]} {incr i $cells_per_deck} {
+            set group [lrange $cells $i [expr {$i + $cells_per_deck - 1}]]
+            set name bench_${corner}_[expr {$i / $cells_per_deck}]
+            set dir [::iffy::kit::rundir $name]
+            ::iffy::kit::spiceinit $dir
+            set d [deck $dir $name $group $corner $nets]
+            dict set d corner $corner
+            dict set d log [file join $dir $name.log]
+            lappend decks $d
+            lappend jobs [list $dir [dict get $d log] ngspice -b [dict get $d deck]]
+        }
+    }
+    set t0 [clock milliseconds]
+    set codes [::iffy::kit::parallel $jobs]
+    set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set out {}
+    foreach corner $corners { dict set out $corner [dict create points {} statics {} seconds $seconds processes 0] }
+    foreach d $decks rc $codes {
+        set corner [dict get $d corner]
+        dict set out $corner processes [expr {[dict get $out $corner processes] + 1}]
+        if {$rc != 0} { error "bench: ngspice exited $rc on [dict get $d deck], see [dict get $d log]" }
+        set meas [read_meas [dict get $d log]]
+        set r [results $d $meas]
+        dict set out $corner vdd [dict get $d vdd]
+        dict set out $corner points [concat [dict get $out $corner points] [dict get $r points]]
+        dict set out $corner statics [concat [dict get $out $corner statics] [dict get $r statics]]
+    }
+    dict for {corner r} $out { dict set measured $corner $r }
+    return $out
+}
+
+# Results of one deck from its measures: per point and edge the figures in
+# Liberty units (ns, pF, pJ), and the direction the output moved.
+proc ::iffy::bench::results {d meas} {
+    variable settle_frac; variable cq
+    set vdd [dict get $d vdd]
+    set points {}
+    foreach p [dict get $d points] {
+        set id [dict get $p id]
+        set load [dict get $p load]
+        set where "[dict get $p cell] [dict get $p pin]->[dict get $p out] $id"
+        foreach ed {r f} {
+            set x ${id}_$ed
+            foreach k {slew delay trans in0 in1 out0 out1 supply q0 q50} {
+                set $k [m $meas ${x}_$k "$where edge $ed"]
+            }
+            # the input must have swung rail to rail, the output must start
+            # and end the window settled at a rail
+            set from [expr {$ed eq "r" ? 0 : $vdd}]; set to [expr {$ed eq "r" ? $vdd : 0}]
+            if {abs($in0 - $from) > $settle_frac * $vdd || abs($in1 - $to) > $settle_frac * $vdd} {
+                error "bench: $where: the input went from $in0 to $in1 V on edge $ed"
+            }
+            foreach v [list $out0 $out1] {
+                if {min(abs($v), abs($vdd - $v)) > $settle_frac * $vdd} {
+                    error "bench: $where: output at $v V at a window's edge ($ed): not settled, lengthen the window"
+                }
+            }
+            # the charge into the pin up to its 50% point: positive on a rising
+            # edge, negative on a falling one
+            set q [expr {($q50 - $q0) * $cq * ($ed eq "r" ? 1 : -1)}]
+            if {$q <= 0} { error "bench: $where: the pin took a charge of the wrong sign on edge $ed" }
+            set dir [expr {$out1 > $out0 ? "rise" : "fall"}]
+            set e [dict create dir $dir slew [expr {abs($slew) * 1e9}] \
+                       delay [expr {$delay * 1e9}] trans [expr {abs($trans) * 1e9}] \
+                       energy [expr {-$supply * $vdd * 1e12 - 0.5 * $load * $vdd * $vdd}] \
+                       cap [expr {$q / (0.5 * $vdd) * 1e12}]]
+            dict set p $ed $e
+        }
+        lappend points $p
+    }
+    set statics {}
+    foreach s [dict get $d statics] {
+        set id [dict get $s id]
+        set where "[dict get $s cell] [state_name [dict get $s state]]"
+        dict set s leakage [expr {-[m $meas ${id}_supply "leakage of $where"] * $vdd * 1e9}]
+        set lv {}
+        foreach o [::iffy::catalog::get [dict get $s cell] outputs] {
+            set v [m $meas ${id}_[string tolower $o] "level of $where"]
+            if {min($v, $vdd - $v) > 0.1 * $vdd} { error "bench: $where: output $o at $v V is no logic level" }
+            dict set lv $o [list [expr {$v > $vdd / 2.0 ? 1 : 0}] $v]
+        }
+        dict set s levels $lv
+        lappend statics $s
+    }
+    return [dict create points $points statics $statics]
+}
+
+# --- the Liberty file under test --------------------------------------------------
+# Figures of FILE (a Liberty file) the bench checks, read with the project's
+# parser (::iffy::liberty::read) into
+#   {header {..} cells {FULL {inputs {PIN {rise_capacitance .. fall_capacitance .. capacitance ..}}
+#     outputs {OUT {function F arcs {PIN {timing_sense S tables {cell_rise T ...}}}}}
+#     leakage {{when W value V} ...} cell_leakage_power V}}}
+# with each table T = {index_1 {..} index_2 {..} values {{row} ..}} (rows per slew).
+proc ::iffy::bench::numbers {s} {
+    set out {}
+    foreach x [split $s ,] {
+        set x [string trim $x]
+        if {![string is double -strict $x]} { error "not a number in a Liberty table: '$x'" }
+        lappend out $x
+    }
+    return $out
+}
+
+# A simple attribute of group G; DEFAULT (if given) when it is absent.
+proc ::iffy::bench::group_attr {g name args} {
+    foreach it [lindex $g 2] {
+        if {[lindex $it 0] eq "attr" && [lindex $it 1] eq $name} { return [lindex $it 2] }
+    }
+    if {[llength $args]} { return [lindex $args 0] }
+    error "no $name in [lindex $g 0] ([lindex $g 1 0])"
+}
+
+proc ::iffy::bench::groups {g type} {
+    set out {}
+    foreach it [lindex $g 2] {
+        if {[lindex $it 0] eq "group" && [lindex $it 1] eq $type} { lappend out [lrange $it 1 end] }
+    }
+    return $out
+}
+
+proc ::iffy::bench::complex_attr {g name} {
+    foreach it [lindex $g 2] {
+        if {[lindex $it 0] eq "cattr" && [lindex $it 1] eq $name} { return [lindex $it 2] }
+    }
+    return {}
+}
+
+# A table group: its own index_1/index_2, else its template's.
+proc ::iffy::bench::table_of {lib tab} {
+    set tpl [lindex $tab 1 0]
+    set idx {}
+    foreach k {index_1 index_2} {
+        set v [complex_attr $tab $k]
+        if {![llength $v]} {
+            foreach tt {lu_table_template power_lut_template} {
+                foreach t [groups $lib $tt] {
+                    if {[lindex $t 1 0] eq $tpl} { set v [complex_attr $t $k] }
+                }
+            }
+        }
+        if {![llength $v]} { error "table [lindex $tab 0] ($tpl) has no $k" }
+        dict set idx $k [numbers [lindex $v 0]]
+    }
+    set rows {}
+    foreach r [complex_attr $tab values] { lappend rows [numbers $r] }
+    if {[llength $rows] != [llength [dict get $idx index_1]]} { error "table [lindex $tab 0]: [llength $rows] rows for [llength [dict get $idx index_1]] slews" }
+    foreach r $rows {
+        if {[llength $r] != [llength [dict get $idx index_2]]} { error "table [lindex $tab 0]: a row of [llength $r] for [llength [dict get $idx index_2]] loads" }
+    }
+    return [dict create index_1 [dict get $idx index_1] index_2 [dict get $idx index_2] values $rows]
+}
+
+proc ::iffy::bench::liberty_figures {file} {
+    set lib [::iffy::liberty::read $file]
+    set h {}
+    foreach k {time_unit voltage_unit leakage_power_unit nom_voltage nom_temperature
+               input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+               slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall} {
+        dict set h $k [group_attr $lib $k]
+    }
+    dict set h capacitive_load_unit [complex_attr $lib capacitive_load_unit]
+    set cells {}
+    foreach cg [groups $lib cell] {
+        set full [lindex $cg 1 0]
+        set c [dict create inputs {} outputs {} leakage {}]
+        foreach lp [groups $cg leakage_power] {
+            dict lappend c leakage [dict create when [group_attr $lp when ""] value [group_attr $lp value]]
+        }
+        if {![catch {group_attr $cg cell_leakage_power} v]} { dict set c cell_leakage_power $v }
+        foreach pg [groups $cg pin] {
+            set pin [lindex $pg 1 0]
+            switch -- [group_attr $pg direction] {
+                input {
+                    set caps {}
+                    foreach k {capacitance rise_capacitance fall_capacitance} {
+                        if {![catch {group_attr $pg $k} v]} { dict set caps $k $v }
+                    }
+                    dict set c inputs $pin $caps
+                }
+                output {
+                    set o [dict create function [group_attr $pg function ""] arcs {}]
+                    foreach t [groups $pg timing] {
+                        set rel [group_attr $t related_pin]
+                        dict set o arcs $rel timing_sense [group_attr $t timing_sense]
+                        foreach k {cell_rise cell_fall rise_transition fall_transition} {
+                            foreach tab [groups $t $k] { dict set o arcs $rel tables $k [table_of $lib $tab] }
+                        }
+                    }
+                    foreach ip [groups $pg internal_power] {
+                        set rel [group_attr $ip related_pin]
+                        foreach k {rise_power fall_power} {
+                            foreach tab [groups $ip $k] { dict set o arcs $rel tables $k [table_of $lib $tab] }
+                        }
+                    }
+                    dict set c outputs $pin $o
+                }
+            }
+        }
+        dict set cells $full $c
+    }
+    return [dict create header $h cells $cells]
+}
+
+# The bench's own bilinear interpolation of table T at (slew, load). The
+# bench's points lie inside every table (it raises otherwise): a figure
+# read off an extrapolated table would not test the table.
+proc ::iffy::bench::interpolate {t slew load} {
+    set xs [dict get $t index_1]; set ys [dict get $t index_2]
+    set i [bracket $xs $slew slew]; set j [bracket $ys $load load]
+    set x0 [lindex $xs $i]; set x1 [lindex $xs $i+1]
+    set y0 [lindex $ys $j]; set y1 [lindex $ys $j+1]
+    set u [expr {($slew - $x0) / double($x1 - $x0)}]
+    set w [expr {($load - $y0) / double($y1 - $y0)}]
+    set v [dict get $t values]
+    set a [lindex $v $i $j];      set b [lindex $v $i [expr {$j + 1}]]
+    set c [lindex $v [expr {$i + 1}] $j]; set d [lindex $v [expr {$i + 1}] [expr {$j + 1}]]
+    # along the load first, at both bracketing slews, then along the slew
+    set lo [expr {$a + $w * ($b - $a)}]
+    set hi [expr {$c + $w * ($d - $c)}]
+    return [expr {$lo + $u * ($hi - $lo)}]
+}
+
+# Index k of the segment [xs(k), xs(k+1)] holding x.
+proc ::iffy::bench::bracket {xs x what} {
+    set n [llength $xs]
+    if {$n < 2} { error "a table needs two $what indices" }
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "bench $what $x lies outside the table ([lindex $xs 0]..[lindex $xs end]): move the bench's points"
+    }
+    for {set k 0} {$k < $n - 2} {incr k} {
+        if {$x <= [lindex $xs $k+1]} { return $k }
+    }
+    return [expr {$n - 2}]
+}
+
+# --- verdicts -------------------------------------------------------------------------
+# Which tolerance each Liberty entry the bench checks is held to.
+namespace eval ::iffy::bench {
+    variable kind_of {
+        cell_rise delay            cell_fall delay
+        rise_transition transition fall_transition transition
+        rise_power energy          fall_power energy
+        rise_capacitance capacitance fall_capacitance capacitance capacitance capacitance
+        leakage_power leakage      cell_leakage_power leakage
+        timing_sense sense         function function
+    }
+}
+
+# Allowed |lib - sim| for a figure SIM of KIND.
+proc ::iffy::bench::allowed {sim kind} {
+    variable tolerance
+    set t [dict get $tolerance $kind]
+    return [expr {max([dict get $t abs], [dict get $t rel] * abs($sim))}]
+}
+
+# How far LIB lies from SIM as a multiple of the allowed error (1 = on the
+# edge); "" for an exact kind or a figure that is not a number.
+proc ::iffy::bench::excess {sim lib kind} {
+    variable tolerance
+    if {[dict exists $tolerance $kind exact]} { return "" }
+    if {![string is double -strict $sim] || ![string is double -strict $lib]} { return "" }
+    return [expr {abs($lib - $sim) / [allowed $sim $kind]}]
+}
+
+# THE verdict: does the Liberty figure LIB agree with the simulated SIM?
+# Numbers within max(rel x |sim|, abs) of the kind's tolerance; timing
+# sense and function levels must be equal.
+proc ::iffy::bench::ok {sim lib kind} {
+    variable tolerance
+    if {![dict exists $tolerance $kind]} { error "no bench tolerance for '$kind'" }
+    if {[dict exists $tolerance $kind exact]} { return [expr {"$sim" eq "$lib"}] }
+    if {![string is double -strict $sim] || ![string is double -strict $lib]} { return 0 }
+    return [expr {abs($lib - $sim) <= [allowed $sim $kind]}]
+}
+
+# One row of the check: where, the figures, the verdict.
+proc ::iffy::bench::row {cell entry what slew load sim lib} {
+    variable kind_of
+    set kind [dict get $kind_of $entry]
+    return [dict create cell $cell entry $entry what $what slew $slew load $load \
+                sim $sim lib $lib kind $kind ok [ok $sim $lib $kind]]
+}
+
+# The simulated results of CORNER (simulated now, with every other CI
+# corner, if this session has none yet).
+# A simulation that failed is not tried again in the session: its error is
+# raised to every later caller.
+proc ::iffy::bench::measured {corner} {
+    variable measured; variable failure
+    if {![dict exists $measured $corner]} {
+        if {[dict exists $failure $corner]} { error "bench simulation failed earlier: [dict get $failure $corner]" }
+        set corners [lsort -unique [concat $::iffy::tpl::ci_corners $corner]]
+        if {[catch {simulate $corners} msg]} {
+            foreach c $corners { dict set failure $c $msg }
+            error $msg $::errorInfo
+        }
+    }
+    return [dict get $measured $corner]
+}
+
+# Check the Liberty FILE of CORNER against the bench's simulation. Returns
+# the rows (see row); a header the bench cannot read its figures with (units,
+# thresholds, operating point) raises.
+proc ::iffy::bench::check {file corner} {
+    variable cap_condition
+    set L [liberty_figures $file]
+    set h [dict get $L header]
+    set vdd [::iffy::tpl::corner $corner vdd]; set temp [::iffy::tpl::corner $corner temp]
+    set want [list time_unit 1ns voltage_unit 1V leakage_power_unit 1nW capacitive_load_unit {1 pf}]
+    foreach k {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall} { lappend want $k 50 }
+    foreach k {slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall} { lappend want $k 20 }
+    foreach k {slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall} { lappend want $k 80 }
+    dict for {k v} $want {
+        set got [dict get $h $k]
+        if {[string is double -strict $v] ? !([string is double -strict $got] && $got == $v) : [string tolower $got] ne [string tolower $v]} {
+            error "$file: $k is '$got', the bench measures in '$v'"
+        }
+    }
+    if {abs([dict get $h nom_voltage] - $vdd) > 1e-9 || abs([dict get $h nom_temperature] - $temp) > 1e-9} {
+        error "$file is not at corner $corner ($vdd V, $temp C)"
+    }
+    set sim [measured $corner]
+    set rows {}
+    foreach c [::iffy::catalog::logic] {
+        set full [::iffy::catalog::full $c]
+        if {![dict exists $L cells $full]} {
+            lappend rows [dict create cell $c entry cell what "in the file" sim present lib missing kind function ok 0 slew {} load {}]
+            continue
+        }
+        set lc [dict get $L cells $full]
+        # arcs: the points of this cell, by pin and output
+        set arcs {}
+        foreach p [dict get $sim points] {
+            if {[dict get $p cell] eq $c} { dict lappend arcs "[dict get $p pin] [dict get $p out]" $p }
+        }
+        dict for {arc pts} $arcs {
+            lassign $arc pin out
+            set a "$pin->$out"
+            if {![dict exists $lc outputs $out arcs $pin]} {
+                lappend rows [dict create cell $c entry timing_sense what $a sim arc lib missing kind sense ok 0 slew {} load {}]
+                continue
+            }
+            set la [dict get $lc outputs $out arcs $pin]
+            # timing sense: which way the output moved when the input rose
+            set senses {}
+            foreach p $pts {
+                set r [dict get $p r dir]; set f [dict get $p f dir]
+                lappend senses [expr {$r eq $f ? "non_unate" : ($r eq "rise" ? "positive_unate" : "negative_unate")}]
+            }
+            set senses [lsort -unique $senses]
+            set s [expr {[llength $senses] == 1 ? [lindex $senses 0] : "non_unate"}]
+            lappend rows [row $c timing_sense $a {} {} $s [dict get $la timing_sense]]
+            # tables, at every point and both edges
+            foreach p $pts {
+                foreach ed {r f} {
+                    set e [dict get $p $ed]
+                    set dir [dict get $e dir]
+                    set slew [dict get $e slew]; set load [dict get $p load]
+                    set what "$a in-[expr {$ed eq "r" ? "rise" : "fall"}] [dict get $p role] drive [dict get $p drive]"
+                    foreach {entry fig} [list cell_$dir delay ${dir}_transition trans ${dir}_power energy] {
+                        if {![dict exists $la tables $entry]} {
+                            lappend rows [row $c $entry $what $slew $load [dict get $e $fig] missing]
+                            continue
+                        }
+                        lappend rows [row $c $entry $what $slew $load [dict get $e $fig] \
+                                          [interpolate [dict get $la tables $entry] $slew $load]]
+                    }
+                }
+            }
+            # pin capacitance at the library's condition
+            set caps {}
+            foreach ed {r f} entry {rise_capacitance fall_capacitance} {
+                set xs {}
+                foreach p $pts {
+                    if {[dict get $p role] eq "cap"} { lappend xs [list [dict get $p $ed slew] [dict get $p $ed cap]] }
+                }
+                lassign [cap_at [lsort -real -index 0 $xs] [dict get $cap_condition slew] "$c $pin $entry"] sc s0 s1
+                dict set caps $entry $sc
+                set lv [expr {[dict exists $lc inputs $pin $entry] ? [dict get $lc inputs $pin $entry] : "missing"}]
+                lappend rows [row $c $entry [format "%s, from slews %.3f-%.3f" $pin $s0 $s1] \
+                                  [dict get $cap_condition slew] [dict get $cap_condition load] $sc $lv]
+            }
+            set mean [expr {([dict get $caps rise_capacitance] + [dict get $caps fall_capacitance]) / 2.0}]
+            set lv [expr {[dict exists $lc inputs $pin capacitance] ? [dict get $lc inputs $pin capacitance] : "missing"}]
+            lappend rows [row $c capacitance "$pin" [dict get $cap_condition slew] [dict get $cap_condition load] $mean $lv]
+        }
+        # leakage and function: the static copies
+        set statics {}
+        foreach s [dict get $sim statics] { if {[dict get $s cell] eq $c} { lappend statics $s } }
+        set covered {}
+        foreach lk [dict get $lc leakage] {
+            set w [dict get $lk when]
+            set hit {}
+            foreach s $statics {
+                # a leakage_power without `when` holds in every state
+                if {$w eq ""} { set v 1 } elseif {[catch {evaluate $w [dict get $s state]} v]} { set v 0 }
+                if {$v} { lappend hit $s }
+            }
+            if {[llength $hit] != 1} {
+                lappend rows [dict create cell $c entry leakage_power what "when $w" sim "[llength $hit] states" lib [dict get $lk value] kind leakage ok 0 slew {} load {}]
+                continue
+            }
+            set s [lindex $hit 0]
+            lappend covered [state_name [dict get $s state]]
+            lappend rows [row $c leakage_power "when $w" {} {} [dict get $s leakage] [dict get $lk value]]
+        }
+        set sum 0.0
+        foreach s $statics {
+            set sum [expr {$sum + [dict get $s leakage]}]
+            set n [state_name [dict get $s state]]
+            if {$n ni $covered} {
+                lappend rows [dict create cell $c entry leakage_power what "when $n" sim [dict get $s leakage] lib missing kind leakage ok 0 slew {} load {}]
+            }
+        }
+        set lv [expr {[dict exists $lc cell_leakage_power] ? [dict get $lc cell_leakage_power] : "missing"}]
+        lappend rows [row $c cell_leakage_power "mean of [llength $statics] states" {} {} [expr {$sum / [llength $statics]}] $lv]
+        foreach out [::iffy::catalog::get $c outputs] {
+            set fn [expr {[dict exists $lc outputs $out function] ? [dict get $lc outputs $out function] : ""}]
+            foreach s $statics {
+                set level [lindex [dict get $s levels $out] 0]
+                if {$fn eq "" || [catch {evaluate $fn [dict get $s state]} lib]} { set lib "unreadable '$fn'" }
+                lappend rows [row $c function "$out at [state_name [dict get $s state]]" {} {} $level $lib]
+            }
+        }
+    }
+    return $rows
+}
+
+# Capacitance at slew X from XS = {{slew cap} ...} (sorted by slew): linear
+# between the two measured strengths that bracket X. Returns {cap s0 s1}.
+proc ::iffy::bench::cap_at {xs x what} {
+    for {set k 0} {$k < [llength $xs] - 1} {incr k} {
+        lassign [lindex $xs $k] s0 c0
+        lassign [lindex $xs $k+1] s1 c1
+        if {$s0 <= $x && $x <= $s1} {
+            return [list [expr {$c0 + ($x - $s0) / ($s1 - $s0) * ($c1 - $c0)}] $s0 $s1]
+        }
+    }
+    error "bench: $what: the capacitance drives' slews ([join [lmap p $xs {format %.3f [lindex $p 0]}] {, }] ns) do not bracket $x ns: widen cap_drives"
+}
+
+# The rows as lines a reader can follow: per point what was measured, the
+# Liberty figure at that point, the error and its share of the tolerance.
+proc ::iffy::bench::format_row {corner r} {
+    variable tolerance
+    dict with r {
+        set at ""
+        if {$slew ne ""} { set at [format "slew %.4f ns load %.4f pF" $slew $load] }
+        set x [excess $sim $lib $kind]
+        if {$x ne ""} {
+            set unit [dict get $tolerance $kind unit]
+            set err [expr {$lib - $sim}]
+            set pct [expr {$sim != 0 ? [format %+.2f%% [expr {100.0 * $err / abs($sim)}]] : "-"}]
+            set fig [format "sim %.6g %s Liberty %.6g: %+.3g %s (%s, %.2f of tolerance)" $sim $unit $lib $err $unit $pct $x]
+        } else {
+            set fig "sim $sim Liberty $lib"
+        }
+        return [format "%s %-4s %-6s %-18s %-34s %-30s %s" [expr {$ok ? "ok  " : "FAIL"}] $corner $cell $entry $what $at $fig]
+    }
+}
