@@ -41,6 +41,7 @@ pitch 27. The test runner counts a test that meets no kit as failed, never as pa
 | `cells/<cell>.spice` | one hand-written schematic per cell (X-instances of sky130_fd_pr devices) |
 | `lib/drc.tcl`, `lib/lvs.tcl` | Magic DRC in both styles; extraction with coupling caps and Netgen |
 | `lib/char.tcl`, `lib/liberty.tcl`, `lib/views.tcl` | characterization (one ngspice session per corner), Liberty writer/reader, Verilog from Liberty, vector checks |
+| `lib/bench.tcl` | the bench: every Liberty entry type against ngspice, independent of characterization; its tolerances (`::iffy::bench::tolerance`) |
 | `lib/lef.tcl`, `lib/klayout.tcl`, `lib/klayout/checks.py` | the library LEF; the kit's KLayout deck, XOR against the kit's cells, LEF pins on their shapes |
 | `lib/rowcheck.tcl` | the tap policy on placed rows, and the tightness row behind `reports/tap_pitch.md` |
 | `lib/route.tcl`, `lib/ring.tcl`, `platform/` | the ring through OpenROAD-flow-scripts on the project's own platform, and its sign-off |
@@ -94,6 +95,22 @@ one per job, so parallel jobs never share one).
   full 0 on the flattened block, the kit's KLayout deck 0, Netgen LVS of the Magic extraction
   against the flow's netlist, and the period predicted from the Liberty tables (with the extracted
   wire loads) against ngspice on the extraction within 5% at tt and ss.
+- **The bench** (`lib/bench.tcl`, `tests/65_bench.tcl`) holds every committed Liberty entry type
+  against a simulation that shares nothing with characterization but the sign-off extraction: its
+  own deck (the kit's `.lib ... sky130.lib.spice <section>`, `.meas` statements), each cell's pin
+  driven by a real gate (a PWL source into two of our extracted inv_2, extra capacitance on the pin
+  net for slow edges, within the driver's max_capacitance), the slew that arrives at the pin
+  measured there, a known capacitor as load, a supply and a 0 V ammeter per DUT. Per arc 9 grid
+  points off the table's indices (3 drives x 3 loads) and 4 at the pin-capacitance condition
+  (0.15 ns, 0.008 pF), both edges; every figure read from the committed file at the measured slew
+  and load by the bench's own bilinear interpolation. Checked: cell_rise/fall,
+  rise/fall_transition, rise/fall_power, rise/fall and mean pin capacitance, leakage per state and
+  its mean, timing_sense, and the function in every input state (the bench's own evaluator). One
+  verdict, `::iffy::bench::ok sim lib kind`, with one tolerance per kind and its reason; delays
+  at the mission's max(5%, 2 ps). Planted into copies, every figure x2 and x0.5, the four
+  rise/fall swaps, a swapped timing sense, a wrong function and two minimums written for
+  maximums must each fail it, in the entry planted. Both corners simulate side by side in about
+  20 s.
 - **Planted faults**, each on a copy: a li1 spacing cut in inv_2 (DRC), inv_2's only input contact
   removed (LVS), buf_2's inner node cut (LVS), a LEF pin moved off its shape (LEF check), a
   Liberty delay halved (re-simulation), an uncontacted tap (full DRC: nwell.4 and LU.3), the taps
