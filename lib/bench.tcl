@@ -83,7 +83,7 @@ namespace eval ::iffy::bench {
         transition {rel 0.07 abs 0.002 unit ns
             why "worst measured 4.9% tt and 4.5% ss, for the same reasons as the delays (slew interpolation about 2%, the rest the edge's shape); 7% keeps 1.4x margin and still lies far inside a factor of 2 and the rise/fall gap. The 2 ps floor is the delay's: at the fastest edges (16-20 ps) the bench's own time step is good to 0.55 ps"}
         energy {rel 0.04 abs 0.0005 unit pJ
-            why "worst measured 1.8% where |E| > 5 fJ and 0.18 fJ absolute near zero (fall_power crosses zero, where only a floor can compare); the windows over which bench and characterization integrate the supply differ, and leakage over a 5 ns window is up to 0.09 fJ at ss. 4% and 0.5 fJ are twice and about three times the worst"}
+            why "worst measured 1.4% where |E| > 5 fJ and 0.18 fJ absolute near zero (fall_power crosses zero, where only a floor can compare); the windows over which bench and characterization integrate the supply differ, and leakage over a 5 ns window is up to 0.09 fJ at ss. 4% and 0.5 fJ are about three times the worst, and far inside a factor of 2 and the rise/fall gap"}
         capacitance {rel 0.01 abs 0 unit pF
             why "worst measured 0.19% at the library's condition; the bench's pin charge is good to 0.04% of a 1 ps run. 1% is 5x the worst and under half the smallest rise/fall gap of the library (buf_2 at ss, 2.3%), so a swap is caught. No floor: a pin's capacitance is never near zero"}
         leakage {rel 0.01 abs 0.0001 unit nW
@@ -374,6 +374,44 @@ proc ::iffy::bench::deck {dir name cells corner nets} {
     return [dict create deck $path points $points statics $statics vdd $vdd]
 }
 
+# The extracted netlist NET with each subcircuit's element lines in one
+# order (sorted by their nodes and values, then names), written beside it as
+# *.canonical.spice. Magic writes the same elements in an order that changes
+# from run to run; ngspice's step control then lands on other time points,
+# and bench figures moved by up to 0.3% between identical runs. The circuit
+# is unchanged; only its order is fixed.
+proc ::iffy::bench::canonical {net} {
+    set lines {}
+    foreach l [split [::iffy::kit::read_file $net] \n] {
+        if {[string match +* $l] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else {
+            lappend lines $l
+        }
+    }
+    set out {}; set body {}; set inside 0
+    foreach l $lines {
+        set w [string tolower [lindex $l 0]]
+        if {$w eq ".subckt"} { set inside 1; lappend out $l; set body {}; continue }
+        if {$w eq ".ends"} {
+            set inside 0
+            lappend out {*}[lsort -command [list apply {{a b} {
+                set c [string compare [lrange $a 1 end] [lrange $b 1 end]]
+                expr {$c != 0 ? $c : [string compare [lindex $a 0] [lindex $b 0]]}
+            }}] $body] $l
+            continue
+        }
+        if {$inside} {
+            if {[string trim $l] ne "" && ![string match {\**} [string trim $l]]} { lappend body $l }
+        } else {
+            lappend out $l
+        }
+    }
+    set path [file rootname $net].canonical.spice
+    ::iffy::kit::write_file $path [join $out \n]\n
+    return $path
+}
+
 # The measure results in an ngspice log: {name value ...}; names lower case.
 # A measure that failed ("... failed!") is absent.
 proc ::iffy::bench::read_meas {log} {
@@ -403,7 +441,7 @@ proc ::iffy::bench::simulate {corners} {
     set nets {}
     foreach c [lsort -unique [concat $cells $driver]] {
         set full [::iffy::catalog::full $c]
-        dict set nets $c [::iffy::lvs::extract $xdir [list load $full] $full]
+        dict set nets $c [canonical [::iffy::lvs::extract $xdir [list load $full] $full]]
     }
     set jobs {}; set decks {}
     foreach corner $corners {
