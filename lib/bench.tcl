@@ -629,7 +629,7 @@ proc ::iffy::bench::liberty_figures {file} {
                     set o [dict create function [group_attr $pg function ""] arcs {}]
                     foreach t [groups $pg timing] {
                         set rel [group_attr $t related_pin]
-                        dict set o arcs $rel timing_sense [group_attr $t timing_sense]
+                        dict set o arcs $rel timing_sense [group_attr $t timing_sense missing]
                         foreach k {cell_rise cell_fall rise_transition fall_transition} {
                             foreach tab [groups $t $k] { dict set o arcs $rel tables $k [table_of $lib $tab] }
                         }
