@@ -130,6 +130,26 @@ case spec_tolerances {
     assert {$::iffy::ring::cap_tolerance == [::iffy::spec::get block_cap_pct] / 100.0} "block capacitance per net 1%"
 }
 
+case spec_bench_tolerances {
+    # the bench's verdicts (lib/bench.tcl): delays at the mission's re-simulation
+    # figure, every other kind at its spec row; every kind pinned, none unlisted
+    set T $::iffy::bench::tolerance
+    set want [list \
+        delay       [::iffy::spec::get resim_pct]             [expr {[::iffy::spec::get resim_floor_ps] / 1000.0}] ns \
+        transition  [::iffy::spec::get bench_transition_pct]  [expr {[::iffy::spec::get bench_transition_floor_ps] / 1000.0}] ns \
+        energy      [::iffy::spec::get bench_energy_pct]      [expr {[::iffy::spec::get bench_energy_floor_fj] / 1000.0}] pJ \
+        capacitance [::iffy::spec::get bench_capacitance_pct] 0 pF \
+        leakage     [::iffy::spec::get bench_leakage_pct]     [expr {[::iffy::spec::get bench_leakage_floor_pw] / 1000.0}] nW]
+    foreach {kind pct floor unit} $want {
+        set t [dict get $T $kind]
+        assert {abs([dict get $t rel] - $pct / 100.0) < 1e-12} "bench $kind: [dict get $t rel] is $pct%"
+        assert {abs([dict get $t abs] - $floor) < 1e-12 && [dict get $t unit] eq $unit} "bench $kind floor: [dict get $t abs] [dict get $t unit] is $floor $unit"
+    }
+    foreach kind {sense function} { assert {[dict get $T $kind exact] == 1} "bench $kind is exact" }
+    set kinds [concat [lmap {k p f u} $want {set k}] sense function]
+    assert {[lsort [dict keys $T]] eq [lsort $kinds]} "no bench kind without a spec row: [dict keys $T]"
+}
+
 case spec_liberty_headers {
     foreach corner $::iffy::tpl::ci_corners {
         set f [::iffy::views::liberty $corner]

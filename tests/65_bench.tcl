@@ -88,8 +88,8 @@ case bench_tolerance_delay_is_mission {
     # the mission: a delay re-simulates within 5% or 2 ps of its table,
     # whichever is larger. Loosening either number must fail here.
     set t [dict get $::iffy::bench::tolerance delay]
-    assert {[dict get $t rel] == 0.05} "delay tolerance is 5% (is [dict get $t rel])"
-    assert {[dict get $t abs] == 0.002 && [dict get $t unit] eq "ns"} "delay floor is 2 ps (is [dict get $t abs] [dict get $t unit])"
+    assert {[dict get $t rel] == [::iffy::spec::get resim_pct] / 100.0} "delay tolerance is the spec's 5% (is [dict get $t rel])"
+    assert {abs([dict get $t abs] - [::iffy::spec::get resim_floor_ps] / 1000.0) < 1e-12 && [dict get $t unit] eq "ns"} "delay floor is the spec's 2 ps (is [dict get $t abs] [dict get $t unit])"
     foreach e {cell_rise cell_fall} {
         assert {[dict get $::iffy::bench::kind_of $e] eq "delay"} "$e is held to the delay tolerance"
     }
