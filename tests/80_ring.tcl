@@ -127,20 +127,21 @@ case ring_caps_fault_hierarchical_netlist {
 }
 
 case ring_caps_fault_one_net_short {
-    # one loop net's capacitance cut in a copy: by 2% and by 1.1% (just past
-    # the 1% limit) the comparison fails, by 0.9% it passes
+    # one loop net's capacitance changed in a copy: cut by 2% and by 1.1%,
+    # or raised by 1.1% (just past the 1% limit on either side), the
+    # comparison fails; cut or raised by 0.9% it passes
     set s [::iffy::test::ring::signoff]
     set top [dict get $s run top]
     set net [lindex [::iffy::test::ring::loop_nets] 0]
     set dir [::iffy::kit::rundir ${top}_capfault]
-    foreach {frac want} {0.02 0 0.011 0 0.009 1} {
+    foreach {frac want} {0.02 0 0.011 0 0.009 1 -0.011 0 -0.009 1} {
         set copy [file join $dir [format "%s_short_%.4f.spice" $top $frac]]
         ::iffy::ring::cap_dropped [dict get $s netlist] $top $net $frac VGND $copy
         set c [::iffy::test::ring::caps $copy]
         set row [lsearch -inline -index 0 [dict get $c nets] $net]
-        puts [format "    %s short by %.2f%%: %+.3f%% vs flat -> %s" $net [expr {$frac * 100}] \
+        puts [format "    %s changed by %+.2f%%: %+.3f%% vs flat -> %s" $net [expr {-$frac * 100}] \
                   [expr {[lindex $row 3] * 100}] [expr {[dict get $c ok] ? "pass" : "fail"}]]
-        assert {[dict get $c ok] == $want} "$net short by [expr {$frac * 100}]%: ok [dict get $c ok], expected $want"
+        assert {[dict get $c ok] == $want} "$net changed by [expr {-$frac * 100}]%: ok [dict get $c ok], expected $want"
     }
 }
 

@@ -73,13 +73,17 @@ one per job, so parallel jobs never share one).
   LU.2 and LU.3 in the full style. licon.16 cannot fire in Magic's tech file (its layer is grown
   from every tap, contacted or not), so an uncontacted tap is caught through nwell.4 and LU.3; a
   planted fault proves it. The kit's KLayout deck (`sky130A_mr.drc`, feol, beol and offgrid on)
-  checks the same assemblies from GDS, implants included.
+  checks the same assemblies from GDS, implants included. The totals `drc` prints are Magic's
+  `drc count total` (error tiles, every rule's areas merged); the per-rule lines under them count
+  the boxes `drc listall why` gives, which overlap, and say so.
 - **Abutment array**: four rows sharing rails (N, FS, FN, S), each a sequence in which every
   ordered pair of cells stands side by side, taps at both ends.
 - **LVS** extracts with every coupling capacitance (`ext2spice cthresh 0`) and compares with the
   hand-written schematic in Netgen (the kit's setup plus `ignore class c`: parasitic capacitors are
-  wiring, not schematic devices). Netgen exits 0 on every outcome, so the verdict is read from its
-  report: a unique match with no property or pin errors. Taps and fill, which have no devices, are
+  wiring, not schematic devices; and W and L held to the template's 5e-5, where the kit's 1% would
+  let a finger one 5 nm grid step off pass). Netgen exits 0 on every outcome, so the verdict is read
+  from its report: a unique match with no property or pin errors; a setup it could not read is a
+  tool failure. Taps and fill, which have no devices, are
   checked for the supplies: a row [tap inv_2] (and [tap fill_1 inv_2]) labelled only on the tap's
   rails must extract with inv_2's VPB on VPWR and VNB on VGND.
 - **Tap pitch**: the template derives the largest tap pitch in sites from the 15.0 um LU limit and
@@ -92,11 +96,13 @@ one per job, so parallel jobs never share one).
   our own inv_2 (captured in the same session), stretched to each slew index; a pin's capacitance is
   the charge it takes up to its edge's 50% point over VDD/2, the load a driver has seen by the time
   its delay is measured. (With linear ramps and whole-swing pin charge the ring prediction missed
-  ngspice by 5.4% at ss; with both it agrees within 0.3%.) CI re-characterizes tt and ss and holds every committed figure within 1%
-  (or 0.5 ps); OpenSTA and yosys-abc must read each file with no warning or error; one arc per cell
-  is re-simulated at a grid point and off the grid within 5% or 2 ps; the Verilog model's specify
-  delays come from the tt Liberty and one vector file drives both Icarus on the model and ngspice on
-  the extracted netlists at tt and ss.
+  ngspice by 5.4% at ss; with both it agrees within 0.3%.) CI re-characterizes tt and ss and holds
+  every committed figure within 1% (or 0.5 ps for times, 1e-5 pJ for energies, which cross zero);
+  OpenSTA and yosys-abc must read each file with no warning or error; the Verilog model's specify
+  delays come from the tt Liberty (at ss, a model generated from the ss Liberty) and one vector file
+  drives both Icarus on the model and ngspice on the extracted netlists at tt and ss, each output
+  sampled at 0.75 and 1.35 times its arc's table delay and when settled, so a model whose delays are
+  off by a factor outside that window disagrees.
 - **XOR**: diff, poly, li1 and met1 of every cell against every same-size cell of
   sky130_fd_sc_hd (kit) and sky130_fd_sc_hs (the flow's platform), in four orientations; none may
   be equal. Our cells are one row of 3.33 um, so no hd cell (2.72 um) is ever the same size; the
@@ -107,7 +113,13 @@ one per job, so parallel jobs never share one).
   off: the loop keeps exactly N stages, every row passes the tap-pitch check, Magic DRC fast and
   full 0 on the flattened block, the kit's KLayout deck 0, Netgen LVS of the Magic extraction
   against the flow's netlist, and the period predicted from the Liberty tables (with the extracted
-  wire loads) against ngspice on the extraction within 5% at tt and ss.
+  wire loads) against ngspice on the extraction within 5% at tt and ss (`ring::period_ok`). The
+  netlist behind LVS, the prediction and ngspice keeps every capacitance: Magic's hierarchical
+  netlist drops the parasitics of device-less subcells (the router's vias, the taps) and the
+  neighbours' effect on unrouted cell nodes (the ring's nets lost 10-18%), so its top-level
+  capacitors are taken from a flat extraction of the same GDS less the cells' own, each cell
+  staying as characterization extracted it (`lib/netcap.tcl`); every net's total is held within 1%
+  of a separate flat extraction. The route prints one line per flow stage as it goes.
 - **The bench** (`lib/bench.tcl`, `tests/65_bench.tcl`) holds every committed Liberty entry type
   against a simulation that shares nothing with characterization but the sign-off extraction: its
   own deck (the kit's `.lib ... sky130.lib.spice <section>`, `.meas` statements), each cell's pin
@@ -126,15 +138,39 @@ one per job, so parallel jobs never share one).
   20 s.
 - **Planted faults**, each on a copy: a li1 spacing cut in inv_2 (DRC), inv_2's only input contact
   removed (LVS), buf_2's inner node cut (LVS), a LEF pin moved off its shape (LEF check), a
-  Liberty delay halved (re-simulation), an uncontacted tap (full DRC: nwell.4 and LU.3), the taps
+  Liberty delay halved (the bench), an uncontacted tap (full DRC: nwell.4 and LU.3), the taps
   taken out of the routed ring (fast DRC stays 0, full reports nwell.4 and LU.2/LU.3, the
   extraction invents bulk nodes, Netgen fails; the counts with and without taps are printed), and
   one tap moved one site past the pitch (row check).
 
+## Gates
+
+Every limit lives in one place in the code, `tests/cases/spec.tcl` states it with its source, and
+`tests/15_spec.tcl` holds the two together (so loosening a limit fails CI); every gate has a case
+just past its limit on each side, which must fail, and one just inside, which must pass:
+
+| gate | limit (source) | just past (fails) / just inside (passes) |
+|---|---|---|
+| Liberty regeneration | 1% or 0.5 ps (mission); 1e-5 pJ for energies | each kind (delay, transition, energy, capacitance, leakage) x1.011 and x0.989 / x1.009 and x0.991, at tt and ss; +-0.51 ps / +-0.49 ps on a time where 1% is under the floor, and the same at the energy floor; the x1.011 cases pass at 2% |
+| the bench | delays max(5%, 2 ps) (mission); one row per other kind | x1.051 and x0.949 / x1.049 and x0.951 on real bench figures, +-2.1 ps / +-1.9 ps where the floor binds, and the same pattern for every kind; planted copies x2, x0.5, rise/fall swaps, swapped sense, wrong function, minimums for maximums |
+| structure prediction | 5% (mission) | predicted x1.051 and x0.949 / x1.049 and x0.951 of the simulated period, tt and ss |
+| block capacitance | 1% per net (issue 5) | one net 2% and 1.1% low, 1.1% high / 0.9% low and high; Magic's hierarchical netlist fails |
+| Magic DRC and the kit's deck | li.1 and li.3, 0.17 um (kit) | li1 0.165 um wide and 0.165 um apart / 0.17 um, in Magic fast and full and the deck |
+| LVS | W and L to 5e-5 (issue 5) | one finger 5 nm wider, and narrower; buf_2's A and X swapped / the cell as drawn; the one-step W passes at the kit's 1% |
+| LEF | pins on their shapes, the regenerated LEF | every signal pin moved 5 nm right, left, up, down |
+| row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
+| tap pitch in Magic | LU.2/LU.3 | one site past the pitch fires LU.2/LU.3 / the row at the pitch is clean |
+| Verilog vs ngspice | samples at 0.75 and 1.35 x the table delay | delays x2 and x0.5, an inverted function / the model as generated, tt and ss |
+| Liberty read | no warning, no error (OpenSTA, yosys-abc) | a file that only warns; a broken function |
+| no kit | nokit, a code per command | every command with PDK_ROOT unset, pointing nowhere, PDK=nokit; `make cells` without the kit draws nothing; a cell built in Magic's "minimum" tech or with no transistor fails drc, lvs and lef |
+
 ## CI
 
-`bash .ci/run` rebuilds everything from a clean `build/`, runs `make test`, prints `UNMET.md` and
-ends with `N passed, N failed`; it exits non-zero on any failure. Test files run cheap to
+`bash .ci/run` installs what the project uses beyond the EDA tools (Debian packages when missing,
+the venv), names every tool with its version and stops at once on one that is missing (PATH keeps
+no entry under a home folder), rebuilds everything from a clean `build/`, runs `make test`, prints
+`UNMET.md` and ends with `N passed, N failed`; it exits non-zero on any failure, and fails a run
+over the mission's 60 minutes. Test files run cheap to
 expensive and a failing file stops the later, more expensive ones. Jobs that can run side by side
 (KLayout decks, the two corners' ngspice sessions) take at most `nproc` (or `IFFY_JOBS`) slots;
 the flow takes at most 2 cores. Limits are counts, never seconds.
