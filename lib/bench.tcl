@@ -533,64 +533,24 @@ proc ::iffy::bench::results {d meas} {
 }
 
 # --- the Liberty file under test --------------------------------------------------
-# Figures of FILE (a Liberty file) the bench checks, read with the project's
-# parser (::iffy::liberty::read) into
-#   {header {..} cells {FULL {inputs {PIN {rise_capacitance .. fall_capacitance .. capacitance ..}}
-#     outputs {OUT {function F arcs {PIN {timing_sense S tables {cell_rise T ...}}}}}
-#     leakage {{when W value V} ...} cell_leakage_power V}}}
-# with each table T = {index_1 {..} index_2 {..} values {{row} ..}} (rows per slew).
-proc ::iffy::bench::numbers {s} {
-    set out {}
-    foreach x [split $s ,] {
-        set x [string trim $x]
-        if {![string is double -strict $x]} { error "not a number in a Liberty table: '$x'" }
-        lappend out $x
-    }
-    return $out
-}
-
-# A simple attribute of group G; DEFAULT (if given) when it is absent.
-proc ::iffy::bench::group_attr {g name args} {
-    foreach it [lindex $g 2] {
-        if {[lindex $it 0] eq "attr" && [lindex $it 1] eq $name} { return [lindex $it 2] }
-    }
-    if {[llength $args]} { return [lindex $args 0] }
-    error "no $name in [lindex $g 0] ([lindex $g 1 0])"
-}
-
-proc ::iffy::bench::groups {g type} {
-    set out {}
-    foreach it [lindex $g 2] {
-        if {[lindex $it 0] eq "group" && [lindex $it 1] eq $type} { lappend out [lrange $it 1 end] }
-    }
-    return $out
-}
-
-proc ::iffy::bench::complex_attr {g name} {
-    foreach it [lindex $g 2] {
-        if {[lindex $it 0] eq "cattr" && [lindex $it 1] eq $name} { return [lindex $it 2] }
-    }
-    return {}
-}
-
 # A table group: its own index_1/index_2, else its template's.
 proc ::iffy::bench::table_of {lib tab} {
     set tpl [lindex $tab 1 0]
     set idx {}
     foreach k {index_1 index_2} {
-        set v [complex_attr $tab $k]
+        set v [::iffy::liberty::cattr $tab $k {}]
         if {![llength $v]} {
             foreach tt {lu_table_template power_lut_template} {
-                foreach t [groups $lib $tt] {
-                    if {[lindex $t 1 0] eq $tpl} { set v [complex_attr $t $k] }
+                foreach t [::iffy::liberty::children $lib $tt] {
+                    if {[lindex $t 1 0] eq $tpl} { set v [::iffy::liberty::cattr $t $k {}] }
                 }
             }
         }
         if {![llength $v]} { error "table [lindex $tab 0] ($tpl) has no $k" }
-        dict set idx $k [numbers [lindex $v 0]]
+        dict set idx $k [::iffy::liberty::nums [lindex $v 0]]
     }
     set rows {}
-    foreach r [complex_attr $tab values] { lappend rows [numbers $r] }
+    foreach r [::iffy::liberty::cattr $tab values {}] { lappend rows [::iffy::liberty::nums $r] }
     if {[llength $rows] != [llength [dict get $idx index_1]]} { error "table [lindex $tab 0]: [llength $rows] rows for [llength [dict get $idx index_1]] slews" }
     foreach r $rows {
         if {[llength $r] != [llength [dict get $idx index_2]]} { error "table [lindex $tab 0]: a row of [llength $r] for [llength [dict get $idx index_2]] loads" }
@@ -598,46 +558,53 @@ proc ::iffy::bench::table_of {lib tab} {
     return [dict create index_1 [dict get $idx index_1] index_2 [dict get $idx index_2] values $rows]
 }
 
+# Figures of FILE (a Liberty file) the bench checks, read with the project's
+# parser (::iffy::liberty::read) into
+#   {header {..} cells {FULL {inputs {PIN {rise_capacitance .. fall_capacitance .. capacitance ..}}
+#     outputs {OUT {function F arcs {PIN {timing_sense S tables {cell_rise T ...}}}}}
+#     leakage {{when W value V} ...} cell_leakage_power V}}}
+# with each table T = {index_1 {..} index_2 {..} values {{row} ..}} (rows per slew).
+
 proc ::iffy::bench::liberty_figures {file} {
     set lib [::iffy::liberty::read $file]
     set h {}
     foreach k {time_unit voltage_unit leakage_power_unit nom_voltage nom_temperature
                input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
                slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall} {
-        dict set h $k [group_attr $lib $k]
+        dict set h $k [::iffy::liberty::attr $lib $k]
     }
-    dict set h capacitive_load_unit [complex_attr $lib capacitive_load_unit]
+    dict set h capacitive_load_unit [::iffy::liberty::cattr $lib capacitive_load_unit {}]
     set cells {}
-    foreach cg [groups $lib cell] {
+    foreach cg [::iffy::liberty::children $lib cell] {
         set full [lindex $cg 1 0]
         set c [dict create inputs {} outputs {} leakage {}]
-        foreach lp [groups $cg leakage_power] {
-            dict lappend c leakage [dict create when [group_attr $lp when ""] value [group_attr $lp value]]
+        foreach lp [::iffy::liberty::children $cg leakage_power] {
+            dict lappend c leakage [dict create when [::iffy::liberty::attr $lp when ""] value [::iffy::liberty::attr $lp value]]
         }
-        if {![catch {group_attr $cg cell_leakage_power} v]} { dict set c cell_leakage_power $v }
-        foreach pg [groups $cg pin] {
+        if {![catch {::iffy::liberty::attr $cg cell_leakage_power} v]} { dict set c cell_leakage_power $v }
+        foreach pg [::iffy::liberty::children $cg pin] {
             set pin [lindex $pg 1 0]
-            switch -- [group_attr $pg direction] {
+            switch -- [::iffy::liberty::attr $pg direction] {
                 input {
                     set caps {}
                     foreach k {capacitance rise_capacitance fall_capacitance} {
-                        if {![catch {group_attr $pg $k} v]} { dict set caps $k $v }
+                        if {![catch {::iffy::liberty::attr $pg $k} v]} { dict set caps $k $v }
                     }
                     dict set c inputs $pin $caps
                 }
                 output {
-                    set o [dict create function [group_attr $pg function ""] arcs {}]
-                    foreach t [groups $pg timing] {
-                        set rel [group_attr $t related_pin]
-                        dict set o arcs $rel timing_sense [group_attr $t timing_sense missing]
+                    set o [dict create function [::iffy::liberty::attr $pg function ""] arcs {}]
+                    foreach t [::iffy::liberty::children $pg timing] {
+                        set rel [::iffy::liberty::attr $t related_pin]
+                        dict set o arcs $rel timing_sense [::iffy::liberty::attr $t timing_sense missing]
                         foreach k {cell_rise cell_fall rise_transition fall_transition} {
-                            foreach tab [groups $t $k] { dict set o arcs $rel tables $k [table_of $lib $tab] }
+                            foreach tab [::iffy::liberty::children $t $k] { dict set o arcs $rel tables $k [table_of $lib $tab] }
                         }
                     }
-                    foreach ip [groups $pg internal_power] {
-                        set rel [group_attr $ip related_pin]
+                    foreach ip [::iffy::liberty::children $pg internal_power] {
+                        set rel [::iffy::liberty::attr $ip related_pin]
                         foreach k {rise_power fall_power} {
-                            foreach tab [groups $ip $k] { dict set o arcs $rel tables $k [table_of $lib $tab] }
+                            foreach tab [::iffy::liberty::children $ip $k] { dict set o arcs $rel tables $k [table_of $lib $tab] }
                         }
                     }
                     dict set c outputs $pin $o

@@ -255,23 +255,31 @@ proc ::iffy::liberty::child {g type arg} {
     }
     error "no $type ($arg) in [lindex $g 0] ([lindex $g 1 0])"
 }
-proc ::iffy::liberty::attr {g name} {
+# attr / cattr: the value of a simple or complex attribute of group G; DEFAULT
+# (if given) when G has none, else an error
+proc ::iffy::liberty::attr {g name args} {
     foreach it [lindex $g 2] {
         if {[lindex $it 0] eq "attr" && [lindex $it 1] eq $name} { return [lindex $it 2] }
     }
+    if {[llength $args]} { return [lindex $args 0] }
     error "no attribute $name in [lindex $g 0] ([lindex $g 1 0])"
 }
-proc ::iffy::liberty::cattr {g name} {
+proc ::iffy::liberty::cattr {g name args} {
     foreach it [lindex $g 2] {
         if {[lindex $it 0] eq "cattr" && [lindex $it 1] eq $name} { return [lindex $it 2] }
     }
+    if {[llength $args]} { return [lindex $args 0] }
     error "no $name (...) in [lindex $g 0] ([lindex $g 1 0])"
 }
 
 # numbers of a "a, b, c" string
 proc ::iffy::liberty::nums {s} {
     set out {}
-    foreach x [split $s ,] { lappend out [string trim $x] }
+    foreach x [split $s ,] {
+        set x [string trim $x]
+        if {![string is double -strict $x]} { error "not a number in a Liberty table: '$x'" }
+        lappend out $x
+    }
     return $out
 }
 

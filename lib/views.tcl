@@ -180,9 +180,8 @@ proc ::iffy::views::row_delay {L vec cell out k} {
 }
 
 # Sample points of output OUT of CELL: {row sample-index time-ns}, the
-# delay-relative samples placed by LIB's delays (a Liberty file).
-proc ::iffy::views::sample_points {vec lib cell out} {
-    set L [::iffy::liberty::read $lib]
+# delay-relative samples placed by the delays of L (a parsed Liberty file).
+proc ::iffy::views::sample_points {vec L cell out} {
     set P [dict get $vec period]; set S [dict get $vec sample]
     set out_pts {}
     for {set k 0} {$k < [llength [dict get $vec rows]]} {incr k} {
@@ -206,6 +205,7 @@ proc ::iffy::views::vectors_icarus {vfile vecfile lib {job vectors_icarus}} {
     set vec [read_vectors $vecfile]
     set cells [vector_cells $vec]
     set dir [::iffy::kit::rundir $job]
+    set L [::iffy::liberty::read $lib]
     set P [dict get $vec period]
     set tb "`timescale 1ns / 1ps\nmodule tb;\n"
     foreach p [dict get $vec pins] { append tb "    reg $p;\n" }
@@ -231,7 +231,7 @@ proc ::iffy::views::vectors_icarus {vfile vecfile lib {job vectors_icarus}} {
     # samples, each at its absolute time
     foreach c $cells {
         foreach o [::iffy::catalog::get $c outputs] {
-            foreach pt [sample_points $vec $lib $c $o] {
+            foreach pt [sample_points $vec $L $c $o] {
                 lassign $pt k s time
                 append tb "    initial #[format %.4f $time] \$display(\"S $c $o $k $s %b\", ${c}_$o);\n"
             }
@@ -265,7 +265,7 @@ proc ::iffy::views::vectors_icarus {vfile vecfile lib {job vectors_icarus}} {
 proc ::iffy::views::vectors_ngspice {corner vecfile} {
     set vec [read_vectors $vecfile]
     set cells [vector_cells $vec]
-    set lib [liberty $corner]
+    set L [::iffy::liberty::read [liberty $corner]]
     set vdd [::iffy::tpl::corner $corner vdd]
     set temp [::iffy::tpl::corner $corner temp]
     set dir [::iffy::kit::rundir vectors_ngspice_$corner]
@@ -303,7 +303,7 @@ proc ::iffy::views::vectors_ngspice {corner vecfile} {
         set echo "echo \"IFFY vec $c"
         set n 0
         foreach o [::iffy::catalog::get $c outputs] {
-            foreach pt [sample_points $vec $lib $c $o] {
+            foreach pt [sample_points $vec $L $c $o] {
                 lassign $pt k s time
                 lappend lines "meas tran m$n find v([string tolower $o]) at=[::iffy::char::si $time]"
                 append echo " $o $k $s \$&m$n"

@@ -134,19 +134,21 @@ case spec_bench_tolerances {
     # the bench's verdicts (lib/bench.tcl): delays at the mission's re-simulation
     # figure, every other kind at its spec row; every kind pinned, none unlisted
     set T $::iffy::bench::tolerance
-    set want [list \
-        delay       [::iffy::spec::get resim_pct]             [expr {[::iffy::spec::get resim_floor_ps] / 1000.0}] ns \
-        transition  [::iffy::spec::get bench_transition_pct]  [expr {[::iffy::spec::get bench_transition_floor_ps] / 1000.0}] ns \
-        energy      [::iffy::spec::get bench_energy_pct]      [expr {[::iffy::spec::get bench_energy_floor_fj] / 1000.0}] pJ \
-        capacitance [::iffy::spec::get bench_capacitance_pct] 0 pF \
-        leakage     [::iffy::spec::get bench_leakage_pct]     [expr {[::iffy::spec::get bench_leakage_floor_pw] / 1000.0}] nW]
-    foreach {kind pct floor unit} $want {
+    # each row: {percent % floor unit}, the floor in the bench's own unit
+    set scale {ps 0.001 fJ 0.001 pW 0.001 pF 1}
+    set want [list delay [list [::iffy::spec::get resim_pct] % [::iffy::spec::get resim_floor_ps] ps]]
+    foreach kind {transition energy capacitance leakage} { lappend want $kind [::iffy::spec::get bench_$kind] }
+    set units {delay ns transition ns energy pJ capacitance pF leakage nW}
+    foreach {kind row} $want {
+        lassign $row pct - floor unit
         set t [dict get $T $kind]
         assert {abs([dict get $t rel] - $pct / 100.0) < 1e-12} "bench $kind: [dict get $t rel] is $pct%"
-        assert {abs([dict get $t abs] - $floor) < 1e-12 && [dict get $t unit] eq $unit} "bench $kind floor: [dict get $t abs] [dict get $t unit] is $floor $unit"
+        set f [expr {$floor * [dict get $scale $unit]}]
+        assert {abs([dict get $t abs] - $f) < 1e-12 && [dict get $t unit] eq [dict get $units $kind]} \
+            "bench $kind floor: [dict get $t abs] [dict get $t unit] is $floor $unit"
     }
     foreach kind {sense function} { assert {[dict get $T $kind exact] == 1} "bench $kind is exact" }
-    set kinds [concat [lmap {k p f u} $want {set k}] sense function]
+    set kinds [concat [dict keys $want] sense function]
     assert {[lsort [dict keys $T]] eq [lsort $kinds]} "no bench kind without a spec row: [dict keys $T]"
 }
 

@@ -29,24 +29,6 @@ proc ::iffy::test::lib::fresh {corner} {
     return [dict get $fresh $corner]
 }
 
-# A copy of the committed Liberty of CORNER in a run folder of its own, with
-# the values(...) of table KIND (the first one after cell CELL's header)
-# passed through SCRIPT (a lambda on one number).
-proc ::iffy::test::lib::damaged_copy {job corner cell kind lambda} {
-    set text [::iffy::kit::read_file [::iffy::views::liberty $corner]]
-    set c [string first "cell (\"[::iffy::catalog::full $cell]\")" $text]
-    set t [string first "$kind (" $text $c]
-    set v [string first "values(" $text $t]
-    set e [string first ");" $text $v]
-    if {$c < 0 || $t < 0 || $v < 0 || $e < 0} { error "no $kind table in $cell" }
-    set block [string range $text $v $e]
-    set new [regsub -all {\-?[0-9]+\.[0-9]+} $block "\[apply [list $lambda] &\]"]
-    set new [subst -novariables -nobackslashes $new]
-    set out [file join [::iffy::kit::rundir $job] [file tail [::iffy::views::liberty $corner]]]
-    ::iffy::kit::write_file $out [string replace $text $v $e $new]
-    return $out
-}
-
 case liberty_recharacterized_within_1pct {
     set t0 [clock milliseconds]
     set ::iffy::test::lib::fresh [::iffy::char::corners $::iffy::tpl::ci_corners]
@@ -212,14 +194,19 @@ case verilog_regenerated_equals_committed {
     assert {[file exists $committed]} "committed $committed exists"
     assert {[::iffy::kit::read_file $v] eq [::iffy::kit::read_file $committed]} \
         "views/iffy.v equals the one generated from $lib (tclsh iffy.tcl views)"
-    # the delays come from the Liberty file: halving a table changes them
-    set half [::iffy::test::lib::damaged_copy verilog_regen_half [::iffy::views::verilog_corner] inv_2 cell_rise {x {format %.6f [expr {$x / 2}]}}]
-    set v2 [::iffy::views::write_verilog $half [file join $dir iffy_half.v]]
-    assert {[::iffy::kit::read_file $v2] ne [::iffy::kit::read_file $committed]} "Verilog follows its Liberty"
+    # the delays come from the Liberty file: inv_2's rise delay at the
+    # nominal point is the table's, and halving that figure halves it
     lassign $::iffy::char::nominal ni nj
     set t [::iffy::liberty::timing_table [::iffy::liberty::read $lib] iffy__inv_2 Y A cell_rise]
-    set want [format %.3f [lindex [dict get $t values] $ni $nj]]
-    assert {[regexp "\\(A => Y\\) = \\($want," [::iffy::kit::read_file $committed]]} "inv_2 rise delay is the table's $want"
+    set want [lindex [dict get $t values] $ni $nj]
+    assert {[regexp "\\(A => Y\\) = \\([format %.3f $want]," [::iffy::kit::read_file $committed]]} "inv_2 rise delay is the table's $want"
+    set k [expr {$ni * [llength [dict get $t index_2]] + $nj}]
+    lassign [::iffy::test::lib::edit_number [::iffy::kit::read_file $lib] {{cell ("iffy__inv_2")} {cell_rise (} values(} $k \
+                 {x {format %.6f [expr {$x / 2}]}}] text old new
+    assert {$old == $want} "the figure halved is the nominal point's ($old)"
+    ::iffy::kit::write_file [file join $dir half.lib] $text
+    set v2 [::iffy::kit::read_file [::iffy::views::write_verilog [file join $dir half.lib] [file join $dir iffy_half.v]]]
+    assert {[regexp "\\(A => Y\\) = \\([format %.3f $new]," $v2]} "Verilog follows its Liberty: the halved $new"
 }
 
 # Compare Icarus samples with ngspice samples; returns the disagreements.

@@ -71,20 +71,14 @@ namespace eval ::iffy::spec {
             why "every output's max_capacitance is the load grid's end"}
         block_cap_pct {value 1 source issue issue 5
             why "the netlist that signs off a routed block (and feeds its prediction and ngspice run) holds every net's total capacitance within 1% of a flat extraction of the same GDS"}
-        bench_transition_pct {value 7 source issue issue 5
-            why "the bench (lib/bench.tcl) against the committed transitions: worst measured 4.9% (tt), 1.4x margin, far inside a factor of 2 and the rise/fall gap"}
-        bench_transition_floor_ps {value 2 source issue issue 5
-            why "the delay's floor: the fastest edges are 16-20 ps, where the bench's own time step is good to 0.55 ps"}
-        bench_energy_pct {value 4 source issue issue 5
-            why "worst measured 1.4% where |E| > 5 fJ; about three times the worst"}
-        bench_energy_floor_fj {value 0.5 source issue issue 5
-            why "fall_power crosses zero, where only a floor can compare; worst measured 0.18 fJ there"}
-        bench_capacitance_pct {value 1 source issue issue 5
-            why "worst measured 0.19%; under half the smallest rise/fall gap (2.3%), so a swap is caught; no floor"}
-        bench_leakage_pct {value 1 source issue issue 5
-            why "DC states of the same netlist and models agree within 0.002%"}
-        bench_leakage_floor_pw {value 0.1 source issue issue 5
-            why "1.4% of the smallest state (3.9 pA, a few times ngspice's 1 pA current tolerance)"}
+        bench_transition {value {7 % 2 ps} source issue issue 5
+            why "the bench (lib/bench.tcl) against the committed transitions: worst measured 4.9% (tt), 1.4x margin, far inside a factor of 2 and the rise/fall gap; the delay's floor, where the fastest edges (16-20 ps) leave the bench's time step good to 0.55 ps"}
+        bench_energy {value {4 % 0.5 fJ} source issue issue 5
+            why "worst measured 1.4% where |E| > 5 fJ, and 0.18 fJ near zero, where fall_power crosses zero and only a floor can compare"}
+        bench_capacitance {value {1 % 0 pF} source issue issue 5
+            why "worst measured 0.19%; under half the smallest rise/fall gap (2.3%), so a swap is caught; no floor: a pin's capacitance is never near zero"}
+        bench_leakage {value {1 % 0.1 pW} source issue issue 5
+            why "DC states of the same netlist and models agree within 0.002%; the floor is 1.4% of the smallest state (3.9 pA, a few times ngspice's 1 pA current tolerance)"}
         derates {value {} source issue issue 5
             why "no timing derate today; one that appears needs its row here"}
     }
