@@ -2,11 +2,16 @@
 # Verilog need. Geometry lives in cells/<name>.tcl, the circuit in
 # cells/<name>.spice; this file says only what the cell computes.
 #   kind logic : function per output (Liberty syntax); characterized, LVS'd
+#   kind seq   : a flip-flop: function per output over its ff group's state
+#                variables, the ff group (Liberty's ff: state variables,
+#                clocked_on, next_state, clear), and which input is the clock
 #   kind tap   : well tap;   kind fill : filler
 namespace eval ::iffy::catalog {
     variable cells {
         inv_2         {kind logic inputs A outputs Y function {Y {!A}}}
         buf_2         {kind logic inputs A outputs X function {X {A}}}
+        dfrtp_1       {kind seq inputs {D CLK RESET_B} outputs Q function {Q IQ}
+                       ff {state {IQ IQ_N} clocked_on CLK next_state D clear !RESET_B}}
         tapvpwrvgnd_1 {kind tap}
         fill_1        {kind fill}
     }
@@ -18,6 +23,15 @@ proc ::iffy::catalog::logic {} {
     variable cells
     set out {}
     dict for {n d} $cells { if {[dict get $d kind] eq "logic"} { lappend out $n } }
+    return $out
+}
+
+# Cells with transistors and signal pins (combinational and sequential):
+# every device, pin and LVS check takes these
+proc ::iffy::catalog::active {} {
+    variable cells
+    set out {}
+    dict for {n d} $cells { if {[dict get $d kind] in {logic seq}} { lappend out $n } }
     return $out
 }
 
@@ -56,6 +70,7 @@ proc ::iffy::catalog::width {name} {
 namespace eval ::iffy::catalog {
     variable must_hold {
         logic {metal1 nmos pmos}
+        seq   {metal1 nmos pmos}
         tap   {metal1 nsubdiffcont psubdiffcont}
         fill  {metal1}
     }

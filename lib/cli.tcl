@@ -102,7 +102,7 @@ proc ::iffy::cli::cmd_lvs {{name ""} args} {
     need_cell $name
     if {[llength $args]} { usage_error "lvs takes one cell" }
     set kind [::iffy::catalog::get $name kind]
-    if {$kind eq "logic"} {
+    if {$kind in {logic seq}} {
         set r [::iffy::lvs::cell $name]
     } else {
         set r [::iffy::lvs::supply $name]

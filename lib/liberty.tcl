@@ -112,7 +112,7 @@ proc ::iffy::liberty::write {path name data} {
 
     foreach c [::iffy::catalog::names] {
         set kind [::iffy::catalog::get $c kind]
-        if {$kind eq "logic" && ![dict exists $data cells $c]} continue
+        if {$kind in {logic seq} && ![dict exists $data cells $c]} continue
         set full [::iffy::catalog::full $c]
         append s "\n    cell ([q $full]) \{\n"
         append s "        area : [area $c];\n"

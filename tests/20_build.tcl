@@ -22,7 +22,7 @@ case rebuild_every_cell {
 case cell_devices_follow_rules {
     # every transistor in the hand-written schematics: kit device names,
     # L 0.15 um, nfet W >= the areaid.standardc minimum (painted in every cell)
-    foreach c [::iffy::catalog::logic] {
+    foreach c [::iffy::catalog::active] {
         set n 0
         foreach line [split [::iffy::kit::read_file [::iffy::lvs::schematic $c]] \n] {
             if {![string match X* $line]} continue
@@ -49,7 +49,7 @@ case signal_pins_on_tracks {
     # published pin track (site centre x, met1 track y), so the router can
     # drop onto it on-grid
     set half [expr {$::iffy::tpl::mcon_size / 2}]
-    foreach c [::iffy::catalog::logic] {
+    foreach c [::iffy::catalog::active] {
         set full [::iffy::catalog::full $c]
         set lef [::iffy::kit::read_file [file join [::iffy::kit::build] lef $full.lef]]
         set nsites [expr {[::iffy::catalog::width $c] / $::iffy::tpl::site}]

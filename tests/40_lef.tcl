@@ -95,7 +95,7 @@ case lef_fault_pin_moved_one_grid_step {
     # comparison with the regenerated LEF sees the change
     set g [::iffy::spec::get grid_nm]
     set pins {}
-    foreach c [::iffy::catalog::logic] {
+    foreach c [::iffy::catalog::active] {
         foreach p [concat [::iffy::catalog::get $c inputs] [::iffy::catalog::get $c outputs]] {
             lappend pins [::iffy::catalog::full $c] $p
         }
