@@ -431,6 +431,10 @@ proc ::iffy::char::run {cells corner temp} {
     set sessions [edge_session $dir $nets $models $vdd $temp]
     set plan {}
     foreach c $cells {
+        if {[::iffy::catalog::get $c kind] eq "seq"} {
+            lappend sessions [circuit $dir $c [dict get $nets $c] $models $vdd $temp] [::iffy::char::seq::lines $c $vdd]
+            continue
+        }
         set lines {}
         foreach pin [::iffy::catalog::get $c inputs] {
             foreach out [::iffy::catalog::get $c outputs] {
@@ -476,6 +480,10 @@ proc ::iffy::char::run {cells corner temp} {
         }
     }
     foreach c $cells {
+        if {[::iffy::catalog::get $c kind] eq "seq"} {
+            dict set data cells $c [::iffy::char::seq::collect $c $results $vdd]
+            continue
+        }
         set cd [dict create pins {} inputs {} leakage {}]
         set cin {}
         dict for {pin outs} [dict get $plan $c] {
