@@ -289,13 +289,136 @@ proc ::iffy::liberty::timing_table {lib cell out related kind} {
     set p [child [child $lib cell $cell] pin $out]
     foreach t [children $p timing] {
         if {[attr $t related_pin] ne $related} continue
-        set tab [child2 $t $kind]
-        set rows {}
-        foreach r [cattr $tab values] { lappend rows [nums $r] }
-        return [list index_1 [nums [lindex [cattr $tab index_1] 0]] \
-                     index_2 [nums [lindex [cattr $tab index_2] 0]] values $rows]
+        return [table_of $t $kind]
     }
     error "no timing $related -> $out in $cell"
+}
+
+# A table group KIND (cell_rise, rise_constraint ...) of timing group T as
+# {template NAME index_1 {...} [index_2 {...}] values {{row} ...}}: a 1-D
+# table has no index_2 and one row. Indices missing from the table come from
+# its template (Liberty lets a table inherit them); LIB is only needed then.
+proc ::iffy::liberty::table_of {t kind {lib {}}} {
+    set tab [child2 $t $kind]
+    set out [list template [lindex $tab 1 0]]
+    foreach ix {index_1 index_2} {
+        set v [cattr $tab $ix {}]
+        if {$v eq {} && $lib ne {} && [lindex $tab 1 0] ne "scalar"} {
+            set v [cattr [template $lib [lindex $tab 1 0]] $ix {}]
+        }
+        if {$v ne {}} { dict set out $ix [nums [lindex $v 0]] }
+    }
+    set rows {}
+    foreach r [cattr $tab values] { lappend rows [nums $r] }
+    dict set out values $rows
+    return $out
+}
+
+proc ::iffy::liberty::template {lib name} {
+    foreach type {lu_table_template power_lut_template} {
+        foreach g [children $lib $type] {
+            if {[lindex $g 1 0] eq $name} { return $g }
+        }
+    }
+    error "no table template '$name'"
+}
+
+# The variables of a table's template, in index order (variable_1 ...)
+proc ::iffy::liberty::template_vars {lib name} {
+    set g [template $lib $name]
+    set out {}
+    foreach v {variable_1 variable_2 variable_3} {
+        set x [attr $g $v {}]
+        if {$x ne {}} { lappend out $x }
+    }
+    return $out
+}
+
+proc ::iffy::liberty::has_cell {lib cell} {
+    foreach c [children $lib cell] {
+        if {[lindex $c 1 0] eq $cell} { return 1 }
+    }
+    return 0
+}
+
+# The ff group of CELL: {state {IQ IQ_N} clocked_on .. next_state .. [clear ..]
+# [preset ..] [clear_preset_var1 ..] [clear_preset_var2 ..]}, only the
+# attributes the file holds. Error when the cell has none (or several).
+proc ::iffy::liberty::ff {lib cell} {
+    set g [child2 [child $lib cell $cell] ff]
+    set out [list state [lindex $g 1]]
+    foreach a {clocked_on next_state clear preset clear_preset_var1 clear_preset_var2} {
+        set v [attr $g $a {}]
+        if {$v ne {}} { dict set out $a $v }
+    }
+    foreach a {clocked_on next_state} {
+        if {![dict exists $out $a]} { error "ff of $cell has no $a" }
+    }
+    return $out
+}
+
+# Timing groups of PIN of CELL, each {timing {} items}; RELATED and TYPE
+# (timing_type, "combinational" when the group gives none) narrow them when
+# given.
+proc ::iffy::liberty::timings {lib cell pin {related {}} {type {}}} {
+    set out {}
+    foreach t [children [child [child $lib cell $cell] pin $pin] timing] {
+        if {$related ne {} && [attr $t related_pin {}] ne $related} continue
+        if {$type ne {} && [attr $t timing_type combinational] ne $type} continue
+        lappend out $t
+    }
+    return $out
+}
+
+# The one timing group of PIN related to RELATED of timing_type TYPE
+proc ::iffy::liberty::timing {lib cell pin related type} {
+    set t [timings $lib $cell $pin $related $type]
+    if {[llength $t] != 1} { error "$cell pin $pin: [llength $t] timing groups related to $related of type $type, want one" }
+    return [lindex $t 0]
+}
+
+# Linear interpolation of a 1-D TABLE at X (edge segments extend, as lookup)
+proc ::iffy::liberty::lookup1 {table x} {
+    set xs [dict get $table index_1]; set v [lindex [dict get $table values] 0]
+    if {[llength $xs] == 1} { return [lindex $v 0] }
+    set i [segment $xs $x]
+    set x0 [lindex $xs $i]; set x1 [lindex $xs $i+1]
+    set u [expr {($x - $x0) / double($x1 - $x0)}]
+    return [expr {(1-$u) * [lindex $v $i] + $u * [lindex $v $i+1]}]
+}
+
+# A constraint (setup_rising, hold_rising, recovery_rising, removal_rising,
+# min_pulse_width ...) of PIN against RELATED: table KIND (rise_constraint or
+# fall_constraint: the constrained pin's edge) read at the related pin's slew
+# RSLEW and the constrained pin's slew CSLEW. Which index is which comes from
+# the table's template (related_pin_transition, constrained_pin_transition),
+# so either order the file chooses reads right.
+proc ::iffy::liberty::constraint {lib cell pin related type kind rslew cslew} {
+    set tab [table_of [timing $lib $cell $pin $related $type] $kind $lib]
+    set vars [template_vars $lib [dict get $tab template]]
+    set xy {}
+    foreach v $vars {
+        switch -- $v {
+            related_pin_transition     { lappend xy $rslew }
+            constrained_pin_transition { lappend xy $cslew }
+            default { error "$cell $pin $type $kind: constraint table over '$v'" }
+        }
+    }
+    switch -- [llength $xy] {
+        1 { return [lookup1 $tab [lindex $xy 0]] }
+        2 { return [lookup $tab {*}$xy] }
+    }
+    error "$cell $pin $type $kind: template [dict get $tab template] has [llength $xy] variables"
+}
+
+# A delay table (cell_rise ...) of output OUT related to RELATED of TYPE,
+# read at input slew SLEW and load LOAD
+proc ::iffy::liberty::delay {lib cell out related type kind slew load} {
+    set tab [table_of [timing $lib $cell $out $related $type] $kind $lib]
+    if {[template_vars $lib [dict get $tab template]] ne {input_net_transition total_output_net_capacitance}} {
+        error "$cell $out $type $kind: not a slew x load table"
+    }
+    return [lookup $tab $slew $load]
 }
 proc ::iffy::liberty::child2 {g type} {
     set c [children $g $type]
