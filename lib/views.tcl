@@ -13,6 +13,26 @@ proc ::iffy::views::liberty {corner} {
 
 proc ::iffy::views::verilog {} { return [file join [dir] iffy.v] }
 
+# The Liberty of CORNER the flip-flop views are checked on: the committed one
+# once it holds every seq cell of the catalog; until then the file that
+# IFFY_SEQ_LIB_<CORNER> names (a development Liberty: see
+# tests/dev_seq_liberty.tcl). Neither: an error that says so.
+proc ::iffy::views::seq_liberty {corner} {
+    set committed [liberty $corner]
+    set L [::iffy::liberty::read $committed]
+    set missing {}
+    foreach c [::iffy::catalog::of_kind seq] {
+        if {![::iffy::liberty::has_cell $L [::iffy::catalog::full $c]]} { lappend missing $c }
+    }
+    if {![llength $missing]} { return $committed }
+    set var IFFY_SEQ_LIB_[string toupper $corner]
+    if {[info exists ::env($var)] && $::env($var) ne ""} {
+        if {![file exists $::env($var)]} { error "$var=$::env($var): no such file" }
+        return $::env($var)
+    }
+    error "[file tail $committed] holds no [join $missing {, }] and $var names no Liberty that does"
+}
+
 # The corner whose Liberty the Verilog delays come from
 proc ::iffy::views::verilog_corner {} { return [lindex $::iffy::tpl::ci_corners 0] }
 
@@ -36,8 +56,10 @@ proc ::iffy::views::vexpr {fn} {
 # The Verilog model: one module per cell. Logic cells: the function as a
 # continuous assignment, and a specify path per arc whose rise and fall
 # delays are LIB's cell_rise and cell_fall at the nominal grid point
-# (::iffy::char::nominal), read from the Liberty file itself. Tap and fill
-# cells: empty modules (they carry only the rails).
+# (::iffy::char::nominal), read from the Liberty file itself. Sequential
+# cells: see seq_module (a catalog seq cell LIB does not hold yet is left
+# out, as the Liberty writer leaves out a cell not characterized). Tap and
+# fill cells: empty modules (they carry only the rails).
 proc ::iffy::views::verilog_text {lib} {
     set L [::iffy::liberty::read $lib]
     lassign $::iffy::char::nominal ni nj
@@ -47,9 +69,17 @@ proc ::iffy::views::verilog_text {lib} {
     append s "// views/$libname.lib at the nominal point, grid index (slew $ni, load $nj)"
     set first 1
     set body ""
+    set seq 0
     foreach c [::iffy::catalog::names] {
         set full [::iffy::catalog::full $c]
         set kind [::iffy::catalog::get $c kind]
+        if {$kind eq "seq"} {
+            if {[::iffy::liberty::has_cell $L $full]} {
+                append body [seq_module $L $c]
+                set seq 1
+            }
+            continue
+        }
         if {$kind ne "logic"} {
             append body "\n// $kind cell: rails only\nmodule $full ();\n    supply1 VPWR;\n    supply0 VGND;\nendmodule\n"
             continue
@@ -76,8 +106,191 @@ proc ::iffy::views::verilog_text {lib} {
         }
         append body "    specify\n$spec    endspecify\nendmodule\n`endcelldefine\n"
     }
+    if {$seq} {
+        append s "// Flip-flops: delays at that slew and load, timing-check limits at that\n"
+        append s "// slew on both pins; timing checks and the notifier are for simulators\n"
+        append s "// that take them (Verilator, which does not, sees the behaviour only).\n"
+    }
     append s "`timescale 1ns / 1ps\n$body"
     return $s
+}
+
+# The nominal slew (ns) and load (pF): the grid values at ::iffy::char::nominal
+proc ::iffy::views::nominal_point {} {
+    lassign $::iffy::char::nominal ni nj
+    return [list [lindex $::iffy::char::slews $ni] [lindex $::iffy::char::loads $nj]]
+}
+
+# A single pin, possibly negated ("CLK", "!RESET_B"), of an ff attribute:
+# {pin active-level}. The specify edges need one pin per control.
+proc ::iffy::views::control_pin {expr what} {
+    if {![regexp {^\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*$} $expr -> neg pin]} {
+        error "ff $what '$expr': only a pin or its negation has a specify edge"
+    }
+    return [list $pin [expr {$neg eq "" ? 1 : 0}]]
+}
+
+proc ::iffy::views::edge {level} { return [expr {$level ? "posedge" : "negedge"}] }
+
+# Liberty clear_preset_var1/2 (L H N T X) -> the Verilog value of the state
+# variable (N and T keep or invert OLD)
+proc ::iffy::views::cpvar {v old} {
+    switch -- $v {
+        L { return "1'b0" }
+        H { return "1'b1" }
+        N { return $old }
+        T { return "~$old" }
+        X { return "1'bx" }
+    }
+    error "clear_preset_var '$v' is not one of L H N T X"
+}
+
+# A flip-flop's model, every part read from LIB (parsed):
+#  behaviour  from the cell's ff group: state variable IQ a reg, loaded with
+#             next_state on the rising edge of clocked_on (a negated pin: its
+#             falling edge); clear forces it to 0 and preset to 1 at once and
+#             win over the clock (both at once: clear_preset_var1/2); each
+#             output is its Liberty function of IQ and IQ_N.
+#  specify    one path per delay arc of each output: rising_edge from
+#             clocked_on (cell_rise, cell_fall), clear and preset from the
+#             pin that asserts them (cell_fall, cell_rise), at the nominal
+#             slew and load (bilinear lookup, so a table on another grid
+#             reads right); timing_sense gives the polarity.
+#  checks     $setuphold per next_state pin edge (setup_rising/hold_rising:
+#             rise_constraint for the pin rising, fall_constraint falling),
+#             $recrem on the release of clear/preset (recovery_rising,
+#             removal_rising: rise_constraint, the pin's releasing edge),
+#             $width for the clock's high and low pulse (min_pulse_width
+#             rise/fall_constraint) and each asynchronous pin's asserted
+#             pulse, each limit read at the nominal slew on both pins. The
+#             clock's checks apply only while no asynchronous control holds.
+#             A failed check toggles the notifier, which makes the state X.
+# The notifier and the specify block sit under `ifndef VERILATOR: Verilator
+# takes neither (it would drop the specify block with a warning and find
+# the notifier undriven), so it lints and simulates the behaviour alone.
+proc ::iffy::views::seq_module {L c} {
+    set full [::iffy::catalog::full $c]
+    set ins [::iffy::catalog::get $c inputs]; set outs [::iffy::catalog::get $c outputs]
+    set ff [::iffy::liberty::ff $L $full]
+    lassign [dict get $ff state] sv svn
+    lassign [nominal_point] slew load
+    lassign [control_pin [dict get $ff clocked_on] clocked_on] ck cklevel
+    set async {}
+    foreach a {clear preset} {
+        if {[dict exists $ff $a]} { dict set async $a [control_pin [dict get $ff $a] $a] }
+    }
+    set b "\n`celldefine\nmodule $full ([join [concat $ins $outs] {, }]);\n"
+    foreach p $ins { append b "    input $p;\n" }
+    foreach p $outs { append b "    output $p;\n" }
+    set fns {}
+    foreach o $outs {
+        dict set fns $o [::iffy::liberty::attr [::iffy::liberty::child [::iffy::liberty::child $L cell $full] pin $o] function]
+    }
+    set uses_n [expr {[lsearch -regexp [dict values $fns] "\\m$svn\\M"] >= 0}]
+    set said {}
+    dict for {k v} $ff { if {$k ne "state"} { lappend said "$k \"$v\"" } }
+    append b "    // the Liberty's ff ($sv, $svn): [join $said {, }]\n"
+    append b "    reg $sv;\n"
+    append b "    wire clocked_on = [vexpr [dict get $ff clocked_on]];\n"
+    append b "    wire next_state = [vexpr [dict get $ff next_state]];\n"
+    set sens "posedge clocked_on"
+    dict for {a -} $async {
+        append b "    wire $a = [vexpr [dict get $ff $a]];\n"
+        append sens " or posedge $a"
+    }
+    append b "    always @($sens)\n"
+    set kw if
+    if {[dict exists $async clear] && [dict exists $async preset]} {
+        append b "        if (clear && preset) $sv <= [cpvar [dict get $ff clear_preset_var1 X] $sv];\n"
+        set kw "else if"
+    }
+    foreach {a v} {clear 1'b0 preset 1'b1} {
+        if {[dict exists $async $a]} { append b "        $kw ($a) $sv <= $v;\n"; set kw "else if" }
+    }
+    append b "        [expr {$kw eq {if} ? {} : {else }}]$sv <= next_state;\n"
+    if {[dict exists $async clear] && [dict exists $async preset]} {
+        # one released while the other holds: the other rules again (the
+        # edge-triggered block above would not wake)
+        append b "    always @(negedge clear) if (preset) $sv <= 1'b1;\n"
+        append b "    always @(negedge preset) if (clear) $sv <= 1'b0;\n"
+    }
+    if {$uses_n} {
+        if {[dict exists $async clear] && [dict exists $async preset]} {
+            append b "    wire $svn = (clear && preset) ? [cpvar [dict get $ff clear_preset_var2 X] ~$sv] : ~$sv;\n"
+        } else {
+            append b "    wire $svn = ~$sv;\n"
+        }
+    }
+    dict for {o fn} $fns { append b "    assign $o = [vexpr $fn];\n" }
+
+    # timing: paths, then checks
+    set spec ""
+    set sense_op {positive_unate +: negative_unate -: non_unate :}
+    foreach o $outs {
+        foreach t [::iffy::liberty::timings $L $full $o] {
+            set type [::iffy::liberty::attr $t timing_type combinational]
+            set rel [::iffy::liberty::attr $t related_pin]
+            set op [dict get $sense_op [::iffy::liberty::attr $t timing_sense non_unate]]
+            switch -- $type {
+                rising_edge - falling_edge {
+                    set e [expr {$type eq "rising_edge" ? "posedge" : "negedge"}]
+                    set d {}
+                    foreach k {cell_rise cell_fall} { lappend d [format %.3f [::iffy::liberty::delay $L $full $o $rel $type $k $slew $load]] }
+                    append spec "        ($e $rel => ($o $op $rel)) = ([join $d {, }]);\n"
+                }
+                clear - preset {
+                    # one delay: the output takes one direction when the
+                    # control asserts (the table the group holds), and the
+                    # pin's edge that asserts it follows from timing_sense
+                    set k [expr {[llength [::iffy::liberty::children $t cell_fall]] ? "cell_fall" : "cell_rise"}]
+                    if {$op eq ":"} { error "$full $o: a $type arc must be unate" }
+                    set rises [expr {($k eq "cell_rise") == ($op eq "+:")}]
+                    set d [format %.3f [::iffy::liberty::delay $L $full $o $rel $type $k $slew $load]]
+                    append spec "        ([edge $rises] $rel => ($o $op $rel)) = ($d);\n"
+                }
+                default { error "$full $o: timing_type $type in a flip-flop" }
+            }
+        }
+    }
+    set chk ""
+    set cond ""
+    if {[dict size $async]} { set cond " &&& no_async" }
+    set ckedge [edge $cklevel]
+    set suffix [expr {$cklevel ? "rising" : "falling"}]
+    set con {{args} {format %.3f [::iffy::liberty::constraint {*}$args]}}
+    # setup and hold: each pin next_state reads, both its edges
+    foreach p [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $ff next_state]]] {
+        foreach {pe kind} {posedge rise_constraint negedge fall_constraint} {
+            set su [apply $con $L $full $p $ck setup_$suffix $kind $slew $slew]
+            set ho [apply $con $L $full $p $ck hold_$suffix $kind $slew $slew]
+            append chk "        \$setuphold($ckedge $ck$cond, $pe $p, $su, $ho, notifier);\n"
+        }
+    }
+    # recovery and removal: the asynchronous pin's release against the clock
+    dict for {a pl} $async {
+        lassign $pl apin alevel
+        set release [edge [expr {!$alevel}]]
+        set kind [expr {$alevel ? "fall_constraint" : "rise_constraint"}]
+        set rec [apply $con $L $full $apin $ck recovery_$suffix $kind $slew $slew]
+        set rem [apply $con $L $full $apin $ck removal_$suffix $kind $slew $slew]
+        append chk "        \$recrem($release $apin, $ckedge $ck, $rec, $rem, notifier);\n"
+    }
+    # pulse widths: the clock high and low; each asynchronous pin asserted
+    foreach {pe kind} {posedge rise_constraint negedge fall_constraint} {
+        set w [apply $con $L $full $ck $ck min_pulse_width $kind $slew $slew]
+        append chk "        \$width($pe $ck$cond, $w, 0, notifier);\n"
+    }
+    dict for {a pl} $async {
+        lassign $pl apin alevel
+        set kind [expr {$alevel ? "rise_constraint" : "fall_constraint"}]
+        set w [apply $con $L $full $apin $apin min_pulse_width $kind $slew $slew]
+        append chk "        \$width([edge $alevel] $apin, $w, 0, notifier);\n"
+    }
+    append b "`ifndef VERILATOR\n    reg notifier;\n"
+    if {$cond ne ""} { append b "    wire no_async = ~([join [dict keys $async] { | }]);\n" }
+    append b "    // a timing check failed: the state is unknown\n    always @(notifier) $sv <= 1'bx;\n"
+    append b "    specify\n$spec$chk    endspecify\n`endif\nendmodule\n`endcelldefine\n"
+    return $b
 }
 
 proc ::iffy::views::write_verilog {lib out} {
@@ -85,8 +298,9 @@ proc ::iffy::views::write_verilog {lib out} {
     return $out
 }
 
-# --- logic vectors -----------------------------------------------------------
-# The vector file (tests/cases/liberty/vectors.txt):
+# --- logic and sequential vectors ---------------------------------------------
+# A vector file (tests/cases/liberty/vectors.txt for the logic cells,
+# tests/cases/liberty/seq_vectors.txt for the flip-flops):
 #   period P        ns between input changes (one row per change)
 #   sample S1 S2..  when each output is sampled after each change: a number
 #                   is ns after the change; a number with a "d" after it is
@@ -96,7 +310,14 @@ proc ::iffy::views::write_verilog {lib out} {
 #   <pin names>     a header row naming the input columns
 #   <0/1 rows>      row 0 is the initial state (sampled at the last sample
 #                   only: the model's outputs start unknown)
-# Every logic cell whose inputs are all columns is driven.
+# Every cell (logic or seq) whose inputs are all columns is driven. For a
+# flip-flop the arc that switched is read from the Liberty's ff group (see
+# seq_trace): a clock edge that loads a new value (rising_edge cell_rise or
+# cell_fall), or a clear or preset that asserts (its table); a row that
+# leaves the output where it was takes the largest of the output's delays.
+# A flip-flop's rows change one input at a time and must keep every timing
+# constraint of its Liberty (seq_vector_problems), so both simulations see
+# the cell used as its Liberty allows, never a race.
 proc ::iffy::views::read_vectors {file} {
     set v [dict create period {} sample {} pins {} rows {}]
     foreach line [split [::iffy::kit::read_file $file] \n] {
@@ -127,7 +348,7 @@ proc ::iffy::views::read_vectors {file} {
 
 proc ::iffy::views::vector_cells {vec} {
     set out {}
-    foreach c [::iffy::catalog::logic] {
+    foreach c [::iffy::catalog::active] {
         set ok 1
         foreach p [::iffy::catalog::get $c inputs] {
             if {[lsearch -exact [dict get $vec pins] $p] < 0} { set ok 0 }
@@ -149,8 +370,10 @@ proc ::iffy::views::add {dv c o x} {
 # The delay (ns) LIB (parsed) gives output OUT of CELL after row K of VEC:
 # the nominal-point cell_rise or cell_fall of the one input that changed,
 # by the direction the output takes; where the output holds (or several
-# inputs changed) the largest nominal delay of the output's arcs.
-proc ::iffy::views::row_delay {L vec cell out k} {
+# inputs changed) the largest nominal delay of the output's arcs. A
+# flip-flop's (TRACE: its seq_trace) from the arc seq_trace names.
+proc ::iffy::views::row_delay {L vec cell out k {trace {}}} {
+    if {[::iffy::catalog::get $cell kind] eq "seq"} { return [seq_row_delay $L $cell $out [lindex $trace $k]] }
     lassign $::iffy::char::nominal ni nj
     set full [::iffy::catalog::full $cell]
     set ins [::iffy::catalog::get $cell inputs]
@@ -179,17 +402,193 @@ proc ::iffy::views::row_delay {L vec cell out k} {
     return $d
 }
 
+# --- flip-flops: what the Liberty's ff group says each row does ---------------
+# The rows of VEC run through CELL's ff group in LIB (parsed): one entry per
+# row, {changed PIN cause CAUSE out {OUT {before B after A} ...}}, where the
+# state starts unknown (x) until a clear or preset sets it, an asserted
+# clear / preset sets it at once (both: clear_preset_var1/2), and an active
+# edge of clocked_on loads next_state (read at the new row: only the clock
+# changed). CAUSE is clear, preset, clock (an active edge) or "" (nothing
+# the state follows); outputs are their Liberty functions of the state.
+proc ::iffy::views::seq_trace {vec L cell} {
+    set full [::iffy::catalog::full $cell]
+    set ff [::iffy::liberty::ff $L $full]
+    lassign [dict get $ff state] sv svn
+    set ins [::iffy::catalog::get $cell inputs]
+    set pins [dict get $vec pins]
+    set rows [dict get $vec rows]
+    set fns {}
+    foreach o [::iffy::catalog::get $cell outputs] {
+        dict set fns $o [::iffy::liberty::attr [::iffy::liberty::child [::iffy::liberty::child $L cell $full] pin $o] function]
+    }
+    set q x; set qn x
+    set prev {}
+    set outs_before {}
+    dict for {o -} $fns { dict set outs_before $o x }
+    set trace {}
+    for {set k 0} {$k < [llength $rows]} {incr k} {
+        set now {}
+        foreach p $ins { dict set now $p [lindex $rows $k [lsearch -exact $pins $p]] }
+        set changed {}
+        if {$k > 0} {
+            foreach p $ins { if {[dict get $prev $p] != [dict get $now $p]} { lappend changed $p } }
+            if {[llength $changed] != 1} { error "$cell: row $k changes [llength $changed] inputs ([join $changed {, }]); a flip-flop's rows change one" }
+        }
+        set act {}; set rose {}
+        foreach a {clear preset} {
+            set on [expr {[dict exists $ff $a] ? [::iffy::char::eval_fn [dict get $ff $a] $now] : 0}]
+            dict set act $a $on
+            if {$on && ($k == 0 || ![::iffy::char::eval_fn [dict get $ff $a] $prev])} { lappend rose $a }
+        }
+        set cause ""
+        if {[dict get $act clear] && [dict get $act preset]} {
+            set q0 $q
+            set q [cp_value [dict get $ff clear_preset_var1 X] $q0]
+            set qn [cp_value [dict get $ff clear_preset_var2 X] [expr {$q0 eq "x" ? "x" : !$q0}]]
+            set cause [lindex $rose 0]
+        } elseif {[dict get $act clear] || [dict get $act preset]} {
+            set a [expr {[dict get $act clear] ? "clear" : "preset"}]
+            set q [expr {$a eq "preset" ? 1 : 0}]; set qn [expr {!$q}]
+            set cause $a
+        } elseif {$k > 0 && ![::iffy::char::eval_fn [dict get $ff clocked_on] $prev] &&
+                  [::iffy::char::eval_fn [dict get $ff clocked_on] $now]} {
+            set q [::iffy::char::eval_fn [dict get $ff next_state] $now]; set qn [expr {!$q}]
+            set cause clock
+        }
+        set outs {}
+        dict for {o fn} $fns {
+            if {$q eq "x" || $qn eq "x"} { set y x } else { set y [::iffy::char::eval_fn $fn [list $sv $q $svn $qn]] }
+            dict set outs $o [list before [dict get $outs_before $o] after $y]
+            dict set outs_before $o $y
+        }
+        lappend trace [list changed [lindex $changed 0] cause $cause out $outs]
+        set prev $now
+    }
+    return $trace
+}
+
+proc ::iffy::views::cp_value {v old} {
+    switch -- $v {
+        L { return 0 }
+        H { return 1 }
+        N { return $old }
+        T { return [expr {$old eq "x" ? "x" : !$old}] }
+    }
+    return x
+}
+
+# The delay of output OUT of flip-flop CELL for one seq_trace entry ROW:
+# the arc that switched it (its timing group related to the pin that
+# changed: rising_edge / falling_edge for a clock edge, clear or preset),
+# cell_rise or cell_fall by the output's direction, at the nominal slew and
+# load; where the output holds (or was unknown), the largest of its arcs'.
+proc ::iffy::views::seq_row_delay {L cell out row} {
+    set full [::iffy::catalog::full $cell]
+    lassign [nominal_point] slew load
+    set b [dict get $row out $out before]; set a [dict get $row out $out after]
+    set cause [dict get $row cause]
+    if {$cause ne "" && $b ne "x" && $a ne "x" && $a != $b} {
+        set rel [dict get $row changed]
+        set kind [expr {$a ? "cell_rise" : "cell_fall"}]
+        if {$cause eq "clock"} {
+            set types {rising_edge falling_edge}
+        } else {
+            set types [list $cause]
+        }
+        foreach t [::iffy::liberty::timings $L $full $out $rel] {
+            if {[::iffy::liberty::attr $t timing_type combinational] in $types} {
+                return [::iffy::liberty::lookup [::iffy::liberty::table_of $t $kind $L] $slew $load]
+            }
+        }
+        error "$full: $out switched by $cause on $rel, but the Liberty has no such arc"
+    }
+    set d 0.0
+    foreach t [::iffy::liberty::timings $L $full $out] {
+        foreach kind {cell_rise cell_fall} {
+            if {[llength [::iffy::liberty::children $t $kind]]} {
+                set d [expr {max($d, [::iffy::liberty::lookup [::iffy::liberty::table_of $t $kind $L] $slew $load])}]
+            }
+        }
+    }
+    return $d
+}
+
+# Every way the rows of VEC break a timing constraint of flip-flop CELL in
+# LIB (parsed), each change taken at its row's time (k x period) and every
+# limit read at the nominal slew on both pins: for each constrained pin's
+# setup_* / recovery_* group, the pin's last change before each active edge
+# of its related pin must lead it by the limit; for hold_* / removal_*, its
+# next change must trail it by the limit; for min_pulse_width, each high
+# (rise_constraint) and low (fall_constraint) pulse must last it. A list
+# of lines; empty when the vectors keep every constraint.
+proc ::iffy::views::seq_vector_problems {vec L cell} {
+    set full [::iffy::catalog::full $cell]
+    lassign [nominal_point] slew
+    set P [dict get $vec period]
+    set pins [dict get $vec pins]; set rows [dict get $vec rows]
+    # events: pin -> {{time dir} ...}, dir rise or fall
+    set ev {}
+    foreach p [::iffy::catalog::get $cell inputs] {
+        set col [lsearch -exact $pins $p]
+        dict set ev $p {}
+        for {set k 1} {$k < [llength $rows]} {incr k} {
+            set a [lindex $rows $k-1 $col]; set b [lindex $rows $k $col]
+            if {$a != $b} { dict lappend ev $p [list [expr {$k * $P}] [expr {$b ? "rise" : "fall"}]] }
+        }
+    }
+    set bad {}
+    foreach p [::iffy::catalog::get $cell inputs] {
+        foreach t [::iffy::liberty::timings $L $full $p] {
+            set type [::iffy::liberty::attr $t timing_type combinational]
+            set rel [::iffy::liberty::attr $t related_pin]
+            foreach kind {rise_constraint fall_constraint} dir {rise fall} {
+                if {![llength [::iffy::liberty::children $t $kind]]} continue
+                set lim [::iffy::liberty::constraint $L $full $p $rel $type $kind $slew $slew]
+                if {$type eq "min_pulse_width"} {
+                    set evs [dict get $ev $p]
+                    for {set i 0} {$i < [llength $evs] - 1} {incr i} {
+                        lassign [lindex $evs $i] t0 d0; lassign [lindex $evs $i+1] t1
+                        if {$d0 eq $dir && $t1 - $t0 < $lim} {
+                            lappend bad "$p [expr {$dir eq {rise} ? {high} : {low}}] pulse at $t0 ns lasts [expr {$t1 - $t0}] ns < $type $lim"
+                        }
+                    }
+                    continue
+                }
+                if {![regexp {^(setup|hold|recovery|removal)_(rising|falling)$} $type -> what redge]} continue
+                set rdir [expr {$redge eq "rising" ? "rise" : "fall"}]
+                foreach r [dict get $ev $rel] {
+                    lassign $r tr d
+                    if {$d ne $rdir} continue
+                    foreach e [dict get $ev $p] {
+                        lassign $e te de
+                        if {$de ne $dir} continue
+                        if {$what in {setup recovery} && $te <= $tr && $tr - $te < $lim} {
+                            lappend bad "$p $dir at $te ns, $rel $rdir at $tr ns: [expr {$tr - $te}] ns < $type $lim"
+                        }
+                        if {$what in {hold removal} && $te >= $tr && $te - $tr < $lim} {
+                            lappend bad "$p $dir at $te ns, $rel $rdir at $tr ns: [expr {$te - $tr}] ns < $type $lim"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $bad
+}
+
 # Sample points of output OUT of CELL: {row sample-index time-ns}, the
 # delay-relative samples placed by the delays of L (a parsed Liberty file).
 proc ::iffy::views::sample_points {vec L cell out} {
     set P [dict get $vec period]; set S [dict get $vec sample]
+    set trace {}
+    if {[::iffy::catalog::get $cell kind] eq "seq"} { set trace [seq_trace $vec $L $cell] }
     set out_pts {}
     for {set k 0} {$k < [llength [dict get $vec rows]]} {incr k} {
         for {set s 0} {$s < [llength $S]} {incr s} {
             if {$k == 0 && $s < [llength $S] - 1} continue
             set x [lindex $S $s]
             if {[string match *d $x]} {
-                set after [expr {[string range $x 0 end-1] * [row_delay $L $vec $cell $out $k]}]
+                set after [expr {[string range $x 0 end-1] * [row_delay $L $vec $cell $out $k $trace]}]
             } else {
                 set after $x
             }
@@ -261,16 +660,26 @@ proc ::iffy::views::vectors_icarus {vfile vecfile lib {job vectors_icarus}} {
 # where that corner's committed Liberty puts the delays): each input a ramp
 # of the nominal slew centred on the change time, each output loaded with
 # the nominal load; one session per corner. Level = 1 above VDD/2.
+# Options: -lib FILE   the Liberty the samples are placed by (default the
+#                      corner's committed one)
+#          -nets DICT  {cell netlist ...}: netlists to simulate in place of
+#                      the Magic extraction (default: extract every cell)
+#          -job NAME   run folder name (default vectors_ngspice_CORNER)
 # Returns {cell {out {{row s level volts} ...}}}
-proc ::iffy::views::vectors_ngspice {corner vecfile} {
+proc ::iffy::views::vectors_ngspice {corner vecfile args} {
+    set o [dict merge [list -lib [liberty $corner] -nets {} -job vectors_ngspice_$corner] $args]
+    if {[dict size $o] != 3} { error "vectors_ngspice: unknown option in '$args' (-lib -nets -job)" }
     set vec [read_vectors $vecfile]
     set cells [vector_cells $vec]
-    set L [::iffy::liberty::read [liberty $corner]]
+    set L [::iffy::liberty::read [dict get $o -lib]]
     set vdd [::iffy::tpl::corner $corner vdd]
     set temp [::iffy::tpl::corner $corner temp]
-    set dir [::iffy::kit::rundir vectors_ngspice_$corner]
+    set dir [::iffy::kit::rundir [dict get $o -job]]
     set models [::iffy::char::models $dir $corner]
-    set nets [::iffy::char::extract $dir $cells]
+    set nets [dict get $o -nets]
+    set missing {}
+    foreach c $cells { if {![dict exists $nets $c]} { lappend missing $c } }
+    if {[llength $missing]} { set nets [dict merge $nets [::iffy::char::extract $dir $missing]] }
     lassign $::iffy::char::nominal ni nj
     set slew [lindex $::iffy::char::slews $ni]; set load [lindex $::iffy::char::loads $nj]
     set ramp [expr {$slew / 0.6}]
@@ -294,6 +703,8 @@ proc ::iffy::views::vectors_ngspice {corner vecfile} {
                             [::iffy::char::si [expr {$tc + $ramp / 2}]] [expr {$b * $vdd}]
                 set prev $b
             }
+            # an input that never changes still needs two points
+            if {[llength $pts] == 2} { lappend pts [::iffy::char::si $tstop] [lindex $pts 1] }
             dict set waves [string tolower $p] $pts
         }
         foreach o [::iffy::catalog::get $c outputs] {
