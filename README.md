@@ -103,6 +103,20 @@ one per job, so parallel jobs never share one).
   drives both Icarus on the model and ngspice on the extracted netlists at tt and ss, each output
   sampled at 0.75 and 1.35 times its arc's table delay and when settled, so a model whose delays are
   off by a factor outside that window disagrees.
+- **Flip-flop views** (`tests/70_seq_views.tcl`): each flip-flop's Verilog model is generated
+  from its Liberty: the behaviour from the `ff` group (clear wins over the clock, the rising edge
+  of `clocked_on` loads `next_state`), CLK->Q and RESET_B->Q specify delays at the nominal point,
+  `$setuphold`, `$recrem` and `$width` limits read at the nominal slew, and a notifier that makes
+  the state X (Icarus runs no timing checks; Verilator, which takes neither checks nor notifier,
+  lints the behaviour clean). `tests/cases/liberty/seq_vectors.txt` drives Icarus and ngspice at
+  tt and ss (clock edges loading both ways, reset asserted and released between edges and held
+  across one), sampled around the delay of the arc the `ff` group says switched, its rows held to
+  the Liberty's constraints; a model ignoring the reset, one on the falling edge and one from a
+  Liberty without `clear` must each disagree. OpenSTA's setup and hold on a flop-to-flop path
+  must equal the tables at the slews it reports; yosys `dfflibmap` must map an asynchronously
+  reset flop onto the cell. Until `views/*.lib` hold the cell the stage runs on the Liberty
+  `IFFY_SEQ_LIB_TT`/`_SS` name (`tests/dev_seq_liberty.tcl` writes one from the kit's cell,
+  development only) and fails without one.
 - **XOR**: diff, poly, li1 and met1 of every cell against every same-size cell of
   sky130_fd_sc_hd (kit) and sky130_fd_sc_hs (the flow's platform), in four orientations; none may
   be equal. Our cells are one row of 3.33 um, so no hd cell (2.72 um) is ever the same size; the
