@@ -57,8 +57,12 @@ namespace eval ::iffy::char {
     # Bounds of the normalized edge (units of its 20-80% time): its start lies
     # no earlier than -lead, its end no later than +trail. Windows are planned
     # from them before the session runs, so a captured shape outside them
-    # fails loudly rather than spilling out of its window.
-    variable edge_span {1.5 5.0}
+    # fails loudly rather than spilling out of its window. The measured
+    # inv_2 edge spans -0.71..2.88 (rise) and -0.94..2.47 (fall) at tt,
+    # -0.73..3.15 and -0.92..3.74 at ss: these bounds hold each with 15%
+    # to spare and no more, since every run (the flops' long sequences most)
+    # lasts as long as the bounds say.
+    variable edge_span {1.1 4.3}
 }
 
 # The model set, the corner's section flattened (its own .include lines

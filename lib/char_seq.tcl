@@ -36,8 +36,17 @@ namespace eval ::iffy::char::seq {
     # Time (ns) between one event's end and the next edge: the flop's
     # internal nodes settle well within it.
     variable gap 0.3
-    # Transient step cap for the flop's runs
+    # How long a clock pulse that only loads the flop's state stays high
+    # (ns): the capture is complete well within it at every corner.
+    variable load_pulse 0.6
+    # The flop's transients: output step, maximum step, and the options
+    # under which ngspice's truncation-error control places the steps on the
+    # edges (the default charge tolerance, 1e-14 C, is about a whole node's
+    # charge here, so it never refines one and the maximum step decides):
+    # with these, the runs cost a fraction of a fixed 5 ps step's.
     variable tstep 5p
+    variable tmax 50p
+    variable options {reltol=3e-4 chgtol=1e-18}
     # Edges of inputs a table does not index take the nominal slew; Q
     # carries the nominal load while constraints are measured.
 }
@@ -122,29 +131,31 @@ proc ::iffy::char::seq::wave_lines {pin init edges shift tend vdd} {
 }
 
 # --- planning a run --------------------------------------------------------
-# A scenario: {pins {PIN {init L edges {...}} ...} lo LO hi HI settle S}
-# with times relative to the reference edge at 0. Plan it: the shift that
-# puts the earliest edge start (over x in lo..hi) at char::t0, the end of the
-# run (every edge over and SETTLE ns past the reference edge), and a check
-# that no pin's edges overlap anywhere in the bracket (the PWL must rise in
-# time). A pulse whose bracket starts at the narrowest pulse the edge makes
-# (lo "wrep") is checked at hi only: its lower end comes from the session.
-proc ::iffy::char::seq::plan {scen} {
-    set lo [dict get $scen lo]; set hi [dict get $scen hi]
-    set lo_n [expr {$lo eq "wrep" ? $hi : $lo}]
-    set first Inf; set last -Inf
+# A scenario: {tag T load C pins {PIN {init L edges {...}} ...} out OUT
+# settle S until U} with times relative to the reference edge at 0, its
+# edges placed for x within XMIN..XMAX (scenario's range). Plan it for that
+# range: the shift that puts the earliest edge start at char::t0; the end of
+# the run (SETTLE ns past the latest edge's 50% point, and at least UNTIL);
+# the time of the PWLs' last point (after every edge's tail, which the run
+# need not reach: the flop has settled long before a slow edge crawls its
+# last percent); and a check that no pin's edges overlap (a PWL must rise in
+# time). A pulse's two edges (x the width, from the narrowest pulse the
+# edge makes, known only in the session) are checked at XMAX only.
+proc ::iffy::char::seq::plan {scen xmin xmax} {
+    set first Inf; set last -Inf; set mid -Inf
     dict for {p d} [dict get $scen pins] {
         set prev {}
         foreach e [dict get $d edges] {
             lassign $e dir b a s
-            foreach x [list $lo_n $hi] {
+            foreach x [list $xmin $xmax] {
                 set t [expr {$b + $a * $x}]
                 set first [expr {min($first, $t - [lead] * $s)}]
                 set last [expr {max($last, $t + [trail] * $s)}]
+                set mid [expr {max($mid, $t)}]
             }
             if {$prev ne {}} {
                 lassign $prev pd pb pa ps
-                foreach x [list $lo_n $hi] {
+                foreach x [expr {[dict exists $scen pulse] ? $xmax : [list $xmin $xmax]}] {
                     set room [expr {($b + $a * $x) - ($pb + $pa * $x)}]
                     if {$room < [trail] * $ps + [lead] * $s} {
                         error "[dict get $scen tag]: $p edges $pd and $dir overlap at x = $x ns (room $room)"
@@ -154,157 +165,188 @@ proc ::iffy::char::seq::plan {scen} {
             set prev $e
         }
     }
-    set last [expr {max($last, [dict get $scen settle])}]
-    if {$first == Inf} { set first 0 }
+    if {$first == Inf} { set first 0; set last 0; set mid 0 }
     set shift [expr {$::iffy::char::t0 - $first}]
-    return [list shift $shift tend [expr {$last + $shift + $::iffy::char::t0}]]
+    set end [expr {max($mid + [dict get $scen settle], [dict get $scen until])}]
+    return [list shift $shift tend [expr {$end + $shift}] pwl_end [expr {max($last, $end) + $shift + 0.1}]]
+}
+
+# Control lines that apply scenario SCEN's waveforms (planned as PLAN) at
+# the current x, the nominal load on Q, and run the transient.
+proc ::iffy::char::seq::apply_lines {scen plan vdd} {
+    variable tstep; variable tmax
+    set s {}
+    dict for {p d} [dict get $scen pins] {
+        lappend s {*}[wave_lines $p [dict get $d init] [dict get $d edges] [dict get $plan shift] [dict get $plan pwl_end] $vdd]
+    }
+    lappend s "alter cl_q = [format %.6gp [dict get $scen load]]"
+    lappend s "tran $tstep [::iffy::char::si [dict get $plan tend]] 0 $tmax"
+    return $s
 }
 
 # --- one run -------------------------------------------------------------------
 # Control lines for one transient of scenario SCEN (planned as PLAN) at the
-# current x, ending with the const-plot vectors a run leaves: ok (1 when the
-# criterion holds at this x) and, from a generous run, dref (Q's 50% crossing
-# after the reference edge, s). REF_DEADLINE: the const-plot vector name of
-# the deadline (s), or "" on the generous run.
-proc ::iffy::char::seq::run_lines {scen plan vdd deadline} {
-    set shift [dict get $plan shift]; set tend [dict get $plan tend]
-    set s {}
-    dict for {p d} [dict get $scen pins] {
-        lappend s {*}[wave_lines $p [dict get $d init] [dict get $d edges] $shift $tend $vdd]
-    }
-    lappend s "alter cl_q = [format %.6gp [dict get $scen load]]"
-    lappend s "tran $::iffy::char::seq::tstep [::iffy::char::si $tend]"
-    set half [format %.6g [expr {$vdd / 2.0}]]
-    set tref [expr {$shift}]
-    set tlast [::iffy::char::si [expr {$tend - 0.01}]]
+# current x, leaving in the const plot: ok (1 when the criterion holds at
+# this x) and, on the generous run (DEADLINE ""), dref: Q's 50% crossing
+# after the reference edge (s). Otherwise Q is read at the deadline: the
+# reference edge plus (1 + degrade) dref.
+proc ::iffy::char::seq::run_lines {scen plan vdd generous} {
+    variable degrade
+    set tref [dict get $plan shift]
     set out [dict get $scen out]
+    set s {}
+    if {!$generous && $out ne "hold"} {
+        # the deadline in this run's time (the reference edge sits at the shift)
+        lappend s "let dl = [::iffy::char::sec $tref] + [expr {1 + $degrade}] * dref"
+        lappend s "set seq_deadline = \"\$&dl\""
+    }
+    lappend s {*}[apply_lines $scen $plan $vdd]
+    set half [format %.6g [expr {$vdd / 2.0}]]
+    set tlast [::iffy::char::si [expr {[dict get $plan tend] - 0.01}]]
     lappend s "meas tran vend find v(q) at=$tlast"
-    switch -- [lindex $out 0] {
-        rise - fall {
-            set dir [lindex $out 0]
-            if {$deadline eq ""} {
-                lappend s "meas tran tq when v(q)=$half $dir=1 td=[::iffy::char::si $tref]"
-                lappend s "let dq = tq - [::iffy::char::sec $tref]"
-                lappend s "set seq_dref = \"\$&dq\""
-            } else {
-                lappend s "meas tran vdl find v(q) at=\$seq_deadline"
-            }
-            set cmp [expr {$dir eq "rise" ? "gt" : "lt"}]
-            if {$deadline eq ""} {
-                lappend s "let okv = vend $cmp $half"
-            } else {
-                lappend s "let okv = (vdl $cmp $half) & (vend $cmp $half)"
-            }
-        }
-        hold {
-            # Q must stay low: within degrade x VDD of its rail
-            set lim [format %.6g [expr {$::iffy::char::seq::degrade * $vdd}]]
-            lappend s "meas tran vmx max v(q) from=[::iffy::char::si $tref] to=$tlast"
-            lappend s "let okv = (vmx lt $lim) & (vend lt $lim)"
+    if {$out eq "hold"} {
+        # Q must stay low: within degrade x VDD of its rail
+        set lim [format %.6g [expr {$degrade * $vdd}]]
+        lappend s "meas tran vmx max v(q) from=[::iffy::char::si $tref] to=$tlast"
+        lappend s "let okv = (vmx lt $lim) & (vend lt $lim)"
+    } else {
+        set cmp [expr {$out eq "rise" ? "gt" : "lt"}]
+        if {$generous} {
+            lappend s "meas tran tq when v(q)=$half $out=1 td=[::iffy::char::si $tref]"
+            lappend s "let dq = tq - [::iffy::char::sec $tref]"
+            lappend s "set seq_dref = \"\$&dq\""
+            lappend s "let okv = vend $cmp $half"
+        } else {
+            lappend s "meas tran vdl find v(q) at=\$seq_deadline"
+            lappend s "let okv = (vdl $cmp $half) & (vend $cmp $half)"
         }
     }
     lappend s "set seq_ok = \"\$&okv\"" "destroy all" "let ok = \$seq_ok"
-    if {$deadline eq "" && [lindex $out 0] ne "hold"} {
-        lappend s "let dref = \$seq_dref"
+    if {$generous} {
+        lappend s [expr {$out eq "hold" ? "let dref = -1e-9" : "let dref = \$seq_dref"}]
     }
     return $s
 }
 
-# Control lines that bisect scenario SCEN for its smallest passing x and
-# echo  IFFY con TAG result generous_ok lo_ok ref  (ns; ref -1 where Q holds).
-# The generous end must pass and (unless the bracket starts at the narrowest
-# pulse the edge can make) the other end must fail; the caller checks both.
-proc ::iffy::char::seq::bisect_lines {scen vdd} {
-    variable resolution; variable degrade
-    set plan [plan $scen]
-    set tag [dict get $scen tag]
-    set lo [dict get $scen lo]; set hi [dict get $scen hi]
+# Control lines that bisect constraint KIND at slews SC, SP for its smallest
+# passing x and echo
+#   IFFY con TAG result generous_ok lo_ok hi_moved lo_moved ref
+# (ns; ref -1 where Q holds). The generous run (x far past any boundary)
+# gives the reference crossing. The bracket's ends are not run: a result is
+# sound when the bisection moved both ends, so it lies between an x that
+# passed and one that failed (an end that never moved means the bracket
+# missed the boundary: the caller's error). A pulse's lower end is the
+# narrowest pulse the edge makes, run first: a pulse that works that narrow
+# is that wide. The step count comes from the bracket and the resolution.
+proc ::iffy::char::seq::bisect_lines {kind sc sp vdd tag} {
+    variable resolution
+    lassign [bracket $kind $sc $sp] lo hi gen
+    set pulse [expr {$lo eq "wrep"}]
+    set g [scenario $kind $sc $sp $gen $gen]
+    set b [scenario $kind $sc $sp [expr {$pulse ? $hi : $lo}] $hi]
+    set gplan [plan $g $gen $gen]
+    set bplan [plan $b [expr {$pulse ? $hi : $lo}] $hi]
     set s {}
-    # the generous run: x at hi
-    lappend s "let x = [::iffy::char::sec $hi]"
-    lappend s {*}[run_lines $scen $plan $vdd ""]
-    lappend s "let gen_ok = ok"
-    set trans [expr {[lindex [dict get $scen out] 0] ne "hold"}]
-    if {$trans} {
-        lappend s "let dl = [::iffy::char::sec [dict get $plan shift]] + [expr {1 + $degrade}] * dref"
-        lappend s "set seq_deadline = \"\$&dl\""
-    } else {
-        lappend s "let dref = -1e-9"
-    }
-    # the low end
-    if {$lo eq "wrep"} {
-        lassign [dict get $scen wrep] d1 d2 sv
-        # the narrowest pulse this edge makes: the first edge's tail after
-        # its 50% point plus the second's lead before its own, and a hair
-        set k [expr {[llength [::iffy::char::edge_points]] - 1}]
-        lappend s "let lo = [::iffy::char::sec $sv] * (edge_$d1\[$k\] - edge_$d2\[0\]) + 1e-15"
-    } else {
-        lappend s "let lo = [::iffy::char::sec $lo]"
-    }
-    lappend s "let x = lo"
-    lappend s {*}[run_lines $scen $plan $vdd [expr {$trans ? "dl" : ""}]]
-    lappend s "let lo_ok = ok" "let hi = [::iffy::char::sec $hi]"
-    set width [expr {$hi - ($lo eq "wrep" ? 0 : $lo)}]
-    set n [expr {int(ceil(log($width / $resolution) / log(2)))}]
+    lappend s "let x = [::iffy::char::sec $gen]"
+    lappend s {*}[run_lines $g $gplan $vdd 1]
+    lappend s "let gen_ok = ok" "let lo_ok = 0" "let hi = [::iffy::char::sec $hi]" "let hi0 = hi"
+    set n [expr {int(ceil(log(($hi - ($pulse ? 0 : $lo)) / $resolution) / log(2)))}]
     set loop [list "repeat $n" "let x = (lo + hi) / 2"]
-    lappend loop {*}[run_lines $scen $plan $vdd [expr {$trans ? "dl" : ""}]]
+    lappend loop {*}[run_lines $b $bplan $vdd 0]
     lappend loop "if ok" "let hi = x" "else" "let lo = x" "end" "end"
-    if {$lo eq "wrep"} {
-        # a pulse that works at the narrowest width its edges make is that wide
+    if {$pulse} {
+        lassign [dict get $b pulse] d1 d2 sv
+        # the first edge's tail after its 50% point, the second's lead before its own
+        set k [expr {[llength [::iffy::char::edge_points]] - 1}]
+        lappend s "let lo = [::iffy::char::sec $sv] * (edge_$d1\[$k\] - edge_$d2\[0\]) + 1e-15" "let lo0 = lo"
+        lappend s "let x = lo"
+        lappend s {*}[run_lines $b $bplan $vdd 0]
+        lappend s "let lo_ok = ok"
         lappend s "if lo_ok" "let hi = lo" "else" {*}$loop "end"
     } else {
-        lappend s {*}$loop
+        lappend s "let lo = [::iffy::char::sec $lo]" "let lo0 = lo" {*}$loop
     }
+    lappend s "let hi_moved = hi lt hi0" "let lo_moved = lo gt lo0"
     lappend s "let hi_ns = hi * 1e9" "let dref_ns = dref * 1e9"
-    lappend s "echo \"IFFY con $tag \$&hi_ns \$&gen_ok \$&lo_ok \$&dref_ns\""
+    lappend s "echo \"IFFY con $tag \$&hi_ns \$&gen_ok \$&lo_ok \$&hi_moved \$&lo_moved \$&dref_ns\""
     return $s
+}
+
+# How long after the last edge's 50% point Q has settled, whatever that
+# edge's slew (ns): Q moves once the edge crosses 50%, its own transition set
+# by the load. A Q that has not settled by then has pushed out far past the
+# criterion, and the run fails as it should.
+proc ::iffy::char::seq::settle {load} {
+    return [expr {$::iffy::char::window_floor + 0.3 + $::iffy::char::window_per_pf * $load}]
+}
+
+# The bracket {lo hi gen} (ns) of constraint KIND at CLK slew SC and the
+# constrained pin's slew SP. gen: far past any boundary (the constrained
+# edge wholly clear of the clock's); lo, hi: narrower (fewer steps to the
+# resolution), wide enough that lo fails and hi passes, which every
+# bisection checks, so a bracket that misses the boundary is an error, never
+# a clipped value. A pulse width's lo is "wrep", the narrowest pulse the
+# edge makes.
+proc ::iffy::char::seq::bracket {kind sc sp} {
+    set L [lead]; set T [trail]
+    switch -glob -- $kind {
+        setup_* - recovery {
+            return [list [expr {-(0.25 + 0.3 * $sc + 0.1 * $sp)}] [expr {0.25 + 0.2 * $sc + 0.5 * $sp}] \
+                         [expr {0.5 + $T * $sp + $L * $sc}]]
+        }
+        hold_* - removal {
+            return [list [expr {-(0.25 + 0.3 * $sc + 0.3 * $sp)}] [expr {0.25 + 0.3 * $sc + 0.3 * $sp}] \
+                         [expr {0.5 + $T * $sc + $L * $sp}]]
+        }
+        mpw_* { set g [expr {[span $sp] + 1.0}]; return [list wrep $g $g] }
+    }
+    error "no bracket for $kind"
 }
 
 # --- the scenarios ---------------------------------------------------------------
-# Each returns a scenario (see plan) for the flop's pins CLK D RESET_B and Q,
-# times relative to the reference edge at 0. SC: CLK slew, SP: the
-# constrained pin's slew. L, T: the edge's lead and trail (units of slew).
-proc ::iffy::char::seq::scenario {kind sc sp} {
-    variable gap
-    set L [lead]; set T [trail]
-    set sn [nominal_slew]; set load [nominal_load]
-    set settle [::iffy::char::window $sc $load]
-    set scen [dict create tag $kind load $load settle $settle]
+# Each returns a scenario (see plan) for the flop's pins CLK D RESET_B and
+# Q, times relative to the reference edge at 0, with x anywhere in
+# XMIN..XMAX. SC: CLK slew, SP: the constrained pin's slew. Edges that only
+# set the flop's state take the grid's fastest slew (the state is static by
+# the time the measured edges come, so their slew cannot matter) and sit
+# just before the measured ones, so a run spends its time on what it
+# measures.
+proc ::iffy::char::seq::fast {} { return [lindex $::iffy::char::slews 0] }
+
+proc ::iffy::char::seq::scenario {kind sc sp xmin xmax} {
+    variable gap; variable load_pulse
+    set L [lead]; set T [trail]; set f [fast]
+    set load [nominal_load]
+    set scen [dict create tag $kind load $load settle [settle $load] until 0]
     switch -glob -- $kind {
         setup_* {
-            # D's one edge x before the clock; the flop holds D's old level
-            # from a first clock edge (T0) before D moves
+            # D's one edge x before the clock edge; a first clock pulse
+            # loads D's old level before D moves
             set d [string index $kind end]
-            set lo [expr {-(0.5 + $L * $sp + $T * $sc)}]
-            set hi [expr {0.5 + $T * $sp + $L * $sc}]
-            set tf [expr {-$hi - $L * $sp - $T * $sc - $gap}]
-            set t0 [expr {$tf - [span $sc] - 1.0}]
+            set tf [expr {min(-$xmax - $L * $sp, -$L * $sc) - $T * $f - $gap}]
+            set t0 [expr {$tf - [span $f] - $load_pulse}]
             dict set scen pins [dict create \
-                CLK [list init 0 edges [list [list r $t0 0 $sc] [list f $tf 0 $sc] [list r 0 0 $sc]]] \
+                CLK [list init 0 edges [list [list r $t0 0 $f] [list f $tf 0 $f] [list r 0 0 $sc]]] \
                 D [list init [expr {$d eq "f"}] edges [list [list $d 0 -1 $sp]]] \
                 RESET_B {init 1 edges {}}]
             dict set scen out [expr {$d eq "r" ? "rise" : "fall"}]
         }
         hold_* {
-            # D takes the level to capture generously before the clock and
+            # D takes the level to capture well before the clock edge and
             # leaves it x after; Q must still take it
             set d [string index $kind end]
             set o [expr {$d eq "r" ? "f" : "r"}]
-            set lo [expr {-(0.5 + $T * $sp + $L * $sc)}]
-            set hi [expr {0.5 + $T * $sc + $L * $sp}]
-            set g [expr {-$lo + [span $sp] + 0.5}]
-            set tf [expr {-$g - $L * $sp - $T * $sc - $gap}]
-            set t0 [expr {$tf - [span $sc] - 1.0}]
+            set g [expr {max(0.5 + $T * $f + $L * $sc, -$xmin + $T * $f + $L * $sp + $gap)}]
+            set tf [expr {-$g - $L * $f - $T * $f - $gap}]
+            set t0 [expr {$tf - [span $f] - $load_pulse}]
             dict set scen pins [dict create \
-                CLK [list init 0 edges [list [list r $t0 0 $sc] [list f $tf 0 $sc] [list r 0 0 $sc]]] \
-                D [list init [expr {$d eq "r"}] edges [list [list $o [expr {-$g}] 0 $sp] [list $d 0 1 $sp]]] \
+                CLK [list init 0 edges [list [list r $t0 0 $f] [list f $tf 0 $f] [list r 0 0 $sc]]] \
+                D [list init [expr {$d eq "r"}] edges [list [list $o [expr {-$g}] 0 $f] [list $d 0 1 $sp]]] \
                 RESET_B {init 1 edges {}}]
             dict set scen out [expr {$o eq "r" ? "rise" : "fall"}]
         }
         recovery {
             # the clear released x before the clock edge, which must load D = 1
-            set lo [expr {-(0.5 + $L * $sp + $T * $sc)}]
-            set hi [expr {0.5 + $T * $sp + $L * $sc}]
             dict set scen pins [dict create \
                 CLK [list init 0 edges [list [list r 0 0 $sc]]] \
                 D {init 1 edges {}} \
@@ -313,8 +355,6 @@ proc ::iffy::char::seq::scenario {kind sc sp} {
         }
         removal {
             # the clear released x after the clock edge, which must be ignored
-            set lo [expr {-(0.5 + $T * $sp + $L * $sc)}]
-            set hi [expr {0.5 + $T * $sc + $L * $sp}]
             dict set scen pins [dict create \
                 CLK [list init 0 edges [list [list r 0 0 $sc]]] \
                 D {init 1 edges {}} \
@@ -323,51 +363,44 @@ proc ::iffy::char::seq::scenario {kind sc sp} {
         }
         mpw_clk_high {
             # a CLK high pulse x wide must load D = 1 (cleared before)
-            set lo wrep; set hi [expr {[span $sc] + 1.0}]
-            dict set scen wrep [list r f $sc]
-            set tr [expr {-(0.5 + $T * $sn + $L * $sc)}]
+            set tr [expr {-($gap + $T * $f + $L * $sc)}]
             dict set scen pins [dict create \
                 CLK [list init 0 edges [list [list r 0 0 $sc] [list f 0 1 $sc]]] \
                 D {init 1 edges {}} \
-                RESET_B [list init 0 edges [list [list r $tr 0 $sn]]]]
+                RESET_B [list init 0 edges [list [list r $tr 0 $f]]]]
             dict set scen out rise
+            dict set scen pulse [list r f $sc]
         }
         mpw_clk_low {
             # CLK high (having loaded D = 0), D rises, a low pulse x wide,
             # and the rising edge that ends it must load D = 1
-            set lo wrep; set hi [expr {[span $sc] + 1.0}]
-            dict set scen wrep [list f r $sc]
-            set td [expr {-$hi - $L * $sc - $gap - $T * $sn}]
-            set t0 [expr {$td - $L * $sn - 0.5 - $T * $sc}]
+            set td [expr {-$xmax - $L * $sc - $gap - $T * $f}]
+            set t0 [expr {$td - $L * $f - $load_pulse - $T * $f}]
             dict set scen pins [dict create \
-                CLK [list init 0 edges [list [list r $t0 0 $sc] [list f 0 -1 $sc] [list r 0 0 $sc]]] \
-                D [list init 0 edges [list [list r $td 0 $sn]]] \
+                CLK [list init 0 edges [list [list r $t0 0 $f] [list f 0 -1 $sc] [list r 0 0 $sc]]] \
+                D [list init 0 edges [list [list r $td 0 $f]]] \
                 RESET_B {init 1 edges {}}]
             dict set scen out rise
+            dict set scen pulse [list f r $sc]
         }
         mpw_reset_low {
-            # Q = 1 (loaded by a clock edge), then a RESET_B low pulse x wide
-            # must clear it; reference: RESET_B's fall
-            set lo wrep; set hi [expr {[span $sp] + 1.0}]
-            dict set scen wrep [list f r $sp]
-            set settle [::iffy::char::window $sp $load]
-            dict set scen settle $settle
-            set t1 [expr {-($L * $sp + $T * $sn + $gap)}]
-            set t0 [expr {$t1 - [span $sn] - 1.0}]
+            # Q = 1 (loaded by a clock pulse), then a RESET_B low pulse x
+            # wide must clear it; reference: RESET_B's fall
+            set t1 [expr {-($L * $sp + $T * $f + $gap)}]
+            set t0 [expr {$t1 - [span $f] - $load_pulse}]
             dict set scen pins [dict create \
-                CLK [list init 0 edges [list [list r $t0 0 $sn] [list f $t1 0 $sn]]] \
+                CLK [list init 0 edges [list [list r $t0 0 $f] [list f $t1 0 $f]]] \
                 D {init 1 edges {}} \
                 RESET_B [list init 1 edges [list [list f 0 0 $sp] [list r 0 1 $sp]]]]
             dict set scen out fall
+            dict set scen pulse [list f r $sp]
         }
         default { error "unknown scenario $kind" }
     }
-    dict set scen lo $lo
-    dict set scen hi $hi
     return $scen
 }
 
-# The constraint tables: {timing_type {constraint scenario pin index-pin}}.
+# The constraint tables: {timing_type {pin P constraint scenario ...}}.
 # index_1 is CLK's slew (the related pin), index_2 the constrained pin's.
 namespace eval ::iffy::char::seq {
     variable tables {
@@ -384,41 +417,43 @@ namespace eval ::iffy::char::seq {
 }
 
 # --- the arcs: fixed transients -------------------------------------------------
+# A fixed scenario's waveforms and transient (no x), planned.
+proc ::iffy::char::seq::fixed_run {scen vdd} {
+    set plan [plan $scen 0 0]
+    return [list $plan [apply_lines $scen $plan $vdd]]
+}
+
 # Clock-to-Q at (SC, LOAD): the clear released, D = 1, a clock edge (Q
-# rises), D falls, a second clock edge (Q falls). Echoes
-#   IFFY cq TAG d1 t1 e1 d2 t2 e2   (delay, transition, supply charge per edge)
+# rises), D falls, CLK falls, a second clock edge (Q falls). Each measured
+# edge's window holds its whole input edge. Echoes
+#   IFFY cq TAG d1 t1 e1 v1 d2 t2 e2 v2
+# (delay, transition, supply charge, Q at the window's end, per edge).
 proc ::iffy::char::seq::clock_q_lines {sc load vdd tag} {
     variable gap
-    set L [lead]; set T [trail]; set sn [nominal_slew]
+    set L [lead]; set T [trail]; set f [fast]
     set w [::iffy::char::window $sc $load]
-    # edge 1 at 0; D falls after edge 1's window; CLK falls after D; edge 2
-    set td [expr {-$L * $sc + $w + $gap + $L * $sn}]
-    set tf [expr {$td + $T * $sn + $gap + $L * $sc}]
-    set t2 [expr {$tf + [span $sc] + $gap + 0.5}]
-    set tr [expr {-($L * $sc + $gap + $T * $sn)}]
-    set scen [dict create tag $tag load $load settle [expr {$t2 + $w}] lo 0 hi 0 pins [dict create \
-        CLK [list init 0 edges [list [list r 0 0 $sc] [list f $tf 0 $sc] [list r $t2 0 $sc]]] \
-        D [list init 1 edges [list [list f $td 0 $sn]]] \
-        RESET_B [list init 0 edges [list [list r $tr 0 $sn]]]]]
-    set plan [plan $scen]
-    set sh [dict get $plan shift]; set tend [dict get $plan tend]
-    set s {}
-    dict for {p d} [dict get $scen pins] {
-        lappend s {*}[wave_lines $p [dict get $d init] [dict get $d edges] $sh $tend $vdd]
-    }
-    lappend s "alter cl_q = [format %.6gp $load]" "tran $::iffy::char::seq::tstep [::iffy::char::si $tend]"
+    set td [expr {-$L * $sc + $w + $gap + $L * $f}]
+    set tf [expr {$td + $T * $f + $gap + $L * $f}]
+    set t2 [expr {$tf + $T * $f + $gap + 0.5 + $L * $sc}]
+    set tr [expr {-($L * $sc + $gap + $T * $f)}]
+    set scen [dict create tag $tag load $load settle 0 until [expr {$t2 - $L * $sc + $w}] pins [dict create \
+        CLK [list init 0 edges [list [list r 0 0 $sc] [list f $tf 0 $f] [list r $t2 0 $sc]]] \
+        D [list init 1 edges [list [list f $td 0 $f]]] \
+        RESET_B [list init 0 edges [list [list r $tr 0 $f]]]]]
+    lassign [fixed_run $scen $vdd] plan s
+    set sh [dict get $plan shift]
     set half [format %.6g [expr {$vdd / 2.0}]]
     set lo [format %.6g [expr {0.2 * $vdd}]]; set hi [format %.6g [expr {0.8 * $vdd}]]
     foreach e {1 2} tc [list 0 $t2] dir {rise fall} {
-        set td0 [::iffy::char::si [expr {$sh + $tc - $L * $sc}]]
-        set te [::iffy::char::si [expr {$sh + $tc - $L * $sc + $w}]]
-        lappend s "meas tran d$e trig v(clk) val=$half rise=1 td=$td0 targ v(q) val=$half $dir=1 td=$td0"
+        set a [::iffy::char::si [expr {$sh + $tc - $L * $sc}]]
+        set te [::iffy::char::si [expr {$sh + $tc - $L * $sc + $w - 0.001}]]
+        lappend s "meas tran d$e trig v(clk) val=$half rise=1 td=$a targ v(q) val=$half $dir=1 td=$a"
         if {$dir eq "rise"} {
-            lappend s "meas tran t$e trig v(q) val=$lo rise=1 td=$td0 targ v(q) val=$hi rise=1 td=$td0"
+            lappend s "meas tran t$e trig v(q) val=$lo rise=1 td=$a targ v(q) val=$hi rise=1 td=$a"
         } else {
-            lappend s "meas tran t$e trig v(q) val=$hi fall=1 td=$td0 targ v(q) val=$lo fall=1 td=$td0"
+            lappend s "meas tran t$e trig v(q) val=$hi fall=1 td=$a targ v(q) val=$lo fall=1 td=$a"
         }
-        lappend s "meas tran e$e integ i(vdd) from=$td0 to=$te"
+        lappend s "meas tran e$e integ i(vdd) from=$a to=$te"
         lappend s "meas tran v$e find v(q) at=$te"
     }
     lappend s "echo \"IFFY cq $tag \$&d1 \$&t1 \$&e1 \$&v1 \$&d2 \$&t2 \$&e2 \$&v2\"" "destroy all"
@@ -428,68 +463,58 @@ proc ::iffy::char::seq::clock_q_lines {sc load vdd tag} {
 # The clock when Q holds, at slew SC: Q = 0 (D = 0) through a rising and a
 # falling clock edge, D rises, a clock edge loads it (not measured), and
 # Q = 1 holds through the next falling and rising edge. Echoes
-#   IFFY ck TAG er0 ef0 ef1 er1 qr0 qf0 qf1 qr1
-# (supply charge of each held edge; the clock pin's charge up to its 50%).
+#   IFFY ck TAG er0 ef0 ef1 er1 qr0 qf0 qf1 qr1 qlo qhi
+# (supply charge of each held edge, the clock pin's charge up to its 50%,
+# Q's highest while low and lowest while high).
 proc ::iffy::char::seq::clock_power_lines {sc vdd tag} {
     variable gap
-    set L [lead]; set T [trail]; set sn [nominal_slew]; set load [nominal_load]
+    set L [lead]; set T [trail]; set f [fast]; set load [nominal_load]
     set w [::iffy::char::window $sc $load]
-    set step [expr {$w + $gap + $L * $sc}]     ;# one clock edge to the next
+    set step [expr {$w + $gap + $L * $sc}]
     set t1 0; set t2 $step
-    set td [expr {$t2 - $L * $sc + $w + $gap + $L * $sn}]
-    set t3 [expr {$td + $T * $sn + $gap + $L * $sc + 0.5}]
+    set td [expr {$t2 - $L * $sc + $w + $gap + $L * $f}]
+    set t3 [expr {$td + $T * $f + $gap + $L * $sc}]
     set t4 [expr {$t3 + $step}]; set t5 [expr {$t4 + $step}]
-    set tr [expr {-($L * $sc + $gap + $T * $sn)}]
-    set scen [dict create tag $tag load $load settle [expr {$t5 + $w}] lo 0 hi 0 pins [dict create \
+    set tr [expr {-($L * $sc + $gap + $T * $f)}]
+    set scen [dict create tag $tag load $load settle 0 until [expr {$t5 - $L * $sc + $w}] pins [dict create \
         CLK [list init 0 edges [list [list r $t1 0 $sc] [list f $t2 0 $sc] [list r $t3 0 $sc] [list f $t4 0 $sc] [list r $t5 0 $sc]]] \
-        D [list init 0 edges [list [list r $td 0 $sn]]] \
-        RESET_B [list init 0 edges [list [list r $tr 0 $sn]]]]]
-    set plan [plan $scen]
+        D [list init 0 edges [list [list r $td 0 $f]]] \
+        RESET_B [list init 0 edges [list [list r $tr 0 $f]]]]]
+    lassign [fixed_run $scen $vdd] plan s
     set sh [dict get $plan shift]; set tend [dict get $plan tend]
-    set s {}
-    dict for {p d} [dict get $scen pins] {
-        lappend s {*}[wave_lines $p [dict get $d init] [dict get $d edges] $sh $tend $vdd]
-    }
-    lappend s "alter cl_q = [format %.6gp $load]" "tran $::iffy::char::seq::tstep [::iffy::char::si $tend]"
-    set names {}
-    foreach tag2 {r0 f0 f1 r1} tc [list $t1 $t2 $t4 $t5] {
+    foreach k {r0 f0 f1 r1} tc [list $t1 $t2 $t4 $t5] {
         set a [::iffy::char::si [expr {$sh + $tc - $L * $sc}]]
-        lappend s "meas tran e$tag2 integ i(vdd) from=$a to=[::iffy::char::si [expr {$sh + $tc - $L * $sc + $w}]]"
-        lappend s "meas tran q$tag2 integ i(vin_clk) from=$a to=[::iffy::char::si [expr {$sh + $tc}]]"
+        lappend s "meas tran e$k integ i(vdd) from=$a to=[::iffy::char::si [expr {$sh + $tc - $L * $sc + $w - 0.001}]]"
+        lappend s "meas tran q$k integ i(vin_clk) from=$a to=[::iffy::char::si [expr {$sh + $tc}]]"
     }
-    # Q must have held: low through the first pair, high through the second
     lappend s "meas tran qlo max v(q) from=[::iffy::char::si [expr {$sh + $t1}]] to=[::iffy::char::si [expr {$sh + $t3}]]"
     lappend s "meas tran qhi min v(q) from=[::iffy::char::si [expr {$sh + $t4 - $L * $sc}]] to=[::iffy::char::si [expr {$tend - 0.01}]]"
     lappend s "echo \"IFFY ck $tag \$&er0 \$&ef0 \$&ef1 \$&er1 \$&qr0 \$&qf0 \$&qf1 \$&qr1 \$&qlo \$&qhi\"" "destroy all"
     return $s
 }
 
-# The clear at (SP, LOAD): D = 1 loaded by a clock edge, RESET_B falls (Q
+# The clear at (SP, LOAD): D = 1 loaded by a clock pulse, RESET_B falls (Q
 # falls) and rises again. Echoes
-#   IFFY cl TAG d t e v qf qr   (delay, transition, supply charge, Q at the
-#   window's end; RESET_B's charge up to its 50% on its fall and rise)
+#   IFFY cl TAG d t e v qf qr vu   (delay, transition, supply charge, Q at
+#   the window's end; RESET_B's charge up to its 50% on its fall and rise; Q
+#   at the end)
 proc ::iffy::char::seq::clear_lines {sp load vdd tag} {
-    variable gap
-    set L [lead]; set T [trail]; set sn [nominal_slew]
+    variable gap; variable load_pulse
+    set L [lead]; set T [trail]; set f [fast]
     set w [::iffy::char::window $sp $load]
-    set t1 [expr {-($L * $sp + $T * $sn + $gap)}]
-    set t0 [expr {$t1 - [span $sn] - 1.0}]
-    set tu [expr {-$L * $sp + $w + $gap + $L * $sp}]
-    set scen [dict create tag $tag load $load settle [expr {$tu + [::iffy::char::window $sp $load]}] lo 0 hi 0 pins [dict create \
-        CLK [list init 0 edges [list [list r $t0 0 $sn] [list f $t1 0 $sn]]] \
+    set t1 [expr {-($L * $sp + $T * $f + $gap)}]
+    set t0 [expr {$t1 - [span $f] - $load_pulse}]
+    set tu [expr {$w + $gap}]
+    set scen [dict create tag $tag load $load settle [settle $load] until 0 pins [dict create \
+        CLK [list init 0 edges [list [list r $t0 0 $f] [list f $t1 0 $f]]] \
         D {init 1 edges {}} \
         RESET_B [list init 1 edges [list [list f 0 0 $sp] [list r $tu 0 $sp]]]]]
-    set plan [plan $scen]
+    lassign [fixed_run $scen $vdd] plan s
     set sh [dict get $plan shift]; set tend [dict get $plan tend]
-    set s {}
-    dict for {p d} [dict get $scen pins] {
-        lappend s {*}[wave_lines $p [dict get $d init] [dict get $d edges] $sh $tend $vdd]
-    }
-    lappend s "alter cl_q = [format %.6gp $load]" "tran $::iffy::char::seq::tstep [::iffy::char::si $tend]"
     set half [format %.6g [expr {$vdd / 2.0}]]
     set lo [format %.6g [expr {0.2 * $vdd}]]; set hi [format %.6g [expr {0.8 * $vdd}]]
     set a [::iffy::char::si [expr {$sh - $L * $sp}]]
-    set te [::iffy::char::si [expr {$sh - $L * $sp + $w}]]
+    set te [::iffy::char::si [expr {$sh - $L * $sp + $w - 0.001}]]
     lappend s "meas tran d trig v(reset_b) val=$half fall=1 td=$a targ v(q) val=$half fall=1 td=$a"
     lappend s "meas tran t trig v(q) val=$hi fall=1 td=$a targ v(q) val=$lo fall=1 td=$a"
     lappend s "meas tran e integ i(vdd) from=$a to=$te"
@@ -507,19 +532,13 @@ proc ::iffy::char::seq::clear_lines {sp load vdd tag} {
 proc ::iffy::char::seq::d_cap_lines {vdd tag} {
     variable gap
     set L [lead]; set T [trail]; set sn [nominal_slew]; set load [nominal_load]
-    set w [::iffy::char::window $sn $load]
-    set tf [expr {$w + $gap + $L * $sn}]
-    set scen [dict create tag $tag load $load settle [expr {$tf + $w}] lo 0 hi 0 pins [dict create \
+    set tf [expr {$T * $sn + $gap + 0.5 + $L * $sn}]
+    set scen [dict create tag $tag load $load settle [settle $load] until 0 pins [dict create \
         CLK {init 0 edges {}} \
         D [list init 0 edges [list [list r 0 0 $sn] [list f $tf 0 $sn]]] \
         RESET_B {init 1 edges {}}]]
-    set plan [plan $scen]
-    set sh [dict get $plan shift]; set tend [dict get $plan tend]
-    set s {}
-    dict for {p d} [dict get $scen pins] {
-        lappend s {*}[wave_lines $p [dict get $d init] [dict get $d edges] $sh $tend $vdd]
-    }
-    lappend s "alter cl_q = [format %.6gp $load]" "tran $::iffy::char::seq::tstep [::iffy::char::si $tend]"
+    lassign [fixed_run $scen $vdd] plan s
+    set sh [dict get $plan shift]
     foreach e {r f} tc [list 0 $tf] {
         lappend s "meas tran q$e integ i(vin_d) from=[::iffy::char::si [expr {$sh + $tc - $L * $sn}]] to=[::iffy::char::si [expr {$sh + $tc}]]"
     }
@@ -530,39 +549,34 @@ proc ::iffy::char::seq::d_cap_lines {vdd tag} {
 # Leakage in state STATE {CLK c D d RESET_B r Q q} (RESET_B = 0 forces Q =
 # 0): the state is set by the pins themselves (the clear released, Q loaded
 # by a clock edge, then CLK and D moved to their levels) and held; the
-# supply current is averaged over the last ns of a 5 ns hold, with a tight
-# current tolerance (leakage is pA). Echoes IFFY sl TAG watts q_end.
+# supply current is averaged over the last ns of a 5 ns hold (it equals the
+# DC operating point's to 6 digits), with a tight current tolerance
+# (leakage is pA to nA). Echoes IFFY sl TAG watts q_end.
 proc ::iffy::char::seq::leak_lines {state vdd tag} {
     variable gap
-    set L [lead]; set T [trail]; set sn [nominal_slew]
+    set f [fast]; set step [expr {[span $f] + $gap}]
     set c [dict get $state CLK]; set d [dict get $state D]; set r [dict get $state RESET_B]; set q [dict get $state Q]
     set pins [dict create RESET_B {init 0 edges {}} CLK {init 0 edges {}} D [list init $q edges {}]]
-    set t [expr {$L * $sn}]
+    set t 0.0
     if {$r} {
-        dict set pins RESET_B edges [list [list r $t 0 $sn]]
-        set t [expr {$t + [span $sn] + $gap}]
-        dict set pins CLK edges [list [list r $t 0 $sn]]
-        set t [expr {$t + [span $sn] + 0.5}]
-        if {!$c} {
-            dict set pins CLK edges [list [list r [expr {$t - [span $sn] - 0.5}] 0 $sn] [list f $t 0 $sn]]
-            set t [expr {$t + [span $sn] + $gap}]
-        }
+        dict set pins RESET_B edges [list [list r $t 0 $f]]
+        set t [expr {$t + $step}]
+        set ck [list [list r $t 0 $f]]
+        set t [expr {$t + $step + 0.5}]
+        if {!$c} { lappend ck [list f $t 0 $f]; set t [expr {$t + $step}] }
+        dict set pins CLK edges $ck
     } elseif {$c} {
-        dict set pins CLK edges [list [list r $t 0 $sn]]
-        set t [expr {$t + [span $sn] + $gap}]
+        dict set pins CLK edges [list [list r $t 0 $f]]
+        set t [expr {$t + $step}]
     }
     if {$d != $q} {
-        dict set pins D edges [list [list [expr {$d ? "r" : "f"}] $t 0 $sn]]
-        set t [expr {$t + [span $sn] + $gap}]
+        dict set pins D edges [list [list [expr {$d ? "r" : "f"}] $t 0 $f]]
+        set t [expr {$t + $step}]
     }
-    set scen [dict create tag $tag load [nominal_load] settle [expr {$t + 5.0}] lo 0 hi 0 pins $pins]
-    set plan [plan $scen]
-    set sh [dict get $plan shift]; set tend [dict get $plan tend]
-    set s [list "option abstol=1e-16"]
-    dict for {p pd} $pins {
-        lappend s {*}[wave_lines $p [dict get $pd init] [dict get $pd edges] $sh $tend $vdd]
-    }
-    lappend s "alter cl_q = [format %.6gp [nominal_load]]" "tran $::iffy::char::seq::tstep [::iffy::char::si $tend]"
+    set scen [dict create tag $tag load [nominal_load] settle 0 until [expr {$t + 5.0}] pins $pins]
+    lassign [fixed_run $scen $vdd] plan runs
+    set tend [dict get $plan tend]
+    set s [list "option abstol=1e-16" {*}$runs]
     lappend s "meas tran il avg i(vdd) from=[::iffy::char::si [expr {$tend - 1.0}]] to=[::iffy::char::si $tend]"
     lappend s "meas tran qe find v(q) at=[::iffy::char::si [expr {$tend - 0.01}]]"
     lappend s "let pl = -il * $vdd"
@@ -588,8 +602,9 @@ proc ::iffy::char::seq::state_name {st} {
 proc ::iffy::char::seq::lines {cell vdd} {
     variable con_slews; variable tables; variable widths; variable used
     set slews $::iffy::char::slews; set loads $::iffy::char::loads
+    variable options
     set used {}
-    set s {}
+    set s [list "option $options"]
     set i 0
     foreach sc $slews {
         set j 0
@@ -608,9 +623,7 @@ proc ::iffy::char::seq::lines {cell vdd} {
             foreach sc $con_slews {
                 set j 0
                 foreach sp $con_slews {
-                    set scen [scenario $kind $sc $sp]
-                    dict set scen tag [list $cell $type $con $i $j]
-                    lappend s {*}[bisect_lines $scen $vdd]
+                    lappend s {*}[bisect_lines $kind $sc $sp $vdd [list $cell $type $con $i $j]]
                     incr j
                 }
                 incr i
@@ -621,9 +634,7 @@ proc ::iffy::char::seq::lines {cell vdd} {
         dict for {con kind} $w {
             set i 0
             foreach sp $con_slews {
-                set scen [scenario $kind $sp $sp]
-                dict set scen tag [list $cell min_pulse_width/$pin $con $i 0]
-                lappend s {*}[bisect_lines $scen $vdd]
+                lappend s {*}[bisect_lines $kind $sp $sp $vdd [list $cell min_pulse_width/$pin $con $i 0]]
                 incr i
             }
         }
@@ -631,10 +642,11 @@ proc ::iffy::char::seq::lines {cell vdd} {
     foreach st [states] {
         lappend s {*}[leak_lines $st $vdd [list $cell [state_name $st]]]
     }
-    # the waveform bases the runs above use, built first
+    # the waveform bases the runs above use, built first; ngspice's
+    # defaults back for whatever follows in the session
     set b {}
     foreach d [dict keys $used] { lappend b {*}[basis_lines $d $vdd] }
-    return [concat $b $s]
+    return [concat $b $s [list "option reltol=1e-3 chgtol=1e-14"]]
 }
 
 # --- reading the results back -------------------------------------------------
@@ -756,15 +768,17 @@ proc ::iffy::char::seq::collect {cell results vdd} {
         constraints $ctabs widths $wtabs con_slews $con_slews]
 }
 
-# One bisection's result (ns) from the parsed IFFY con lines, its two ends
-# checked: the generous end passed, and the other end failed (unless it is
-# the narrowest pulse the edge makes, PULSE 1, which may pass).
+# One bisection's result (ns) from the parsed IFFY con lines, checked: the
+# generous offset passed, and the result lies between an x that passed and
+# one that failed (for a pulse, PULSE 1: or the narrowest pulse passed).
 proc ::iffy::char::seq::con_value {con cell type c i j {pulse 0}} {
     set where "$cell $type $c at \[$i $j\]"
     if {![dict exists $con $type $c $i $j]} { error "$where: no result" }
-    lassign [dict get $con $type $c $i $j] v gen lo ref
-    foreach x {v gen lo ref} { ::iffy::char::number [set $x] "$x of $where" }
-    if {$gen != 1} { error "$where: the generous end of the bracket fails the criterion" }
-    if {!$pulse && $lo != 0} { error "$where: the other end of the bracket passes too (widen the bracket)" }
+    lassign [dict get $con $type $c $i $j] v gen lo_ok hi_moved lo_moved ref
+    foreach x {v gen lo_ok hi_moved lo_moved ref} { ::iffy::char::number [set $x] "$x of $where" }
+    if {$gen != 1} { error "$where: even the generous offset fails the criterion" }
+    if {$pulse && $lo_ok == 1} { return $v }
+    if {$hi_moved != 1} { error "$where: no x in the bracket passed (the boundary lies above it: widen the bracket)" }
+    if {!$pulse && $lo_moved != 1} { error "$where: no x in the bracket failed (the boundary lies below it: widen the bracket)" }
     return $v
 }

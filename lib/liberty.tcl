@@ -110,9 +110,26 @@ proc ::iffy::liberty::write {path name data} {
     append s "    power_lut_template ([q $et]) \{\n        variable_1 : input_transition_time;\n        variable_2 : total_output_net_capacitance;\n"
     append s "        index_1([index $slews time]);\n        index_2([index $loads cap]);\n    \}\n"
 
+    # the flip-flops' tables: constraints over CLK slew x the constrained
+    # pin's slew, pulse widths over the pin's slew, the clock's energy over
+    # its slew
+    set seqs [lmap c [dict keys [dict get $data cells]] {expr {[dict get $data cells $c kind] eq "seq" ? $c : [continue]}}]
+    if {[llength $seqs]} {
+        set cs [dict get $data cells [lindex $seqs 0] con_slews]
+        set nc [llength $cs]
+        append s "    lu_table_template ([q constraint_${nc}x${nc}]) \{\n        variable_1 : related_pin_transition;\n        variable_2 : constrained_pin_transition;\n"
+        append s "        index_1([index $cs time]);\n        index_2([index $cs time]);\n    \}\n"
+        append s "    lu_table_template ([q width_$nc]) \{\n        variable_1 : related_pin_transition;\n        index_1([index $cs time]);\n    \}\n"
+        append s "    power_lut_template ([q energy_$ns]) \{\n        variable_1 : input_transition_time;\n        index_1([index $slews time]);\n    \}\n"
+    }
+
     foreach c [::iffy::catalog::names] {
         set kind [::iffy::catalog::get $c kind]
         if {$kind in {logic seq} && ![dict exists $data cells $c]} continue
+        if {$kind eq "seq"} {
+            append s [seq_cell $c [dict get $data cells $c] $slews $loads $dt $et]
+            continue
+        }
         set full [::iffy::catalog::full $c]
         append s "\n    cell ([q $full]) \{\n"
         append s "        area : [area $c];\n"
@@ -173,6 +190,110 @@ proc ::iffy::liberty::write {path name data} {
     append s "\}\n"
     ::iffy::kit::write_file $path $s
     return $path
+}
+
+# One flip-flop's cell group, from its data (::iffy::char::seq::collect):
+# the ff group from the catalog, the rising_edge and clear arcs of Q with
+# their internal energies, the constraint and pulse-width tables, the
+# clock's own energy per edge, pin capacitances and leakage per state.
+proc ::iffy::liberty::seq_cell {c cd slews loads dt et} {
+    set full [::iffy::catalog::full $c]
+    set cat [::iffy::catalog::get $c]
+    set ff [dict get $cat ff]
+    set cs [dict get $cd con_slews]
+    set nc [llength $cs]
+    set ct constraint_${nc}x${nc}; set wt width_$nc; set it energy_[llength $slews]
+    set I "        "; set J "            "; set K "                "
+    set s "\n    cell ([q $full]) \{\n${I}area : [area $c];\n"
+    regsub {_[0-9]+$} $c {} foot
+    append s "${I}cell_footprint : [q ${::iffy::tpl::prefix}$foot];\n"
+    set sum 0.0
+    dict for {state p} [dict get $cd leakage] {
+        set sum [expr {$sum + $p}]
+        append s "${I}leakage_power () \{\n$J    value : [num power $p];\n$J    when : [q [when $state]];\n$I\}\n"
+    }
+    # every state counted once (the states the flop can be in)
+    append s "${I}cell_leakage_power : [num power [expr {$sum / [dict size [dict get $cd leakage]]}]];\n"
+    lassign [dict get $ff state] iq iqn
+    append s "${I}ff ([q $iq], [q $iqn]) \{\n"
+    foreach k {clocked_on next_state clear preset clear_preset_var1 clear_preset_var2} {
+        if {[dict exists $ff $k]} { append s "$J[format %s $k] : [q [dict get $ff $k]];\n" }
+    }
+    append s "$I\}\n"
+    append s [pg_pins $I 1]
+    set clock [dict get $ff clocked_on]
+    set widths [dict get $cd widths]; set cons [dict get $cd constraints]
+    dict for {pin caps} [dict get $cd inputs] {
+        append s "${I}pin ([q $pin]) \{\n${J}direction : input;\n"
+        if {$pin eq $clock} { append s "${J}clock : true;\n" }
+        append s "${J}related_power_pin : \"VPWR\";\n${J}related_ground_pin : \"VGND\";\n"
+        foreach k {capacitance rise_capacitance fall_capacitance} {
+            append s "$J$k : [num cap [dict get $caps $k]];\n"
+        }
+        append s "${J}max_transition : [num time [lindex $slews end]];\n"
+        if {$pin eq $clock} {
+            append s "${J}internal_power () \{\n"
+            foreach k {rise_power fall_power} {
+                append s [table1 $K $k $it $slews [dict get $cd clock_power $k] energy]
+            }
+            append s "$J\}\n"
+        }
+        if {[dict exists $cons $pin]} {
+            dict for {type t} [dict get $cons $pin] {
+                append s "${J}timing () \{\n$K[format %s related_pin] : [q $clock];\n${K}timing_type : $type;\n"
+                dict for {k rows} $t { append s [table2 $K $k $ct $cs $cs $rows] }
+                append s "$J\}\n"
+            }
+        }
+        if {[dict exists $widths $pin]} {
+            append s "${J}timing () \{\n${K}related_pin : [q $pin];\n${K}timing_type : min_pulse_width;\n"
+            dict for {k vals} [dict get $widths $pin] { append s [table1 $K $k $wt $cs $vals time] }
+            append s "$J\}\n"
+        }
+        append s "$I\}\n"
+    }
+    dict for {out od} [dict get $cd pins] {
+        append s "${I}pin ([q $out]) \{\n${J}direction : output;\n"
+        append s "${J}function : [q [dict get $cat function $out]];\n"
+        append s "${J}related_power_pin : \"VPWR\";\n${J}related_ground_pin : \"VGND\";\n"
+        append s "${J}max_capacitance : [num cap [lindex $loads end]];\n"
+        append s "${J}max_transition : [num time [lindex $slews end]];\n"
+        dict for {pin arc} [dict get $od arcs] {
+            set t [dict get $arc tables]
+            append s "${J}timing () \{\n${K}related_pin : [q $pin];\n"
+            append s "${K}timing_sense : [dict get $arc sense];\n${K}timing_type : [dict get $arc type];\n"
+            foreach k {cell_rise cell_fall rise_transition fall_transition} {
+                if {[dict exists $t $k]} { append s [table $K $k $dt $slews $loads [dict get $t $k] time] }
+            }
+            append s "$J\}\n${J}internal_power () \{\n${K}related_pin : [q $pin];\n"
+            foreach k {rise_power fall_power} {
+                if {[dict exists $t $k]} { append s [table $K $k $et $slews $loads [dict get $t $k] energy] }
+            }
+            append s "$J\}\n"
+        }
+        append s "$I\}\n"
+    }
+    append s "    \}\n"
+    return $s
+}
+
+# A one-index table: values over INDEX
+proc ::iffy::liberty::table1 {ind name template index vals kind} {
+    set s "$ind$name ([q $template]) \{\n"
+    append s "$ind    index_1([index $index time]);\n"
+    append s "$ind    values([index $vals $kind]);\n$ind\}\n"
+    return $s
+}
+
+# A constraint table: index_1 the related pin's slew, index_2 the
+# constrained pin's, values one row per index_1
+proc ::iffy::liberty::table2 {ind name template i1 i2 rows} {
+    set s "$ind$name ([q $template]) \{\n"
+    append s "$ind    index_1([index $i1 time]);\n$ind    index_2([index $i2 time]);\n"
+    set r {}
+    foreach row $rows { lappend r [index $row time] }
+    append s "$ind    values([join $r ", \\\n$ind           "]);\n$ind\}\n"
+    return $s
 }
 
 # --- reader ------------------------------------------------------------------
@@ -468,7 +589,7 @@ namespace eval ::iffy::liberty {
 proc ::iffy::liberty::figure_kind {path name} {
     regsub {\(.*} [lindex $path end] {} g
     if {$name eq "values"} {
-        if {$g in {cell_rise cell_fall rise_transition fall_transition}} { return time }
+        if {$g in {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint}} { return time }
         if {$g in {rise_power fall_power}} { return energy }
         return ""
     }
