@@ -145,6 +145,155 @@ MACRO iffy__buf_2
   END
 END iffy__buf_2
 
+MACRO iffy__dfrtp_1
+  CLASS CORE ;
+  FOREIGN iffy__dfrtp_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 9.120 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE iffy_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.085 0.775 0.550 ;
+        RECT 3.325 0.085 3.495 0.550 ;
+        RECT 7.370 0.085 7.540 0.550 ;
+        RECT 8.320 0.085 8.490 0.890 ;
+        RECT 0.000 -0.085 9.120 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 9.120 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 9.120 3.415 ;
+        RECT 0.605 2.345 0.775 3.245 ;
+        RECT 3.325 2.805 3.495 3.245 ;
+        RECT 4.235 2.785 4.405 3.245 ;
+        RECT 6.340 2.885 6.670 3.245 ;
+        RECT 7.370 2.785 7.540 3.245 ;
+        RECT 8.320 2.090 8.490 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.090 9.120 3.570 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.700 9.310 3.330 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 9.120 1.360 ;
+    END
+  END VNB
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.196500 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.515 1.500 0.805 1.830 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.327600 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.595 0.280 1.840 3.050 ;
+    END
+  END D
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.318000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.505 1.510 3.845 1.750 ;
+        RECT 6.640 1.580 6.970 1.750 ;
+      LAYER met1 ;
+        RECT 3.455 1.735 3.745 1.780 ;
+        RECT 6.660 1.735 6.950 1.780 ;
+        RECT 3.455 1.595 6.950 1.735 ;
+        RECT 3.455 1.550 3.745 1.595 ;
+        RECT 6.660 1.550 6.950 1.595 ;
+    END
+  END RESET_B
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.470250 ;
+    PORT
+      LAYER li1 ;
+        RECT 8.750 0.255 8.965 3.075 ;
+    END
+  END Q
+  OBS
+      LAYER li1 ;
+        RECT 0.175 1.115 0.345 3.015 ;
+        RECT 0.810 1.115 0.980 1.195 ;
+        RECT 0.175 0.945 0.980 1.115 ;
+        RECT 0.175 0.330 0.345 0.945 ;
+        RECT 0.810 0.865 0.980 0.945 ;
+        RECT 1.150 0.330 1.320 3.015 ;
+        RECT 2.010 0.765 2.180 2.120 ;
+        RECT 2.350 0.955 2.520 3.050 ;
+        RECT 3.805 2.220 3.975 3.050 ;
+        RECT 4.755 2.220 4.925 3.050 ;
+        RECT 2.690 1.870 2.860 2.200 ;
+        RECT 3.090 2.050 4.925 2.220 ;
+        RECT 2.690 1.130 2.860 1.460 ;
+        RECT 4.110 0.955 4.280 1.315 ;
+        RECT 2.350 0.785 4.280 0.955 ;
+        RECT 2.350 0.280 2.520 0.785 ;
+        RECT 4.755 0.280 4.925 2.050 ;
+        RECT 5.095 1.870 5.265 2.200 ;
+        RECT 5.095 1.130 5.265 1.460 ;
+        RECT 5.435 1.015 5.605 3.050 ;
+        RECT 5.990 2.700 6.160 3.050 ;
+        RECT 6.850 2.700 7.020 3.050 ;
+        RECT 5.990 2.530 7.020 2.700 ;
+        RECT 5.775 1.210 5.945 2.360 ;
+        RECT 7.800 1.380 7.970 3.050 ;
+        RECT 6.125 1.210 7.970 1.380 ;
+        RECT 5.435 0.845 7.630 1.015 ;
+        RECT 5.435 0.280 5.605 0.845 ;
+        RECT 7.800 0.280 7.970 1.210 ;
+      LAYER met1 ;
+        RECT 0.115 2.105 0.405 2.150 ;
+        RECT 1.950 2.105 2.240 2.150 ;
+        RECT 2.630 2.105 2.920 2.150 ;
+        RECT 5.035 2.105 5.325 2.150 ;
+        RECT 0.115 1.965 5.325 2.105 ;
+        RECT 0.115 1.920 0.405 1.965 ;
+        RECT 1.950 1.920 2.240 1.965 ;
+        RECT 2.630 1.920 2.920 1.965 ;
+        RECT 5.035 1.920 5.325 1.965 ;
+        RECT 1.090 1.365 1.380 1.410 ;
+        RECT 2.630 1.365 2.920 1.410 ;
+        RECT 5.035 1.365 5.325 1.410 ;
+        RECT 5.715 1.365 6.005 1.410 ;
+        RECT 1.090 1.225 6.005 1.365 ;
+        RECT 1.090 1.180 1.380 1.225 ;
+        RECT 2.630 1.180 2.920 1.225 ;
+        RECT 5.035 1.180 5.325 1.225 ;
+        RECT 5.715 1.180 6.005 1.225 ;
+  END
+END iffy__dfrtp_1
+
 MACRO iffy__tapvpwrvgnd_1
   CLASS CORE WELLTAP ;
   FOREIGN iffy__tapvpwrvgnd_1 ;
