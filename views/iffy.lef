@@ -222,14 +222,13 @@ MACRO iffy__dfrtp_1
     ANTENNAGATEAREA 0.318000 ;
     PORT
       LAYER li1 ;
-        RECT 3.505 1.510 3.845 1.750 ;
-        RECT 6.640 1.580 6.970 1.750 ;
-      LAYER met1 ;
-        RECT 3.455 1.735 3.745 1.780 ;
-        RECT 6.660 1.735 6.950 1.780 ;
-        RECT 3.455 1.595 6.950 1.735 ;
-        RECT 3.455 1.550 3.745 1.595 ;
-        RECT 6.660 1.550 6.950 1.595 ;
+        RECT 3.510 1.065 3.840 1.235 ;
+        RECT 3.665 1.010 3.840 1.065 ;
+        RECT 3.665 0.840 4.165 1.010 ;
+        RECT 6.640 0.845 6.970 1.015 ;
+        RECT 3.665 0.425 3.840 0.840 ;
+        RECT 6.720 0.425 6.890 0.845 ;
+        RECT 3.665 0.255 6.890 0.425 ;
     END
   END RESET_B
   PIN Q
@@ -250,27 +249,28 @@ MACRO iffy__dfrtp_1
         RECT 0.810 0.865 0.980 0.945 ;
         RECT 1.150 0.330 1.320 3.015 ;
         RECT 2.010 0.765 2.180 2.120 ;
-        RECT 2.350 0.955 2.520 3.050 ;
+        RECT 2.350 1.750 2.520 3.050 ;
+        RECT 2.690 1.950 2.860 2.280 ;
         RECT 3.805 2.220 3.975 3.050 ;
         RECT 4.755 2.220 4.925 3.050 ;
-        RECT 2.690 1.870 2.860 2.200 ;
         RECT 3.090 2.050 4.925 2.220 ;
-        RECT 2.690 1.130 2.860 1.460 ;
-        RECT 4.110 0.955 4.280 1.315 ;
-        RECT 2.350 0.785 4.280 0.955 ;
-        RECT 2.350 0.280 2.520 0.785 ;
-        RECT 4.755 0.280 4.925 2.050 ;
+        RECT 2.350 1.580 4.360 1.750 ;
+        RECT 2.350 0.280 2.520 1.580 ;
+        RECT 2.690 1.050 2.860 1.380 ;
+        RECT 4.755 0.835 4.925 2.050 ;
         RECT 5.095 1.870 5.265 2.200 ;
-        RECT 5.095 1.130 5.265 1.460 ;
-        RECT 5.435 1.015 5.605 3.050 ;
+        RECT 5.435 1.750 5.605 3.050 ;
         RECT 5.990 2.700 6.160 3.050 ;
         RECT 6.850 2.700 7.020 3.050 ;
         RECT 5.990 2.530 7.020 2.700 ;
-        RECT 5.775 1.210 5.945 2.360 ;
+        RECT 5.775 2.030 5.945 2.360 ;
+        RECT 5.435 1.580 7.630 1.750 ;
+        RECT 5.095 1.130 5.265 1.460 ;
+        RECT 5.435 0.835 5.605 1.580 ;
         RECT 7.800 1.380 7.970 3.050 ;
         RECT 6.125 1.210 7.970 1.380 ;
-        RECT 5.435 0.845 7.630 1.015 ;
-        RECT 5.435 0.280 5.605 0.845 ;
+        RECT 4.675 0.665 5.005 0.835 ;
+        RECT 5.355 0.665 5.685 0.835 ;
         RECT 7.800 0.280 7.970 1.210 ;
       LAYER met1 ;
         RECT 0.115 2.105 0.405 2.150 ;
@@ -278,6 +278,7 @@ MACRO iffy__dfrtp_1
         RECT 2.630 2.105 2.920 2.150 ;
         RECT 5.035 2.105 5.325 2.150 ;
         RECT 0.115 1.965 5.325 2.105 ;
+        RECT 5.715 2.080 6.005 2.310 ;
         RECT 0.115 1.920 0.405 1.965 ;
         RECT 1.950 1.920 2.240 1.965 ;
         RECT 2.630 1.920 2.920 1.965 ;
@@ -285,12 +286,11 @@ MACRO iffy__dfrtp_1
         RECT 1.090 1.365 1.380 1.410 ;
         RECT 2.630 1.365 2.920 1.410 ;
         RECT 5.035 1.365 5.325 1.410 ;
-        RECT 5.715 1.365 6.005 1.410 ;
-        RECT 1.090 1.225 6.005 1.365 ;
+        RECT 5.790 1.365 5.930 2.080 ;
+        RECT 1.090 1.225 5.930 1.365 ;
         RECT 1.090 1.180 1.380 1.225 ;
         RECT 2.630 1.180 2.920 1.225 ;
         RECT 5.035 1.180 5.325 1.225 ;
-        RECT 5.715 1.180 6.005 1.225 ;
   END
 END iffy__dfrtp_1
 
