@@ -5,7 +5,7 @@ release is cut while it holds a row. tests/15_spec.tcl holds the cell rows again
 
 | figure | target | measured | issue |
 |---|---|---|---|
-| first-release cells | 5 of 5: inv_2, tapvpwrvgnd_1, dfrtp_1, dfstp_1, dfbbp_1, each signed off | 2 of 5; missing dfrtp_1, dfstp_1, dfbbp_1 | 6, 9 |
+| first-release cells | 5 of 5: inv_2, tapvpwrvgnd_1, dfrtp_1, dfstp_1, dfbbp_1, each signed off | 3 of 5; missing dfstp_1, dfbbp_1 | 6, 9 |
 | NAND-enabled ring oscillator | routed, signed off, period from Liberty vs ngspice within 5% at tt and ss | an inverter-only ring (5 x inv_2), no enable | 8 |
 | 64-stage dfrtp shift chain for clock-to-Q | routed, signed off, chain delay from Liberty vs ngspice within 5% at tt and ss | none: no flip-flop yet | 7 |
 | addressable dfbbp array, set and reset driven row by row | routed, signed off, figure from Liberty vs ngspice within 5% at tt and ss | none: no dfbbp_1 yet | none filed |
