@@ -9,19 +9,20 @@
 #   master  D | TG | M | keeper | supply | NAND(RESET_B, M) | MB
 #   slave   MB | TG | S | keeper NAND(CLKN, SB, RESET_B) | SP1
 #   output  supply | S -> SB | SB    and    supply | S -> Q | Q
-# Why so: D, M, MB, S and Q each cross from nfet to pfet in one li1 column,
-# so the master and slave read left to right along their signal, and the
-# output inverter sits at the far end with Q.
-# Routing: li1 carries every local node, in a channel between the diffusions
-# at fixed heights (the pin tracks y 0.925 .. 2.035 and two runs above). The
-# clock phases must reach both latches across those columns, so CLKP and CLKN
-# cross the cell on met1 (tracks y 1.295 and 2.035) and drop to li1 at each
-# gate; nothing else uses met1, and the pins stay li1 only. RESET_B, also
-# needed in both latches, passes under the D..S columns in li1 along the
-# bottom of the nfets (their cuts sit high, their li1 goes up).
+# Why: the data path D -> M -> MB -> S -> Q reads left to right, each node
+# crossing from its nfets to its pfets in one li1 column beside the next
+# stage, so the storage nodes stay short; Q ends the cell.
+# Routing: li1 carries every local node in the channel between the
+# diffusions, at fixed heights on the pin tracks (M and S on y 1.665, SB on
+# 1.295) and two runs above them (MB, the slave's SP1). The clock phases must
+# reach both latches across the node columns, which li1 cannot cross, so
+# CLKP and CLKN run on met1 (tracks y 1.295 and 2.035) and drop to li1 at
+# each gate; nothing else uses met1, and every pin is li1 only. RESET_B,
+# needed by both NANDs, passes under the MB and S columns in li1 along the
+# bottom of the nfets (those two columns cut their nfets high).
 # Each latch's transmission gate and keeper take the clock phases in opposite
-# order (nfet CLKN / pfet CLKP beside nfet CLKP / pfet CLKN): their split gates
-# meet through a poly Z for one phase under a li1 stub of the other.
+# order (nfet CLKN / pfet CLKP beside nfet CLKP / pfet CLKN): their split
+# gates meet through a poly Z for one phase, under a li1 stub of the other.
 # Internal nodes take one cut each (short li1, small diffusion); the output
 # inverter takes every cut that fits.
 begin dfrtp_1 19
@@ -42,9 +43,9 @@ set gnd_cut 300; set pwr_cut 2885
 set pwr_cut_end 2865                    ;# at a pfet diffusion end: 0.06 above (licon.5c)
 # li1 levels, bottom and top
 set rb_run {255 425}                    ;# RESET_B, over the nfets (0.17 above the rail)
-set t_clkp {1210 1380}                  ;# met1 track 1.295: CLKP
+set t_clkp {1210 1380}                  ;# track 1.295: CLKP pads under its met1, SB run
 set t_mid  {1580 1750}                  ;# track 1.665: CLK pad, M run, S run
-set t_clkn {1950 2120}                  ;# met1 track 2.035: CLKN
+set t_clkn {1950 2120}                  ;# track 2.035: CLKN pads under its met1
 set mb_run {2050 2220}                  ;# MB, 0.235 below the NAND pfets (licon.9)
 set sp1_run {2530 2700}                 ;# SP1 loop, slave keeper pfets
 set y_clkp 1295; set y_clkn 2035        ;# the met1 wires
