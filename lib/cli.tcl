@@ -120,11 +120,11 @@ proc ::iffy::cli::cmd_char {{name ""} args} {
     set temp [dict get $o temp]
     if {$temp eq ""} { set temp [::iffy::tpl::corner $corner temp] } else { set temp [decimal_num $temp -temp] }
     if {$name eq "all"} {
-        set cells [::iffy::catalog::logic]
+        set cells [::iffy::catalog::active]
     } else {
         need_cell $name
-        if {[::iffy::catalog::get $name kind] ne "logic"} {
-            usage_error "$name has no timing to characterize (logic cells: [join [::iffy::catalog::logic] {, }])"
+        if {[::iffy::catalog::get $name kind] ni {logic seq}} {
+            usage_error "$name has no timing to characterize (cells with timing: [join [::iffy::catalog::active] {, }])"
         }
         set cells [list $name]
     }

@@ -113,7 +113,7 @@ proc ::iffy::liberty::write {path name data} {
     # the flip-flops' tables: constraints over CLK slew x the constrained
     # pin's slew, pulse widths over the pin's slew, the clock's energy over
     # its slew
-    set seqs [lmap c [dict keys [dict get $data cells]] {expr {[dict get $data cells $c kind] eq "seq" ? $c : [continue]}}]
+    set seqs [lmap c [dict keys [dict get $data cells]] {expr {[::iffy::catalog::get $c kind] eq "seq" ? $c : [continue]}}]
     if {[llength $seqs]} {
         set cs [dict get $data cells [lindex $seqs 0] con_slews]
         set nc [llength $cs]

@@ -130,6 +130,41 @@ case spec_tolerances {
     assert {$::iffy::ring::cap_tolerance == [::iffy::spec::get block_cap_pct] / 100.0} "block capacitance per net 1%"
 }
 
+case spec_flop_characterization {
+    # the one constraint criterion, its resolution and the constraint grid
+    assert {abs($::iffy::char::seq::degrade - [::iffy::spec::get constraint_degrade_pct] / 100.0) < 1e-12} \
+        "constraint criterion: [expr {$::iffy::char::seq::degrade * 100}]% pushout is the kit's [::iffy::spec::get constraint_degrade_pct]%"
+    assert {abs($::iffy::char::seq::resolution - [::iffy::spec::get constraint_resolution_ps] / 1000.0) < 1e-12} \
+        "bisection resolution [expr {$::iffy::char::seq::resolution * 1000}] ps is the issue's [::iffy::spec::get constraint_resolution_ps] ps"
+    set cs $::iffy::char::seq::con_slews
+    assert {[llength $cs] >= [::iffy::spec::get constraint_grid_min]} "at least [::iffy::spec::get constraint_grid_min] constraint slews: $cs"
+    assert {[lindex $cs end] == [lindex $::iffy::char::slews end] && [lindex $cs 0] == [lindex $::iffy::char::slews 0]} \
+        "the constraint grid spans the slews a pin accepts: $cs"
+    # every committed constraint table is that grid, both ways
+    foreach corner $::iffy::tpl::ci_corners {
+        set L [::iffy::liberty::read [::iffy::views::liberty $corner]]
+        set n 0
+        foreach c [::iffy::liberty::children $L cell] {
+            foreach p [::iffy::liberty::children $c pin] {
+                foreach t [::iffy::liberty::children $p timing] {
+                    foreach k {rise_constraint fall_constraint} {
+                        foreach tab [::iffy::liberty::children $t $k] {
+                            set i1 [::iffy::liberty::nums [lindex [::iffy::liberty::cattr $tab index_1] 0]]
+                            assert {$i1 == $cs} "$corner [lindex $c 1 0] [lindex $p 1 0] [::iffy::liberty::attr $t timing_type] $k index_1 $i1"
+                            if {[::iffy::liberty::attr $t timing_type] ne "min_pulse_width"} {
+                                set i2 [::iffy::liberty::nums [lindex [::iffy::liberty::cattr $tab index_2] 0]]
+                                assert {$i2 == $cs && [llength [::iffy::liberty::cattr $tab values]] == [llength $cs]} "$corner $k index_2 and rows"
+                            }
+                            incr n
+                        }
+                    }
+                }
+            }
+        }
+        assert {$n >= 9} "$corner: the flop's constraint tables are there ($n)"
+    }
+}
+
 case spec_bench_tolerances {
     # the bench's verdicts (lib/bench.tcl): delays at the mission's re-simulation
     # figure, every other kind at its spec row; every kind pinned, none unlisted

@@ -88,6 +88,12 @@ namespace eval ::iffy::test::lib {
         energy      {kind energy anchors {{cell ("iffy__inv_2")} {rise_power (} values(}}
         capacitance {kind cap    anchors {{cell ("iffy__inv_2")} {pin ("A")} {rise_capacitance :}}}
         leakage     {kind power  anchors {{cell ("iffy__inv_2")} {leakage_power ()} {value :}}}
+        clock_to_q  {kind time   anchors {{cell ("iffy__dfrtp_1")} {timing_type : rising_edge} {cell_rise (} values(}}
+        setup       {kind time   anchors {{cell ("iffy__dfrtp_1")} {timing_type : setup_rising} {rise_constraint (} values(}}
+        removal     {kind time   anchors {{cell ("iffy__dfrtp_1")} {timing_type : removal_rising} {rise_constraint (} values(}}
+        pulse_width {kind time   anchors {{cell ("iffy__dfrtp_1")} {timing_type : min_pulse_width} {rise_constraint (} values(}}
+        clock_energy {kind energy anchors {{cell ("iffy__dfrtp_1")} {pin ("CLK")} {rise_power (} values(}}
+        flop_leakage {kind power anchors {{cell ("iffy__dfrtp_1")} {leakage_power ()} {value :}}}
     }
 }
 
@@ -128,7 +134,9 @@ foreach corner $::iffy::tpl::ci_corners {
         set tried {}
         foreach {name anchors} {delay {{cell ("iffy__inv_2")} {cell_rise (}}
                                 transition {{cell ("iffy__inv_2")} {rise_transition (}}
-                                energy {{cell ("iffy__inv_2")} {fall_power (}}} {
+                                energy {{cell ("iffy__inv_2")} {fall_power (}}
+                                setup {{cell ("iffy__dfrtp_1")} {timing_type : setup_rising} {rise_constraint (}}
+                                removal {{cell ("iffy__dfrtp_1")} {timing_type : removal_rising} {rise_constraint (}}} {
             set kind [dict get $::iffy::test::lib::drift_sites $name kind]
             set floor [dict get $::iffy::liberty::floor $kind]
             set k [lsearch -exact -index 0 [lmap x [::iffy::test::lib::table_numbers $text $anchors] {list [expr {$rel * abs($x) < 0.8 * $floor}]}] 1]
@@ -146,6 +154,7 @@ foreach corner $::iffy::tpl::ci_corners {
             puts [format "    %s %-11s %s: +/-1.02 x floor caught, +/-0.98 x floor passes (1%% of it is under the floor)" $corner $name $old]
         }
         assert {"delay" in $tried || "transition" in $tried} "$corner: the 0.5 ps floor was tried on a time where it binds: $tried"
+        assert {"setup" in $tried || "removal" in $tried} "$corner: the 0.5 ps floor was tried on a constraint near zero: $tried"
     }} $corner]
 }
 

@@ -621,3 +621,34 @@ case seq_yosys_maps_async_reset_flop {
         }
     }
 }
+
+# --- the mission's planted fault: D and RESET_B swapped on dfrtp_1 ----------------
+
+case seq_fault_d_reset_swapped {
+    # a layout copy with the two pins' labels exchanged: LVS against the
+    # hand-written schematic fails, and its extraction run on the vectors
+    # disagrees with the model at both corners
+    set cell dfrtp_1
+    set full [::iffy::catalog::full $cell]
+    set r [::iffy::test::lvs_fault $cell dfrtp_1_d_reset_swapped]
+    set mag [dict get $r mag]
+    assert {[regexp {flabel locali ([-0-9 ]+) 0 FreeSans 0 0 0 0 D\n} $mag -> dbox] && [regexp {flabel locali ([-0-9 ]+) 0 FreeSans 0 0 0 0 RESET_B\n} $mag -> rbox]} "the copy still has pins D and RESET_B"
+    set orig [::iffy::kit::read_file [file join [::iffy::kit::build] mag $full.mag]]
+    assert {[regexp {flabel locali ([-0-9 ]+) 0 FreeSans 0 0 0 0 D\n} $orig -> d0] && $rbox eq $d0 && $dbox ne $d0} "the copy's RESET_B label sits where D was"
+    assert {![dict get $r match]} "LVS catches D and RESET_B swapped: [dict get $r verdict]"
+    puts "    LVS: [dict get $r verdict]"
+    # the copy's extraction, named as the cell, through the vectors
+    set dir [::iffy::kit::rundir seq_fault_swapped_net]
+    set lay [file join [::iffy::kit::build] run fault_dfrtp_1_d_reset_swapped fault_dfrtp_1_d_reset_swapped.spice]
+    set net [file join $dir $full.spice]
+    ::iffy::kit::write_file $net [string map [list fault_dfrtp_1_d_reset_swapped $full] [::iffy::kit::read_file $lay]]
+    foreach corner $::iffy::tpl::ci_corners {
+        set vec [::iffy::test::seq::vectors]
+        set lib [::iffy::test::seq::lib $corner]
+        set spice [::iffy::views::vectors_ngspice $corner $vec -lib $lib -nets [list $cell $net] -job seq_fault_swapped_$corner]
+        set icarus [::iffy::views::vectors_icarus [::iffy::test::seq::model $corner] $vec $lib seq_fault_swapped_icarus_$corner]
+        set bad [::iffy::test::seq::disagreements $icarus $spice]
+        assert {[llength $bad] > 0} "$corner: the swapped copy disagrees with the model"
+        puts "    $corner: [llength $bad] samples disagree, first [lindex $bad 0]"
+    }
+}

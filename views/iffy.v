@@ -2,6 +2,9 @@
 // do not edit. Specify delays (ns) are the cell_rise / cell_fall tables of
 // views/iffy__tt_027C_1v80.lib at the nominal point, grid index (slew 4, load 4):
 // input slew 0.150000 ns, load 0.00800000 pF.
+// Flip-flops: delays at that slew and load, timing-check limits at that
+// slew on both pins; timing checks and the notifier are for simulators
+// that take them (Verilator, which does not, sees the behaviour only).
 `timescale 1ns / 1ps
 
 `celldefine
@@ -23,6 +26,40 @@ module iffy__buf_2 (A, X);
     specify
         (A => X) = (0.134, 0.151);
     endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module iffy__dfrtp_1 (D, CLK, RESET_B, Q);
+    input D;
+    input CLK;
+    input RESET_B;
+    output Q;
+    // the Liberty's ff (IQ, IQ_N): clocked_on "CLK", next_state "D", clear "!RESET_B"
+    reg IQ;
+    wire clocked_on = CLK;
+    wire next_state = D;
+    wire clear = ~RESET_B;
+    always @(posedge clocked_on or posedge clear)
+        if (clear) IQ <= 1'b0;
+        else IQ <= next_state;
+    assign Q = IQ;
+`ifndef VERILATOR
+    reg notifier;
+    wire no_async = ~(clear);
+    // a timing check failed: the state is unknown
+    always @(notifier) IQ <= 1'bx;
+    specify
+        (posedge CLK => (Q : CLK)) = (0.302, 0.303);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.419);
+        $setuphold(posedge CLK &&& no_async, posedge D, 0.029, 0.073, notifier);
+        $setuphold(posedge CLK &&& no_async, negedge D, 0.070, -0.007, notifier);
+        $recrem(posedge RESET_B, posedge CLK, -0.062, 0.103, notifier);
+        $width(posedge CLK &&& no_async, 0.610, 0, notifier);
+        $width(negedge CLK &&& no_async, 0.534, 0, notifier);
+        $width(negedge RESET_B, 0.610, 0, notifier);
+    endspecify
+`endif
 endmodule
 `endcelldefine
 

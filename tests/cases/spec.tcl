@@ -79,6 +79,18 @@ namespace eval ::iffy::spec {
             why "worst measured 0.19%; under half the smallest rise/fall gap (2.3%), so a swap is caught; no floor: a pin's capacitance is never near zero"}
         bench_leakage {value {1 % 0.1 pW} source issue issue 5
             why "DC states of the same netlist and models agree within 0.002%; the floor is 1.4% of the smallest state (3.9 pA, a few times ngspice's 1 pA current tolerance)"}
+        constraint_degrade_pct {value 10 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+            pattern {violation_delay_degrade_pct : 10\.0+;}
+            why "the one criterion for every flip-flop constraint and pulse width: clock-to-Q may push out 10% past its value at a generous offset (the kit's own)"}
+        constraint_grid_min {value 3 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+            pattern {lu_table_template \("vio_3_3_1"\)}
+            why "constraint tables at least 3 x 3 over the related and the constrained pin's slew, as the kit's"}
+        constraint_resolution_ps {value 1 source issue issue 6
+            why "every constraint found by bisection bounded by count, to 1 ps or finer"}
+        flop_area_sites {value 21 source issue issue 6
+            why "dfrtp_1 at most 0.95 x the kit's hs dfrtp_1 (23 sites): a target, kept in UNMET.md while missed"}
+        flop_clk_q_ratio {value 0.85 source issue issue 6
+            why "CLK->Q rise and fall at most 0.85 x sky130_fd_sc_hd__dfrtp_1 on the same bench at tt and ss: a target, reported in reports/flops.md and kept in UNMET.md while missed"}
         derates {value {} source issue issue 5
             why "no timing derate today; one that appears needs its row here"}
     }
