@@ -14,6 +14,13 @@ proc ::iffy::test::spec::mission {} {
     return [::iffy::kit::read_file $f]
 }
 
+# Two lists of numbers equal element by element
+proc ::iffy::test::spec::same {a b} {
+    if {[llength $a] != [llength $b]} { return 0 }
+    foreach x $a y $b { if {abs($x - $y) > 1e-9} { return 0 } }
+    return 1
+}
+
 # A number of the spec in the code's units: um -> nm (integer)
 proc ::iffy::test::spec::nm {name} { return [expr {round([::iffy::spec::get $name] * 1000)}] }
 
@@ -149,11 +156,12 @@ case spec_flop_characterization {
                 foreach t [::iffy::liberty::children $p timing] {
                     foreach k {rise_constraint fall_constraint} {
                         foreach tab [::iffy::liberty::children $t $k] {
+                            set what "$corner [lindex $c 1 0] [lindex $p 1 0] [::iffy::liberty::attr $t timing_type] $k"
                             set i1 [::iffy::liberty::nums [lindex [::iffy::liberty::cattr $tab index_1] 0]]
-                            assert {$i1 == $cs} "$corner [lindex $c 1 0] [lindex $p 1 0] [::iffy::liberty::attr $t timing_type] $k index_1 $i1"
+                            assert {[::iffy::test::spec::same $i1 $cs]} "$what index_1 $i1"
                             if {[::iffy::liberty::attr $t timing_type] ne "min_pulse_width"} {
                                 set i2 [::iffy::liberty::nums [lindex [::iffy::liberty::cattr $tab index_2] 0]]
-                                assert {$i2 == $cs && [llength [::iffy::liberty::cattr $tab values]] == [llength $cs]} "$corner $k index_2 and rows"
+                                assert {[::iffy::test::spec::same $i2 $cs] && [llength [::iffy::liberty::cattr $tab values]] == [llength $cs]} "$what index_2 $i2 and its rows"
                             }
                             incr n
                         }
@@ -220,9 +228,14 @@ case spec_liberty_headers {
         }
         foreach t {lu_table_template power_lut_template} {
             foreach g [::iffy::liberty::children $L $t] {
-                set i1 [::iffy::liberty::nums [lindex [::iffy::liberty::cattr $g index_1] 0]]
-                set i2 [::iffy::liberty::nums [lindex [::iffy::liberty::cattr $g index_2] 0]]
-                assert {abs([lindex $i1 end] - $slew_end) < 1e-9 && abs([lindex $i2 end] - $load_end) < 1e-9} "$corner $t ends at the grid's ends"
+                # a slew index ends at the last slew, a load index at the last load
+                foreach k {1 2} {
+                    set idx [::iffy::liberty::cattr $g index_$k {}]
+                    if {$idx eq {}} continue
+                    set end [expr {[::iffy::liberty::attr $g variable_$k] eq "total_output_net_capacitance" ? $load_end : $slew_end}]
+                    set i [::iffy::liberty::nums [lindex $idx 0]]
+                    assert {abs([lindex $i end] - $end) < 1e-9} "$corner $t [lindex $g 1 0] index_$k ends at the grid's end ($i)"
+                }
             }
         }
     }
