@@ -92,6 +92,8 @@ namespace eval ::iffy::bench {
             why "a direction: the output either rose or fell when the input rose, at every point"}
         function {exact 1
             why "a logic level: every output settles within 10% of a rail (checked), read against VDD/2"}
+        type {exact 1
+            why "a flip-flop's timing type (rising_edge, clear, setup_rising ...): the clock edge that moved Q and the level the asynchronous input forced, as the flip-flop bench saw them"}
     }
     # Simulated results per corner, kept for the session (the checks of
     # planted Liberty copies reuse them).
@@ -658,6 +660,8 @@ namespace eval ::iffy::bench {
         rise_capacitance capacitance fall_capacitance capacitance capacitance capacitance
         leakage_power leakage      cell_leakage_power leakage
         timing_sense sense         function function
+        rise_constraint delay      fall_constraint delay
+        timing_type type
     }
 }
 
@@ -713,13 +717,10 @@ proc ::iffy::bench::measured {corner} {
     return [dict get $measured $corner]
 }
 
-# Check the Liberty FILE of CORNER against the bench's simulation. Returns
-# the rows (see row); a header the bench cannot read its figures with (units,
-# thresholds, operating point) raises.
-proc ::iffy::bench::check {file corner} {
-    variable cap_condition
-    set L [liberty_figures $file]
-    set h [dict get $L header]
+# The header of Liberty FILE must be in the units and thresholds the bench
+# measures in, at CORNER's supply and temperature; raises otherwise.
+proc ::iffy::bench::check_header {file corner} {
+    set h [dict get [liberty_figures $file] header]
     set vdd [::iffy::tpl::corner $corner vdd]; set temp [::iffy::tpl::corner $corner temp]
     set want [list time_unit 1ns voltage_unit 1V leakage_power_unit 1nW capacitive_load_unit {1 pf}]
     foreach k {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall} { lappend want $k 50 }
@@ -734,6 +735,15 @@ proc ::iffy::bench::check {file corner} {
     if {abs([dict get $h nom_voltage] - $vdd) > 1e-9 || abs([dict get $h nom_temperature] - $temp) > 1e-9} {
         error "$file is not at corner $corner ($vdd V, $temp C)"
     }
+}
+
+# Check the Liberty FILE of CORNER against the bench's simulation. Returns
+# the rows (see row); a header the bench cannot read its figures with (units,
+# thresholds, operating point) raises.
+proc ::iffy::bench::check {file corner} {
+    variable cap_condition
+    check_header $file $corner
+    set L [liberty_figures $file]
     set sim [measured $corner]
     set rows {}
     foreach c [::iffy::catalog::logic] {
