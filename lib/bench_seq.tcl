@@ -2,8 +2,8 @@
 # flop held against ngspice, sharing nothing with characterization
 # (lib/char.tcl, lib/char_seq.tcl) but the sign-off extraction and the two
 # figures that define a constraint: the criterion ::iffy::char::seq::degrade
-# (clock-to-Q may push out 10%) and the resolution ::iffy::char::seq::
-# resolution a constraint is found to. The deck, the drive, the runs, the
+# (clock-to-Q may push out 10%) and the resolution a constraint is found
+# to, ::iffy::char::seq::resolution. The deck, the drive, the runs, the
 # measurements, the search and the interpolation are the bench's own.
 #
 # One ngspice process per flop and corner runs one circuit: the flop (its
@@ -103,6 +103,9 @@ namespace eval ::iffy::bench::seq {
     # ngspice's error control whatever the maximum).
     variable hold 30000.0
     variable leak_settled 0.005
+    # (the report beside the kit's cells compares; it takes 2%: the kit's
+    # hd dfrtp_1 leaks 63 pW in one state at tt and drifts 0.8% there)
+    variable leak_settled_report 0.02
     # ngspice's absolute current tolerance for that run (A): its default
     # (1 pA) is a sizeable share of the smallest states (1 nW at 1.8 V is
     # 0.6 nA), and a solution is only as good as that tolerance.
@@ -498,7 +501,8 @@ proc ::iffy::bench::seq::scenario {name sc sp} {
             set out [expr {$d eq "r" ? "fall" : "rise"}]
         }
         recovery {
-            set u [list [expr {-(0.15 + 0.6 * $bc + 0.5 * $bp)}] [expr {0.2 + 0.5 * $bc + 1.2 * $bp}] [expr {0.3 + 1.0 * $bc + 2.5 * $bp}]]
+            # (wide below: the kit's hd dfrtp_1 recovers 0.36 ns after the clock edge at ss)
+            set u [list [expr {-(0.45 + 1.0 * $bc + 0.5 * $bp)}] [expr {0.3 + 0.5 * $bc + 1.2 * $bp}] [expr {0.4 + 1.0 * $bc + 2.5 * $bp}]]
             # the clear released x before the clock edge, which must load D = 1
             set tc [expr {$T0 + [lindex $u 2]}]
             set pins [dict create \
@@ -509,7 +513,8 @@ proc ::iffy::bench::seq::scenario {name sc sp} {
             set ref [list CLK r 1]; set con [list RESET_B r 1]; set sign -1; set out rise
         }
         removal {
-            set u [list [expr {-(0.15 + 0.5 * $bc + 0.5 * $bp)}] [expr {0.3 + 0.8 * $bc + 0.5 * $bp}] [expr {0.6 + 2.5 * $bc + 1.0 * $bp}]]
+            # (wide above: the kit's hd dfrtp_1 needs 0.35 ns at tt, more at ss)
+            set u [list [expr {-(0.3 + 0.5 * $bc + 0.5 * $bp)}] [expr {0.9 + 1.0 * $bc + 0.5 * $bp}] [expr {1.2 + 2.5 * $bc + 1.0 * $bp}]]
             # the clear released x after a clock edge, which must not load D = 1
             set tc [expr {$T0 - [lindex $u 0]}]
             set pins [dict create \
@@ -722,9 +727,22 @@ proc ::iffy::bench::seq::leak_lines {plan vdd} {
 # Every run of the flop NET (subcircuit SUBCKT) at CORNER, in the order the
 # session runs them. Returns {arcs {TAG plan ...} searches {TAG {name .. sc ..
 # sp .. point ..}} leak plan wanted {{PIN EDGE SLEW} ...}}
-proc ::iffy::bench::seq::plan {} {
+# WHAT: full (every run: the checks), or report (the reference point only:
+# the runs at 0.15 ns and those that bracket it for the pin capacitances,
+# the constraints at (0.15, 0.15), the leakage; reports/flops.md)
+proc ::iffy::bench::seq::plan {{what full}} {
     variable off_points; variable grid_runs; variable con_points; variable width_points
     variable constraints
+    if {$what ni {full report}} { error "bench plan: full or report, not $what" }
+    set report [expr {$what eq "report"}]
+    if {$report} {
+        set off_points {}
+        set keep {}
+        foreach {tag load specs} $grid_runs { if {$tag in {g04 g15 g15f g30}} { lappend keep $tag $load $specs } }
+        set grid_runs $keep
+        set con_points [dict filter $con_points key off]
+        set width_points {}
+    }
     set arcs {}
     set wanted {}
     set i 0
@@ -745,6 +763,7 @@ proc ::iffy::bench::seq::plan {} {
     }
     set searches {}
     dict for {name c} $constraints {
+        if {$report && [string match width_* $name]} continue
         set pts [expr {[string match width_* $name] ? [lmap {k v} $width_points {list $k [list - $v]}] : [lmap {k v} $con_points {list $k $v}]}]
         foreach pt $pts {
             lassign $pt point sl
@@ -763,9 +782,9 @@ proc ::iffy::bench::seq::plan {} {
 
 # Write the deck for NET/SUBCKT at CORNER into DIR as NAME.sp. Returns the
 # path and the plan.
-proc ::iffy::bench::seq::deck {dir name net subckt corner drv_net} {
+proc ::iffy::bench::seq::deck {dir name net subckt corner drv_net {what full}} {
     set vdd [::iffy::tpl::corner $corner vdd]
-    set P [plan]
+    set P [plan $what]
     set s [circuit $net $subckt $corner $drv_net]
     append s ".control\n"
     set c [list "option $::iffy::bench::options"]
@@ -778,7 +797,7 @@ proc ::iffy::bench::seq::deck {dir name net subckt corner drv_net} {
     append s [join $c \n]\n.endc\n.end\n
     set path [file join $dir $name.sp]
     ::iffy::kit::write_file $path $s
-    return [dict create deck $path plan $P vdd $vdd corner $corner]
+    return [dict create deck $path plan $P vdd $vdd corner $corner what $what]
 }
 
 # The IFB lines of an ngspice log: {KIND {TAG {name value ...}}}
@@ -814,7 +833,7 @@ proc ::iffy::bench::seq::extracted {dir cells} {
     return $out
 }
 
-# Simulate JOBS = {{key {net N subckt S corner C drv D}} ...}, at most
+# Simulate JOBS = {{key {net N subckt S corner C drv D [what W]}} ...}, at most
 # ::iffy::kit::jobs ngspice processes at once (one per job). Returns
 # {key results ...}, each results the parsed figures (see results).
 proc ::iffy::bench::seq::run_jobs {jobs} {
@@ -823,7 +842,8 @@ proc ::iffy::bench::seq::run_jobs {jobs} {
         set name bench_seq_[string map {" " _} $key]
         set dir [::iffy::kit::rundir $name]
         ::iffy::kit::spiceinit $dir
-        set d [deck $dir $name [dict get $j net] [dict get $j subckt] [dict get $j corner] [dict get $j drv]]
+        set what [expr {[dict exists $j what] ? [dict get $j what] : "full"}]
+        set d [deck $dir $name [dict get $j net] [dict get $j subckt] [dict get $j corner] [dict get $j drv] $what]
         dict set d log [file join $dir $name.log]
         dict set decks $key $d
         lappend js [list $dir [dict get $d log] ngspice -b [dict get $d deck]]
@@ -887,6 +907,7 @@ proc ::iffy::bench::seq::results {d log} {
     variable nodes; variable arc_init
     set vdd [dict get $d vdd]
     set P [dict get $d plan]
+    set what [dict get $d what]
     set settle [expr {0.02 * $vdd}]
     set half [expr {$vdd / 2.0}]
     set out [dict create vdd $vdd drives {} arcs {} cons {} leak {} events {}]
@@ -918,9 +939,9 @@ proc ::iffy::bench::seq::results {d log} {
             set fig [dict create slew [expr {$s * 1e9}] cap [expr {abs($q) / (0.5 * $vdd) * 1e12}] \
                          energy [expr {-$e * $vdd * 1e12}]]
             if {$sw ne ""} {
-                foreach f {d tr} { set $f [num $kv ${pe}_$f $where] }
-                if {$d <= 0 || $tr <= 0} { error "bench: $where: Q did not $sw ($d, $tr)" }
-                dict set fig delay [expr {$d * 1e9}]
+                foreach f {dl tr} { set $f [num $kv ${pe}_[expr {$f eq "dl" ? "d" : $f}] $where] }
+                if {$dl <= 0 || $tr <= 0} { error "bench: $where: Q did not $sw ($dl, $tr)" }
+                dict set fig delay [expr {$dl * 1e9}]
                 dict set fig trans [expr {$tr * 1e9}]
             }
             dict set E $role $fig
@@ -969,7 +990,8 @@ proc ::iffy::bench::seq::results {d log} {
         lassign $st state tend
         set i [num $kv l${k}_i "leakage state $k"]; set ql [num $kv l${k}_q "Q in leakage state $k"]
         set j [num $kv l${k}_j "leakage state $k, the quarter before"]
-        if {abs($i - $j) > $::iffy::bench::seq::leak_settled * abs($i)} {
+        set lim [expr {$what eq "report" ? $::iffy::bench::seq::leak_settled_report : $::iffy::bench::seq::leak_settled}]
+        if {abs($i - $j) > $lim * abs($i)} {
             error "bench: leakage state $state has not settled: [expr {-$j * $vdd * 1e9}] then [expr {-$i * $vdd * 1e9}] nW"
         }
         if {min(abs($ql), abs($vdd - $ql)) > $settle} { error "bench: leakage state $state: Q at $ql V" }

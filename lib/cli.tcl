@@ -7,9 +7,9 @@ namespace eval ::iffy::cli {
     variable EXIT_FAIL   1
     variable EXIT_USAGE  2
     variable EXIT_TOOL   4
-    variable nokit_code {drc 21 lvs 22 char 23 struct 24 lef 25 views 26 pitch 27}
+    variable nokit_code {drc 21 lvs 22 char 23 struct 24 lef 25 views 26 pitch 27 report 28}
     variable usage {usage: tclsh iffy.tcl drc CELL | lvs CELL | char CELL|all -corner C [-temp T]
-       | struct ro -stages N -cell CELL | lef merge FILE | views | pitch [FILE]}
+       | struct ro -stages N -cell CELL | lef merge FILE | views | pitch [FILE] | report flops [FILE]}
 }
 
 proc ::iffy::cli::usage_error {msg} {
@@ -176,4 +176,20 @@ proc ::iffy::cli::cmd_pitch {{out ""} args} {
     puts "wrote $out"
     set at [dict get $t at_pitch]
     return [expr {[dict get $at fast] == 0 && [dict get $at full] == 0 ? 0 : 1}]
+}
+
+# The flip-flops beside the kit's (reports/flops.md): a comparison, not a gate
+proc ::iffy::cli::cmd_report {{what ""} args} {
+    switch -- $what {
+        flops {
+            set out [lindex $args 0]
+            no_more "report flops \[FILE\]" [lrange $args 1 end]
+            if {[string match -* $out]} { usage_error "report flops takes a file name, not the option '$out'" }
+            if {$out eq ""} { set out [::iffy::report::flops::path] }
+            set G [::iffy::report::flops::write $out]
+            puts [format "wrote %s (%.1f s of simulation)" $out [dict get $G seconds]]
+            return 0
+        }
+        default { usage_error "report kinds: flops" }
+    }
 }

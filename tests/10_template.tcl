@@ -73,12 +73,13 @@ case cli_stray_arguments_refused {
     set dir [::iffy::kit::rundir cli_stray]
     foreach cmd [list {drc inv_2 extra} {lvs inv_2 extra} {views extra} [list pitch $dir/a $dir/b] \
                      [list lef merge $dir/x.lef extra] {char inv_2 -corner} {char inv_2 extra} \
-                     {struct ro -stages 5 -cell inv_2 extra} {struct ro -stages 5 -cell} {pitch -x}] {
+                     {struct ro -stages 5 -cell inv_2 extra} {struct ro -stages 5 -cell} {pitch -x} \
+                     [list report flops $dir/r.md extra] {report} {report flops -x} {report nothing}] {
         lassign [::iffy::test::cli {*}$cmd] rc out
         assert {$rc == 2} "'$cmd' refused with exit 2: $rc $out"
         assert {[llength [split [string trim $out] \n]] == 1} "'$cmd': one line: $out"
     }
-    assert {![file exists $dir/a] && ![file exists $dir/x.lef]} "nothing written by a refused command"
+    assert {![file exists $dir/a] && ![file exists $dir/x.lef] && ![file exists $dir/r.md]} "nothing written by a refused command"
 }
 
 case nokit_every_command {
@@ -88,7 +89,7 @@ case nokit_every_command {
     set before [array get ::env]
     set dir [::iffy::kit::rundir nokit]
     set cmds [list {drc inv_2} {lvs inv_2} {char inv_2 -corner tt} {struct ro -stages 5 -cell inv_2} \
-                  [list lef merge $dir/x.lef] {views} [list pitch $dir/pitch.md]]
+                  [list lef merge $dir/x.lef] {views} [list pitch $dir/pitch.md] [list report flops $dir/flops.md]]
     set codes {}
     foreach cmd $cmds {
         foreach change [list {PDK_ROOT -unset} [list PDK_ROOT $dir/nowhere] {PDK nokit}] {
@@ -101,9 +102,9 @@ case nokit_every_command {
             dict set codes [lindex $cmd 0] $rc
         }
     }
-    assert {[dict size $codes] == 7} "every command tried: [dict keys $codes]"
+    assert {[dict size $codes] == 8} "every command tried: [dict keys $codes]"
     assert {[llength [lsort -unique [dict values $codes]]] == [dict size $codes]} "distinct codes: $codes"
-    assert {![file exists $dir/x.lef] && ![file exists $dir/pitch.md]} "nothing written without the kit"
+    assert {![file exists $dir/x.lef] && ![file exists $dir/pitch.md] && ![file exists $dir/flops.md]} "nothing written without the kit"
     assert {[lsort -stride 2 $before] eq [lsort -stride 2 [array get ::env]]} "the environment is as it was"
     assert {[::iffy::kit::problem] eq ""} "and the kit is found again"
 }

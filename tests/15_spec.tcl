@@ -190,8 +190,8 @@ case spec_bench_tolerances {
         assert {abs([dict get $t abs] - $f) < 1e-12 && [dict get $t unit] eq [dict get $units $kind]} \
             "bench $kind floor: [dict get $t abs] [dict get $t unit] is $floor $unit"
     }
-    foreach kind {sense function} { assert {[dict get $T $kind exact] == 1} "bench $kind is exact" }
-    set kinds [concat [dict keys $want] sense function]
+    foreach kind {sense function type} { assert {[dict get $T $kind exact] == 1} "bench $kind is exact" }
+    set kinds [concat [dict keys $want] sense function type]
     assert {[lsort [dict keys $T]] eq [lsort $kinds]} "no bench kind without a spec row: [dict keys $T]"
 }
 

@@ -29,6 +29,7 @@ folder, and the flow's Python scripts run on the same one. `.ci/run` installs al
     tclsh iffy.tcl char inv_2 -corner ss -temp 125
     tclsh iffy.tcl struct ro -stages 5 -cell inv_2    # routed ring oscillator, signed off
     tclsh iffy.tcl pitch                        # tap-pitch tightness row, writes reports/tap_pitch.md
+    tclsh iffy.tcl report flops                 # dfrtp_1 beside the kit's hd and hs dfrtp_1, writes reports/flops.md
     tclsh iffy.tcl views                        # regenerate the committed views (LEF, Liberty, Verilog)
     make corners                                # ff -40 C as well (build/lib/, not committed)
 
@@ -36,7 +37,7 @@ Exit codes: 0 pass, 1 a check failed, 2 bad input (one line says why), 4 a tool 
 Numbers are read as decimal (`-stages 011` is eleven, `-temp 027` is 27 C) and anything past a
 command's own arguments is refused (exit 2). Without the kit (PDK_ROOT unset, pointing nowhere,
 or PDK naming another kit) every command prints a line starting `nokit` and exits with a code of
-its own: drc 21, lvs 22, char 23, struct 24, lef 25, views 26, pitch 27; `make cells` fails and
+its own: drc 21, lvs 22, char 23, struct 24, lef 25, views 26, pitch 27, report 28; `make cells` fails and
 draws nothing. A cell that is not what its kind must be (built in another tech, a logic cell
 with no transistor, a tap with no contact) fails `drc`, `lvs` and `lef` (exit 1) instead of
 counting 0. The test runner counts a test that meets no kit as failed, never as passed.
