@@ -493,20 +493,26 @@ proc ::iffy::char::seq::clock_power_lines {sc vdd tag} {
     return $s
 }
 
-# The clear at (SP, LOAD): D = 1 loaded by a clock pulse, RESET_B falls (Q
-# falls) and rises again. Echoes
+# The clear at (SP, LOAD) with CLK at level CLK: D = 1 loaded by a clock
+# pulse (CLK low) or edge (CLK high), RESET_B falls (Q falls) and rises
+# again. The clear takes two paths to Q: with CLK low through the slave's
+# keeper, with CLK high through the master and the open slave gate, and
+# they differ in delay (by a third in this cell), so each CLK level has its
+# own arc. Echoes
 #   IFFY cl TAG d t e v qf qr vu   (delay, transition, supply charge, Q at
 #   the window's end; RESET_B's charge up to its 50% on its fall and rise; Q
 #   at the end)
-proc ::iffy::char::seq::clear_lines {sp load vdd tag} {
+proc ::iffy::char::seq::clear_lines {sp load clk vdd tag} {
     variable gap; variable load_pulse
     set L [lead]; set T [trail]; set f [fast]
     set w [::iffy::char::window $sp $load]
     set t1 [expr {-($L * $sp + $T * $f + $gap)}]
     set t0 [expr {$t1 - [span $f] - $load_pulse}]
     set tu [expr {$w + $gap}]
+    set clock [list [list r $t0 0 $f]]
+    if {!$clk} { lappend clock [list f $t1 0 $f] }
     set scen [dict create tag $tag load $load settle [settle $load] until 0 pins [dict create \
-        CLK [list init 0 edges [list [list r $t0 0 $f] [list f $t1 0 $f]]] \
+        CLK [list init 0 edges $clock] \
         D {init 1 edges {}} \
         RESET_B [list init 1 edges [list [list f 0 0 $sp] [list r $tu 0 $sp]]]]]
     lassign [fixed_run $scen $vdd] plan s
@@ -610,7 +616,9 @@ proc ::iffy::char::seq::lines {cell vdd} {
         set j 0
         foreach load $loads {
             lappend s {*}[clock_q_lines $sc $load $vdd [list $cell $i $j]]
-            lappend s {*}[clear_lines $sc $load $vdd [list $cell $i $j]]
+            foreach clk {0 1} {
+                lappend s {*}[clear_lines $sc $load $clk $vdd [list $cell $clk $i $j]]
+            }
             incr j
         }
         lappend s {*}[clock_power_lines $sc $vdd [list $cell $i]]
@@ -663,7 +671,7 @@ proc ::iffy::char::seq::collect {cell results vdd} {
         if {[lindex $r 1] ne $cell} continue
         switch -- [lindex $r 0] {
             cq  { dict set cq [lindex $r 2] [lindex $r 3] [lrange $r 4 end] }
-            cl  { dict set cl [lindex $r 2] [lindex $r 3] [lrange $r 4 end] }
+            cl  { dict set cl [lindex $r 2] [lindex $r 3] [lindex $r 4] [lrange $r 5 end] }
             ck  { dict set ck [lindex $r 2] [lrange $r 3 end] }
             dc  { set dcap [lrange $r 2 end] }
             con { dict set con [lindex $r 2] [lindex $r 3] [lindex $r 4] [lindex $r 5] [lrange $r 6 end] }
@@ -683,15 +691,15 @@ proc ::iffy::char::seq::collect {cell results vdd} {
             set clk_caps [list [expr {-($qr0 + $qr1) / 2.0 / (0.5 * $vdd) * 1e12}] [expr {($qf0 + $qf1) / 2.0 / (0.5 * $vdd) * 1e12}]]
         }
     }
-    # clock-to-Q and the clear, one row per slew
-    set t_cq {}; set t_cl {}
+    # clock-to-Q and the clear (per CLK level), one row per slew
+    set t_cq {}; set t_cl {0 {} 1 {}}
     for {set i 0} {$i < [llength $slews]} {incr i} {
-        set row {}; set crow {}
+        set row {}; set crow {0 {} 1 {}}
         for {set j 0} {$j < [llength $loads]} {incr j} {
             set load [lindex $loads $j]
             set half_cv2 [expr {0.5 * $load * $vdd * $vdd}]
             set where "$cell slew [lindex $slews $i] load $load"
-            if {![dict exists $cq $i $j] || ![dict exists $cl $i $j]} { error "$where: no clock-to-Q or clear result" }
+            if {![dict exists $cq $i $j] || ![dict exists $cl 0 $i $j] || ![dict exists $cl 1 $i $j]} { error "$where: no clock-to-Q or clear result" }
             lassign [dict get $cq $i $j] d1 t1 e1 v1 d2 t2 e2 v2
             foreach v {d1 t1 e1 v1 d2 t2 e2 v2} { $N [set $v] "$v of clock-to-Q at $where" }
             if {abs($v1 - $vdd) > $settle || abs($v2) > $settle} { error "$where: Q not settled at a clock-to-Q window's end ($v1, $v2 V)" }
@@ -701,18 +709,27 @@ proc ::iffy::char::seq::collect {cell results vdd} {
             dict set row cell_fall $j [expr {$d2 * 1e9}]
             dict set row fall_transition $j [expr {$t2 * 1e9}]
             dict set row fall_power $j [expr {-$e2 * $vdd * 1e12 - $half_cv2 - [lindex $ck_rise $i]}]
-            lassign [dict get $cl $i $j] d t e v qf qr vu
-            foreach x {d t e v qf qr vu} { $N [set $x] "$x of the clear at $where" }
-            if {abs($v) > $settle || abs($vu) > $settle} { error "$where: Q not cleared and held ($v, $vu V)" }
-            dict set crow cell_fall $j [expr {$d * 1e9}]
-            dict set crow fall_transition $j [expr {$t * 1e9}]
-            dict set crow fall_power $j [expr {-$e * $vdd * 1e12 - $half_cv2}]
-            if {$i == [lindex $::iffy::char::nominal 0] && $j == [lindex $::iffy::char::nominal 1]} {
-                set rst_caps [list [expr {-$qr / (0.5 * $vdd) * 1e12}] [expr {$qf / (0.5 * $vdd) * 1e12}]]
+            foreach clk {0 1} {
+                lassign [dict get $cl $clk $i $j] d t e v qf qr vu
+                foreach x {d t e v qf qr vu} { $N [set $x] "$x of the clear (CLK $clk) at $where" }
+                if {abs($v) > $settle || abs($vu) > $settle} { error "$where: Q not cleared and held with CLK $clk ($v, $vu V)" }
+                dict set crow $clk cell_fall $j [expr {$d * 1e9}]
+                dict set crow $clk fall_transition $j [expr {$t * 1e9}]
+                dict set crow $clk fall_power $j [expr {-$e * $vdd * 1e12 - $half_cv2}]
+                # RESET_B's capacitance with CLK low, as D's
+                if {!$clk && $i == [lindex $::iffy::char::nominal 0] && $j == [lindex $::iffy::char::nominal 1]} {
+                    set rst_caps [list [expr {-$qr / (0.5 * $vdd) * 1e12}] [expr {$qf / (0.5 * $vdd) * 1e12}]]
+                }
             }
         }
         dict for {k v} $row { dict lappend t_cq $k [dict values $v] }
-        dict for {k v} $crow { dict lappend t_cl $k [dict values $v] }
+        foreach clk {0 1} {
+            dict for {k v} [dict get $crow $clk] {
+                set tl [dict get $t_cl $clk]
+                dict lappend tl $k [dict values $v]
+                dict set t_cl $clk $tl
+            }
+        }
     }
     # constraints and widths: the passing end of each bisection (ns)
     set ctabs {}
@@ -762,9 +779,10 @@ proc ::iffy::char::seq::collect {cell results vdd} {
     }
     return [dict create kind seq inputs $inputs leakage $lk \
         clock_power [dict create rise_power $ck_rise fall_power $ck_fall] \
-        pins [dict create Q [dict create arcs [dict create \
-            CLK [dict create type rising_edge sense non_unate tables $t_cq] \
-            RESET_B [dict create type clear sense positive_unate tables $t_cl]]]] \
+        pins [dict create Q [dict create arcs [list \
+            [dict create related CLK type rising_edge sense non_unate when {} tables $t_cq] \
+            [dict create related RESET_B type clear sense positive_unate when !CLK tables [dict get $t_cl 0]] \
+            [dict create related RESET_B type clear sense positive_unate when CLK tables [dict get $t_cl 1]]]]] \
         constraints $ctabs widths $wtabs con_slews $con_slews]
 }
 

@@ -258,14 +258,19 @@ proc ::iffy::liberty::seq_cell {c cd slews loads dt et} {
         append s "${J}related_power_pin : \"VPWR\";\n${J}related_ground_pin : \"VGND\";\n"
         append s "${J}max_capacitance : [num cap [lindex $loads end]];\n"
         append s "${J}max_transition : [num time [lindex $slews end]];\n"
-        dict for {pin arc} [dict get $od arcs] {
+        # an arc that holds in one state of the other pins says so (when):
+        # STA times the worst of them, the Verilog model and the bench each
+        # the one that holds
+        foreach arc [dict get $od arcs] {
+            set pin [dict get $arc related]
             set t [dict get $arc tables]
-            append s "${J}timing () \{\n${K}related_pin : [q $pin];\n"
+            set when [expr {[dict get $arc when] eq "" ? "" : "${K}when : [q [dict get $arc when]];\n"}]
+            append s "${J}timing () \{\n${K}related_pin : [q $pin];\n$when"
             append s "${K}timing_sense : [dict get $arc sense];\n${K}timing_type : [dict get $arc type];\n"
             foreach k {cell_rise cell_fall rise_transition fall_transition} {
                 if {[dict exists $t $k]} { append s [table $K $k $dt $slews $loads [dict get $t $k] time] }
             }
-            append s "$J\}\n${J}internal_power () \{\n${K}related_pin : [q $pin];\n"
+            append s "$J\}\n${J}internal_power () \{\n${K}related_pin : [q $pin];\n$when"
             foreach k {rise_power fall_power} {
                 if {[dict exists $t $k]} { append s [table $K $k $et $slews $loads [dict get $t $k] energy] }
             }
@@ -481,20 +486,22 @@ proc ::iffy::liberty::ff {lib cell} {
 # Timing groups of PIN of CELL, each {timing {} items}; RELATED and TYPE
 # (timing_type, "combinational" when the group gives none) narrow them when
 # given.
-proc ::iffy::liberty::timings {lib cell pin {related {}} {type {}}} {
+proc ::iffy::liberty::timings {lib cell pin {related {}} {type {}} {when *}} {
     set out {}
     foreach t [children [child [child $lib cell $cell] pin $pin] timing] {
         if {$related ne {} && [attr $t related_pin {}] ne $related} continue
         if {$type ne {} && [attr $t timing_type combinational] ne $type} continue
+        if {$when ne "*" && [attr $t when {}] ne $when} continue
         lappend out $t
     }
     return $out
 }
 
-# The one timing group of PIN related to RELATED of timing_type TYPE
-proc ::iffy::liberty::timing {lib cell pin related type} {
-    set t [timings $lib $cell $pin $related $type]
-    if {[llength $t] != 1} { error "$cell pin $pin: [llength $t] timing groups related to $related of type $type, want one" }
+# The one timing group of PIN related to RELATED of timing_type TYPE (and,
+# where the file has state-dependent groups, of condition WHEN)
+proc ::iffy::liberty::timing {lib cell pin related type {when *}} {
+    set t [timings $lib $cell $pin $related $type $when]
+    if {[llength $t] != 1} { error "$cell pin $pin: [llength $t] timing groups related to $related of type $type (when '$when'), want one" }
     return [lindex $t 0]
 }
 
@@ -534,8 +541,8 @@ proc ::iffy::liberty::constraint {lib cell pin related type kind rslew cslew} {
 
 # A delay table (cell_rise ...) of output OUT related to RELATED of TYPE,
 # read at input slew SLEW and load LOAD
-proc ::iffy::liberty::delay {lib cell out related type kind slew load} {
-    set tab [table_of [timing $lib $cell $out $related $type] $kind $lib]
+proc ::iffy::liberty::delay {lib cell out related type kind slew load {when *}} {
+    set tab [table_of [timing $lib $cell $out $related $type $when] $kind $lib]
     if {[template_vars $lib [dict get $tab template]] ne {input_net_transition total_output_net_capacitance}} {
         error "$cell $out $type $kind: not a slew x load table"
     }

@@ -13,10 +13,8 @@ proc ::iffy::views::liberty {corner} {
 
 proc ::iffy::views::verilog {} { return [file join [dir] iffy.v] }
 
-# The Liberty of CORNER the flip-flop views are checked on: the committed one
-# once it holds every seq cell of the catalog; until then the file that
-# IFFY_SEQ_LIB_<CORNER> names (a development Liberty: see
-# tests/dev_seq_liberty.tcl). Neither: an error that says so.
+# The Liberty of CORNER the flip-flop views are checked on: the committed
+# one, which must hold every seq cell of the catalog.
 proc ::iffy::views::seq_liberty {corner} {
     set committed [liberty $corner]
     set L [::iffy::liberty::read $committed]
@@ -24,13 +22,8 @@ proc ::iffy::views::seq_liberty {corner} {
     foreach c [::iffy::catalog::of_kind seq] {
         if {![::iffy::liberty::has_cell $L [::iffy::catalog::full $c]]} { lappend missing $c }
     }
-    if {![llength $missing]} { return $committed }
-    set var IFFY_SEQ_LIB_[string toupper $corner]
-    if {[info exists ::env($var)] && $::env($var) ne ""} {
-        if {![file exists $::env($var)]} { error "$var=$::env($var): no such file" }
-        return $::env($var)
-    }
-    error "[file tail $committed] holds no [join $missing {, }] and $var names no Liberty that does"
+    if {[llength $missing]} { error "[file tail $committed] holds no [join $missing {, }] (tclsh iffy.tcl views)" }
+    return $committed
 }
 
 # The corner whose Liberty the Verilog delays come from
@@ -241,12 +234,16 @@ proc ::iffy::views::seq_module {L c} {
                 clear - preset {
                     # one delay: the output takes one direction when the
                     # control asserts (the table the group holds), and the
-                    # pin's edge that asserts it follows from timing_sense
+                    # pin's edge that asserts it follows from timing_sense;
+                    # a group that holds in one state (when) is a
+                    # state-dependent path
                     set k [expr {[llength [::iffy::liberty::children $t cell_fall]] ? "cell_fall" : "cell_rise"}]
                     if {$op eq ":"} { error "$full $o: a $type arc must be unate" }
                     set rises [expr {($k eq "cell_rise") == ($op eq "+:")}]
-                    set d [format %.3f [::iffy::liberty::delay $L $full $o $rel $type $k $slew $load]]
-                    append spec "        ([edge $rises] $rel => ($o $op $rel)) = ($d);\n"
+                    set when [::iffy::liberty::attr $t when {}]
+                    set d [format %.3f [::iffy::liberty::delay $L $full $o $rel $type $k $slew $load $when]]
+                    set cond [expr {$when eq "" ? "" : "if ([vexpr $when]) "}]
+                    append spec "        $cond\([edge $rises] $rel => ($o $op $rel)) = ($d);\n"
                 }
                 default { error "$full $o: timing_type $type in a flip-flop" }
             }
@@ -461,7 +458,7 @@ proc ::iffy::views::seq_trace {vec L cell} {
             dict set outs $o [list before [dict get $outs_before $o] after $y]
             dict set outs_before $o $y
         }
-        lappend trace [list changed [lindex $changed 0] cause $cause out $outs]
+        lappend trace [list changed [lindex $changed 0] cause $cause out $outs pins $now]
         set prev $now
     }
     return $trace
@@ -496,9 +493,11 @@ proc ::iffy::views::seq_row_delay {L cell out row} {
             set types [list $cause]
         }
         foreach t [::iffy::liberty::timings $L $full $out $rel] {
-            if {[::iffy::liberty::attr $t timing_type combinational] in $types} {
-                return [::iffy::liberty::lookup [::iffy::liberty::table_of $t $kind $L] $slew $load]
-            }
+            if {[::iffy::liberty::attr $t timing_type combinational] ni $types} continue
+            # a state-dependent arc counts where its condition holds
+            set when [::iffy::liberty::attr $t when {}]
+            if {$when ne "" && ![::iffy::char::eval_fn $when [dict get $row pins]]} continue
+            return [::iffy::liberty::lookup [::iffy::liberty::table_of $t $kind $L] $slew $load]
         }
         error "$full: $out switched by $cause on $rel, but the Liberty has no such arc"
     }

@@ -7,16 +7,9 @@
 # its clear must each disagree. Verilator lints the model clean; OpenSTA
 # times a flop-to-flop path with the Liberty's setup and hold figures at the
 # slews it reports; yosys maps an asynchronously reset flop onto the cell.
-#
-# The Liberty is views/*.lib once it holds the cell (::iffy::views::
-# seq_liberty); until then IFFY_SEQ_LIB_TT / IFFY_SEQ_LIB_SS name one (see
-# tests/dev_seq_liberty.tcl). The netlist is the Magic extraction of the
-# built cell unless IFFY_SEQ_NETS says "schematic" (cells/<cell>.spice) or
-# names a SPICE file holding each seq cell's subcircuit.
 
 namespace eval ::iffy::test::seq {
     variable spice {}        ;# corner -> ngspice vector samples
-    variable said {}         ;# development overrides already announced
 }
 
 proc ::iffy::test::seq::cells {} { return [::iffy::catalog::of_kind seq] }
@@ -25,39 +18,13 @@ proc ::iffy::test::seq::vectors {} {
     return [file join [::iffy::kit::root] tests cases liberty seq_vectors.txt]
 }
 
-# Say once per run where the flip-flop figures come from when it is not the
-# committed files (so a log shows a development run for what it is).
-proc ::iffy::test::seq::dev {what} {
-    variable said
-    if {$what ni $said} { puts "    DEV: $what"; lappend said $what }
-}
-
-proc ::iffy::test::seq::lib {corner} {
-    set f [::iffy::views::seq_liberty $corner]
-    if {$f ne [::iffy::views::liberty $corner]} { dev "$corner Liberty $f (views/ does not hold the flip-flops yet)" }
-    return $f
-}
-
-# {cell netlist ...} in place of the extraction, or {} (extract)
-proc ::iffy::test::seq::nets {} {
-    if {![info exists ::env(IFFY_SEQ_NETS)] || $::env(IFFY_SEQ_NETS) eq ""} { return {} }
-    set out {}
-    foreach c [cells] {
-        set f $::env(IFFY_SEQ_NETS)
-        if {$f eq "schematic"} { set f [::iffy::lvs::schematic $c] }
-        ::iffy::lvs::subckt_pins $f [::iffy::catalog::full $c]
-        dict set out $c $f
-    }
-    dev "netlists [join [dict values $out] {, }] in place of the extraction"
-    return $out
-}
+proc ::iffy::test::seq::lib {corner} { return [::iffy::views::seq_liberty $corner] }
 
 # The Verilog model whose figures are CORNER's: the committed views/iffy.v
-# at the Verilog corner once its Liberty is the committed one; else one
-# generated from the corner's Liberty.
+# at the Verilog corner; else one generated from the corner's Liberty.
 proc ::iffy::test::seq::model {corner} {
     set lib [lib $corner]
-    if {$corner eq [::iffy::views::verilog_corner] && $lib eq [::iffy::views::liberty $corner]} {
+    if {$corner eq [::iffy::views::verilog_corner]} {
         return [::iffy::views::verilog]
     }
     set dir [::iffy::kit::rundir seq_verilog_$corner]
@@ -68,7 +35,7 @@ proc ::iffy::test::seq::spice {corner} {
     variable spice
     if {![dict exists $spice $corner]} {
         dict set spice $corner [::iffy::views::vectors_ngspice $corner [vectors] \
-            -lib [lib $corner] -nets [nets] -job seq_vectors_ngspice_$corner]
+            -lib [lib $corner] -job seq_vectors_ngspice_$corner]
     }
     return [dict get $spice $corner]
 }
@@ -232,17 +199,9 @@ case seq_verilog_from_liberty {
     set committed [::iffy::kit::read_file [::iffy::views::verilog]]
     set gm [::iffy::test::seq::modules $gen]; set cm [::iffy::test::seq::modules $committed]
     set seqfull [lmap c [::iffy::test::seq::cells] {::iffy::catalog::full $c}]
-    if {$lib eq [::iffy::views::liberty $corner]} {
-        # the committed Liberty holds the flip-flops: the committed model is its regeneration
-        assert {$gen eq $committed} "views/iffy.v equals the one generated from $lib (tclsh iffy.tcl views)"
-    } else {
-        # development: every committed module comes back unchanged, the
-        # flip-flops are added
-        dict for {m t} $cm {
-            assert {[dict exists $gm $m] && [dict get $gm $m] eq $t} "module $m regenerates unchanged"
-        }
-        assert {[lsort [dict keys $gm]] eq [lsort [concat [dict keys $cm] $seqfull]]} "the flip-flops are added: [dict keys $gm]"
-    }
+    # the committed model is the regeneration of the committed Liberty
+    assert {$gen eq $committed} "views/iffy.v equals the one generated from $lib (tclsh iffy.tcl views)"
+    assert {[llength $seqfull] > 0 && [lsort [lmap f $seqfull {expr {[dict exists $cm $f] ? $f : [continue]}}]] eq [lsort $seqfull]} "every flip-flop has its module: [dict keys $cm]"
     # every figure of each flip-flop's model is its Liberty's at the nominal
     # point, in the scheme the cell's catalog entry implies
     set L [::iffy::liberty::read $lib]
@@ -259,8 +218,15 @@ case seq_verilog_from_liberty {
             set r [apply $f3 [::iffy::liberty::lookup [::iffy::liberty::timing_table $L $full $o $ck cell_rise] $slew $load]]
             set f [apply $f3 [::iffy::liberty::lookup [::iffy::liberty::timing_table $L $full $o $ck cell_fall] $slew $load]]
             lappend want "(posedge $ck => ($o : $ck)) = ($r, $f);"
-            set cf [apply $f3 [::iffy::liberty::lookup [::iffy::liberty::timing_table $L $full $o $rst cell_fall] $slew $load]]
-            lappend want "(negedge $rst => ($o +: $rst)) = ($cf);"
+            # the clear: one path per state it depends on (its when)
+            set groups [::iffy::liberty::timings $L $full $o $rst clear]
+            assert {[llength $groups] >= 1} "$full $o has a clear arc from $rst"
+            foreach t $groups {
+                set when [::iffy::liberty::attr $t when {}]
+                set cf [apply $f3 [::iffy::liberty::delay $L $full $o $rst clear cell_fall $slew $load $when]]
+                set cond [expr {$when eq "" ? "" : "if ([::iffy::views::vexpr $when]) "}]
+                lappend want "$cond\(negedge $rst => ($o +: $rst)) = ($cf);"
+            }
         }
         set con {{args} {format %.3f [::iffy::liberty::constraint {*}$args]}}
         foreach p [dict get $ff next_state] {
@@ -280,7 +246,7 @@ case seq_verilog_from_liberty {
         foreach w $want {
             assert {[string first "        $w\n" $m] >= 0} "$full model holds '$w'"
         }
-        set lines [regexp -all -inline -line {^\s+(?:\(|\$).*;$} [lindex [regexp -inline {specify\n(.*)endspecify} $m] 1]]
+        set lines [regexp -all -inline -line {^\s+(?:\(|\$|if ).*;$} [lindex [regexp -inline {specify\n(.*)endspecify} $m] 1]]
         assert {[llength $lines] == [llength $want]} "$full specify holds exactly those [llength $want] lines: $lines"
         foreach w {"wire clear = ~RESET_B;" "always @(posedge clocked_on or posedge clear)" "if (clear) IQ <= 1'b0;"
                    "else IQ <= next_state;" "wire next_state = D;" "wire clocked_on = CLK;" "always @(notifier) IQ <= 1'bx;"} {

@@ -51,7 +51,8 @@ module iffy__dfrtp_1 (D, CLK, RESET_B, Q);
     always @(notifier) IQ <= 1'bx;
     specify
         (posedge CLK => (Q : CLK)) = (0.302, 0.303);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.419);
+        if (~CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.419);
+        if (CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.318);
         $setuphold(posedge CLK &&& no_async, posedge D, 0.029, 0.073, notifier);
         $setuphold(posedge CLK &&& no_async, negedge D, 0.070, -0.007, notifier);
         $recrem(posedge RESET_B, posedge CLK, -0.062, 0.103, notifier);
