@@ -387,12 +387,13 @@ proc ::iffy::char::leakage_lines {cell vdd} {
     return $s
 }
 
-# Extract every cell into DIR (Magic, parasitic caps included).
+# Extract every cell into DIR (Magic, parasitic caps included), its
+# elements in a fixed order (the same netlist gives the same figures).
 proc ::iffy::char::extract {dir cells} {
     set out {}
     foreach c $cells {
         set full [::iffy::catalog::full $c]
-        dict set out $c [::iffy::lvs::extract $dir [list load $full] $full]
+        dict set out $c [::iffy::lvs::canonical [::iffy::lvs::extract $dir [list load $full] $full]]
     }
     return $out
 }

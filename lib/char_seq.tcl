@@ -7,7 +7,8 @@
 #               transition, internal energy (supply energy - 1/2 C V^2 - the
 #               energy the same clock edge costs when Q holds, which the
 #               clock pin's own internal_power carries)
-#   clear       Q's fall from RESET_B over RESET_B slew x Q load
+#   clear       Q's fall from RESET_B over RESET_B slew x Q load, with CLK
+#               low and with CLK high (two paths, two arcs)
 #   clock power the energy of each CLK edge when Q holds, over CLK slew
 #   constraints setup and hold of D (rise and fall), recovery and removal of
 #               RESET_B, over CLK slew x constrained-pin slew; minimum pulse
@@ -39,16 +40,17 @@ namespace eval ::iffy::char::seq {
     # How long a clock pulse that only loads the flop's state stays high
     # (ns): the capture is complete well within it at every corner.
     variable load_pulse 0.6
-    # The flop's transients: output step, maximum step, and the options
-    # under which ngspice's truncation-error control places the steps on the
-    # edges (the default charge tolerance, 1e-14 C, is about a whole node's
-    # charge here, so it never refines one and the maximum step decides):
-    # with these, the runs cost a fraction of a fixed 5 ps step's.
+    # The flop's transients: output step, the maximum step of the
+    # bisections' runs, and the options under which ngspice's
+    # truncation-error control places the steps on the edges (the default
+    # charge tolerance, 1e-14 C, is about a whole node's charge here, so it
+    # never refines one and the maximum step decides): a bisection's runs
+    # then cost a quarter of a fixed 5 ps step's, for the Q crossing it
+    # reads. The tables' own runs keep tstep as their maximum (fixed_run).
     variable tstep 5p
     variable tmax 50p
     variable options {reltol=3e-4 chgtol=1e-18}
-    # Edges of inputs a table does not index take the nominal slew; Q
-    # carries the nominal load while constraints are measured.
+    # Q carries the nominal load while constraints are measured.
 }
 
 proc ::iffy::char::seq::nominal_slew {} {
@@ -173,14 +175,14 @@ proc ::iffy::char::seq::plan {scen xmin xmax} {
 
 # Control lines that apply scenario SCEN's waveforms (planned as PLAN) at
 # the current x, the nominal load on Q, and run the transient.
-proc ::iffy::char::seq::apply_lines {scen plan vdd} {
+proc ::iffy::char::seq::apply_lines {scen plan vdd {adaptive 1}} {
     variable tstep; variable tmax
     set s {}
     dict for {p d} [dict get $scen pins] {
         lappend s {*}[wave_lines $p [dict get $d init] [dict get $d edges] [dict get $plan shift] [dict get $plan pwl_end] $vdd]
     }
     lappend s "alter cl_q = [format %.6gp [dict get $scen load]]"
-    lappend s "tran $tstep [::iffy::char::si [dict get $plan tend]] 0 $tmax"
+    lappend s "tran $tstep [::iffy::char::si [dict get $plan tend]] 0 [expr {$adaptive ? $tmax : $tstep}]"
     return $s
 }
 
@@ -417,10 +419,13 @@ namespace eval ::iffy::char::seq {
 }
 
 # --- the arcs: fixed transients -------------------------------------------------
-# A fixed scenario's waveforms and transient (no x), planned.
+# A fixed scenario's waveforms and transient (no x), planned. Its step
+# never exceeds tstep: these runs integrate charges (energies, pin
+# capacitance) and time edges for the tables, which a step the edges alone
+# place left 1-2% apart between runs of the same circuit in another order.
 proc ::iffy::char::seq::fixed_run {scen vdd} {
     set plan [plan $scen 0 0]
-    return [list $plan [apply_lines $scen $plan $vdd]]
+    return [list $plan [apply_lines $scen $plan $vdd 0]]
 }
 
 # Clock-to-Q at (SC, LOAD): the clear released, D = 1, a clock edge (Q

@@ -128,3 +128,42 @@ proc ::iffy::lvs::subckt_pins {file cell} {
     }
     error "no .subckt $cell in $file"
 }
+
+# The extracted netlist NET with each subcircuit's element lines in one
+# order (sorted by their nodes and values, then names), written beside it as
+# *.canonical.spice. Magic writes the same elements in an order that changes
+# from run to run; ngspice's step control then lands on other time points,
+# and simulated figures moved by up to 0.3% (the bench) and 2% (a flop's
+# adaptive-step runs) between identical runs. The circuit is unchanged;
+# only its order is fixed. Every simulation of an extraction reads this.
+proc ::iffy::lvs::canonical {net} {
+    set lines {}
+    foreach l [split [::iffy::kit::read_file $net] \n] {
+        if {[string match +* $l] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else {
+            lappend lines $l
+        }
+    }
+    set out {}; set body {}; set inside 0
+    foreach l $lines {
+        set w [string tolower [lindex $l 0]]
+        if {$w eq ".subckt"} { set inside 1; lappend out $l; set body {}; continue }
+        if {$w eq ".ends"} {
+            set inside 0
+            lappend out {*}[lsort -command [list apply {{a b} {
+                set c [string compare [lrange $a 1 end] [lrange $b 1 end]]
+                expr {$c != 0 ? $c : [string compare [lindex $a 0] [lindex $b 0]]}
+            }}] $body] $l
+            continue
+        }
+        if {$inside} {
+            if {[string trim $l] ne "" && ![string match {\**} [string trim $l]]} { lappend body $l }
+        } else {
+            lappend out $l
+        }
+    }
+    set path [file rootname $net].canonical.spice
+    ::iffy::kit::write_file $path [join $out \n]\n
+    return $path
+}

@@ -108,7 +108,7 @@ case bench_deck_text {
     set dir [::iffy::kit::rundir bench_deck_text]
     set nets {}
     foreach c [lsort -unique [concat [::iffy::catalog::logic] $::iffy::bench::driver]] {
-        dict set nets $c [::iffy::bench::canonical [::iffy::lvs::extract $dir [list load [::iffy::catalog::full $c]] [::iffy::catalog::full $c]]]
+        dict set nets $c [::iffy::lvs::canonical [::iffy::lvs::extract $dir [list load [::iffy::catalog::full $c]] [::iffy::catalog::full $c]]]
     }
     foreach corner $::iffy::tpl::ci_corners {
         set d [::iffy::bench::deck $dir deck_$corner [::iffy::catalog::logic] $corner $nets]

@@ -4,16 +4,17 @@
 # iffy-taps
 
 An open standard-cell library for sky130A on a 3.33 um row, drawn in Tcl on Magic 8.3, with
-test structures that prove it holds its wells (taps). This first spine carries four cells through
-every sign-off step: `inv_2`, `buf_2`, `tapvpwrvgnd_1` and `fill_1`. Every view names them
-`iffy__<cell>`; the command line takes the short name. No release is cut while `UNMET.md` holds
-a row: it lists what the mission asks that is not met yet (today: three of the five
-first-release cells, the three shuttle structures as the mission wants them, 15 of the full
-core's 17 cells, the corners beyond tt, ss and ff).
+test structures that prove it holds its wells (taps). Five cells go through every sign-off step
+today: `inv_2`, `buf_2`, `tapvpwrvgnd_1`, `fill_1` and the first flip-flop, `dfrtp_1` (rising
+edge, active-low asynchronous reset, 19 sites). Every view names them `iffy__<cell>`; the
+command line takes the short name. No release is cut while `UNMET.md` holds a row: it lists what
+the mission asks that is not met yet (today: two of the five first-release cells, the three
+shuttle structures as the mission wants them, 15 of the full core's 17 cells, the corners beyond
+tt, ss and ff).
 
 Needs the sky130A kit in `$PDK_ROOT` (`PDK`, if set, must be `sky130A`) and the machine's EDA
 tools: Magic 8.3, Netgen, ngspice 45, KLayout, OpenROAD and OpenSTA, OpenROAD-flow-scripts in
-`$FLOW_HOME`, Yosys (`yosys-abc`), Icarus Verilog. Beyond those the project uses Debian's `tcl`,
+`$FLOW_HOME`, Yosys (`yosys-abc`), Icarus Verilog, Verilator. Beyond those the project uses Debian's `tcl`,
 `make`, `python3`, `python3-venv` and `python3-yaml` (which the flow's scripts import), and from
 PyPI the `klayout` module (`requirements.txt`), which `make venv` (and so `make test`) installs
 into `.venv` on Debian's python3: the checks never run on an interpreter found in a home
@@ -27,6 +28,7 @@ folder, and the flow's Python scripts run on the same one. `.ci/run` installs al
     tclsh iffy.tcl lvs tapvpwrvgnd_1            # taps and fill: the supplies of a row they hold
     tclsh iffy.tcl char inv_2 -corner tt -temp 27     # Liberty of one corner into build/lib/
     tclsh iffy.tcl char inv_2 -corner ss -temp 125
+    tclsh iffy.tcl char dfrtp_1 -corner ss -temp 125  # a flip-flop: arcs, constraints, pulse widths
     tclsh iffy.tcl struct ro -stages 5 -cell inv_2    # routed ring oscillator, signed off
     tclsh iffy.tcl pitch                        # tap-pitch tightness row, writes reports/tap_pitch.md
     tclsh iffy.tcl views                        # regenerate the committed views (LEF, Liberty, Verilog)
@@ -52,7 +54,7 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | `cells/<cell>.spice` | one hand-written schematic per cell (X-instances of sky130_fd_pr devices) |
 | `lib/drc.tcl`, `lib/lvs.tcl` | Magic DRC in both styles; extraction with coupling caps and Netgen (its setup written per run: the kit's, `ignore class c`, the template's W/L tolerance) |
 | `lib/kit.tcl`, `lib/kit_stamp.tcl` | the kit and the tools, run folders, the parallel runner; the kit stamp `make cells` rebuilds against |
-| `lib/char.tcl`, `lib/liberty.tcl`, `lib/views.tcl` | characterization (one ngspice session per corner), Liberty writer/reader, Verilog from Liberty, vector checks |
+| `lib/char.tcl`, `lib/char_seq.tcl`, `lib/liberty.tcl`, `lib/views.tcl` | characterization (one ngspice session per corner; `char_seq.tcl` the flip-flops' part of it, with the one constraint criterion), Liberty writer/reader, Verilog from Liberty, vector checks |
 | `lib/bench.tcl` | the bench: every Liberty entry type against ngspice, independent of characterization; its tolerances (`::iffy::bench::tolerance`) |
 | `lib/lef.tcl`, `lib/klayout.tcl`, `lib/klayout/checks.py` | the library LEF; the kit's KLayout deck, XOR against the kit's cells, LEF pins on their shapes |
 | `lib/rowcheck.tcl` | the tap policy on placed rows, and the tightness row behind `reports/tap_pitch.md` |
@@ -103,6 +105,30 @@ one per job, so parallel jobs never share one).
   drives both Icarus on the model and ngspice on the extracted netlists at tt and ss, each output
   sampled at 0.75 and 1.35 times its arc's table delay and when settled, so a model whose delays are
   off by a factor outside that window disagrees.
+- **Flip-flop characterization** (`lib/char_seq.tcl`), in the same session per corner, the
+  same measured inv_2 edge on every input (the edges that only set the flop's state take the
+  fastest slew and sit just before the measured ones): CLK->Q (rising_edge; cell_rise/fall and
+  transitions over CLK slew x Q load, the logic cells' 9 x 9 grid); the clear from RESET_B
+  twice, with CLK low and with CLK high (`when "!CLK"` / `when "CLK"`: the clear reaches Q
+  through the slave's keeper or through the open slave gate, 0.42 against 0.32 ns at tt, so
+  each state has its own arc; STA times the worse, the model and the bench the one that holds);
+  internal energies (a CLK->Q table holds the supply energy less 1/2 C V^2 less the clock's own
+  energy for that edge, which CLK's internal_power carries: the energy of a clock edge when Q
+  holds, mean of Q low and high); setup and hold of D (rise and fall), recovery and removal of
+  RESET_B over CLK slew x the constrained pin's slew (3 x 3, 0.01/0.3/1.5 ns); minimum pulse
+  widths of CLK high and low and RESET_B low; pin capacitances at 0.15 ns (D and RESET_B with
+  CLK low, where their edges meet their constraints); leakage in all 12 states of CLK, D,
+  RESET_B and Q, set by the pins themselves. One criterion for every constraint, the kit's
+  (`violation_delay_degrade_pct 10`, `::iffy::char::seq::degrade`): an offset passes when Q
+  ends where a generous offset leaves it and crosses 50% no more than 10% later, measured from
+  the clock edge (removal: Q, which must hold, moves less than 10% of VDD). Each is found by
+  bisection inside the session, its step count from its bracket and the 1 ps resolution; the
+  bracket's ends are not run: a result counts only when the bisection moved both ends (it lies
+  between an offset that passed and one that failed), so a bracket that misses the boundary is an
+  error, never a clipped value. A pulse cannot be narrower than its own two edges: where the
+  cell works at that width (slow slews), the table says that width. The flop's runs let
+  ngspice's step control follow the edges (`chgtol 1e-18`, 50 ps maximum step), which costs
+  about a quarter of a fixed 5 ps step for the same figures.
 - **Flip-flop views** (`tests/70_seq_views.tcl`): each flip-flop's Verilog model is generated
   from its Liberty: the behaviour from the `ff` group (clear wins over the clock, the rising edge
   of `clocked_on` loads `next_state`), CLK->Q and RESET_B->Q specify delays at the nominal point,
@@ -114,9 +140,9 @@ one per job, so parallel jobs never share one).
   the Liberty's constraints; a model ignoring the reset, one on the falling edge and one from a
   Liberty without `clear` must each disagree. OpenSTA's setup and hold on a flop-to-flop path
   must equal the tables at the slews it reports; yosys `dfflibmap` must map an asynchronously
-  reset flop onto the cell. Until `views/*.lib` hold the cell the stage runs on the Liberty
-  `IFFY_SEQ_LIB_TT`/`_SS` name (`tests/dev_seq_liberty.tcl` writes one from the kit's cell,
-  development only) and fails without one.
+  reset flop onto the cell. The mission's planted fault, D and RESET_B swapped on a copy of
+  dfrtp_1 (the two pin labels exchanged), must fail LVS and disagree with the model on the
+  vectors at tt and ss.
 - **XOR**: diff, poly, li1 and met1 of every cell against every same-size cell of
   sky130_fd_sc_hd (kit) and sky130_fd_sc_hs (the flow's platform), in four orientations; none may
   be equal. Our cells are one row of 3.33 um, so no hd cell (2.72 um) is ever the same size; the
@@ -151,7 +177,9 @@ one per job, so parallel jobs never share one).
   maximums must each fail it, in the entry planted. Both corners simulate side by side in about
   20 s.
 - **Planted faults**, each on a copy: a li1 spacing cut in inv_2 (DRC), inv_2's only input contact
-  removed (LVS), buf_2's inner node cut (LVS), a LEF pin moved off its shape (LEF check), a
+  removed (LVS), buf_2's inner node cut (LVS), dfrtp_1's D and RESET_B swapped (LVS, and the
+  vectors against the model), the clear dropped from the Liberty's ff group (the vectors), a LEF
+  pin moved off its shape (LEF check), a
   Liberty delay halved (the bench), an uncontacted tap (full DRC: nwell.4 and LU.3), the taps
   taken out of the routed ring (fast DRC stays 0, full reports nwell.4 and LU.2/LU.3, the
   extraction invents bulk nodes, Netgen fails; the counts with and without taps are printed), and
@@ -165,12 +193,13 @@ just past its limit on each side, which must fail, and one just inside, which mu
 
 | gate | limit (source) | just past (fails) / just inside (passes) |
 |---|---|---|
-| Liberty regeneration | 1% or 0.5 ps (mission); 1e-5 pJ for energies | each kind (delay, transition, energy, capacitance, leakage) x1.011 and x0.989 / x1.009 and x0.991, at tt and ss; +-0.51 ps / +-0.49 ps on a time where 1% is under the floor, and the same at the energy floor; the x1.011 cases pass at 2% |
+| Liberty regeneration | 1% or 0.5 ps (mission); 1e-5 pJ for energies | each kind (delay, transition, energy, capacitance, leakage; the flop's clock-to-Q, setup, removal, pulse width, clock energy and leakage) x1.011 and x0.989 / x1.009 and x0.991, at tt and ss; +-0.51 ps / +-0.49 ps on a time where 1% is under the floor (a delay, a transition, a constraint near zero), and the same at the energy floor; the x1.011 cases pass at 2% |
 | the bench | delays max(5%, 2 ps) (mission); one row per other kind | x1.051 and x0.949 / x1.049 and x0.951 on real bench figures, +-2.1 ps / +-1.9 ps where the floor binds, and the same pattern for every kind; planted copies x2, x0.5, rise/fall swaps, swapped sense, wrong function, minimums for maximums |
 | structure prediction | 5% (mission) | predicted x1.051 and x0.949 / x1.049 and x0.951 of the simulated period, tt and ss |
 | block capacitance | 1% per net (issue 5) | one net 2% and 1.1% low, 1.1% high / 0.9% low and high; Magic's hierarchical netlist fails |
 | Magic DRC and the kit's deck | li.1 and li.3, 0.17 um (kit) | li1 0.165 um wide and 0.165 um apart / 0.17 um, in Magic fast and full and the deck |
-| LVS | W and L to 5e-5 (issue 5) | one finger 5 nm wider, and narrower; buf_2's A and X swapped / the cell as drawn; the one-step W passes at the kit's 1% |
+| LVS | W and L to 5e-5 (issue 5) | one finger 5 nm wider, and narrower; buf_2's A and X swapped; dfrtp_1's D and RESET_B swapped (also on the vectors) / the cell as drawn; the one-step W passes at the kit's 1% |
+| flip-flop constraints | 10% pushout (the kit's), 1 ps resolution (issue 6), at least 3 x 3 (the kit's) | the spec test pins each; a bisection whose bracket misses the boundary fails characterization |
 | LEF | pins on their shapes, the regenerated LEF | every signal pin moved 5 nm right, left, up, down |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
 | tap pitch in Magic | LU.2/LU.3 | one site past the pitch fires LU.2/LU.3 / the row at the pitch is clean |
