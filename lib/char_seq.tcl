@@ -7,7 +7,8 @@
 #               transition, internal energy (supply energy - 1/2 C V^2 - the
 #               energy the same clock edge costs when Q holds, which the
 #               clock pin's own internal_power carries)
-#   clear       Q's fall from RESET_B over RESET_B slew x Q load
+#   clear       Q's fall from RESET_B over RESET_B slew x Q load, with CLK
+#               low and with CLK high (two paths, two arcs)
 #   clock power the energy of each CLK edge when Q holds, over CLK slew
 #   constraints setup and hold of D (rise and fall), recovery and removal of
 #               RESET_B, over CLK slew x constrained-pin slew; minimum pulse
@@ -39,16 +40,17 @@ namespace eval ::iffy::char::seq {
     # How long a clock pulse that only loads the flop's state stays high
     # (ns): the capture is complete well within it at every corner.
     variable load_pulse 0.6
-    # The flop's transients: output step, maximum step, and the options
-    # under which ngspice's truncation-error control places the steps on the
-    # edges (the default charge tolerance, 1e-14 C, is about a whole node's
-    # charge here, so it never refines one and the maximum step decides):
-    # with these, the runs cost a fraction of a fixed 5 ps step's.
+    # The flop's transients: output step, the maximum step of the
+    # bisections' runs, and the options under which ngspice's
+    # truncation-error control places the steps on the edges (the default
+    # charge tolerance, 1e-14 C, is about a whole node's charge here, so it
+    # never refines one and the maximum step decides): a bisection's runs
+    # then cost a quarter of a fixed 5 ps step's, for the Q crossing it
+    # reads. The tables' own runs keep tstep as their maximum (fixed_run).
     variable tstep 5p
     variable tmax 50p
     variable options {reltol=3e-4 chgtol=1e-18}
-    # Edges of inputs a table does not index take the nominal slew; Q
-    # carries the nominal load while constraints are measured.
+    # Q carries the nominal load while constraints are measured.
 }
 
 proc ::iffy::char::seq::nominal_slew {} {
@@ -173,14 +175,14 @@ proc ::iffy::char::seq::plan {scen xmin xmax} {
 
 # Control lines that apply scenario SCEN's waveforms (planned as PLAN) at
 # the current x, the nominal load on Q, and run the transient.
-proc ::iffy::char::seq::apply_lines {scen plan vdd} {
+proc ::iffy::char::seq::apply_lines {scen plan vdd {adaptive 1}} {
     variable tstep; variable tmax
     set s {}
     dict for {p d} [dict get $scen pins] {
         lappend s {*}[wave_lines $p [dict get $d init] [dict get $d edges] [dict get $plan shift] [dict get $plan pwl_end] $vdd]
     }
     lappend s "alter cl_q = [format %.6gp [dict get $scen load]]"
-    lappend s "tran $tstep [::iffy::char::si [dict get $plan tend]] 0 $tmax"
+    lappend s "tran $tstep [::iffy::char::si [dict get $plan tend]] 0 [expr {$adaptive ? $tmax : $tstep}]"
     return $s
 }
 
@@ -417,10 +419,13 @@ namespace eval ::iffy::char::seq {
 }
 
 # --- the arcs: fixed transients -------------------------------------------------
-# A fixed scenario's waveforms and transient (no x), planned.
+# A fixed scenario's waveforms and transient (no x), planned. Its step
+# never exceeds tstep: these runs integrate charges (energies, pin
+# capacitance) and time edges for the tables, which a step the edges alone
+# place left 1-2% apart between runs of the same circuit in another order.
 proc ::iffy::char::seq::fixed_run {scen vdd} {
     set plan [plan $scen 0 0]
-    return [list $plan [apply_lines $scen $plan $vdd]]
+    return [list $plan [apply_lines $scen $plan $vdd 0]]
 }
 
 # Clock-to-Q at (SC, LOAD): the clear released, D = 1, a clock edge (Q
@@ -493,20 +498,26 @@ proc ::iffy::char::seq::clock_power_lines {sc vdd tag} {
     return $s
 }
 
-# The clear at (SP, LOAD): D = 1 loaded by a clock pulse, RESET_B falls (Q
-# falls) and rises again. Echoes
+# The clear at (SP, LOAD) with CLK at level CLK: D = 1 loaded by a clock
+# pulse (CLK low) or edge (CLK high), RESET_B falls (Q falls) and rises
+# again. The clear takes two paths to Q: with CLK low through the slave's
+# keeper, with CLK high through the master and the open slave gate, and
+# they differ in delay (by a third in this cell), so each CLK level has its
+# own arc. Echoes
 #   IFFY cl TAG d t e v qf qr vu   (delay, transition, supply charge, Q at
 #   the window's end; RESET_B's charge up to its 50% on its fall and rise; Q
 #   at the end)
-proc ::iffy::char::seq::clear_lines {sp load vdd tag} {
+proc ::iffy::char::seq::clear_lines {sp load clk vdd tag} {
     variable gap; variable load_pulse
     set L [lead]; set T [trail]; set f [fast]
     set w [::iffy::char::window $sp $load]
     set t1 [expr {-($L * $sp + $T * $f + $gap)}]
     set t0 [expr {$t1 - [span $f] - $load_pulse}]
     set tu [expr {$w + $gap}]
+    set clock [list [list r $t0 0 $f]]
+    if {!$clk} { lappend clock [list f $t1 0 $f] }
     set scen [dict create tag $tag load $load settle [settle $load] until 0 pins [dict create \
-        CLK [list init 0 edges [list [list r $t0 0 $f] [list f $t1 0 $f]]] \
+        CLK [list init 0 edges $clock] \
         D {init 1 edges {}} \
         RESET_B [list init 1 edges [list [list f 0 0 $sp] [list r $tu 0 $sp]]]]]
     lassign [fixed_run $scen $vdd] plan s
@@ -610,7 +621,9 @@ proc ::iffy::char::seq::lines {cell vdd} {
         set j 0
         foreach load $loads {
             lappend s {*}[clock_q_lines $sc $load $vdd [list $cell $i $j]]
-            lappend s {*}[clear_lines $sc $load $vdd [list $cell $i $j]]
+            foreach clk {0 1} {
+                lappend s {*}[clear_lines $sc $load $clk $vdd [list $cell $clk $i $j]]
+            }
             incr j
         }
         lappend s {*}[clock_power_lines $sc $vdd [list $cell $i]]
@@ -663,7 +676,7 @@ proc ::iffy::char::seq::collect {cell results vdd} {
         if {[lindex $r 1] ne $cell} continue
         switch -- [lindex $r 0] {
             cq  { dict set cq [lindex $r 2] [lindex $r 3] [lrange $r 4 end] }
-            cl  { dict set cl [lindex $r 2] [lindex $r 3] [lrange $r 4 end] }
+            cl  { dict set cl [lindex $r 2] [lindex $r 3] [lindex $r 4] [lrange $r 5 end] }
             ck  { dict set ck [lindex $r 2] [lrange $r 3 end] }
             dc  { set dcap [lrange $r 2 end] }
             con { dict set con [lindex $r 2] [lindex $r 3] [lindex $r 4] [lindex $r 5] [lrange $r 6 end] }
@@ -683,15 +696,15 @@ proc ::iffy::char::seq::collect {cell results vdd} {
             set clk_caps [list [expr {-($qr0 + $qr1) / 2.0 / (0.5 * $vdd) * 1e12}] [expr {($qf0 + $qf1) / 2.0 / (0.5 * $vdd) * 1e12}]]
         }
     }
-    # clock-to-Q and the clear, one row per slew
-    set t_cq {}; set t_cl {}
+    # clock-to-Q and the clear (per CLK level), one row per slew
+    set t_cq {}; set t_cl {0 {} 1 {}}
     for {set i 0} {$i < [llength $slews]} {incr i} {
-        set row {}; set crow {}
+        set row {}; set crow {0 {} 1 {}}
         for {set j 0} {$j < [llength $loads]} {incr j} {
             set load [lindex $loads $j]
             set half_cv2 [expr {0.5 * $load * $vdd * $vdd}]
             set where "$cell slew [lindex $slews $i] load $load"
-            if {![dict exists $cq $i $j] || ![dict exists $cl $i $j]} { error "$where: no clock-to-Q or clear result" }
+            if {![dict exists $cq $i $j] || ![dict exists $cl 0 $i $j] || ![dict exists $cl 1 $i $j]} { error "$where: no clock-to-Q or clear result" }
             lassign [dict get $cq $i $j] d1 t1 e1 v1 d2 t2 e2 v2
             foreach v {d1 t1 e1 v1 d2 t2 e2 v2} { $N [set $v] "$v of clock-to-Q at $where" }
             if {abs($v1 - $vdd) > $settle || abs($v2) > $settle} { error "$where: Q not settled at a clock-to-Q window's end ($v1, $v2 V)" }
@@ -701,18 +714,27 @@ proc ::iffy::char::seq::collect {cell results vdd} {
             dict set row cell_fall $j [expr {$d2 * 1e9}]
             dict set row fall_transition $j [expr {$t2 * 1e9}]
             dict set row fall_power $j [expr {-$e2 * $vdd * 1e12 - $half_cv2 - [lindex $ck_rise $i]}]
-            lassign [dict get $cl $i $j] d t e v qf qr vu
-            foreach x {d t e v qf qr vu} { $N [set $x] "$x of the clear at $where" }
-            if {abs($v) > $settle || abs($vu) > $settle} { error "$where: Q not cleared and held ($v, $vu V)" }
-            dict set crow cell_fall $j [expr {$d * 1e9}]
-            dict set crow fall_transition $j [expr {$t * 1e9}]
-            dict set crow fall_power $j [expr {-$e * $vdd * 1e12 - $half_cv2}]
-            if {$i == [lindex $::iffy::char::nominal 0] && $j == [lindex $::iffy::char::nominal 1]} {
-                set rst_caps [list [expr {-$qr / (0.5 * $vdd) * 1e12}] [expr {$qf / (0.5 * $vdd) * 1e12}]]
+            foreach clk {0 1} {
+                lassign [dict get $cl $clk $i $j] d t e v qf qr vu
+                foreach x {d t e v qf qr vu} { $N [set $x] "$x of the clear (CLK $clk) at $where" }
+                if {abs($v) > $settle || abs($vu) > $settle} { error "$where: Q not cleared and held with CLK $clk ($v, $vu V)" }
+                dict set crow $clk cell_fall $j [expr {$d * 1e9}]
+                dict set crow $clk fall_transition $j [expr {$t * 1e9}]
+                dict set crow $clk fall_power $j [expr {-$e * $vdd * 1e12 - $half_cv2}]
+                # RESET_B's capacitance with CLK low, as D's
+                if {!$clk && $i == [lindex $::iffy::char::nominal 0] && $j == [lindex $::iffy::char::nominal 1]} {
+                    set rst_caps [list [expr {-$qr / (0.5 * $vdd) * 1e12}] [expr {$qf / (0.5 * $vdd) * 1e12}]]
+                }
             }
         }
         dict for {k v} $row { dict lappend t_cq $k [dict values $v] }
-        dict for {k v} $crow { dict lappend t_cl $k [dict values $v] }
+        foreach clk {0 1} {
+            dict for {k v} [dict get $crow $clk] {
+                set tl [dict get $t_cl $clk]
+                dict lappend tl $k [dict values $v]
+                dict set t_cl $clk $tl
+            }
+        }
     }
     # constraints and widths: the passing end of each bisection (ns)
     set ctabs {}
@@ -762,9 +784,10 @@ proc ::iffy::char::seq::collect {cell results vdd} {
     }
     return [dict create kind seq inputs $inputs leakage $lk \
         clock_power [dict create rise_power $ck_rise fall_power $ck_fall] \
-        pins [dict create Q [dict create arcs [dict create \
-            CLK [dict create type rising_edge sense non_unate tables $t_cq] \
-            RESET_B [dict create type clear sense positive_unate tables $t_cl]]]] \
+        pins [dict create Q [dict create arcs [list \
+            [dict create related CLK type rising_edge sense non_unate when {} tables $t_cq] \
+            [dict create related RESET_B type clear sense positive_unate when !CLK tables [dict get $t_cl 0]] \
+            [dict create related RESET_B type clear sense positive_unate when CLK tables [dict get $t_cl 1]]]]] \
         constraints $ctabs widths $wtabs con_slews $con_slews]
 }
 
