@@ -348,6 +348,9 @@ namespace eval ::iffy::bench::seq {
         {CLK r q_rise2}
         {CLK f -}
         {RESET_B f clear}
+        {RESET_B r -}
+        {CLK r q_rise3}
+        {RESET_B f clear_hi}
     }
     # the pins' levels before the first event
     variable arc_init {CLK 0 D 1 RESET_B 0}
@@ -369,7 +372,7 @@ proc ::iffy::bench::seq::arc_plan {tag drives load} {
         lassign $e pin edge role
         incr k
         dict incr count $pin.$edge
-        set sw [expr {[string match q_rise* $role] ? "rise" : ($role in {q_fall clear} ? "fall" : "")}]
+        set sw [expr {[string match q_rise* $role] ? "rise" : ($role in {q_fall clear clear_hi} ? "fall" : "")}]
         set g [sgap [dict get $drives $pin]]
         if {$sw ne ""} { set g [expr {$g + 35.0 * $load}] }
         dict with pins $pin { lappend edges [list $t 0] }
@@ -828,7 +831,7 @@ proc ::iffy::bench::seq::extracted {dir cells} {
     foreach c [lsort -unique [concat $cells $::iffy::bench::driver]] {
         ::iffy::catalog::require_built $c
         set full [::iffy::catalog::full $c]
-        dict set out $c [dict create net [::iffy::bench::canonical [::iffy::lvs::extract $dir [list load $full] $full]] subckt $full]
+        dict set out $c [dict create net [::iffy::lvs::canonical [::iffy::lvs::extract $dir [list load $full] $full]] subckt $full]
     }
     return $out
 }
@@ -955,7 +958,9 @@ proc ::iffy::bench::seq::results {d log} {
             q_fall [dict create slew [dict get $E q_fall slew] delay [dict get $E q_fall delay] trans [dict get $E q_fall trans] \
                         energy [expr {[dict get $E q_fall energy] - $hcv2 - $ck_r}]] \
             clear [dict create slew [dict get $E clear slew] delay [dict get $E clear delay] trans [dict get $E clear trans] \
-                        energy [expr {[dict get $E clear energy] - $hcv2}]] \
+                        energy [expr {[dict get $E clear energy] - $hcv2}] state {CLK 0 D 1 RESET_B 1 Q 1}] \
+            clear_hi [dict create slew [dict get $E clear_hi slew] delay [dict get $E clear_hi delay] trans [dict get $E clear_hi trans] \
+                        energy [expr {[dict get $E clear_hi energy] - $hcv2}] state {CLK 1 D 1 RESET_B 1 Q 1}] \
             clk_rise [dict create slew [expr {([dict get $E hold_rise_q1 slew] + [dict get $E hold_rise_q0 slew]) / 2.0}] energy $ck_r \
                         cap [expr {([dict get $E hold_rise_q1 cap] + [dict get $E hold_rise_q0 cap]) / 2.0}]] \
             clk_fall [dict create slew [expr {([dict get $E hold_fall_q1 slew] + [dict get $E hold_fall_q0 slew]) / 2.0}] energy $ck_f \
@@ -1010,7 +1015,7 @@ proc ::iffy::bench::seq::results {d log} {
 proc ::iffy::bench::seq::liberty_flop {file full} {
     set lib [::iffy::liberty::read $file]
     set cg [::iffy::liberty::child $lib cell $full]
-    set out [dict create lib $lib cell $cg area [::iffy::liberty::attr $cg area ""] leakage {} caps {} timings {} clk_power {}]
+    set out [dict create lib $lib cell $cg area [::iffy::liberty::attr $cg area ""] leakage {} caps {} timings {} powers {} clk_power {}]
     if {[catch {::iffy::liberty::ff $lib $full} ff]} { set ff {} }
     dict set out ff $ff
     dict set out cell_leakage_power [::iffy::liberty::attr $cg cell_leakage_power missing]
@@ -1029,21 +1034,55 @@ proc ::iffy::bench::seq::liberty_flop {file full} {
         }
         foreach t [::iffy::liberty::children $pg timing] {
             dict lappend out timings [dict create pin $pin related [::iffy::liberty::attr $t related_pin ""] \
-                type [::iffy::liberty::attr $t timing_type combinational] sense [::iffy::liberty::attr $t timing_sense ""] group $t]
+                type [::iffy::liberty::attr $t timing_type combinational] sense [::iffy::liberty::attr $t timing_sense ""] \
+                when [::iffy::liberty::attr $t when ""] group $t]
         }
         foreach ip [::iffy::liberty::children $pg internal_power] {
             set rel [::iffy::liberty::attr $ip related_pin ""]
-            if {$rel eq ""} { dict set out clk_power $pin $ip } else { dict set out power $pin $rel $ip }
+            if {$rel eq ""} {
+                dict set out clk_power $pin $ip
+            } else {
+                dict lappend out powers [dict create pin $pin related $rel when [::iffy::liberty::attr $ip when ""] group $ip]
+            }
         }
     }
     return $out
 }
 
-# The one timing group of PIN related to RELATED of TYPE in L, or {}
-proc ::iffy::bench::seq::timing_of {L pin related type} {
+# Whether a group's `when` W holds in STATE ({PIN level ...}): a group
+# without one holds in every state; a state of {} takes any group
+proc ::iffy::bench::seq::holds {w state} {
+    if {$w eq "" || $state eq {}} { return 1 }
+    if {[catch {::iffy::bench::evaluate $w $state} v]} { return 0 }
+    return $v
+}
+
+# The one timing group of PIN related to RELATED of TYPE in L whose `when`
+# holds in STATE (the pins' levels while the arc switches), or {}
+proc ::iffy::bench::seq::timing_of {L pin related type {state {}}} {
     set hit {}
     foreach t [dict get $L timings] {
-        if {[dict get $t pin] eq $pin && [dict get $t related] eq $related && [dict get $t type] eq $type} { lappend hit [dict get $t group] }
+        if {[dict get $t pin] eq $pin && [dict get $t related] eq $related && [dict get $t type] eq $type && [holds [dict get $t when] $state]} {
+            lappend hit [dict get $t group]
+        }
+    }
+    return [expr {[llength $hit] == 1 ? [lindex $hit 0] : {}}]
+}
+
+# The timing groups of PIN related to RELATED of TYPE (any `when`)
+proc ::iffy::bench::seq::timings_of {L pin related type} {
+    set hit {}
+    foreach t [dict get $L timings] {
+        if {[dict get $t pin] eq $pin && [dict get $t related] eq $related && [dict get $t type] eq $type} { lappend hit $t }
+    }
+    return $hit
+}
+
+# The one internal_power group of PIN related to RELATED holding in STATE, or {}
+proc ::iffy::bench::seq::power_of {L pin related {state {}}} {
+    set hit {}
+    foreach p [dict get $L powers] {
+        if {[dict get $p pin] eq $pin && [dict get $p related] eq $related && [holds [dict get $p when] $state]} { lappend hit [dict get $p group] }
     }
     return [expr {[llength $hit] == 1 ? [lindex $hit 0] : {}}]
 }
@@ -1153,14 +1192,18 @@ proc ::iffy::bench::seq::check {file corner {cell dfrtp_1} {sim {}}} {
     set cap_slew [dict get $::iffy::bench::cap_condition slew]
     set cap_load [dict get $::iffy::bench::cap_condition load]
     # --- the arcs, at every arc run
-    set cq [timing_of $L Q CLK rising_edge]; set cl [timing_of $L Q RESET_B clear]
-    set pq [expr {[dict exists $L power Q CLK] ? [dict get $L power Q CLK] : {}}]
-    set pc [expr {[dict exists $L power Q RESET_B] ? [dict get $L power Q RESET_B] : {}}]
+    set cq [timing_of $L Q CLK rising_edge]; set pq [power_of $L Q CLK]
     set ck [expr {[dict exists $L clk_power CLK] ? [dict get $L clk_power CLK] : {}}]
     set capxs {}
     dict for {tag a} [dict get $sim arcs] {
         set load [dict get $a load]
-        foreach {fig dir grp tg pg} [list q_rise rise CLK->Q $cq $pq q_fall fall CLK->Q $cq $pq clear fall RESET_B->Q $cl $pc] {
+        set arcs [list q_rise rise CLK->Q $cq $pq q_fall fall CLK->Q $cq $pq]
+        # the clear, at each CLK level, from the group whose `when` holds there
+        foreach fig {clear clear_hi} {
+            set st [dict get $a $fig state]
+            lappend arcs $fig fall "RESET_B->Q CLK=[dict get $st CLK]" [timing_of $L Q RESET_B clear $st] [power_of $L Q RESET_B $st]
+        }
+        foreach {fig dir grp tg pg} $arcs {
             set f [dict get $sim arcs $tag $fig]
             set at [dict create slew [dict get $f slew] load $load]
             foreach {entry key g} [list cell_$dir delay $tg ${dir}_transition trans $tg ${dir}_power energy $pg] {
@@ -1240,7 +1283,7 @@ proc ::iffy::bench::seq::check {file corner {cell dfrtp_1} {sim {}}} {
     set want [list Q CLK ${act}_edge Q RESET_B $async D CLK setup_$act D CLK hold_$act \
                   RESET_B CLK recovery_$act RESET_B CLK removal_$act CLK CLK min_pulse_width RESET_B RESET_B min_pulse_width]
     foreach {pin rel type} $want {
-        set lv [expr {[timing_of $L $pin $rel $type] ne {} ? $type : "missing"}]
+        set lv [expr {[llength [timings_of $L $pin $rel $type]] ? $type : "missing"}]
         lappend rows [row $cell timing timing_type "$pin from $rel" {} $type $lv]
     }
     foreach t [dict get $L timings] {
@@ -1253,9 +1296,12 @@ proc ::iffy::bench::seq::check {file corner {cell dfrtp_1} {sim {}}} {
     set sense_cq [expr {[llength $qc] == 2 ? "non_unate" : ($qc eq "1" ? "positive_unate" : "negative_unate")}]
     set sense_cl [expr {$async eq "clear" ? "positive_unate" : "negative_unate"}]
     foreach {rel type s} [list CLK ${act}_edge $sense_cq RESET_B $async $sense_cl] {
-        set g [timing_of $L Q $rel $type]
-        set lv [expr {$g eq {} ? "missing" : [::iffy::liberty::attr $g timing_sense missing]}]
-        lappend rows [row $cell timing timing_sense "Q from $rel" {} $s $lv]
+        set gs [timings_of $L Q $rel $type]
+        if {![llength $gs]} { lappend rows [row $cell timing timing_sense "Q from $rel" {} $s missing] }
+        foreach t $gs {
+            set w [dict get $t when]
+            lappend rows [row $cell timing timing_sense "Q from $rel[expr {$w eq "" ? "" : " when $w"}]" {} $s [dict get $t sense]]
+        }
     }
     return $rows
 }

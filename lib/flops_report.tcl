@@ -30,7 +30,7 @@ namespace eval ::iffy::report::flops {
         {hold D fall}    ps  "the same, D falling" 1
         recovery         ps  "smallest RESET_B-rise-to-clock offset" 1
         removal          ps  "smallest clock-to-RESET_B-rise offset that leaves Q low" 1
-        {RESET_B->Q}     ps  "RESET_B 50% falling to Q 50% falling" 1
+        {RESET_B->Q}     ps  "RESET_B 50% falling to Q 50% falling, CLK low" 1
         {energy per CLK->Q transition} fJ "supply energy of a clock edge that moves Q, less 1/2 C V^2 of the load; mean of Q rising and falling" 2
         {CLK energy, Q holds} fJ "supply energy of a clock edge that leaves Q as it is; mean of rising and falling edges, Q low and high" 2
         leakage          nW  "mean of the twelve states (each held until settled)" 3
@@ -48,8 +48,8 @@ namespace eval ::iffy::report::flops {
         area  "dfrtp_1 area against sky130_fd_sc_hs__dfrtp_1"
     }
     # ratios are printed unless the denominator is this close to zero (in
-    # the row's unit): a ratio of two near-zero offsets says nothing
-    variable ratio_floor 2.0
+    # the row's unit): a ratio to an offset within 2 ps of zero says nothing
+    variable ratio_floor {ps 2.0 fJ 0 nW 0 fF 0 um^2 0}
 }
 
 proc ::iffy::report::flops::path {} { return [file join [::iffy::kit::root] reports flops.md] }
@@ -71,16 +71,21 @@ proc ::iffy::report::flops::extract_kit {dir key} {
     set out [file join $dir $cell.spice]
     ::iffy::kit::magic $dir "gds readonly true\ngds read [list $gds]\nload $cell\n::iffy::asm::extract_netlist [list $out]"
     if {![file exists $out]} { error "extraction of $cell wrote no $out" }
-    return [::iffy::bench::canonical $out]
+    return [::iffy::lvs::canonical $out]
 }
 
 # Area (um^2) and sites of a kit cell from its LEF's SIZE
 proc ::iffy::report::flops::kit_area {key} {
     variable kit
     set cell [dict get $kit $key cell]
-    set text [::iffy::kit::read_file [kit_path $key lef]]
-    if {![regexp "MACRO $cell\\s.*?SIZE\\s+(\[0-9.\]+)\\s+BY\\s+(\[0-9.\]+)" $text -> w h]} { error "no SIZE of $cell in its LEF" }
-    return [list [expr {$w * $h}] [expr {round($w / [dict get $kit $key site])}]]
+    set in 0
+    foreach line [split [::iffy::kit::read_file [kit_path $key lef]] \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)\s*$} $line -> m]} { set in [expr {$m eq $cell}]; continue }
+        if {$in && [regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $line -> w h]} {
+            return [list [expr {$w * $h}] [expr {round($w / [dict get $kit $key site])}]]
+        }
+    }
+    error "no SIZE of $cell in its LEF"
 }
 
 # The report's figures of one cell at one corner from the bench's results R
@@ -172,10 +177,10 @@ proc ::iffy::report::flops::gather {} {
 
 proc ::iffy::report::flops::fmt {v digits} { return [format %.${digits}f $v] }
 
-# The ratio a/b as printed, or "-" where b is too close to zero
-proc ::iffy::report::flops::ratio {a b} {
+# The ratio a/b as printed, or "-" where b is too close to zero for UNIT
+proc ::iffy::report::flops::ratio {a b unit} {
     variable ratio_floor
-    if {abs($b) < $ratio_floor} { return - }
+    if {abs($b) <= [dict get $ratio_floor $unit]} { return - }
     return [format %.3f [expr {$a / $b}]]
 }
 
@@ -221,7 +226,7 @@ proc ::iffy::report::flops::text {G} {
             set v {}
             foreach k {iffy hd hs} { lappend v [dict get $G corners $corner $k $name] }
             lassign $v a b c
-            append s "| $name | $unit | [fmt $a $digits] | [fmt $b $digits] | [fmt $c $digits] | [ratio [fmt $a $digits] [fmt $b $digits]] | [ratio [fmt $a $digits] [fmt $c $digits]] |\n"
+            append s "| $name | $unit | [fmt $a $digits] | [fmt $b $digits] | [fmt $c $digits] | [ratio [fmt $a $digits] [fmt $b $digits] $unit] | [ratio [fmt $a $digits] [fmt $c $digits] $unit] |\n"
         }
     }
     append s "\nWhat each row is:\n\n"

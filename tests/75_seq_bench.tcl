@@ -305,10 +305,21 @@ case seq_bench_fault_setup_as_hold {
         {"setup_rising D" "hold_rising D"}
 }
 
+# The bench's group of the first clear arc in FILE (the one timing_span
+# plants in): its `when` read at CLK low or high
+proc ::iffy::test::seqb::clear_group {file} {
+    set L [::iffy::bench::seq::liberty_flop $file [::iffy::catalog::full $::iffy::test::seqb::cell]]
+    set t [lindex [::iffy::bench::seq::timings_of $L Q RESET_B clear] 0]
+    foreach c {0 1} {
+        if {[::iffy::bench::seq::holds [dict get $t when] [list CLK $c D 1 RESET_B 1 Q 1]]} { return "RESET_B->Q CLK=$c" }
+    }
+    error "the first clear arc holds at no CLK level"
+}
+
 case seq_bench_fault_clear_delay_halved {
     ::iffy::test::seqb::caught clear_delay_halved cell_fall \
         {b {::iffy::test::seqb::in_span $b [::iffy::test::seqb::timing_span $b Q clear] {g {::iffy::test::bench::scale_tables $g cell_fall 0.5}}}} \
-        {RESET_B->Q}
+        [list [::iffy::test::seqb::clear_group [::iffy::views::liberty [lindex $::iffy::tpl::ci_corners 0]]]]
 }
 
 case seq_bench_fault_leakage_min_for_mean {
@@ -482,7 +493,7 @@ case seq_flops_report_fresh {
             foreach {rk k} {r_hd hd r_hs hs} {
                 set a [dict get $r iffy]; set b [dict get $r $k]; set q [dict get $r $rk]
                 if {$q eq "-"} {
-                    assert {abs($b) < $::iffy::report::flops::ratio_floor} "$corner $name: a ratio is left out only where $k's figure is near zero ($b)"
+                    assert {abs($b) <= [dict get $::iffy::report::flops::ratio_floor $unit]} "$corner $name: a ratio is left out only where $k's figure is near zero ($b)"
                 } else {
                     assert {[string is double -strict $q] && abs($q - $a / $b) <= 0.0006} "$corner $name: iffy/$k $q is $a / $b"
                 }

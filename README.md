@@ -57,12 +57,14 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | `lib/kit.tcl`, `lib/kit_stamp.tcl` | the kit and the tools, run folders, the parallel runner; the kit stamp `make cells` rebuilds against |
 | `lib/char.tcl`, `lib/char_seq.tcl`, `lib/liberty.tcl`, `lib/views.tcl` | characterization (one ngspice session per corner; `char_seq.tcl` the flip-flops' part of it, with the one constraint criterion), Liberty writer/reader, Verilog from Liberty, vector checks |
 | `lib/bench.tcl` | the bench: every Liberty entry type against ngspice, independent of characterization; its tolerances (`::iffy::bench::tolerance`) |
+| `lib/bench_seq.tcl` | the flip-flop bench: arcs, constraints, pulse widths, energies, pin capacitance and leakage of a flop on its own deck |
+| `lib/flops_report.tcl` | `reports/flops.md`: dfrtp_1 beside the kit's hd and hs dfrtp_1 on the flip-flop bench |
 | `lib/lef.tcl`, `lib/klayout.tcl`, `lib/klayout/checks.py` | the library LEF; the kit's KLayout deck, XOR against the kit's cells, LEF pins on their shapes |
 | `lib/rowcheck.tcl` | the tap policy on placed rows, and the tightness row behind `reports/tap_pitch.md` |
 | `lib/route.tcl`, `lib/ring.tcl`, `lib/netcap.tcl`, `platform/` | the ring through OpenROAD-flow-scripts on the project's own platform, its sign-off, and the block netlist that keeps every capacitance |
 | `requirements.txt` | the PyPI packages the project imports (`make venv`) |
 | `views/` | committed views, regenerated and compared by CI: `iffy.lef`, `iffy__tt_027C_1v80.lib`, `iffy__ss_125C_1v60.lib`, `iffy.v` |
-| `reports/` | short committed reports (tap pitch margin) |
+| `reports/` | short committed reports (tap pitch margin; the flip-flop beside the kit's) |
 | `tests/NN_*.tcl` | the tests, cheap to expensive; `tests/cases/` inputs the project writes (the spec, planted faults, vectors, cells as a broken build leaves them) |
 | `UNMET.md` | the one list of figures not yet met |
 
@@ -177,6 +179,36 @@ one per job, so parallel jobs never share one).
   rise/fall swaps, a swapped timing sense, a wrong function and two minimums written for
   maximums must each fail it, in the entry planted. Both corners simulate side by side in about
   20 s.
+- **The flip-flop bench** (`lib/bench_seq.tcl`, `tests/75_seq_bench.tcl`) does for flops what the bench
+  does for logic cells, sharing nothing with `lib/char_seq.tcl` but the criterion (`::iffy::char::seq::
+  degrade`, 10% pushout) and its resolution (`::iffy::char::seq::resolution`). One ngspice process per flop
+  and corner runs one circuit (the extracted flop, every input driven by two of our inv_2 with extra
+  capacitance on the last net, a 0 V ammeter into the pin, a load on Q, its own supply) under a control
+  block of its own: calibration runs (the drive for a wanted slew read off sampled drives), arc runs (reset
+  released, Q loaded high and low, clock edges that leave Q as it is, D moved while CLK is low, the clear
+  at CLK low and high) at 5 off-grid and 6 grid drive/load points, a search per constraint and pulse width
+  at a grid point (CLK 0.3 ns or fastest, the pin at its fastest edge, within 10% of a segment of the
+  0.01 ns index) and at (0.15, 0.15) (false position on the measured pushout, halving where none, to the
+  resolution; constrained slews kept at or under 0.3 ns, where the pushout is steep), and one run through
+  the twelve states, each held until its supply current has settled (30 us: the stacked nodes drift by
+  leakage only). Every figure is read from the committed file at the measured slews and load by the
+  bench's own interpolation and held to `::iffy::bench::ok` (constraints and pulse widths as delays:
+  5% or 2 ps); the ff group and Q's function against what the flop did at every event, the timing
+  types and senses against the clock edge that moved Q and the level the clear forced. Planted into
+  copies: every entry type x2 and x0.5, the rise/fall swaps, setup written as hold, the clear's delay
+  halved, minimums for maximums (leakage, a table's smallest column or row everywhere), and a constraint
+  moved to x1.051/x0.949 or +-2.1 ps of the bench's figure (fails) and x1.049/x0.951 or +-1.9 ps
+  (passes); each must fail only in the entry planted, in rows the committed file passes. Both corners
+  run side by side in about 80 s.
+- **The flip-flops beside the kit** (`tclsh iffy.tcl report flops`, `reports/flops.md`): a comparison,
+  not a gate. sky130_fd_sc_hd__dfrtp_1 (the kit's GDS) and sky130_fd_sc_hs__dfrtp_1 (the flow's hs GDS)
+  are read in Magic with the kit's magicrc, extracted as our cells are and run on the flip-flop bench
+  beside dfrtp_1 at tt and ss, at CLK slew 0.15 ns, Q load 0.008 pF and constrained slews 0.15 ns. CI
+  regenerates it and holds the committed figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.05 nW,
+  0.02 fF). The issue's targets, CLK->Q at most 0.85 x hd's (rise and fall, tt and ss) and at most
+  21 sites (0.95 x hs dfrtp_1's 23), are stated there; `UNMET.md` holds the row "dfrtp_1 clock-to-Q
+  against sky130_fd_sc_hd__dfrtp_1" or "dfrtp_1 area against sky130_fd_sc_hs__dfrtp_1" exactly while
+  the report finds that target missed.
 - **Planted faults**, each on a copy: a li1 spacing cut in inv_2 (DRC), inv_2's only input contact
   removed (LVS), buf_2's inner node cut (LVS), dfrtp_1's D and RESET_B swapped (LVS, and the
   vectors against the model), the clear dropped from the Liberty's ff group (the vectors), a LEF
