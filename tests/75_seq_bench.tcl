@@ -136,10 +136,24 @@ foreach corner $::iffy::tpl::ci_corners {
         # every entry type checked; every table entry at a grid point and off it
         set mine [lsort -unique [lmap r $rows {dict get $r entry}]]
         foreach e $::iffy::test::seqb::entries { assert {$e in $mine} "$corner: $e checked" }
-        foreach e $::iffy::test::seqb::tables {
-            foreach p {grid off} {
-                set n [llength [lmap r $rows {expr {[dict get $r entry] eq $e && [string match "*($p)" [dict get $r what]] ? 1 : [continue]}}]]
-                assert {$n > 0} "$corner: $e read at an $p point"
+        set groups {
+            CLK->Q {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+            {RESET_B->Q CLK=0} {cell_fall fall_transition fall_power}
+            {RESET_B->Q CLK=1} {cell_fall fall_transition fall_power}
+            {CLK power} {rise_power fall_power}
+            {setup_rising D} {rise_constraint fall_constraint}
+            {hold_rising D} {rise_constraint fall_constraint}
+            {recovery_rising RESET_B} rise_constraint
+            {removal_rising RESET_B} rise_constraint
+            {min_pulse_width CLK} {rise_constraint fall_constraint}
+            {min_pulse_width RESET_B} fall_constraint
+        }
+        dict for {g es} $groups {
+            foreach e $es {
+                foreach p {grid off} {
+                    set n [llength [lmap r $rows {expr {[dict get $r group] eq $g && [dict get $r entry] eq $e && [string match "*($p)" [dict get $r what]] ? 1 : [continue]}}]]
+                    assert {$n > 0} "$corner: $g $e read at a point $p the grid"
+                }
             }
         }
         assert {[llength [lsearch -all -exact [lmap r $rows {dict get $r entry}] leakage_power]] == 12} "$corner: the twelve states' leakage"
