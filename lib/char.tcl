@@ -437,7 +437,7 @@ proc ::iffy::char::run {cells corner temp} {
     set plan {}
     foreach c $cells {
         if {[::iffy::catalog::get $c kind] eq "seq"} {
-            lappend sessions [circuit $dir $c [dict get $nets $c] $models $vdd $temp] [::iffy::char::seq::lines $c $vdd]
+            lappend sessions {*}[::iffy::char::seq::sessions $dir $c [dict get $nets $c] $driver [dict get $nets $driver] $models $vdd $temp]
             continue
         }
         set lines {}

@@ -31,9 +31,13 @@ namespace eval ::iffy::char::seq {
     # passing end lies within this resolution (ns) of the boundary.
     variable resolution 0.001
     # The constraint grid (ns), CLK slew x constrained-pin slew, and the
-    # pulse-width tables' slews: the span of the main grid at its ends and
-    # middle, as the kit's 3 x 3.
-    variable con_slews {0.01 0.3 1.5}
+    # pulse-width tables' slews: points of the main grid from its first to
+    # its last, about 4x apart. A constraint bends hard with the slews at
+    # their fast end (setup of D rising at tt: 8 ps at 0.01 ns, 131 ps with
+    # D at 0.3 ns), so the kit's 3 x 3 over 0.01/0.3/1.5 read 9-15 ps
+    # (up to 43%) off at 0.15 ns on the bench; every point here is what the
+    # bench re-derives to 5% or 2 ps between the indices too.
+    variable con_slews {0.01 0.04 0.15 0.55 1.5}
     # Time (ns) between one event's end and the next edge: the flop's
     # internal nodes settle well within it.
     variable gap 0.3
@@ -46,9 +50,12 @@ namespace eval ::iffy::char::seq {
     # charge tolerance, 1e-14 C, is about a whole node's charge here, so it
     # never refines one and the maximum step decides): a bisection's runs
     # then cost a quarter of a fixed 5 ps step's, for the Q crossing it
-    # reads. The tables' own runs keep tstep as their maximum (fixed_run).
+    # reads. The tables' own runs (fixed_run) take table_tmax as their
+    # maximum: against 5 ps, 10 ps moved delays by 0.02%, transitions by
+    # 0.9% and energies by 0.3 fJ at most.
     variable tstep 5p
     variable tmax 50p
+    variable table_tmax 10p
     variable options {reltol=3e-4 chgtol=1e-18}
     # Q carries the nominal load while constraints are measured.
 }
@@ -112,10 +119,10 @@ proc ::iffy::char::seq::texpr {b a shift} {
 
 # Control lines giving input PIN the waveform EDGES (or the level INIT when
 # it has none), the run ending at TEND ns.
-proc ::iffy::char::seq::wave_lines {pin init edges shift tend vdd} {
+proc ::iffy::char::seq::wave_lines {pin init edges shift tend vdd {source vin}} {
     set pl [string tolower $pin]
     if {![llength $edges]} {
-        return [list "let pw_in = pw_k + [expr {$init ? $vdd : 0}] * pw_m" "alter @vin_$pl\[pwl\] = pw_in"]
+        return [list "let pw_in = pw_k + [expr {$init ? $vdd : 0}] * pw_m" "alter @${source}_$pl\[pwl\] = pw_in"]
     }
     set b wb_[dirs $edges]
     if {$init != ([string index [dirs $edges] 0] eq "f")} { error "$pin starts at $init but its first edge is [lindex $edges 0 0]" }
@@ -129,7 +136,51 @@ proc ::iffy::char::seq::wave_lines {pin init edges shift tend vdd} {
         incr i
     }
     append e " + [::iffy::char::sec $tend] * ${b}_z"
-    return [list "let pw_in = $e" "alter @vin_$pl\[pwl\] = pw_in"]
+    return [list "let pw_in = $e" "alter @${source}_$pl\[pwl\] = pw_in"]
+}
+
+# --- the circuit ----------------------------------------------------------------
+# The flop's circuit file: as a logic cell's (char::circuit), but each input
+# is driven through
+#     v(PIN) = max(min(v(PIN_a), v(PIN_h)), v(PIN_l))
+# by a behavioural source and a 0 V ammeter (vam_PIN: the pin's current),
+# from three PWL sources: vin_PIN (the waveform), vh_PIN (high, or a falling
+# edge) and vl_PIN (low, or a rising edge). A pulse narrower than its own
+# two edges then is what a gate makes of it, a runt whose edges are the
+# measured edge's: a high pulse x wide is a rising edge on vin and a falling
+# edge x later on vh (their minimum), a low pulse a falling edge on vin and
+# a rising one on vl (their maximum). Every run sets all three.
+proc ::iffy::char::seq::circuit {dir cell netlist models vdd temp} {
+    set full [::iffy::catalog::full $cell]
+    set pins [::iffy::lvs::subckt_pins $netlist $full]
+    set conn {}
+    foreach p $pins {
+        switch -- $p {
+            VPWR - VPB { lappend conn vpwr }
+            VGND - VNB { lappend conn 0 }
+            default    { lappend conn [string tolower $p] }
+        }
+    }
+    set s "* $full at $vdd V, $temp C: inputs through min/max drives (lib/char_seq.tcl)\n"
+    append s ".include $models\n.include $netlist\n.temp $temp\n.options nomod\nvdd vpwr 0 $vdd\n"
+    set flat "0 1n 1 1n 2 1n 3 1n 4 1n 5 1n"
+    foreach p [::iffy::catalog::get $cell inputs] {
+        if {[lsearch -exact $pins $p] < 0} { error "$full extraction has no pin $p: $pins" }
+        set n [string tolower $p]
+        append s "vin_$n ${n}_a 0 pwl(0 0 1n 0 2n 0)\n"
+        append s "vh_$n ${n}_h 0 pwl(0 $vdd 1n $vdd 2n $vdd)\n"
+        append s "vl_$n ${n}_l 0 pwl(0 0 1n 0 2n 0)\n"
+        append s "bdrv_$n ${n}_drv 0 v = max(min(v(${n}_a), v(${n}_h)), v(${n}_l))\n"
+        append s "vam_$n ${n}_drv $n 0\n"
+    }
+    foreach p [::iffy::catalog::get $cell outputs] {
+        if {[lsearch -exact $pins $p] < 0} { error "$full extraction has no pin $p: $pins" }
+        append s "cl_[string tolower $p] [string tolower $p] 0 1f\n"
+    }
+    append s "xdut $conn $full\n.end\n"
+    set path [file join $dir $cell.cir]
+    ::iffy::kit::write_file $path $s
+    return $path
 }
 
 # --- planning a run --------------------------------------------------------
@@ -141,13 +192,17 @@ proc ::iffy::char::seq::wave_lines {pin init edges shift tend vdd} {
 # the time of the PWLs' last point (after every edge's tail, which the run
 # need not reach: the flop has settled long before a slow edge crawls its
 # last percent); and a check that no pin's edges overlap (a PWL must rise in
-# time). A pulse's two edges (x the width, from the narrowest pulse the
-# edge makes, known only in the session) are checked at XMAX only.
+# time). A pin's waveform is its edges, and (see circuit) its high and low
+# sources' edges, each checked on its own.
 proc ::iffy::char::seq::plan {scen xmin xmax} {
     set first Inf; set last -Inf; set mid -Inf
+    set waves {}
     dict for {p d} [dict get $scen pins] {
+        foreach k {edges high low} { if {[dict exists $d $k]} { lappend waves $p [dict get $d $k] } }
+    }
+    foreach {p edges} $waves {
         set prev {}
-        foreach e [dict get $d edges] {
+        foreach e $edges {
             lassign $e dir b a s
             foreach x [list $xmin $xmax] {
                 set t [expr {$b + $a * $x}]
@@ -157,7 +212,7 @@ proc ::iffy::char::seq::plan {scen xmin xmax} {
             }
             if {$prev ne {}} {
                 lassign $prev pd pb pa ps
-                foreach x [expr {[dict exists $scen pulse] ? $xmax : [list $xmin $xmax]}] {
+                foreach x [list $xmin $xmax] {
                     set room [expr {($b + $a * $x) - ($pb + $pa * $x)}]
                     if {$room < [trail] * $ps + [lead] * $s} {
                         error "[dict get $scen tag]: $p edges $pd and $dir overlap at x = $x ns (room $room)"
@@ -175,14 +230,20 @@ proc ::iffy::char::seq::plan {scen xmin xmax} {
 
 # Control lines that apply scenario SCEN's waveforms (planned as PLAN) at
 # the current x, the nominal load on Q, and run the transient.
-proc ::iffy::char::seq::apply_lines {scen plan vdd {adaptive 1}} {
+proc ::iffy::char::seq::apply_lines {scen plan vdd {max {}}} {
     variable tstep; variable tmax
+    if {$max eq ""} { set max $tmax }
     set s {}
+    set sh [dict get $plan shift]; set pe [dict get $plan pwl_end]
     dict for {p d} [dict get $scen pins] {
-        lappend s {*}[wave_lines $p [dict get $d init] [dict get $d edges] [dict get $plan shift] [dict get $plan pwl_end] $vdd]
+        lappend s {*}[wave_lines $p [dict get $d init] [dict get $d edges] $sh $pe $vdd]
+        # the high and low sources: flat at the rails unless a pulse uses them
+        set h [expr {[dict exists $d high] ? [dict get $d high] : {}}]
+        set l [expr {[dict exists $d low] ? [dict get $d low] : {}}]
+        lappend s {*}[wave_lines $p 1 $h $sh $pe $vdd vh] {*}[wave_lines $p 0 $l $sh $pe $vdd vl]
     }
     lappend s "alter cl_q = [format %.6gp [dict get $scen load]]"
-    lappend s "tran $tstep [::iffy::char::si [dict get $plan tend]] 0 [expr {$adaptive ? $tmax : $tstep}]"
+    lappend s "tran $tstep [::iffy::char::si [dict get $plan tend]] 0 $max"
     return $s
 }
 
@@ -232,45 +293,32 @@ proc ::iffy::char::seq::run_lines {scen plan vdd generous} {
 
 # Control lines that bisect constraint KIND at slews SC, SP for its smallest
 # passing x and echo
-#   IFFY con TAG result generous_ok lo_ok hi_moved lo_moved ref
+#   IFFY con TAG result generous_ok hi_moved lo_moved ref
 # (ns; ref -1 where Q holds). The generous run (x far past any boundary)
 # gives the reference crossing. The bracket's ends are not run: a result is
 # sound when the bisection moved both ends, so it lies between an x that
 # passed and one that failed (an end that never moved means the bracket
-# missed the boundary: the caller's error). A pulse's lower end is the
-# narrowest pulse the edge makes, run first: a pulse that works that narrow
-# is that wide. The step count comes from the bracket and the resolution.
+# missed the boundary: the caller's error). The step count comes from the
+# bracket and the resolution.
 proc ::iffy::char::seq::bisect_lines {kind sc sp vdd tag} {
     variable resolution
     lassign [bracket $kind $sc $sp] lo hi gen
-    set pulse [expr {$lo eq "wrep"}]
     set g [scenario $kind $sc $sp $gen $gen]
-    set b [scenario $kind $sc $sp [expr {$pulse ? $hi : $lo}] $hi]
+    set b [scenario $kind $sc $sp $lo $hi]
     set gplan [plan $g $gen $gen]
-    set bplan [plan $b [expr {$pulse ? $hi : $lo}] $hi]
+    set bplan [plan $b $lo $hi]
     set s {}
     lappend s "let x = [::iffy::char::sec $gen]"
     lappend s {*}[run_lines $g $gplan $vdd 1]
-    lappend s "let gen_ok = ok" "let lo_ok = 0" "let hi = [::iffy::char::sec $hi]" "let hi0 = hi"
-    set n [expr {int(ceil(log(($hi - ($pulse ? 0 : $lo)) / $resolution) / log(2)))}]
-    set loop [list "repeat $n" "let x = (lo + hi) / 2"]
-    lappend loop {*}[run_lines $b $bplan $vdd 0]
-    lappend loop "if ok" "let hi = x" "else" "let lo = x" "end" "end"
-    if {$pulse} {
-        lassign [dict get $b pulse] d1 d2 sv
-        # the first edge's tail after its 50% point, the second's lead before its own
-        set k [expr {[llength [::iffy::char::edge_points]] - 1}]
-        lappend s "let lo = [::iffy::char::sec $sv] * (edge_$d1\[$k\] - edge_$d2\[0\]) + 1e-15" "let lo0 = lo"
-        lappend s "let x = lo"
-        lappend s {*}[run_lines $b $bplan $vdd 0]
-        lappend s "let lo_ok = ok"
-        lappend s "if lo_ok" "let hi = lo" "else" {*}$loop "end"
-    } else {
-        lappend s "let lo = [::iffy::char::sec $lo]" "let lo0 = lo" {*}$loop
-    }
+    lappend s "let gen_ok = ok" "let hi = [::iffy::char::sec $hi]" "let hi0 = hi"
+    lappend s "let lo = [::iffy::char::sec $lo]" "let lo0 = lo"
+    set n [expr {int(ceil(log(($hi - $lo) / $resolution) / log(2)))}]
+    lappend s "repeat $n" "let x = (lo + hi) / 2"
+    lappend s {*}[run_lines $b $bplan $vdd 0]
+    lappend s "if ok" "let hi = x" "else" "let lo = x" "end" "end"
     lappend s "let hi_moved = hi lt hi0" "let lo_moved = lo gt lo0"
     lappend s "let hi_ns = hi * 1e9" "let dref_ns = dref * 1e9"
-    lappend s "echo \"IFFY con $tag \$&hi_ns \$&gen_ok \$&lo_ok \$&hi_moved \$&lo_moved \$&dref_ns\""
+    lappend s "echo \"IFFY con $tag \$&hi_ns \$&gen_ok \$&hi_moved \$&lo_moved \$&dref_ns\""
     return $s
 }
 
@@ -287,8 +335,7 @@ proc ::iffy::char::seq::settle {load} {
 # edge wholly clear of the clock's); lo, hi: narrower (fewer steps to the
 # resolution), wide enough that lo fails and hi passes, which every
 # bisection checks, so a bracket that misses the boundary is an error, never
-# a clipped value. A pulse width's lo is "wrep", the narrowest pulse the
-# edge makes.
+# a clipped value.
 proc ::iffy::char::seq::bracket {kind sc sp} {
     set L [lead]; set T [trail]
     switch -glob -- $kind {
@@ -300,7 +347,12 @@ proc ::iffy::char::seq::bracket {kind sc sp} {
             return [list [expr {-(0.25 + 0.3 * $sc + 0.3 * $sp)}] [expr {0.25 + 0.3 * $sc + 0.3 * $sp}] \
                          [expr {0.5 + $T * $sc + $L * $sp}]]
         }
-        mpw_* { set g [expr {[span $sp] + 1.0}]; return [list wrep $g $g] }
+        mpw_* {
+            # a runt 1 ps wide loads nothing; a pulse whose edges are whole
+            # (generous) loads at once
+            set g [expr {[span $sp] + 1.0}]
+            return [list $::iffy::char::seq::resolution [expr {0.6 + 0.8 * $sp}] $g]
+        }
     }
     error "no bracket for $kind"
 }
@@ -367,11 +419,10 @@ proc ::iffy::char::seq::scenario {kind sc sp xmin xmax} {
             # a CLK high pulse x wide must load D = 1 (cleared before)
             set tr [expr {-($gap + $T * $f + $L * $sc)}]
             dict set scen pins [dict create \
-                CLK [list init 0 edges [list [list r 0 0 $sc] [list f 0 1 $sc]]] \
+                CLK [list init 0 edges [list [list r 0 0 $sc]] high [list [list f 0 1 $sc]]] \
                 D {init 1 edges {}} \
                 RESET_B [list init 0 edges [list [list r $tr 0 $f]]]]
             dict set scen out rise
-            dict set scen pulse [list r f $sc]
         }
         mpw_clk_low {
             # CLK high (having loaded D = 0), D rises, a low pulse x wide,
@@ -379,11 +430,10 @@ proc ::iffy::char::seq::scenario {kind sc sp xmin xmax} {
             set td [expr {-$xmax - $L * $sc - $gap - $T * $f}]
             set t0 [expr {$td - $L * $f - $load_pulse - $T * $f}]
             dict set scen pins [dict create \
-                CLK [list init 0 edges [list [list r $t0 0 $f] [list f 0 -1 $sc] [list r 0 0 $sc]]] \
+                CLK [list init 0 edges [list [list r $t0 0 $f] [list f 0 -1 $sc]] low [list [list r 0 0 $sc]]] \
                 D [list init 0 edges [list [list r $td 0 $f]]] \
                 RESET_B {init 1 edges {}}]
             dict set scen out rise
-            dict set scen pulse [list f r $sc]
         }
         mpw_reset_low {
             # Q = 1 (loaded by a clock pulse), then a RESET_B low pulse x
@@ -393,9 +443,8 @@ proc ::iffy::char::seq::scenario {kind sc sp xmin xmax} {
             dict set scen pins [dict create \
                 CLK [list init 0 edges [list [list r $t0 0 $f] [list f $t1 0 $f]]] \
                 D {init 1 edges {}} \
-                RESET_B [list init 1 edges [list [list f 0 0 $sp] [list r 0 1 $sp]]]]
+                RESET_B [list init 1 edges [list [list f 0 0 $sp]] low [list [list r 0 1 $sp]]]]
             dict set scen out fall
-            dict set scen pulse [list f r $sp]
         }
         default { error "unknown scenario $kind" }
     }
@@ -423,9 +472,10 @@ namespace eval ::iffy::char::seq {
 # never exceeds tstep: these runs integrate charges (energies, pin
 # capacitance) and time edges for the tables, which a step the edges alone
 # place left 1-2% apart between runs of the same circuit in another order.
-proc ::iffy::char::seq::fixed_run {scen vdd} {
+proc ::iffy::char::seq::fixed_run {scen vdd {max {}}} {
+    variable table_tmax
     set plan [plan $scen 0 0]
-    return [list $plan [apply_lines $scen $plan $vdd 0]]
+    return [list $plan [apply_lines $scen $plan $vdd [expr {$max eq "" ? $table_tmax : $max}]]]
 }
 
 # Clock-to-Q at (SC, LOAD): the clear released, D = 1, a clock edge (Q
@@ -468,9 +518,9 @@ proc ::iffy::char::seq::clock_q_lines {sc load vdd tag} {
 # The clock when Q holds, at slew SC: Q = 0 (D = 0) through a rising and a
 # falling clock edge, D rises, a clock edge loads it (not measured), and
 # Q = 1 holds through the next falling and rising edge. Echoes
-#   IFFY ck TAG er0 ef0 ef1 er1 qr0 qf0 qf1 qr1 qlo qhi
-# (supply charge of each held edge, the clock pin's charge up to its 50%,
-# Q's highest while low and lowest while high).
+#   IFFY ck TAG er0 ef0 ef1 er1 qlo qhi
+# (supply charge of each held edge, Q's highest while low and lowest while
+# high).
 proc ::iffy::char::seq::clock_power_lines {sc vdd tag} {
     variable gap
     set L [lead]; set T [trail]; set f [fast]; set load [nominal_load]
@@ -490,11 +540,10 @@ proc ::iffy::char::seq::clock_power_lines {sc vdd tag} {
     foreach k {r0 f0 f1 r1} tc [list $t1 $t2 $t4 $t5] {
         set a [::iffy::char::si [expr {$sh + $tc - $L * $sc}]]
         lappend s "meas tran e$k integ i(vdd) from=$a to=[::iffy::char::si [expr {$sh + $tc - $L * $sc + $w - 0.001}]]"
-        lappend s "meas tran q$k integ i(vin_clk) from=$a to=[::iffy::char::si [expr {$sh + $tc}]]"
     }
     lappend s "meas tran qlo max v(q) from=[::iffy::char::si [expr {$sh + $t1}]] to=[::iffy::char::si [expr {$sh + $t3}]]"
     lappend s "meas tran qhi min v(q) from=[::iffy::char::si [expr {$sh + $t4 - $L * $sc}]] to=[::iffy::char::si [expr {$tend - 0.01}]]"
-    lappend s "echo \"IFFY ck $tag \$&er0 \$&ef0 \$&ef1 \$&er1 \$&qr0 \$&qf0 \$&qf1 \$&qr1 \$&qlo \$&qhi\"" "destroy all"
+    lappend s "echo \"IFFY ck $tag \$&er0 \$&ef0 \$&ef1 \$&er1 \$&qlo \$&qhi\"" "destroy all"
     return $s
 }
 
@@ -504,15 +553,15 @@ proc ::iffy::char::seq::clock_power_lines {sc vdd tag} {
 # keeper, with CLK high through the master and the open slave gate, and
 # they differ in delay (by a third in this cell), so each CLK level has its
 # own arc. Echoes
-#   IFFY cl TAG d t e v qf qr vu   (delay, transition, supply charge, Q at
-#   the window's end; RESET_B's charge up to its 50% on its fall and rise; Q
-#   at the end)
+#   IFFY cl TAG d t e v vu   (delay, transition, supply charge, Q at the
+#   window's end and at the run's end, after the release)
 proc ::iffy::char::seq::clear_lines {sp load clk vdd tag} {
     variable gap; variable load_pulse
     set L [lead]; set T [trail]; set f [fast]
     set w [::iffy::char::window $sp $load]
-    set t1 [expr {-($L * $sp + $T * $f + $gap)}]
-    set t0 [expr {$t1 - [span $f] - $load_pulse}]
+    # the loading edge early enough for Q to settle at this load first
+    set t0 [expr {-($L * $sp + 2 * $gap + [span $f] + $load_pulse + [settle $load])}]
+    set t1 [expr {$t0 + [span $f] + $load_pulse}]
     set tu [expr {$w + $gap}]
     set clock [list [list r $t0 0 $f]]
     if {!$clk} { lappend clock [list f $t1 0 $f] }
@@ -530,41 +579,146 @@ proc ::iffy::char::seq::clear_lines {sp load clk vdd tag} {
     lappend s "meas tran t trig v(q) val=$hi fall=1 td=$a targ v(q) val=$lo fall=1 td=$a"
     lappend s "meas tran e integ i(vdd) from=$a to=$te"
     lappend s "meas tran v find v(q) at=$te"
-    lappend s "meas tran qf integ i(vin_reset_b) from=$a to=[::iffy::char::si $sh]"
-    set au [::iffy::char::si [expr {$sh + $tu - $L * $sp}]]
-    lappend s "meas tran qr integ i(vin_reset_b) from=$au to=[::iffy::char::si [expr {$sh + $tu}]]"
     lappend s "meas tran vu find v(q) at=[::iffy::char::si [expr {$tend - 0.01}]]"
-    lappend s "echo \"IFFY cl $tag \$&d \$&t \$&e \$&v \$&qf \$&qr \$&vu\"" "destroy all"
+    lappend s "echo \"IFFY cl $tag \$&d \$&t \$&e \$&v \$&vu\"" "destroy all"
     return $s
 }
 
-# D's capacitance at the nominal slew while CLK is low (the master open: the
-# phase in which D's edge meets its setup time). Echoes IFFY dc TAG qr qf.
-proc ::iffy::char::seq::d_cap_lines {vdd tag} {
-    variable gap
-    set L [lead]; set T [trail]; set sn [nominal_slew]; set load [nominal_load]
-    set tf [expr {$T * $sn + $gap + 0.5 + $L * $sn}]
-    set scen [dict create tag $tag load $load settle [settle $load] until 0 pins [dict create \
-        CLK {init 0 edges {}} \
-        D [list init 0 edges [list [list r 0 0 $sn] [list f $tf 0 $sn]]] \
-        RESET_B {init 1 edges {}}]]
-    lassign [fixed_run $scen $vdd] plan s
-    set sh [dict get $plan shift]
-    foreach e {r f} tc [list 0 $tf] {
-        lappend s "meas tran q$e integ i(vin_d) from=[::iffy::char::si [expr {$sh + $tc - $L * $sn}]] to=[::iffy::char::si [expr {$sh + $tc}]]"
+# --- pin capacitance, driven by a gate ------------------------------------------------
+# A flop pin's charge up to its edge's 50% point depends on the edge's shape
+# (D's fall at tt: 2.61 fF at 0.05 ns, 3.62 at 0.15, 4.17 at 0.3; through
+# the master's gate it sees the NAND's Miller charge), and the measured
+# inv_2 edge stretched to 0.15 ns is not the edge a gate makes at 0.15 ns:
+# it took 2.6% more charge. So each pin is driven as STA's nets drive it: by
+# our inv_2 with a capacitor on its output, the capacitor found by
+# bisection so that the edge at the pin has the nominal slew, and the charge
+# read there (interpolated to the slew exactly between the bisection's last
+# two runs). The pin's state is the one its edge meets its constraint or
+# arc in: D with CLK low (the master open), CLK with Q holding, RESET_B
+# clearing Q = 1 and releasing it.
+namespace eval ::iffy::char::seq {
+    variable cap_drive_max 0.12      ;# pF: the driver's own max_capacitance
+    # the bisection's step on that load (pF): ~2 ps of slew; the charge is
+    # read between the last two runs, either side of the slew
+    variable cap_drive_step 0.0005
+}
+
+# The circuit of a pin-capacitance run: PIN driven through DRIVER's netlist
+# (vin_PIN its input, cdrv its load, vam_PIN the pin's current), the other
+# inputs straight from their sources.
+proc ::iffy::char::seq::cap_circuit {dir cell netlist driver dnet models vdd temp pin} {
+    set full [::iffy::catalog::full $cell]
+    set pins [::iffy::lvs::subckt_pins $netlist $full]
+    set dfull [::iffy::catalog::full $driver]
+    set dpins [::iffy::lvs::subckt_pins $dnet $dfull]
+    set n [string tolower $pin]
+    set conn {}
+    foreach p $pins {
+        switch -- $p {
+            VPWR - VPB { lappend conn vpwr }
+            VGND - VNB { lappend conn 0 }
+            default    { lappend conn [string tolower $p] }
+        }
     }
-    lappend s "echo \"IFFY dc $tag \$&qr \$&qf\"" "destroy all"
+    set dconn {}
+    foreach p $dpins {
+        switch -- $p {
+            VPWR - VPB { lappend dconn vpwr }
+            VGND - VNB { lappend dconn 0 }
+            default {
+                if {$p eq [lindex [::iffy::catalog::get $driver inputs] 0]} { lappend dconn ${n}_src } else { lappend dconn ${n}_drv }
+            }
+        }
+    }
+    set s "* $full, pin $pin driven by $dfull (lib/char_seq.tcl)\n"
+    append s ".include $models\n.include $netlist\n.include $dnet\n.temp $temp\n.options nomod\nvdd vpwr 0 $vdd\n"
+    foreach p [::iffy::catalog::get $cell inputs] {
+        set m [string tolower $p]
+        if {$p eq $pin} {
+            append s "vin_$m ${m}_src 0 pwl(0 0 1n 0 2n 0)\nxdrv $dconn $dfull\ncdrv ${m}_drv 0 1f\nvam_$m ${m}_drv $m 0\n"
+        } else {
+            append s "vin_$m $m 0 pwl(0 0 1n 0 2n 0)\n"
+        }
+    }
+    append s "cl_q q 0 [format %.6gp [nominal_load]]\nxdut $conn $full\n.end\n"
+    set path [file join $dir cap_$n.cir]
+    ::iffy::kit::write_file $path $s
+    return $path
+}
+
+# Control lines for PIN's capacitance, both edges: for each, a bisection on
+# the driver's load capacitor for the nominal slew at the pin, each run
+# reading the pin's 20-80% time and its charge up to its 50% point. Echoes
+#   IFFY pc TAG EDGE slew_lo q_lo slew_hi q_hi
+# (ns, C): the last runs below and above the nominal slew.
+proc ::iffy::char::seq::cap_lines {pin vdd tag} {
+    variable gap; variable load_pulse; variable cap_drive_max; variable cap_drive_step
+    set f [fast]; set L [lead]; set T [trail]; set sn [nominal_slew]
+    set n [string tolower $pin]
+    # the pin's edges: its driver's input moves the other way, fast; time
+    # enough after each for the slowest edge the bisection tries
+    set room [expr {$gap + 2.0}]
+    set t1 1.5; set t2 [expr {$t1 + $room}]
+    switch -- $pin {
+        D {
+            set pins [dict create CLK {init 0 edges {}} RESET_B {init 1 edges {}} \
+                          D [list init 1 edges [list [list f $t1 0 $f] [list r $t2 0 $f]]]]
+        }
+        CLK {
+            set pins [dict create D {init 0 edges {}} RESET_B [list init 0 edges [list [list r 0.3 0 $f]]] \
+                          CLK [list init 1 edges [list [list f $t1 0 $f] [list r $t2 0 $f]]]]
+        }
+        RESET_B {
+            set pins [dict create D {init 1 edges {}} \
+                          CLK [list init 0 edges [list [list r 0.3 0 $f] [list f [expr {0.3 + $load_pulse}] 0 $f]]] \
+                          RESET_B [list init 0 edges [list [list r $t1 0 $f] [list f $t2 0 $f]]]]
+        }
+        default { error "no capacitance run for pin $pin" }
+    }
+    set scen [dict create tag $tag load [nominal_load] settle 0 until [expr {$t2 + $room}] pins $pins]
+    lassign [fixed_run $scen $vdd] plan runs
+    set sh [dict get $plan shift]
+    set half [format %.6g [expr {$vdd / 2.0}]]
+    set lo20 [format %.6g [expr {0.2 * $vdd}]]; set hi80 [format %.6g [expr {0.8 * $vdd}]]
+    # the pin's edge after each source edge: rising after the source falls
+    set first [expr {[dict get $pins $pin init] ? "rise" : "fall"}]
+    set second [expr {$first eq "rise" ? "fall" : "rise"}]
+    set s {}
+    set steps [expr {int(ceil(log($cap_drive_max / $cap_drive_step) / log(2)))}]
+    foreach edge [list $first $second] ts [list $t1 $t2] {
+        set from [::iffy::char::si [expr {$sh + $ts - $L * $f}]]
+        set lo [expr {$edge eq "rise" ? $lo20 : $hi80}]; set hi [expr {$edge eq "rise" ? $hi80 : $lo20}]
+        set run [concat [list "alter cdrv = \$&cd"] $runs [list \
+            "meas tran ps trig v($n) val=$lo $edge=1 td=$from targ v($n) val=$hi $edge=1 td=$from" \
+            "meas tran pt when v($n)=$half $edge=1 td=$from" \
+            "set seq_pt = \"\$&pt\"" \
+            "meas tran pq integ i(vam_$n) from=$from to=\$seq_pt" \
+            "let ps_ns = ps * 1e9" "set seq_ps = \"\$&ps_ns\"" "set seq_pq = \"\$&pq\"" "destroy all" \
+            "let ps = \$seq_ps" "let pq = \$seq_pq"]]
+        lappend s "let clo = 0" "let chi = [format %.6g [expr {$cap_drive_max * 1e-12}]]"
+        lappend s "let slo = 0" "let qlo = 0" "let shi = 0" "let qhi = 0"
+        lappend s "repeat $steps" "let cd = (clo + chi) / 2" {*}$run
+        lappend s "if ps gt $sn" "let chi = cd" "let shi = ps" "let qhi = pq" "else" "let clo = cd" "let slo = ps" "let qlo = pq" "end" "end"
+        lappend s "echo \"IFFY pc $tag $edge \$&slo \$&qlo \$&shi \$&qhi\""
+    }
     return $s
 }
 
 # Leakage in state STATE {CLK c D d RESET_B r Q q} (RESET_B = 0 forces Q =
 # 0): the state is set by the pins themselves (the clear released, Q loaded
-# by a clock edge, then CLK and D moved to their levels) and held; the
-# supply current is averaged over the last ns of a 5 ns hold (it equals the
-# DC operating point's to 6 digits), with a tight current tolerance
-# (leakage is pA to nA). Echoes IFFY sl TAG watts q_end.
+# by a clock edge, then CLK and D moved to their levels) and held LEAK_HOLD.
+# The supply current is a DC figure only once the stacks' inner nodes,
+# which only leakage moves, have settled: after a 5 ns hold it read up to
+# 25 times the DC operating point; they take ~10 us. Echoes
+#   IFFY sl TAG watts watts_before q_end
+# (the supply power averaged over the hold's last tenth, and over the tenth
+# before it: the caller requires them equal to leak_settled).
+namespace eval ::iffy::char::seq {
+    variable leak_hold 60000.0      ;# ns
+    variable leak_settled 0.005
+}
 proc ::iffy::char::seq::leak_lines {state vdd tag} {
-    variable gap
+    variable gap; variable leak_hold
     set f [fast]; set step [expr {[span $f] + $gap}]
     set c [dict get $state CLK]; set d [dict get $state D]; set r [dict get $state RESET_B]; set q [dict get $state Q]
     set pins [dict create RESET_B {init 0 edges {}} CLK {init 0 edges {}} D [list init $q edges {}]]
@@ -584,14 +738,18 @@ proc ::iffy::char::seq::leak_lines {state vdd tag} {
         dict set pins D edges [list [list [expr {$d ? "r" : "f"}] $t 0 $f]]
         set t [expr {$t + $step}]
     }
-    set scen [dict create tag $tag load [nominal_load] settle 0 until [expr {$t + 5.0}] pins $pins]
-    lassign [fixed_run $scen $vdd] plan runs
+    set scen [dict create tag $tag load [nominal_load] settle 0 until [expr {$t + $leak_hold}] pins $pins]
+    # the edges and the long hold alike on the edge-following step, at most
+    # a fiftieth of the hold
+    lassign [fixed_run $scen $vdd [::iffy::char::si [expr {$leak_hold / 50.0}]]] plan runs
     set tend [dict get $plan tend]
+    set w [expr {$leak_hold / 10.0}]
     set s [list "option abstol=1e-16" {*}$runs]
-    lappend s "meas tran il avg i(vdd) from=[::iffy::char::si [expr {$tend - 1.0}]] to=[::iffy::char::si $tend]"
+    lappend s "meas tran il integ i(vdd) from=[::iffy::char::si [expr {$tend - $w}]] to=[::iffy::char::si $tend]"
+    lappend s "meas tran il0 integ i(vdd) from=[::iffy::char::si [expr {$tend - 2 * $w}]] to=[::iffy::char::si [expr {$tend - $w}]]"
     lappend s "meas tran qe find v(q) at=[::iffy::char::si [expr {$tend - 0.01}]]"
-    lappend s "let pl = -il * $vdd"
-    lappend s "echo \"IFFY sl $tag \$&pl \$&qe\"" "destroy all" "option abstol=1e-12"
+    lappend s "let pl = -il / [::iffy::char::sec $w] * $vdd" "let pl0 = -il0 / [::iffy::char::sec $w] * $vdd"
+    lappend s "echo \"IFFY sl $tag \$&pl \$&pl0 \$&qe\"" "destroy all" "option abstol=1e-12"
     return $s
 }
 
@@ -609,12 +767,29 @@ proc ::iffy::char::seq::state_name {st} {
     return [join [lmap p {CLK D RESET_B Q} {string cat $p = [dict get $st $p]}] ,]
 }
 
-# --- the session's lines for one flop -------------------------------------------
+# --- the session's part for one flop ---------------------------------------------
+# {circuit lines ...}: the flop's circuit with every arc, constraint and
+# leakage run, then one circuit per input for its capacitance. DRIVER and
+# its netlist DNET drive the pins.
+proc ::iffy::char::seq::sessions {dir cell netlist driver dnet models vdd temp} {
+    variable options; variable used
+    set used {}
+    set out [list [circuit $dir $cell $netlist $models $vdd $temp] [lines $cell $vdd]]
+    foreach p [::iffy::catalog::get $cell inputs] {
+        lappend out [cap_circuit $dir $cell $netlist $driver $dnet $models $vdd $temp $p] \
+            [concat [list "option $options"] [cap_lines $p $vdd [list $cell $p]] [list "option reltol=1e-3 chgtol=1e-14"]]
+    }
+    # the waveform bases every run above uses, built first
+    set b {}
+    foreach d [dict keys $used] { lappend b {*}[basis_lines $d $vdd] }
+    lset out 1 [concat $b [lindex $out 1]]
+    return $out
+}
+
 proc ::iffy::char::seq::lines {cell vdd} {
-    variable con_slews; variable tables; variable widths; variable used
+    variable con_slews; variable tables; variable widths
     set slews $::iffy::char::slews; set loads $::iffy::char::loads
     variable options
-    set used {}
     set s [list "option $options"]
     set i 0
     foreach sc $slews {
@@ -629,7 +804,6 @@ proc ::iffy::char::seq::lines {cell vdd} {
         lappend s {*}[clock_power_lines $sc $vdd [list $cell $i]]
         incr i
     }
-    lappend s {*}[d_cap_lines $vdd [list $cell]]
     dict for {type t} $tables {
         dict for {con kind} [dict remove $t pin] {
             set i 0
@@ -655,11 +829,8 @@ proc ::iffy::char::seq::lines {cell vdd} {
     foreach st [states] {
         lappend s {*}[leak_lines $st $vdd [list $cell [state_name $st]]]
     }
-    # the waveform bases the runs above use, built first; ngspice's
-    # defaults back for whatever follows in the session
-    set b {}
-    foreach d [dict keys $used] { lappend b {*}[basis_lines $d $vdd] }
-    return [concat $b $s [list "option reltol=1e-3 chgtol=1e-14"]]
+    # ngspice's defaults back for whatever follows in the session
+    return [concat $s [list "option reltol=1e-3 chgtol=1e-14"]]
 }
 
 # --- reading the results back -------------------------------------------------
@@ -671,14 +842,14 @@ proc ::iffy::char::seq::collect {cell results vdd} {
     set slews $::iffy::char::slews; set loads $::iffy::char::loads
     set N ::iffy::char::number
     set settle [expr {$::iffy::char::settle_frac * $vdd}]
-    set cq {}; set cl {}; set ck {}; set con {}; set leak {}; set dcap {}
+    set cq {}; set cl {}; set ck {}; set con {}; set leak {}; set pcap {}
     foreach r $results {
         if {[lindex $r 1] ne $cell} continue
         switch -- [lindex $r 0] {
             cq  { dict set cq [lindex $r 2] [lindex $r 3] [lrange $r 4 end] }
             cl  { dict set cl [lindex $r 2] [lindex $r 3] [lindex $r 4] [lrange $r 5 end] }
             ck  { dict set ck [lindex $r 2] [lrange $r 3 end] }
-            dc  { set dcap [lrange $r 2 end] }
+            pc  { dict set pcap [lindex $r 2] [lindex $r 3] [lrange $r 4 end] }
             con { dict set con [lindex $r 2] [lindex $r 3] [lindex $r 4] [lindex $r 5] [lrange $r 6 end] }
             sl  { dict set leak [lindex $r 2] [lrange $r 3 end] }
         }
@@ -687,14 +858,11 @@ proc ::iffy::char::seq::collect {cell results vdd} {
     set ck_rise {}; set ck_fall {}
     for {set i 0} {$i < [llength $slews]} {incr i} {
         if {![dict exists $ck $i]} { error "$cell: no clock-power run at slew index $i" }
-        lassign [dict get $ck $i] er0 ef0 ef1 er1 qr0 qf0 qf1 qr1 qlo qhi
-        foreach v {er0 ef0 ef1 er1 qr0 qf0 qf1 qr1 qlo qhi} { $N [set $v] "$cell clock power $v at slew $i" }
+        lassign [dict get $ck $i] er0 ef0 ef1 er1 qlo qhi
+        foreach v {er0 ef0 ef1 er1 qlo qhi} { $N [set $v] "$cell clock power $v at slew $i" }
         if {$qlo > $settle || $qhi < $vdd - $settle} { error "$cell clock power at slew $i: Q did not hold ($qlo, $qhi V)" }
         lappend ck_rise [expr {-($er0 + $er1) / 2.0 * $vdd * 1e12}]
         lappend ck_fall [expr {-($ef0 + $ef1) / 2.0 * $vdd * 1e12}]
-        if {$i == [lindex $::iffy::char::nominal 0]} {
-            set clk_caps [list [expr {-($qr0 + $qr1) / 2.0 / (0.5 * $vdd) * 1e12}] [expr {($qf0 + $qf1) / 2.0 / (0.5 * $vdd) * 1e12}]]
-        }
     }
     # clock-to-Q and the clear (per CLK level), one row per slew
     set t_cq {}; set t_cl {0 {} 1 {}}
@@ -715,16 +883,12 @@ proc ::iffy::char::seq::collect {cell results vdd} {
             dict set row fall_transition $j [expr {$t2 * 1e9}]
             dict set row fall_power $j [expr {-$e2 * $vdd * 1e12 - $half_cv2 - [lindex $ck_rise $i]}]
             foreach clk {0 1} {
-                lassign [dict get $cl $clk $i $j] d t e v qf qr vu
-                foreach x {d t e v qf qr vu} { $N [set $x] "$x of the clear (CLK $clk) at $where" }
+                lassign [dict get $cl $clk $i $j] d t e v vu
+                foreach x {d t e v vu} { $N [set $x] "$x of the clear (CLK $clk) at $where" }
                 if {abs($v) > $settle || abs($vu) > $settle} { error "$where: Q not cleared and held with CLK $clk ($v, $vu V)" }
                 dict set crow $clk cell_fall $j [expr {$d * 1e9}]
                 dict set crow $clk fall_transition $j [expr {$t * 1e9}]
                 dict set crow $clk fall_power $j [expr {-$e * $vdd * 1e12 - $half_cv2}]
-                # RESET_B's capacitance with CLK low, as D's
-                if {!$clk && $i == [lindex $::iffy::char::nominal 0] && $j == [lindex $::iffy::char::nominal 1]} {
-                    set rst_caps [list [expr {-$qr / (0.5 * $vdd) * 1e12}] [expr {$qf / (0.5 * $vdd) * 1e12}]]
-                }
             }
         }
         dict for {k v} $row { dict lappend t_cq $k [dict values $v] }
@@ -745,7 +909,7 @@ proc ::iffy::char::seq::collect {cell results vdd} {
             for {set i 0} {$i < [llength $con_slews]} {incr i} {
                 set row {}
                 for {set j 0} {$j < [llength $con_slews]} {incr j} {
-                    lappend row [con_value $con $cell $type $c $i $j 0]
+                    lappend row [con_value $con $cell $type $c $i $j]
                 }
                 lappend rows $row
             }
@@ -757,7 +921,7 @@ proc ::iffy::char::seq::collect {cell results vdd} {
         dict for {c kind} $w {
             set row {}
             for {set i 0} {$i < [llength $con_slews]} {incr i} {
-                lappend row [con_value $con $cell min_pulse_width/$pin $c $i 0 1]
+                lappend row [con_value $con $cell min_pulse_width/$pin $c $i 0]
             }
             dict set wtabs $pin $c $row
         }
@@ -767,19 +931,30 @@ proc ::iffy::char::seq::collect {cell results vdd} {
     foreach st [states] {
         set name [state_name $st]
         if {![dict exists $leak $name]} { error "$cell: no leakage in state $name" }
-        lassign [dict get $leak $name] p qe
-        $N $p "$cell leakage in $name"; $N $qe "$cell Q in $name"
+        lassign [dict get $leak $name] p p0 qe
+        $N $p "$cell leakage in $name"; $N $p0 "$cell leakage before in $name"; $N $qe "$cell Q in $name"
         if {abs($qe - [dict get $st Q] * $vdd) > $settle} { error "$cell: state $name did not set Q ($qe V)" }
+        if {abs($p - $p0) > $::iffy::char::seq::leak_settled * abs($p)} {
+            error "$cell: leakage in $name still moving at the hold's end ($p0 -> $p W): lengthen leak_hold"
+        }
         dict set lk $name [expr {$p * 1e9}]
     }
-    # input capacitances (pF): {rise fall}
-    lassign $dcap qr qf
-    $N $qr "$cell D charge (rise)"; $N $qf "$cell D charge (fall)"
-    set caps [dict create D [list [expr {-$qr / (0.5 * $vdd) * 1e12}] [expr {$qf / (0.5 * $vdd) * 1e12}]] \
-                  CLK $clk_caps RESET_B $rst_caps]
+    # input capacitances (pF): the charge up to the pin's 50% point over
+    # VDD/2, at the nominal slew between the driver's two last loads (the
+    # ammeter's current flows into the pin: positive on a rising edge)
+    set sn [nominal_slew]
     set inputs {}
     foreach p [::iffy::catalog::get $cell inputs] {
-        lassign [dict get $caps $p] rc fc
+        foreach e {rise fall} {
+            if {![dict exists $pcap $p $e]} { error "$cell $p: no capacitance run ($e)" }
+            lassign [dict get $pcap $p $e] s0 q0 s1 q1
+            foreach x {s0 q0 s1 q1} { $N [set $x] "$x of $cell $p capacitance ($e)" }
+            if {!($s0 > 0 && $s0 <= $sn && $sn < $s1)} { error "$cell $p ($e): the driver's loads give $s0 and $s1 ns, not either side of $sn ns" }
+            set q [expr {$q0 + ($sn - $s0) / ($s1 - $s0) * ($q1 - $q0)}]
+            set c$e [expr {($e eq "rise" ? $q : -$q) / (0.5 * $vdd) * 1e12}]
+        }
+        set rc $crise; set fc $cfall
+        if {$rc <= 0 || $fc <= 0} { error "$cell $p: the pin took charge of the wrong sign ($rc, $fc pF)" }
         dict set inputs $p [dict create rise_capacitance $rc fall_capacitance $fc capacitance [expr {($rc + $fc) / 2.0}]]
     }
     return [dict create kind seq inputs $inputs leakage $lk \
@@ -793,15 +968,14 @@ proc ::iffy::char::seq::collect {cell results vdd} {
 
 # One bisection's result (ns) from the parsed IFFY con lines, checked: the
 # generous offset passed, and the result lies between an x that passed and
-# one that failed (for a pulse, PULSE 1: or the narrowest pulse passed).
-proc ::iffy::char::seq::con_value {con cell type c i j {pulse 0}} {
+# one that failed.
+proc ::iffy::char::seq::con_value {con cell type c i j} {
     set where "$cell $type $c at \[$i $j\]"
     if {![dict exists $con $type $c $i $j]} { error "$where: no result" }
-    lassign [dict get $con $type $c $i $j] v gen lo_ok hi_moved lo_moved ref
-    foreach x {v gen lo_ok hi_moved lo_moved ref} { ::iffy::char::number [set $x] "$x of $where" }
+    lassign [dict get $con $type $c $i $j] v gen hi_moved lo_moved ref
+    foreach x {v gen hi_moved lo_moved ref} { ::iffy::char::number [set $x] "$x of $where" }
     if {$gen != 1} { error "$where: even the generous offset fails the criterion" }
-    if {$pulse && $lo_ok == 1} { return $v }
     if {$hi_moved != 1} { error "$where: no x in the bracket passed (the boundary lies above it: widen the bracket)" }
-    if {!$pulse && $lo_moved != 1} { error "$where: no x in the bracket failed (the boundary lies below it: widen the bracket)" }
+    if {$lo_moved != 1} { error "$where: no x in the bracket failed (the boundary lies below it: widen the bracket)" }
     return $v
 }

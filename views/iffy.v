@@ -51,14 +51,14 @@ module iffy__dfrtp_1 (D, CLK, RESET_B, Q);
     always @(notifier) IQ <= 1'bx;
     specify
         (posedge CLK => (Q : CLK)) = (0.302, 0.303);
-        if (~CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.419);
-        if (CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.318);
-        $setuphold(posedge CLK &&& no_async, posedge D, 0.029, 0.073, notifier);
-        $setuphold(posedge CLK &&& no_async, negedge D, 0.070, -0.007, notifier);
-        $recrem(posedge RESET_B, posedge CLK, -0.062, 0.103, notifier);
-        $width(posedge CLK &&& no_async, 0.610, 0, notifier);
-        $width(negedge CLK &&& no_async, 0.534, 0, notifier);
-        $width(negedge RESET_B, 0.610, 0, notifier);
+        if (~CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.414);
+        if (CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.319);
+        $setuphold(posedge CLK &&& no_async, posedge D, 0.024, 0.068, notifier);
+        $setuphold(posedge CLK &&& no_async, negedge D, 0.056, -0.017, notifier);
+        $recrem(posedge RESET_B, posedge CLK, -0.070, 0.108, notifier);
+        $width(posedge CLK &&& no_async, 0.165, 0, notifier);
+        $width(negedge CLK &&& no_async, 0.195, 0, notifier);
+        $width(negedge RESET_B, 0.356, 0, notifier);
     endspecify
 `endif
 endmodule

@@ -118,20 +118,29 @@ one per job, so parallel jobs never share one).
   internal energies (a CLK->Q table holds the supply energy less 1/2 C V^2 less the clock's own
   energy for that edge, which CLK's internal_power carries: the energy of a clock edge when Q
   holds, mean of Q low and high); setup and hold of D (rise and fall), recovery and removal of
-  RESET_B over CLK slew x the constrained pin's slew (3 x 3, 0.01/0.3/1.5 ns); minimum pulse
-  widths of CLK high and low and RESET_B low; pin capacitances at 0.15 ns (D and RESET_B with
-  CLK low, where their edges meet their constraints); leakage in all 12 states of CLK, D,
-  RESET_B and Q, set by the pins themselves. One criterion for every constraint, the kit's
-  (`violation_delay_degrade_pct 10`, `::iffy::char::seq::degrade`): an offset passes when Q
-  ends where a generous offset leaves it and crosses 50% no more than 10% later, measured from
-  the clock edge (removal: Q, which must hold, moves less than 10% of VDD). Each is found by
-  bisection inside the session, its step count from its bracket and the 1 ps resolution; the
-  bracket's ends are not run: a result counts only when the bisection moved both ends (it lies
-  between an offset that passed and one that failed), so a bracket that misses the boundary is an
-  error, never a clipped value. A pulse cannot be narrower than its own two edges: where the
-  cell works at that width (slow slews), the table says that width. The flop's runs let
-  ngspice's step control follow the edges (`chgtol 1e-18`, 50 ps maximum step), which costs
-  about a quarter of a fixed 5 ps step for the same figures.
+  RESET_B over CLK slew x the constrained pin's slew (5 x 5 over 0.01, 0.04, 0.15, 0.55 and
+  1.5 ns: a constraint bends hard at fast slews, and the kit's 3 x 3 read 9-15 ps off between
+  its indices on the bench); minimum pulse widths of CLK high and low and RESET_B low over the
+  same slews; pin capacitances at 0.15 ns, each pin driven by our inv_2 whose load capacitor is
+  bisected until the pin's edge has that slew (a flop pin's charge depends on its edge's shape:
+  D, through the master's gate, took 2.6% more from the stretched edge than from a gate's);
+  leakage in all 12 states of CLK, D, RESET_B and Q, set by the pins themselves and held 60 us
+  (the stacks' inner nodes move by leakage alone: after 5 ns the supply drew up to 25 times its
+  DC current), averaged over the last tenth and required equal to the tenth before. One
+  criterion for every constraint, the kit's (`violation_delay_degrade_pct 10`,
+  `::iffy::char::seq::degrade`): an offset passes when Q ends where a generous offset leaves it
+  and crosses 50% no more than 10% later, measured from the clock edge (removal: Q, which must
+  hold, moves less than 10% of VDD). Each is found by bisection inside the session, its step
+  count from its bracket and the 1 ps resolution; the bracket's ends are not run: a result
+  counts only when the bisection moved both ends (it lies between an offset that passed and one
+  that failed), so a bracket that misses the boundary is an error, never a clipped value. Each
+  flop input is driven through `max(min(a, h), l)` of three sources, so a pulse narrower than
+  its own two edges is the runt a gate would make of it (a high pulse is a rising edge and a
+  falling one, their minimum). The bisections let ngspice's step control follow the edges
+  (`chgtol 1e-18`, 50 ps maximum step: a quarter of a fixed 5 ps step's cost for the Q crossing
+  they read); the tables' runs keep 10 ps as their maximum step, since charges integrated on the
+  edge-following step alone moved 1-2% between runs of the same circuit in another element order.
+  Every simulation reads the extraction in one fixed element order (`lvs::canonical`).
 - **Flip-flop views** (`tests/70_seq_views.tcl`): each flip-flop's Verilog model is generated
   from its Liberty: the behaviour from the `ff` group (clear wins over the clock, the rising edge
   of `clocked_on` loads `next_state`), CLK->Q and RESET_B->Q specify delays at the nominal point,
