@@ -7,11 +7,16 @@
 # measurements, the search and the interpolation are the bench's own.
 #
 # One ngspice process per flop and corner runs one circuit: the flop (its
-# extracted netlist), each of its inputs driven by a real gate (a PWL source
-# into a chain of our own extracted inv_2, extra capacitance on the last net
-# for slow edges, a 0 V ammeter into the pin: ::iffy::bench::driver and
-# driver_stages, as the logic bench), a known capacitor on Q, and a supply of
-# its own. A control block runs every transient on that circuit, altering
+# extracted netlist), each of its inputs given a real gate's edge (a PWL
+# source into a chain of our own extracted inv_2, extra capacitance on the
+# last net for slow edges: ::iffy::bench::driver and driver_stages, as the
+# logic bench) through an ideal buffer and a 0 V ammeter into the pin, a
+# known capacitor on Q, and a supply of its own. The buffer: a table holds
+# what a waveform at the pin does, and the gate's waveform is what it is
+# given; but a gate on the pin is also pushed back by the pin (the master's
+# gate kicks D as the clock closes it), and that moved setup of D rising by
+# 4.5 ps at 0.04 ns (3.5 -> 8.1 ps), by the driver's strength, which no
+# table can hold for every driver. A control block runs every transient on that circuit, altering
 # the sources, the drive capacitors and the load between runs:
 #   calibration  each input toggled at a few drive capacitances; the drive
 #                for a wanted slew is read off those by linear interpolation
@@ -40,8 +45,10 @@ namespace eval ::iffy::bench::seq {
     # the driver inside its max_capacitance (0.12 pF) with the pin.
     variable cal_caps {0 0.004 0.012 0.03 0.06 0.11}
     # Off-grid arc points: every input's drive capacitance x Q load (pF):
-    # the logic bench's drives and loads, none on an index.
-    variable off_points {{0 0.0013} {0 0.05} {0.03 0.011} {0.1 0.0013} {0.1 0.05}}
+    # the logic bench's drives and loads, none on an index (the lightest
+    # drive carries 3 fF: the buffered gate's own edge, 9 ps, lies under the
+    # tables' first slew)
+    variable off_points {{0.003 0.0013} {0.003 0.05} {0.03 0.011} {0.1 0.0013} {0.1 0.05}}
     # Grid arc points: {tag load {PIN.EDGE slew ...}}, the slew wanted of each
     # input's edge (r, f, or m: the mean of both, for a pulse). g15 puts the
     # rising clock, the falling clear and D's rise on 0.15 ns; g15f the
@@ -57,20 +64,18 @@ namespace eval ::iffy::bench::seq {
         gh   0.032 {CLK.r 0.15 RESET_B.f 0.15 D.r 0.15}
     }
     # Constraint points, {CLK drive, constrained pin's drive}: a wanted
-    # slew (ns) or "fast", the pin's driver unloaded (its fastest edge,
-    # 13-35 ps: within a few % of the 0.01 ns index along the 0.01..0.3
-    # segment, so the figure read is the index's). The grid point puts CLK
-    # on 0.3 ns and the pin on its fastest; the other lies between the
-    # indices (0.15, 0.15), the library's nominal slew. Constrained slews
+    # slew (ns). The grid point is the library's nominal slew on both pins
+    # (0.15, 0.15); the other lies between the indices at the fast end
+    # (0.02, 0.02), where a constraint bends most. Constrained slews
     # stay at or under 0.3 ns: at slow constrained edges (1.5 ns) the
     # pushout moves ~0.09 ps of clock-to-Q per ps of offset, so a sub-ps
     # difference moves the constraint by several ps and no 2 ps comparison
     # is meaningful; at 0.3 ns and under it is steep. (A falling edge of
     # 0.3 ns would also overload the driver: inv_2 falls in 0.21 ns at its
     # max_capacitance at tt.)
-    variable con_points {grid {fast fast} off {0.15 0.15}}
+    variable con_points {grid {0.15 0.15} off {0.02 0.02}}
     # Pulse widths: the pin's drive (its slew: the mean of the pulse's edges).
-    variable width_points {grid fast off 0.15}
+    variable width_points {grid 0.15 off 0.02}
     # Q's load while constraints and widths are measured: the library's
     # nominal point (the tables do not index it).
     variable con_load 0.008
@@ -171,7 +176,9 @@ proc ::iffy::bench::seq::circuit {net subckt corner drv_net} {
             append s [::iffy::bench::instance x${n}_d$k $drv_net $drv vdrv [dict create $din $prev $dout $node]]\n
             set prev $node
         }
-        append s "cd_$n ${n}_drv 0 1e-21\nvam_$n ${n}_drv $n 0\n"
+        # the gate's edge reaches the pin through an ideal buffer: its shape,
+        # not its drive impedance (see buffered above)
+        append s "cd_$n ${n}_drv 0 1e-21\nbbuf_$n ${n}_buf 0 v = v(${n}_drv)\nvam_$n ${n}_buf $n 0\n"
     }
     append s "cl_q q 0 1e-21\n"
     # the flop, its pins by name from its own subcircuit line
@@ -465,42 +472,37 @@ proc ::iffy::bench::seq::scenario {name sc sp} {
     switch -- $name {
         setup_r - setup_f {
             set u [list [expr {-(0.1 + 0.5 * $bc + 0.5 * $bp)}] [expr {0.2 + 0.5 * $bc + 1.2 * $bp}] [expr {0.3 + 1.0 * $bc + 2.5 * $bp}]]
-            # a clock pulse loads D's old level; D moves x before the clock edge
-            # (the clear leaves Q = 0: only a falling D needs a pulse)
-            if {$d eq "f"} {
-                set t1 [expr {$T0 + $sf}]; set t2 [expr {$t1 + $sgc}]; set t3 [expr {$t2 + $sgc}]
-                set load [list [list $t1 0] [list $t2 0]]
-            } else {
-                set t3 [expr {$T0 + $sf}]; set load {}
-            }
+            # a clock pulse loads D's old level; D moves x before the clock
+            # edge. Always a pulse, also where the clear has left Q right:
+            # the master keeper's inner node keeps what the last clock edge
+            # left it, and setup of D rising came out 2.6 ps less (19.3 ps
+            # against 21.9 at tt, 0.15 ns) after the clear alone; a flop in
+            # use has been clocked
+            set t1 [expr {$T0 + $sf}]; set t2 [expr {$t1 + $sgc}]; set t3 [expr {$t2 + $sgc}]
+            set load [list [list $t1 0] [list $t2 0]]
             set tc [expr {$t3 + [lindex $u 2]}]
             set pins [dict create \
                 RESET_B [dict create init 0 drive $fast edges [list [list $T0 0]]] \
                 CLK [dict create init 0 drive $cdrv edges [list {*}$load [list $tc 0]]] \
                 D [dict create init [expr {$d eq "f"}] drive $pdrv edges [list [list $tc -1]]]]
             set tend [expr {$tc + max(-[lindex $u 0] + $gp, $gc) + $settle}]
-            set ref [list CLK r [expr {$d eq "f" ? 2 : 1}]]; set con [list D $d 1]; set sign -1
+            set ref [list CLK r 2]; set con [list D $d 1]; set sign -1
             set out [expr {$d eq "r" ? "rise" : "fall"}]
         }
         hold_r - hold_f {
             set u [list [expr {-(0.15 + 0.5 * $bc + 0.8 * $bp)}] [expr {0.25 + 0.8 * $bc + 0.5 * $bp}] [expr {0.6 + 2.5 * $bc + 1.0 * $bp}]]
             # Q loaded with D's level d, D leaves it for the other level well
             # before the clock edge and comes back x after it: Q must take
-            # the other level
-            # (the clear leaves Q = 0: only d = r needs a pulse to load 1)
-            if {$d eq "r"} {
-                set t1 [expr {$T0 + $sf}]; set t2 [expr {$t1 + $sgc}]; set t3 [expr {$t2 + $sgc}]
-                set load [list [list $t1 0] [list $t2 0]]
-            } else {
-                set t3 [expr {$T0 + $sf}]; set load {}
-            }
+            # the other level (loaded by a clock pulse, as for setup)
+            set t1 [expr {$T0 + $sf}]; set t2 [expr {$t1 + $sgc}]; set t3 [expr {$t2 + $sgc}]
+            set load [list [list $t1 0] [list $t2 0]]
             set tc [expr {$t3 + $sgp - [lindex $u 0]}]
             set pins [dict create \
                 RESET_B [dict create init 0 drive $fast edges [list [list $T0 0]]] \
                 CLK [dict create init 0 drive $cdrv edges [list {*}$load [list $tc 0]]] \
                 D [dict create init [expr {$d eq "r"}] drive $pdrv edges [list [list $t3 0] [list $tc 1]]]]
             set tend [expr {$tc + max([lindex $u 2] + $gp, $gc) + $settle}]
-            set ref [list CLK r [expr {$d eq "r" ? 2 : 1}]]; set con [list D $d 1]; set sign 1
+            set ref [list CLK r 2]; set con [list D $d 1]; set sign 1
             set out [expr {$d eq "r" ? "fall" : "rise"}]
         }
         recovery {

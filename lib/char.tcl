@@ -174,8 +174,10 @@ proc ::iffy::char::edge_points {} {
 
 # The chain circuit the edge is taken from: DRIVER_STAGES copies of DRIVER,
 # each driving the next; stage 1 takes a linear pulse of the nominal slew
-# (the stages after it make the edge their own).
-proc ::iffy::char::edge_circuit {dir netlist models vdd temp} {
+# (the stages after it make the edge their own). LOAD (pF), if any, is a
+# capacitor on the stage the edge is taken from; NAME the file's.
+proc ::iffy::char::edge_circuit {dir netlist models vdd temp {load 0} {name edge_chain}} {
+    variable edge_stage
     variable driver; variable driver_stages; variable slews; variable nominal
     set full [::iffy::catalog::full $driver]
     set ins [::iffy::catalog::get $driver inputs]; set outs [::iffy::catalog::get $driver outputs]
@@ -198,8 +200,9 @@ proc ::iffy::char::edge_circuit {dir netlist models vdd temp} {
         }
         append s "xe$k $conn $full\n"
     }
+    if {$load > 0} { append s "cedge e$edge_stage 0 [format %.6gp $load]\n" }
     append s ".end\n"
-    set path [file join $dir edge_chain.cir]
+    set path [file join $dir $name.cir]
     ::iffy::kit::write_file $path $s
     return $path
 }
@@ -215,7 +218,7 @@ proc ::iffy::char::edge_circuit {dir netlist models vdd temp} {
 # slew S is  pw_v + T1*pw_r + T2*pw_f + S*pw_s + tend*pw_e.  A held input is
 # pw_k + V*pw_m (pw_k: increasing times, pw_m: 1 at the value slots).
 # Echoes "IFFY edge rise t..." and "IFFY edge fall t..." (normalized times).
-proc ::iffy::char::edge_lines {vdd} {
+proc ::iffy::char::edge_lines {vdd {tag edge}} {
     variable edge_stage; variable edge_tstep
     set lev [edge_points]
     set m [llength $lev]
@@ -257,7 +260,7 @@ proc ::iffy::char::edge_lines {vdd} {
     for {set i 0} {$i < $n / 2} {incr i} {
         lappend s "let pw_k\[[expr {2 * $i}]\] = [sec $i]" "let pw_m\[[expr {2 * $i + 1}]\] = 1"
     }
-    lappend s "echo IFFY edge rise \$&edge_r" "echo IFFY edge fall \$&edge_f"
+    lappend s "echo IFFY $tag rise \$&edge_r" "echo IFFY $tag fall \$&edge_f"
     return $s
 }
 
@@ -269,13 +272,13 @@ proc ::iffy::char::edge_session {dir nets models vdd temp} {
 
 # Check the echoed edges: one time per level, strictly increasing, 50% at 0,
 # 20-80% of one unit, inside EDGE_SPAN. Returns {rise {t...} fall {t...}}.
-proc ::iffy::char::edge_check {results} {
+proc ::iffy::char::edge_check {results {tag edge}} {
     variable edge_span
     lassign $edge_span lead trail
     set lev [edge_points]
     set out {}
     foreach r $results {
-        if {[lindex $r 0] ne "edge"} continue
+        if {[lindex $r 0] ne $tag} continue
         dict set out [lindex $r 1] [lrange $r 2 end]
     }
     foreach d {rise fall} {

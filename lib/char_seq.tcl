@@ -58,6 +58,13 @@ namespace eval ::iffy::char::seq {
     variable table_tmax 10p
     variable options {reltol=3e-4 chgtol=1e-18}
     # Q carries the nominal load while constraints are measured.
+    # The flop's input edges: at each slew of the grid, the shape our inv_2
+    # makes at that slew (see shape_lines). Delays hardly see an edge's
+    # shape; constraints do: setup of D rising at 0.15 ns read 24 ps on the
+    # logic cells' edge (the unloaded stage's, stretched), 11 ps on a linear
+    # ramp, 22 ps on the edge of a stage loaded to about that slew.
+    # Fitting loads: two runs fit each edge's slew against the load, linear.
+    variable shape_fit {0.005 0.05}
 }
 
 proc ::iffy::char::seq::nominal_slew {} {
@@ -74,17 +81,18 @@ proc ::iffy::char::seq::span {s} { return [expr {([lead] + [trail]) * $s}] }
 # An input's waveform is a list of edges {dir b a slew}: dir r or f, its 50%
 # point at b + a*x ns (x: the offset under bisection, 0 where none), slew in
 # ns. Each direction sequence has a basis in the const plot, built once per
-# session from the measured edge (edge_r, edge_f):
+# session from the measured edge shapes (shape_lines: shape_r_K, shape_f_K):
 #   wb_<dirs>_v   the values (and 0 at the time slots)
 #   wb_<dirs>_e<i> 1 at edge i's time slots;  wb_<dirs>_h<i> its normalized times
 #   wb_<dirs>_z   1 at the last time slot (the end of the run)
 # so a waveform is  _v + sum_i (T_i * _e<i> + S_i * _h<i>) + tend * _z.
-proc ::iffy::char::seq::basis_lines {dirs vdd} {
+proc ::iffy::char::seq::basis_lines {key vdd} {
+    lassign $key dirs shapes
     set lev [::iffy::char::edge_points]
     set m [llength $lev]
     set n [string length $dirs]
     set N [expr {2 * (2 + $n * $m)}]
-    set b wb_$dirs
+    set b [basis_name $dirs $shapes]
     set s {}
     lappend s "let ${b}_v = vector($N) * 0" "let ${b}_z = vector($N) * 0"
     for {set i 1} {$i <= $n} {incr i} { lappend s "let ${b}_e$i = vector($N) * 0" "let ${b}_h$i = vector($N) * 0" }
@@ -98,7 +106,7 @@ proc ::iffy::char::seq::basis_lines {dirs vdd} {
             set l [lindex $lev $k]
             set v [expr {$d eq "r" ? $l * $vdd : (1 - $l) * $vdd}]
             lappend s "let ${b}_e[expr {$i + 1}]\[$ts\] = 1" \
-                      "let ${b}_h[expr {$i + 1}]\[$ts\] = edge_$d\[$k\]" \
+                      "let ${b}_h[expr {$i + 1}]\[$ts\] = shape_${d}_[lindex $shapes $i]\[$k\]" \
                       "let ${b}_v\[[expr {$ts + 1}]\] = [format %.9g $v]"
         }
         set level [expr {1 - $level}]
@@ -108,6 +116,21 @@ proc ::iffy::char::seq::basis_lines {dirs vdd} {
 }
 
 proc ::iffy::char::seq::dirs {edges} { return [join [lmap e $edges {lindex $e 0}] ""] }
+
+# The shape each edge takes: the index of its slew on the grid (see
+# shape_lines), and the basis named by directions and shapes
+proc ::iffy::char::seq::shapes {edges} {
+    return [lmap e $edges {shape_index [lindex $e 3]}]
+}
+proc ::iffy::char::seq::shape_index {slew} {
+    set k 0
+    foreach s $::iffy::char::slews {
+        if {abs($s - $slew) < 1e-9} { return $k }
+        incr k
+    }
+    error "slew $slew ns is not on the grid: no edge shape for it"
+}
+proc ::iffy::char::seq::basis_name {dirs shapes} { return wb_${dirs}_[join $shapes _] }
 
 # A time b + a*x (ns, shifted by SHIFT) as a control-language expression in
 # seconds; x is the const-plot vector x (seconds).
@@ -124,10 +147,10 @@ proc ::iffy::char::seq::wave_lines {pin init edges shift tend vdd {source vin}} 
     if {![llength $edges]} {
         return [list "let pw_in = pw_k + [expr {$init ? $vdd : 0}] * pw_m" "alter @${source}_$pl\[pwl\] = pw_in"]
     }
-    set b wb_[dirs $edges]
+    set b [basis_name [dirs $edges] [shapes $edges]]
     if {$init != ([string index [dirs $edges] 0] eq "f")} { error "$pin starts at $init but its first edge is [lindex $edges 0 0]" }
     variable used
-    dict set used [dirs $edges] 1
+    dict set used [list [dirs $edges] [shapes $edges]] 1
     set e "${b}_v"
     set i 1
     foreach edge $edges {
@@ -181,6 +204,81 @@ proc ::iffy::char::seq::circuit {dir cell netlist models vdd temp} {
     set path [file join $dir $cell.cir]
     ::iffy::kit::write_file $path $s
     return $path
+}
+
+# --- the input edges' shapes --------------------------------------------------------
+# The chain the logic cells' edge comes from (char::edge_circuit), its
+# edge stage loaded by the capacitor cedge, and a pulse long enough for the
+# slowest edge: the stage's edge at each slew of the grid is the shape a
+# gate makes at that slew.
+proc ::iffy::char::seq::shape_circuit {dir dnet models vdd temp} {
+    set cir [::iffy::char::edge_circuit $dir $dnet $models $vdd $temp 0.001 edge_shapes]
+    set t [::iffy::kit::read_file $cir]
+    # the input pulse: up at 0.1 ns and down at 12 ns, each a ramp of the
+    # chain's own (the stages after it make the edge theirs)
+    set ramp [expr {[nominal_slew] / 0.6}]
+    set pulse "0 0 0.1n 0 [::iffy::char::si [expr {0.1 + $ramp}]] $vdd 12n $vdd [::iffy::char::si [expr {12 + $ramp}]] 0"
+    if {![regsub {vin_edge e0 0 pwl\([^)]*\)} $t "vin_edge e0 0 pwl($pulse)" t]} { error "no chain source in $cir" }
+    ::iffy::kit::write_file $cir $t
+    return $cir
+}
+
+# Control lines that leave, for every slew index k of the grid and each
+# direction d, the const-plot vector shape_d_k: the edge stage's edge with
+# the load that gives it (about) slew k, normalized as the logic cells' edge
+# is (time 0 at 50%, one unit = its own 20-80% time). Two runs fit each
+# direction's slew against the load (linear); one run per slew and direction
+# then takes the shape at the fitted load (none below the unloaded stage's
+# own slew: the fastest shapes are that stage's, stretched). Echoes
+# IFFY shape_k rise|fall t... (the normalized times) for char::edge_check.
+proc ::iffy::char::seq::shape_lines {vdd} {
+    variable shape_fit
+    set lev [::iffy::char::edge_points]
+    set m [llength $lev]
+    set node e$::iffy::char::edge_stage
+    set lo [format %.6g [expr {0.2 * $vdd}]]; set hi [format %.6g [expr {0.8 * $vdd}]]
+    set tran "tran 1p 24n 0 5p"
+    set s [list "option reltol=3e-4 chgtol=1e-18"]
+    # the fit: slew (s) = s0 + k x load (F), per direction
+    foreach c $shape_fit j {1 2} {
+        lappend s "alter cedge = [format %.6gp $c]" $tran
+        # (the edge stage falls after the input's rise, rises after its fall)
+        lappend s "meas tran sr$j trig v($node) val=$lo rise=1 td=11n targ v($node) val=$hi rise=1 td=11n"
+        lappend s "meas tran sf$j trig v($node) val=$hi fall=1 targ v($node) val=$lo fall=1"
+        lappend s "set shp_r$j = \"\$&sr$j\"" "set shp_f$j = \"\$&sf$j\"" "destroy all"
+    }
+    lassign $shape_fit c1 c2
+    foreach d {r f} {
+        lappend s "let fit_k$d = (\$shp_${d}2 - \$shp_${d}1) / [format %.6g [expr {($c2 - $c1) * 1e-12}]]"
+        lappend s "let fit_s$d = \$shp_${d}1 - fit_k$d * [format %.6g [expr {$c1 * 1e-12}]]"
+    }
+    set i20 [lsearch -exact $lev 0.2]; set i50 [lsearch -exact $lev 0.5]; set i80 [lsearch -exact $lev 0.8]
+    set a [expr {[lindex $lev 1] / ([lindex $lev 2] - [lindex $lev 1])}]
+    set b [expr {(1 - [lindex $lev end-1]) / ([lindex $lev end-1] - [lindex $lev end-2])}]
+    set e [expr {$m - 1}]
+    set k 0
+    foreach slew $::iffy::char::slews {
+        foreach d {r f} dir {rise fall} {
+            lappend s "let cfit = ([::iffy::char::sec $slew] - fit_s$d) / fit_k$d" "let cfit = cfit * (cfit gt 0) + 1e-18"
+            lappend s "alter cedge = \$&cfit" $tran
+            for {set q 1} {$q < $m - 1} {incr q} {
+                set l [lindex $lev $q]
+                set v [expr {$d eq "r" ? $l * $vdd : (1 - $l) * $vdd}]
+                set td [expr {$d eq "r" ? "td=11n" : ""}]
+                lappend s "meas tran p$q when v($node)=[format %.6g $v] $dir=1 $td" "set shp_$q = \"\$&p$q\""
+            }
+            lappend s "destroy all" "let shape_${d}_$k = vector($m) * 0"
+            for {set q 1} {$q < $m - 1} {incr q} { lappend s "let shape_${d}_$k\[$q\] = \$shp_$q" }
+            set v shape_${d}_$k
+            lappend s "let $v\[0\] = $v\[1\] - [format %.9g $a] * ($v\[2\] - $v\[1\])" \
+                      "let $v\[$e\] = $v\[[expr {$e - 1}]\] + [format %.9g $b] * ($v\[[expr {$e - 1}]\] - $v\[[expr {$e - 2}]\])" \
+                      "let $v = ($v - $v\[$i50\]) / ($v\[$i80\] - $v\[$i20\])" \
+                      "echo IFFY shape_$k $dir \$&$v"
+        }
+        incr k
+    }
+    lappend s "option reltol=1e-3 chgtol=1e-14"
+    return $s
 }
 
 # --- planning a run --------------------------------------------------------
@@ -774,7 +872,9 @@ proc ::iffy::char::seq::state_name {st} {
 proc ::iffy::char::seq::sessions {dir cell netlist driver dnet models vdd temp} {
     variable options; variable used
     set used {}
-    set out [list [circuit $dir $cell $netlist $models $vdd $temp] [lines $cell $vdd]]
+    # the input edges' shapes first
+    set out [list [shape_circuit $dir $dnet $models $vdd $temp] [shape_lines $vdd]]
+    lappend out [circuit $dir $cell $netlist $models $vdd $temp] [lines $cell $vdd]
     foreach p [::iffy::catalog::get $cell inputs] {
         lappend out [cap_circuit $dir $cell $netlist $driver $dnet $models $vdd $temp $p] \
             [concat [list "option $options"] [cap_lines $p $vdd [list $cell $p]] [list "option reltol=1e-3 chgtol=1e-14"]]
@@ -782,7 +882,7 @@ proc ::iffy::char::seq::sessions {dir cell netlist driver dnet models vdd temp} 
     # the waveform bases every run above uses, built first
     set b {}
     foreach d [dict keys $used] { lappend b {*}[basis_lines $d $vdd] }
-    lset out 1 [concat $b [lindex $out 1]]
+    lset out 3 [concat $b [lindex $out 3]]
     return $out
 }
 
@@ -842,6 +942,8 @@ proc ::iffy::char::seq::collect {cell results vdd} {
     set slews $::iffy::char::slews; set loads $::iffy::char::loads
     set N ::iffy::char::number
     set settle [expr {$::iffy::char::settle_frac * $vdd}]
+    # every input edge's shape must have come out whole (char::edge_check)
+    for {set k 0} {$k < [llength $slews]} {incr k} { ::iffy::char::edge_check $results shape_$k }
     set cq {}; set cl {}; set ck {}; set con {}; set leak {}; set pcap {}
     foreach r $results {
         if {[lindex $r 1] ne $cell} continue

@@ -84,7 +84,8 @@ case seq_bench_tolerances {
 
 case seq_bench_deck_text {
     # the deck is the bench's own: the kit's model route, one flop, every
-    # input driven by a chain of our gate through an ammeter, a control
+    # input given the edge of a chain of our gate through an ideal buffer
+    # and an ammeter, a control
     # block of its own runs at the bench's options
     set dir [::iffy::kit::rundir seq_bench_deck_text]
     set x [::iffy::bench::seq::extracted $dir [list $::iffy::test::seqb::cell]]
@@ -98,7 +99,7 @@ case seq_bench_deck_text {
         assert {[regexp -all -line {^xdut } $text] == 1} "one flop"
         foreach n {clk d rb} {
             assert {[regexp -all -line "^x${n}_d\\d+ .*[::iffy::catalog::full $::iffy::bench::driver]\$" $text] == $::iffy::bench::driver_stages} "$n driven by $::iffy::bench::driver_stages gates"
-            assert {[regexp -line "^vam_$n ${n}_drv $n 0\$" $text]} "$n through an ammeter"
+            assert {[regexp -line "^bbuf_$n ${n}_buf 0 v = v\\(${n}_drv\\)\$" $text] && [regexp -line "^vam_$n ${n}_buf $n 0\$" $text]} "$n through an ideal buffer and an ammeter"
         }
         assert {[regexp -line "^option $::iffy::bench::options\$" $text]} "the bench's options"
         # every transient at the bench's steps (the leakage holds: a longer maximum, said why)

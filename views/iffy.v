@@ -50,15 +50,15 @@ module iffy__dfrtp_1 (D, CLK, RESET_B, Q);
     // a timing check failed: the state is unknown
     always @(notifier) IQ <= 1'bx;
     specify
-        (posedge CLK => (Q : CLK)) = (0.302, 0.303);
-        if (~CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.414);
-        if (CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.319);
-        $setuphold(posedge CLK &&& no_async, posedge D, 0.024, 0.068, notifier);
-        $setuphold(posedge CLK &&& no_async, negedge D, 0.056, -0.017, notifier);
+        (posedge CLK => (Q : CLK)) = (0.301, 0.302);
+        if (~CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.418);
+        if (CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.324);
+        $setuphold(posedge CLK &&& no_async, posedge D, 0.022, 0.069, notifier);
+        $setuphold(posedge CLK &&& no_async, negedge D, 0.063, -0.020, notifier);
         $recrem(posedge RESET_B, posedge CLK, -0.070, 0.108, notifier);
-        $width(posedge CLK &&& no_async, 0.165, 0, notifier);
-        $width(negedge CLK &&& no_async, 0.195, 0, notifier);
-        $width(negedge RESET_B, 0.356, 0, notifier);
+        $width(posedge CLK &&& no_async, 0.161, 0, notifier);
+        $width(negedge CLK &&& no_async, 0.200, 0, notifier);
+        $width(negedge RESET_B, 0.360, 0, notifier);
     endspecify
 `endif
 endmodule

@@ -108,9 +108,12 @@ one per job, so parallel jobs never share one).
   drives both Icarus on the model and ngspice on the extracted netlists at tt and ss, each output
   sampled at 0.75 and 1.35 times its arc's table delay and when settled, so a model whose delays are
   off by a factor outside that window disagrees.
-- **Flip-flop characterization** (`lib/char_seq.tcl`), in the same session per corner, the
-  same measured inv_2 edge on every input (the edges that only set the flop's state take the
-  fastest slew and sit just before the measured ones): CLK->Q (rising_edge; cell_rise/fall and
+- **Flip-flop characterization** (`lib/char_seq.tcl`), in the same session per corner. Every
+  input edge has the shape our inv_2 makes at that slew: the session first takes the edge of the
+  logic cells' chain stage under a load fitted to each slew of the grid (constraints see an
+  edge's shape: setup of D rising at 0.15 ns read 24 ps on the logic cells' stretched edge, 11 ps
+  on a linear ramp, 22 ps on a gate's edge of that slew). The edges that only set the flop's
+  state take the fastest slew and sit just before the measured ones. CLK->Q (rising_edge; cell_rise/fall and
   transitions over CLK slew x Q load, the logic cells' 9 x 9 grid); the clear from RESET_B
   twice, with CLK low and with CLK high (`when "!CLK"` / `when "CLK"`: the clear reaches Q
   through the slave's keeper or through the open slave gate, 0.42 against 0.32 ns at tt, so
@@ -191,13 +194,16 @@ one per job, so parallel jobs never share one).
 - **The flip-flop bench** (`lib/bench_seq.tcl`, `tests/75_seq_bench.tcl`) does for flops what the bench
   does for logic cells, sharing nothing with `lib/char_seq.tcl` but the criterion (`::iffy::char::seq::
   degrade`, 10% pushout) and its resolution (`::iffy::char::seq::resolution`). One ngspice process per flop
-  and corner runs one circuit (the extracted flop, every input driven by two of our inv_2 with extra
-  capacitance on the last net, a 0 V ammeter into the pin, a load on Q, its own supply) under a control
+  and corner runs one circuit (the extracted flop, every input given the edge of two of our inv_2 with extra
+  capacitance on the last net through an ideal buffer, a 0 V ammeter into the pin, a load on Q, its own
+  supply; the buffer because a table holds what a waveform at the pin does, while a gate on the pin is
+  also kicked back by it: D driven straight by the gate moved setup by 4.5 ps at 0.04 ns, by the
+  driver's strength, which no table holds for every driver) under a control
   block of its own: calibration runs (the drive for a wanted slew read off sampled drives), arc runs (reset
   released, Q loaded high and low, clock edges that leave Q as it is, D moved while CLK is low, the clear
   at CLK low and high) at 5 off-grid and 6 grid drive/load points, a search per constraint and pulse width
-  at a grid point (CLK 0.3 ns or fastest, the pin at its fastest edge, within 10% of a segment of the
-  0.01 ns index) and at (0.15, 0.15) (false position on the measured pushout, halving where none, to the
+  at a grid point (0.15, 0.15), the library's nominal slew, and off the grid at (0.02, 0.02), where a
+  constraint bends most (false position on the measured pushout, halving where none, to the
   resolution; constrained slews kept at or under 0.3 ns, where the pushout is steep), and one run through
   the twelve states, each held until its supply current has settled (30 us: the stacked nodes drift by
   leakage only). Every figure is read from the committed file at the measured slews and load by the
