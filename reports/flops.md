@@ -4,7 +4,8 @@ A comparison, not a gate: iffy__dfrtp_1 beside sky130_fd_sc_hd__dfrtp_1 (the kit
 sky130hs GDS). Each cell is extracted by Magic with every parasitic capacitance (the kit's magicrc; the kit
 cells read from their GDS) and run on the flip-flop bench of `lib/bench_seq.tcl`: the same deck, models
 (`libs.tech/combined/sky130.lib.spice`), drivers (two of our inv_2 per input, extra capacitance on the last net for
-the wanted slew, calibrated per cell and pin) and constraint criterion (clock-to-Q pushed out at most
+the wanted slew, calibrated per cell and pin, their edge given to the pin through an ideal buffer) and
+constraint criterion (clock-to-Q pushed out at most
 10% past its value at a generous offset, found to 1.0 ps). Made by `tclsh iffy.tcl report flops`;
 CI regenerates it and holds this file's figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.05 nW,
 0.02 fF where a figure is small).
@@ -19,19 +20,19 @@ the clock edge; hold and removal: after it; negative is the other side). Areas f
 | figure | unit | iffy dfrtp_1 | hd dfrtp_1 | hs dfrtp_1 | iffy/hd | iffy/hs |
 |---|---|---|---|---|---|---|
 | area | um^2 | 30.37 | 25.02 | 36.76 | 1.214 | 0.826 |
-| CLK->Q rise | ps | 299.8 | 424.9 | 237.9 | 0.706 | 1.260 |
-| CLK->Q fall | ps | 300.9 | 453.7 | 231.3 | 0.663 | 1.301 |
-| setup D rise | ps | 20.1 | 78.1 | 139.0 | 0.257 | 0.145 |
-| setup D fall | ps | 63.6 | 140.8 | 183.4 | 0.452 | 0.347 |
-| hold D rise | ps | 69.2 | -52.2 | -95.7 | -1.326 | -0.723 |
-| hold D fall | ps | -20.0 | -55.8 | -108.2 | 0.358 | 0.185 |
-| recovery | ps | -68.8 | -233.3 | 133.9 | 0.295 | -0.514 |
-| removal | ps | 106.7 | 353.9 | -108.8 | 0.301 | -0.981 |
-| RESET_B->Q | ps | 416.4 | 290.7 | 303.5 | 1.432 | 1.372 |
-| energy per CLK->Q transition | fJ | 38.63 | 36.57 | 50.25 | 1.056 | 0.769 |
-| CLK energy, Q holds | fJ | 22.28 | 21.57 | 24.72 | 1.033 | 0.901 |
+| CLK->Q rise | ps | 299.7 | 424.6 | 237.9 | 0.706 | 1.260 |
+| CLK->Q fall | ps | 300.8 | 453.5 | 231.3 | 0.663 | 1.300 |
+| setup D rise | ps | 6.8 | 71.1 | 122.0 | 0.096 | 0.056 |
+| setup D fall | ps | 37.4 | 109.6 | 139.7 | 0.341 | 0.268 |
+| hold D rise | ps | 40.9 | -38.4 | -64.4 | -1.065 | -0.635 |
+| hold D fall | ps | 1.9 | -29.1 | -62.1 | -0.065 | -0.031 |
+| recovery | ps | -52.7 | -212.3 | 129.4 | 0.248 | -0.407 |
+| removal | ps | 89.5 | 282.1 | -93.1 | 0.317 | -0.961 |
+| RESET_B->Q | ps | 416.1 | 290.4 | 303.1 | 1.433 | 1.373 |
+| energy per CLK->Q transition | fJ | 38.61 | 36.57 | 50.26 | 1.056 | 0.768 |
+| CLK energy, Q holds | fJ | 22.27 | 21.58 | 24.72 | 1.032 | 0.901 |
 | leakage | nW | 1.025 | 0.063 | 1.737 | 16.270 | 0.590 |
-| D capacitance | fF | 3.942 | 1.838 | 1.541 | 2.145 | 2.558 |
+| D capacitance | fF | 3.953 | 1.839 | 1.542 | 2.150 | 2.564 |
 | CLK capacitance | fF | 2.002 | 1.642 | 2.577 | 1.219 | 0.777 |
 
 ## ss (125 C, 1.60 V)
@@ -39,20 +40,20 @@ the clock edge; hold and removal: after it; negative is the other side). Areas f
 | figure | unit | iffy dfrtp_1 | hd dfrtp_1 | hs dfrtp_1 | iffy/hd | iffy/hs |
 |---|---|---|---|---|---|---|
 | area | um^2 | 30.37 | 25.02 | 36.76 | 1.214 | 0.826 |
-| CLK->Q rise | ps | 434.4 | 692.2 | 347.5 | 0.628 | 1.250 |
-| CLK->Q fall | ps | 440.3 | 747.3 | 346.0 | 0.589 | 1.273 |
-| setup D rise | ps | 34.6 | 149.2 | 243.5 | 0.232 | 0.142 |
-| setup D fall | ps | 80.2 | 211.3 | 252.7 | 0.380 | 0.317 |
-| hold D rise | ps | 101.6 | -101.5 | -152.4 | -1.001 | -0.667 |
-| hold D fall | ps | -8.0 | -65.1 | -114.6 | 0.123 | 0.070 |
-| recovery | ps | -82.0 | -385.2 | 244.4 | 0.213 | -0.336 |
-| removal | ps | 152.8 | 555.0 | -192.8 | 0.275 | -0.793 |
-| RESET_B->Q | ps | 589.3 | 428.2 | 447.6 | 1.376 | 1.317 |
-| energy per CLK->Q transition | fJ | 31.40 | 29.38 | 40.88 | 1.069 | 0.768 |
-| CLK energy, Q holds | fJ | 17.89 | 17.22 | 19.91 | 1.039 | 0.899 |
+| CLK->Q rise | ps | 433.9 | 691.6 | 347.3 | 0.627 | 1.249 |
+| CLK->Q fall | ps | 440.3 | 746.6 | 345.6 | 0.590 | 1.274 |
+| setup D rise | ps | 31.5 | 144.0 | 228.9 | 0.219 | 0.138 |
+| setup D fall | ps | 63.7 | 200.9 | 233.7 | 0.317 | 0.273 |
+| hold D rise | ps | 62.6 | -81.6 | -113.8 | -0.767 | -0.550 |
+| hold D fall | ps | 3.2 | -44.6 | -78.4 | -0.072 | -0.041 |
+| recovery | ps | -56.2 | -358.3 | 245.3 | 0.157 | -0.229 |
+| removal | ps | 130.3 | 472.2 | -179.7 | 0.276 | -0.725 |
+| RESET_B->Q | ps | 588.5 | 427.6 | 446.7 | 1.376 | 1.317 |
+| energy per CLK->Q transition | fJ | 31.38 | 29.37 | 40.88 | 1.068 | 0.768 |
+| CLK energy, Q holds | fJ | 17.88 | 17.23 | 19.91 | 1.038 | 0.898 |
 | leakage | nW | 16.434 | 0.173 | 25.545 | 94.994 | 0.643 |
-| D capacitance | fF | 3.633 | 1.785 | 1.500 | 2.035 | 2.422 |
-| CLK capacitance | fF | 1.956 | 1.600 | 2.488 | 1.222 | 0.786 |
+| D capacitance | fF | 3.646 | 1.786 | 1.501 | 2.041 | 2.429 |
+| CLK capacitance | fF | 1.955 | 1.601 | 2.489 | 1.221 | 0.785 |
 
 What each row is:
 
@@ -81,7 +82,7 @@ What each row is:
 
 CLK->Q iffy/hd at tt: rise 0.706, fall 0.663 (target at most 0.85).
 
-CLK->Q iffy/hd at ss: rise 0.628, fall 0.589 (target at most 0.85).
+CLK->Q iffy/hd at ss: rise 0.627, fall 0.590 (target at most 0.85).
 
 Sites: iffy 19, hd 20 (0.46 um), hs 23; target at most 21.
 UNMET.md keeps a row for each target missed and none for a target met.
