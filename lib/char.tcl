@@ -127,20 +127,28 @@ proc ::iffy::char::sensitize {cell pin out} {
 }
 
 # --- the simulated circuit ---------------------------------------------------
-# One cell's circuit file: models, the extracted netlist, supplies (VPWR and
-# VPB on source vdd, VGND and VNB on ground), one PWL source per input
-# (vin_PIN), one load per output (cl_PIN). `source`d into the session.
-proc ::iffy::char::circuit {dir cell netlist models vdd temp} {
-    set full [::iffy::catalog::full $cell]
-    set pins [::iffy::lvs::subckt_pins $netlist $full]
+# The nodes a cell's subcircuit PINS connect to in a simulated circuit:
+# VPWR and VPB on vpwr, VGND and VNB on ground, every other pin on the node
+# of its own name, lower case (or what MAP, {PIN node ...}, says)
+proc ::iffy::char::connect {pins {map {}}} {
     set conn {}
     foreach p $pins {
+        if {[dict exists $map $p]} { lappend conn [dict get $map $p]; continue }
         switch -- $p {
             VPWR - VPB { lappend conn vpwr }
             VGND - VNB { lappend conn 0 }
             default    { lappend conn [string tolower $p] }
         }
     }
+    return $conn
+}
+# One cell's circuit file: models, the extracted netlist, supplies (VPWR and
+# VPB on source vdd, VGND and VNB on ground), one PWL source per input
+# (vin_PIN), one load per output (cl_PIN). `source`d into the session.
+proc ::iffy::char::circuit {dir cell netlist models vdd temp} {
+    set full [::iffy::catalog::full $cell]
+    set pins [::iffy::lvs::subckt_pins $netlist $full]
+    set conn [connect $pins]
     set s "* $full at $vdd V, $temp C\n.include $models\n.include $netlist\n"
     append s ".temp $temp\n.options nomod\n"
     append s "vdd vpwr 0 $vdd\n"
@@ -148,6 +156,13 @@ proc ::iffy::char::circuit {dir cell netlist models vdd temp} {
         if {[lsearch -exact $pins $p] < 0} { error "$full extraction has no pin $p: $pins" }
         append s "vin_[string tolower $p] [string tolower $p] 0 pwl(0 0 1 0 2 0 3 0 4 0 5 0)\n"
     }
+    return [circuit_file $dir $cell $pins $conn $s]
+}
+
+# A circuit's end: a load per output (cl_PIN), the cell, written to
+# DIR/CELL.cir (the text S so far before it). Returns the file.
+proc ::iffy::char::circuit_file {dir cell pins conn s} {
+    set full [::iffy::catalog::full $cell]
     foreach p [::iffy::catalog::get $cell outputs] {
         if {[lsearch -exact $pins $p] < 0} { error "$full extraction has no pin $p: $pins" }
         append s "cl_[string tolower $p] [string tolower $p] 0 1f\n"

@@ -176,17 +176,9 @@ proc ::iffy::char::seq::wave_lines {pin init edges shift tend vdd {source vin}} 
 proc ::iffy::char::seq::circuit {dir cell netlist models vdd temp} {
     set full [::iffy::catalog::full $cell]
     set pins [::iffy::lvs::subckt_pins $netlist $full]
-    set conn {}
-    foreach p $pins {
-        switch -- $p {
-            VPWR - VPB { lappend conn vpwr }
-            VGND - VNB { lappend conn 0 }
-            default    { lappend conn [string tolower $p] }
-        }
-    }
+    set conn [::iffy::char::connect $pins]
     set s "* $full at $vdd V, $temp C: inputs through min/max drives (lib/char_seq.tcl)\n"
     append s ".include $models\n.include $netlist\n.temp $temp\n.options nomod\nvdd vpwr 0 $vdd\n"
-    set flat "0 1n 1 1n 2 1n 3 1n 4 1n 5 1n"
     foreach p [::iffy::catalog::get $cell inputs] {
         if {[lsearch -exact $pins $p] < 0} { error "$full extraction has no pin $p: $pins" }
         set n [string tolower $p]
@@ -196,14 +188,7 @@ proc ::iffy::char::seq::circuit {dir cell netlist models vdd temp} {
         append s "bdrv_$n ${n}_drv 0 v = max(min(v(${n}_a), v(${n}_h)), v(${n}_l))\n"
         append s "vam_$n ${n}_drv $n 0\n"
     }
-    foreach p [::iffy::catalog::get $cell outputs] {
-        if {[lsearch -exact $pins $p] < 0} { error "$full extraction has no pin $p: $pins" }
-        append s "cl_[string tolower $p] [string tolower $p] 0 1f\n"
-    }
-    append s "xdut $conn $full\n.end\n"
-    set path [file join $dir $cell.cir]
-    ::iffy::kit::write_file $path $s
-    return $path
+    return [::iffy::char::circuit_file $dir $cell $pins $conn $s]
 }
 
 # --- the input edges' shapes --------------------------------------------------------
@@ -710,24 +695,9 @@ proc ::iffy::char::seq::cap_circuit {dir cell netlist driver dnet models vdd tem
     set dfull [::iffy::catalog::full $driver]
     set dpins [::iffy::lvs::subckt_pins $dnet $dfull]
     set n [string tolower $pin]
-    set conn {}
-    foreach p $pins {
-        switch -- $p {
-            VPWR - VPB { lappend conn vpwr }
-            VGND - VNB { lappend conn 0 }
-            default    { lappend conn [string tolower $p] }
-        }
-    }
-    set dconn {}
-    foreach p $dpins {
-        switch -- $p {
-            VPWR - VPB { lappend dconn vpwr }
-            VGND - VNB { lappend dconn 0 }
-            default {
-                if {$p eq [lindex [::iffy::catalog::get $driver inputs] 0]} { lappend dconn ${n}_src } else { lappend dconn ${n}_drv }
-            }
-        }
-    }
+    set conn [::iffy::char::connect $pins]
+    set dconn [::iffy::char::connect $dpins [dict create [lindex [::iffy::catalog::get $driver inputs] 0] ${n}_src \
+                                                  [lindex [::iffy::catalog::get $driver outputs] 0] ${n}_drv]]
     set s "* $full, pin $pin driven by $dfull (lib/char_seq.tcl)\n"
     append s ".include $models\n.include $netlist\n.include $dnet\n.temp $temp\n.options nomod\nvdd vpwr 0 $vdd\n"
     foreach p [::iffy::catalog::get $cell inputs] {
