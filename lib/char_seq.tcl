@@ -1,6 +1,6 @@
 # Sequential characterization: the catalog's flip-flops (kind seq) in the
-# same ngspice session per corner as the logic cells (lib/char.tcl), driven
-# by the same input edge (the measured inv_2 edge stretched to each slew).
+# same ngspice session per corner as the logic cells (lib/char.tcl), every
+# input edge the shape our inv_2 makes at its slew (shape_lines).
 #
 # What is measured, per corner:
 #   clock-to-Q  Q's rising_edge arc from CLK over CLK slew x Q load: delay,
@@ -57,13 +57,15 @@ namespace eval ::iffy::char::seq {
     variable tmax 50p
     variable table_tmax 10p
     variable options {reltol=3e-4 chgtol=1e-18}
-    # Q carries the nominal load while constraints are measured.
+    # (Q carries the nominal load while constraints are measured.)
     # The flop's input edges: at each slew of the grid, the shape our inv_2
     # makes at that slew (see shape_lines). Delays hardly see an edge's
     # shape; constraints do: setup of D rising at 0.15 ns read 24 ps on the
     # logic cells' edge (the unloaded stage's, stretched), 11 ps on a linear
-    # ramp, 22 ps on the edge of a stage loaded to about that slew.
-    # Fitting loads: two runs fit each edge's slew against the load, linear.
+    # ramp, 21.7 ps on the edge of a stage loaded to about that slew, and
+    # 21.9 ps on the bench (a gate's edge through an ideal buffer). The
+    # loads (pF) of two runs that fit each edge's slew against its load,
+    # linearly.
     variable shape_fit {0.005 0.05}
 }
 

@@ -135,7 +135,8 @@ proc ::iffy::lvs::subckt_pins {file cell} {
 # from run to run; ngspice's step control then lands on other time points,
 # and simulated figures moved by up to 0.3% (the bench) and 2% (a flop's
 # adaptive-step runs) between identical runs. The circuit is unchanged;
-# only its order is fixed. Every simulation of an extraction reads this.
+# only its order is fixed. Characterization, the vectors and the benches
+# read their cells so.
 proc ::iffy::lvs::canonical {net} {
     set lines {}
     foreach l [split [::iffy::kit::read_file $net] \n] {

@@ -112,10 +112,12 @@ one per job, so parallel jobs never share one).
   input edge has the shape our inv_2 makes at that slew: the session first takes the edge of the
   logic cells' chain stage under a load fitted to each slew of the grid (constraints see an
   edge's shape: setup of D rising at 0.15 ns read 24 ps on the logic cells' stretched edge, 11 ps
-  on a linear ramp, 22 ps on a gate's edge of that slew). The edges that only set the flop's
-  state take the fastest slew and sit just before the measured ones. CLK->Q (rising_edge; cell_rise/fall and
-  transitions over CLK slew x Q load, the logic cells' 9 x 9 grid); the clear from RESET_B
-  twice, with CLK low and with CLK high (`when "!CLK"` / `when "CLK"`: the clear reaches Q
+  on a linear ramp, 21.7 ps on a gate's edge of that slew, 21.9 ps on the bench). The edges that
+  only set the flop's state take the fastest slew and sit just before the measured ones; a clock
+  pulse loads the old level before every setup and hold (the master keeper's inner node keeps
+  what the last clock edge left it: after the clear alone setup of D rising read 2.6 ps less).
+  CLK->Q (rising_edge; cell_rise/fall and transitions over CLK slew x Q load, the logic cells'
+  9 x 9 grid); the clear from RESET_B twice, with CLK low and with CLK high (`when "!CLK"` / `when "CLK"`: the clear reaches Q
   through the slave's keeper or through the open slave gate, 0.42 against 0.32 ns at tt, so
   each state has its own arc; STA times the worse, the model and the bench the one that holds);
   internal energies (a CLK->Q table holds the supply energy less 1/2 C V^2 less the clock's own
@@ -143,7 +145,8 @@ one per job, so parallel jobs never share one).
   (`chgtol 1e-18`, 50 ps maximum step: a quarter of a fixed 5 ps step's cost for the Q crossing
   they read); the tables' runs keep 10 ps as their maximum step, since charges integrated on the
   edge-following step alone moved 1-2% between runs of the same circuit in another element order.
-  Every simulation reads the extraction in one fixed element order (`lvs::canonical`).
+  Characterization, the vectors and the benches read each cell's extraction in one fixed element
+  order (`lvs::canonical`): Magic writes it in an order that changes from run to run.
 - **Flip-flop views** (`tests/70_seq_views.tcl`): each flip-flop's Verilog model is generated
   from its Liberty: the behaviour from the `ff` group (clear wins over the clock, the rising edge
   of `clocked_on` loads `next_state`), CLK->Q and RESET_B->Q specify delays at the nominal point,
