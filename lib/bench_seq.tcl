@@ -74,6 +74,8 @@ namespace eval ::iffy::bench::seq {
     # 0.3 ns would also overload the driver: inv_2 falls in 0.21 ns at its
     # max_capacitance at tt.)
     variable con_points {grid {0.15 0.15} off {0.02 0.02}}
+    # The point reports/flops.md compares the flops at (one of con_points)
+    variable report_point {0.15 0.15}
     # Pulse widths: the pin's drive (its slew: the mean of the pulse's edges).
     variable width_points {grid 0.15 off 0.02}
     # Q's load while constraints and widths are measured: the library's
@@ -735,6 +737,13 @@ proc ::iffy::bench::seq::leak_lines {plan vdd} {
 # WHAT: full (every run: the checks), or report (the reference point only:
 # the runs at 0.15 ns and those that bracket it for the pin capacitances,
 # the constraints at (0.15, 0.15), the leakage; reports/flops.md)
+# The key of con_points that holds the report's point
+proc ::iffy::bench::seq::report_key {} {
+    variable con_points; variable report_point
+    dict for {k v} $con_points { if {$v eq $report_point} { return $k } }
+    error "bench: the report's point $report_point is none of the constraint points ($con_points)"
+}
+
 proc ::iffy::bench::seq::plan {{what full}} {
     variable off_points; variable grid_runs; variable con_points; variable width_points
     variable constraints
@@ -745,7 +754,7 @@ proc ::iffy::bench::seq::plan {{what full}} {
         set keep {}
         foreach {tag load specs} $grid_runs { if {$tag in {g04 g15 g15f g30}} { lappend keep $tag $load $specs } }
         set grid_runs $keep
-        set con_points [dict filter $con_points key off]
+        set con_points [dict create [report_key] [dict get $con_points [report_key]]]
         set width_points {}
     }
     set arcs {}

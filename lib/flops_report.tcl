@@ -100,7 +100,7 @@ proc ::iffy::report::flops::figures {r area} {
     set e_q [expr {([dict get $g q_rise energy] + [dict get $g q_fall energy]) / 2.0 + $ck_r}]
     set con {}
     dict for {tag c} [dict get $r cons] {
-        if {[dict get $c point] eq "off"} { dict set con [dict get $c name] [dict get $c x] }
+        if {[dict get $c point] eq [::iffy::bench::seq::report_key]} { dict set con [dict get $c name] [dict get $c x] }
     }
     # pin capacitances at 0.15 ns, as the bench reads them
     set caps {}
@@ -215,8 +215,9 @@ proc ::iffy::report::flops::text {G} {
     append s "[expr {round($::iffy::char::seq::degrade * 100)}]% past its value at a generous offset, found to [expr {$::iffy::char::seq::resolution * 1000}] ps). Made by `tclsh iffy.tcl report flops`;\n"
     append s "CI regenerates it and holds this file's figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.05 nW,\n"
     append s "0.02 fF where a figure is small).\n\n"
-    append s "Reference point: CLK slew 0.15 ns (its rising edge, 20-80%), Q load 0.008 pF, D and RESET_B slews\n"
-    append s "0.15 ns; delays and offsets 50% to 50% at the pins; constraints as Liberty states them (setup: D before\n"
+    lassign $::iffy::bench::seq::report_point rsc rsp
+    append s "Reference point: CLK slew $rsc ns (its rising edge, 20-80%), Q load 0.008 pF, D and RESET_B slews\n"
+    append s "$rsp ns; delays and offsets 50% to 50% at the pins; constraints as Liberty states them (setup: D before\n"
     append s "the clock edge; hold and removal: after it; negative is the other side). Areas from each cell's LEF\n"
     append s "(ours: its width on the template's height).\n"
     foreach corner $::iffy::tpl::ci_corners {
