@@ -497,31 +497,6 @@ proc ::iffy::bench::results {d meas} {
 }
 
 # --- the Liberty file under test --------------------------------------------------
-# A table group: its own index_1/index_2, else its template's.
-proc ::iffy::bench::table_of {lib tab} {
-    set tpl [lindex $tab 1 0]
-    set idx {}
-    foreach k {index_1 index_2} {
-        set v [::iffy::liberty::cattr $tab $k {}]
-        if {![llength $v]} {
-            foreach tt {lu_table_template power_lut_template} {
-                foreach t [::iffy::liberty::children $lib $tt] {
-                    if {[lindex $t 1 0] eq $tpl} { set v [::iffy::liberty::cattr $t $k {}] }
-                }
-            }
-        }
-        if {![llength $v]} { error "table [lindex $tab 0] ($tpl) has no $k" }
-        dict set idx $k [::iffy::liberty::nums [lindex $v 0]]
-    }
-    set rows {}
-    foreach r [::iffy::liberty::cattr $tab values {}] { lappend rows [::iffy::liberty::nums $r] }
-    if {[llength $rows] != [llength [dict get $idx index_1]]} { error "table [lindex $tab 0]: [llength $rows] rows for [llength [dict get $idx index_1]] slews" }
-    foreach r $rows {
-        if {[llength $r] != [llength [dict get $idx index_2]]} { error "table [lindex $tab 0]: a row of [llength $r] for [llength [dict get $idx index_2]] loads" }
-    }
-    return [dict create index_1 [dict get $idx index_1] index_2 [dict get $idx index_2] values $rows]
-}
-
 # Figures of FILE (a Liberty file) the bench checks, read with the project's
 # parser (::iffy::liberty::read) into
 #   {header {..} cells {FULL {inputs {PIN {rise_capacitance .. fall_capacitance .. capacitance ..}}
@@ -562,13 +537,13 @@ proc ::iffy::bench::liberty_figures {file} {
                         set rel [::iffy::liberty::attr $t related_pin]
                         dict set o arcs $rel timing_sense [::iffy::liberty::attr $t timing_sense missing]
                         foreach k {cell_rise cell_fall rise_transition fall_transition} {
-                            foreach tab [::iffy::liberty::children $t $k] { dict set o arcs $rel tables $k [table_of $lib $tab] }
+                            if {[llength [::iffy::liberty::children $t $k]]} { dict set o arcs $rel tables $k [::iffy::liberty::table_of $t $k $lib] }
                         }
                     }
                     foreach ip [::iffy::liberty::children $pg internal_power] {
                         set rel [::iffy::liberty::attr $ip related_pin]
                         foreach k {rise_power fall_power} {
-                            foreach tab [::iffy::liberty::children $ip $k] { dict set o arcs $rel tables $k [table_of $lib $tab] }
+                            if {[llength [::iffy::liberty::children $ip $k]]} { dict set o arcs $rel tables $k [::iffy::liberty::table_of $ip $k $lib] }
                         }
                     }
                     dict set c outputs $pin $o
@@ -829,19 +804,22 @@ proc ::iffy::bench::cap_at {xs x what} {
 # The rows as lines a reader can follow: per point what was measured, the
 # Liberty figure at that point, the error and its share of the tolerance.
 proc ::iffy::bench::format_row {corner r} {
-    variable tolerance
     dict with r {
         set at ""
         if {$slew ne ""} { set at [format "slew %.4f ns load %.4f pF" $slew $load] }
-        set x [excess $sim $lib $kind]
-        if {$x ne ""} {
-            set unit [dict get $tolerance $kind unit]
-            set err [expr {$lib - $sim}]
-            set pct [expr {$sim != 0 ? [format %+.2f%% [expr {100.0 * $err / abs($sim)}]] : "-"}]
-            set fig [format "sim %.6g %s Liberty %.6g: %+.3g %s (%s, %.2f of tolerance)" $sim $unit $lib $err $unit $pct $x]
-        } else {
-            set fig "sim $sim Liberty $lib"
-        }
-        return [format "%s %-4s %-6s %-18s %-34s %-30s %s" [expr {$ok ? "ok  " : "FAIL"}] $corner $cell $entry $what $at $fig]
+        return [format "%s %-4s %-6s %-18s %-34s %-30s %s" [expr {$ok ? "ok  " : "FAIL"}] $corner $cell $entry $what $at \
+                    [figure_text $sim $lib $kind]]
     }
+}
+
+# A figure beside its Liberty value: the error and its share of KIND's
+# tolerance (both benches' rows)
+proc ::iffy::bench::figure_text {sim lib kind} {
+    variable tolerance
+    set x [excess $sim $lib $kind]
+    if {$x eq ""} { return "sim $sim Liberty $lib" }
+    set unit [dict get $tolerance $kind unit]
+    set err [expr {$lib - $sim}]
+    set pct [expr {$sim != 0 ? [format %+.2f%% [expr {100.0 * $err / abs($sim)}]] : "-"}]
+    return [format "sim %.6g %s Liberty %.6g: %+.3g %s (%s, %.2f of tolerance)" $sim $unit $lib $err $unit $pct $x]
 }

@@ -1323,15 +1323,7 @@ proc ::iffy::bench::seq::format_row {corner r} {
         if {[llength $at]} {
             set where [join [lmap {k v} $at {format "%s %.4f" $k $v}] " "]
         }
-        set x [::iffy::bench::excess $sim $lib $kind]
-        if {$x ne ""} {
-            set unit [dict get $::iffy::bench::tolerance $kind unit]
-            set err [expr {$lib - $sim}]
-            set pct [expr {$sim != 0 ? [format %+.2f%% [expr {100.0 * $err / abs($sim)}]] : "-"}]
-            set fig [format "sim %.6g %s Liberty %.6g: %+.3g %s (%s, %.2f of tolerance)" $sim $unit $lib $err $unit $pct $x]
-        } else {
-            set fig "sim $sim Liberty $lib"
-        }
-        return [format "%s %-4s %-22s %-18s %-34s %-42s %s" [expr {$ok ? "ok  " : "FAIL"}] $corner $group $entry $what $where $fig]
+        return [format "%s %-4s %-22s %-18s %-34s %-42s %s" [expr {$ok ? "ok  " : "FAIL"}] $corner $group $entry $what $where \
+                    [::iffy::bench::figure_text $sim $lib $kind]]
     }
 }

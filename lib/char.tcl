@@ -65,6 +65,13 @@ namespace eval ::iffy::char {
     variable edge_span {1.1 4.3}
 }
 
+# The nominal slew (ns) and load (pF): the grid values at NOMINAL
+proc ::iffy::char::nominal_point {} {
+    variable nominal; variable slews; variable loads
+    lassign $nominal ni nj
+    return [list [lindex $slews $ni] [lindex $loads $nj]]
+}
+
 # The model set, the corner's section flattened (its own .include lines
 # inlined: TOOLS.md measured 0.25 s against 4-6 s for `.lib FILE SECTION`,
 # with identical results). Written once per run folder.
@@ -190,18 +197,21 @@ proc ::iffy::char::edge_points {} {
 # The chain circuit the edge is taken from: DRIVER_STAGES copies of DRIVER,
 # each driving the next; stage 1 takes a linear pulse of the nominal slew
 # (the stages after it make the edge their own). LOAD (pF), if any, is a
-# capacitor on the stage the edge is taken from; NAME the file's.
-proc ::iffy::char::edge_circuit {dir netlist models vdd temp {load 0} {name edge_chain}} {
+# capacitor on the stage the edge is taken from; NAME the file's; HIGH
+# (ns) how long the input pulse stays up (long enough for the slowest edge
+# the chain is asked for).
+proc ::iffy::char::edge_circuit {dir netlist models vdd temp {load 0} {name edge_chain} {high 2.0}} {
     variable edge_stage
-    variable driver; variable driver_stages; variable slews; variable nominal
+    variable driver; variable driver_stages
     set full [::iffy::catalog::full $driver]
     set ins [::iffy::catalog::get $driver inputs]; set outs [::iffy::catalog::get $driver outputs]
     if {[llength $ins] != 1 || [llength $outs] != 1} { error "edge driver $driver must have one input and one output" }
     set pins [::iffy::lvs::subckt_pins $netlist $full]
-    set ramp [expr {[lindex $slews [lindex $nominal 0]] / 0.6}]
+    set ramp [expr {[lindex [nominal_point] 0] / 0.6}]
+    set down [expr {0.1 + $high}]
     set s "* input-edge chain: $driver_stages x $full at $vdd V, $temp C\n.include $models\n.include $netlist\n"
     append s ".temp $temp\n.options nomod\nvdd vpwr 0 $vdd\n"
-    append s "vin_edge e0 0 pwl(0 0 0.1n 0 [si [expr {0.1 + $ramp}]] $vdd 2.1n $vdd [si [expr {2.1 + $ramp}]] 0)\n"
+    append s "vin_edge e0 0 pwl(0 0 0.1n 0 [si [expr {0.1 + $ramp}]] $vdd [si $down] $vdd [si [expr {$down + $ramp}]] 0)\n"
     for {set k 1} {$k <= $driver_stages} {incr k} {
         set conn {}
         foreach p $pins {

@@ -69,12 +69,8 @@ namespace eval ::iffy::char::seq {
     variable shape_fit {0.005 0.05}
 }
 
-proc ::iffy::char::seq::nominal_slew {} {
-    return [lindex $::iffy::char::slews [lindex $::iffy::char::nominal 0]]
-}
-proc ::iffy::char::seq::nominal_load {} {
-    return [lindex $::iffy::char::loads [lindex $::iffy::char::nominal 1]]
-}
+proc ::iffy::char::seq::nominal_slew {} { return [lindex [::iffy::char::nominal_point] 0] }
+proc ::iffy::char::seq::nominal_load {} { return [lindex [::iffy::char::nominal_point] 1] }
 proc ::iffy::char::seq::lead {} { return [lindex $::iffy::char::edge_span 0] }
 proc ::iffy::char::seq::trail {} { return [lindex $::iffy::char::edge_span 1] }
 proc ::iffy::char::seq::span {s} { return [expr {([lead] + [trail]) * $s}] }
@@ -199,15 +195,9 @@ proc ::iffy::char::seq::circuit {dir cell netlist models vdd temp} {
 # slowest edge: the stage's edge at each slew of the grid is the shape a
 # gate makes at that slew.
 proc ::iffy::char::seq::shape_circuit {dir dnet models vdd temp} {
-    set cir [::iffy::char::edge_circuit $dir $dnet $models $vdd $temp 0.001 edge_shapes]
-    set t [::iffy::kit::read_file $cir]
-    # the input pulse: up at 0.1 ns and down at 12 ns, each a ramp of the
-    # chain's own (the stages after it make the edge theirs)
-    set ramp [expr {[nominal_slew] / 0.6}]
-    set pulse "0 0 0.1n 0 [::iffy::char::si [expr {0.1 + $ramp}]] $vdd 12n $vdd [::iffy::char::si [expr {12 + $ramp}]] 0"
-    if {![regsub {vin_edge e0 0 pwl\([^)]*\)} $t "vin_edge e0 0 pwl($pulse)" t]} { error "no chain source in $cir" }
-    ::iffy::kit::write_file $cir $t
-    return $cir
+    # the input up for 11.9 ns: the stage rises from 12 ns on, time enough
+    # for its slowest edge to fall first
+    return [::iffy::char::edge_circuit $dir $dnet $models $vdd $temp 0.001 edge_shapes 11.9]
 }
 
 # Control lines that leave, for every slew index k of the grid and each

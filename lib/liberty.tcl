@@ -23,11 +23,12 @@ proc ::iffy::liberty::index {values kind} {
     return [q [join $out {, }]]
 }
 
-# A table group, values one row per slew
-proc ::iffy::liberty::table {ind name template slews loads rows kind} {
+# A table group, values one row per index_1 (a slew); index_2 a load
+# (I2KIND cap) or, for a constraint, the constrained pin's slew (time)
+proc ::iffy::liberty::table {ind name template slews loads rows kind {i2kind cap}} {
     set s "$ind$name ([q $template]) \{\n"
     append s "$ind    index_1([index $slews time]);\n"
-    append s "$ind    index_2([index $loads cap]);\n"
+    append s "$ind    index_2([index $loads $i2kind]);\n"
     set r {}
     foreach row $rows {
         set vals {}
@@ -241,7 +242,7 @@ proc ::iffy::liberty::seq_cell {c cd slews loads dt et} {
         if {[dict exists $cons $pin]} {
             dict for {type t} [dict get $cons $pin] {
                 append s "${J}timing () \{\n$K[format %s related_pin] : [q $clock];\n${K}timing_type : $type;\n"
-                dict for {k rows} $t { append s [table2 $K $k $ct $cs $cs $rows] }
+                dict for {k rows} $t { append s [table $K $k $ct $cs $cs $rows time time] }
                 append s "$J\}\n"
             }
         }
@@ -287,17 +288,6 @@ proc ::iffy::liberty::table1 {ind name template index vals kind} {
     set s "$ind$name ([q $template]) \{\n"
     append s "$ind    index_1([index $index time]);\n"
     append s "$ind    values([index $vals $kind]);\n$ind\}\n"
-    return $s
-}
-
-# A constraint table: index_1 the related pin's slew, index_2 the
-# constrained pin's, values one row per index_1
-proc ::iffy::liberty::table2 {ind name template i1 i2 rows} {
-    set s "$ind$name ([q $template]) \{\n"
-    append s "$ind    index_1([index $i1 time]);\n$ind    index_2([index $i2 time]);\n"
-    set r {}
-    foreach row $rows { lappend r [index $row time] }
-    append s "$ind    values([join $r ", \\\n$ind           "]);\n$ind\}\n"
     return $s
 }
 
@@ -424,6 +414,7 @@ proc ::iffy::liberty::timing_table {lib cell out related kind} {
 # {template NAME index_1 {...} [index_2 {...}] values {{row} ...}}: a 1-D
 # table has no index_2 and one row. Indices missing from the table come from
 # its template (Liberty lets a table inherit them); LIB is only needed then.
+# Rows that do not fit the indices are an error, never a misread.
 proc ::iffy::liberty::table_of {t kind {lib {}}} {
     set tab [child2 $t $kind]
     set out [list template [lindex $tab 1 0]]
@@ -437,6 +428,19 @@ proc ::iffy::liberty::table_of {t kind {lib {}}} {
     set rows {}
     foreach r [cattr $tab values] { lappend rows [nums $r] }
     dict set out values $rows
+    if {[dict exists $out index_1]} {
+        set n1 [llength [dict get $out index_1]]
+        if {[dict exists $out index_2]} {
+            set shape [list $n1 [llength [dict get $out index_2]]]
+        } else {
+            set shape [list 1 $n1]
+        }
+        lassign $shape nr nc
+        if {[llength $rows] != $nr} { error "table $kind ([dict get $out template]): [llength $rows] rows for $nr" }
+        foreach r $rows {
+            if {[llength $r] != $nc} { error "table $kind ([dict get $out template]): a row of [llength $r] for $nc" }
+        }
+    }
     return $out
 }
 

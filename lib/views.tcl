@@ -108,12 +108,6 @@ proc ::iffy::views::verilog_text {lib} {
     return $s
 }
 
-# The nominal slew (ns) and load (pF): the grid values at ::iffy::char::nominal
-proc ::iffy::views::nominal_point {} {
-    lassign $::iffy::char::nominal ni nj
-    return [list [lindex $::iffy::char::slews $ni] [lindex $::iffy::char::loads $nj]]
-}
-
 # A single pin, possibly negated ("CLK", "!RESET_B"), of an ff attribute:
 # {pin active-level}. The specify edges need one pin per control.
 proc ::iffy::views::control_pin {expr what} {
@@ -166,7 +160,7 @@ proc ::iffy::views::seq_module {L c} {
     set ins [::iffy::catalog::get $c inputs]; set outs [::iffy::catalog::get $c outputs]
     set ff [::iffy::liberty::ff $L $full]
     lassign [dict get $ff state] sv svn
-    lassign [nominal_point] slew load
+    lassign [::iffy::char::nominal_point] slew load
     lassign [control_pin [dict get $ff clocked_on] clocked_on] ck cklevel
     set async {}
     foreach a {clear preset} {
@@ -481,7 +475,7 @@ proc ::iffy::views::cp_value {v old} {
 # load; where the output holds (or was unknown), the largest of its arcs'.
 proc ::iffy::views::seq_row_delay {L cell out row} {
     set full [::iffy::catalog::full $cell]
-    lassign [nominal_point] slew load
+    lassign [::iffy::char::nominal_point] slew load
     set b [dict get $row out $out before]; set a [dict get $row out $out after]
     set cause [dict get $row cause]
     if {$cause ne "" && $b ne "x" && $a ne "x" && $a != $b} {
@@ -522,7 +516,7 @@ proc ::iffy::views::seq_row_delay {L cell out row} {
 # of lines; empty when the vectors keep every constraint.
 proc ::iffy::views::seq_vector_problems {vec L cell} {
     set full [::iffy::catalog::full $cell]
-    lassign [nominal_point] slew
+    lassign [::iffy::char::nominal_point] slew
     set P [dict get $vec period]
     set pins [dict get $vec pins]; set rows [dict get $vec rows]
     # events: pin -> {{time dir} ...}, dir rise or fall
@@ -679,8 +673,7 @@ proc ::iffy::views::vectors_ngspice {corner vecfile args} {
     set missing {}
     foreach c $cells { if {![dict exists $nets $c]} { lappend missing $c } }
     if {[llength $missing]} { set nets [dict merge $nets [::iffy::char::extract $dir $missing]] }
-    lassign $::iffy::char::nominal ni nj
-    set slew [lindex $::iffy::char::slews $ni]; set load [lindex $::iffy::char::loads $nj]
+    lassign [::iffy::char::nominal_point] slew load
     set ramp [expr {$slew / 0.6}]
     set P [dict get $vec period]
     set rows [dict get $vec rows]

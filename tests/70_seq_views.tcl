@@ -205,7 +205,7 @@ case seq_verilog_from_liberty {
     # every figure of each flip-flop's model is its Liberty's at the nominal
     # point, in the scheme the cell's catalog entry implies
     set L [::iffy::liberty::read $lib]
-    lassign [::iffy::views::nominal_point] slew load
+    lassign [::iffy::char::nominal_point] slew load
     foreach c [::iffy::test::seq::cells] {
         set full [::iffy::catalog::full $c]
         set m [dict get $gm $full]
@@ -340,7 +340,7 @@ case seq_vectors_keep_the_constraints {
             # as the kit's, no spacing breaks)
             set fast [dict replace $vec period 0.01]
             set bad [::iffy::views::seq_vector_problems $fast $L $c]
-            lassign [::iffy::views::nominal_point] slew
+            lassign [::iffy::char::nominal_point] slew
             set full [::iffy::catalog::full $c]
             set n 0
             foreach p [::iffy::catalog::get $c inputs] {
