@@ -306,3 +306,37 @@ foreach corner $::iffy::tpl::ci_corners {
     }} $corner]
 }
 
+
+# --- the flop characterization's own checks, no simulation ---------------------
+
+case char_seq_bisection_ends_checked {
+    # a bisection counts only when it moved both ends of its bracket and its
+    # generous run passed: one end short of that and it is an error, never a value
+    set ok {0.021 1 1 1 0.3}
+    set con [dict create setup_rising [dict create rise_constraint [dict create 0 [dict create 0 $ok]]]]
+    assert {[::iffy::char::seq::con_value $con c setup_rising rise_constraint 0 0] == 0.021} "both ends moved: the value"
+    foreach {bad why} {{0.021 0 1 1 0.3} "generous offset fails" {0.021 1 0 1 0.3} "no x passed" {0.021 1 1 0 0.3} "no x failed"} {
+        dict set con setup_rising rise_constraint 0 0 $bad
+        assert {[catch {::iffy::char::seq::con_value $con c setup_rising rise_constraint 0 0} msg]} "$why is an error"
+        puts "    $why: $msg"
+    }
+}
+
+case liberty_table_rows_fit_indices {
+    # a table whose rows do not fit its indices is an error to every reader:
+    # one row or one value too many or too few fails, the exact shape reads
+    set good {timing () { cell_rise ("t") { index_1("0.1, 0.2"); index_2("1, 2, 3"); values("1, 2, 3", "4, 5, 6"); } }}
+    set dir [::iffy::kit::rundir liberty_table_shape]
+    foreach {tag body verdict} [list \
+            exact $good ok \
+            row_more [string map {{"4, 5, 6")} {"4, 5, 6", "7, 8, 9")}} $good] error \
+            row_less [string map {{, "4, 5, 6")} {)}} $good] error \
+            value_more [string map {{"4, 5, 6"} {"4, 5, 6, 7"}} $good] error \
+            value_less [string map {{"4, 5, 6"} {"4, 5"}} $good] error] {
+        assert {$body ne $good || $tag eq "exact"} "$tag is planted"
+        ::iffy::kit::write_file $dir/$tag.lib "library (x) { cell (c) { pin (y) { $body } } }\n"
+        set t [lindex [::iffy::liberty::children [lindex [::iffy::liberty::children [lindex [::iffy::liberty::children [::iffy::liberty::read $dir/$tag.lib] cell] 0] pin] 0] timing] 0]
+        set rc [catch {::iffy::liberty::table_of $t cell_rise} msg]
+        assert {($verdict eq "ok") == ($rc == 0)} "$tag: $verdict ($msg)"
+    }
+}
