@@ -9,7 +9,7 @@ namespace eval ::iffy::cli {
     variable EXIT_TOOL   4
     variable nokit_code {drc 21 lvs 22 char 23 struct 24 lef 25 views 26 pitch 27 report 28}
     variable usage {usage: tclsh iffy.tcl drc CELL | lvs CELL | char CELL|all -corner C [-temp T]
-       | struct ro -stages N -cell CELL | lef merge FILE | views | pitch [FILE] | report flops [FILE]}
+       | struct ro -stages N -cell CELL | struct chain -stages N -cell CELL | lef merge FILE | views | pitch [FILE] | report flops [FILE]}
 }
 
 proc ::iffy::cli::usage_error {msg} {
@@ -141,9 +141,17 @@ proc ::iffy::cli::cmd_struct {{kind ""} args} {
             set why "-stages must be an odd whole number >= 3 (a ring of an even count latches), not '$given'"
             if {[catch {decimal_int $given -stages} n] || $n < 3 || $n % 2 == 0} { usage_error $why }
             need_cell [dict get $o cell]
-            return [::iffy::route::ring $n [dict get $o cell]]
+            return [::iffy::route::struct ro $n [dict get $o cell]]
         }
-        default { usage_error "struct kinds: ro" }
+        chain {
+            set o [options $args {stages 64 cell dfrtp_1}]
+            set given [dict get $o stages]
+            set why "-stages must be a whole number >= 2, not '$given'"
+            if {[catch {decimal_int $given -stages} n] || $n < 2} { usage_error $why }
+            need_cell [dict get $o cell]
+            return [::iffy::route::struct chain $n [dict get $o cell]]
+        }
+        default { usage_error "struct kinds: ro, chain" }
     }
 }
 

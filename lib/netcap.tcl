@@ -44,7 +44,7 @@ proc ::iffy::netcap::parse {file} {
             }
             dict with subs $cur { lappend xs [list [lindex $line 0] [lrange $words 0 end-1] [lindex $words end] $params] }
         } elseif {[string match c* $w]} {
-            dict with subs $cur { lappend caps [list [lindex $line 1] [lindex $line 2] [::iffy::ring::si [lindex $line 3]]] }
+            dict with subs $cur { lappend caps [list [lindex $line 1] [lindex $line 2] [::iffy::struct::si [lindex $line 3]]] }
         }
     }
     if {[dict get $subs {} xs] eq {} && [dict get $subs {} caps] eq {}} { dict unset subs {} }
@@ -130,8 +130,8 @@ proc ::iffy::netcap::device_key {model nets params} {
     set w {}; set l {}
     foreach p $params {
         lassign [split $p =] k v
-        if {$k eq "w"} { set w [format %.6g [::iffy::ring::si $v]] }
-        if {$k eq "l"} { set l [format %.6g [::iffy::ring::si $v]] }
+        if {$k eq "w"} { set w [format %.6g [::iffy::struct::si $v]] }
+        if {$k eq "l"} { set l [format %.6g [::iffy::struct::si $v]] }
     }
     if {[llength $nets] == 4} {
         lassign $nets d g s b

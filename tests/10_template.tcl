@@ -49,6 +49,17 @@ case cli_bad_input {
         lassign [::iffy::test::cli struct ro -stages $n -cell inv_2] rc out
         assert {$rc == 2 && [string match "*odd whole number*" $out]} "stages '$n' refused: $rc $out"
     }
+    foreach n {1 0 -2 five 0x7 2.0 ""} {
+        lassign [::iffy::test::cli struct chain -stages $n -cell dfrtp_1] rc out
+        assert {$rc == 2 && [string match "*whole number >= 2*" $out]} "chain stages '$n' refused: $rc $out"
+    }
+    # a chain needs a flip-flop with a reset, a ring an inverting cell: one line each, before any flow runs
+    foreach {kind cell want} {chain inv_2 "*not a rising-edge flip-flop*dfrtp_1*" ro dfrtp_1 "*not a one-input inverting cell*inv_2*" ro nocell "*unknown cell*"} {
+        lassign [::iffy::test::cli struct $kind -stages 5 -cell $cell] rc out
+        assert {$rc == 2 && [string match $want $out] && [llength [split [string trim $out] \n]] == 1} "struct $kind of $cell refused in one line: $rc $out"
+    }
+    lassign [::iffy::test::cli struct nokind -stages 5] rc out
+    assert {$rc == 2 && [string match "*struct kinds: ro, chain*" $out]} "unknown structure kind: $rc $out"
     lassign [::iffy::test::cli frobnicate] rc out
     assert {$rc == 2} "unknown command: $rc"
 }
@@ -74,6 +85,7 @@ case cli_stray_arguments_refused {
     foreach cmd [list {drc inv_2 extra} {lvs inv_2 extra} {views extra} [list pitch $dir/a $dir/b] \
                      [list lef merge $dir/x.lef extra] {char inv_2 -corner} {char inv_2 extra} \
                      {struct ro -stages 5 -cell inv_2 extra} {struct ro -stages 5 -cell} {pitch -x} \
+                     {struct chain -stages 64 -cell dfrtp_1 extra} {struct chain -stages} \
                      [list report flops $dir/r.md extra] {report} {report flops -x} {report nothing}] {
         lassign [::iffy::test::cli {*}$cmd] rc out
         assert {$rc == 2} "'$cmd' refused with exit 2: $rc $out"
@@ -88,7 +100,7 @@ case nokit_every_command {
     # exits with its own code; the environment is put back exactly.
     set before [array get ::env]
     set dir [::iffy::kit::rundir nokit]
-    set cmds [list {drc inv_2} {lvs inv_2} {char inv_2 -corner tt} {struct ro -stages 5 -cell inv_2} \
+    set cmds [list {drc inv_2} {lvs inv_2} {char inv_2 -corner tt} {struct ro -stages 5 -cell inv_2} {struct chain} \
                   [list lef merge $dir/x.lef] {views} [list pitch $dir/pitch.md] [list report flops $dir/flops.md]]
     set codes {}
     foreach cmd $cmds {

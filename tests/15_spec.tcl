@@ -133,8 +133,8 @@ case spec_tolerances {
     }
     assert {[lsort [dict keys $::iffy::liberty::floor]] eq {cap energy power time}} "no other figure kind: [dict keys $::iffy::liberty::floor]"
     # structure prediction 5%
-    assert {$::iffy::ring::tolerance == [::iffy::spec::get structure_prediction_pct] / 100.0} "structure prediction 5%"
-    assert {$::iffy::ring::cap_tolerance == [::iffy::spec::get block_cap_pct] / 100.0} "block capacitance per net 1%"
+    assert {$::iffy::struct::tolerance == [::iffy::spec::get structure_prediction_pct] / 100.0} "structure prediction 5%"
+    assert {$::iffy::struct::cap_tolerance == [::iffy::spec::get block_cap_pct] / 100.0} "block capacitance per net 1%"
 }
 
 case spec_flop_characterization {
@@ -257,6 +257,26 @@ case spec_structure_sdc {
     set cmds [lsearch -all -inline -not -regexp [split [string trim $sdc] \n] {^\s*(#|$)}]
     assert {$cmds eq {}} "the ring's SDC states nothing but comments: $cmds"
     assert {![regexp {create_clock|create_generated_clock|set_timing_derate} $sdc]} "no clock, no derate"
+    # the chain: no clock, its input edge and its output load as the spec's
+    set sdc [::iffy::route::sdc chain]
+    assert {[::iffy::spec::get chain_sdc] eq "no clock"} "the spec's chain SDC"
+    assert {![regexp {create_clock|create_generated_clock|set_timing_derate} $sdc]} "the chain's SDC: no clock, no derate"
+    set cmds [lsearch -all -inline -not -regexp [split [string trim $sdc] \n] {^\s*(#|$)}]
+    assert {[llength $cmds] == 2} "the chain's SDC states two things: $cmds"
+    assert {[regexp {^set_input_transition (\S+) \[get_ports \{clk reset_b\}\]$} [lindex $cmds 0] -> t]} "input edge: [lindex $cmds 0]"
+    assert {$t == [::iffy::spec::get chain_input_transition_ns]} "input transition $t ns"
+    assert {[regexp {^set_load (\S+) \[get_ports out\]$} [lindex $cmds 1] -> c]} "output load: [lindex $cmds 1]"
+    assert {$c == [::iffy::spec::get chain_output_load_pf]} "output load $c pF"
+    # the prediction and the simulation use what the SDC states
+    assert {abs([::iffy::chain::edge] - $t * 1e-9) < 1e-15 && abs([::iffy::chain::load] - $c * 1e-12) < 1e-18} "the chain's figure at the SDC's edge and load"
+    # the time unit and capacitance unit the SDC is read in are the Liberty's
+    foreach corner $::iffy::tpl::ci_corners {
+        set lib [::iffy::liberty::read [::iffy::route::liberty $corner]]
+        assert {[::iffy::struct::lib_units $lib] eq {time 1e-9 cap 1e-12}} "$corner Liberty in ns and pF"
+    }
+    foreach kind [dict keys $::iffy::route::kinds] {
+        assert {![catch {::iffy::route::sdc $kind}]} "structure kind $kind has its SDC"
+    }
     assert {[catch {::iffy::route::sdc nokind}]} "a structure kind without an SDC is an error, not an empty file"
 }
 

@@ -35,6 +35,12 @@ namespace eval ::iffy::spec {
         ci_minutes {value 60 source mission quote "ends within 60 minutes"}
         ring_sdc {value {no clock} source issue issue 5
             why "the mission's ring oscillator runs free: its SDC states no clock, nothing for the flow to time or repair"}
+        chain_sdc {value {no clock} source issue issue 7
+            why "each stage of the flip-flop chain is clocked by the Q before it: there is no clock for the flow to time or build a tree for"}
+        chain_input_transition_ns {value 0.15 source issue issue 7
+            why "the edge at clk and reset_b (Liberty 20-80%): the reference slew of the flop bench and reports/flops.md, inside every table's grid"}
+        chain_output_load_pf {value 0.010 source issue issue 7
+            why "out feeds capture logic on the chip, not a pad: a stated 10 fF, inside buf_2's table (max 0.12 pF), so the prediction reads no extrapolation"}
 
         vdd_tt_v {value 1.80 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
             pattern {voltage_map\("VPWR", 1\.80+\)}}

@@ -30,6 +30,7 @@ folder, and the flow's Python scripts run on the same one. `.ci/run` installs al
     tclsh iffy.tcl char inv_2 -corner ss -temp 125
     tclsh iffy.tcl char dfrtp_1 -corner ss -temp 125  # a flip-flop: arcs, constraints, pulse widths
     tclsh iffy.tcl struct ro -stages 5 -cell inv_2    # routed ring oscillator, signed off
+    tclsh iffy.tcl struct chain -stages 64 -cell dfrtp_1  # routed flip-flop chain for clock-to-Q, signed off
     tclsh iffy.tcl pitch                        # tap-pitch tightness row, writes reports/tap_pitch.md
     tclsh iffy.tcl report flops                 # dfrtp_1 beside the kit's hd and hs dfrtp_1, writes reports/flops.md
     tclsh iffy.tcl views                        # regenerate the committed views (LEF, Liberty, Verilog)
@@ -61,7 +62,9 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | `lib/flops_report.tcl` | `reports/flops.md`: dfrtp_1 beside the kit's hd and hs dfrtp_1 on the flip-flop bench |
 | `lib/lef.tcl`, `lib/klayout.tcl`, `lib/klayout/checks.py` | the library LEF; the kit's KLayout deck, XOR against the kit's cells, LEF pins on their shapes |
 | `lib/rowcheck.tcl` | the tap policy on placed rows, and the tightness row behind `reports/tap_pitch.md` |
-| `lib/route.tcl`, `lib/ring.tcl`, `lib/netcap.tcl`, `platform/` | the ring through OpenROAD-flow-scripts on the project's own platform, its sign-off, and the block netlist that keeps every capacitance |
+| `lib/route.tcl`, `platform/` | the routed structures through OpenROAD-flow-scripts on the project's own platform (the flow and the floorplan, the same for every structure) |
+| `lib/struct.tcl`, `lib/netcap.tcl` | the one sign-off of every routed structure, and the block netlist that keeps every capacitance |
+| `lib/ring.tcl`, `lib/chain.tcl` | what each structure is: its netlist, SDC, the check that the routed netlist holds it, and its figure predicted from Liberty and simulated |
 | `requirements.txt` | the PyPI packages the project imports (`make venv`) |
 | `views/` | committed views, regenerated and compared by CI: `iffy.lef`, `iffy__tt_027C_1v80.lib`, `iffy__ss_125C_1v60.lib`, `iffy.v` |
 | `reports/` | short committed reports (tap pitch margin; the flip-flop beside the kit's) |
@@ -165,19 +168,41 @@ one per job, so parallel jobs never share one).
   sky130_fd_sc_hd (kit) and sky130_fd_sc_hs (the flow's platform), in four orientations; none may
   be equal. Our cells are one row of 3.33 um, so no hd cell (2.72 um) is ever the same size; the
   comparison counts are printed and a cell compared with nothing does not pass.
-- **The ring** (`struct ro`): N stages of the cell and a buf_2 on its output, placed and routed by
-  OpenROAD from a structural netlist on `platform/` (the flow's sky130hs tech LEF copied into the
-  run folder with our site), taps at the derived pitch, fill in every gap, OR_SEED fixed. Signed
-  off: the loop keeps exactly N stages, every row passes the tap-pitch check, Magic DRC fast and
-  full 0 on the flattened block, the kit's KLayout deck 0, Netgen LVS of the Magic extraction
-  against the flow's netlist, and the period predicted from the Liberty tables (with the extracted
-  wire loads) against ngspice on the extraction within 5% at tt and ss (`ring::period_ok`). The
-  netlist behind LVS, the prediction and ngspice keeps every capacitance: Magic's hierarchical
-  netlist drops the parasitics of device-less subcells (the router's vias, the taps) and the
-  neighbours' effect on unrouted cell nodes (the ring's nets lost 10-18%), so its top-level
-  capacitors are taken from a flat extraction of the same GDS less the cells' own, each cell
-  staying as characterization extracted it (`lib/netcap.tcl`); every net's total is held within 1%
-  of a separate flat extraction. The route prints one line per flow stage as it goes.
+- **The routed structures** (`struct ro`, `struct chain`) are placed and routed by OpenROAD from a
+  structural netlist on `platform/` (the flow's sky130hs tech LEF copied into the run folder with
+  our site), taps at the derived pitch, fill in every gap, OR_SEED fixed, every net kept as written
+  (no buffer, no resizing). Rows are one tap pitch and a margin long, longer where the block is
+  big enough to be square, the logic filling at most a quarter of the sites. One sign-off
+  (`lib/struct.tcl`) takes every structure; they differ only in their netlist and their figure
+  (`lib/ring.tcl`, `lib/chain.tcl`): the routed netlist holds the structure intact (traced), every
+  row passes the tap-pitch check, Magic DRC fast and full 0 on the flattened block, the kit's
+  KLayout deck 0, Netgen LVS of the Magic extraction against the flow's netlist, and the figure
+  predicted from the Liberty tables (with the extracted wire loads) against ngspice on the
+  extraction within 5% at tt and ss (`struct::figure_ok`). The netlist behind LVS, the prediction
+  and ngspice keeps every capacitance: Magic's hierarchical netlist drops the parasitics of
+  device-less subcells (the router's vias, the taps) and the neighbours' effect on unrouted cell
+  nodes (the ring's nets lost 10-18%), so its top-level capacitors are taken from a flat
+  extraction of the same GDS less the cells' own, each cell staying as characterization extracted
+  it (`lib/netcap.tcl`); every net's total is held within 1% of a separate flat extraction. The
+  route prints one line per flow stage as it goes, the sign-off one line per check and the time
+  of each step.
+- **The ring** (`struct ro`): N stages of an inverting cell in a loop and a buf_2 on its output;
+  the period, an edge twice round the loop with the slews carried round until they settle.
+- **The chain** (`struct chain`) is how the mission's "64-stage dfrtp shift chain for clock-to-Q"
+  is realised: each stage's Q clocks the next stage, every D is held high by its own conb_1, and
+  one reset_b net clears every stage; the last Q leaves through buf_2. After reset, one rising
+  edge at clk ripples through all the stages and reaches out the sum of 64 clock-to-Q delays
+  (plus wire and the buffer) later, so a single edge and an ordinary scope measure clock-to-Q on
+  silicon, with no fast clock, no data pattern and no on-chip timer; asserting reset_b brings
+  every Q low again for the next edge. (A shift register clocked in common would put one
+  clock-to-Q between two clock edges, a time only a tester's clock sweep resolves.) Its SDC
+  states no clock (each stage is clocked by the one before it) and what the structure is: the
+  edge at clk and reset_b (0.15 ns) and the load on out (0.010 pF), which the prediction and the
+  simulation use too. The figure is the chain delay, clk 50% to out 50%: predicted stage by stage
+  from the clock-to-Q tables (each Q's load its wire and the next clock pin, its transition the
+  next stage's clock slew) and the buffer's, against ngspice on the extraction (reset low, then
+  released; one linear clk ramp of the stated transition; 10 ps step). The RESET_B-to-last-Q
+  delay (the clear arc with the clock high) is printed beside it, predicted and simulated.
 - **The bench** (`lib/bench.tcl`, `tests/65_bench.tcl`) holds every committed Liberty entry type
   against a simulation that shares nothing with characterization but the sign-off extraction: its
   own deck (the kit's `.lib ... sky130.lib.spice <section>`, `.meas` statements), each cell's pin
@@ -232,9 +257,10 @@ one per job, so parallel jobs never share one).
   vectors against the model), the clear dropped from the Liberty's ff group (the vectors), a LEF
   pin moved off its shape (LEF check), a
   Liberty delay halved (the bench), an uncontacted tap (full DRC: nwell.4 and LU.3), the taps
-  taken out of the routed ring (fast DRC stays 0, full reports nwell.4 and LU.2/LU.3, the
-  extraction invents bulk nodes, Netgen fails; the counts with and without taps are printed), and
-  one tap moved one site past the pitch (row check).
+  taken out of the routed ring and of the routed chain (fast DRC stays 0, full reports nwell.4 and
+  LU.2/LU.3, the extraction invents bulk nodes, Netgen fails; the counts with and without taps are
+  printed), one tap moved one site past the pitch in each (row check), and one chain stage's D and
+  RESET_B swapped in a copy of the routed netlist (LVS and the chain's trace).
 
 ## Gates
 
@@ -246,7 +272,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 |---|---|---|
 | Liberty regeneration | 1% or 0.5 ps (mission); 1e-5 pJ for energies | each kind (delay, transition, energy, capacitance, leakage; the flop's clock-to-Q, setup, removal, pulse width, clock energy and leakage) x1.011 and x0.989 / x1.009 and x0.991, at tt and ss; +-0.51 ps / +-0.49 ps on a time where 1% is under the floor (a delay, a transition, a constraint near zero), and the same at the energy floor; the x1.011 cases pass at 2% |
 | the bench | delays max(5%, 2 ps) (mission); one row per other kind | x1.051 and x0.949 / x1.049 and x0.951 on real bench figures, +-2.1 ps / +-1.9 ps where the floor binds, and the same pattern for every kind; planted copies x2, x0.5, rise/fall swaps, swapped sense, wrong function, minimums for maximums |
-| structure prediction | 5% (mission) | predicted x1.051 and x0.949 / x1.049 and x0.951 of the simulated period, tt and ss |
+| structure prediction | 5% (mission) | predicted x1.051 and x0.949 / x1.049 and x0.951 of the simulated ring period and chain delay, tt and ss |
 | block capacitance | 1% per net (issue 5) | one net 2% and 1.1% low, 1.1% high / 0.9% low and high; Magic's hierarchical netlist fails |
 | Magic DRC and the kit's deck | li.1 and li.3, 0.17 um (kit) | li1 0.165 um wide and 0.165 um apart / 0.17 um, in Magic fast and full and the deck |
 | LVS | W and L to 5e-5 (issue 5) | one finger 5 nm wider, and narrower; buf_2's A and X swapped; dfrtp_1's D and RESET_B swapped (also on the vectors) / the cell as drawn; the one-step W passes at the kit's 1% |
