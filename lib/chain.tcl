@@ -229,7 +229,7 @@ proc ::iffy::chain::predict {libfile netlist top n cell} {
 # linear ramps of the stated transition (Liberty's slew thresholds from
 # LIBFILE). Measures the chain delay (clk to out) and the RESET_B-to-last-Q
 # delay (reset_b falling to QLAST falling). PREDICTED {chain S reset S}
-# sizes the run.
+# sizes the run. Returns the deck's text.
 proc ::iffy::chain::deck {dir netlist top corner libfile qlast predicted} {
     variable release_at; variable clock_after; variable settle; variable tstep
     set i [::iffy::struct::instance $dir $netlist $top xchain [list $qlast qlast]]
@@ -253,10 +253,7 @@ proc ::iffy::chain::deck {dir netlist top corner libfile qlast predicted} {
     append s ".tran $tstep [format %.4gn $tstop]\n"
     append s ".meas tran chain_delay trig v(clk) val=$half rise=1 targ v(out) val=$half rise=1\n"
     append s ".meas tran reset_delay trig v(reset_b) val=$half fall=1 targ v(qlast) val=$half fall=1\n"
-    append s ".end\n"
-    set f [file join $dir chain_$corner.sp]
-    ::iffy::kit::write_file $f $s
-    return $f
+    return $s
 }
 
 # The chain delay predicted at CORNER for the extracted chain (NETLIST, top

@@ -156,7 +156,7 @@ proc ::iffy::ring::predict {libfile netlist top cell} {
 # A deck for the extracted ring at CORNER: the netlist with the loop net KICK
 # brought out so the start can be set, and a measurement of meas_periods
 # periods at `out` after skip_periods. It runs long enough for twice the
-# PREDICTED periods needed.
+# PREDICTED periods needed. Returns the deck's text.
 proc ::iffy::ring::deck {dir netlist top corner kick predicted} {
     variable skip_periods; variable meas_periods; variable tstep
     set i [::iffy::struct::instance $dir $netlist $top xring [list $kick kick]]
@@ -171,10 +171,7 @@ proc ::iffy::ring::deck {dir netlist top corner kick predicted} {
     append s ".meas tran t_first when v(out)=$half rise=$r1\n"
     append s ".meas tran t_last when v(out)=$half rise=$r2\n"
     append s ".meas tran period param='(t_last - t_first) / $meas_periods'\n"
-    append s ".end\n"
-    set f [file join $dir ring_$corner.sp]
-    ::iffy::kit::write_file $f $s
-    return $f
+    return $s
 }
 
 # The period predicted at CORNER for the extracted ring (NETLIST, top TOP)

@@ -17,8 +17,9 @@
 #                             {ok 0|1 stages N why ..}
 #   predicted DIR NETLIST TOP N CELL CORNER
 #                             the figure predicted from the corner's Liberty
-#                             and an ngspice deck (in DIR) to simulate it:
-#                             {figure NAME predicted S deck F ..}
+#                             and the text of an ngspice deck (its files in
+#                             DIR) to simulate it: {figure NAME predicted S
+#                             deck TEXT ..}
 #   simulated LOG PREDICTED   the figure as that deck's run measured it:
 #                             {simulated S ..}
 #   report FIGURES            extra lines to print (may be none)
@@ -324,8 +325,10 @@ proc ::iffy::struct::figures {kind job netlist top n cell corners} {
     foreach corner $corners {
         set dir [::iffy::kit::rundir ${job}_$corner]
         set p [::iffy::${kind}::predicted $dir $netlist $top $n $cell $corner]
-        lappend decks $dir [dict get $p deck]
-        dict set out $corner $p
+        set deck [file join $dir ${kind}_$corner.sp]
+        ::iffy::kit::write_file $deck "[dict get $p deck].end\n"
+        lappend decks $dir $deck
+        dict set out $corner [dict replace $p deck $deck]
     }
     foreach corner $corners log [ngspice_all $decks] {
         set d [dict merge [dict get $out $corner] [::iffy::${kind}::simulated $log [dict get $out $corner]]]
