@@ -5,11 +5,15 @@
 #   kind seq   : a flip-flop: function per output over its ff group's state
 #                variables, the ff group (Liberty's ff: state variables,
 #                clocked_on, next_state, clear), and which input is the clock
+#   kind tie   : constant outputs (function 1 or 0 per output), no inputs:
+#                transistors and signal pins (LVS'd, its leakage in Liberty)
+#                but no timing arc
 #   kind tap   : well tap;   kind fill : filler
 namespace eval ::iffy::catalog {
     variable cells {
         inv_2         {kind logic inputs A outputs Y function {Y {!A}}}
         buf_2         {kind logic inputs A outputs X function {X {A}}}
+        conb_1        {kind tie inputs {} outputs {HI LO} function {HI 1 LO 0}}
         dfrtp_1       {kind seq inputs {D CLK RESET_B} outputs Q function {Q IQ}
                        ff {state {IQ IQ_N} clocked_on CLK next_state D clear !RESET_B}}
         tapvpwrvgnd_1 {kind tap}
@@ -26,13 +30,18 @@ proc ::iffy::catalog::logic {} {
     return $out
 }
 
-# Cells with transistors and signal pins (combinational and sequential):
-# every device, pin and LVS check takes these
+# The kinds with transistors and signal pins (combinational, sequential,
+# tie): every device, pin and LVS check takes these
+namespace eval ::iffy::catalog { variable active_kinds {logic seq tie} }
 proc ::iffy::catalog::active {} {
-    variable cells
+    variable cells; variable active_kinds
     set out {}
-    dict for {n d} $cells { if {[dict get $d kind] in {logic seq}} { lappend out $n } }
+    dict for {n d} $cells { if {[dict get $d kind] in $active_kinds} { lappend out $n } }
     return $out
+}
+proc ::iffy::catalog::is_active {name} {
+    variable active_kinds
+    return [expr {[get $name kind] in $active_kinds}]
 }
 
 proc ::iffy::catalog::of_kind {kind} {
@@ -71,6 +80,7 @@ namespace eval ::iffy::catalog {
     variable must_hold {
         logic {metal1 nmos pmos}
         seq   {metal1 nmos pmos}
+        tie   {metal1 nmos pmos}
         tap   {metal1 nsubdiffcont psubdiffcont}
         fill  {metal1}
     }

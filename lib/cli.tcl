@@ -101,8 +101,7 @@ proc ::iffy::cli::cmd_drc {{name ""} args} {
 proc ::iffy::cli::cmd_lvs {{name ""} args} {
     need_cell $name
     if {[llength $args]} { usage_error "lvs takes one cell" }
-    set kind [::iffy::catalog::get $name kind]
-    if {$kind in {logic seq}} {
+    if {[::iffy::catalog::is_active $name]} {
         set r [::iffy::lvs::cell $name]
     } else {
         set r [::iffy::lvs::supply $name]
@@ -123,8 +122,8 @@ proc ::iffy::cli::cmd_char {{name ""} args} {
         set cells [::iffy::catalog::active]
     } else {
         need_cell $name
-        if {[::iffy::catalog::get $name kind] ni {logic seq}} {
-            usage_error "$name has no timing to characterize (cells with timing: [join [::iffy::catalog::active] {, }])"
+        if {![::iffy::catalog::is_active $name]} {
+            usage_error "$name has nothing to characterize (cells with transistors: [join [::iffy::catalog::active] {, }])"
         }
         set cells [list $name]
     }

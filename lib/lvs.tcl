@@ -88,7 +88,7 @@ proc ::iffy::lvs::supply {name} {
     switch -- $kind {
         tap  { set row [list $tap $logic] }
         fill { set row [list $tap $name $logic] }
-        default { error "$name is a logic cell: use its schematic" }
+        default { error "$name has devices: use its schematic" }
     }
     foreach c $row { ::iffy::catalog::require_built $c }
     set top supply_$name

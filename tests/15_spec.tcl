@@ -98,7 +98,7 @@ case spec_layers {
         foreach p {VPWR VGND} {
             assert {[regexp "PIN $p\n(.*?)END $p" $m -> body] && [string match "*LAYER [::iffy::spec::get rail_layer] ;*" $body]} "$c $p on met1"
         }
-        if {[::iffy::catalog::get $c kind] ni {logic seq}} continue
+        if {![::iffy::catalog::is_active $c]} continue
         foreach p [concat [::iffy::catalog::get $c inputs] [::iffy::catalog::get $c outputs]] {
             regexp "PIN $p\n(.*?)END $p" $m -> body
             set layers [lsort -unique [regexp -all -inline {LAYER (\S+) ;} $body]]

@@ -7,7 +7,7 @@ foreach c [::iffy::catalog::names] {
         assert {[::iffy::drc::clean $r]} "$c between taps: [::iffy::drc::line $r] [dict get $r full_rules]"
     }} $c]
     case lvs_$c [list apply {{c} {
-        set r [expr {[::iffy::catalog::get $c kind] in {logic seq} ? [::iffy::lvs::cell $c] : [::iffy::lvs::supply $c]}]
+        set r [expr {[::iffy::catalog::is_active $c] ? [::iffy::lvs::cell $c] : [::iffy::lvs::supply $c]}]
         assert {[dict get $r match]} "$c: [dict get $r verdict] (see [dict get $r report])"
     }} $c]
 }
