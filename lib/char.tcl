@@ -4,7 +4,8 @@
 # output 50%, transition 20-80%, internal energy = supply energy - 1/2 C V^2
 # of the load. The input edge is not a linear ramp but the shape of a real
 # gate's output edge (see "The input edge" below), scaled in time so that its
-# 20-80% time equals the table's slew.
+# 20-80% time equals the table's slew. A tie cell (no inputs, no arcs) has
+# its leakage taken in the same session, nothing else.
 namespace eval ::iffy::char {
     # The grid. Slews (ns, 20-80%) span a strong driver to the slowest slew a
     # pin accepts (the pin's max_transition); loads (pF) span a lone short
@@ -395,11 +396,14 @@ proc ::iffy::char::transient {cell pin out sens slew load vdd tag} {
 
 # Control lines for the cell's leakage in every input state (DC operating
 # point). Leakage currents are a few pA, near ngspice's default current
-# tolerance (1 pA), so the operating points run with a tighter abstol.
+# tolerance (1 pA), so the operating points run with a tighter abstol,
+# LEAK_ABSTOL (A). A cell with no inputs (a tie) has one state, named "".
+namespace eval ::iffy::char { variable leak_abstol 1e-16 }
 proc ::iffy::char::leakage_lines {cell vdd} {
+    variable leak_abstol
     set inputs [::iffy::catalog::get $cell inputs]
     set n [llength $inputs]
-    set s [list "option abstol=1e-16"]
+    set s [list "option abstol=$leak_abstol"]
     for {set k 0} {$k < (1 << $n)} {incr k} {
         set state {}
         set i 0
@@ -453,6 +457,20 @@ proc ::iffy::char::number {x what} {
     return $x
 }
 
+# A state's leakage (W) as the Liberty states it (nW). A supply current
+# under LEAK_RESOLUTION (A) is below what the operating point resolves and
+# is written as 0. That is where a tie sits, whose devices hold no voltage
+# across any channel or junction: ngspice returned its own round-off, whole
+# multiples of 6.9e-18 A of either sign up to 5.6e-17 A (tt, ss, ff), the
+# same at any abstol from 1e-12 to 1e-20. 1 fA is 18 times that, and 3900
+# times under the smallest leakage any other cell has (inv_2, 3.9 pA).
+namespace eval ::iffy::char { variable leak_resolution 1e-15 }
+proc ::iffy::char::leak_nw {p vdd} {
+    variable leak_resolution
+    if {abs($p) < $leak_resolution * $vdd} { return 0.0 }
+    return [expr {$p * 1e9}]
+}
+
 # Characterize CELLS at CORNER and TEMP; returns the data the Liberty writer
 # takes: {corner C temp T vdd V slews .. loads .. cells {NAME {...}}}
 proc ::iffy::char::run {cells corner temp} {
@@ -466,6 +484,11 @@ proc ::iffy::char::run {cells corner temp} {
     foreach c $cells {
         if {[::iffy::catalog::get $c kind] eq "seq"} {
             lappend sessions {*}[::iffy::char::seq::sessions $dir $c [dict get $nets $c] $driver [dict get $nets $driver] $models $vdd $temp]
+            continue
+        }
+        # a tie has no arc: its leakage alone
+        if {[::iffy::catalog::get $c kind] eq "tie"} {
+            lappend sessions [circuit $dir $c [dict get $nets $c] $models $vdd $temp] [leakage_lines $c $vdd]
             continue
         }
         set lines {}
@@ -506,15 +529,20 @@ proc ::iffy::char::run {cells corner temp} {
                 dict set raw $c $pin $out $i $j [lrange $r 6 end]
             }
             leak {
-                lassign $r - c state p
-                # W -> nW
-                dict set leak $c $state [expr {[number $p "leakage of $c in $state"] * 1e9}]
+                # (a cell without inputs echoes no state: its one state is "")
+                set c [lindex $r 1]; set state [join [lrange $r 2 end-1]]; set p [lindex $r end]
+                dict set leak $c $state [leak_nw [number $p "leakage of $c in $state"] $vdd]
             }
         }
     }
     foreach c $cells {
         if {[::iffy::catalog::get $c kind] eq "seq"} {
             dict set data cells $c [::iffy::char::seq::collect $c $results $vdd]
+            continue
+        }
+        if {[::iffy::catalog::get $c kind] eq "tie"} {
+            if {![dict exists $leak $c]} { error "no leakage of $c" }
+            dict set data cells $c [dict create leakage [dict get $leak $c]]
             continue
         }
         set cd [dict create pins {} inputs {} leakage {}]

@@ -73,7 +73,8 @@ proc ::iffy::liberty::when {state} {
 }
 
 # Write the library NAME from DATA (see ::iffy::char::run) to PATH. Every
-# tap and fill cell of the catalog goes in too: area and rails, no timing.
+# tap and fill cell of the catalog goes in too: area and rails, no timing;
+# a tie with its leakage and constant outputs (tie_cell).
 proc ::iffy::liberty::write {path name data} {
     set vdd [dict get $data vdd]; set temp [dict get $data temp]
     set slews [dict get $data slews]; set loads [dict get $data loads]
@@ -126,9 +127,13 @@ proc ::iffy::liberty::write {path name data} {
 
     foreach c [::iffy::catalog::names] {
         set kind [::iffy::catalog::get $c kind]
-        if {$kind in {logic seq} && ![dict exists $data cells $c]} continue
+        if {[::iffy::catalog::is_active $c] && ![dict exists $data cells $c]} continue
         if {$kind eq "seq"} {
             append s [seq_cell $c [dict get $data cells $c] $slews $loads $dt $et]
+            continue
+        }
+        if {$kind eq "tie"} {
+            append s [tie_cell $c [dict get $data cells $c] $slews $loads]
             continue
         }
         set full [::iffy::catalog::full $c]
@@ -191,6 +196,32 @@ proc ::iffy::liberty::write {path name data} {
     append s "\}\n"
     ::iffy::kit::write_file $path $s
     return $path
+}
+
+# A tie cell's group: area, its one leakage state (no `when`: it holds
+# always) and the mean, constant outputs (function "1" or "0", as the kit's
+# conb writes them) with the grid's limits, no timing.
+proc ::iffy::liberty::tie_cell {c cd slews loads} {
+    set full [::iffy::catalog::full $c]
+    set I "        "; set J "            "
+    set s "\n    cell ([q $full]) \{\n${I}area : [area $c];\n"
+    regsub {_[0-9]+$} $c {} foot
+    append s "${I}cell_footprint : [q ${::iffy::tpl::prefix}$foot];\n"
+    set leak [dict get $cd leakage]
+    if {[dict keys $leak] ne {{}}} { error "$c: a tie has one leakage state, not [dict keys $leak]" }
+    set p [dict get $leak {}]
+    append s "${I}leakage_power () \{\n${J}value : [num power $p];\n$I\}\n"
+    append s "${I}cell_leakage_power : [num power $p];\n"
+    append s [pg_pins $I 1]
+    dict for {out fn} [::iffy::catalog::get $c function] {
+        if {$fn ni {0 1}} { error "$c: output $out of a tie is 0 or 1, not '$fn'" }
+        append s "${I}pin ([q $out]) \{\n${J}direction : output;\n${J}function : [q $fn];\n"
+        append s "${J}related_power_pin : \"VPWR\";\n${J}related_ground_pin : \"VGND\";\n"
+        append s "${J}max_capacitance : [num cap [lindex $loads end]];\n"
+        append s "${J}max_transition : [num time [lindex $slews end]];\n$I\}\n"
+    }
+    append s "    \}\n"
+    return $s
 }
 
 # One flip-flop's cell group, from its data (::iffy::char::seq::collect):
@@ -589,7 +620,8 @@ proc ::iffy::liberty::segment {xs x} {
 #           absolute floor can compare; 1.6% of the smallest switching energy
 #           the grid holds (1/2 C V^2 of 0.5 fF at 1.6 V = 6.4e-4 pJ).
 # Capacitance and leakage have none: their smallest figures (1.9 fF, 7 pW)
-# are far from zero, so 1% alone applies.
+# are far from zero, so 1% alone applies. (A tie's leakage is 0: below the
+# operating point's resolution, ::iffy::char::leak_nw; it must stay 0.)
 # Everything else (indices, areas, names, functions, units) must be equal.
 namespace eval ::iffy::liberty {
     variable rel 0.01
@@ -673,7 +705,51 @@ proc ::iffy::liberty::within {kind committed new} {
 # {ok 0|1 problems {...} cells N}: ok only when both exit 0, neither prints a
 # line with Warning, Error or fail in it, and OpenSTA sees every cell of the
 # catalog. (OpenSTA exits 0 on warnings; ABC prints its parse failures as
-# plain lines ending "has failed".)
+# plain lines ending "has failed", and a library it will not map with as
+# "... cannot be used".) One ABC line speaks of the library's gate set, not
+# of the file: abc_gate_set_notice, which it prints exactly when the file
+# holds no two-input AND, NAND, OR or NOR cell (checked on copies with each
+# added). It is accepted while the file holds none of them (an inverter, a
+# buffer and a tie today) and is a problem once it holds one.
+namespace eval ::iffy::liberty {
+    variable abc_gate_set_notice {Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.}
+}
+
+# Does Liberty FILE hold a cell whose output is a two-input AND, NAND, OR or
+# NOR of its inputs (the gates ABC's genlib reader looks for)?
+proc ::iffy::liberty::has_two_input_gate {file} {
+    set gates {{0 0 0 1} {1 1 1 0} {0 1 1 1} {1 0 0 0}}
+    foreach c [children [read $file] cell] {
+        set ins {}; set fns {}
+        foreach p [children $c pin] {
+            switch -- [attr $p direction {}] {
+                input  { lappend ins [lindex $p 1 0] }
+                output { if {[attr $p function {}] ne {}} { lappend fns [attr $p function] } }
+            }
+        }
+        if {[llength $ins] != 2} continue
+        lassign $ins a b
+        foreach fn $fns {
+            set tt {}
+            foreach {va vb} {0 0 1 0 0 1 1 1} { lappend tt [::iffy::char::eval_fn $fn [list $a $va $b $vb]] }
+            if {$tt in $gates} { return 1 }
+        }
+    }
+    return 0
+}
+
+# The problems in yosys-abc's output TEXT for a file that holds (GATES 1)
+# or does not hold a two-input AND, NAND, OR or NOR cell
+proc ::iffy::liberty::abc_problems {text gates} {
+    variable abc_gate_set_notice
+    set out {}
+    foreach line [split $text \n] {
+        if {$line eq $abc_gate_set_notice && !$gates} continue
+        if {[regexp -nocase {warning|error|fail|cannot be used} $line]} { lappend out "yosys-abc: $line" }
+    }
+    return $out
+}
+
 proc ::iffy::liberty::tools_read {file dir} {
     file mkdir $dir
     set problems {}
@@ -694,9 +770,7 @@ proc ::iffy::liberty::tools_read {file dir} {
     set log [file join $dir abc.log]
     set rc [::iffy::kit::run $log yosys-abc -c "read_lib -v [list $file]"]
     if {$rc != 0} { lappend problems "yosys-abc exited $rc" }
-    foreach line [split [::iffy::kit::read_file $log] \n] {
-        if {[regexp -nocase {warning|error|fail} $line]} { lappend problems "yosys-abc: $line" }
-    }
+    lappend problems {*}[abc_problems [::iffy::kit::read_file $log] [has_two_input_gate $file]]
     set want [llength [::iffy::catalog::names]]
     if {$cells != $want} { lappend problems "sta sees $cells cells, the catalog has $want" }
     return [list ok [expr {[llength $problems] == 0}] problems $problems cells $cells]
