@@ -51,8 +51,10 @@ proc ::iffy::views::vexpr {fn} {
 # delays are LIB's cell_rise and cell_fall at the nominal grid point
 # (::iffy::char::nominal), read from the Liberty file itself. Sequential
 # cells: see seq_module (a catalog seq cell LIB does not hold yet is left
-# out, as the Liberty writer leaves out a cell not characterized). Tap and
-# fill cells: empty modules (they carry only the rails).
+# out, as the Liberty writer leaves out a cell not characterized). Tie
+# cells: each output assigned the constant its Liberty function gives (a
+# tie LIB does not hold is left out too). Tap and fill cells: empty modules
+# (they carry only the rails).
 proc ::iffy::views::verilog_text {lib} {
     set L [::iffy::liberty::read $lib]
     lassign $::iffy::char::nominal ni nj
@@ -71,6 +73,10 @@ proc ::iffy::views::verilog_text {lib} {
                 append body [seq_module $L $c]
                 set seq 1
             }
+            continue
+        }
+        if {$kind eq "tie"} {
+            if {[::iffy::liberty::has_cell $L $full]} { append body [tie_module $L $c] }
             continue
         }
         if {$kind ne "logic"} {
@@ -106,6 +112,25 @@ proc ::iffy::views::verilog_text {lib} {
     }
     append s "`timescale 1ns / 1ps\n$body"
     return $s
+}
+
+# A tie's model: every output the constant of its function in LIB (parsed)
+proc ::iffy::views::tie_module {L c} {
+    set full [::iffy::catalog::full $c]
+    set outs [::iffy::catalog::get $c outputs]
+    set b "\n`celldefine\nmodule $full ([join $outs {, }]);\n"
+    foreach o $outs { append b "    output $o;\n" }
+    foreach o $outs {
+        set fn [::iffy::liberty::attr [::iffy::liberty::child [::iffy::liberty::child $L cell $full] pin $o] function]
+        switch -- $fn {
+            1 { set v "1'b1" }
+            0 { set v "1'b0" }
+            default { error "$full $o: a tie's function is 1 or 0, not '$fn'" }
+        }
+        append b "    assign $o = $v;\n"
+    }
+    append b "endmodule\n`endcelldefine\n"
+    return $b
 }
 
 # A single pin, possibly negated ("CLK", "!RESET_B"), of an ff attribute:
@@ -298,6 +323,8 @@ proc ::iffy::views::write_verilog {lib out} {
 #                   that fraction of the delay the Liberty gives the arc that
 #                   switched (so a sample just before and one just after the
 #                   table's delay pin the model's delay, not only its level)
+#   constant C..    (optional) cells without inputs (ties) to run beside the
+#                   driven ones, sampled at the same times
 #   <pin names>     a header row naming the input columns
 #   <0/1 rows>      row 0 is the initial state (sampled at the last sample
 #                   only: the model's outputs start unknown)
@@ -310,13 +337,19 @@ proc ::iffy::views::write_verilog {lib out} {
 # constraint of its Liberty (seq_vector_problems), so both simulations see
 # the cell used as its Liberty allows, never a race.
 proc ::iffy::views::read_vectors {file} {
-    set v [dict create period {} sample {} pins {} rows {}]
+    set v [dict create period {} sample {} constant {} pins {} rows {}]
     foreach line [split [::iffy::kit::read_file $file] \n] {
         regsub {#.*} $line {} line
         set line [string trim $line]
         if {$line eq ""} continue
         switch -- [lindex $line 0] {
             period { dict set v period [lindex $line 1] }
+            constant {
+                foreach c [lrange $line 1 end] {
+                    if {[catch {::iffy::catalog::get $c inputs} ins] || [llength $ins]} { error "$file: constant '$c' is not a cell without inputs" }
+                }
+                dict set v constant [lrange $line 1 end]
+            }
             sample {
                 foreach x [lrange $line 1 end] {
                     if {![regexp {^([0-9]*\.?[0-9]+)(d?)$} $x]} { error "$file: sample '$x' is neither ns nor a fraction of a delay (Nd)" }
@@ -340,6 +373,10 @@ proc ::iffy::views::read_vectors {file} {
 proc ::iffy::views::vector_cells {vec} {
     set out {}
     foreach c [::iffy::catalog::active] {
+        if {![llength [::iffy::catalog::get $c inputs]]} {
+            if {$c in [dict get $vec constant]} { lappend out $c }
+            continue
+        }
         set ok 1
         foreach p [::iffy::catalog::get $c inputs] {
             if {[lsearch -exact [dict get $vec pins] $p] < 0} { set ok 0 }

@@ -8,8 +8,9 @@
 # regenerates to the committed file and agrees with ngspice on the extracted
 # netlists over one vector file at tt and ss, sampled just before and just
 # after each arc's delay, so models with wrong functions, or delays x2 or
-# x0.5, are caught. (Every Liberty entry is held against an independent
-# simulation by the bench, tests/65_bench.tcl.)
+# x0.5, are caught; the tie runs beside them and must hold its constants in
+# both. (Every Liberty entry is held against an independent simulation by
+# the bench, tests/65_bench.tcl.)
 
 namespace eval ::iffy::test::lib {
     variable fresh {}        ;# corner -> freshly characterized Liberty (build/)
@@ -180,6 +181,51 @@ case liberty_read_catches_bad_function {
     assert {[lsearch -glob [dict get $r problems] yosys-abc:*] >= 0} "yosys-abc names it: [dict get $r problems]"
 }
 
+case liberty_read_abc_gate_set_notice {
+    # yosys-abc's notice that the library holds no two-input AND, NAND, OR
+    # or NOR speaks of the gate set: it is accepted only while the file holds
+    # none, it stops once the file holds one, and where it is not accepted it
+    # is a problem; a library ABC will not map with is one too
+    set notice $::iffy::liberty::abc_gate_set_notice
+    assert {[::iffy::liberty::abc_problems $notice 0] eq {}} "the notice passes on a file without those gates"
+    assert {[llength [::iffy::liberty::abc_problems $notice 1]] == 1} "the notice fails on a file with one"
+    assert {[llength [::iffy::liberty::abc_problems "Library with only 2 cell classes cannot be used." 0]] == 1} "a library ABC will not use fails"
+    set tt [lindex $::iffy::tpl::ci_corners 0]
+    set committed [::iffy::views::liberty $tt]
+    assert {![::iffy::liberty::has_two_input_gate $committed]} "the committed library has no two-input AND/NAND/OR/NOR yet"
+    # a copy with inv_2 made a two-input gate of each kind: ABC's notice goes
+    set text [::iffy::kit::read_file $committed]
+    set a [string first {cell ("iffy__inv_2")} $text]
+    set b [string first "\n    cell (" $text [expr {$a + 1}]]
+    set blk [string range $text $a $b]
+    set pa [string first {pin ("A")} $blk]; set pe [string first {pin ("Y")} $blk]
+    set pinb [string map {{pin ("A")} {pin ("B")}} [string range $blk $pa [expr {$pe - 1}]]]
+    set dir [::iffy::kit::rundir liberty_read_gates]
+    foreach {name fn} {nand2 {!(A&B)} nor2 {!(A|B)} and2 {(A&B)} or2 {(A|B)}} {
+        set g [string map [list iffy__inv_2 iffy__${name}_t {"(!A)"} "\"($fn)\""] $blk]
+        set g [string replace $g $pe [expr {$pe - 1}] $pinb]
+        set f [file join $dir $name.lib]
+        ::iffy::kit::write_file $f [string replace $text $b $b "$g\n"]
+        assert {[::iffy::liberty::has_two_input_gate $f]} "$name: the copy holds a two-input gate"
+        set log [file join $dir $name.abc.log]
+        assert {[::iffy::kit::run $log yosys-abc -c "read_lib -v [list $f]"] == 0} "$name: yosys-abc reads it"
+        assert {[string first $notice [::iffy::kit::read_file $log]] < 0} "$name: ABC drops its notice: [::iffy::kit::read_file $log]"
+    }
+}
+
+case char_leak_resolution {
+    # a supply current under the operating point's resolution is written as
+    # 0, one at it is kept: on both sides of zero
+    set vdd 1.8
+    set res $::iffy::char::leak_resolution
+    foreach {i want} [list [expr {0.99 * $res}] 0 [expr {-0.99 * $res}] 0 [expr {1.01 * $res}] 1 [expr {-1.01 * $res}] 1] {
+        set p [expr {$i * $vdd}]
+        set nw [::iffy::char::leak_nw $p $vdd]
+        assert {$want ? abs($nw - $p * 1e9) < 1e-12 * abs($p * 1e9) : $nw == 0} "$i A at $vdd V: [expr {$want ? {kept} : {zero}}] ($nw nW)"
+    }
+    assert {$res < 3.9e-12 / 1000} "the resolution stays far under the smallest leakage of any other cell"
+}
+
 case liberty_read_catches_warning_only {
     # a table naming a template the file does not define: OpenSTA warns and
     # exits 0, yosys-abc says nothing; a warning alone must fail the read
@@ -261,7 +307,7 @@ foreach corner $::iffy::tpl::ci_corners {
         set vec [::iffy::test::lib::vectors]
         set spice [::iffy::test::lib::spice $corner]
         set icarus [::iffy::views::vectors_icarus [::iffy::test::lib::model $corner] $vec [::iffy::views::liberty $corner]]
-        assert {[lsort [dict keys $spice]] eq [lsort [::iffy::catalog::logic]]} "every logic cell driven: [dict keys $spice]"
+        assert {[lsort [dict keys $spice]] eq [lsort [concat [::iffy::catalog::logic] [::iffy::catalog::of_kind tie]]]} "every logic cell driven, every tie beside them: [dict keys $spice]"
         set bad [::iffy::test::lib::disagreements $icarus $spice]
         assert {[llength $bad] == 0} "$corner: [join [lrange $bad 0 4] {; }]"
         # settled samples swing to within 10% of a rail (a logic level, not a mid-rail stall)
@@ -285,6 +331,13 @@ foreach corner $::iffy::tpl::ci_corners {
         ::iffy::kit::write_file $f $t1
         assert {[llength [::iffy::test::lib::disagreements [::iffy::views::vectors_icarus $f $vec $lib verilog_wrong_inv] $spice]] > 0} \
             "a wrong function is caught"
+        # a tie whose constants are swapped: caught in its outputs, at every sample
+        set f [file join $dir tie_swapped.v]
+        assert {[regsub {assign HI = 1'b1;\n    assign LO = 1'b0;} $text "assign HI = 1'b0;\n    assign LO = 1'b1;" t3] == 1} "planted swapped tie constants"
+        ::iffy::kit::write_file $f $t3
+        set bad [::iffy::test::lib::disagreements [::iffy::views::vectors_icarus $f $vec $lib verilog_wrong_tie] $spice]
+        set n [llength [dict get $spice conb_1 HI]]
+        assert {[llength $bad] == 2 * $n && [lsearch -not -glob $bad {conb_1.*}] < 0} "swapped tie constants are caught at all $n samples of both outputs, nowhere else: [lrange $bad 0 2]"
         # every delay x2 and x0.5: the samples at 1.35 and 0.75 of the
         # table's delay see the model switch too late, or too early
         set samples [dict get [::iffy::views::read_vectors $vec] sample]
