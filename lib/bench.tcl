@@ -16,7 +16,8 @@
 #     multi-input cell sit at values that sensitize the arc, found by the
 #     bench's own evaluation of the catalog function;
 #   - for every input state of every logic cell, a static copy with its own
-#     supply: its leakage and its output level.
+#     supply: its leakage and its output level. A tie cell (no inputs, no
+#     arc) has its one state's static copy and nothing else.
 # Each switching copy sees one rising and one falling input edge. The slew
 # that actually arrives at the pin (20-80%) is measured in the deck, and each
 # Liberty figure is looked up at that slew and the known load from the
@@ -99,6 +100,11 @@ namespace eval ::iffy::bench {
     # planted Liberty copies reuse them).
     variable measured {}
     variable failure {}
+}
+
+# The cells the bench holds: every logic cell and every tie
+proc ::iffy::bench::cells {} {
+    return [concat [::iffy::catalog::logic] [::iffy::catalog::of_kind tie]]
 }
 
 # --- Liberty boolean functions: the bench's own evaluator -----------------------
@@ -400,7 +406,7 @@ proc ::iffy::bench::m {meas name what} {
 #   corner -> {vdd V seconds S points {..results..} statics {..}}
 proc ::iffy::bench::simulate {corners} {
     variable measured; variable driver; variable cells_per_deck
-    set cells [::iffy::catalog::logic]
+    set cells [cells]
     set xdir [::iffy::kit::rundir bench_extract]
     set nets {}
     foreach c [lsort -unique [concat $cells $driver]] {
@@ -683,7 +689,7 @@ proc ::iffy::bench::check {file corner} {
     set L [liberty_figures $file]
     set sim [measured $corner]
     set rows {}
-    foreach c [::iffy::catalog::logic] {
+    foreach c [cells] {
         set full [::iffy::catalog::full $c]
         if {![dict exists $L cells $full]} {
             lappend rows [dict create cell $c entry cell what "in the file" sim present lib missing kind function ok 0 slew {} load {}]

@@ -4,9 +4,11 @@
 # committed tt and ss Liberty files must pass it, and copies of them with
 # planted faults must fail it, each in the entry it was planted in:
 # every figure x2 and x0.5, rise/fall swaps, timing sense swapped, a wrong
-# function, a minimum written for a maximum. The verdict function is held to
-# its tolerances around real bench results, and the delay tolerance to the
-# mission's figure.
+# function, a minimum written for a maximum. The tie's leakage and
+# constants are checked the same way (its leakage is 0 to the solver, so it
+# is planted just past and just inside the leakage floor). The verdict
+# function is held to its tolerances around real bench results, and the
+# delay tolerance to the mission's figure.
 
 namespace eval ::iffy::test::bench {
     # every entry type the bench checks, per logic cell
@@ -15,6 +17,8 @@ namespace eval ::iffy::test::bench {
                       timing_sense function}
     variable tables {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
     variable attrs {rise_capacitance fall_capacitance capacitance cell_leakage_power}
+    # every entry type the bench checks, per tie
+    variable tie_entries {leakage_power cell_leakage_power function}
     variable checked {}   ;# corner -> rows of the committed file
 }
 
@@ -107,11 +111,12 @@ case bench_deck_text {
     # an ammeter and a supply per DUT, .meas statements and no control block
     set dir [::iffy::kit::rundir bench_deck_text]
     set nets {}
-    foreach c [lsort -unique [concat [::iffy::catalog::logic] $::iffy::bench::driver]] {
+    foreach c [lsort -unique [concat [::iffy::bench::cells] $::iffy::bench::driver]] {
         dict set nets $c [::iffy::lvs::canonical [::iffy::lvs::extract $dir [list load [::iffy::catalog::full $c]] [::iffy::catalog::full $c]]]
     }
+    assert {[lsort [::iffy::bench::cells]] eq [lsort [concat [::iffy::catalog::logic] [::iffy::catalog::of_kind tie]]]} "the bench holds every logic cell and every tie"
     foreach corner $::iffy::tpl::ci_corners {
-        set d [::iffy::bench::deck $dir deck_$corner [::iffy::catalog::logic] $corner $nets]
+        set d [::iffy::bench::deck $dir deck_$corner [::iffy::bench::cells] $corner $nets]
         set text [::iffy::kit::read_file [dict get $d deck]]
         set lib ".lib [::iffy::kit::path $::iffy::tpl::model_file] [::iffy::tpl::corner $corner section]"
         assert {[string first "\n$lib\n" $text] >= 0} "$corner deck loads the models by '$lib'"
@@ -156,6 +161,13 @@ foreach corner $::iffy::tpl::ci_corners {
             set n [llength [::iffy::bench::states $c]]
             assert {[llength [lsearch -all -exact $mine leakage_power]] == $n} "$c: leakage of all $n states"
             assert {[llength [lsearch -all -exact $mine function]] == $n * [llength [::iffy::catalog::get $c outputs]]} "$c: function in all $n states"
+        }
+        # and of every tie: its one state's leakage, the mean, every output's level
+        foreach c [::iffy::catalog::of_kind tie] {
+            set mine [lmap r $rows {expr {[dict get $r cell] eq $c ? [dict get $r entry] : [continue]}}]
+            foreach e $::iffy::test::bench::tie_entries { assert {$e in $mine} "$corner $c: $e checked" }
+            assert {[llength [lsearch -all -exact $mine leakage_power]] == 1} "$c: its one state's leakage"
+            assert {[llength [lsearch -all -exact $mine function]] == [llength [::iffy::catalog::get $c outputs]]} "$c: every output's level"
         }
         # the points: several per arc, both edges, spread over the grid
         set L [::iffy::bench::liberty_figures [::iffy::views::liberty $corner]]
@@ -384,6 +396,35 @@ foreach entry [concat $::iffy::test::bench::tables $::iffy::test::bench::attrs l
             set lam [list b [string map [list @E $entry @F $f] $body]]
             ::iffy::test::bench::caught ${how}_$entry [list $entry] $lam
         }} $entry $f $how]
+    }
+}
+
+# The tie: its leakage (0 in the file, the solver's round-off in the bench)
+# planted just past the leakage floor on either side fails, only in the
+# tie's leakage entries, and just inside it passes; its two constants
+# swapped fail, only in its function rows.
+case bench_fault_tie {
+    set floor [dict get $::iffy::bench::tolerance leakage abs]
+    foreach corner $::iffy::tpl::ci_corners {
+        foreach c [::iffy::catalog::of_kind tie] {
+            set sim [lindex [lmap r [::iffy::test::bench::rows $corner] {expr {[dict get $r cell] eq $c && [dict get $r entry] eq "cell_leakage_power" ? [dict get $r sim] : [continue]}}] 0]
+            foreach {f want} {1.05 0 -1.05 0 0.95 1 -0.95 1} {
+                set v [format %.8f [expr {$sim + $f * $floor}]]
+                set lam [list b [string map [list @V $v] {regsub -all {(value|cell_leakage_power) : -?[0-9.]+;} $b {\1 : @V;}}]]
+                lassign [::iffy::test::bench::failing [::iffy::test::bench::plant bench_fault_tie_leak $corner $c $lam] $corner] rows bad
+                if {$want} {
+                    assert {![llength $bad]} "$corner $c leakage $v nW (sim $sim, [format %+.2f $f] x the floor) passes: [lmap r $bad {::iffy::bench::format_row $corner $r}]"
+                } else {
+                    assert {[llength $bad] == 2} "$corner $c leakage $v nW ([format %+.2f $f] x the floor) fails in both entries: [llength $bad]"
+                    foreach r $bad { assert {[dict get $r cell] eq $c && [dict get $r entry] in {leakage_power cell_leakage_power}} "only $c's leakage fails: [::iffy::bench::format_row $corner $r]" }
+                }
+            }
+            set lam {b {string map {{function : "1"} {function : "0"} {function : "0"} {function : "1"}} $b}}
+            lassign [::iffy::test::bench::failing [::iffy::test::bench::plant bench_fault_tie_function $corner $c $lam] $corner] rows bad
+            assert {[llength $bad] == [llength [::iffy::catalog::get $c outputs]]} "$corner $c: the swapped constants fail at every output ([llength $bad])"
+            foreach r $bad { assert {[dict get $r cell] eq $c && [dict get $r entry] eq "function"} "only $c's function fails: [::iffy::bench::format_row $corner $r]" }
+            puts [format "    %s %s: leakage +/-1.05 x the %.1g nW floor fails, +/-0.95 x passes (sim %.3g nW); constants swapped caught" $corner $c $floor $sim]
+        }
     }
 }
 
