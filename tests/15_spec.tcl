@@ -173,6 +173,14 @@ case spec_flop_characterization {
     }
 }
 
+case spec_tie {
+    # the tie test's limit and conditions (lib/tie.tcl)
+    assert {abs($::iffy::tie::level - [::iffy::spec::get tie_level_pct] / 100.0) < 1e-12} "tie level: $::iffy::tie::level is [::iffy::spec::get tie_level_pct]% of VDD"
+    assert {abs($::iffy::tie::load - [::iffy::spec::get tie_load_ua] * 1e-6) < 1e-15} "tie load: $::iffy::tie::load A is [::iffy::spec::get tie_load_ua] uA"
+    assert {[::iffy::test::spec::same $::iffy::tie::ramps [::iffy::spec::get tie_ramps_ns]]} "tie ramps: $::iffy::tie::ramps ns"
+    assert {abs($::iffy::tie::settle - [::iffy::spec::get tie_settle_ns]) < 1e-12} "tie settle: $::iffy::tie::settle ns"
+}
+
 case spec_bench_tolerances {
     # the bench's verdicts (lib/bench.tcl): delays at the mission's re-simulation
     # figure, every other kind at its spec row; every kind pinned, none unlisted

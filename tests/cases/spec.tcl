@@ -64,7 +64,7 @@ namespace eval ::iffy::spec {
         liberty_regen_energy_floor_pj {value 1e-5 source issue issue 5
             why "internal energies cross zero (fall_power), where 1% means nothing; 1e-5 pJ is 1.6% of the smallest switching energy on the grid (1/2 C V^2 of 0.5 fF at 1.6 V)"}
         liberty_regen_floors_other {value {} source issue issue 5
-            why "capacitance and leakage have no floor: their smallest figures (1.9 fF, 7 pW) are far from zero, so 1% alone applies"}
+            why "capacitance and leakage have no floor: their smallest figures (1.9 fF, 7 pW) are far from zero, so 1% alone applies; a tie's leakage, under the operating point's resolution, is written as 0 and must stay 0"}
         max_transition {value {last slew index} source issue issue 5
             why "default_max_transition and every pin's max_transition are the slew grid's end: no table is read past its grid"}
         max_capacitance {value {last load index} source issue issue 5
@@ -78,7 +78,7 @@ namespace eval ::iffy::spec {
         bench_capacitance {value {1 % 0 pF} source issue issue 5
             why "worst measured 0.19%; under half the smallest rise/fall gap (2.3%), so a swap is caught; no floor: a pin's capacitance is never near zero"}
         bench_leakage {value {1 % 0.1 pW} source issue issue 5
-            why "DC states of the same netlist and models agree within 0.002%; the floor is 1.4% of the smallest state (3.9 pA, a few times ngspice's 1 pA current tolerance)"}
+            why "DC states of the same netlist and models agree within 0.002%; the floor is 1.4% of the smallest state (3.9 pA, a few times ngspice's 1 pA current tolerance); a tie's state, 0 in the file and round-off in the bench, is held to the floor alone"}
         constraint_degrade_pct {value 10 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
             pattern {violation_delay_degrade_pct : 10\.0+;}
             why "the one criterion for every flip-flop constraint and pulse width: clock-to-Q may push out 10% past its value at a generous offset (the kit's own)"}
@@ -91,6 +91,14 @@ namespace eval ::iffy::spec {
             why "dfrtp_1 at most 0.95 x the kit's hs dfrtp_1 (23 sites): a target, kept in UNMET.md while missed"}
         flop_clk_q_ratio {value 0.85 source issue issue 6
             why "CLK->Q rise and fall at most 0.85 x sky130_fd_sc_hd__dfrtp_1 on the same bench at tt and ss: a target, reported in reports/flops.md and kept in UNMET.md while missed"}
+        tie_level_pct {value 1 source issue issue 7
+            why "how far a tie output may sit from its rail, as a share of VDD, at the end of every supply ramp and while carrying tie_load_ua: a gate it drives 1% off its rail (18 mV tt, 16 mV ss) leaks at most 10^(18/90) = 1.6 times what it leaks at the rail (about 90 mV per decade below threshold at 27 C, more at 125 C); conb_1's worst is 0.26% (ss, 1 uA)"}
+        tie_load_ua {value 1 source issue issue 7
+            why "the DC current each tie output carries in its level test (HI sourcing it, LO sinking it): the gates a tie drives draw none, so it stands for a leak on the tied net; 57 times the largest supply current any cell of the library draws in any state (dfrtp_1 at ss 125 C: 28 nW at 1.6 V, 17.5 nA)"}
+        tie_ramps_ns {value {0.01 1 1000} source issue issue 7
+            why "the supply ramps from 0 V a tie must wake up through, every node starting at 0 V: abrupt (10 ps, the most charge coupled into its gates), a fast rail (1 ns) and a slow one (1 us, where leakage decides), each with the load grid's first and last capacitance (its max_capacitance) on every output"}
+        tie_settle_ns {value 10 source issue issue 7
+            why "a tie's levels are read 10 ns after its supply ramp ends: conb_1's HI, charging 0.12 pF after the abrupt ramp at ss, is 0.16% of VDD from its rail by then"}
         derates {value {} source issue issue 5
             why "no timing derate today; one that appears needs its row here"}
     }
