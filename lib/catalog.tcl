@@ -44,6 +44,15 @@ proc ::iffy::catalog::is_active {name} {
     return [expr {[get $name kind] in $active_kinds}]
 }
 
+# The first tie output whose function is VALUE (1 or 0), as the flow names
+# a tie: "<full cell name> <pin>"
+proc ::iffy::catalog::tie_port {value} {
+    foreach c [of_kind tie] {
+        dict for {o fn} [get $c function] { if {$fn eq $value} { return "[full $c] $o" } }
+    }
+    error "the catalog has no tie output of $value"
+}
+
 proc ::iffy::catalog::of_kind {kind} {
     variable cells
     set out {}

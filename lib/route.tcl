@@ -107,6 +107,8 @@ proc ::iffy::route::platform {dir} {
     foreach c [::iffy::catalog::of_kind fill] { lappend fills [::iffy::catalog::full $c] }
     append mk "IFFY_FILL = $fills\n"
     append mk "IFFY_BUF = [::iffy::catalog::full $buf] [dict get $bd inputs] [dict get $bd outputs]\n"
+    append mk "IFFY_TIEHI = [::iffy::catalog::tie_port 1]\n"
+    append mk "IFFY_TIELO = [::iffy::catalog::tie_port 0]\n"
     append mk "IFFY_LEF = [lef]\n"
     # the flow places and routes with the first CI corner's Liberty
     append mk "IFFY_LIB = [liberty [timing_corner]]\n"

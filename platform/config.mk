@@ -21,7 +21,11 @@ export FILL_CELLS    = $(IFFY_FILL)
 export MIN_BUF_CELL_AND_PORTS = $(IFFY_BUF)
 export ABC_DRIVER_CELL = $(firstword $(IFFY_BUF))
 export DONT_USE_CELLS +=
-# the library has no tie cell
+# constants: the tie's HI and LO (synthesis maps 1 and 0 onto them)
+export TIEHI_CELL_AND_PORT = $(IFFY_TIEHI)
+export TIELO_CELL_AND_PORT = $(IFFY_TIELO)
+# the floorplan's repair_tie_fanout stays off: the structures come as
+# structural netlists (SYNTH_NETLIST_FILES), each tie placed as written
 export SKIP_REPAIR_TIE_FANOUT = 1
 
 export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl

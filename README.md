@@ -4,12 +4,13 @@
 # iffy-taps
 
 An open standard-cell library for sky130A on a 3.33 um row, drawn in Tcl on Magic 8.3, with
-test structures that prove it holds its wells (taps). Five cells go through every sign-off step
-today: `inv_2`, `buf_2`, `tapvpwrvgnd_1`, `fill_1` and the first flip-flop, `dfrtp_1` (rising
-edge, active-low asynchronous reset, 19 sites). Every view names them `iffy__<cell>`; the
+test structures that prove it holds its wells (taps). Six cells go through every sign-off step
+today: `inv_2`, `buf_2`, the tie `conb_1` (HI = 1, LO = 0, three sites), `tapvpwrvgnd_1`,
+`fill_1` and the first flip-flop, `dfrtp_1` (rising edge, active-low asynchronous reset, 19
+sites). Every view names them `iffy__<cell>`; the
 command line takes the short name. No release is cut while `UNMET.md` holds a row: it lists what
 the mission asks that is not met yet (today: two of the five first-release cells, the three
-shuttle structures as the mission wants them, 15 of the full core's 17 cells, the corners beyond
+shuttle structures as the mission wants them, 14 of the full core's 17 cells, the corners beyond
 tt, ss and ff).
 
 Needs the sky130A kit in `$PDK_ROOT` (`PDK`, if set, must be `sky130A`) and the machine's EDA
@@ -26,6 +27,7 @@ folder, and the flow's Python scripts run on the same one. `.ci/run` installs al
     tclsh iffy.tcl drc inv_2                    # 'fast N  full M': Magic DRC, both rule sets, cell between taps
     tclsh iffy.tcl lvs inv_2                    # Magic extraction with parasitics vs cells/inv_2.spice (Netgen)
     tclsh iffy.tcl lvs tapvpwrvgnd_1            # taps and fill: the supplies of a row they hold
+    tclsh iffy.tcl char conb_1 -corner tt       # a tie: its leakage and constant outputs, no arc
     tclsh iffy.tcl char inv_2 -corner tt -temp 27     # Liberty of one corner into build/lib/
     tclsh iffy.tcl char inv_2 -corner ss -temp 125
     tclsh iffy.tcl char dfrtp_1 -corner ss -temp 125  # a flip-flop: arcs, constraints, pulse widths
@@ -56,6 +58,7 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | `lib/drc.tcl`, `lib/lvs.tcl` | Magic DRC in both styles; extraction with coupling caps and Netgen (its setup written per run: the kit's, `ignore class c`, the template's W/L tolerance) |
 | `lib/kit.tcl`, `lib/kit_stamp.tcl` | the kit and the tools, run folders, the parallel runner; the kit stamp `make cells` rebuilds against |
 | `lib/char.tcl`, `lib/char_seq.tcl`, `lib/liberty.tcl`, `lib/views.tcl` | characterization (one ngspice session per corner; `char_seq.tcl` the flip-flops' part of it, with the one constraint criterion), Liberty writer/reader, Verilog from Liberty, vector checks |
+| `lib/tie.tcl` | the tie cells' DC and supply-ramp test on their own deck, with its one level verdict |
 | `lib/bench.tcl` | the bench: every Liberty entry type against ngspice, independent of characterization; its tolerances (`::iffy::bench::tolerance`) |
 | `lib/bench_seq.tcl` | the flip-flop bench: arcs, constraints, pulse widths, energies, pin capacitance and leakage of a flop on its own deck |
 | `lib/flops_report.tcl` | `reports/flops.md`: dfrtp_1 beside the kit's hd and hs dfrtp_1 on the flip-flop bench |
@@ -103,11 +106,29 @@ one per job, so parallel jobs never share one).
   its delay is measured. (With linear ramps and whole-swing pin charge the ring prediction missed
   ngspice by 5.4% at ss; with both it agrees within 0.3%.) CI re-characterizes tt and ss and holds
   every committed figure within 1% (or 0.5 ps for times, 1e-5 pJ for energies, which cross zero);
-  OpenSTA and yosys-abc must read each file with no warning or error; the Verilog model's specify
+  OpenSTA and yosys-abc must read each file with no warning or error (one ABC line speaks of the
+  library's gate set, not the file: that it holds no two-input AND, NAND, OR or NOR, accepted
+  exactly while the file holds none, a problem once it holds one); the Verilog model's specify
   delays come from the tt Liberty (at ss, a model generated from the ss Liberty) and one vector file
   drives both Icarus on the model and ngspice on the extracted netlists at tt and ss, each output
   sampled at 0.75 and 1.35 times its arc's table delay and when settled, so a model whose delays are
   off by a factor outside that window disagrees.
+- **The tie** (`conb_1`, `lib/tie.tcl`, `tests/62_tie.tcl`). Each output is driven through a
+  diode-connected device's node (N1 holds n1 at VGND and gates P2, which pulls HI to VPWR; P1
+  holds p1 at VPWR and gates N2, which pulls LO to VGND), so no output feeds a gate and the cell
+  has one DC state whatever loads it: a cross-coupled pair, one site narrower, woke up with HI
+  low when an 18 nA leak to VGND sat on HI through a 1 us supply ramp. Its Liberty cell has its
+  area, one leakage state (no `when`) and the mean, outputs with function "1" / "0" and the
+  grid's max_capacitance and max_transition, no timing; its Verilog model assigns the Liberty's
+  constants and runs beside the logic cells on the vectors. Its leakage is 0: no device holds a
+  voltage across a channel or junction, and the operating point returns its own round-off
+  (multiples of 6.9e-18 A, up to 5.6e-17), so a supply current under 1 fA
+  (`::iffy::char::leak_resolution`) is written as 0; the bench holds it to its own deck's
+  simulation. In place of the logic comparison (the mission's "stated DC or transient test"), on
+  its extraction with parasitics at tt and ss: the supply ramps from 0 V (every node at 0 V) over
+  10 ps, 1 ns and 1 us with the load grid's first and last capacitance on both outputs, and 10 ns
+  after each ramp every output must sit within 1% of VDD of its rail; at the operating point, HI
+  sourcing and LO sinking 1 uA each, likewise. Each figure is a spec row (issue 7) with its reason.
 - **Flip-flop characterization** (`lib/char_seq.tcl`), in the same session per corner. Every
   input edge has the shape our inv_2 makes at that slew: the session first takes the edge of the
   logic cells' chain stage under a load fitted to each slew of the grid (constraints see an
@@ -186,7 +207,8 @@ one per job, so parallel jobs never share one).
   measured there, a known capacitor as load, a supply and a 0 V ammeter per DUT. Per arc 9 grid
   points off the table's indices (3 drives x 3 loads) and 4 at the pin-capacitance condition
   (0.15 ns, 0.008 pF), both edges; every figure read from the committed file at the measured slew
-  and load by the bench's own bilinear interpolation. Checked: cell_rise/fall,
+  and load by the bench's own bilinear interpolation (a tie has no arc: its one static state
+  alone). Checked: cell_rise/fall,
   rise/fall_transition, rise/fall_power, rise/fall and mean pin capacitance, leakage per state and
   its mean, timing_sense, and the function in every input state (the bench's own evaluator). One
   verdict, `::iffy::bench::ok sim lib kind`, with one tolerance per kind and its reason; delays
@@ -229,7 +251,8 @@ one per job, so parallel jobs never share one).
   the report finds that target missed.
 - **Planted faults**, each on a copy: a li1 spacing cut in inv_2 (DRC), inv_2's only input contact
   removed (LVS), buf_2's inner node cut (LVS), dfrtp_1's D and RESET_B swapped (LVS, and the
-  vectors against the model), the clear dropped from the Liberty's ff group (the vectors), a LEF
+  vectors against the model), conb_1's HI and LO labels swapped (LVS, and the tie's DC and
+  ramp test at tt and ss), the clear dropped from the Liberty's ff group (the vectors), a LEF
   pin moved off its shape (LEF check), a
   Liberty delay halved (the bench), an uncontacted tap (full DRC: nwell.4 and LU.3), the taps
   taken out of the routed ring (fast DRC stays 0, full reports nwell.4 and LU.2/LU.3, the
@@ -254,8 +277,9 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | LEF | pins on their shapes, the regenerated LEF | every signal pin moved 5 nm right, left, up, down |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
 | tap pitch in Magic | LU.2/LU.3 | one site past the pitch fires LU.2/LU.3 / the row at the pitch is clean |
-| Verilog vs ngspice | samples at 0.75 and 1.35 x the table delay | delays x2 and x0.5, an inverted function / the model as generated, tt and ss |
-| Liberty read | no warning, no error (OpenSTA, yosys-abc) | a file that only warns; a broken function |
+| Verilog vs ngspice | samples at 0.75 and 1.35 x the table delay | delays x2 and x0.5, an inverted function, the tie's constants swapped / the model as generated, tt and ss |
+| the tie's levels | 1% of VDD from its rail, after supply ramps of 10 ps, 1 ns, 1 us (10 ns settle) and carrying 1 uA (issue 7) | 1.01 x the limit above and below each rail / 0.99 x, tt and ss; HI and LO swapped on a layout copy fail every ramp and DC point; the tie's leakage +-1.05 x the bench's floor / +-0.95 x |
+| Liberty read | no warning, no error (OpenSTA, yosys-abc) | a file that only warns; a broken function; ABC's gate-set notice on a file with a two-input gate, and a library ABC will not use |
 | no kit | nokit, a code per command | every command with PDK_ROOT unset, pointing nowhere, PDK=nokit; `make cells` without the kit draws nothing; a cell built in Magic's "minimum" tech or with no transistor fails drc, lvs and lef |
 
 ## CI
