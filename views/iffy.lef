@@ -145,6 +145,76 @@ MACRO iffy__buf_2
   END
 END iffy__buf_2
 
+MACRO iffy__conb_1
+  CLASS CORE ;
+  FOREIGN iffy__conb_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.440 BY 3.330 ;
+  SYMMETRY X Y ;
+  SITE iffy_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.085 0.805 0.665 ;
+        RECT 0.000 -0.085 1.440 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.440 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 1.440 3.415 ;
+        RECT 0.635 2.030 0.805 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.090 1.440 3.570 ;
+    END
+  END VPWR
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.700 1.630 3.330 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.440 1.360 ;
+    END
+  END VNB
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.296800 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.150 1.345 0.375 3.040 ;
+    END
+  END HI
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.111300 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 0.335 1.290 1.200 ;
+    END
+  END LO
+  OBS
+      LAYER li1 ;
+        RECT 1.065 1.370 1.235 3.040 ;
+        RECT 0.205 0.335 0.375 1.175 ;
+  END
+END iffy__conb_1
+
 MACRO iffy__dfrtp_1
   CLASS CORE ;
   FOREIGN iffy__dfrtp_1 ;

@@ -30,6 +30,15 @@ endmodule
 `endcelldefine
 
 `celldefine
+module iffy__conb_1 (HI, LO);
+    output HI;
+    output LO;
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
 module iffy__dfrtp_1 (D, CLK, RESET_B, Q);
     input D;
     input CLK;
