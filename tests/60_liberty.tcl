@@ -202,8 +202,10 @@ case liberty_read_abc_gate_set_notice {
     set pinb [string map {{pin ("A")} {pin ("B")}} [string range $blk $pa [expr {$pe - 1}]]]
     set dir [::iffy::kit::rundir liberty_read_gates]
     foreach {name fn} {nand2 {!(A&B)} nor2 {!(A|B)} and2 {(A&B)} or2 {(A|B)}} {
+        # inv_2's block renamed, its function replaced and a pin B (A's twin) put before Y
         set g [string map [list iffy__inv_2 iffy__${name}_t {"(!A)"} "\"($fn)\""] $blk]
-        set g [string replace $g $pe [expr {$pe - 1}] $pinb]
+        set py [string first {pin ("Y")} $g]
+        set g "[string range $g 0 [expr {$py - 1}]]$pinb[string range $g $py end]"
         set f [file join $dir $name.lib]
         ::iffy::kit::write_file $f [string replace $text $b $b "$g\n"]
         assert {[::iffy::liberty::has_two_input_gate $f]} "$name: the copy holds a two-input gate"
