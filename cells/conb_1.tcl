@@ -3,8 +3,9 @@
 #   N1 (S VGND, G = D = n1) holds n1 at VGND; P2 (S VPWR, G n1, D HI) drives HI;
 #   P1 (S VPWR, G = D = p1) holds p1 at VPWR; N2 (S VGND, G p1, D LO) drives LO.
 # No output feeds back to a gate, so the cell has one DC state whatever loads
-# its outputs (a cross-coupled pair, one site narrower, latched HI low when
-# an 18 nA leak to VGND on HI met a 1 us supply ramp). The nfets are W 0.42,
+# its outputs (a cross-coupled pair, one site narrower, woke up with HI low
+# and LO high through a 1 us supply ramp with 100 Mohm from each output to
+# the other rail, 18 nA at tt). The nfets are W 0.42,
 # the narrowest the model set bins at L 0.15; the pfets W 1.12, as inv_2's:
 # at 0.42 HI took 30 ns to charge 0.12 pF after an abrupt supply at ss, at
 # 1.12 under 10 ns, in the same three sites. L 0.15 throughout.

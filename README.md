@@ -117,7 +117,8 @@ one per job, so parallel jobs never share one).
   diode-connected device's node (N1 holds n1 at VGND and gates P2, which pulls HI to VPWR; P1
   holds p1 at VPWR and gates N2, which pulls LO to VGND), so no output feeds a gate and the cell
   has one DC state whatever loads it: a cross-coupled pair, one site narrower, woke up with HI
-  low when an 18 nA leak to VGND sat on HI through a 1 us supply ramp. Its Liberty cell has its
+  low and LO high through a 1 us supply ramp with 100 Mohm from each output to the other rail
+  (18 nA at tt). Its Liberty cell has its
   area, one leakage state (no `when`) and the mean, outputs with function "1" / "0" and the
   grid's max_capacitance and max_transition, no timing; its Verilog model assigns the Liberty's
   constants and runs beside the logic cells on the vectors. Its leakage is 0: no device holds a
