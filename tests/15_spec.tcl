@@ -98,7 +98,7 @@ case spec_layers {
         foreach p {VPWR VGND} {
             assert {[regexp "PIN $p\n(.*?)END $p" $m -> body] && [string match "*LAYER [::iffy::spec::get rail_layer] ;*" $body]} "$c $p on met1"
         }
-        if {[::iffy::catalog::get $c kind] ni {logic seq}} continue
+        if {![::iffy::catalog::is_active $c]} continue
         foreach p [concat [::iffy::catalog::get $c inputs] [::iffy::catalog::get $c outputs]] {
             regexp "PIN $p\n(.*?)END $p" $m -> body
             set layers [lsort -unique [regexp -all -inline {LAYER (\S+) ;} $body]]
@@ -171,6 +171,14 @@ case spec_flop_characterization {
         }
         assert {$n >= 9} "$corner: the flop's constraint tables are there ($n)"
     }
+}
+
+case spec_tie {
+    # the tie test's limit and conditions (lib/tie.tcl)
+    assert {abs($::iffy::tie::level - [::iffy::spec::get tie_level_pct] / 100.0) < 1e-12} "tie level: $::iffy::tie::level is [::iffy::spec::get tie_level_pct]% of VDD"
+    assert {abs($::iffy::tie::load - [::iffy::spec::get tie_load_ua] * 1e-6) < 1e-15} "tie load: $::iffy::tie::load A is [::iffy::spec::get tie_load_ua] uA"
+    assert {[::iffy::test::spec::same $::iffy::tie::ramps [::iffy::spec::get tie_ramps_ns]]} "tie ramps: $::iffy::tie::ramps ns"
+    assert {abs($::iffy::tie::settle - [::iffy::spec::get tie_settle_ns]) < 1e-12} "tie settle: $::iffy::tie::settle ns"
 }
 
 case spec_bench_tolerances {
