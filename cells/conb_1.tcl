@@ -31,19 +31,23 @@ foreach cx {205 635 1065} {
 li 635 0 805 [expr {$nhi + 80}]
 li 635 [expr {$plo - 80}] 805 3330
 
-# The diodes: n1's gate contacted low in the band between the rows, under
-# N1's drain column; p1's higher, under P1's drain column, its pad still
+# The diodes: n1's gate contacted low in the band between the rows, beside
+# N1's drain column; p1's higher, beside P1's drain column, its pad still
 # below the implant edge (a poly contact across it fires licon.9 and
-# psdm.5a). Each pad holds its cut 80 nm inside the poly above and below,
-# 50 nm beyond it outside.
+# psdm.5a). Each pad holds its cut 80 nm inside the poly above and below.
+# Each cut stands 265 nm inside the cell's edge, so its NPC (the cut grown
+# by 100 nm) keeps 165 nm from the edge: with inv_2's and buf_2's input
+# contacts (their NPC 105 nm from the edge) beside it, npc.2's 0.27 um
+# holds (the GDS the flow merges places cells as they are; Magic's own
+# assemblies bridge NPC across cells and hide this).
 set n1_pc_y 925
 set p1_pc_y 1450
 paint poly 155 [expr {$n1_pc_y - 80}] 580 [expr {$n1_pc_y + 250}]
-cut pc 205 $n1_pc_y
-li 205 [expr {$nlo - 80}] 375 [expr {$n1_pc_y + 250}]
+cut pc 265 $n1_pc_y
+li 205 [expr {$nlo - 80}] 435 [expr {$n1_pc_y + 250}]
 paint poly 860 [expr {$p1_pc_y - 80}] 1285 [expr {$p1_pc_y + 250}]
-cut pc 1065 $p1_pc_y
-li 1065 [expr {$p1_pc_y - 80}] 1235 [expr {$phi + 80}]
+cut pc 1005 $p1_pc_y
+li 1005 [expr {$p1_pc_y - 80}] 1235 [expr {$phi + 80}]
 
 # The outputs, each 170 nm (li.3) clear of the diode strap in its column:
 # HI from P2's drain down, LO from N2's drain up. Each reaches past its cuts

@@ -49,12 +49,10 @@ proc ::iffy::chain::cell_problem {cell} {
     return "$cell is not a rising-edge flip-flop with an active-low reset and a true output; a chain needs one (e.g. [join $ok {, }])"
 }
 
-# The catalog's tie cell and its constant-high output: {CELL PIN}
+# The catalog's tie cell (short name) and its constant-high output: {CELL PIN}
 proc ::iffy::chain::tie_high {} {
-    foreach c [::iffy::catalog::of_kind tie] {
-        dict for {out f} [::iffy::catalog::get $c function] { if {$f eq "1"} { return [list $c $out] } }
-    }
-    error "the catalog has no tie cell with a constant-high output"
+    lassign [::iffy::catalog::tie_port 1] full pin
+    return [list [string range $full [string length $::iffy::tpl::prefix] end] $pin]
 }
 
 # one tie per stage, beside its D, as a tie-fanout repair would leave it

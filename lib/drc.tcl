@@ -50,9 +50,10 @@ proc ::iffy::drc::rules {r style} {
     return [dict keys [dict get $r ${style}_rules]]
 }
 
-# A sequence of the catalog's cells in which every ordered pair (a, b),
-# a == b included, stands side by side once: an Euler circuit of the complete
-# directed graph with loops (Hierholzer, deterministic).
+# A sequence of NODES (cells, or cells in an orientation) in which every
+# ordered pair (a, b), a == b included, stands side by side once: an Euler
+# circuit of the complete directed graph with loops (Hierholzer,
+# deterministic).
 proc ::iffy::drc::all_pairs {cells} {
     set out {}
     foreach a $cells { dict set out $a $cells }
@@ -72,25 +73,29 @@ proc ::iffy::drc::all_pairs {cells} {
     return [lreverse $path]
 }
 
-# The abutment array: four rows sharing rails (N, FS, FN, S from the bottom),
-# each holding every ordered pair of cells side by side, closed by a tap at
-# each end. Returns {rows {{orient cells} ...} build <Magic Tcl>} so the
-# caller can also check the rows' tap pitch.
-proc ::iffy::drc::array_layout {top} {
-    set cells [::iffy::catalog::names]
-    set tap [lindex [::iffy::catalog::of_kind tap] 0]
-    set seq [all_pairs $cells]
+# The abutment array: four rows sharing rails, alternately of the N kind
+# (each cell as drawn, N, and, where the template's LEF symmetry lets a
+# placer mirror it in x, FN) and of the FS kind (FS, and S where mirrored),
+# mixed as such a placer fills a row (the flow's detail placement runs
+# optimize_mirroring). Each row holds every ordered pair of (cell,
+# orientation) of its kind side by side, closed by a tap at each end;
+# the second row of each kind starts its circuit half way round, so other
+# cells meet across the shared rails. SYMMETRY (LEF's X, Y) stands in for
+# the template's. Returns {rows {{KIND {{CELL ORIENT} ...}} ...} build
+# <Magic Tcl>} (CELL a full name).
+proc ::iffy::drc::array_layout {top {symmetry {}}} {
+    if {$symmetry eq {}} { set symmetry $::iffy::tpl::lef_symmetry }
+    set tap [::iffy::catalog::full [lindex [::iffy::catalog::of_kind tap] 0]]
     set rows {}
-    set i 0
-    foreach orient {N FS FN S} {
-        # start the closed circuit at a different cell in each row, so other
-        # cells meet across the shared rails (still every pair in every row)
-        set cyc [lrange $seq 0 end-1]
+    foreach {kind half} {N 0 FS 0 N 1 FS 1} {
+        set orients [orientations $kind $symmetry]
+        set nodes {}
+        foreach c [::iffy::catalog::names] { foreach o $orients { lappend nodes [list [::iffy::catalog::full $c] $o] } }
+        # a closed circuit: rotate it to start where this row starts
+        set cyc [lrange [all_pairs $nodes] 0 end-1]
+        set i [expr {$half * [llength $cyc] / 2}]
         set s [concat [lrange $cyc $i end] [lrange $cyc 0 $i]]
-        set full {}
-        foreach c [concat $tap $s $tap] { lappend full [::iffy::catalog::full $c] }
-        lappend rows [list $orient $full]
-        incr i
+        lappend rows [list $kind [tapped $s [list $tap $kind]]]
     }
     set build "::iffy::asm::new_top [list $top]\n"
     set y 0
@@ -99,6 +104,43 @@ proc ::iffy::drc::array_layout {top} {
         incr y $::iffy::tpl::height
     }
     return [list rows $rows build $build]
+}
+
+# The orientations a placer may give a cell in a row of KIND (N or FS)
+# under LEF SYMMETRY (the template's by default): the row's own, and its
+# mirror in x where the cells allow it (Y).
+proc ::iffy::drc::orientations {kind {symmetry {}}} {
+    if {$symmetry eq {}} { set symmetry $::iffy::tpl::lef_symmetry }
+    set o [list $kind]
+    if {"Y" in $symmetry} { lappend o [dict get {N FN FS S} $kind] }
+    return $o
+}
+
+# SEQ ({CELL ORIENT} ..., full names) as a row that holds its wells: TAP
+# ({CELL ORIENT}) at each end and wherever the next cell would stand past
+# the derived tap pitch; each pair a tap so parts is placed again at the
+# row's end, followed by a tap, so every pair of SEQ still abuts.
+proc ::iffy::drc::tapped {seq tap} {
+    set pitch [::iffy::tpl::max_tap_pitch_sites]
+    set site $::iffy::tpl::site
+    set w [expr {[::iffy::catalog::width [string range [lindex $tap 0] [string length $::iffy::tpl::prefix] end]] / $site}]
+    set out [list $tap]; set run $w; set parted {}
+    foreach item $seq {
+        set c [string range [lindex $item 0] [string length $::iffy::tpl::prefix] end]
+        set cw [expr {[::iffy::catalog::width $c] / $site}]
+        if {[lindex $item 0] eq [lindex $tap 0]} {
+            set run 0
+        } elseif {$run + $cw > $pitch} {
+            lappend parted [list [lindex $out end] $item]
+            lappend out $tap
+            set run $w
+        }
+        lappend out $item
+        incr run $cw
+    }
+    if {[lindex $out end] ne $tap} { lappend out $tap }
+    foreach p $parted { lappend out {*}$p $tap }
+    return $out
 }
 
 proc ::iffy::drc::array {} {

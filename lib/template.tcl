@@ -31,6 +31,15 @@ namespace eval ::iffy::tpl {
     variable nwell_overhang  190      ;# beyond the left and right cell edges
     variable implant_edge    1700
 
+    # How a placer may orient a cell (LEF SYMMETRY): X, flipped about the x
+    # axis, for the flipped rows (FS). Not Y (mirrored in x, FN and S): the
+    # flow's detail placement mirrors cells that allow it (optimize_mirroring),
+    # and inv_2 or buf_2 mirrored beside a neighbour as drawn brings two
+    # poly-contact NPC shapes within npc.2's 0.27 um (tests/50_klayout.tcl
+    # proves it on the array mirrored). The abutment array holds every pair
+    # in every orientation allowed here.
+    variable lef_symmetry {X}
+
     # Tap cell: one site wide; one contact column centred in the site. Its
     # implants are the inverse of a logic cell's (PSDM round the P-tap below,
     # NSDM round the N-tap above) and stop this far short of the implant edge,

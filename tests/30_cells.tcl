@@ -22,19 +22,22 @@ case drc_lone_cell_fires_full_only {
 
 case drc_abutment_array {
     set a [::iffy::drc::array_layout abutment_array]
-    # every ordered pair of cells stands side by side in each row
-    set cells [::iffy::catalog::names]
+    # every ordered pair of cells, in every orientation a placer may give
+    # each in a row of its kind (the template's LEF symmetry), stands side
+    # by side in each row
+    set kinds {}
     foreach r [dict get $a rows] {
-        set seq [lindex $r 1]
-        foreach x $cells { foreach y $cells {
-            set pair [list [::iffy::catalog::full $x] [::iffy::catalog::full $y]]
-            set found 0
-            for {set i 0} {$i < [llength $seq] - 1} {incr i} {
-                if {[lrange $seq $i $i+1] eq $pair} { set found 1; break }
-            }
-            assert {$found} "row [lindex $r 0] abuts $pair"
-        }}
+        lassign $r kind seq
+        dict incr kinds $kind
+        set orients [::iffy::drc::orientations $kind]
+        set have {}
+        for {set i 0} {$i < [llength $seq] - 1} {incr i} { dict set have [lrange $seq $i $i+1] 1 }
+        foreach x [::iffy::catalog::names] { foreach ox $orients { foreach y [::iffy::catalog::names] { foreach oy $orients {
+            set pair [list [list [::iffy::catalog::full $x] $ox] [list [::iffy::catalog::full $y] $oy]]
+            assert {[dict exists $have $pair]} "a row of kind $kind abuts $pair"
+        }}}}
     }
+    assert {$kinds eq {N 2 FS 2}} "two rows of each kind, sharing rails: $kinds"
     set r [::iffy::drc::run drc_array [dict get $a build]]
     assert {[::iffy::drc::clean $r]} "abutment array: [::iffy::drc::line $r] [dict get $r fast_rules] [dict get $r full_rules]"
 }

@@ -73,6 +73,19 @@ case lef_macros_and_pins_on_shapes {
     assert {![llength $bad]} [join $bad "; "]
 }
 
+case lef_symmetry_is_the_templates {
+    # every macro lets a placer orient it exactly as the template says (and
+    # the abutment array covers): SYMMETRY X, flipped rows, no mirroring
+    set text [::iffy::kit::read_file [::iffy::test::lef::committed]]
+    set macros [regexp -all -inline {(?n)^MACRO (\S+)} $text]
+    set syms [regexp -all -inline {(?n)^\s*SYMMETRY ([^;]*) ;} $text]
+    assert {[llength $syms] == [llength $macros] && [llength $macros] == 2 * [llength [::iffy::catalog::names]]} \
+        "one SYMMETRY per macro: [expr {[llength $syms] / 2}] for [expr {[llength $macros] / 2}]"
+    foreach {- s} $syms {
+        assert {[lsort $s] eq [lsort $::iffy::tpl::lef_symmetry]} "SYMMETRY $s, template $::iffy::tpl::lef_symmetry"
+    }
+}
+
 case lef_fault_pin_moved {
     # the first signal input of the first logic cell, moved right by one site
     set cell [lindex [::iffy::catalog::logic] 0]

@@ -27,6 +27,9 @@ proc ::iffy::test::kl::drc_all {} {
     }
     set a [::iffy::drc::array_layout abutment_array]
     lappend runs [list array [::iffy::drc::assembly_gds klgds_array [dict get $a build]] abutment_array]
+    # the array as a placer free to mirror cells in x would fill it
+    set m [::iffy::drc::array_layout abutment_array {X Y}]
+    lappend runs [list array_mirrored [::iffy::drc::assembly_gds klgds_array_mirrored [dict get $m build]] abutment_array]
     # planted: li1 narrowed to 0.14 um (li.1 asks 0.17 um) in the inv_2 copy
     set src [lindex [lsearch -inline -index 0 $runs inv_2] 1]
     set dir [::iffy::kit::rundir klgds_fault_li1]
@@ -54,6 +57,20 @@ foreach c [concat [::iffy::catalog::names] array] {
         puts "  klayout $c: [::iffy::test::kl::show $r]"
         assert {[dict get $r total] == 0} "kit deck on $c: [::iffy::test::kl::show $r], see [dict get $r report]"
     }} $c]
+}
+
+case klayout_mirrored_abutment {
+    # The template lets a placer mirror cells in x (LEF SYMMETRY Y) exactly
+    # when every pair, either way round, passes the kit's deck: while the
+    # array with mirrored cells fails, the LEF must forbid mirroring.
+    set r [dict get [::iffy::test::kl::drc_all] array_mirrored]
+    puts "  klayout array, cells mirrored too: [::iffy::test::kl::show $r]"
+    assert {[llength [::iffy::drc::orientations N {X Y}]] == 2} "the mirrored array holds N and FN"
+    if {"Y" in $::iffy::tpl::lef_symmetry} {
+        assert {[dict get $r total] == 0} "cells may be mirrored, yet mirrored they fail the deck: [::iffy::test::kl::show $r]"
+    } else {
+        assert {[dict get $r total] > 0} "mirrored cells pass the deck: let the LEF allow mirroring (lef_symmetry X Y)"
+    }
 }
 
 case klayout_drc_fault_li1_narrowed {

@@ -8,7 +8,7 @@ MACRO iffy__inv_2
   FOREIGN iffy__inv_2 ;
   ORIGIN 0.000 0.000 ;
   SIZE 1.440 BY 3.330 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE iffy_site ;
   PIN VGND
     DIRECTION INOUT ;
@@ -75,7 +75,7 @@ MACRO iffy__buf_2
   FOREIGN iffy__buf_2 ;
   ORIGIN 0.000 0.000 ;
   SIZE 2.400 BY 3.330 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE iffy_site ;
   PIN VGND
     DIRECTION INOUT ;
@@ -150,7 +150,7 @@ MACRO iffy__conb_1
   FOREIGN iffy__conb_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 1.440 BY 3.330 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE iffy_site ;
   PIN VGND
     DIRECTION INOUT ;
@@ -210,8 +210,8 @@ MACRO iffy__conb_1
   END LO
   OBS
       LAYER li1 ;
-        RECT 1.065 1.370 1.235 3.040 ;
-        RECT 0.205 0.335 0.375 1.175 ;
+        RECT 1.005 1.370 1.235 3.040 ;
+        RECT 0.205 0.335 0.435 1.175 ;
   END
 END iffy__conb_1
 
@@ -220,7 +220,7 @@ MACRO iffy__dfrtp_1
   FOREIGN iffy__dfrtp_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 9.120 BY 3.330 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE iffy_site ;
   PIN VGND
     DIRECTION INOUT ;
@@ -369,7 +369,7 @@ MACRO iffy__tapvpwrvgnd_1
   FOREIGN iffy__tapvpwrvgnd_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 0.480 BY 3.330 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE iffy_site ;
   PIN VGND
     DIRECTION INOUT ;
@@ -402,7 +402,7 @@ MACRO iffy__fill_1
   FOREIGN iffy__fill_1 ;
   ORIGIN 0.000 0.000 ;
   SIZE 0.480 BY 3.330 ;
-  SYMMETRY X Y ;
+  SYMMETRY X ;
   SITE iffy_site ;
   PIN VGND
     DIRECTION INOUT ;

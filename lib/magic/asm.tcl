@@ -41,12 +41,13 @@ proc ::iffy::asm::place {cell x y {orient N}} {
     }
 }
 
-# Place cells (full names) left to right from x=0 in a row at y, abutted.
-# Returns the row's width in nm.
+# Place cells (full names) left to right from x=0 in a row at y, abutted,
+# each in ORIENT or in its own ({CELL ORIENT}). Returns the row's width in nm.
 proc ::iffy::asm::row {cells {y 0} {orient N}} {
     set x 0
-    foreach c $cells {
-        place $c $x $y $orient
+    foreach item $cells {
+        lassign $item c o
+        place $c $x $y [expr {$o eq {} ? $orient : $o}]
         incr x [width $c]
     }
     return $x
@@ -110,6 +111,13 @@ proc ::iffy::asm::label_rails {x0 x1 {y 0}} {
 # Write the loaded top cell and everything under it as one GDS.
 proc ::iffy::asm::write_gds {file} {
     select top cell
+    # no hierarchical interaction processing: Magic would otherwise add
+    # shapes in the parent where subcells' generated layers (NPC, implants)
+    # meet, mending in this GDS what the flow's merge (each cell's own GDS
+    # placed as it is) leaves open; the assembly is checked as the flow
+    # builds a block
+    cif *hier write disable
+    cif *array write disable
     gds write $file
     puts "IFFY-RESULT [list gds $file]"
 }

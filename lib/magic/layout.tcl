@@ -75,7 +75,7 @@ proc ::iffy::lay::begin {name nsites {kind core}} {
     catch {erase *}
     property FIXED_BBOX 0 0 [iu $width] [iu $h]
     property LEFsite [set ${T}::site_name]
-    property LEFsymmetry "X Y"
+    property LEFsymmetry [join [set ${T}::lef_symmetry]]
     switch -- $kind {
         core    { property LEFclass CORE }
         welltap { property LEFclass "CORE WELLTAP" }

@@ -8,10 +8,11 @@ test structures that prove it holds its wells (taps). Six cells go through every
 today: `inv_2`, `buf_2`, the tie `conb_1` (HI = 1, LO = 0, three sites), `tapvpwrvgnd_1`,
 `fill_1` and the first flip-flop, `dfrtp_1` (rising edge, active-low asynchronous reset, 19
 sites). Every view names them `iffy__<cell>`; the
-command line takes the short name. No release is cut while `UNMET.md` holds a row: it lists what
-the mission asks that is not met yet (today: two of the five first-release cells, the three
-shuttle structures as the mission wants them, 14 of the full core's 17 cells, the corners beyond
-tt, ss and ff).
+command line takes the short name. Two routed shuttle structures are signed off: a ring
+oscillator and the 64-stage dfrtp_1 chain for clock-to-Q. No release is cut while `UNMET.md`
+holds a row: it lists what the mission asks that is not met yet (today: two of the five
+first-release cells, the NAND-enabled ring and the dfbbp array, 14 of the full core's 17 cells,
+the corners beyond tt, ss and ff).
 
 Needs the sky130A kit in `$PDK_ROOT` (`PDK`, if set, must be `sky130A`) and the machine's EDA
 tools: Magic 8.3, Netgen, ngspice 45, KLayout, OpenROAD and OpenSTA, OpenROAD-flow-scripts in
@@ -87,8 +88,17 @@ one per job, so parallel jobs never share one).
   checks the same assemblies from GDS, implants included. The totals `drc` prints are Magic's
   `drc count total` (error tiles, every rule's areas merged); the per-rule lines under them count
   the boxes `drc listall why` gives, which overlap, and say so.
-- **Abutment array**: four rows sharing rails (N, FS, FN, S), each a sequence in which every
-  ordered pair of cells stands side by side, taps at both ends.
+- **Abutment array**: four rows sharing rails, two of the N kind and two of the FS kind, each a
+  sequence in which every ordered pair of cells, in every orientation a placer may give them in
+  such a row, stands side by side; taps at both ends and wherever the next cell would pass the
+  derived pitch (a pair a tap parts is placed again at the row's end). The orientations come from
+  the template's LEF symmetry (`lef_symmetry`, X: flipped rows, no mirroring in x). Its GDS, for the
+  kit's deck, is written without Magic's hierarchical processing, which adds shapes where
+  subcells' generated layers meet and so mends what the flow's merge (each cell's own GDS placed
+  as it is) leaves open: the routed chain showed two conb_1 side by side with their poly contacts'
+  NPC 0.26 um apart (npc.2, 0.27 um), which the array as Magic wrote it passed. The same array
+  with every cell also mirrored in x fails the deck (inv_2's and buf_2's input contacts meet), and
+  a test holds the LEF to forbidding mirroring exactly while it does.
 - **LVS** extracts with every coupling capacitance (`ext2spice cthresh 0`) and compares with the
   hand-written schematic in Netgen (the kit's setup plus `ignore class c`: parasitic capacitors are
   wiring, not schematic devices; and W and L held to the template's 5e-5, where the kit's 1% would
