@@ -14,14 +14,20 @@ namespace eval ::iffy::chain {
     variable input_transition 0.15   ;# ns, at clk and reset_b (Liberty's 20-80%)
     variable output_load 0.010       ;# pF on out
     # the simulated sequence (ns): reset_b low from the start, released, the
-    # clock edge after a margin far past recovery, reset asserted again once
-    # out has risen (at 1.2 x the predicted chain delay and a settle)
+    # clock edge after a margin far past recovery (at most 0.34 ns on the
+    # grid, ss), reset asserted again once out has risen (at 1.1 x the
+    # predicted chain delay and a settle: a prediction 10% short of the
+    # simulation still shows as a figure, not a failed measurement)
     variable release_at 0.5
-    variable clock_after 1.0
+    variable clock_after 0.5
     variable settle 0.5
-    # caps ngspice's step: at 10p the 64-stage chain delay came out 0.14%
-    # above a 2p run (16.160 vs 16.137 ns, tt), in a third of the time
-    variable tstep 10p
+    variable run_margin 1.1
+    # caps ngspice's step. The 64-stage chain delay against a 2p run of the
+    # same extraction: 10p +0.17% (tt) and +0.07% (ss), 15p +0.37% and
+    # +0.15% in 0.72x the time of 10p, 20p +0.65% and +0.27%: the ss run
+    # decides the sign-off's time, 15p keeps the reference's own error
+    # under a tenth of the 5% gate
+    variable tstep 15p
 }
 
 proc ::iffy::chain::design_name {n cell} { return chain${n}_$cell }
@@ -229,7 +235,7 @@ proc ::iffy::chain::predict {libfile netlist top n cell} {
 # delay (reset_b falling to QLAST falling). PREDICTED {chain S reset S}
 # sizes the run. Returns the deck's text.
 proc ::iffy::chain::deck {dir netlist top corner libfile qlast predicted} {
-    variable release_at; variable clock_after; variable settle; variable tstep
+    variable release_at; variable clock_after; variable settle; variable run_margin; variable tstep
     set i [::iffy::struct::instance $dir $netlist $top xchain [list $qlast qlast]]
     foreach port {clk reset_b out} {
         if {[lsearch -exact [dict get $i line] $port] < 0} { error "the extracted chain has no port $port: [dict get $i line]" }
@@ -239,7 +245,7 @@ proc ::iffy::chain::deck {dir netlist top corner libfile qlast predicted} {
     set ramp [expr {[::iffy::struct::ramp [::iffy::liberty::read $libfile] [edge]] * 1e9}]
     set t_rel $release_at
     set t_clk [expr {$t_rel + $ramp + $clock_after}]
-    set t_ass [expr {$t_clk + $ramp + 1.2 * [dict get $predicted chain] * 1e9 + $settle}]
+    set t_ass [expr {$t_clk + $ramp + $run_margin * [dict get $predicted chain] * 1e9 + $settle}]
     set tstop [expr {$t_ass + $ramp + 3.0 * [dict get $predicted reset] * 1e9 + $settle}]
     set s [::iffy::struct::deck_head $dir [dict get $i netlist] $top $corner]
     append s "[dict get $i line]\n"

@@ -233,7 +233,7 @@ one per job, so parallel jobs never share one).
   simulation use too. The figure is the chain delay, clk 50% to out 50%: predicted stage by stage
   from the clock-to-Q tables (each Q's load its wire and the next clock pin, its transition the
   next stage's clock slew) and the buffer's, against ngspice on the extraction (reset low, then
-  released; one linear clk ramp of the stated transition; 10 ps step). The RESET_B-to-last-Q
+  released; one linear clk ramp of the stated transition; 15 ps step, measured against 2 ps: +0.37% at tt, +0.15% at ss). The RESET_B-to-last-Q
   delay (the clear arc with the clock high) is printed beside it, predicted and simulated.
 - **The bench** (`lib/bench.tcl`, `tests/65_bench.tcl`) holds every committed Liberty entry type
   against a simulation that shares nothing with characterization but the sign-off extraction: its
