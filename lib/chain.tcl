@@ -247,8 +247,7 @@ proc ::iffy::chain::deck {dir netlist top corner libfile qlast predicted} {
     set t_clk [expr {$t_rel + $ramp + $clock_after}]
     set t_ass [expr {$t_clk + $ramp + $run_margin * [dict get $predicted chain] * 1e9 + $settle}]
     set tstop [expr {$t_ass + $ramp + 3.0 * [dict get $predicted reset] * 1e9 + $settle}]
-    set s [::iffy::struct::deck_head $dir [dict get $i netlist] $top $corner]
-    append s "[dict get $i line]\n"
+    set s [::iffy::struct::deck_head $dir $i $top $corner]
     append s [format "vclk clk 0 pwl(0 0 %.4fn 0 %.4fn %g)\n" $t_clk [expr {$t_clk + $ramp}] $vdd]
     append s [format "vrst reset_b 0 pwl(0 0 %.4fn 0 %.4fn %g %.4fn %g %.4fn 0)\n" $t_rel [expr {$t_rel + $ramp}] $vdd \
                   $t_ass $vdd [expr {$t_ass + $ramp}]]

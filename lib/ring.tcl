@@ -164,8 +164,7 @@ proc ::iffy::ring::deck {dir netlist top corner kick predicted} {
     set half [expr {[::iffy::tpl::corner $corner vdd] / 2.0}]
     set r1 [expr {$skip_periods + 1}]; set r2 [expr {$skip_periods + 1 + $meas_periods}]
     set tstop [expr {2.0 * ($r2 + 2) * $predicted}]
-    set s [::iffy::struct::deck_head $dir [dict get $i netlist] $top $corner]
-    append s "[dict get $i line]\n"
+    set s [::iffy::struct::deck_head $dir $i $top $corner]
     append s ".ic v(kick)=0\n"
     append s ".tran $tstep [format %.4gn [expr {$tstop * 1e9}]]\n"
     append s ".meas tran t_first when v(out)=$half rise=$r1\n"

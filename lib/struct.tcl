@@ -14,7 +14,7 @@
 #   cell_problem CELL         why CELL cannot make this structure ("" if it can)
 #   cells N CELL              {CELL COUNT ..} placed, for the floorplan
 #   topology VFILE N CELL     the routed netlist holds the structure intact:
-#                             {ok 0|1 stages N why ..}
+#                             {ok 0|1 stages N what TEXT why TEXT}
 #   predicted DIR NETLIST TOP N CELL CORNER
 #                             the figure predicted from the corner's Liberty
 #                             and the text of an ngspice deck (its files in
@@ -260,15 +260,17 @@ proc ::iffy::struct::ramp {lib slew} {
 
 # --- simulation ----------------------------------------------------------------
 # The first lines of a deck for the extracted block at CORNER: the corner's
-# models, the netlist, temperature and supply.
-proc ::iffy::struct::deck_head {dir netlist top corner} {
+# models, the netlist and the line instantiating it (INST, as instance
+# returns), temperature and supply.
+proc ::iffy::struct::deck_head {dir inst top corner} {
     set vdd [::iffy::tpl::corner $corner vdd]
     set temp [::iffy::tpl::corner $corner temp]
-    set s "* $top at $corner: $vdd V, $temp C\n.include [::iffy::char::models $dir $corner]\n.include $netlist\n"
+    set s "* $top at $corner: $vdd V, $temp C\n.include [::iffy::char::models $dir $corner]\n"
+    append s ".include [dict get $inst netlist]\n"
     # KLU, and bypass (a device whose terminals have not moved is not
     # evaluated again): on the 64-stage chain at tt, 40% and a further 13%
     # less time, the chain delay moved by under 0.002%
-    append s ".temp $temp\n.options nomod klu bypass=1\nvdd vpwr 0 $vdd\n"
+    append s ".temp $temp\n.options nomod klu bypass=1\nvdd vpwr 0 $vdd\n[dict get $inst line]\n"
     return $s
 }
 
