@@ -34,9 +34,10 @@ namespace eval ::iffy::tpl {
     # How a placer may orient a cell (LEF SYMMETRY): X, flipped about the x
     # axis, for the flipped rows (FS). Not Y (mirrored in x, FN and S): the
     # flow's detail placement mirrors cells that allow it (optimize_mirroring),
-    # and inv_2 or buf_2 mirrored beside a neighbour as drawn brings two
-    # poly-contact NPC shapes within npc.2's 0.27 um (tests/50_klayout.tcl
-    # proves it on the array mirrored). The abutment array holds every pair
+    # and mirrored as drawn, inv_2 and buf_2 bring two poly-contact NPC
+    # shapes within npc.2's 0.27 um of a neighbour's, and dfrtp_1 beside a
+    # tap breaks nsdm/psdm spacing (tests/50_klayout.tcl proves it on the
+    # array mirrored). The abutment array holds every pair
     # in every orientation allowed here.
     variable lef_symmetry {X}
 

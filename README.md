@@ -97,8 +97,9 @@ one per job, so parallel jobs never share one).
   subcells' generated layers meet and so mends what the flow's merge (each cell's own GDS placed
   as it is) leaves open: the routed chain showed two conb_1 side by side with their poly contacts'
   NPC 0.26 um apart (npc.2, 0.27 um), which the array as Magic wrote it passed. The same array
-  with every cell also mirrored in x fails the deck (inv_2's and buf_2's input contacts meet), and
-  a test holds the LEF to forbidding mirroring exactly while it does.
+  with every cell also mirrored in x fails the deck (inv_2's and buf_2's input contacts' NPC meet a
+  neighbour's, npc.2; dfrtp_1 mirrored beside a tap, nsdm/psdm.1 and .2), and a test holds the LEF to
+  forbidding mirroring exactly while it does.
 - **LVS** extracts with every coupling capacitance (`ext2spice cthresh 0`) and compares with the
   hand-written schematic in Netgen (the kit's setup plus `ignore class c`: parasitic capacitors are
   wiring, not schematic devices; and W and L held to the template's 5e-5, where the kit's 1% would
