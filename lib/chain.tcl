@@ -182,15 +182,14 @@ proc ::iffy::chain::edge {} { variable input_transition; return [expr {$input_tr
 proc ::iffy::chain::load {} { variable output_load; return [expr {$output_load * 1e-12}] }
 
 # Predict the chain delay of the extracted chain TOP (netlist NETLIST) of
-# CELL from LIBFILE: stage 0's clock edge is the stated input transition;
+# CELL from the Liberty LIB (parsed): stage 0's clock edge is the stated input transition;
 # each stage's rising Q, loaded by its net's wire and the next clock pin,
 # takes its delay and transition from the clock-to-Q tables at the incoming
 # transition and clocks the next; the buffer drives the wire of out and the
 # stated load. The clear of the last stage (reset_b falling at the stated
 # transition, its clock high) gives the RESET_B-to-last-Q delay.
 # Returns {chain S reset S stages {{inst net load delay slew} ..} qlast NET}.
-proc ::iffy::chain::predict {libfile netlist top n cell} {
-    set lib [::iffy::liberty::read $libfile]
+proc ::iffy::chain::predict {lib netlist top n cell} {
     set units [::iffy::struct::lib_units $lib]
     set subs [::iffy::struct::read_netlist $netlist]
     if {![dict exists $subs $top]} { error "no subcircuit $top in $netlist" }
@@ -230,11 +229,11 @@ proc ::iffy::chain::predict {libfile netlist top n cell} {
 # A deck for the extracted chain at CORNER: reset_b low from the start
 # (every stage cleared), released; one rising edge at clk; out loaded as the
 # SDC states; reset_b asserted again once out has risen. Both inputs are
-# linear ramps of the stated transition (Liberty's slew thresholds from
-# LIBFILE). Measures the chain delay (clk to out) and the RESET_B-to-last-Q
+# linear ramps of the stated transition (the slew thresholds of the
+# Liberty LIB, parsed). Measures the chain delay (clk to out) and the RESET_B-to-last-Q
 # delay (reset_b falling to QLAST falling). PREDICTED {chain S reset S}
 # sizes the run. Returns the deck's text.
-proc ::iffy::chain::deck {dir netlist top corner libfile qlast predicted} {
+proc ::iffy::chain::deck {dir netlist top corner lib qlast predicted} {
     variable release_at; variable clock_after; variable settle; variable run_margin; variable tstep
     set i [::iffy::struct::instance $dir $netlist $top xchain [list $qlast qlast]]
     foreach port {clk reset_b out} {
@@ -242,7 +241,7 @@ proc ::iffy::chain::deck {dir netlist top corner libfile qlast predicted} {
     }
     set vdd [::iffy::tpl::corner $corner vdd]
     set half [expr {$vdd / 2.0}]
-    set ramp [expr {[::iffy::struct::ramp [::iffy::liberty::read $libfile] [edge]] * 1e9}]
+    set ramp [expr {[::iffy::struct::ramp $lib [edge]] * 1e9}]
     set t_rel $release_at
     set t_clk [expr {$t_rel + $ramp + $clock_after}]
     set t_ass [expr {$t_clk + $ramp + $run_margin * [dict get $predicted chain] * 1e9 + $settle}]
@@ -263,7 +262,7 @@ proc ::iffy::chain::deck {dir netlist top corner libfile qlast predicted} {
 # TOP) of N stages of CELL, with the RESET_B-to-last-Q delay, and the deck
 # that simulates both in DIR.
 proc ::iffy::chain::predicted {dir netlist top n cell corner} {
-    set lib [::iffy::route::liberty $corner]
+    set lib [::iffy::liberty::read [::iffy::route::liberty $corner]]
     set p [predict $lib $netlist $top $n $cell]
     return [list figure "chain delay" predicted [dict get $p chain] reset [list predicted [dict get $p reset]] \
                 stages [dict get $p stages] deck [deck $dir $netlist $top $corner $lib [dict get $p qlast] $p]]
@@ -284,57 +283,4 @@ proc ::iffy::chain::report {figures} {
                            [expr {([dict get $r predicted] / [dict get $r simulated] - 1) * 100}]]
     }
     return $lines
-}
-
-# --- planted fault ------------------------------------------------------------------
-# A copy of the routed netlist, the flow's CDL and Verilog of RUN, in which
-# instance INST has the nets on its pins A and B swapped; the sign-off
-# extraction NETLIST compared (LVS) against the CDL copy, the chain traced in
-# the Verilog copy. Returns {swapped N lvs {..} topology {..}}, N the copies
-# in which the swap was made. The chain is N stages of CELL.
-proc ::iffy::chain::fault_pins_swapped {run netlist n cell inst a b} {
-    set top [dict get $run top]
-    set dir [::iffy::kit::rundir ${top}_swapped]
-    set swapped 0
-    # CDL: X<inst> NETS.. MASTER, the nets in the order of the master's pins
-    set order {}
-    foreach line [split [::iffy::kit::read_file [dict get $run masters]] \n] {
-        if {[string match -nocase ".subckt *" $line]} { dict set order [lindex $line 1] [lrange $line 2 end] }
-    }
-    set text [::iffy::kit::read_file [dict get $run cdl]]
-    regsub -all {\n\+} $text { } text
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string equal -nocase [lindex $line 0] X$inst] && [dict exists $order [lindex $line end]]} {
-            set pins [dict get $order [lindex $line end]]
-            set ia [expr {[lsearch -exact $pins $a] + 1}]; set ib [expr {[lsearch -exact $pins $b] + 1}]
-            if {$ia > 0 && $ib > 0} {
-                set na [lindex $line $ia]
-                set line [lreplace [lreplace $line $ia $ia [lindex $line $ib]] $ib $ib $na]
-                incr swapped
-            }
-        }
-        lappend lines $line
-    }
-    set cdl [file join $dir [file tail [dict get $run cdl]]]
-    ::iffy::kit::write_file $cdl [join $lines \n]
-    # Verilog: the instance's .A(..) and .B(..) exchanged
-    set text [::iffy::kit::read_file [dict get $run v]]
-    set re "(\\S+\\s+[string map {[ \\[ ] \\]} $inst]\\s*\\()(\[^;\]*)(\\)\\s*;)"
-    if {[regexp $re $text all head body tail]} {
-        set na [regexp -inline "\\.$a\\s*\\(\[^()\]*\\)" $body]; set nb [regexp -inline "\\.$b\\s*\\(\[^()\]*\\)" $body]
-        if {$na ne {} && $nb ne {}} {
-            set body [string map [list [lindex $na 0] @A@ [lindex $nb 0] @B@] $body]
-            set body [string map [list @A@ [string map [list .$b .$a] [lindex $nb 0]] @B@ [string map [list .$a .$b] [lindex $na 0]]] $body]
-            set text [string map [list $all "$head$body$tail"] $text]
-            incr swapped
-        }
-    }
-    set v [file join $dir [file tail [dict get $run v]]]
-    ::iffy::kit::write_file $v $text
-    # LVS in the fault's own folder, on a copy of the extraction
-    set net [file join $dir [file tail $netlist]]
-    file copy -force $netlist $net
-    set lvs [::iffy::struct::lvs $net $top [::iffy::struct::schematic $dir $cdl [dict get $run masters]]]
-    return [list swapped $swapped lvs $lvs topology [topology $v $n $cell]]
 }

@@ -292,14 +292,7 @@ proc ::iffy::struct::instance {dir netlist top inst probes} {
     if {$n != 1} { error "no .subckt $top line in $netlist" }
     set f [file join $dir [file tail $netlist]]
     ::iffy::kit::write_file $f [join $lines \n]
-    set conn {}
-    foreach p $pins {
-        switch -- $p {
-            VPWR    { lappend conn vpwr }
-            VGND    { lappend conn 0 }
-            default { lappend conn [string tolower $p] }
-        }
-    }
+    set conn [::iffy::char::connect $pins]
     return [list netlist $f line "$inst [join $conn] [join [dict values $probes]] $top"]
 }
 
@@ -520,6 +513,59 @@ proc ::iffy::struct::fault_no_taps {run} {
     set net [extract ${top}_notaps_ext $gds $top]
     set v [lvs $net $top [schematic [file dirname $net] [dict get $run cdl] [dict get $run masters]]]
     return [list swapped $n drc $r netlist $net lvs $v]
+}
+
+# A copy of the routed netlist, the flow's CDL and Verilog of RUN, in which
+# instance INST has the nets on its pins A and B swapped; the sign-off
+# extraction NETLIST compared (LVS) against the CDL copy, and the N-stage
+# structure KIND (its namespace) of CELL looked for in the Verilog copy.
+# Returns {swapped N lvs {..} topology {..}}, N the copies in which the swap
+# was made.
+proc ::iffy::struct::fault_pins_swapped {run kind netlist n cell inst a b} {
+    set top [dict get $run top]
+    set dir [::iffy::kit::rundir ${top}_swapped]
+    set swapped 0
+    # CDL: X<inst> NETS.. MASTER, the nets in the order of the master's pins
+    set order {}
+    foreach line [split [::iffy::kit::read_file [dict get $run masters]] \n] {
+        if {[string match -nocase ".subckt *" $line]} { dict set order [lindex $line 1] [lrange $line 2 end] }
+    }
+    set text [::iffy::kit::read_file [dict get $run cdl]]
+    regsub -all {\n\+} $text { } text
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string equal -nocase [lindex $line 0] X$inst] && [dict exists $order [lindex $line end]]} {
+            set pins [dict get $order [lindex $line end]]
+            set ia [expr {[lsearch -exact $pins $a] + 1}]; set ib [expr {[lsearch -exact $pins $b] + 1}]
+            if {$ia > 0 && $ib > 0} {
+                set na [lindex $line $ia]
+                set line [lreplace [lreplace $line $ia $ia [lindex $line $ib]] $ib $ib $na]
+                incr swapped
+            }
+        }
+        lappend lines $line
+    }
+    set cdl [file join $dir [file tail [dict get $run cdl]]]
+    ::iffy::kit::write_file $cdl [join $lines \n]
+    # Verilog: the instance's .A(..) and .B(..) exchanged
+    set text [::iffy::kit::read_file [dict get $run v]]
+    set re "(\\S+\\s+[string map {[ \\[ ] \\]} $inst]\\s*\\()(\[^;\]*)(\\)\\s*;)"
+    if {[regexp $re $text all head body tail]} {
+        set na [regexp -inline "\\.$a\\s*\\(\[^()\]*\\)" $body]; set nb [regexp -inline "\\.$b\\s*\\(\[^()\]*\\)" $body]
+        if {$na ne {} && $nb ne {}} {
+            set body [string map [list [lindex $na 0] @A@ [lindex $nb 0] @B@] $body]
+            set body [string map [list @A@ [string map [list .$b .$a] [lindex $nb 0]] @B@ [string map [list .$a .$b] [lindex $na 0]]] $body]
+            set text [string map [list $all "$head$body$tail"] $text]
+            incr swapped
+        }
+    }
+    set v [file join $dir [file tail [dict get $run v]]]
+    ::iffy::kit::write_file $v $text
+    # LVS in the fault's own folder, on a copy of the extraction
+    set net [file join $dir [file tail $netlist]]
+    file copy -force $netlist $net
+    set lvs [lvs $net $top [schematic $dir $cdl [dict get $run masters]]]
+    return [list swapped $swapped lvs $lvs topology [::iffy::${kind}::topology $v $n $cell]]
 }
 
 # One tap moved one site past the derived pitch, in a copy of the DEF: in

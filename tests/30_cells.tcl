@@ -115,7 +115,13 @@ proc ::iffy::test::lvs_fault {cell fault} {
     set lay [::iffy::lvs::extract $dir [fault_copy $cell $fault] fault_$fault]
     set mag [::iffy::kit::read_file [file join $dir fault_$fault.mag]]
     set r [::iffy::lvs::compare $dir $lay fault_$fault [::iffy::lvs::schematic $cell] [::iffy::catalog::full $cell]]
-    return [list mag $mag {*}$r]
+    # the copy's extraction under the cell's own name, for the simulations
+    # that take the cell by name (as_cell)
+    set full [::iffy::catalog::full $cell]
+    set named [file join $dir as_cell $full.spice]
+    file mkdir [file dirname $named]
+    ::iffy::kit::write_file $named [string map [list fault_$fault $full] [::iffy::kit::read_file $lay]]
+    return [list mag $mag as_cell $named {*}$r]
 }
 
 case fault_contact_removed_inv_2 {

@@ -112,11 +112,7 @@ case tie_fault_hi_lo_swapped {
     assert {[regexp {flabel locali ([-0-9 ]+) 0 FreeSans 0 0 0 0 HI\n} $orig -> hi0] && [regexp {flabel locali ([-0-9 ]+) 0 FreeSans 0 0 0 0 LO\n} $mag -> lo1] && $lo1 eq $hi0} "the copy's LO label sits where HI was"
     assert {![dict get $r match]} "LVS catches HI and LO swapped: [dict get $r verdict]"
     puts "    LVS: [dict get $r verdict]"
-    set dir [::iffy::kit::rundir tie_fault_swapped_net]
-    set lay [file join [::iffy::kit::build] run fault_conb_1_hi_lo_swapped fault_conb_1_hi_lo_swapped.spice]
-    set net [file join $dir $full.spice]
-    ::iffy::kit::write_file $net [string map [list fault_conb_1_hi_lo_swapped $full] [::iffy::kit::read_file $lay]]
-    set res [::iffy::tie::simulate $::iffy::tpl::ci_corners [list $cell $net] tie_fault_swapped]
+    set res [::iffy::tie::simulate $::iffy::tpl::ci_corners [list $cell [dict get $r as_cell]] tie_fault_swapped]
     foreach corner $::iffy::tpl::ci_corners {
         set r [dict get $res $corner]
         set rows [lmap x [::iffy::tie::rows $r] {expr {[dict get $x test] eq "dc" && [dict get $x what] ne "0 uA" ? $x : [continue]}}]

@@ -604,10 +604,7 @@ case seq_fault_d_reset_swapped {
     assert {![dict get $r match]} "LVS catches D and RESET_B swapped: [dict get $r verdict]"
     puts "    LVS: [dict get $r verdict]"
     # the copy's extraction, named as the cell, through the vectors
-    set dir [::iffy::kit::rundir seq_fault_swapped_net]
-    set lay [file join [::iffy::kit::build] run fault_dfrtp_1_d_reset_swapped fault_dfrtp_1_d_reset_swapped.spice]
-    set net [file join $dir $full.spice]
-    ::iffy::kit::write_file $net [string map [list fault_dfrtp_1_d_reset_swapped $full] [::iffy::kit::read_file $lay]]
+    set net [dict get $r as_cell]
     foreach corner $::iffy::tpl::ci_corners {
         set vec [::iffy::test::seq::vectors]
         set lib [::iffy::test::seq::lib $corner]

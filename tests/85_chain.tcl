@@ -50,7 +50,7 @@ case chain_fault_d_reset_swapped {
     # of the same extraction against it fails, and so does the chain's trace
     set s [::iffy::test::chain::signoff]
     set stage stage_[expr {$::iffy::test::chain::n / 2}]
-    set f [::iffy::chain::fault_pins_swapped [dict get $s run] [dict get $s netlist] \
+    set f [::iffy::struct::fault_pins_swapped [dict get $s run] chain [dict get $s netlist] \
                 $::iffy::test::chain::n $::iffy::test::chain::cell $stage D RESET_B]
     puts "    $stage D <-> RESET_B: lvs [expr {[dict get $f lvs match] ? {match} : {mismatch}}] ([dict get $f lvs verdict]); trace: [dict get $f topology why]"
     assert {[dict get $f swapped] == 2} "both the CDL and the Verilog copy swapped ([dict get $f swapped])"
