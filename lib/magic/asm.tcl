@@ -122,6 +122,29 @@ proc ::iffy::asm::write_gds {file} {
     puts "IFFY-RESULT [list gds $file]"
 }
 
+# In the loaded copy of built cell CELL (a full name), the li1 pin labels A
+# and B exchange names (a planted fault). The labels' rectangles come from
+# the built cell's .mag, in its own units; each label is found by its own
+# rectangle, so a renamed one is never renamed again.
+proc ::iffy::asm::swap_labels {cell a b} {
+    set f [open [file join $::iffy_build mag $cell.mag]]
+    set mag [read $f]
+    close $f
+    foreach p [list $a $b] {
+        if {![regexp "\nflabel locali (-?\\d+) (-?\\d+) (-?\\d+) (-?\\d+) \[^\n\]* $p\n" $mag -> x0 y0 x1 y1]} {
+            error "no li1 label $p in $cell.mag"
+        }
+        set rect($p) [list $x0 $y0 $x1 $y1]
+    }
+    foreach {p to} [list $a $b $b $a] {
+        box values {*}$rect($p)
+        select clear
+        select area label
+        setlabel text $to
+    }
+    select clear
+}
+
 # A copy of built cell SRC saved as DST in the current (run) folder, loaded
 # for editing; the build tree is never touched.
 proc ::iffy::asm::copy_cell {src dst} {
