@@ -574,9 +574,10 @@ proc ::iffy::bench::seq::scenario {name sc sp} {
 }
 
 # Control lines of one run of scenario SC at the current u, leaving in the
-# constant plot: ok (the criterion holds), f (how far past it: the pushout
-# beyond the deadline (s), or Q's bump above its limit (V)), fdef (f is
-# meaningful: Q moved and ended where it must), x (the offset measured at
+# constant plot: ok (the criterion holds), f (how far past it: the
+# logarithm of the pushout over the allowed pushout, or Q's bump above its
+# limit (V)), fdef (f is meaningful: Q moved, later than the reference,
+# and ended where it must), x (the offset measured at
 # the pins, s), xv (both edges crossed 50%), dq (Q's delay from the
 # reference edge; the generous run's is the reference DREF).
 proc ::iffy::bench::seq::search_run_lines {sc vdd generous} {
@@ -618,6 +619,12 @@ proc ::iffy::bench::seq::search_run_lines {sc vdd generous} {
             lappend s "let f = 0" "let ok = fdef"
         } else {
             lappend s "let f = dq - [expr {1 + $deg}] * dref" "let ok = fdef * (f le 0)"
+            # what the search interpolates: the pushout's logarithm over
+            # the allowed one, about straight in the offset near the
+            # boundary, where the pushout itself bends hard (setup of D
+            # rising at tt, 0.15 ns: 60.8 ps at 13 ps, 29.8 at 22, 9.6 at 40)
+            lappend s "let pu = dq - dref" "let fdef = fdef * (pu gt 0)" \
+                "let f = ln(pu * fdef + (1 - fdef) * [expr {$deg}] * dref) - ln([expr {$deg}] * dref)"
         }
     }
     lappend s {*}[keep_lines {ok f fdef x xv dq sr_ sc_}]
@@ -626,9 +633,9 @@ proc ::iffy::bench::seq::search_run_lines {sc vdd generous} {
 
 # The search for constraint NAME at (SC, SP): the generous run (its Q delay
 # is the reference), then runs inside the bracket until it is no wider than
-# the resolution: false position (Illinois) where both ends have a measured
-# pushout, halving where not, each new offset at least half a resolution
-# inside the bracket. Echoes
+# the resolution: false position (Illinois) on f where both ends have a
+# measured pushout, halving where not, each new offset at least half a
+# resolution inside the bracket. Echoes
 #   IFB con TAG xhi X xvh XV srh SR sch SC gen_ok G lo_moved L hi_moved H w W n N dref D
 # xhi: the smallest passing offset measured at the pins (s); srh, sch the
 # reference and constrained edges' slews (the generous run's); w the final
