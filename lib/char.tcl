@@ -430,11 +430,12 @@ proc ::iffy::char::extract {dir cells} {
     return $out
 }
 
-# Run one ngspice session whose control block sources each circuit in turn
-# and runs its lines. SESSIONS: list of {circuit-file lines}. Returns the
-# IFFY lines of the log, each as a list.
+# Run one ngspice batch session whose control block sources each circuit in
+# turn and runs its lines (the vector checks' simulations; characterization
+# drives its session line by line, kit::spice_open). SESSIONS: list of
+# {circuit-file lines}. Returns the IFFY lines of the log, each as a list.
 proc ::iffy::char::session {dir name sessions} {
-    set s "* iffy-taps characterization session: one process, one thread\n"
+    set s "* iffy-taps ngspice session: one process, one thread\n"
     # a placeholder circuit: the real ones are sourced below
     append s "vkeep nkeep 0 0\nrkeep nkeep 0 1\n.control\nset noaskquit\n"
     foreach {cir lines} $sessions {
@@ -471,27 +472,77 @@ proc ::iffy::char::leak_nw {p vdd} {
     return [expr {$p * 1e9}]
 }
 
-# Characterize CELLS at CORNER and TEMP; returns the data the Liberty writer
-# takes: {corner C temp T vdd V slews .. loads .. cells {NAME {...}}}
+# --- what a session costs, and what it is doing ---------------------------------
+# Every kind of run a session makes is accounted per cell: transients,
+# points (table entries or states), ngspice's CPU seconds and wall seconds.
+# reports/char_cost.md is written from it (lib/cost_report.tcl).
+namespace eval ::iffy::char {
+    variable cost {}
+    variable tag ""           ;# what progress lines start with
+}
+
+# Where session H's clocks stand: {cpu wall}
+proc ::iffy::char::meter {h} { return [list [::iffy::kit::spice_cpu $h] [clock milliseconds]] }
+
+# Account the work of KIND for CELL since the meter reading SINCE: RUNS
+# transients for POINTS points
+proc ::iffy::char::account {h cell kind runs points since} {
+    variable cost
+    lassign $since c0 w0
+    set add [dict create runs $runs points $points cpu [expr {[::iffy::kit::spice_cpu $h] - $c0}] \
+                 wall [expr {([clock milliseconds] - $w0) / 1000.0}]]
+    dict for {k v} $add {
+        set old [expr {[dict exists $cost $cell $kind $k] ? [dict get $cost $cell $kind $k] : 0}]
+        dict set cost $cell $kind $k [expr {$old + $v}]
+    }
+    return [dict get $add wall]
+}
+
+# Seconds since the meter reading SINCE, as a progress line shows them
+proc ::iffy::char::since {since} { return [format "%.1f s" [expr {([clock milliseconds] - [lindex $since 1]) / 1000.0}]] }
+
+# A progress line, printed as the work goes (a session runs for minutes)
+proc ::iffy::char::say {msg} {
+    variable tag
+    puts "  $tag$msg"
+    flush stdout
+}
+
+# Characterize CELLS at CORNER and TEMP in one ngspice session; returns the
+# data the Liberty writer takes: {corner C temp T vdd V slews .. loads ..
+# cells {NAME {...}} seconds S cost {CELL {KIND {runs .. points .. cpu ..
+# wall ..}}}}
 proc ::iffy::char::run {cells corner temp} {
     variable slews; variable loads; variable settle_frac; variable nominal; variable driver
+    variable cost {}; variable tag "char $corner: "
     set vdd [::iffy::tpl::corner $corner vdd]
     set dir [::iffy::kit::rundir char_$corner]
     set models [models $dir $corner]
     set nets [extract $dir [lsort -unique [concat $cells $driver]]]
-    set sessions [edge_session $dir $nets $models $vdd $temp]
+    set t0 [clock milliseconds]
+    set h [::iffy::kit::spice_open $dir char_$corner]
+    # the logic cells' input edge first
+    set m [meter $h]
+    lassign [edge_session $dir $nets $models $vdd $temp] cir lines
+    set results [::iffy::kit::spice_do $h [concat [list "source $cir"] $lines]]
+    account $h $driver "input edge" 1 1 $m
     set plan {}
+    set seq {}
     foreach c $cells {
+        set m [meter $h]
         if {[::iffy::catalog::get $c kind] eq "seq"} {
-            lappend sessions {*}[::iffy::char::seq::sessions $dir $c [dict get $nets $c] $driver [dict get $nets $driver] $models $vdd $temp]
+            dict set seq $c [::iffy::char::seq::characterize $h $dir $c [dict get $nets $c] $driver [dict get $nets $driver] $models $vdd $temp]
             continue
         }
         # a tie has no arc: its leakage alone
         if {[::iffy::catalog::get $c kind] eq "tie"} {
-            lappend sessions [circuit $dir $c [dict get $nets $c] $models $vdd $temp] [leakage_lines $c $vdd]
+            lappend results {*}[::iffy::kit::spice_do $h [concat [list "source [circuit $dir $c [dict get $nets $c] $models $vdd $temp]"] [leakage_lines $c $vdd]]]
+            account $h $c leakage 0 1 $m
+            say "$c: leakage"
             continue
         }
         set lines {}
+        set n 0
         foreach pin [::iffy::catalog::get $c inputs] {
             foreach out [::iffy::catalog::get $c outputs] {
                 set sens [sensitize $c $pin $out]
@@ -502,24 +553,25 @@ proc ::iffy::char::run {cells corner temp} {
                     set j 0
                     foreach load $loads {
                         lappend lines {*}[transient $c $pin $out $sens $slew $load $vdd [list $c $pin $out $i $j]]
-                        incr j
+                        incr j; incr n
                     }
                     incr i
                 }
             }
         }
         lappend lines {*}[leakage_lines $c $vdd]
-        lappend sessions [circuit $dir $c [dict get $nets $c] $models $vdd $temp] $lines
+        lappend results {*}[::iffy::kit::spice_do $h [concat [list "source [circuit $dir $c [dict get $nets $c] $models $vdd $temp]"] $lines]]
+        account $h $c arcs $n $n $m
+        say "$c: $n arc points"
     }
-    set t0 [clock milliseconds]
-    set results [session $dir char_$corner $sessions]
+    set cpu [::iffy::kit::spice_close $h]
     set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
 
     # data: per cell, per output, per related input: sense and the tables
     # cell_rise cell_fall rise_transition fall_transition rise_power fall_power
     # (one row per slew); input capacitances; leakage per input state
     set data [dict create corner $corner temp $temp vdd $vdd slews $slews loads $loads \
-                  seconds $seconds edge [edge_check $results] cells {}]
+                  seconds $seconds cpu $cpu cost $cost edge [edge_check $results] cells {}]
     set raw {}
     set leak {}
     foreach r $results {
@@ -537,7 +589,7 @@ proc ::iffy::char::run {cells corner temp} {
     }
     foreach c $cells {
         if {[::iffy::catalog::get $c kind] eq "seq"} {
-            dict set data cells $c [::iffy::char::seq::collect $c $results $vdd]
+            dict set data cells $c [dict get $seq $c]
             continue
         }
         if {[::iffy::catalog::get $c kind] eq "tie"} {
@@ -621,13 +673,25 @@ proc ::iffy::char::libpath {corner temp} {
 
 # `tclsh iffy.tcl char`: characterize, write the corner's Liberty (the logic
 # cells characterized, plus every tap and fill cell), return its path.
+# Beside it, what the session cost (cost_path: the data of cost_record).
 proc ::iffy::char::library {cells corner temp} {
     set data [run $cells $corner $temp]
     set path [libpath $corner $temp]
     ::iffy::liberty::write $path [libname $corner $temp] $data
-    puts [format "characterized %s at %s (%s V, %s C) in one ngspice session: %.1f s" \
-              [join $cells ,] $corner [dict get $data vdd] $temp [dict get $data seconds]]
+    ::iffy::kit::write_file [cost_path $corner $temp] [cost_record $data]\n
+    puts [format "characterized %s at %s (%s V, %s C) in one ngspice session: %.1f s (ngspice %.1f s)" \
+              [join $cells ,] $corner [dict get $data vdd] $temp [dict get $data seconds] [dict get $data cpu]]
     return $path
+}
+
+# Where a corner's session cost goes in build/, and what it holds: {corner
+# C temp T seconds S cpu S cost {CELL {KIND {runs .. points .. cpu .. wall ..}}}}
+proc ::iffy::char::cost_path {corner temp} {
+    return [file join [::iffy::kit::build] lib [libname $corner $temp].cost]
+}
+proc ::iffy::char::cost_record {data} {
+    return [dict create corner [dict get $data corner] temp [dict get $data temp] \
+                seconds [dict get $data seconds] cpu [dict get $data cpu] cost [dict get $data cost]]
 }
 
 # Both CI corners (or any list), each a process of its own (one ngspice
@@ -642,7 +706,7 @@ proc ::iffy::char::corners {corners} {
     }
     # one ngspice session (one thread) per corner, side by side, two at most
     set out {}; set errors {}
-    foreach c $corners j $jobs rc [::iffy::kit::parallel $jobs [expr {min(2, [::iffy::kit::jobs])}]] {
+    foreach c $corners j $jobs rc [::iffy::kit::parallel $jobs [expr {min(2, [::iffy::kit::jobs])}] "  char *"] {
         set text [::iffy::kit::read_file [lindex $j 1]]
         if {$rc != 0 || ![regexp {wrote (\S+)} $text -> path]} {
             lappend errors "$c: [string trim $text]"

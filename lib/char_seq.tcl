@@ -1,6 +1,8 @@
 # Sequential characterization: the catalog's flip-flops (kind seq) in the
 # same ngspice session per corner as the logic cells (lib/char.tcl), every
-# input edge the shape our inv_2 makes at its slew (shape_lines).
+# measured input edge the shape our inv_2 makes at its slew (shape_lines).
+# The session runs in pipe mode: each constraint run is chosen from the
+# runs before it (search), so a point costs two to four transients.
 #
 # What is measured, per corner:
 #   clock-to-Q  Q's rising_edge arc from CLK over CLK slew x Q load: delay,
@@ -13,7 +15,8 @@
 #   constraints setup and hold of D (rise and fall), recovery and removal of
 #               RESET_B, over CLK slew x constrained-pin slew; minimum pulse
 #               widths (CLK high and low, RESET_B low) over the pin's slew,
-#               each found by bisection under the one criterion below
+#               each the smallest passing offset under the one criterion
+#               below, found by search
 #   capacitance of each input at the nominal slew; leakage in every state
 namespace eval ::iffy::char::seq {
     # THE constraint criterion, for every constraint and pulse width (the
@@ -27,8 +30,9 @@ namespace eval ::iffy::char::seq {
     # capture boundary clock-to-Q grows without bound, so a constraint set
     # there would let STA time a path whose flop is metastable.
     variable degrade 0.10
-    # Bisection: bounded by a count computed from the bracket, so the
-    # passing end lies within this resolution (ns) of the boundary.
+    # The resolution (ns): a constraint is the smallest passing offset
+    # simulated, and a failing offset no more than this below it was
+    # simulated too, so the boundary lies within it.
     variable resolution 0.001
     # The constraint grid (ns), CLK slew x constrained-pin slew, and the
     # pulse-width tables' slews: points of the main grid from its first to
@@ -45,18 +49,31 @@ namespace eval ::iffy::char::seq {
     # (ns): the capture is complete well within it at every corner.
     variable load_pulse 0.6
     # The flop's transients: output step, the maximum step of the
-    # bisections' runs, and the options under which ngspice's
-    # truncation-error control places the steps on the edges (the default
-    # charge tolerance, 1e-14 C, is about a whole node's charge here, so it
-    # never refines one and the maximum step decides): a bisection's runs
-    # then cost a quarter of a fixed 5 ps step's, for the Q crossing it
-    # reads. The tables' own runs (fixed_run) take table_tmax as their
-    # maximum: against 5 ps, 10 ps moved delays by 0.02%, transitions by
-    # 0.9% and energies by 0.3 fJ at most.
+    # searches' runs and of the tables' own runs (fixed_run), and the
+    # truncation-error options. The tables' figures are as good as their
+    # maximum step: against the same runs at 1 ps, 5 ps holds every delay,
+    # transition and internal energy of the clock-to-Q and clear tables
+    # within the regeneration limit (worst 0.87 of it at tt), where 10 ps
+    # left 30 figures past it (fast transitions, and energies that are small
+    # differences of large supply charges), the worst 4.3 times. With the
+    # step bounded so, the error control need only place steps on the
+    # edges: reltol 1e-3 and chgtol 1e-16 (a hundredth of ngspice's
+    # default charge tolerance, about a node's whole charge here) cost 40%
+    # fewer steps than 3e-4 and 1e-18 on a constraint run and moved its Q
+    # crossing by 0.05 ps.
     variable tstep 5p
     variable tmax 50p
-    variable table_tmax 10p
-    variable options {reltol=3e-4 chgtol=1e-18}
+    variable table_tmax 5p
+    variable options {reltol=3e-4 chgtol=1e-17}
+    variable table_options {reltol=1e-3 chgtol=1e-16}
+    # An edge's window in the tables' runs (ns): the input edge's whole span
+    # (char::edge_span), a floor for the flop's own delay, and a time per
+    # pF of load for Q to settle (checked: a window whose Q has not settled
+    # within 2% of its rail is an error). 60 ns/pF, as the logic cells': at
+    # 25 Q had settled, but the energy of the tail it cut (5% of the clear's
+    # at ss, 1.3 fJ at 1.3 fF) took the bench past its tolerance.
+    variable window_floor 0.5
+    variable window_per_pf 60.0
     # (Q carries the nominal load while constraints are measured.)
     # The flop's input edges: at each slew of the grid, the shape our inv_2
     # makes at that slew (see shape_lines). Delays hardly see an edge's
@@ -76,36 +93,74 @@ proc ::iffy::char::seq::trail {} { return [lindex $::iffy::char::edge_span 1] }
 proc ::iffy::char::seq::span {s} { return [expr {([lead] + [trail]) * $s}] }
 
 # --- waveforms ---------------------------------------------------------------
-# An input's waveform is a list of edges {dir b a slew}: dir r or f, its 50%
-# point at b + a*x ns (x: the offset under bisection, 0 where none), slew in
-# ns. Each direction sequence has a basis in the const plot, built once per
-# session from the measured edge shapes (shape_lines: shape_r_K, shape_f_K):
-#   wb_<dirs>_v   the values (and 0 at the time slots)
-#   wb_<dirs>_e<i> 1 at edge i's time slots;  wb_<dirs>_h<i> its normalized times
-#   wb_<dirs>_z   1 at the last time slot (the end of the run)
+# An input's waveform is a list of edges {dir b a slew ?set?}: dir r or f,
+# its 50% point at b + a*x ns (x: the offset a search tries, 0 where none),
+# slew in ns (20-80%). A measured edge has the shape our inv_2 makes at its
+# slew (shape_lines: the const-plot vectors shape_r_K and shape_f_K, one
+# point per level of char::edge_points). An edge marked "set" only sets the
+# flop's state before a constraint run's measured edges come: a straight
+# ramp of the same 20-80% time, two points (shape_lin), since ngspice cuts
+# its step at every point of a PWL and a fast edge of 19 points cost as many
+# steps as a measured one. (The tables' runs keep the measured shape on
+# their setting edges: what such an edge leaves on the flop's floating
+# nodes moved the next clock edge's energy by 1%.) Each sequence of directions
+# and shapes has a basis in the const plot, built the first time a run uses
+# it:
+#   wb_<key>_v    the values (and 0 at the time slots)
+#   wb_<key>_e<i> 1 at edge i's time slots;  wb_<key>_h<i> its normalized times
+#   wb_<key>_z    1 at the last time slot (the end of the run)
 # so a waveform is  _v + sum_i (T_i * _e<i> + S_i * _h<i>) + tend * _z.
+# A pin that does not move is pw_flat_0 or pw_flat_1 (two points).
+namespace eval ::iffy::char::seq {
+    variable defined {}     ;# the bases the session holds
+}
+
+# The levels (fractions of VDD) an edge of shape SHAPE has a point at
+proc ::iffy::char::seq::levels {shape} {
+    if {$shape eq "lin"} { return {0 1} }
+    return [::iffy::char::edge_points]
+}
+proc ::iffy::char::seq::shape_vector {dir shape} {
+    if {$shape eq "lin"} { return shape_lin }
+    return shape_${dir}_$shape
+}
+
+# The const-plot vectors every run's waveforms are composed of, besides the
+# measured shapes: the straight ramp and the held levels.
+proc ::iffy::char::seq::prelude_lines {vdd} {
+    variable defined
+    set defined {}
+    # a ramp of one unit 20-80% runs from -5/6 to 5/6 of a unit about its 50% point
+    return [list "let shape_lin = vector(2) * 0" "let shape_lin\[0\] = -0.8333333333" "let shape_lin\[1\] = 0.8333333333" \
+                 "let pw_flat_0 = vector(4) * 0" "let pw_flat_0\[2\] = 1e-6" \
+                 "let pw_flat_1 = pw_flat_0" "let pw_flat_1\[1\] = $vdd" "let pw_flat_1\[3\] = $vdd"]
+}
+
 proc ::iffy::char::seq::basis_lines {key vdd} {
     lassign $key dirs shapes
-    set lev [::iffy::char::edge_points]
-    set m [llength $lev]
     set n [string length $dirs]
-    set N [expr {2 * (2 + $n * $m)}]
+    set slots 2
+    foreach sh $shapes { incr slots [llength [levels $sh]] }
+    set N [expr {2 * $slots}]
     set b [basis_name $dirs $shapes]
     set s {}
     lappend s "let ${b}_v = vector($N) * 0" "let ${b}_z = vector($N) * 0"
     for {set i 1} {$i <= $n} {incr i} { lappend s "let ${b}_e$i = vector($N) * 0" "let ${b}_h$i = vector($N) * 0" }
     set level [expr {[string index $dirs 0] eq "r" ? 0 : 1}]
     lappend s "let ${b}_v\[1\] = [expr {$level * $vdd}]"
+    set slot 1
     for {set i 0} {$i < $n} {incr i} {
         set d [string index $dirs $i]
         if {($d eq "r") != ($level == 0)} { error "waveform $dirs: edge [expr {$i + 1}] ($d) from level $level" }
-        for {set k 0} {$k < $m} {incr k} {
-            set ts [expr {2 + 2 * ($i * $m + $k)}]
-            set l [lindex $lev $k]
+        set sh [lindex $shapes $i]
+        set k 0
+        foreach l [levels $sh] {
+            set ts [expr {2 * $slot}]
             set v [expr {$d eq "r" ? $l * $vdd : (1 - $l) * $vdd}]
             lappend s "let ${b}_e[expr {$i + 1}]\[$ts\] = 1" \
-                      "let ${b}_h[expr {$i + 1}]\[$ts\] = shape_${d}_[lindex $shapes $i]\[$k\]" \
+                      "let ${b}_h[expr {$i + 1}]\[$ts\] = [shape_vector $d $sh]\[$k\]" \
                       "let ${b}_v\[[expr {$ts + 1}]\] = [format %.9g $v]"
+            incr slot; incr k
         }
         set level [expr {1 - $level}]
     }
@@ -115,10 +170,10 @@ proc ::iffy::char::seq::basis_lines {key vdd} {
 
 proc ::iffy::char::seq::dirs {edges} { return [join [lmap e $edges {lindex $e 0}] ""] }
 
-# The shape each edge takes: the index of its slew on the grid (see
-# shape_lines), and the basis named by directions and shapes
+# The shape each edge takes: "lin" for a setting edge, else the index of its
+# slew on the grid (see shape_lines)
 proc ::iffy::char::seq::shapes {edges} {
-    return [lmap e $edges {shape_index [lindex $e 3]}]
+    return [lmap e $edges {expr {[lindex $e 4] eq "set" ? "lin" : [shape_index [lindex $e 3]]}}]
 }
 proc ::iffy::char::seq::shape_index {slew} {
     set k 0
@@ -139,25 +194,31 @@ proc ::iffy::char::seq::texpr {b a shift} {
 }
 
 # Control lines giving input PIN the waveform EDGES (or the level INIT when
-# it has none), the run ending at TEND ns.
+# it has none), the run ending at TEND ns; a basis the session does not hold
+# yet is built first.
 proc ::iffy::char::seq::wave_lines {pin init edges shift tend vdd {source vin}} {
+    variable defined
     set pl [string tolower $pin]
     if {![llength $edges]} {
-        return [list "let pw_in = pw_k + [expr {$init ? $vdd : 0}] * pw_m" "alter @${source}_$pl\[pwl\] = pw_in"]
+        return [list "alter @${source}_$pl\[pwl\] = pw_flat_[expr {$init ? 1 : 0}]"]
     }
-    set b [basis_name [dirs $edges] [shapes $edges]]
+    set key [list [dirs $edges] [shapes $edges]]
+    set b [basis_name {*}$key]
     if {$init != ([string index [dirs $edges] 0] eq "f")} { error "$pin starts at $init but its first edge is [lindex $edges 0 0]" }
-    variable used
-    dict set used [list [dirs $edges] [shapes $edges]] 1
+    set s {}
+    if {![dict exists $defined $b]} {
+        set s [basis_lines $key $vdd]
+        dict set defined $b 1
+    }
     set e "${b}_v"
     set i 1
     foreach edge $edges {
-        lassign $edge d tb a s
-        append e " + [texpr $tb $a $shift] * ${b}_e$i + [::iffy::char::sec $s] * ${b}_h$i"
+        lassign $edge d tb a sl
+        append e " + [texpr $tb $a $shift] * ${b}_e$i + [::iffy::char::sec $sl] * ${b}_h$i"
         incr i
     }
     append e " + [::iffy::char::sec $tend] * ${b}_z"
-    return [list "let pw_in = $e" "alter @${source}_$pl\[pwl\] = pw_in"]
+    return [concat $s [list "let pw_in = $e" "alter @${source}_$pl\[pwl\] = pw_in"]]
 }
 
 # --- the circuit ----------------------------------------------------------------
@@ -191,36 +252,61 @@ proc ::iffy::char::seq::circuit {dir cell netlist models vdd temp} {
 
 # --- the input edges' shapes --------------------------------------------------------
 # The chain the logic cells' edge comes from (char::edge_circuit), its
-# edge stage loaded by the capacitor cedge, and a pulse long enough for the
-# slowest edge: the stage's edge at each slew of the grid is the shape a
-# gate makes at that slew.
+# edge stage loaded by the capacitor cedge: the stage's edge at each slew of
+# the grid is the shape a gate makes at that slew. Each run's input pulse
+# (vin_edge) stays high long enough for the edge stage to finish falling,
+# and the run ends once it has risen again: SHAPE_HOLD {a b} is a + b x
+# slew (ns), past the slowest edge's span (lead + trail: 5.4 slews) and the
+# three stages before it. (One pulse of 11.9 ns for every slew cost ten
+# seconds a corner, most of it waiting.)
+namespace eval ::iffy::char::seq {
+    variable shape_hold {0.5 6.5}
+}
 proc ::iffy::char::seq::shape_circuit {dir dnet models vdd temp} {
-    # the input up for 11.9 ns: the stage rises from 12 ns on, time enough
-    # for its slowest edge to fall first
     return [::iffy::char::edge_circuit $dir $dnet $models $vdd $temp 0.001 edge_shapes 11.9]
+}
+
+# The run of the shape chain with the edge stage loaded by CAP (an
+# expression, F) and the input high for the edges of slew SLEW (ns): alters
+# and the transient. Returns {lines td}: td (ns) the time after which the
+# stage's rise comes.
+proc ::iffy::char::seq::shape_run {vdd cap slew} {
+    variable shape_hold
+    lassign $shape_hold a b
+    set ramp [expr {[lindex [::iffy::char::nominal_point] 0] / 0.6}]
+    set high [expr {$a + $b * $slew}]
+    set down [expr {0.1 + $high}]
+    set si ::iffy::char::si
+    set pwl "\[ 0 0 0.1n 0 [$si [expr {0.1 + $ramp}]] $vdd [$si $down] $vdd [$si [expr {$down + $ramp}]] 0 \]"
+    set tend [expr {$down + $ramp + $a + $b * $slew}]
+    return [list [list "alter cedge = $cap" "alter @vin_edge\[pwl\] = $pwl" "tran 1p [$si $tend] 0 5p"] $down]
 }
 
 # Control lines that leave, for every slew index k of the grid and each
 # direction d, the const-plot vector shape_d_k: the edge stage's edge with
 # the load that gives it (about) slew k, normalized as the logic cells' edge
 # is (time 0 at 50%, one unit = its own 20-80% time). Two runs fit each
-# direction's slew against the load (linear); one run per slew and direction
-# then takes the shape at the fitted load (none below the unloaded stage's
-# own slew: the fastest shapes are that stage's, stretched). Echoes
+# direction's slew against the load (linear); one run per slew and
+# direction then takes the shape at the fitted load (none below the unloaded
+# stage's own slew: the fastest shapes are that stage's, stretched). Echoes
 # IFFY shape_k rise|fall t... (the normalized times) for char::edge_check.
+# Returns {lines runs}.
 proc ::iffy::char::seq::shape_lines {vdd} {
     variable shape_fit
     set lev [::iffy::char::edge_points]
     set m [llength $lev]
     set node e$::iffy::char::edge_stage
     set lo [format %.6g [expr {0.2 * $vdd}]]; set hi [format %.6g [expr {0.8 * $vdd}]]
-    set tran "tran 1p 24n 0 5p"
     set s [list "option reltol=3e-4 chgtol=1e-18"]
-    # the fit: slew (s) = s0 + k x load (F), per direction
+    set runs 0
+    # the fit: slew (s) = s0 + k x load (F), per direction, on the grid's
+    # slowest pulse (the fitted loads reach its slowest slew)
     foreach c $shape_fit j {1 2} {
-        lappend s "alter cedge = [format %.6gp $c]" $tran
+        lassign [shape_run $vdd [format %.6gp $c] [lindex $::iffy::char::slews end]] run td
+        lappend s {*}$run
+        incr runs
         # (the edge stage falls after the input's rise, rises after its fall)
-        lappend s "meas tran sr$j trig v($node) val=$lo rise=1 td=11n targ v($node) val=$hi rise=1 td=11n"
+        lappend s "meas tran sr$j trig v($node) val=$lo rise=1 td=[::iffy::char::si $td] targ v($node) val=$hi rise=1 td=[::iffy::char::si $td]"
         lappend s "meas tran sf$j trig v($node) val=$hi fall=1 targ v($node) val=$lo fall=1"
         lappend s "set shp_r$j = \"\$&sr$j\"" "set shp_f$j = \"\$&sf$j\"" "destroy all"
     }
@@ -237,12 +323,14 @@ proc ::iffy::char::seq::shape_lines {vdd} {
     foreach slew $::iffy::char::slews {
         foreach d {r f} dir {rise fall} {
             lappend s "let cfit = ([::iffy::char::sec $slew] - fit_s$d) / fit_k$d" "let cfit = cfit * (cfit gt 0) + 1e-18"
-            lappend s "alter cedge = \$&cfit" $tran
+            lassign [shape_run $vdd "\$&cfit" $slew] run td
+            lappend s {*}$run
+            incr runs
             for {set q 1} {$q < $m - 1} {incr q} {
                 set l [lindex $lev $q]
                 set v [expr {$d eq "r" ? $l * $vdd : (1 - $l) * $vdd}]
-                set td [expr {$d eq "r" ? "td=11n" : ""}]
-                lappend s "meas tran p$q when v($node)=[format %.6g $v] $dir=1 $td" "set shp_$q = \"\$&p$q\""
+                set at [expr {$d eq "r" ? "td=[::iffy::char::si $td]" : ""}]
+                lappend s "meas tran p$q when v($node)=[format %.6g $v] $dir=1 $at" "set shp_$q = \"\$&p$q\""
             }
             lappend s "destroy all" "let shape_${d}_$k = vector($m) * 0"
             for {set q 1} {$q < $m - 1} {incr q} { lappend s "let shape_${d}_$k\[$q\] = \$shp_$q" }
@@ -255,7 +343,7 @@ proc ::iffy::char::seq::shape_lines {vdd} {
         incr k
     }
     lappend s "option reltol=1e-3 chgtol=1e-14"
-    return $s
+    return [list $s $runs]
 }
 
 # --- planning a run --------------------------------------------------------
@@ -312,7 +400,10 @@ proc ::iffy::char::seq::apply_lines {scen plan vdd {max {}}} {
     set sh [dict get $plan shift]; set pe [dict get $plan pwl_end]
     dict for {p d} [dict get $scen pins] {
         lappend s {*}[wave_lines $p [dict get $d init] [dict get $d edges] $sh $pe $vdd]
-        # the high and low sources: flat at the rails unless a pulse uses them
+        # the high and low sources: flat at the rails unless a pulse uses
+        # them (a pin-capacitance circuit has none: its pins are driven
+        # straight)
+        if {[dict exists $scen straight]} continue
         set h [expr {[dict exists $d high] ? [dict get $d high] : {}}]
         set l [expr {[dict exists $d low] ? [dict get $d low] : {}}]
         lappend s {*}[wave_lines $p 1 $h $sh $pe $vdd vh] {*}[wave_lines $p 0 $l $sh $pe $vdd vl]
@@ -322,17 +413,22 @@ proc ::iffy::char::seq::apply_lines {scen plan vdd {max {}}} {
     return $s
 }
 
-# --- one run -------------------------------------------------------------------
+# --- one constraint run ---------------------------------------------------------
 # Control lines for one transient of scenario SCEN (planned as PLAN) at the
-# current x, leaving in the const plot: ok (1 when the criterion holds at
-# this x) and, on the generous run (DEADLINE ""), dref: Q's 50% crossing
-# after the reference edge (s). Otherwise Q is read at the deadline: the
-# reference edge plus (1 + degrade) dref.
-proc ::iffy::char::seq::run_lines {scen plan vdd generous} {
+# offset X (ns). Echoes
+#   IFFY run OK M DEF
+# OK 1 when the criterion holds at X. M is what the search closes on: Q's
+# 50% crossing after the reference edge (s), or, where Q must hold through
+# the edge, its highest level (V); DEF 1 when M is a reading of the
+# criterion (Q crossed and ended at its level; Q held below the other rail).
+# The generous run (GENEROUS 1, X far past any boundary) leaves its
+# crossing in the const plot as dref; the runs after it read Q at their
+# deadline, the reference edge plus (1 + degrade) dref.
+proc ::iffy::char::seq::run_lines {scen plan vdd x generous} {
     variable degrade
     set tref [dict get $plan shift]
     set out [dict get $scen out]
-    set s {}
+    set s [list "let x = [::iffy::char::sec $x]"]
     if {!$generous && $out ne "hold"} {
         # the deadline in this run's time (the reference edge sits at the shift)
         lappend s "let dl = [::iffy::char::sec $tref] + [expr {1 + $degrade}] * dref"
@@ -347,54 +443,316 @@ proc ::iffy::char::seq::run_lines {scen plan vdd generous} {
         set lim [format %.6g [expr {$degrade * $vdd}]]
         lappend s "meas tran vmx max v(q) from=[::iffy::char::si $tref] to=$tlast"
         lappend s "let okv = (vmx lt $lim) & (vend lt $lim)"
+        lappend s "let mv = vmx" "let dv = vmx lt [format %.6g [expr {(1 - $degrade) * $vdd}]]"
     } else {
         set cmp [expr {$out eq "rise" ? "gt" : "lt"}]
+        lappend s "let tq = -1" "meas tran tq when v(q)=$half $out=1 td=[::iffy::char::si $tref]"
+        lappend s "let mv = tq - [::iffy::char::sec $tref]" "let dv = (tq gt 0) & (vend $cmp $half)"
         if {$generous} {
-            lappend s "meas tran tq when v(q)=$half $out=1 td=[::iffy::char::si $tref]"
-            lappend s "let dq = tq - [::iffy::char::sec $tref]"
-            lappend s "set seq_dref = \"\$&dq\""
             lappend s "let okv = vend $cmp $half"
         } else {
             lappend s "meas tran vdl find v(q) at=\$seq_deadline"
             lappend s "let okv = (vdl $cmp $half) & (vend $cmp $half)"
         }
     }
-    lappend s "set seq_ok = \"\$&okv\"" "destroy all" "let ok = \$seq_ok"
-    if {$generous} {
-        lappend s [expr {$out eq "hold" ? "let dref = -1e-9" : "let dref = \$seq_dref"}]
-    }
+    lappend s "echo \"IFFY run \$&okv \$&mv \$&dv\"" "set seq_m = \"\$&mv\"" "destroy all"
+    if {$generous && $out ne "hold"} { lappend s "let dref = \$seq_m" }
     return $s
 }
 
-# Control lines that bisect constraint KIND at slews SC, SP for its smallest
-# passing x and echo
-#   IFFY con TAG result generous_ok hi_moved lo_moved ref
-# (ns; ref -1 where Q holds). The generous run (x far past any boundary)
-# gives the reference crossing. The bracket's ends are not run: a result is
-# sound when the bisection moved both ends, so it lies between an x that
-# passed and one that failed (an end that never moved means the bracket
-# missed the boundary: the caller's error). The step count comes from the
-# bracket and the resolution.
-proc ::iffy::char::seq::bisect_lines {kind sc sp vdd tag} {
+# Run scenario SCEN at X in session H; returns {ok m def} (see run_lines)
+proc ::iffy::char::seq::run {h scen plan vdd x generous} {
+    variable runs
+    incr runs
+    set r [::iffy::kit::spice_do $h [run_lines $scen $plan $vdd $x $generous]]
+    if {[llength $r] != 1 || [lindex $r 0 0] ne "run"} { error "[dict get $scen tag] at $x ns: no result from ngspice ($r)" }
+    lassign [lindex $r 0] - ok m def
+    foreach v {ok m def} { ::iffy::char::number [set $v] "[dict get $scen tag] $v at x = $x ns" }
+    return [list [expr {$ok != 0}] $m [expr {$def != 0}]]
+}
+
+# A search's probe: the run at X, read as {ok g}. g is the logarithm of how
+# far Q is pushed out (past its generous crossing DREF, s) over how far the
+# criterion lets it (degrade x DREF): 0 at the criterion, smooth and
+# falling as x grows (near the boundary a pushout grows about
+# exponentially as the offset shrinks: setup of D rising at tt, 0.15 ns, is
+# 60.8 ps pushed out at 13 ps, 29.8 at 22, 9.6 at 40, a logarithm whose
+# slope moves 15% over that span). "" where there is no such reading.
+proc ::iffy::char::seq::probe {h scen plan vdd dref x} {
+    variable degrade
+    lassign [run $h $scen $plan $vdd $x 0] ok m def
+    set g ""
+    # (where Q must hold, its bump is no reading: it stays a few mV until
+    # the flop all but captures, then grows tenfold within a picosecond)
+    if {$def && [dict get $scen out] ne "hold"} {
+        if {$m - $dref > 0} {
+            set g [expr {log(($m - $dref) / ($degrade * $dref))}]
+        }
+    }
+    return [list $ok $g]
+}
+
+# --- the search ----------------------------------------------------------------------
+namespace eval ::iffy::char::seq {
+    # A search's bound, a count of runs: a point that has not closed on the
+    # criterion within it is an error, never a value. (From a neighbour's
+    # result a point closes in 2 to 4 runs; from nothing, in 9 at most on
+    # this grid.)
+    variable search_runs 16
+    variable runs 0          ;# transients run so far in the session
+}
+
+# The smallest passing offset of one constraint point, found so that the
+# result is sound (see sound): a passing run at the result and a failing
+# run no more than the resolution below it, both simulated. PROBE is a
+# command prefix run with an offset x (ns) that returns {ok g} (see probe);
+# XMIN..XMAX the bracket the point is planned for (the runs never leave
+# it); GUESS where to start (or "": the bracket's middle); HINT dg/dx
+# (1/ns) from the point before (or ""). Each next offset (next_offset) is
+# the criterion's estimate from the runs so far (the parabola or the secant
+# through the readings nearest to it, regula falsi between the closest
+# passing and failing runs, or the hint), moved a quarter of a resolution
+# past it, away from the side already held within a resolution, so that one
+# run closes the point; a bracket within two resolutions closes at its
+# middle; halving when three runs in a row fell on one side, stepping out
+# (doubling) while only one side is known. Returns {value X runs {{x ok g}
+# ...} slope S}.
+proc ::iffy::char::seq::search {probe xmin xmax guess hint {where search}} {
+    variable resolution; variable search_runs
+    set res $resolution
+    set runs {}
+    set lo ""; set hi ""; set tighten 0
+    # (from nothing, steps that halve the bracket)
+    set step [expr {$guess eq "" ? ($xmax - $xmin) / 4.0 : 0.98 * $res}]
+    set x [expr {$guess eq "" ? ($xmin + $xmax) / 2.0 : min(max($guess, $xmin), $xmax)}]
+    while {1} {
+        lassign [{*}$probe $x] ok g
+        lappend runs [list $x $ok $g]
+        if {$ok} {
+            if {$hi eq "" || $x < $hi} { set hi $x }
+        } elseif {$lo eq "" || $x > $lo} { set lo $x }
+        if {$hi ne "" && $lo ne "" && $hi - $lo <= $res} {
+            # closed; one run more where the boundary's estimate lies well
+            # below the passing end (a table's value lies above its
+            # boundary by what is left, and bilinear reading adds to it)
+            set e [estimate $runs $lo $hi ""]
+            if {$tighten || $e eq "" || $hi - $e <= 0.4 * $res} break
+            set tighten 1
+            set x [expr {max($e + 0.1 * $res, $lo + 0.05 * $res)}]
+            continue
+        }
+        if {[llength $runs] >= $search_runs} break
+        if {$hi ne "" && $lo ne "" && $lo > $hi} break
+        # nowhere left to go: the bracket's end passed (or failed) too
+        if {($lo eq "" && $hi == $xmin) || ($hi eq "" && $lo == $xmax)} break
+        set x [next_offset $runs $lo $hi $xmin $xmax $hint step]
+    }
+    set r [dict create value $hi runs $runs slope [slope_at $runs $hi]]
+    sound $r $where
+    return $r
+}
+
+# The criterion's estimate from RUNS (see search) inside what LO and HI
+# show, or "": the parabola through the three readings nearest to it (g
+# bends: the pushout saturates away from the boundary), else the secant
+# through two, else regula falsi between the closest passing and failing
+# runs, else HINT from the nearest reading.
+proc ::iffy::char::seq::estimate {runs lo hi hint} {
+    set read [lsort -real -index 2 [lmap r $runs {expr {[lindex $r 2] ne "" ? [list [lindex $r 0] [lindex $r 2] [expr {abs([lindex $r 2])}]] : [continue]}}]]
+    set inside [list apply {{lo hi e} { expr {$e ne "" && ($lo eq "" || $e > $lo) && ($hi eq "" || $e < $hi)} }} $lo $hi]
+    if {[llength $read] >= 3} {
+        set e [parabola_root {*}[lrange $read 0 2]]
+        if {[{*}$inside $e]} { return $e }
+    }
+    if {[llength $read] >= 2} {
+        lassign [lindex $read 0] x1 g1; lassign [lindex $read 1] x2 g2
+        if {$x1 != $x2 && ($g2 - $g1) / ($x2 - $x1) < 0} {
+            set e [expr {$x1 - $g1 * ($x2 - $x1) / ($g2 - $g1)}]
+            if {[{*}$inside $e]} { return $e }
+        }
+    }
+    set glo [reading $runs $lo]; set ghi [reading $runs $hi]
+    if {$glo ne "" && $ghi ne "" && $glo > $ghi} {
+        return [expr {$lo + $glo * ($hi - $lo) / ($glo - $ghi)}]
+    }
+    if {[llength $read] && $hint ne "" && $hint < 0} {
+        lassign [lindex $read 0] x1 g1
+        set e [expr {$x1 - $g1 / $hint}]
+        if {[{*}$inside $e]} { return $e }
+    }
+    return ""
+}
+
+# The next offset of a search (see search); STEPV names the caller's step
+# while one side is unknown.
+proc ::iffy::char::seq::next_offset {runs lo hi xmin xmax hint stepv} {
     variable resolution
-    lassign [bracket $kind $sc $sp] lo hi gen
-    set g [scenario $kind $sc $sp $gen $gen]
-    set b [scenario $kind $sc $sp $lo $hi]
-    set gplan [plan $g $gen $gen]
-    set bplan [plan $b $lo $hi]
-    set s {}
-    lappend s "let x = [::iffy::char::sec $gen]"
-    lappend s {*}[run_lines $g $gplan $vdd 1]
-    lappend s "let gen_ok = ok" "let hi = [::iffy::char::sec $hi]" "let hi0 = hi"
-    lappend s "let lo = [::iffy::char::sec $lo]" "let lo0 = lo"
-    set n [expr {int(ceil(log(($hi - $lo) / $resolution) / log(2)))}]
-    lappend s "repeat $n" "let x = (lo + hi) / 2"
-    lappend s {*}[run_lines $b $bplan $vdd 0]
-    lappend s "if ok" "let hi = x" "else" "let lo = x" "end" "end"
-    lappend s "let hi_moved = hi lt hi0" "let lo_moved = lo gt lo0"
-    lappend s "let hi_ns = hi * 1e9" "let dref_ns = dref * 1e9"
-    lappend s "echo \"IFFY con $tag \$&hi_ns \$&gen_ok \$&hi_moved \$&lo_moved \$&dref_ns\""
-    return $s
+    upvar 1 $stepv step
+    set res $resolution
+    set bracketed [expr {$lo ne "" && $hi ne ""}]
+    # a bracket no wider than two resolutions closes at its middle, on
+    # whichever side that run falls
+    if {$bracketed && $hi - $lo <= 2 * $res} { return [expr {($lo + $hi) / 2.0}] }
+    set e [estimate $runs $lo $hi $hint]
+    if {$e ne ""} { set e [expr {min(max($e, $xmin), $xmax)}] }
+    # with one side unknown, no step more than twice the one before it: a
+    # reading far from the criterion bends (the pushout saturates)
+    if {!$bracketed && $e ne "" && [llength $runs] >= 2} {
+        set x1 [lindex $runs end 0]; set x0 [lindex $runs end-1 0]
+        set cap [expr {max(4 * $res, 2 * abs($x1 - $x0))}]
+        if {abs($e - $x1) > $cap} { set e [expr {$e > $x1 ? $x1 + $cap : $x1 - $cap}] }
+    }
+    if {$e eq ""} {
+        if {$bracketed} {
+            set e [expr {($lo + $hi) / 2.0}]
+        } else {
+            # step out from the one side, doubling: the first step closes
+            # the point when the start lay within a resolution of it; a run
+            # with no reading lies beyond where the pushout can be read, so
+            # from there the first step is the hint's scale (the offset
+            # over which g moves by one)
+            if {[llength $runs] == 1 && [lindex $runs 0 2] eq "" && $hint ne "" && $hint < 0} {
+                set step [expr {max($step, 1.0 / abs($hint))}]
+            }
+            set x [expr {$lo eq "" ? $hi - $step : $lo + $step}]
+            set step [expr {2 * $step}]
+            return [expr {min(max($x, $xmin), $xmax)}]
+        }
+    }
+    # three runs on one side in a row: the estimate stalls there; halve
+    set sides [lmap r [lrange $runs end-2 end] {lindex $r 1}]
+    if {$bracketed && [llength $sides] == 3 && [llength [lsort -unique $sides]] == 1} {
+        set e [expr {($lo + $hi) / 2.0}]
+    }
+    # aim a margin past the estimate, to the side that closes the point:
+    # below it when a pass is held within a resolution above, above it when
+    # a fail is held within one below; where that would leave the margin
+    # short, first the other side (its next run closes). The estimate from a
+    # reading near zero is good to a tenth of a resolution, so a pass is
+    # aimed a tenth above it (the value, the smallest pass, then lies close
+    # to the boundary) and a fail a quarter below.
+    set up [expr {0.1 * $res}]; set dn [expr {0.25 * $res}]
+    if {$hi ne "" && $e > $hi - $res} {
+        set x [expr {$e - $dn >= $hi - 0.98 * $res ? $e - $dn : $e + $up}]
+    } elseif {$lo ne "" && $e < $lo + $res} {
+        set x [expr {$e + $up <= $lo + 0.98 * $res ? $e + $up : $e - $dn}]
+    } elseif {$hi ne "" && $lo eq ""} {
+        set x [expr {$e - $dn}]
+    } elseif {$lo ne "" && $hi eq ""} {
+        set x [expr {$e + $up}]
+    } else {
+        set x $e
+    }
+    # strictly inside what is known, and inside the bracket
+    set d [expr {0.05 * $res}]
+    set a [expr {$lo eq "" ? $xmin : $lo + $d}]; set b [expr {$hi eq "" ? $xmax : $hi - $d}]
+    return [expr {min(max($x, $a), $b)}]
+}
+
+# The root of the parabola through three readings {x g |g|} (ns) nearest
+# the first one, or "" where they make none falling through zero
+proc ::iffy::char::seq::parabola_root {r1 r2 r3} {
+    lassign $r1 x1 g1; lassign $r2 x2 g2; lassign $r3 x3 g3
+    if {$x1 == $x2 || $x2 == $x3 || $x1 == $x3} { return "" }
+    # Newton's divided differences: g = g1 + d1 (x - x1) + d2 (x - x1)(x - x2)
+    set d1 [expr {($g2 - $g1) / ($x2 - $x1)}]
+    set d2 [expr {(($g3 - $g2) / ($x3 - $x2) - $d1) / ($x3 - $x1)}]
+    # as a + b u + c u^2 in u = x - x1
+    set a $g1; set b [expr {$d1 - $d2 * ($x2 - $x1)}]; set c $d2
+    if {abs($c) < 1e-12 * max(abs($b), 1e-300)} {
+        return [expr {$b < 0 ? $x1 - $a / $b : ""}]
+    }
+    set disc [expr {$b * $b - 4 * $a * $c}]
+    if {$disc < 0} { return "" }
+    set best ""
+    foreach sg {1 -1} {
+        set u [expr {(-$b + $sg * sqrt($disc)) / (2 * $c)}]
+        # the root where g falls (dg/dx = b + 2cu < 0), nearest to x1
+        if {$b + 2 * $c * $u < 0 && ($best eq "" || abs($u) < abs($best))} { set best $u }
+    }
+    return [expr {$best eq "" ? "" : $x1 + $best}]
+}
+
+# The reading g of the run at X (or "")
+proc ::iffy::char::seq::reading {runs x} {
+    if {$x eq ""} { return "" }
+    foreach r $runs { if {[lindex $r 0] == $x} { return [lindex $r 2] } }
+    return ""
+}
+
+# dg/dx (1/ns) near X from the two readings closest to it, or "": the next
+# point's hint
+proc ::iffy::char::seq::slope_at {runs x} {
+    if {$x eq ""} { return "" }
+    set read [lsort -real -index 1 [lmap r $runs {expr {[lindex $r 2] ne "" ? [list [lindex $r 0] [expr {abs([lindex $r 0] - $x)}] [lindex $r 2]] : [continue]}}]]
+    if {[llength $read] < 2} { return "" }
+    lassign [lindex $read 0] x1 - g1; lassign [lindex $read 1] x2 - g2
+    if {$x1 == $x2} { return "" }
+    set k [expr {($g2 - $g1) / ($x2 - $x1)}]
+    return [expr {$k < 0 ? $k : ""}]
+}
+
+# A search's result counts only when it is sound: a passing run at the
+# value, a failing run no more than the resolution below it, every run
+# above the value passing and every run below failing, and fewer runs than
+# the bound. Anything else is an error naming WHERE.
+proc ::iffy::char::seq::sound {r where} {
+    variable resolution; variable search_runs
+    set runs [dict get $r runs]
+    set pass [lsort -real [lmap x $runs {expr {[lindex $x 1] ? [lindex $x 0] : [continue]}}]]
+    set fail [lsort -real [lmap x $runs {expr {[lindex $x 1] ? [continue] : [lindex $x 0]}}]]
+    if {[llength $runs] >= $search_runs} { error "$where: the search reached its bound of $search_runs runs" }
+    if {![llength $pass]} { error "$where: no run passed (the boundary lies above the bracket)" }
+    if {![llength $fail]} { error "$where: no run failed (the boundary lies below the bracket)" }
+    set hi [lindex $pass 0]; set lo [lindex $fail end]
+    if {[dict get $r value] != $hi} { error "$where: the value [dict get $r value] is not the smallest passing run ($hi)" }
+    if {$lo >= $hi} { error "$where: a run at $lo ns failed above one that passed at $hi ns: the criterion is not monotonic here" }
+    if {$hi - $lo > $resolution * (1 + 1e-9)} {
+        error "$where: the closest passing and failing runs are [format %.3f [expr {($hi - $lo) * 1e3}]] ps apart, more than the resolution"
+    }
+}
+
+# Where a table's point (I, J) starts, from the points already found in
+# FOUND ({i,j value}, ns) over the slews SLEWS: the parallelogram of its
+# three neighbours before it; in the first column, the point above moved by
+# the clock's own delay: SHIFTS holds CLK->Q at each row's clock slew (ns),
+# and a constraint's row moves with it (setup of D rising at tt by -0.86
+# times its growth from row to row, recovery by -1.09, removal by +0.98),
+# by the factor the two rows above show; in the first row, a straight line
+# in the square root of the constrained slew through the two points before
+# it (setup grows about so with D's slew: a line in the slew overshot the
+# next point by 50%); else the one before it.
+proc ::iffy::char::seq::guess {found i j slews shifts} {
+    set at [list apply {{found i j} { expr {[dict exists $found $i,$j] ? [dict get $found $i,$j] : ""} }} $found]
+    set a [{*}$at [expr {$i - 1}] $j]; set b [{*}$at $i [expr {$j - 1}]]; set c [{*}$at [expr {$i - 1}] [expr {$j - 1}]]
+    if {$a ne "" && $b ne "" && $c ne ""} { return [expr {$a + $b - $c}] }
+    if {$a ne ""} {
+        set k 0.0
+        set a2 [{*}$at [expr {$i - 2}] $j]
+        set d0 [lindex $shifts $i]; set d1 [lindex $shifts $i-1]; set d2 [lindex $shifts $i-2]
+        if {$a2 ne "" && $d1 != $d2} { set k [expr {($a - $a2) / ($d1 - $d2)}] }
+        return [expr {$a + $k * ($d0 - $d1)}]
+    }
+    if {$b ne ""} {
+        set b2 [{*}$at $i [expr {$j - 2}]]
+        if {$b2 eq ""} { return $b }
+        set s0 [expr {sqrt([lindex $slews $j])}]; set s1 [expr {sqrt([lindex $slews $j-1])}]; set s2 [expr {sqrt([lindex $slews $j-2])}]
+        return [expr {$b + ($b - $b2) * ($s0 - $s1) / ($s1 - $s2)}]
+    }
+    return ""
+}
+
+# The slope of g (1/ns) a table's point (I, J) starts from, from the
+# slopes found before it (SLOPES {i,j slope}): the point above scaled as
+# its row's neighbour was (they vary by 2 to 3 times across a table), else
+# the point above, else the one before it, else the last found.
+proc ::iffy::char::seq::slope_guess {slopes i j} {
+    set at [list apply {{s i j} { expr {[dict exists $s $i,$j] ? [dict get $s $i,$j] : ""} }} $slopes]
+    set a [{*}$at [expr {$i - 1}] $j]; set b [{*}$at $i [expr {$j - 1}]]; set c [{*}$at [expr {$i - 1}] [expr {$j - 1}]]
+    if {$a ne "" && $b ne "" && $c ne ""} { return [expr {$a * $b / $c}] }
+    if {$a ne ""} { return $a }
+    if {$b ne ""} { return $b }
+    return [lindex [dict values $slopes] end]
 }
 
 # How long after the last edge's 50% point Q has settled, whatever that
@@ -402,15 +760,21 @@ proc ::iffy::char::seq::bisect_lines {kind sc sp vdd tag} {
 # by the load. A Q that has not settled by then has pushed out far past the
 # criterion, and the run fails as it should.
 proc ::iffy::char::seq::settle {load} {
-    return [expr {$::iffy::char::window_floor + 0.3 + $::iffy::char::window_per_pf * $load}]
+    variable window_floor; variable window_per_pf
+    return [expr {$window_floor + 0.3 + $window_per_pf * $load}]
+}
+
+# An input edge's window at SLEW with LOAD on Q (ns): see window_per_pf
+proc ::iffy::char::seq::window {slew load} {
+    variable window_floor; variable window_per_pf
+    return [expr {[span $slew] + $window_floor + $window_per_pf * $load}]
 }
 
 # The bracket {lo hi gen} (ns) of constraint KIND at CLK slew SC and the
 # constrained pin's slew SP. gen: far past any boundary (the constrained
-# edge wholly clear of the clock's); lo, hi: narrower (fewer steps to the
-# resolution), wide enough that lo fails and hi passes, which every
-# bisection checks, so a bracket that misses the boundary is an error, never
-# a clipped value.
+# edge wholly clear of the clock's); lo, hi: the range a search may try,
+# wide enough that lo fails and hi passes: a search that finds its point
+# outside is an error (sound), never a clipped value.
 proc ::iffy::char::seq::bracket {kind sc sp} {
     set L [lead]; set T [trail]
     switch -glob -- $kind {
@@ -436,10 +800,9 @@ proc ::iffy::char::seq::bracket {kind sc sp} {
 # Each returns a scenario (see plan) for the flop's pins CLK D RESET_B and
 # Q, times relative to the reference edge at 0, with x anywhere in
 # XMIN..XMAX. SC: CLK slew, SP: the constrained pin's slew. Edges that only
-# set the flop's state take the grid's fastest slew (the state is static by
-# the time the measured edges come, so their slew cannot matter) and sit
-# just before the measured ones, so a run spends its time on what it
-# measures.
+# set the flop's state ("set": straight ramps, see wave_lines) take the
+# grid's fastest slew and sit just before the measured ones, so a run
+# spends its time on what it measures.
 proc ::iffy::char::seq::fast {} { return [lindex $::iffy::char::slews 0] }
 
 proc ::iffy::char::seq::scenario {kind sc sp xmin xmax} {
@@ -455,7 +818,7 @@ proc ::iffy::char::seq::scenario {kind sc sp xmin xmax} {
             set tf [expr {min(-$xmax - $L * $sp, -$L * $sc) - $T * $f - $gap}]
             set t0 [expr {$tf - [span $f] - $load_pulse}]
             dict set scen pins [dict create \
-                CLK [list init 0 edges [list [list r $t0 0 $f] [list f $tf 0 $f] [list r 0 0 $sc]]] \
+                CLK [list init 0 edges [list [list r $t0 0 $f set] [list f $tf 0 $f set] [list r 0 0 $sc]]] \
                 D [list init [expr {$d eq "f"}] edges [list [list $d 0 -1 $sp]]] \
                 RESET_B {init 1 edges {}}]
             dict set scen out [expr {$d eq "r" ? "rise" : "fall"}]
@@ -469,8 +832,8 @@ proc ::iffy::char::seq::scenario {kind sc sp xmin xmax} {
             set tf [expr {-$g - $L * $f - $T * $f - $gap}]
             set t0 [expr {$tf - [span $f] - $load_pulse}]
             dict set scen pins [dict create \
-                CLK [list init 0 edges [list [list r $t0 0 $f] [list f $tf 0 $f] [list r 0 0 $sc]]] \
-                D [list init [expr {$d eq "r"}] edges [list [list $o [expr {-$g}] 0 $f] [list $d 0 1 $sp]]] \
+                CLK [list init 0 edges [list [list r $t0 0 $f set] [list f $tf 0 $f set] [list r 0 0 $sc]]] \
+                D [list init [expr {$d eq "r"}] edges [list [list $o [expr {-$g}] 0 $f set] [list $d 0 1 $sp]]] \
                 RESET_B {init 1 edges {}}]
             dict set scen out [expr {$o eq "r" ? "rise" : "fall"}]
         }
@@ -496,7 +859,7 @@ proc ::iffy::char::seq::scenario {kind sc sp xmin xmax} {
             dict set scen pins [dict create \
                 CLK [list init 0 edges [list [list r 0 0 $sc]] high [list [list f 0 1 $sc]]] \
                 D {init 1 edges {}} \
-                RESET_B [list init 0 edges [list [list r $tr 0 $f]]]]
+                RESET_B [list init 0 edges [list [list r $tr 0 $f set]]]]
             dict set scen out rise
         }
         mpw_clk_low {
@@ -505,8 +868,8 @@ proc ::iffy::char::seq::scenario {kind sc sp xmin xmax} {
             set td [expr {-$xmax - $L * $sc - $gap - $T * $f}]
             set t0 [expr {$td - $L * $f - $load_pulse - $T * $f}]
             dict set scen pins [dict create \
-                CLK [list init 0 edges [list [list r $t0 0 $f] [list f 0 -1 $sc]] low [list [list r 0 0 $sc]]] \
-                D [list init 0 edges [list [list r $td 0 $f]]] \
+                CLK [list init 0 edges [list [list r $t0 0 $f set] [list f 0 -1 $sc]] low [list [list r 0 0 $sc]]] \
+                D [list init 0 edges [list [list r $td 0 $f set]]] \
                 RESET_B {init 1 edges {}}]
             dict set scen out rise
         }
@@ -516,7 +879,7 @@ proc ::iffy::char::seq::scenario {kind sc sp xmin xmax} {
             set t1 [expr {-($L * $sp + $T * $f + $gap)}]
             set t0 [expr {$t1 - [span $f] - $load_pulse}]
             dict set scen pins [dict create \
-                CLK [list init 0 edges [list [list r $t0 0 $f] [list f $t1 0 $f]]] \
+                CLK [list init 0 edges [list [list r $t0 0 $f set] [list f $t1 0 $f set]]] \
                 D {init 1 edges {}} \
                 RESET_B [list init 1 edges [list [list f 0 0 $sp]] low [list [list r 0 1 $sp]]]]
             dict set scen out fall
@@ -548,7 +911,8 @@ namespace eval ::iffy::char::seq {
 # capacitance) and time edges for the tables, which a step the edges alone
 # place left 1-2% apart between runs of the same circuit in another order.
 proc ::iffy::char::seq::fixed_run {scen vdd {max {}}} {
-    variable table_tmax
+    variable table_tmax; variable runs
+    incr runs
     set plan [plan $scen 0 0]
     return [list $plan [apply_lines $scen $plan $vdd [expr {$max eq "" ? $table_tmax : $max}]]]
 }
@@ -561,7 +925,7 @@ proc ::iffy::char::seq::fixed_run {scen vdd {max {}}} {
 proc ::iffy::char::seq::clock_q_lines {sc load vdd tag} {
     variable gap
     set L [lead]; set T [trail]; set f [fast]
-    set w [::iffy::char::window $sc $load]
+    set w [window $sc $load]
     set td [expr {-$L * $sc + $w + $gap + $L * $f}]
     set tf [expr {$td + $T * $f + $gap + $L * $f}]
     set t2 [expr {$tf + $T * $f + $gap + 0.5 + $L * $sc}]
@@ -599,7 +963,7 @@ proc ::iffy::char::seq::clock_q_lines {sc load vdd tag} {
 proc ::iffy::char::seq::clock_power_lines {sc vdd tag} {
     variable gap
     set L [lead]; set T [trail]; set f [fast]; set load [nominal_load]
-    set w [::iffy::char::window $sc $load]
+    set w [window $sc $load]
     set step [expr {$w + $gap + $L * $sc}]
     set t1 0; set t2 $step
     set td [expr {$t2 - $L * $sc + $w + $gap + $L * $f}]
@@ -623,27 +987,32 @@ proc ::iffy::char::seq::clock_power_lines {sc vdd tag} {
 }
 
 # The clear at (SP, LOAD) with CLK at level CLK: D = 1 loaded by a clock
-# pulse (CLK low) or edge (CLK high), RESET_B falls (Q falls) and rises
-# again. The clear takes two paths to Q: with CLK low through the slave's
-# keeper, with CLK high through the master and the open slave gate, and
-# they differ in delay (by a third in this cell), so each CLK level has its
-# own arc. Echoes
-#   IFFY cl TAG d t e v vu   (delay, transition, supply charge, Q at the
-#   window's end and at the run's end, after the release)
+# pulse (CLK low) or edge (CLK high), RESET_B falls (Q falls) and is
+# released, fast, once its window has closed. The clear takes two paths to
+# Q: with CLK low through the slave's keeper, with CLK high through the
+# master and the open slave gate, and they differ in delay (by a third in
+# this cell), so each CLK level has its own arc. Echoes
+#   IFFY cl TAG d t e v vu vs   (delay, transition, supply charge, Q at
+#   the window's end, at the run's end after the release, and at the
+#   window's start)
 proc ::iffy::char::seq::clear_lines {sp load clk vdd tag} {
     variable gap; variable load_pulse
     set L [lead]; set T [trail]; set f [fast]
-    set w [::iffy::char::window $sp $load]
-    # the loading edge early enough for Q to settle at this load first
-    set t0 [expr {-($L * $sp + 2 * $gap + [span $f] + $load_pulse + [settle $load])}]
+    set w [window $sp $load]
+    # the loading edge early enough for Q to settle at this load (the
+    # window's own allowance; Q is read at the window's start to show it
+    # did) and, CLK low, for the clock to fall, a gap before the window
+    # opens; the release just after the window, and the run a gap later
+    set qs [expr {[window 0 $load] + $T * $f}]
+    set t0 [expr {-($L * $sp + $gap + max($qs, [span $f] + $load_pulse + $gap))}]
     set t1 [expr {$t0 + [span $f] + $load_pulse}]
-    set tu [expr {$w + $gap}]
+    set tu [expr {$w - $L * $sp + 0.1 + $L * $f}]
     set clock [list [list r $t0 0 $f]]
     if {!$clk} { lappend clock [list f $t1 0 $f] }
-    set scen [dict create tag $tag load $load settle [settle $load] until 0 pins [dict create \
+    set scen [dict create tag $tag load $load settle $gap until 0 pins [dict create \
         CLK [list init 0 edges $clock] \
         D {init 1 edges {}} \
-        RESET_B [list init 1 edges [list [list f 0 0 $sp] [list r $tu 0 $sp]]]]]
+        RESET_B [list init 1 edges [list [list f 0 0 $sp] [list r $tu 0 $f set]]]]]
     lassign [fixed_run $scen $vdd] plan s
     set sh [dict get $plan shift]; set tend [dict get $plan tend]
     set half [format %.6g [expr {$vdd / 2.0}]]
@@ -655,7 +1024,8 @@ proc ::iffy::char::seq::clear_lines {sp load clk vdd tag} {
     lappend s "meas tran e integ i(vdd) from=$a to=$te"
     lappend s "meas tran v find v(q) at=$te"
     lappend s "meas tran vu find v(q) at=[::iffy::char::si [expr {$tend - 0.01}]]"
-    lappend s "echo \"IFFY cl $tag \$&d \$&t \$&e \$&v \$&vu\"" "destroy all"
+    lappend s "meas tran vs find v(q) at=$a"
+    lappend s "echo \"IFFY cl $tag \$&d \$&t \$&e \$&v \$&vu \$&vs\"" "destroy all"
     return $s
 }
 
@@ -665,17 +1035,19 @@ proc ::iffy::char::seq::clear_lines {sp load clk vdd tag} {
 # the master's gate it sees the NAND's Miller charge), and the measured
 # inv_2 edge stretched to 0.15 ns is not the edge a gate makes at 0.15 ns:
 # it took 2.6% more charge. So each pin is driven as STA's nets drive it: by
-# our inv_2 with a capacitor on its output, the capacitor found by
-# bisection so that the edge at the pin has the nominal slew, and the charge
-# read there (interpolated to the slew exactly between the bisection's last
-# two runs). The pin's state is the one its edge meets its constraint or
-# arc in: D with CLK low (the master open), CLK with Q holding, RESET_B
-# clearing Q = 1 and releasing it.
+# our inv_2 with a capacitor on its output, the capacitor found (see
+# cap_search) so that the edge at the pin has the nominal slew, and the
+# charge read there (interpolated to the slew exactly between two runs, one
+# either side of it, within cap_slew_gap). The pin's state is the one its
+# edge meets its constraint or arc in: D with CLK low (the master open),
+# CLK with Q holding, RESET_B clearing Q = 1 and releasing it.
 namespace eval ::iffy::char::seq {
     variable cap_drive_max 0.12      ;# pF: the driver's own max_capacitance
-    # the bisection's step on that load (pF): ~2 ps of slew; the charge is
-    # read between the last two runs, either side of the slew
-    variable cap_drive_step 0.0005
+    # the two runs the charge is read between lie either side of the
+    # nominal slew, no further apart than this (ns)
+    variable cap_slew_gap 0.002
+    # the search's bound, a count of runs for both edges of a pin
+    variable cap_runs 12
 }
 
 # The circuit of a pin-capacitance run: PIN driven through DRIVER's netlist
@@ -706,17 +1078,17 @@ proc ::iffy::char::seq::cap_circuit {dir cell netlist driver dnet models vdd tem
     return $path
 }
 
-# Control lines for PIN's capacitance, both edges: for each, a bisection on
-# the driver's load capacitor for the nominal slew at the pin, each run
-# reading the pin's 20-80% time and its charge up to its 50% point. Echoes
-#   IFFY pc TAG EDGE slew_lo q_lo slew_hi q_hi
-# (ns, C): the last runs below and above the nominal slew.
-proc ::iffy::char::seq::cap_lines {pin vdd tag} {
-    variable gap; variable load_pulse; variable cap_drive_max; variable cap_drive_step
-    set f [fast]; set L [lead]; set T [trail]; set sn [nominal_slew]
+# PIN's capacitance run with CD (pF) on the driver: both of the pin's edges
+# (cap_edges), each read for its 20-80% time and its charge up to its 50%
+# point. The lines echo
+#   IFFY pcrun SLEW1 Q1 SLEW2 Q2   (ns, C)
+proc ::iffy::char::seq::cap_lines {pin cd vdd} {
+    variable gap; variable load_pulse; variable cap_drive_max
+    set f [fast]; set L [lead]
     set n [string tolower $pin]
-    # the pin's edges: its driver's input moves the other way, fast; time
-    # enough after each for the slowest edge the bisection tries
+    # the pin's edges: its driver's input moves the other way, fast (its
+    # own shape: the driver makes the pin's edge of it); time enough after
+    # each for the slowest edge the driver's load may give
     set room [expr {$gap + 2.0}]
     set t1 1.5; set t2 [expr {$t1 + $room}]
     switch -- $pin {
@@ -725,43 +1097,105 @@ proc ::iffy::char::seq::cap_lines {pin vdd tag} {
                           D [list init 1 edges [list [list f $t1 0 $f] [list r $t2 0 $f]]]]
         }
         CLK {
-            set pins [dict create D {init 0 edges {}} RESET_B [list init 0 edges [list [list r 0.3 0 $f]]] \
+            set pins [dict create D {init 0 edges {}} RESET_B [list init 0 edges [list [list r 0.3 0 $f set]]] \
                           CLK [list init 1 edges [list [list f $t1 0 $f] [list r $t2 0 $f]]]]
         }
         RESET_B {
             set pins [dict create D {init 1 edges {}} \
-                          CLK [list init 0 edges [list [list r 0.3 0 $f] [list f [expr {0.3 + $load_pulse}] 0 $f]]] \
+                          CLK [list init 0 edges [list [list r 0.3 0 $f set] [list f [expr {0.3 + $load_pulse}] 0 $f set]]] \
                           RESET_B [list init 0 edges [list [list r $t1 0 $f] [list f $t2 0 $f]]]]
         }
         default { error "no capacitance run for pin $pin" }
     }
-    set scen [dict create tag $tag load [nominal_load] settle 0 until [expr {$t2 + $room}] pins $pins]
+    set scen [dict create tag cap_$pin load [nominal_load] settle 0 until [expr {$t2 + $room}] pins $pins straight 1]
     lassign [fixed_run $scen $vdd] plan runs
     set sh [dict get $plan shift]
     set half [format %.6g [expr {$vdd / 2.0}]]
     set lo20 [format %.6g [expr {0.2 * $vdd}]]; set hi80 [format %.6g [expr {0.8 * $vdd}]]
-    # the pin's edge after each source edge: rising after the source falls
-    set first [expr {[dict get $pins $pin init] ? "rise" : "fall"}]
-    set second [expr {$first eq "rise" ? "fall" : "rise"}]
-    set s {}
-    set steps [expr {int(ceil(log($cap_drive_max / $cap_drive_step) / log(2)))}]
-    foreach edge [list $first $second] ts [list $t1 $t2] {
+    set s [concat [list "alter cdrv = [format %.6gp $cd]"] $runs]
+    foreach edge [cap_edges $pin] ts [list $t1 $t2] k {1 2} {
         set from [::iffy::char::si [expr {$sh + $ts - $L * $f}]]
         set lo [expr {$edge eq "rise" ? $lo20 : $hi80}]; set hi [expr {$edge eq "rise" ? $hi80 : $lo20}]
-        set run [concat [list "alter cdrv = \$&cd"] $runs [list \
-            "meas tran ps trig v($n) val=$lo $edge=1 td=$from targ v($n) val=$hi $edge=1 td=$from" \
-            "meas tran pt when v($n)=$half $edge=1 td=$from" \
-            "set seq_pt = \"\$&pt\"" \
-            "meas tran pq integ i(vam_$n) from=$from to=\$seq_pt" \
-            "let ps_ns = ps * 1e9" "set seq_ps = \"\$&ps_ns\"" "set seq_pq = \"\$&pq\"" "destroy all" \
-            "let ps = \$seq_ps" "let pq = \$seq_pq"]]
-        lappend s "let clo = 0" "let chi = [format %.6g [expr {$cap_drive_max * 1e-12}]]"
-        lappend s "let slo = 0" "let qlo = 0" "let shi = 0" "let qhi = 0"
-        lappend s "repeat $steps" "let cd = (clo + chi) / 2" {*}$run
-        lappend s "if ps gt $sn" "let chi = cd" "let shi = ps" "let qhi = pq" "else" "let clo = cd" "let slo = ps" "let qlo = pq" "end" "end"
-        lappend s "echo \"IFFY pc $tag $edge \$&slo \$&qlo \$&shi \$&qhi\""
+        lappend s "meas tran ps$k trig v($n) val=$lo $edge=1 td=$from targ v($n) val=$hi $edge=1 td=$from" \
+                  "meas tran pt$k when v($n)=$half $edge=1 td=$from" \
+                  "set seq_pt = \"\$&pt$k\"" \
+                  "meas tran pq$k integ i(vam_$n) from=$from to=\$seq_pt" \
+                  "let ps${k}_ns = ps$k * 1e9"
     }
+    lappend s "echo \"IFFY pcrun \$&ps1_ns \$&pq1 \$&ps2_ns \$&pq2\"" "destroy all"
     return $s
+}
+
+# PIN's two edges in a capacitance run, in order: its driver's input starts
+# high for D and CLK (the pin low, so it rises first), low for RESET_B
+proc ::iffy::char::seq::cap_edges {pin} {
+    return [expr {$pin in {D CLK} ? {rise fall} : {fall rise}}]
+}
+
+# The driver loads (pF) that put each of a pin's edges within cap_slew_gap
+# either side of the nominal slew SN. PROBE is a command prefix run with a
+# load that returns {slew1 q1 slew2 q2}. Each next load is the slew's
+# estimate (a straight line through the two runs closest to SN, or from the
+# origin through the one run) moved a third of the gap past SN, to the
+# side not yet held. Returns {1 {s0 q0 s1 q1} 2 {...} runs N}: per edge the
+# runs below and above SN; an edge still open at cap_runs runs is an error.
+proc ::iffy::char::seq::cap_search {probe sn {where "pin capacitance"}} {
+    variable cap_drive_max; variable cap_slew_gap; variable cap_runs
+    set runs {}
+    set out {}
+    foreach k {1 2} {
+        while {1} {
+            # this edge's runs below and above the slew, the closest each side
+            set below {}; set above {}
+            foreach r $runs {
+                set c [lindex $r 0]; set sl [lindex $r [expr {2 * $k - 1}]]; set q [lindex $r [expr {2 * $k}]]
+                if {$sl <= $sn && ($below eq {} || $sl > [lindex $below 1])} { set below [list $c $sl $q] }
+                if {$sl > $sn && ($above eq {} || $sl < [lindex $above 1])} { set above [list $c $sl $q] }
+            }
+            if {$below ne {} && $above ne {} && [lindex $above 1] - [lindex $below 1] <= $cap_slew_gap} {
+                dict set out $k [list [lindex $below 1] [lindex $below 2] [lindex $above 1] [lindex $above 2]]
+                break
+            }
+            if {[llength $runs] >= $cap_runs} { error "$where: no two runs within [expr {$cap_slew_gap * 1e3}] ps either side of $sn ns after $cap_runs runs" }
+            # the slew's straight line in the load: through the two runs
+            # closest to SN, else from the origin through the one
+            set near [lsort -real -index 1 [lmap r $runs {list [lindex $r 0] [expr {abs([lindex $r [expr {2 * $k - 1}]] - $sn)}] [lindex $r [expr {2 * $k - 1}]]}]]
+            if {[llength $near] >= 2 && [lindex $near 0 0] != [lindex $near 1 0]} {
+                lassign [lindex $near 0] c1 - s1; lassign [lindex $near 1] c2 - s2
+                set slope [expr {($s2 - $s1) / ($c2 - $c1)}]
+            } elseif {[llength $near]} {
+                lassign [lindex $near 0] c1 - s1
+                set slope [expr {$s1 / max($c1, 1e-6)}]
+            } else {
+                set c1 0.0; set s1 0.0; set slope ""
+            }
+            if {$slope eq "" || $slope <= 0} {
+                set c [expr {$cap_drive_max / 8.0}]
+            } else {
+                set c [expr {$c1 + ($sn - $s1) / $slope}]
+                # a third of the gap past the slew, to the side not held
+                set off [expr {$cap_slew_gap / 3.0 / $slope}]
+                if {$below ne {} && ($above eq {} || $sn - [lindex $below 1] <= [lindex $above 1] - $sn)} {
+                    set c [expr {$c + $off}]
+                } else {
+                    set c [expr {$c - $off}]
+                }
+            }
+            set c [expr {min(max($c, 1e-6), $cap_drive_max)}]
+            lappend runs [list $c {*}[{*}$probe $c]]
+        }
+    }
+    dict set out runs [llength $runs]
+    return $out
+}
+
+# One capacitance run of PIN at load CD in session H: {slew1 q1 slew2 q2}
+proc ::iffy::char::seq::cap_probe {h pin vdd cd} {
+    set r [::iffy::kit::spice_do $h [cap_lines $pin $cd $vdd]]
+    if {[llength $r] != 1 || [lindex $r 0 0] ne "pcrun"} { error "$pin capacitance at $cd pF: no result from ngspice ($r)" }
+    set v [lrange [lindex $r 0] 1 end]
+    foreach x $v { ::iffy::char::number $x "$pin capacitance run at $cd pF" }
+    return $v
 }
 
 # Leakage in state STATE {CLK c D d RESET_B r Q q} (RESET_B = 0 forces Q =
@@ -772,7 +1206,8 @@ proc ::iffy::char::seq::cap_lines {pin vdd tag} {
 # 25 times the DC operating point; they take ~10 us. Echoes
 #   IFFY sl TAG watts watts_before q_end
 # (the supply power averaged over the hold's last tenth, and over the tenth
-# before it: the caller requires them equal to leak_settled).
+# before it: the caller requires them equal to leak_settled). (A hold costs
+# a tenth of a second: 1.4 s of a corner's session for the twelve states.)
 namespace eval ::iffy::char::seq {
     variable leak_hold 60000.0      ;# ns
     variable leak_settled 0.005
@@ -784,18 +1219,18 @@ proc ::iffy::char::seq::leak_lines {state vdd tag} {
     set pins [dict create RESET_B {init 0 edges {}} CLK {init 0 edges {}} D [list init $q edges {}]]
     set t 0.0
     if {$r} {
-        dict set pins RESET_B edges [list [list r $t 0 $f]]
+        dict set pins RESET_B edges [list [list r $t 0 $f set]]
         set t [expr {$t + $step}]
-        set ck [list [list r $t 0 $f]]
+        set ck [list [list r $t 0 $f set]]
         set t [expr {$t + $step + 0.5}]
-        if {!$c} { lappend ck [list f $t 0 $f]; set t [expr {$t + $step}] }
+        if {!$c} { lappend ck [list f $t 0 $f set]; set t [expr {$t + $step}] }
         dict set pins CLK edges $ck
     } elseif {$c} {
-        dict set pins CLK edges [list [list r $t 0 $f]]
+        dict set pins CLK edges [list [list r $t 0 $f set]]
         set t [expr {$t + $step}]
     }
     if {$d != $q} {
-        dict set pins D edges [list [list [expr {$d ? "r" : "f"}] $t 0 $f]]
+        dict set pins D edges [list [list [expr {$d ? "r" : "f"}] $t 0 $f set]]
         set t [expr {$t + $step}]
     }
     set scen [dict create tag $tag load [nominal_load] settle 0 until [expr {$t + $leak_hold}] pins $pins]
@@ -828,93 +1263,199 @@ proc ::iffy::char::seq::state_name {st} {
 }
 
 # --- the session's part for one flop ---------------------------------------------
-# {circuit lines ...}: the flop's circuit with every arc, constraint and
-# leakage run, then one circuit per input for its capacitance. DRIVER and
-# its netlist DNET drive the pins.
-proc ::iffy::char::seq::sessions {dir cell netlist driver dnet models vdd temp} {
-    variable options; variable used
-    set used {}
-    # the input edges' shapes first
-    set out [list [shape_circuit $dir $dnet $models $vdd $temp] [shape_lines $vdd]]
-    lappend out [circuit $dir $cell $netlist $models $vdd $temp] [lines $cell $vdd]
-    foreach p [::iffy::catalog::get $cell inputs] {
-        lappend out [cap_circuit $dir $cell $netlist $driver $dnet $models $vdd $temp $p] \
-            [concat [list "option $options"] [cap_lines $p $vdd [list $cell $p]] [list "option reltol=1e-3 chgtol=1e-14"]]
-    }
-    # the waveform bases every run above uses, built first
-    set b {}
-    foreach d [dict keys $used] { lappend b {*}[basis_lines $d $vdd] }
-    lset out 3 [concat $b [lindex $out 3]]
-    return $out
-}
-
-proc ::iffy::char::seq::lines {cell vdd} {
-    variable con_slews; variable tables; variable widths
+# Characterize the flop CELL (extracted netlist NETLIST) in the running
+# ngspice session H: the input edges' shapes (from DRIVER's netlist DNET),
+# then the flop's arcs, constraints, pulse widths and leakage, then one
+# circuit per input for its capacitance, each kind accounted and reported
+# as it goes (char::account, char::say). Returns what collect makes of it.
+proc ::iffy::char::seq::characterize {h dir cell netlist driver dnet models vdd temp} {
+    variable con_slews; variable tables; variable widths; variable options; variable table_options; variable runs
     set slews $::iffy::char::slews; set loads $::iffy::char::loads
-    variable options
-    set s [list "option $options"]
-    set i 0
-    foreach sc $slews {
-        set j 0
-        foreach load $loads {
-            lappend s {*}[clock_q_lines $sc $load $vdd [list $cell $i $j]]
-            foreach clk {0 1} {
-                lappend s {*}[clear_lines $sc $load $clk $vdd [list $cell $clk $i $j]]
-            }
-            incr j
-        }
-        lappend s {*}[clock_power_lines $sc $vdd [list $cell $i]]
-        incr i
+    set ns [llength $slews]; set nl [llength $loads]
+    variable shaped
+    # the input edges' shapes, once a session (the first flop pays for them)
+    if {![info exists shaped($h)]} {
+        set m [::iffy::char::meter $h]
+        lassign [shape_lines $vdd] lines n
+        set shaped($h) [::iffy::kit::spice_do $h [concat [list "source [shape_circuit $dir $dnet $models $vdd $temp]"] $lines]]
+        ::iffy::char::say "$cell input edges: $ns slews in $n runs, [::iffy::char::since $m]"
+        ::iffy::char::account $h $cell "input edges" $n $ns $m
     }
-    dict for {type t} $tables {
-        dict for {con kind} [dict remove $t pin] {
-            set i 0
-            foreach sc $con_slews {
-                set j 0
-                foreach sp $con_slews {
-                    lappend s {*}[bisect_lines $kind $sc $sp $vdd [list $cell $type $con $i $j]]
-                    incr j
+    set results $shaped($h)
+    # the flop's circuit, and what every run's waveforms are made of
+    ::iffy::kit::spice_do $h [concat [list "source [circuit $dir $cell $netlist $models $vdd $temp]"] [prelude_lines $vdd] [list "option $table_options"]]
+    # the arcs: clock-to-Q, the clear at each CLK level, the clock's own energy
+    foreach what {clock-to-Q clear "clock power"} {
+        set m [::iffy::char::meter $h]
+        set runs 0
+        set i 0
+        foreach sc $slews {
+            set s {}
+            switch -- $what {
+                clock-to-Q {
+                    set j 0
+                    foreach load $loads { lappend s {*}[clock_q_lines $sc $load $vdd [list $cell $i $j]]; incr j }
                 }
-                incr i
+                clear {
+                    set j 0
+                    foreach load $loads {
+                        foreach clk {0 1} { lappend s {*}[clear_lines $sc $load $clk $vdd [list $cell $clk $i $j]] }
+                        incr j
+                    }
+                }
+                "clock power" { lappend s {*}[clock_power_lines $sc $vdd [list $cell $i]] }
             }
+            lappend results {*}[::iffy::kit::spice_do $h $s]
+            incr i
+            if {$what ne "clock power"} { ::iffy::char::say "$cell $what: [expr {$i * $nl}]/[expr {$ns * $nl}] grid points, [::iffy::char::since $m]" }
+        }
+        ::iffy::char::account $h $cell $what $runs [expr {$what eq "clock power" ? $ns : $ns * $nl}] $m
+    }
+    ::iffy::char::say "$cell clock power: $ns/$ns slews, [::iffy::char::since $m]"
+    # the constraints, table by table, and the pulse widths; each row's
+    # points start from CLK->Q at its clock slew (see guess)
+    set cqd {}
+    foreach r $results { if {[lindex $r 0] eq "cq" && [lindex $r 1] eq $cell} { dict set cqd [lindex $r 2],[lindex $r 3] [lindex $r 4] } }
+    set shifts {}
+    foreach sc $con_slews {
+        set k [shape_index $sc],[lindex $::iffy::char::nominal 1]
+        if {![dict exists $cqd $k]} { error "$cell: no CLK->Q at $sc ns" }
+        lappend shifts [expr {[::iffy::char::number [dict get $cqd $k] "$cell CLK->Q at $sc ns"] * 1e9}]
+    }
+    ::iffy::kit::spice_do $h [list "option $options"]
+    set con {}
+    set ntab [expr {[llength [concat {*}[lmap {t d} $tables {dict remove $d pin}]]] / 2}]
+    set k 0
+    dict for {type t} $tables {
+        dict for {c kind} [dict remove $t pin] {
+            incr k
+            set m [::iffy::char::meter $h]
+            set runs 0
+            dict set con $type $c [table_search $h $cell $kind $vdd "$type $c" $shifts]
+            ::iffy::char::say [format "%s %s %s: %d points in %d runs, %s (table %d of %d)" $cell $type $c \
+                [expr {[llength $con_slews] ** 2}] $runs [::iffy::char::since $m] $k $ntab]
+            ::iffy::char::account $h $cell "constraint $type $c" $runs [expr {[llength $con_slews] ** 2}] $m
         }
     }
     dict for {pin w} $widths {
-        dict for {con kind} $w {
-            set i 0
-            foreach sp $con_slews {
-                lappend s {*}[bisect_lines $kind $sp $sp $vdd [list $cell min_pulse_width/$pin $con $i 0]]
-                incr i
-            }
+        dict for {c kind} $w {
+            set m [::iffy::char::meter $h]
+            set runs 0
+            dict set con min_pulse_width/$pin $c [width_search $h $cell $kind $vdd "min_pulse_width $pin $c" $shifts]
+            ::iffy::char::say "$cell min_pulse_width $pin $c: [llength $con_slews] points in $runs runs, [::iffy::char::since $m]"
+            ::iffy::char::account $h $cell "pulse width $pin $c" $runs [llength $con_slews] $m
         }
     }
-    foreach st [states] {
-        lappend s {*}[leak_lines $st $vdd [list $cell [state_name $st]]]
+    # leakage in every state
+    set m [::iffy::char::meter $h]
+    set runs 0
+    set s [list]
+    foreach st [states] { lappend s {*}[leak_lines $st $vdd [list $cell [state_name $st]]] }
+    lappend results {*}[::iffy::kit::spice_do $h $s]
+    ::iffy::char::say "$cell leakage: [llength [states]] states, [::iffy::char::since $m]"
+    ::iffy::char::account $h $cell leakage $runs [llength [states]] $m
+    ::iffy::kit::spice_do $h [list "option reltol=1e-3 chgtol=1e-14"]
+    # each input's capacitance, driven by a gate
+    set caps {}
+    set m [::iffy::char::meter $h]
+    set runs 0
+    set inputs [::iffy::catalog::get $cell inputs]
+    foreach p $inputs {
+        ::iffy::kit::spice_do $h [concat [list "source [cap_circuit $dir $cell $netlist $driver $dnet $models $vdd $temp $p]" "option $table_options"] [prelude_lines $vdd]]
+        set r [cap_search [list ::iffy::char::seq::cap_probe $h $p $vdd] [nominal_slew] "$cell $p capacitance"]
+        lassign [cap_edges $p] e1 e2
+        dict set caps $p $e1 [dict get $r 1]
+        dict set caps $p $e2 [dict get $r 2]
+        ::iffy::kit::spice_do $h [list "option reltol=1e-3 chgtol=1e-14"]
     }
-    # ngspice's defaults back for whatever follows in the session
-    return [concat $s [list "option reltol=1e-3 chgtol=1e-14"]]
+    ::iffy::char::say "$cell pin capacitance: [llength $inputs] pins in $runs runs, [::iffy::char::since $m]"
+    ::iffy::char::account $h $cell "pin capacitance" $runs [expr {2 * [llength $inputs]}] $m
+    return [collect $cell $results $vdd $con $caps]
+}
+
+# The searches of one constraint table of KIND in session H: row by row of
+# CLK's slew, a generous run (the constrained edge at the grid's fastest
+# slew: wholly clear of the clock's, its slew cannot matter) gives the row
+# its reference crossing, then each point of the row is searched from its
+# neighbours' results (guess, with SHIFTS) and the slope of g found at the
+# point above. Returns {i {j {value .. runs ..}}}.
+proc ::iffy::char::seq::table_search {h cell kind vdd what shifts} {
+    variable con_slews
+    set found {}; set out {}; set slopes {}
+    set i 0
+    foreach sc $con_slews {
+        set dref [generous $h $kind $sc [fast] $vdd "$cell $what at CLK $sc ns"]
+        set j 0
+        foreach sp $con_slews {
+            set where "$cell $what at \[$i $j\] (CLK $sc ns, pin $sp ns)"
+            set r [point_search $h $kind $sc $sp $vdd $dref [guess $found $i $j $con_slews $shifts] [slope_guess $slopes $i $j] $where]
+            dict set found $i,$j [dict get $r value]
+            if {[dict get $r slope] ne ""} { dict set slopes $i,$j [dict get $r slope] }
+            dict set out $i $j $r
+            incr j
+        }
+        incr i
+    }
+    return $out
+}
+
+# The pulse widths of KIND: one point per slew (the pulse's own edges), each
+# with its own generous pulse. Returns {i {0 {value .. runs ..}}}.
+proc ::iffy::char::seq::width_search {h cell kind vdd what shifts} {
+    variable con_slews
+    set found {}; set out {}
+    set hint ""
+    set i 0
+    foreach sp $con_slews {
+        set where "$cell $what at \[$i\] ($sp ns)"
+        set dref [generous $h $kind $sp $sp $vdd $where]
+        set r [point_search $h $kind $sp $sp $vdd $dref [guess $found $i 0 $con_slews $shifts] $hint $where]
+        dict set found $i,0 [dict get $r value]
+        if {[dict get $r slope] ne ""} { set hint [dict get $r slope] }
+        dict set out $i 0 $r
+        incr i
+    }
+    return $out
+}
+
+# The generous run of KIND at SC, SP: it must pass; returns its reference
+# crossing (s)
+proc ::iffy::char::seq::generous {h kind sc sp vdd where} {
+    set gen [lindex [bracket $kind $sc $sp] 2]
+    set g [scenario $kind $sc $sp $gen $gen]
+    lassign [run $h $g [plan $g $gen $gen] $vdd $gen 1] ok m
+    if {!$ok} { error "$where: even the generous offset ($gen ns) fails the criterion" }
+    return $m
+}
+
+# One point's search (see search), its scenario planned for the bracket
+proc ::iffy::char::seq::point_search {h kind sc sp vdd dref guess hint where} {
+    lassign [bracket $kind $sc $sp] lo hi
+    set scen [scenario $kind $sc $sp $lo $hi]
+    set plan [plan $scen $lo $hi]
+    return [search [list ::iffy::char::seq::probe $h $scen $plan $vdd $dref] $lo $hi $guess $hint $where]
 }
 
 # --- reading the results back -------------------------------------------------
-# From the session's IFFY lines, the data the Liberty writer takes for CELL
-# (see ::iffy::liberty::write): {kind seq inputs .. leakage .. clock_power ..
-# pins {Q {arcs ..}} constraints .. widths .. con_slews ..}
-proc ::iffy::char::seq::collect {cell results vdd} {
+# From the session's IFFY lines RESULTS (shapes, arcs, leakage), the searches
+# CON ({type {constraint {i {j search}}}}) and the capacitance runs CAPS
+# ({pin {rise {s0 q0 s1 q1} fall ..}}), the data the Liberty writer takes
+# for CELL (see ::iffy::liberty::write): {kind seq inputs .. leakage ..
+# clock_power .. pins {Q {arcs ..}} constraints .. widths .. con_slews ..}
+proc ::iffy::char::seq::collect {cell results vdd con caps} {
     variable con_slews; variable tables; variable widths
     set slews $::iffy::char::slews; set loads $::iffy::char::loads
     set N ::iffy::char::number
     set settle [expr {$::iffy::char::settle_frac * $vdd}]
     # every input edge's shape must have come out whole (char::edge_check)
     for {set k 0} {$k < [llength $slews]} {incr k} { ::iffy::char::edge_check $results shape_$k }
-    set cq {}; set cl {}; set ck {}; set con {}; set leak {}; set pcap {}
+    set cq {}; set cl {}; set ck {}; set leak {}
     foreach r $results {
         if {[lindex $r 1] ne $cell} continue
         switch -- [lindex $r 0] {
             cq  { dict set cq [lindex $r 2] [lindex $r 3] [lrange $r 4 end] }
             cl  { dict set cl [lindex $r 2] [lindex $r 3] [lindex $r 4] [lrange $r 5 end] }
             ck  { dict set ck [lindex $r 2] [lrange $r 3 end] }
-            pc  { dict set pcap [lindex $r 2] [lindex $r 3] [lrange $r 4 end] }
-            con { dict set con [lindex $r 2] [lindex $r 3] [lindex $r 4] [lindex $r 5] [lrange $r 6 end] }
             sl  { dict set leak [lindex $r 2] [lrange $r 3 end] }
         }
     }
@@ -947,8 +1488,9 @@ proc ::iffy::char::seq::collect {cell results vdd} {
             dict set row fall_transition $j [expr {$t2 * 1e9}]
             dict set row fall_power $j [expr {-$e2 * $vdd * 1e12 - $half_cv2 - [lindex $ck_rise $i]}]
             foreach clk {0 1} {
-                lassign [dict get $cl $clk $i $j] d t e v vu
-                foreach x {d t e v vu} { $N [set $x] "$x of the clear (CLK $clk) at $where" }
+                lassign [dict get $cl $clk $i $j] d t e v vu vs
+                foreach x {d t e v vu vs} { $N [set $x] "$x of the clear (CLK $clk) at $where" }
+                if {abs($vs - $vdd) > $settle} { error "$where: Q not settled high when the clear's window opens with CLK $clk ($vs V)" }
                 if {abs($v) > $settle || abs($vu) > $settle} { error "$where: Q not cleared and held with CLK $clk ($v, $vu V)" }
                 dict set crow $clk cell_fall $j [expr {$d * 1e9}]
                 dict set crow $clk fall_transition $j [expr {$t * 1e9}]
@@ -964,7 +1506,7 @@ proc ::iffy::char::seq::collect {cell results vdd} {
             }
         }
     }
-    # constraints and widths: the passing end of each bisection (ns)
+    # constraints and widths: each search's value (ns), sound (see search)
     set ctabs {}
     dict for {type t} $tables {
         set pin [dict get $t pin]
@@ -1004,14 +1546,14 @@ proc ::iffy::char::seq::collect {cell results vdd} {
         dict set lk $name [expr {$p * 1e9}]
     }
     # input capacitances (pF): the charge up to the pin's 50% point over
-    # VDD/2, at the nominal slew between the driver's two last loads (the
-    # ammeter's current flows into the pin: positive on a rising edge)
+    # VDD/2, at the nominal slew between the two runs either side of it
+    # (the ammeter's current flows into the pin: positive on a rising edge)
     set sn [nominal_slew]
     set inputs {}
     foreach p [::iffy::catalog::get $cell inputs] {
         foreach e {rise fall} {
-            if {![dict exists $pcap $p $e]} { error "$cell $p: no capacitance run ($e)" }
-            lassign [dict get $pcap $p $e] s0 q0 s1 q1
+            if {![dict exists $caps $p $e]} { error "$cell $p: no capacitance run ($e)" }
+            lassign [dict get $caps $p $e] s0 q0 s1 q1
             foreach x {s0 q0 s1 q1} { $N [set $x] "$x of $cell $p capacitance ($e)" }
             if {!($s0 > 0 && $s0 <= $sn && $sn < $s1)} { error "$cell $p ($e): the driver's loads give $s0 and $s1 ns, not either side of $sn ns" }
             set q [expr {$q0 + ($sn - $s0) / ($s1 - $s0) * ($q1 - $q0)}]
@@ -1030,16 +1572,13 @@ proc ::iffy::char::seq::collect {cell results vdd} {
         constraints $ctabs widths $wtabs con_slews $con_slews]
 }
 
-# One bisection's result (ns) from the parsed IFFY con lines, checked: the
-# generous offset passed, and the result lies between an x that passed and
-# one that failed.
+# One search's value (ns) from CON, sound (see sound): a passing run at the
+# value and a failing one within the resolution below it were simulated,
+# in fewer runs than the bound.
 proc ::iffy::char::seq::con_value {con cell type c i j} {
     set where "$cell $type $c at \[$i $j\]"
     if {![dict exists $con $type $c $i $j]} { error "$where: no result" }
-    lassign [dict get $con $type $c $i $j] v gen hi_moved lo_moved ref
-    foreach x {v gen hi_moved lo_moved ref} { ::iffy::char::number [set $x] "$x of $where" }
-    if {$gen != 1} { error "$where: even the generous offset fails the criterion" }
-    if {$hi_moved != 1} { error "$where: no x in the bracket passed (the boundary lies above it: widen the bracket)" }
-    if {$lo_moved != 1} { error "$where: no x in the bracket failed (the boundary lies below it: widen the bracket)" }
-    return $v
+    set r [dict get $con $type $c $i $j]
+    sound $r $where
+    return [dict get $r value]
 }

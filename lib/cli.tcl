@@ -9,7 +9,7 @@ namespace eval ::iffy::cli {
     variable EXIT_TOOL   4
     variable nokit_code {drc 21 lvs 22 char 23 struct 24 lef 25 views 26 pitch 27 report 28}
     variable usage {usage: tclsh iffy.tcl drc CELL | lvs CELL | char CELL|all -corner C [-temp T]
-       | struct ro -stages N -cell CELL | struct chain -stages N -cell CELL | lef merge FILE | views | pitch [FILE] | report flops [FILE]}
+       | struct ro -stages N -cell CELL | struct chain -stages N -cell CELL | lef merge FILE | views | pitch [FILE] | report flops|cost [FILE]}
 }
 
 proc ::iffy::cli::usage_error {msg} {
@@ -197,6 +197,15 @@ proc ::iffy::cli::cmd_report {{what ""} args} {
             puts [format "wrote %s (%.1f s of simulation)" $out [dict get $G seconds]]
             return 0
         }
-        default { usage_error "report kinds: flops" }
+        cost {
+            set out [lindex $args 0]
+            no_more "report cost \[FILE\]" [lrange $args 1 end]
+            if {[string match -* $out]} { usage_error "report cost takes a file name, not the option '$out'" }
+            if {$out eq ""} { set out [::iffy::report::cost::path] }
+            ::iffy::report::cost::write $out
+            puts "wrote $out"
+            return 0
+        }
+        default { usage_error "report kinds: flops, cost" }
     }
 }

@@ -80,10 +80,12 @@ proc ::iffy::kit::jobs {} {
 
 # Run independent commands side by side, LIMIT (default [jobs]) at a time.
 # JOBS is a list of {dir log cmd ...}: each runs in its own folder DIR with
-# its output in LOG. Returns the exit codes, in order.
-proc ::iffy::kit::parallel {jobs {limit {}}} {
+# its output in LOG; lines of it matching the glob pattern ECHO (if any)
+# are printed here as they come. Returns the exit codes, in order.
+proc ::iffy::kit::parallel {jobs {limit {}} {echo {}}} {
     variable par
     if {$limit eq {}} { set limit [jobs] }
+    set par(echo) $echo
     set par(codes) [lrepeat [llength $jobs] {}]
     set par(running) 0
     set next 0
@@ -94,6 +96,7 @@ proc ::iffy::kit::parallel {jobs {limit {}}} {
             set out [open $log w]
             set f [open |[list sh -c {cd "$0" && exec "$@"} $dir {*}$cmd < /dev/null 2>@1] r]
             fconfigure $f -blocking 0
+            set par(part,$next) ""
             fileevent $f readable [list ::iffy::kit::parallel_read $f $out $next]
             incr par(running)
             incr next
@@ -105,7 +108,13 @@ proc ::iffy::kit::parallel {jobs {limit {}}} {
 
 proc ::iffy::kit::parallel_read {f out i} {
     variable par
-    puts -nonewline $out [read $f]
+    set data [read $f]
+    puts -nonewline $out $data
+    if {$par(echo) ne ""} {
+        set lines [split $par(part,$i)$data \n]
+        set par(part,$i) [lindex $lines end]
+        foreach l [lrange $lines 0 end-1] { if {[string match $par(echo) $l]} { puts $l; flush stdout } }
+    }
     if {![eof $f]} return
     fconfigure $f -blocking 1
     set rc [catch {close $f} msg opts]
@@ -172,6 +181,85 @@ proc ::iffy::kit::ngspice {rundir deck} {
     cd $here
     if {$rc != 0} { error "ngspice exited $rc on $deck, see $log" }
     return $log
+}
+
+# --- an ngspice session driven line by line -----------------------------------------
+# Characterization decides each flip-flop constraint run from the runs before
+# it, so its one ngspice process per corner runs in pipe mode: commands go in
+# as they are decided, output comes back line by line (through stdbuf: a pipe
+# would otherwise hold it in 4 kB blocks). Everything sent is kept in
+# DIR/NAME.sp, as a batch deck that reruns the session, and everything
+# ngspice printed in DIR/NAME.log. A session is a handle into spice().
+namespace eval ::iffy::kit {
+    variable spice
+    array set spice {next 0}
+}
+proc ::iffy::kit::spice_open {dir name} {
+    variable spice
+    spiceinit $dir
+    set h s[incr spice(next)]
+    set spice($h,deck) [file join $dir $name.sp]
+    set spice($h,log) [file join $dir $name.log]
+    set spice($h,n) 0
+    set f [open |[list sh -c {cd "$0" && exec stdbuf -oL ngspice -p} $dir 2>@1] r+]
+    fconfigure $f -buffering line -translation lf
+    set spice($h,chan) $f
+    set spice($h,pid) [lindex [pid $f] end]
+    set spice($h,deckf) [open $spice($h,deck) w]
+    puts $spice($h,deckf) "* iffy-taps: the commands of one ngspice session (pipe mode), as a batch deck\nvkeep nkeep 0 0\nrkeep nkeep 0 1\n.control"
+    set spice($h,logf) [open $spice($h,log) w]
+    spice_do $h [list "set noaskquit"]
+    return $h
+}
+
+# Send LINES to session H and wait until ngspice has run them. Returns the
+# lines it printed that begin "IFFY ", each as a list without that word. An
+# ngspice that ends in the middle is an error naming its log.
+proc ::iffy::kit::spice_do {h lines} {
+    variable spice
+    set f $spice($h,chan)
+    set mark "IFFY-SYNC [incr spice($h,n)]"
+    foreach l $lines { puts $f $l; puts $spice($h,deckf) $l }
+    puts $f "echo $mark"
+    set out {}
+    while {1} {
+        if {[gets $f line] < 0} {
+            close $spice($h,deckf); close $spice($h,logf)
+            catch {close $f}
+            error "ngspice ended in the middle of a session, see $spice($h,log)"
+        }
+        if {$line eq $mark} break
+        puts $spice($h,logf) $line
+        if {[string match "IFFY *" $line]} { lappend out [lrange $line 1 end] }
+    }
+    flush $spice($h,deckf); flush $spice($h,logf)
+    return $out
+}
+
+# CPU seconds (user and system) session H's ngspice has used so far, read
+# from /proc (0 where there is none)
+proc ::iffy::kit::spice_cpu {h} {
+    variable spice; variable clk_tck
+    if {![info exists clk_tck]} {
+        if {[catch {exec getconf CLK_TCK} clk_tck] || ![string is integer -strict $clk_tck]} { set clk_tck 100 }
+    }
+    if {[catch {read_file /proc/$spice($h,pid)/stat} st]} { return 0.0 }
+    set fields [split [string trim [string range $st [string last ")" $st]+2 end]]]
+    return [expr {([lindex $fields 11] + [lindex $fields 12]) / double($clk_tck)}]
+}
+
+# End session H; returns its CPU seconds.
+proc ::iffy::kit::spice_close {h} {
+    variable spice
+    set cpu [spice_cpu $h]
+    set f $spice($h,chan)
+    puts $f quit
+    while {[gets $f line] >= 0} { puts $spice($h,logf) $line }
+    catch {close $f}
+    puts $spice($h,deckf) "quit\n.endc\n.end"
+    close $spice($h,deckf); close $spice($h,logf)
+    array unset spice $h,*
+    return $cpu
 }
 
 proc ::iffy::kit::read_file {path} {

@@ -33,7 +33,7 @@ case spec_rows_hold_their_sources {
         switch -- [dict get $row source] {
             mission {
                 set q [dict get $row quote]
-                assert {[string first $q $text] >= 0} "$name: '$q' is in mission.txt"
+                assert {[string first $q $text] >= 0} "$name: '$q' is in the mission"
                 # the value as written is in the quote (numbers and names alike)
                 foreach v [dict get $row value] {
                     assert {[regexp "(^|\[^0-9.\])[string map {. \\.} $v](\[^0-9\]|$)" $q]} "$name: $v is what the mission says ('$q')"
@@ -51,8 +51,8 @@ case spec_rows_hold_their_sources {
                     foreach p $pats { assert {[regexp -- $p $body]} "$name: $f holds /$p/" }
                 }
             }
-            issue {
-                assert {[dict exists $row issue] && [dict exists $row why] && [dict get $row why] ne ""} "$name says which issue set it and why"
+            spec {
+                assert {[dict exists $row why] && [dict get $row why] ne ""} "$name says why it holds"
             }
             default { error "$name: unknown source [dict get $row source]" }
         }
@@ -142,7 +142,9 @@ case spec_flop_characterization {
     assert {abs($::iffy::char::seq::degrade - [::iffy::spec::get constraint_degrade_pct] / 100.0) < 1e-12} \
         "constraint criterion: [expr {$::iffy::char::seq::degrade * 100}]% pushout is the kit's [::iffy::spec::get constraint_degrade_pct]%"
     assert {abs($::iffy::char::seq::resolution - [::iffy::spec::get constraint_resolution_ps] / 1000.0) < 1e-12} \
-        "bisection resolution [expr {$::iffy::char::seq::resolution * 1000}] ps is the issue's [::iffy::spec::get constraint_resolution_ps] ps"
+        "constraint resolution [expr {$::iffy::char::seq::resolution * 1000}] ps is the spec's [::iffy::spec::get constraint_resolution_ps] ps"
+    assert {$::iffy::char::seq::search_runs == [::iffy::spec::get constraint_search_runs]} \
+        "a constraint search's bound, $::iffy::char::seq::search_runs runs, is the spec's [::iffy::spec::get constraint_search_runs]"
     set cs $::iffy::char::seq::con_slews
     assert {[llength $cs] >= [::iffy::spec::get constraint_grid_min]} "at least [::iffy::spec::get constraint_grid_min] constraint slews: $cs"
     assert {[lindex $cs end] == [lindex $::iffy::char::slews end] && [lindex $cs 0] == [lindex $::iffy::char::slews 0]} \

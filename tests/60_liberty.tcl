@@ -364,17 +364,118 @@ foreach corner $::iffy::tpl::ci_corners {
 
 # --- the flop characterization's own checks, no simulation ---------------------
 
-case char_seq_bisection_ends_checked {
-    # a bisection counts only when it moved both ends of its bracket and its
-    # generous run passed: one end short of that and it is an error, never a value
-    set ok {0.021 1 1 1 0.3}
-    set con [dict create setup_rising [dict create rise_constraint [dict create 0 [dict create 0 $ok]]]]
-    assert {[::iffy::char::seq::con_value $con c setup_rising rise_constraint 0 0] == 0.021} "both ends moved: the value"
-    foreach {bad why} {{0.021 0 1 1 0.3} "generous offset fails" {0.021 1 0 1 0.3} "no x passed" {0.021 1 1 0 0.3} "no x failed"} {
-        dict set con setup_rising rise_constraint 0 0 $bad
-        assert {[catch {::iffy::char::seq::con_value $con c setup_rising rise_constraint 0 0} msg]} "$why is an error"
+# A constraint's stand-in: passes from the boundary B (ns) up, with the
+# reading g a pushout's logarithm makes (falling, bending away from B) where
+# the flop would have switched, none further below
+proc ::iffy::test::lib::fake_probe {b x} {
+    set ok [expr {$x >= $b}]
+    set u [expr {($x - $b) * 1e3}]
+    set g [expr {$u > -25 ? log(1.0 + 0.4 * exp(-0.06 * $u)) - log(1.4) - 0.002 * $u : ""}]
+    return [list $ok $g]
+}
+
+case char_seq_search_sound {
+    # a search ends on a passing run and a failing one no more than the
+    # resolution below it, both simulated, in fewer runs than its bound;
+    # anything else is an error, never a value
+    set res $::iffy::char::seq::resolution
+    set bound $::iffy::char::seq::search_runs
+    foreach {b guess hint} {0.0213 0.030 -60.0  0.0213 "" ""  -0.1127 -0.09 -20.0  0.1502 0.1501 -60.0} {
+        set r [::iffy::char::seq::search [list ::iffy::test::lib::fake_probe $b] -0.3 0.3 $guess $hint fake]
+        set v [dict get $r value]
+        assert {$v >= $b && $v - $b <= $res} "boundary $b from '$guess': $v within a resolution above it"
+        set n [llength [dict get $r runs]]
+        assert {$n < $bound} "closed in $n runs, under the bound $bound"
+        puts [format "    boundary %.4f ns from %s: %.4f ns in %d runs" $b [expr {$guess eq "" ? "nothing" : $guess}] $v $n]
+    }
+    # the bound, both ways: a search that needs N runs passes under a bound
+    # of N + 1 and is an error under N
+    set r [::iffy::char::seq::search [list ::iffy::test::lib::fake_probe 0.0213] -0.3 0.3 "" "" fake]
+    set n [llength [dict get $r runs]]
+    set ::iffy::char::seq::search_runs [expr {$n + 1}]
+    set rc [catch {::iffy::char::seq::search [list ::iffy::test::lib::fake_probe 0.0213] -0.3 0.3 "" "" fake} msg]
+    set ::iffy::char::seq::search_runs $n
+    set rc2 [catch {::iffy::char::seq::search [list ::iffy::test::lib::fake_probe 0.0213] -0.3 0.3 "" "" fake} msg2]
+    set ::iffy::char::seq::search_runs $bound
+    assert {$rc == 0} "$n runs under a bound of [expr {$n + 1}]: a value ($msg)"
+    assert {$rc2 == 1 && [string match "*reached its bound*" $msg2]} "$n runs under a bound of $n: an error ($msg2)"
+    # a boundary outside the bracket ends without a pair: an error
+    foreach {b why} {-0.5 "no run failed" 0.5 "no run passed"} {
+        assert {[catch {::iffy::char::seq::search [list ::iffy::test::lib::fake_probe $b] -0.3 0.3 0.0 "" fake} msg]} "boundary at $b ns: $why is an error"
+        assert {[string match "*$why*" $msg]} "boundary at $b ns says $why: $msg"
+    }
+    # the rule on records, each way it can fail
+    set good [dict create value 0.0215 runs {{0.03 1 -0.5} {0.0209 0 0.03} {0.0215 1 -0.01}} slope ""]
+    ::iffy::char::seq::sound $good good
+    foreach {why runs value} [list \
+            "more than the resolution" {{0.03 1 -0.5} {0.0204 0 0.03} {0.0215 1 -0.01}} 0.0215 \
+            "no run failed" {{0.03 1 -0.5} {0.0215 1 -0.01}} 0.0215 \
+            "no run passed" {{0.0204 0 0.03} {0.0209 0 0.01}} "" \
+            "not monotonic" {{0.03 1 -0.5} {0.0209 0 0.03} {0.0215 1 -0.01} {0.025 0 0.2}} 0.0215 \
+            "not the smallest passing" {{0.03 1 -0.5} {0.0209 0 0.03} {0.0215 1 -0.01}} 0.03 \
+            "reached its bound" [lrepeat $bound {0.03 1 -0.5}] 0.03] {
+        set bad [dict create value $value runs $runs slope ""]
+        assert {[catch {::iffy::char::seq::sound $bad planted} msg]} "$why is an error"
+        assert {[string match "*$why*" $msg]} "the error says $why: $msg"
         puts "    $why: $msg"
     }
+    # and the Liberty's reader of a table applies it
+    set con [dict create setup_rising [dict create rise_constraint [dict create 0 [dict create 0 $good]]]]
+    assert {[::iffy::char::seq::con_value $con c setup_rising rise_constraint 0 0] == 0.0215} "a sound search's value"
+    dict set con setup_rising rise_constraint 0 0 runs {{0.03 1 -0.5} {0.0215 1 -0.01}}
+    assert {[catch {::iffy::char::seq::con_value $con c setup_rising rise_constraint 0 0}]} "an unsound one is an error"
+}
+
+case char_seq_capacitance_search {
+    # the driver loads whose runs bracket the nominal slew within the gap,
+    # for each edge; a slew that never reaches it is an error at the bound
+    set sn [::iffy::char::seq::nominal_slew]
+    set gap $::iffy::char::seq::cap_slew_gap
+    set probe {apply {{c} { list [expr {0.02 + 2.9 * $c}] [expr {-1e-15 * (1 + $c)}] [expr {0.03 + 2.1 * $c + 3 * $c * $c}] [expr {1e-15 * (1 + 2 * $c)}] }}}
+    set r [::iffy::char::seq::cap_search $probe $sn fake]
+    foreach k {1 2} {
+        lassign [dict get $r $k] s0 q0 s1 q1
+        assert {$s0 <= $sn && $sn < $s1 && $s1 - $s0 <= $gap} "edge $k: $s0 and $s1 ns either side of $sn within [expr {$gap * 1e3}] ps"
+    }
+    puts "    both edges bracketed in [dict get $r runs] runs"
+    assert {[catch {::iffy::char::seq::cap_search {apply {{c} { list 0.01 0 0.01 0 }}} $sn flat} msg] && [string match "*after*runs*" $msg]} "a slew that never reaches $sn ns: $msg"
+}
+
+case char_progress_and_cost {
+    # the characterization said what it was doing as it went (cell, kind,
+    # points done of total) and left its cost beside each Liberty
+    foreach corner $::iffy::tpl::ci_corners {
+        set log [file join [::iffy::kit::build] run char_corner_$corner char.log]
+        assert {[file exists $log]} "the $corner characterization's log: $log"
+        set text [::iffy::kit::read_file $log]
+        foreach pat {{char *: dfrtp_1 clock-to-Q: 9/81 grid points*} {char *: dfrtp_1 clock-to-Q: 81/81 grid points*}
+                     {char *: dfrtp_1 setup_rising rise_constraint: 25 points in * runs*(table 1 of 6)}
+                     {char *: dfrtp_1 leakage: 12 states*} {char *: dfrtp_1 pin capacitance: 3 pins in * runs*}} {
+            assert {[llength [lsearch -all -glob [split $text \n] "  $pat"]] == 1} "$corner says '$pat'"
+        }
+        set R [::iffy::report::cost::record $corner]
+        foreach kind {clock-to-Q clear {clock power} leakage {pin capacitance}} {
+            assert {[dict get $R cost dfrtp_1 $kind runs] > 0} "$corner records the runs of $kind"
+        }
+        assert {[dict get $R cost dfrtp_1 clock-to-Q runs] == 81 && [dict get $R cost dfrtp_1 clear runs] == 162} "one run per clock-to-Q point, two per clear point"
+    }
+}
+
+case char_cost_report_regenerated {
+    # reports/char_cost.md, written again from this run's characterization,
+    # holds the committed transient and point counts (the seconds are the
+    # machine's)
+    set f [file join [::iffy::kit::rundir char_cost_report] char_cost.md]
+    ::iffy::report::cost::write $f
+    set fresh [::iffy::report::cost::counts [::iffy::kit::read_file $f]]
+    set committed [::iffy::report::cost::counts [::iffy::kit::read_file [::iffy::report::cost::path]]]
+    assert {[dict size $fresh] > 30} "the report's rows read back ([dict size $fresh])"
+    set diff {}
+    dict for {k v} $fresh {
+        if {![dict exists $committed $k] || [dict get $committed $k] ne $v} { lappend diff "$k: [expr {[dict exists $committed $k] ? [dict get $committed $k] : {missing}}] committed, $v now" }
+    }
+    dict for {k v} $committed { if {![dict exists $fresh $k]} { lappend diff "$k: no longer reported" } }
+    assert {$diff eq {}} "reports/char_cost.md holds this run's counts (tclsh iffy.tcl report cost): [join [lrange $diff 0 5] {; }]"
 }
 
 case liberty_table_rows_fit_indices {

@@ -3,12 +3,12 @@
 # each row against its source, so a limit loosened in the code (or a row
 # retyped here) fails CI.
 #
-#   source mission  QUOTE appears word for word in ../shared/reference/mission.txt
+#   source mission  QUOTE appears word for word in the mission (its reference copy)
 #                   and holds the value as written there
 #   source kit      FILE (under $PDK_ROOT/<kit>) exists and holds PATTERN
 #                   (or each of PATTERNS), regular expressions holding the value
-#   source issue    set by the issue named, where mission and kit are silent;
-#                   WHY says what it must achieve
+#   source spec     set by the specification where mission and kit are
+#                   silent; WHY says what it must achieve and why it holds
 #
 # Values are in the units a designer writes them (um, V, C, %, ps, pJ).
 namespace eval ::iffy::spec {
@@ -33,13 +33,13 @@ namespace eval ::iffy::spec {
         resim_floor_ps {value 2 source mission quote "within 5% or 2 ps of its table, whichever is larger"}
         structure_prediction_pct {value 5 source mission quote "checked against ngspice on the extracted ring within 5%"}
         ci_minutes {value 60 source mission quote "ends within 60 minutes"}
-        ring_sdc {value {no clock} source issue issue 5
+        ring_sdc {value {no clock} source spec
             why "the mission's ring oscillator runs free: its SDC states no clock, nothing for the flow to time or repair"}
-        chain_sdc {value {no clock} source issue issue 7
+        chain_sdc {value {no clock} source spec
             why "each stage of the flip-flop chain is clocked by the Q before it: there is no clock for the flow to time or build a tree for"}
-        chain_input_transition_ns {value 0.15 source issue issue 7
+        chain_input_transition_ns {value 0.15 source spec
             why "the edge at clk and reset_b (Liberty 20-80%): the reference slew of the flop bench and reports/flops.md, inside every table's grid"}
-        chain_output_load_pf {value 0.010 source issue issue 7
+        chain_output_load_pf {value 0.010 source spec
             why "out feeds capture logic on the chip, not a pad: a stated 10 fF, inside buf_2's table (max 0.12 pF), so the prediction reads no extrapolation"}
 
         vdd_tt_v {value 1.80 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -65,25 +65,25 @@ namespace eval ::iffy::spec {
         grid_nm {value 5 source kit file libs.tech/magic/sky130A.magicrc pattern {scalegrid 1 2}
             why "Magic's internal unit: half a 10 nm lambda"}
 
-        lvs_property_tolerance {value 5e-5 source issue issue 5
+        lvs_property_tolerance {value 5e-5 source spec
             why "one device W one 5 nm grid step off must fail LVS: the kit's netgen setup allows 1% on W and L, which lets a 0.74 um finger pass at 0.745; 5e-5 of W catches a grid step on any merged W below 100 um, with a factor of 2 to spare at 50 um"}
-        liberty_regen_energy_floor_pj {value 1e-5 source issue issue 5
+        liberty_regen_energy_floor_pj {value 1e-5 source spec
             why "internal energies cross zero (fall_power), where 1% means nothing; 1e-5 pJ is 1.6% of the smallest switching energy on the grid (1/2 C V^2 of 0.5 fF at 1.6 V)"}
-        liberty_regen_floors_other {value {} source issue issue 5
+        liberty_regen_floors_other {value {} source spec
             why "capacitance and leakage have no floor: their smallest figures (1.9 fF, 7 pW) are far from zero, so 1% alone applies; a tie's leakage, under the operating point's resolution, is written as 0 and must stay 0"}
-        max_transition {value {last slew index} source issue issue 5
+        max_transition {value {last slew index} source spec
             why "default_max_transition and every pin's max_transition are the slew grid's end: no table is read past its grid"}
-        max_capacitance {value {last load index} source issue issue 5
+        max_capacitance {value {last load index} source spec
             why "every output's max_capacitance is the load grid's end"}
-        block_cap_pct {value 1 source issue issue 5
+        block_cap_pct {value 1 source spec
             why "the netlist that signs off a routed block (and feeds its prediction and ngspice run) holds every net's total capacitance within 1% of a flat extraction of the same GDS"}
-        bench_transition {value {7 % 2 ps} source issue issue 5
+        bench_transition {value {7 % 2 ps} source spec
             why "the bench (lib/bench.tcl) against the committed transitions: worst measured 4.9% (tt), 1.4x margin, far inside a factor of 2 and the rise/fall gap; the delay's floor, where the fastest edges (16-20 ps) leave the bench's time step good to 0.55 ps"}
-        bench_energy {value {4 % 0.5 fJ} source issue issue 5
+        bench_energy {value {4 % 0.5 fJ} source spec
             why "worst measured 1.4% where |E| > 5 fJ, and 0.18 fJ near zero, where fall_power crosses zero and only a floor can compare"}
-        bench_capacitance {value {1 % 0 pF} source issue issue 5
+        bench_capacitance {value {1 % 0 pF} source spec
             why "worst measured 0.19%; under half the smallest rise/fall gap (2.3%), so a swap is caught; no floor: a pin's capacitance is never near zero"}
-        bench_leakage {value {1 % 0.1 pW} source issue issue 5
+        bench_leakage {value {1 % 0.1 pW} source spec
             why "DC states of the same netlist and models agree within 0.002%; the floor is 1.4% of the smallest state (3.9 pA, a few times ngspice's 1 pA current tolerance); a tie's state, 0 in the file and round-off in the bench, is held to the floor alone"}
         constraint_degrade_pct {value 10 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
             pattern {violation_delay_degrade_pct : 10\.0+;}
@@ -91,21 +91,23 @@ namespace eval ::iffy::spec {
         constraint_grid_min {value 3 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
             pattern {lu_table_template \("vio_3_3_1"\)}
             why "constraint tables at least 3 x 3 over the related and the constrained pin's slew, as the kit's"}
-        constraint_resolution_ps {value 1 source issue issue 6
-            why "every constraint found by bisection bounded by count, to 1 ps or finer"}
-        flop_area_sites {value 21 source issue issue 6
+        constraint_resolution_ps {value 1 source spec
+            why "every constraint is a passing offset with a failing one simulated no more than 1 ps below it"}
+        constraint_search_runs {value 16 source spec
+            why "a constraint point's search ends within 16 transients (from a neighbour's result a point closes in 2 to 5, from nothing in 10 at most on the 5 x 5 grid); one that reaches the bound is an error, never a value"}
+        flop_area_sites {value 21 source spec
             why "dfrtp_1 at most 0.95 x the kit's hs dfrtp_1 (23 sites): a target, kept in UNMET.md while missed"}
-        flop_clk_q_ratio {value 0.85 source issue issue 6
+        flop_clk_q_ratio {value 0.85 source spec
             why "CLK->Q rise and fall at most 0.85 x sky130_fd_sc_hd__dfrtp_1 on the same bench at tt and ss: a target, reported in reports/flops.md and kept in UNMET.md while missed"}
-        tie_level_pct {value 1 source issue issue 7
+        tie_level_pct {value 1 source spec
             why "how far a tie output may sit from its rail, as a share of VDD, at the end of every supply ramp and while carrying tie_load_ua: a gate it drives 1% off its rail (18 mV tt, 16 mV ss) leaks at most 10^(18/90) = 1.6 times what it leaks at the rail (about 90 mV per decade below threshold at 27 C, more at 125 C); conb_1's worst is 0.26% (ss, 1 uA)"}
-        tie_load_ua {value 1 source issue issue 7
+        tie_load_ua {value 1 source spec
             why "the DC current each tie output carries in its level test (HI sourcing it, LO sinking it): the gates a tie drives draw none, so it stands for a leak on the tied net; 57 times the largest supply current any cell of the library draws in any state (dfrtp_1 at ss 125 C: 28 nW at 1.6 V, 17.5 nA)"}
-        tie_ramps_ns {value {0.01 1 1000} source issue issue 7
+        tie_ramps_ns {value {0.01 1 1000} source spec
             why "the supply ramps from 0 V a tie must wake up through, every node starting at 0 V: abrupt (10 ps, the most charge coupled into its gates), a fast rail (1 ns) and a slow one (1 us, where leakage decides), each with the load grid's first and last capacitance (its max_capacitance) on every output"}
-        tie_settle_ns {value 10 source issue issue 7
+        tie_settle_ns {value 10 source spec
             why "a tie's levels are read 10 ns after its supply ramp ends: conb_1's HI, charging 0.12 pF after the abrupt ramp at ss, is 0.16% of VDD from its rail by then"}
-        derates {value {} source issue issue 5
+        derates {value {} source spec
             why "no timing derate today; one that appears needs its row here"}
     }
 }

@@ -17,7 +17,7 @@ the corners beyond tt, ss and ff).
 Needs the sky130A kit in `$PDK_ROOT` (`PDK`, if set, must be `sky130A`) and the machine's EDA
 tools: Magic 8.3, Netgen, ngspice 45, KLayout, OpenROAD and OpenSTA, OpenROAD-flow-scripts in
 `$FLOW_HOME`, Yosys (`yosys-abc`), Icarus Verilog, Verilator. Beyond those the project uses Debian's `tcl`,
-`make`, `python3`, `python3-venv` and `python3-yaml` (which the flow's scripts import), and from
+`make`, coreutils' `stdbuf` (ngspice's output line by line through a pipe), `python3`, `python3-venv` and `python3-yaml` (which the flow's scripts import), and from
 PyPI the `klayout` module (`requirements.txt`), which `make venv` (and so `make test`) installs
 into `.venv` on Debian's python3: the checks never run on an interpreter found in a home
 folder, and the flow's Python scripts run on the same one. `.ci/run` installs all of it.
@@ -36,6 +36,7 @@ folder, and the flow's Python scripts run on the same one. `.ci/run` installs al
     tclsh iffy.tcl struct chain -stages 64 -cell dfrtp_1  # routed flip-flop chain for clock-to-Q, signed off
     tclsh iffy.tcl pitch                        # tap-pitch tightness row, writes reports/tap_pitch.md
     tclsh iffy.tcl report flops                 # dfrtp_1 beside the kit's hd and hs dfrtp_1, writes reports/flops.md
+    tclsh iffy.tcl report cost                  # characterization's cost per kind of run, writes reports/char_cost.md
     tclsh iffy.tcl views                        # regenerate the committed views (LEF, Liberty, Verilog)
     make corners                                # ff -40 C as well (build/lib/, not committed)
 
@@ -53,7 +54,7 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | path | what |
 |---|---|
 | `lib/template.tcl` | the template: the one place every number of the row lives (height, site and its name, met1 pitch, rail widths, pin tracks, nwell and implant edges, tap cell and its contact column, the corners with their supplies and RC sets, the model set, the LVS property tolerance) and the maximum tap pitch, computed from the LU.2/LU.3 limit with its derivation beside it |
-| `tests/cases/spec.tcl` | the spec as data: every figure a check enforces, each with its source (a quote of `../shared/reference/mission.txt`, a file of the kit, or the issue that set it); `tests/15_spec.tcl` holds the code to it |
+| `tests/cases/spec.tcl` | the spec as data: every figure a check enforces, each with its source (a quote of the mission, a file of the kit, or the spec itself with the reason it holds); `tests/15_spec.tcl` holds the code to it |
 | `lib/catalog.tcl` | the cells and what each computes (kind, pins, function), and what a built cell of each kind must hold |
 | `cells/<cell>.tcl` | one Magic Tcl source per cell, drawn with `lib/magic/layout.tcl` |
 | `cells/<cell>.spice` | one hand-written schematic per cell (X-instances of sky130_fd_pr devices) |
@@ -64,6 +65,7 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | `lib/bench.tcl` | the bench: every Liberty entry type against ngspice, independent of characterization; its tolerances (`::iffy::bench::tolerance`) |
 | `lib/bench_seq.tcl` | the flip-flop bench: arcs, constraints, pulse widths, energies, pin capacitance and leakage of a flop on its own deck |
 | `lib/flops_report.tcl` | `reports/flops.md`: dfrtp_1 beside the kit's hd and hs dfrtp_1 on the flip-flop bench |
+| `lib/cost_report.tcl` | `reports/char_cost.md`: what characterization spends per cell, corner and kind of run, and the full core's flip-flops projected |
 | `lib/lef.tcl`, `lib/klayout.tcl`, `lib/klayout/checks.py` | the library LEF; the kit's KLayout deck, XOR against the kit's cells, LEF pins on their shapes |
 | `lib/rowcheck.tcl` | the tap policy on placed rows, and the tightness row behind `reports/tap_pitch.md` |
 | `lib/route.tcl`, `platform/` | the routed structures through OpenROAD-flow-scripts on the project's own platform (the flow and the floorplan, the same for every structure) |
@@ -71,7 +73,7 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | `lib/ring.tcl`, `lib/chain.tcl` | what each structure is: its netlist, SDC, the check that the routed netlist holds it, and its figure predicted from Liberty and simulated |
 | `requirements.txt` | the PyPI packages the project imports (`make venv`) |
 | `views/` | committed views, regenerated and compared by CI: `iffy.lef`, `iffy__tt_027C_1v80.lib`, `iffy__ss_125C_1v60.lib`, `iffy.v` |
-| `reports/` | short committed reports (tap pitch margin; the flip-flop beside the kit's) |
+| `reports/` | short committed reports (tap pitch margin; the flip-flop beside the kit's; characterization's cost) |
 | `tests/NN_*.tcl` | the tests, cheap to expensive; `tests/cases/` inputs the project writes (the spec, planted faults, vectors, cells as a broken build leaves them) |
 | `UNMET.md` | the one list of figures not yet met |
 
@@ -143,46 +145,73 @@ one per job, so parallel jobs never share one).
   its extraction with parasitics at tt and ss: the supply ramps from 0 V (every node at 0 V) over
   10 ps, 1 ns and 1 us with the load grid's first and last capacitance on both outputs, and 10 ns
   after each ramp every output must sit within 1% of VDD of its rail; at the operating point, HI
-  sourcing and LO sinking 1 uA each, likewise. Each figure is a spec row (issue 7) with its reason.
-- **Flip-flop characterization** (`lib/char_seq.tcl`), in the same session per corner. Every
-  input edge has the shape our inv_2 makes at that slew: the session first takes the edge of the
-  logic cells' chain stage under a load fitted to each slew of the grid (constraints see an
-  edge's shape: setup of D rising at 0.15 ns read 24 ps on the logic cells' stretched edge, 11 ps
-  on a linear ramp, 21.7 ps on a gate's edge of that slew, 21.9 ps on the bench). The edges that
-  only set the flop's state take the fastest slew and sit just before the measured ones; a clock
-  pulse loads the old level before every setup and hold (the master keeper's inner node keeps
-  what the last clock edge left it: after the clear alone setup of D rising read 2.6 ps less).
-  CLK->Q (rising_edge; cell_rise/fall and transitions over CLK slew x Q load, the logic cells'
-  9 x 9 grid); the clear from RESET_B twice, with CLK low and with CLK high (`when "!CLK"` / `when "CLK"`: the clear reaches Q
-  through the slave's keeper or through the open slave gate, 0.42 against 0.32 ns at tt, so
-  each state has its own arc; STA times the worse, the model and the bench the one that holds);
-  internal energies (a CLK->Q table holds the supply energy less 1/2 C V^2 less the clock's own
-  energy for that edge, which CLK's internal_power carries: the energy of a clock edge when Q
-  holds, mean of Q low and high); setup and hold of D (rise and fall), recovery and removal of
-  RESET_B over CLK slew x the constrained pin's slew (5 x 5 over 0.01, 0.04, 0.15, 0.55 and
-  1.5 ns: a constraint bends hard at fast slews, and the kit's 3 x 3 read 9-15 ps off between
-  its indices on the bench); minimum pulse widths of CLK high and low and RESET_B low over the
-  same slews; pin capacitances at 0.15 ns, each pin driven by our inv_2 whose load capacitor is
-  bisected until the pin's edge has that slew (a flop pin's charge depends on its edge's shape:
-  D, through the master's gate, took 2.6% more from the stretched edge than from a gate's);
-  leakage in all 12 states of CLK, D, RESET_B and Q, set by the pins themselves and held 60 us
-  (the stacks' inner nodes move by leakage alone: after 5 ns the supply drew up to 25 times its
-  DC current), averaged over the last tenth and required equal to the tenth before. One
-  criterion for every constraint, the kit's (`violation_delay_degrade_pct 10`,
+  sourcing and LO sinking 1 uA each, likewise. Each figure is a spec row with its reason.
+- **Flip-flop characterization** (`lib/char_seq.tcl`), in the same session per corner, which for
+  this runs ngspice in pipe mode: each constraint run is chosen from the runs before it
+  (`kit::spice_open`, `spice_do`; everything sent is kept as a batch deck beside the log). Every
+  measured input edge has the shape our inv_2 makes at that slew: the session first takes the
+  edge of the logic cells' chain stage under a load fitted to each slew of the grid (constraints
+  see an edge's shape: setup of D rising at 0.15 ns read 24 ps on the logic cells' stretched
+  edge, 11 ps on a linear ramp, 21.7 ps on a gate's edge of that slew, 21.9 ps on the bench),
+  each run only as long as its slew needs. The edges that only set the flop's state take the
+  fastest slew and sit just before the measured ones (in the constraint runs straight ramps: a
+  19-point edge costs ngspice as many steps as a measured one, since it cuts its step at every
+  PWL point; in the tables' runs the measured shape, since the state they leave in the flop's
+  floating nodes moves the next clock edge's energy by 1%); a clock pulse loads the old level
+  before every setup and hold (the master keeper's inner node keeps what the last clock edge
+  left it: after the clear alone setup of D rising read 2.6 ps less). CLK->Q (rising_edge;
+  cell_rise/fall and transitions over CLK slew x Q load, the logic cells' 9 x 9 grid); the clear
+  from RESET_B twice, with CLK low and with CLK high (`when "!CLK"` / `when "CLK"`: the clear
+  reaches Q through the slave's keeper or through the open slave gate, 0.42 against 0.32 ns at
+  tt, so each state has its own arc; STA times the worse, the model and the bench the one that
+  holds); internal energies (a CLK->Q table holds the supply energy less 1/2 C V^2 less the
+  clock's own energy for that edge, which CLK's internal_power carries: the energy of a clock
+  edge when Q holds, mean of Q low and high); setup and hold of D (rise and fall), recovery and
+  removal of RESET_B over CLK slew x the constrained pin's slew (5 x 5 over 0.01, 0.04, 0.15,
+  0.55 and 1.5 ns: a constraint bends hard at fast slews, and the kit's 3 x 3 read 9-15 ps off
+  between its indices on the bench); minimum pulse widths of CLK high and low and RESET_B low
+  over the same slews; pin capacitances at 0.15 ns, each pin driven by our inv_2 whose load
+  capacitor is searched until two runs lie within 2 ps either side of that slew at the pin (a
+  flop pin's charge depends on its edge's shape: D, through the master's gate, took 2.6% more
+  from the stretched edge than from a gate's); leakage in all 12 states of CLK, D, RESET_B and
+  Q, set by the pins themselves and held 60 us (the stacks' inner nodes move by leakage alone:
+  after 5 ns the supply drew up to 25 times its DC current), averaged over the last tenth and
+  required equal to the tenth before (the holds cost under a second a corner, so a DC operating
+  point would save nothing worth its nodesets). The tables' runs take 5 ps as their maximum
+  step: against the same runs at 1 ps every delay, transition and internal energy lies within
+  the regeneration limit (10 ps left 30 past it, fast transitions and energies that are small
+  differences of large supply charges); each window lasts the input edge's span, 0.5 ns and
+  60 ns/pF of load (at 25 Q had settled, but the tail's energy cut took the bench past its
+  tolerance at ss), and is checked to end with Q settled (the clear's also to open with Q
+  settled). One criterion for every constraint, the kit's (`violation_delay_degrade_pct 10`,
   `::iffy::char::seq::degrade`): an offset passes when Q ends where a generous offset leaves it
   and crosses 50% no more than 10% later, measured from the clock edge (removal: Q, which must
-  hold, moves less than 10% of VDD). Each is found by bisection inside the session, its step
-  count from its bracket and the 1 ps resolution; the bracket's ends are not run: a result
-  counts only when the bisection moved both ends (it lies between an offset that passed and one
-  that failed), so a bracket that misses the boundary is an error, never a clipped value. Each
-  flop input is driven through `max(min(a, h), l)` of three sources, so a pulse narrower than
-  its own two edges is the runt a gate would make of it (a high pulse is a rising edge and a
-  falling one, their minimum). The bisections let ngspice's step control follow the edges
-  (`chgtol 1e-18`, 50 ps maximum step: a quarter of a fixed 5 ps step's cost for the Q crossing
-  they read); the tables' runs keep 10 ps as their maximum step, since charges integrated on the
-  edge-following step alone moved 1-2% between runs of the same circuit in another element order.
-  Characterization, the vectors and the benches read each cell's extraction in one fixed element
-  order (`lvs::canonical`): Magic writes it in an order that changes from run to run.
+  hold, moves less than 10% of VDD). Each point is found by a search (`::iffy::char::seq::
+  search`) that starts from its neighbours' results (the parallelogram of the three before it;
+  in a table's first column the point above moved by CLK->Q's growth with the clock's slew, by
+  the factor the rows above show) and closes on the criterion from a smooth reading of each run,
+  the logarithm of Q's pushout over the allowed one (near the boundary about straight in the
+  offset), by parabola, secant or regula falsi, each next run placed a margin past the estimate
+  so that the following one closes the point. A result counts only when sound: a passing run at
+  the value and a failing one no more than the 1 ps resolution below it were both simulated,
+  every run above it passed and every one below failed, in fewer runs than the bound (16, a
+  spec row); anything else is an error, never a value. A point costs 2 to 5 runs (about 4 with
+  the row's generous run), where the bisection it replaced cost 10 or 11. Each flop input is
+  driven through `max(min(a, h), l)` of three sources, so a pulse narrower than its own two edges
+  is the runt a gate would make of it (a high pulse is a rising edge and a falling one, their
+  minimum). The searches' runs let ngspice's step control follow the edges (`reltol 3e-4`,
+  `chgtol 1e-17`, 50 ps maximum step; at 1e-16 a slow point of hold moved 4 ps, at 1e-17 by 0.1
+  ps). Characterization, the vectors and the benches read each cell's extraction in one fixed
+  element order (`lvs::canonical`): Magic writes it in an order that changes from run to run.
+  Each session says what it is doing as it goes (cell, kind, points done of total, seconds; both
+  corners' lines pass through `char::corners`) and leaves its cost beside its Liberty: transients
+  and points per kind, ngspice's CPU seconds and the wall clock (`build/lib/<library>.cost`).
+- **Characterization cost** (`tclsh iffy.tcl report cost`, `reports/char_cost.md`): per cell,
+  corner and kind the transients, points, transients per point and seconds of the last `char` of
+  each CI corner, and the full core's nine flip-flops projected at those rates (their asynchronous
+  pins adding their arcs, constraints, widths, states and capacitance). CI writes it again from
+  its own characterization and holds every count to the committed file; the seconds are shown,
+  not compared.
 - **Flip-flop views** (`tests/70_seq_views.tcl`): each flip-flop's Verilog model is generated
   from its Liberty: the behaviour from the `ff` group (clear wins over the clock, the rising edge
   of `clocked_on` loads `next_state`), CLK->Q and RESET_B->Q specify delays at the nominal point,
@@ -265,8 +294,8 @@ one per job, so parallel jobs never share one).
   released, Q loaded high and low, clock edges that leave Q as it is, D moved while CLK is low, the clear
   at CLK low and high) at 5 off-grid and 6 grid drive/load points, a search per constraint and pulse width
   at a grid point (0.15, 0.15), the library's nominal slew, and off the grid at (0.02, 0.02), where a
-  constraint bends most (false position on the measured pushout, halving where none, to the
-  resolution; constrained slews kept at or under 0.3 ns, where the pushout is steep), and one run through
+  constraint bends most (false position on the logarithm of the measured pushout, halving where
+  none, to the resolution; constrained slews kept at or under 0.3 ns, where the pushout is steep), and one run through
   the twelve states, each held until its supply current has settled (30 us: the stacked nodes drift by
   leakage only). Every figure is read from the committed file at the measured slews and load by the
   bench's own interpolation and held to `::iffy::bench::ok` (constraints and pulse widths as delays:
@@ -282,7 +311,7 @@ one per job, so parallel jobs never share one).
   are read in Magic with the kit's magicrc, extracted as our cells are and run on the flip-flop bench
   beside dfrtp_1 at tt and ss, at CLK slew 0.15 ns, Q load 0.008 pF and constrained slews 0.15 ns. CI
   regenerates it and holds the committed figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.05 nW,
-  0.02 fF). The issue's targets, CLK->Q at most 0.85 x hd's (rise and fall, tt and ss) and at most
+  0.02 fF). The targets, CLK->Q at most 0.85 x hd's (rise and fall, tt and ss) and at most
   21 sites (0.95 x hs dfrtp_1's 23), are stated there; `UNMET.md` holds the row "dfrtp_1 clock-to-Q
   against sky130_fd_sc_hd__dfrtp_1" or "dfrtp_1 area against sky130_fd_sc_hs__dfrtp_1" exactly while
   the report finds that target missed.
@@ -308,15 +337,15 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | Liberty regeneration | 1% or 0.5 ps (mission); 1e-5 pJ for energies | each kind (delay, transition, energy, capacitance, leakage; the flop's clock-to-Q, setup, removal, pulse width, clock energy and leakage) x1.011 and x0.989 / x1.009 and x0.991, at tt and ss; +-0.51 ps / +-0.49 ps on a time where 1% is under the floor (a delay, a transition, a constraint near zero), and the same at the energy floor; the x1.011 cases pass at 2% |
 | the bench | delays max(5%, 2 ps) (mission); one row per other kind | x1.051 and x0.949 / x1.049 and x0.951 on real bench figures, +-2.1 ps / +-1.9 ps where the floor binds, and the same pattern for every kind; planted copies x2, x0.5, rise/fall swaps, swapped sense, wrong function, minimums for maximums |
 | structure prediction | 5% (mission) | predicted x1.051 and x0.949 / x1.049 and x0.951 of the simulated ring period and chain delay, tt and ss |
-| block capacitance | 1% per net (issue 5) | one net 2% and 1.1% low, 1.1% high / 0.9% low and high; Magic's hierarchical netlist fails |
+| block capacitance | 1% per net (spec) | one net 2% and 1.1% low, 1.1% high / 0.9% low and high; Magic's hierarchical netlist fails |
 | Magic DRC and the kit's deck | li.1 and li.3, 0.17 um (kit) | li1 0.165 um wide and 0.165 um apart / 0.17 um, in Magic fast and full and the deck |
-| LVS | W and L to 5e-5 (issue 5) | one finger 5 nm wider, and narrower; buf_2's A and X swapped; dfrtp_1's D and RESET_B swapped (also on the vectors) / the cell as drawn; the one-step W passes at the kit's 1% |
-| flip-flop constraints | 10% pushout (the kit's), 1 ps resolution (issue 6), at least 3 x 3 (the kit's) | the spec test pins each; a bisection whose bracket misses the boundary fails characterization |
+| LVS | W and L to 5e-5 (spec) | one finger 5 nm wider, and narrower; buf_2's A and X swapped; dfrtp_1's D and RESET_B swapped (also on the vectors) / the cell as drawn; the one-step W passes at the kit's 1% |
+| flip-flop constraints | 10% pushout (the kit's), 1 ps resolution and a search bound of 16 runs (spec), at least 3 x 3 (the kit's) | the spec test pins each; a search needing N runs passes under a bound of N + 1 and fails under N; planted records fail (a pair 1.1 ps apart, no failing run, no passing run, a failing run above a passing one, a value not the smallest passing run); a boundary outside the bracket fails characterization |
 | LEF | pins on their shapes, the regenerated LEF | every signal pin moved 5 nm right, left, up, down |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
 | tap pitch in Magic | LU.2/LU.3 | one site past the pitch fires LU.2/LU.3 / the row at the pitch is clean |
 | Verilog vs ngspice | samples at 0.75 and 1.35 x the table delay | delays x2 and x0.5, an inverted function, the tie's constants swapped / the model as generated, tt and ss |
-| the tie's levels | 1% of VDD from its rail, after supply ramps of 10 ps, 1 ns, 1 us (10 ns settle) and carrying 1 uA (issue 7) | 1.01 x the limit above and below each rail / 0.99 x, tt and ss; HI and LO swapped on a layout copy fail every ramp and DC point; the tie's leakage +-1.05 x the bench's floor / +-0.95 x |
+| the tie's levels | 1% of VDD from its rail, after supply ramps of 10 ps, 1 ns, 1 us (10 ns settle) and carrying 1 uA (spec) | 1.01 x the limit above and below each rail / 0.99 x, tt and ss; HI and LO swapped on a layout copy fail every ramp and DC point; the tie's leakage +-1.05 x the bench's floor / +-0.95 x |
 | Liberty read | no warning, no error (OpenSTA, yosys-abc) | a file that only warns; a broken function; ABC's gate-set notice on a file with a two-input gate, and a library ABC will not use |
 | no kit | nokit, a code per command | every command with PDK_ROOT unset, pointing nowhere, PDK=nokit; `make cells` without the kit draws nothing; a cell built in Magic's "minimum" tech or with no transistor fails drc, lvs and lef |
 
