@@ -2,7 +2,8 @@
 # same ngspice session per corner as the logic cells (lib/char.tcl), every
 # measured input edge the shape our inv_2 makes at its slew (shape_lines).
 # The session runs in pipe mode: each constraint run is chosen from the
-# runs before it (search), so a point costs two to four transients.
+# runs before it (search), so a table's point costs about four transients
+# from its neighbours' results (a pulse width's, with fewer neighbours, 7-10).
 #
 # What is measured, per corner:
 #   clock-to-Q  Q's rising_edge arc from CLK over CLK slew x Q load: delay,
@@ -495,10 +496,15 @@ proc ::iffy::char::seq::probe {h scen plan vdd dref x} {
 # --- the search ----------------------------------------------------------------------
 namespace eval ::iffy::char::seq {
     # A search's bound, a count of runs: a point that has not closed on the
-    # criterion within it is an error, never a value. (From a neighbour's
-    # result a point closes in 2 to 4 runs; from nothing, in 9 at most on
-    # this grid.)
-    variable search_runs 16
+    # criterion within it is an error, never a value. A table's point
+    # mostly closes in 3 or 4 runs from its neighbours' results (dfrtp_1: 2
+    # to 10); a pulse width or a removal, whose pushout reads only within a
+    # few ps of the boundary (removal's never), in up to 13. The bound
+    # admits the worst a start can be without a single reading: at one end
+    # of the widest bracket (hold at 1.5 ns slews, 2.3 ns) with the
+    # boundary at the other, steps out doubling from 1 ps and halvings back
+    # to 1 ps take 22 runs (tests/60_liberty.tcl runs it).
+    variable search_runs 25
     variable runs 0          ;# transients run so far in the session
 }
 

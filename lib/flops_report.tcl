@@ -1,7 +1,7 @@
 # reports/flops.md: the library's flip-flop beside the kit's, on the bench
 # of lib/bench_seq.tcl. A comparison, not a gate: it says where dfrtp_1
 # stands against sky130_fd_sc_hd__dfrtp_1 (the kit) and sky130_fd_sc_hs__
-# dfrtp_1 (the flow's hs platform), and whether the issue's targets are met
+# dfrtp_1 (the flow's hs platform), and whether the spec's targets are met
 # (UNMET.md keeps a row for each target missed). Each kit cell is read from
 # its library's GDS in Magic with the kit's magicrc, extracted with every
 # parasitic capacitance as our cells are (::iffy::asm::extract_netlist),
@@ -37,7 +37,7 @@ namespace eval ::iffy::report::flops {
         {D capacitance}  fF  "charge to the pin's 50% over VDD/2, mean of both edges, CLK low" 3
         {CLK capacitance} fF "the same, Q holding" 3
     }
-    # the issue's targets (issue 6; tests/cases/spec.tcl holds them as
+    # the spec's targets (tests/cases/spec.tcl holds them as
     # flop_clk_q_ratio and flop_area_sites): CLK->Q at most 0.85 x hd's, rise
     # and fall, tt and ss; at most 21 sites (0.95 x hs dfrtp_1's 23). And the
     # UNMET.md row each keeps while missed.
@@ -234,7 +234,7 @@ proc ::iffy::report::flops::text {G} {
     append s "\nWhat each row is:\n\n"
     foreach {name unit why digits} $rows { append s "- $name: $why\n" }
     set T [targets $G]
-    append s "\n## Targets (issue 6)\n\n| target | limit | measured | verdict |\n|---|---|---|---|\n"
+    append s "\n## Targets (the spec's flop_clk_q_ratio and flop_area_sites)\n\n| target | limit | measured | verdict |\n|---|---|---|---|\n"
     append s "| CLK->Q iffy/hd, rise and fall, tt and ss | at most [dict get $T clk_q limit] | worst [dict get $T clk_q value] ([dict get $T clk_q where]) | [expr {[dict get $T clk_q met] ? "met" : "missed"}] |\n"
     append s "| area in sites (0.95 x hs dfrtp_1's 23) | at most [dict get $T area limit] | [dict get $T area value] | [expr {[dict get $T area met] ? "met" : "missed"}] |\n"
     foreach corner $::iffy::tpl::ci_corners {

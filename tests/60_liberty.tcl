@@ -388,6 +388,24 @@ case char_seq_search_sound {
         assert {$n < $bound} "closed in $n runs, under the bound $bound"
         puts [format "    boundary %.4f ns from %s: %.4f ns in %d runs" $b [expr {$guess eq "" ? "nothing" : $guess}] $v $n]
     }
+    # the worst start: at one end of the widest bracket any constraint
+    # point has, the boundary just inside the other, no run giving a
+    # reading (a pass and fail alone, as removal's); it closes under the bound
+    set wide {}
+    foreach kind {setup_r setup_f hold_r hold_f recovery removal mpw_clk_high mpw_clk_low mpw_reset_low} {
+        foreach sc $::iffy::char::seq::con_slews { foreach sp $::iffy::char::seq::con_slews {
+            lassign [::iffy::char::seq::bracket $kind $sc $sp] lo hi
+            if {$wide eq {} || $hi - $lo > [lindex $wide 1] - [lindex $wide 0]} { set wide [list $lo $hi "$kind at $sc/$sp ns"] }
+        }}
+    }
+    lassign $wide lo hi what
+    foreach {b guess} [list [expr {$hi - 0.3 * $res}] $lo [expr {$lo + 0.3 * $res}] $hi] {
+        set probe [list apply {{b x} { list [expr {$x >= $b}] "" }} $b]
+        set r [::iffy::char::seq::search $probe $lo $hi $guess "" worst]
+        set n [llength [dict get $r runs]]
+        assert {$n < $bound && [dict get $r value] - $b <= $res} "$what ([format %.3f [expr {$hi - $lo}]] ns): from $guess to $b ns in $n runs, under $bound"
+        puts [format "    the widest bracket, %s: from one end to the other in %d runs" $what $n]
+    }
     # the bound, both ways: a search that needs N runs passes under a bound
     # of N + 1 and is an error under N
     set r [::iffy::char::seq::search [list ::iffy::test::lib::fake_probe 0.0213] -0.3 0.3 "" "" fake]

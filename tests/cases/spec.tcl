@@ -93,8 +93,8 @@ namespace eval ::iffy::spec {
             why "constraint tables at least 3 x 3 over the related and the constrained pin's slew, as the kit's"}
         constraint_resolution_ps {value 1 source spec
             why "every constraint is a passing offset with a failing one simulated no more than 1 ps below it"}
-        constraint_search_runs {value 16 source spec
-            why "a constraint point's search ends within 16 transients (from a neighbour's result a point closes in 2 to 5, from nothing in 10 at most on the 5 x 5 grid); one that reaches the bound is an error, never a value"}
+        constraint_search_runs {value 25 source spec
+            why "a constraint point's search ends in fewer than 25 transients: a start at one end of the widest bracket (2.3 ns) with the boundary at the other and not one pushout read takes 22 (steps out doubling from 1 ps, halvings back to 1 ps); dfrtp_1's points take 2 to 13; one that reaches the bound is an error, never a value"}
         flop_area_sites {value 21 source spec
             why "dfrtp_1 at most 0.95 x the kit's hs dfrtp_1 (23 sites): a target, kept in UNMET.md while missed"}
         flop_clk_q_ratio {value 0.85 source spec

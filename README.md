@@ -194,9 +194,11 @@ one per job, so parallel jobs never share one).
   offset), by parabola, secant or regula falsi, each next run placed a margin past the estimate
   so that the following one closes the point. A result counts only when sound: a passing run at
   the value and a failing one no more than the 1 ps resolution below it were both simulated,
-  every run above it passed and every one below failed, in fewer runs than the bound (16, a
-  spec row); anything else is an error, never a value. A point costs 2 to 5 runs (about 4 with
-  the row's generous run), where the bisection it replaced cost 10 or 11. Each flop input is
+  every run above it passed and every one below failed, in fewer runs than the bound (25, a
+  spec row: the worst start, at one end of the widest bracket with no pushout read, takes 22);
+  anything else is an error, never a value. A table's point costs about 4 runs with the row's
+  generous run (2 to 10), a pulse width 7 to 10 (its pushout reads only within a few ps of the
+  boundary), where a bisection on pass and fail alone costs 10 or 11. Each flop input is
   driven through `max(min(a, h), l)` of three sources, so a pulse narrower than its own two edges
   is the runt a gate would make of it (a high pulse is a rising edge and a falling one, their
   minimum). The searches' runs let ngspice's step control follow the edges (`reltol 3e-4`,
@@ -340,7 +342,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | block capacitance | 1% per net (spec) | one net 2% and 1.1% low, 1.1% high / 0.9% low and high; Magic's hierarchical netlist fails |
 | Magic DRC and the kit's deck | li.1 and li.3, 0.17 um (kit) | li1 0.165 um wide and 0.165 um apart / 0.17 um, in Magic fast and full and the deck |
 | LVS | W and L to 5e-5 (spec) | one finger 5 nm wider, and narrower; buf_2's A and X swapped; dfrtp_1's D and RESET_B swapped (also on the vectors) / the cell as drawn; the one-step W passes at the kit's 1% |
-| flip-flop constraints | 10% pushout (the kit's), 1 ps resolution and a search bound of 16 runs (spec), at least 3 x 3 (the kit's) | the spec test pins each; a search needing N runs passes under a bound of N + 1 and fails under N; planted records fail (a pair 1.1 ps apart, no failing run, no passing run, a failing run above a passing one, a value not the smallest passing run); a boundary outside the bracket fails characterization |
+| flip-flop constraints | 10% pushout (the kit's), 1 ps resolution and a search bound of 25 runs (spec), at least 3 x 3 (the kit's) | the spec test pins each; a search needing N runs passes under a bound of N + 1 and fails under N; a start at one end of the widest bracket, with no pushout read, closes under the bound; planted records fail (a pair 1.1 ps apart, no failing run, no passing run, a failing run above a passing one, a value not the smallest passing run); a boundary outside the bracket fails characterization |
 | LEF | pins on their shapes, the regenerated LEF | every signal pin moved 5 nm right, left, up, down |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
 | tap pitch in Magic | LU.2/LU.3 | one site past the pitch fires LU.2/LU.3 / the row at the pitch is clean |

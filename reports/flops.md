@@ -73,7 +73,7 @@ What each row is:
 - D capacitance: charge to the pin's 50% over VDD/2, mean of both edges, CLK low
 - CLK capacitance: the same, Q holding
 
-## Targets (issue 6)
+## Targets (the spec's flop_clk_q_ratio and flop_area_sites)
 
 | target | limit | measured | verdict |
 |---|---|---|---|
