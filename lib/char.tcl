@@ -370,8 +370,7 @@ proc ::iffy::char::transient {cell pin out sens slew load vdd tag} {
     }
     # run a little past the last window so its end sample lies inside the run
     lappend s "tran $tstep [si [expr {$t0 + 2 * $w + $t0}]]"
-    set half [format %.6g [expr {$vdd / 2.0}]]
-    set lo [format %.6g [expr {0.2 * $vdd}]]; set hi [format %.6g [expr {0.8 * $vdd}]]
+    lassign [thresholds $vdd] half lo hi
     set pos [expr {[dict get $sens sense] eq "positive_unate"}]
     foreach e {1 2} tstart [list $t0 [expr {$t0 + $w}]] inedge {rise fall} {
         # the output's direction on this edge
@@ -428,6 +427,18 @@ proc ::iffy::char::extract {dir cells} {
         dict set out $c [::iffy::lvs::canonical [::iffy::lvs::extract $dir [list load $full] $full]]
     }
     return $out
+}
+
+# The measuring thresholds at VDD, as the measures write them: {50% 20% 80%}
+proc ::iffy::char::thresholds {vdd} {
+    return [lmap f {0.5 0.2 0.8} {format %.6g [expr {$f * $vdd}]}]
+}
+
+# Whether a node read at V (V) has settled at LEVEL (V): within settle_frac
+# of VDD, either way
+proc ::iffy::char::settled {v level vdd} {
+    variable settle_frac
+    return [expr {abs($v - $level) <= $settle_frac * $vdd}]
 }
 
 # Run one ngspice batch session whose control block sources each circuit in
@@ -513,7 +524,7 @@ proc ::iffy::char::say {msg} {
 # cells {NAME {...}} seconds S cost {CELL {KIND {runs .. points .. cpu ..
 # wall ..}}}}
 proc ::iffy::char::run {cells corner temp} {
-    variable slews; variable loads; variable settle_frac; variable nominal; variable driver
+    variable slews; variable loads; variable nominal; variable driver
     variable cost {}; variable tag "char $corner: "
     set vdd [::iffy::tpl::corner $corner vdd]
     set dir [::iffy::kit::rundir char_$corner]
@@ -521,48 +532,54 @@ proc ::iffy::char::run {cells corner temp} {
     set nets [extract $dir [lsort -unique [concat $cells $driver]]]
     set t0 [clock milliseconds]
     set h [::iffy::kit::spice_open $dir char_$corner]
-    # the logic cells' input edge first
-    set m [meter $h]
-    lassign [edge_session $dir $nets $models $vdd $temp] cir lines
-    set results [::iffy::kit::spice_do $h [concat [list "source $cir"] $lines]]
-    account $h $driver "input edge" 1 1 $m
-    set plan {}
-    set seq {}
-    foreach c $cells {
+    # (a session that fails is ended, its ngspice with it)
+    try {
+        # the logic cells' input edge first
         set m [meter $h]
-        if {[::iffy::catalog::get $c kind] eq "seq"} {
-            dict set seq $c [::iffy::char::seq::characterize $h $dir $c [dict get $nets $c] $driver [dict get $nets $driver] $models $vdd $temp]
-            continue
-        }
-        # a tie has no arc: its leakage alone
-        if {[::iffy::catalog::get $c kind] eq "tie"} {
-            lappend results {*}[::iffy::kit::spice_do $h [concat [list "source [circuit $dir $c [dict get $nets $c] $models $vdd $temp]"] [leakage_lines $c $vdd]]]
-            account $h $c leakage 0 1 $m
-            say "$c: leakage"
-            continue
-        }
-        set lines {}
-        set n 0
-        foreach pin [::iffy::catalog::get $c inputs] {
-            foreach out [::iffy::catalog::get $c outputs] {
-                set sens [sensitize $c $pin $out]
-                if {$sens eq ""} continue
-                dict set plan $c $pin $out $sens
-                set i 0
-                foreach slew $slews {
-                    set j 0
-                    foreach load $loads {
-                        lappend lines {*}[transient $c $pin $out $sens $slew $load $vdd [list $c $pin $out $i $j]]
-                        incr j; incr n
+        lassign [edge_session $dir $nets $models $vdd $temp] cir lines
+        set results [::iffy::kit::spice_do $h [concat [list "source $cir"] $lines]]
+        account $h $driver "input edge" 1 1 $m
+        set plan {}
+        set seq {}
+        foreach c $cells {
+            set m [meter $h]
+            if {[::iffy::catalog::get $c kind] eq "seq"} {
+                dict set seq $c [::iffy::char::seq::characterize $h $dir $c [dict get $nets $c] $driver [dict get $nets $driver] $models $vdd $temp]
+                continue
+            }
+            # a tie has no arc: its leakage alone
+            if {[::iffy::catalog::get $c kind] eq "tie"} {
+                lappend results {*}[::iffy::kit::spice_do $h [concat [list "source [circuit $dir $c [dict get $nets $c] $models $vdd $temp]"] [leakage_lines $c $vdd]]]
+                account $h $c leakage 0 1 $m
+                say "$c: leakage"
+                continue
+            }
+            set lines {}
+            set n 0
+            foreach pin [::iffy::catalog::get $c inputs] {
+                foreach out [::iffy::catalog::get $c outputs] {
+                    set sens [sensitize $c $pin $out]
+                    if {$sens eq ""} continue
+                    dict set plan $c $pin $out $sens
+                    set i 0
+                    foreach slew $slews {
+                        set j 0
+                        foreach load $loads {
+                            lappend lines {*}[transient $c $pin $out $sens $slew $load $vdd [list $c $pin $out $i $j]]
+                            incr j; incr n
+                        }
+                        incr i
                     }
-                    incr i
                 }
             }
+            lappend lines {*}[leakage_lines $c $vdd]
+            lappend results {*}[::iffy::kit::spice_do $h [concat [list "source [circuit $dir $c [dict get $nets $c] $models $vdd $temp]"] $lines]]
+            account $h $c arcs $n $n $m
+            say "$c: $n arc points"
         }
-        lappend lines {*}[leakage_lines $c $vdd]
-        lappend results {*}[::iffy::kit::spice_do $h [concat [list "source [circuit $dir $c [dict get $nets $c] $models $vdd $temp]"] $lines]]
-        account $h $c arcs $n $n $m
-        say "$c: $n arc points"
+    } on error {msg opts} {
+        catch {::iffy::kit::spice_close $h}
+        return -options $opts $msg
     }
     set cpu [::iffy::kit::spice_close $h]
     set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -571,7 +588,7 @@ proc ::iffy::char::run {cells corner temp} {
     # cell_rise cell_fall rise_transition fall_transition rise_power fall_power
     # (one row per slew); input capacitances; leakage per input state
     set data [dict create corner $corner temp $temp vdd $vdd slews $slews loads $loads \
-                  seconds $seconds cpu $cpu cost $cost edge [edge_check $results] cells {}]
+                  seconds $seconds cpu $cpu cost $cost log [file join $dir char_$corner.log] edge [edge_check $results] cells {}]
     set raw {}
     set leak {}
     foreach r $results {
@@ -616,7 +633,7 @@ proc ::iffy::char::run {cells corner temp} {
                         foreach x {d1 t1 e1 q1 v1 d2 t2 e2 q2 v2} { number [set $x] "$x of $where" }
                         # each window must end with the output settled at its rail
                         set end1 [expr {$pos ? $vdd : 0}]; set end2 [expr {$pos ? 0 : $vdd}]
-                        if {abs($v1 - $end1) > $settle_frac * $vdd || abs($v2 - $end2) > $settle_frac * $vdd} {
+                        if {![settled $v1 $end1 $vdd] || ![settled $v2 $end2 $vdd]} {
                             error "$where: output not settled at window end ($v1, $v2 V); lengthen the window"
                         }
                         # edge 1 is the input rising: the output rises if positive unate
@@ -685,13 +702,14 @@ proc ::iffy::char::library {cells corner temp} {
 }
 
 # Where a corner's session cost goes in build/, and what it holds: {corner
-# C temp T seconds S cpu S cost {CELL {KIND {runs .. points .. cpu .. wall ..}}}}
+# C temp T seconds S cpu S cost {CELL {KIND {runs .. points .. cpu .. wall ..}}}
+# log L} (L: the session's ngspice log, kit::spice_open)
 proc ::iffy::char::cost_path {corner temp} {
     return [file join [::iffy::kit::build] lib [libname $corner $temp].cost]
 }
 proc ::iffy::char::cost_record {data} {
     return [dict create corner [dict get $data corner] temp [dict get $data temp] \
-                seconds [dict get $data seconds] cpu [dict get $data cpu] cost [dict get $data cost]]
+                seconds [dict get $data seconds] cpu [dict get $data cpu] cost [dict get $data cost] log [dict get $data log]]
 }
 
 # Both CI corners (or any list), each a process of its own (one ngspice

@@ -67,14 +67,11 @@ namespace eval ::iffy::char::seq {
     variable table_tmax 5p
     variable options {reltol=3e-4 chgtol=1e-17}
     variable table_options {reltol=1e-3 chgtol=1e-16}
-    # An edge's window in the tables' runs (ns): the input edge's whole span
-    # (char::edge_span), a floor for the flop's own delay, and a time per
-    # pF of load for Q to settle (checked: a window whose Q has not settled
-    # within 2% of its rail is an error). 60 ns/pF, as the logic cells': at
-    # 25 Q had settled, but the energy of the tail it cut (5% of the clear's
-    # at ss, 1.3 fJ at 1.3 fF) took the bench past its tolerance.
-    variable window_floor 0.5
-    variable window_per_pf 60.0
+    # An edge's window in the tables' runs is the logic cells' (char::window:
+    # the input edge's whole span, a floor, and 60 ns per pF of load for Q
+    # to settle), each checked to end with Q settled. At 25 ns/pF Q had
+    # settled too, but the energy of the tail it cut (5% of the clear's at
+    # ss, 1.3 fJ at 1.3 fF) took the bench past its tolerance.
     # (Q carries the nominal load while constraints are measured.)
     # The flop's input edges: at each slew of the grid, the shape our inv_2
     # makes at that slew (see shape_lines). Delays hardly see an edge's
@@ -297,7 +294,7 @@ proc ::iffy::char::seq::shape_lines {vdd} {
     set lev [::iffy::char::edge_points]
     set m [llength $lev]
     set node e$::iffy::char::edge_stage
-    set lo [format %.6g [expr {0.2 * $vdd}]]; set hi [format %.6g [expr {0.8 * $vdd}]]
+    lassign [::iffy::char::thresholds $vdd] - lo hi
     set s [list "option reltol=3e-4 chgtol=1e-18"]
     set runs 0
     # the fit: slew (s) = s0 + k x load (F), per direction, on the grid's
@@ -436,7 +433,7 @@ proc ::iffy::char::seq::run_lines {scen plan vdd x generous} {
         lappend s "set seq_deadline = \"\$&dl\""
     }
     lappend s {*}[apply_lines $scen $plan $vdd]
-    set half [format %.6g [expr {$vdd / 2.0}]]
+    set half [lindex [::iffy::char::thresholds $vdd] 0]
     set tlast [::iffy::char::si [expr {[dict get $plan tend] - 0.01}]]
     lappend s "meas tran vend find v(q) at=$tlast"
     if {$out eq "hold"} {
@@ -766,14 +763,7 @@ proc ::iffy::char::seq::slope_guess {slopes i j} {
 # by the load. A Q that has not settled by then has pushed out far past the
 # criterion, and the run fails as it should.
 proc ::iffy::char::seq::settle {load} {
-    variable window_floor; variable window_per_pf
-    return [expr {$window_floor + 0.3 + $window_per_pf * $load}]
-}
-
-# An input edge's window at SLEW with LOAD on Q (ns): see window_per_pf
-proc ::iffy::char::seq::window {slew load} {
-    variable window_floor; variable window_per_pf
-    return [expr {[span $slew] + $window_floor + $window_per_pf * $load}]
+    return [expr {$::iffy::char::window_floor + 0.3 + $::iffy::char::window_per_pf * $load}]
 }
 
 # The bracket {lo hi gen} (ns) of constraint KIND at CLK slew SC and the
@@ -931,7 +921,7 @@ proc ::iffy::char::seq::fixed_run {scen vdd {max {}}} {
 proc ::iffy::char::seq::clock_q_lines {sc load vdd tag} {
     variable gap
     set L [lead]; set T [trail]; set f [fast]
-    set w [window $sc $load]
+    set w [::iffy::char::window $sc $load]
     set td [expr {-$L * $sc + $w + $gap + $L * $f}]
     set tf [expr {$td + $T * $f + $gap + $L * $f}]
     set t2 [expr {$tf + $T * $f + $gap + 0.5 + $L * $sc}]
@@ -942,8 +932,7 @@ proc ::iffy::char::seq::clock_q_lines {sc load vdd tag} {
         RESET_B [list init 0 edges [list [list r $tr 0 $f]]]]]
     lassign [fixed_run $scen $vdd] plan s
     set sh [dict get $plan shift]
-    set half [format %.6g [expr {$vdd / 2.0}]]
-    set lo [format %.6g [expr {0.2 * $vdd}]]; set hi [format %.6g [expr {0.8 * $vdd}]]
+    lassign [::iffy::char::thresholds $vdd] half lo hi
     foreach e {1 2} tc [list 0 $t2] dir {rise fall} {
         set a [::iffy::char::si [expr {$sh + $tc - $L * $sc}]]
         set te [::iffy::char::si [expr {$sh + $tc - $L * $sc + $w - 0.001}]]
@@ -969,7 +958,7 @@ proc ::iffy::char::seq::clock_q_lines {sc load vdd tag} {
 proc ::iffy::char::seq::clock_power_lines {sc vdd tag} {
     variable gap
     set L [lead]; set T [trail]; set f [fast]; set load [nominal_load]
-    set w [window $sc $load]
+    set w [::iffy::char::window $sc $load]
     set step [expr {$w + $gap + $L * $sc}]
     set t1 0; set t2 $step
     set td [expr {$t2 - $L * $sc + $w + $gap + $L * $f}]
@@ -1004,12 +993,12 @@ proc ::iffy::char::seq::clock_power_lines {sc vdd tag} {
 proc ::iffy::char::seq::clear_lines {sp load clk vdd tag} {
     variable gap; variable load_pulse
     set L [lead]; set T [trail]; set f [fast]
-    set w [window $sp $load]
+    set w [::iffy::char::window $sp $load]
     # the loading edge early enough for Q to settle at this load (the
     # window's own allowance; Q is read at the window's start to show it
     # did) and, CLK low, for the clock to fall, a gap before the window
     # opens; the release just after the window, and the run a gap later
-    set qs [expr {[window 0 $load] + $T * $f}]
+    set qs [expr {[::iffy::char::window 0 $load] + $T * $f}]
     set t0 [expr {-($L * $sp + $gap + max($qs, [span $f] + $load_pulse + $gap))}]
     set t1 [expr {$t0 + [span $f] + $load_pulse}]
     set tu [expr {$w - $L * $sp + 0.1 + $L * $f}]
@@ -1021,8 +1010,7 @@ proc ::iffy::char::seq::clear_lines {sp load clk vdd tag} {
         RESET_B [list init 1 edges [list [list f 0 0 $sp] [list r $tu 0 $f set]]]]]
     lassign [fixed_run $scen $vdd] plan s
     set sh [dict get $plan shift]; set tend [dict get $plan tend]
-    set half [format %.6g [expr {$vdd / 2.0}]]
-    set lo [format %.6g [expr {0.2 * $vdd}]]; set hi [format %.6g [expr {0.8 * $vdd}]]
+    lassign [::iffy::char::thresholds $vdd] half lo hi
     set a [::iffy::char::si [expr {$sh - $L * $sp}]]
     set te [::iffy::char::si [expr {$sh - $L * $sp + $w - 0.001}]]
     lappend s "meas tran d trig v(reset_b) val=$half fall=1 td=$a targ v(q) val=$half fall=1 td=$a"
@@ -1116,8 +1104,7 @@ proc ::iffy::char::seq::cap_lines {pin cd vdd} {
     set scen [dict create tag cap_$pin load [nominal_load] settle 0 until [expr {$t2 + $room}] pins $pins straight 1]
     lassign [fixed_run $scen $vdd] plan runs
     set sh [dict get $plan shift]
-    set half [format %.6g [expr {$vdd / 2.0}]]
-    set lo20 [format %.6g [expr {0.2 * $vdd}]]; set hi80 [format %.6g [expr {0.8 * $vdd}]]
+    lassign [::iffy::char::thresholds $vdd] half lo20 hi80
     set s [concat [list "alter cdrv = [format %.6gp $cd]"] $runs]
     foreach edge [cap_edges $pin] ts [list $t1 $t2] k {1 2} {
         set from [::iffy::char::si [expr {$sh + $ts - $L * $f}]]
@@ -1130,6 +1117,14 @@ proc ::iffy::char::seq::cap_lines {pin cd vdd} {
     }
     lappend s "echo \"IFFY pcrun \$&ps1_ns \$&pq1 \$&ps2_ns \$&pq2\"" "destroy all"
     return $s
+}
+
+# Whether the runs at slews S0 and S1 (ns) hold the nominal slew SN between
+# them, one either side, within cap_slew_gap: what a pin's charge is read
+# between
+proc ::iffy::char::seq::cap_pair {s0 s1 sn} {
+    variable cap_slew_gap
+    return [expr {$s0 > 0 && $s0 <= $sn && $sn < $s1 && $s1 - $s0 <= $cap_slew_gap * (1 + 1e-9)}]
 }
 
 # PIN's two edges in a capacitance run, in order: its driver's input starts
@@ -1158,7 +1153,7 @@ proc ::iffy::char::seq::cap_search {probe sn {where "pin capacitance"}} {
                 if {$sl <= $sn && ($below eq {} || $sl > [lindex $below 1])} { set below [list $c $sl $q] }
                 if {$sl > $sn && ($above eq {} || $sl < [lindex $above 1])} { set above [list $c $sl $q] }
             }
-            if {$below ne {} && $above ne {} && [lindex $above 1] - [lindex $below 1] <= $cap_slew_gap} {
+            if {$below ne {} && $above ne {} && [cap_pair [lindex $below 1] [lindex $above 1] $sn]} {
                 dict set out $k [list [lindex $below 1] [lindex $below 2] [lindex $above 1] [lindex $above 2]]
                 break
             }
@@ -1274,6 +1269,21 @@ proc ::iffy::char::seq::state_name {st} {
 # then the flop's arcs, constraints, pulse widths and leakage, then one
 # circuit per input for its capacitance, each kind accounted and reported
 # as it goes (char::account, char::say). Returns what collect makes of it.
+# The start of one kind of work in session H: the run count from zero,
+# and the meter reading its cost is measured from
+proc ::iffy::char::seq::begin {h} {
+    variable runs 0
+    return [::iffy::char::meter $h]
+}
+
+# Its end: the progress line "CELL TEXT, seconds TAIL" and its cost under
+# KIND, the runs since begin (M) for POINTS points
+proc ::iffy::char::seq::done {h cell kind points m text {tail ""}} {
+    variable runs
+    ::iffy::char::say "$cell $text, [::iffy::char::since $m]$tail"
+    ::iffy::char::account $h $cell $kind $runs $points $m
+}
+
 proc ::iffy::char::seq::characterize {h dir cell netlist driver dnet models vdd temp} {
     variable con_slews; variable tables; variable widths; variable options; variable table_options; variable runs
     set slews $::iffy::char::slews; set loads $::iffy::char::loads
@@ -1281,19 +1291,18 @@ proc ::iffy::char::seq::characterize {h dir cell netlist driver dnet models vdd 
     variable shaped
     # the input edges' shapes, once a session (the first flop pays for them)
     if {![info exists shaped($h)]} {
-        set m [::iffy::char::meter $h]
-        lassign [shape_lines $vdd] lines n
+        set m [begin $h]
+        lassign [shape_lines $vdd] lines runs
         set shaped($h) [::iffy::kit::spice_do $h [concat [list "source [shape_circuit $dir $dnet $models $vdd $temp]"] $lines]]
-        ::iffy::char::say "$cell input edges: $ns slews in $n runs, [::iffy::char::since $m]"
-        ::iffy::char::account $h $cell "input edges" $n $ns $m
+        done $h $cell "input edges" $ns $m "input edges: $ns slews in $runs runs"
     }
     set results $shaped($h)
     # the flop's circuit, and what every run's waveforms are made of
     ::iffy::kit::spice_do $h [concat [list "source [circuit $dir $cell $netlist $models $vdd $temp]"] [prelude_lines $vdd] [list "option $table_options"]]
-    # the arcs: clock-to-Q, the clear at each CLK level, the clock's own energy
+    # the arcs: clock-to-Q, the clear at each CLK level, the clock's own
+    # energy; a progress line per row of the grid
     foreach what {clock-to-Q clear "clock power"} {
-        set m [::iffy::char::meter $h]
-        set runs 0
+        set m [begin $h]
         set i 0
         foreach sc $slews {
             set s {}
@@ -1313,11 +1322,14 @@ proc ::iffy::char::seq::characterize {h dir cell netlist driver dnet models vdd 
             }
             lappend results {*}[::iffy::kit::spice_do $h $s]
             incr i
-            if {$what ne "clock power"} { ::iffy::char::say "$cell $what: [expr {$i * $nl}]/[expr {$ns * $nl}] grid points, [::iffy::char::since $m]" }
+            if {$what ne "clock power" && $i < $ns} { ::iffy::char::say "$cell $what: [expr {$i * $nl}]/[expr {$ns * $nl}] grid points, [::iffy::char::since $m]" }
         }
-        ::iffy::char::account $h $cell $what $runs [expr {$what eq "clock power" ? $ns : $ns * $nl}] $m
+        if {$what eq "clock power"} {
+            done $h $cell $what $ns $m "$what: $ns/$ns slews"
+        } else {
+            done $h $cell $what [expr {$ns * $nl}] $m "$what: [expr {$ns * $nl}]/[expr {$ns * $nl}] grid points"
+        }
     }
-    ::iffy::char::say "$cell clock power: $ns/$ns slews, [::iffy::char::since $m]"
     # the constraints, table by table, and the pulse widths; each row's
     # points start from CLK->Q at its clock slew (see guess)
     set cqd {}
@@ -1330,41 +1342,34 @@ proc ::iffy::char::seq::characterize {h dir cell netlist driver dnet models vdd 
     }
     ::iffy::kit::spice_do $h [list "option $options"]
     set con {}
+    set npts [expr {[llength $con_slews] ** 2}]
     set ntab [expr {[llength [concat {*}[lmap {t d} $tables {dict remove $d pin}]]] / 2}]
     set k 0
     dict for {type t} $tables {
         dict for {c kind} [dict remove $t pin] {
             incr k
-            set m [::iffy::char::meter $h]
-            set runs 0
+            set m [begin $h]
             dict set con $type $c [table_search $h $cell $kind $vdd "$type $c" $shifts]
-            ::iffy::char::say [format "%s %s %s: %d points in %d runs, %s (table %d of %d)" $cell $type $c \
-                [expr {[llength $con_slews] ** 2}] $runs [::iffy::char::since $m] $k $ntab]
-            ::iffy::char::account $h $cell "constraint $type $c" $runs [expr {[llength $con_slews] ** 2}] $m
+            done $h $cell "constraint $type $c" $npts $m "$type $c: $npts points in $runs runs" " (table $k of $ntab)"
         }
     }
     dict for {pin w} $widths {
         dict for {c kind} $w {
-            set m [::iffy::char::meter $h]
-            set runs 0
+            set m [begin $h]
             dict set con min_pulse_width/$pin $c [width_search $h $cell $kind $vdd "min_pulse_width $pin $c" $shifts]
-            ::iffy::char::say "$cell min_pulse_width $pin $c: [llength $con_slews] points in $runs runs, [::iffy::char::since $m]"
-            ::iffy::char::account $h $cell "pulse width $pin $c" $runs [llength $con_slews] $m
+            done $h $cell "pulse width $pin $c" [llength $con_slews] $m "min_pulse_width $pin $c: [llength $con_slews] points in $runs runs"
         }
     }
     # leakage in every state
-    set m [::iffy::char::meter $h]
-    set runs 0
+    set m [begin $h]
     set s [list]
     foreach st [states] { lappend s {*}[leak_lines $st $vdd [list $cell [state_name $st]]] }
     lappend results {*}[::iffy::kit::spice_do $h $s]
-    ::iffy::char::say "$cell leakage: [llength [states]] states, [::iffy::char::since $m]"
-    ::iffy::char::account $h $cell leakage $runs [llength [states]] $m
+    done $h $cell leakage [llength [states]] $m "leakage: [llength [states]] states"
     ::iffy::kit::spice_do $h [list "option reltol=1e-3 chgtol=1e-14"]
     # each input's capacitance, driven by a gate
     set caps {}
-    set m [::iffy::char::meter $h]
-    set runs 0
+    set m [begin $h]
     set inputs [::iffy::catalog::get $cell inputs]
     foreach p $inputs {
         ::iffy::kit::spice_do $h [concat [list "source [cap_circuit $dir $cell $netlist $driver $dnet $models $vdd $temp $p]" "option $table_options"] [prelude_lines $vdd]]
@@ -1374,8 +1379,7 @@ proc ::iffy::char::seq::characterize {h dir cell netlist driver dnet models vdd 
         dict set caps $p $e2 [dict get $r 2]
         ::iffy::kit::spice_do $h [list "option reltol=1e-3 chgtol=1e-14"]
     }
-    ::iffy::char::say "$cell pin capacitance: [llength $inputs] pins in $runs runs, [::iffy::char::since $m]"
-    ::iffy::char::account $h $cell "pin capacitance" $runs [expr {2 * [llength $inputs]}] $m
+    done $h $cell "pin capacitance" [expr {2 * [llength $inputs]}] $m "pin capacitance: [llength $inputs] pins in $runs runs"
     return [collect $cell $results $vdd $con $caps]
 }
 
@@ -1452,7 +1456,6 @@ proc ::iffy::char::seq::collect {cell results vdd con caps} {
     variable con_slews; variable tables; variable widths
     set slews $::iffy::char::slews; set loads $::iffy::char::loads
     set N ::iffy::char::number
-    set settle [expr {$::iffy::char::settle_frac * $vdd}]
     # every input edge's shape must have come out whole (char::edge_check)
     for {set k 0} {$k < [llength $slews]} {incr k} { ::iffy::char::edge_check $results shape_$k }
     set cq {}; set cl {}; set ck {}; set leak {}
@@ -1471,7 +1474,7 @@ proc ::iffy::char::seq::collect {cell results vdd con caps} {
         if {![dict exists $ck $i]} { error "$cell: no clock-power run at slew index $i" }
         lassign [dict get $ck $i] er0 ef0 ef1 er1 qlo qhi
         foreach v {er0 ef0 ef1 er1 qlo qhi} { $N [set $v] "$cell clock power $v at slew $i" }
-        if {$qlo > $settle || $qhi < $vdd - $settle} { error "$cell clock power at slew $i: Q did not hold ($qlo, $qhi V)" }
+        if {![::iffy::char::settled $qlo 0 $vdd] || ![::iffy::char::settled $qhi $vdd $vdd]} { error "$cell clock power at slew $i: Q did not hold ($qlo, $qhi V)" }
         lappend ck_rise [expr {-($er0 + $er1) / 2.0 * $vdd * 1e12}]
         lappend ck_fall [expr {-($ef0 + $ef1) / 2.0 * $vdd * 1e12}]
     }
@@ -1486,7 +1489,7 @@ proc ::iffy::char::seq::collect {cell results vdd con caps} {
             if {![dict exists $cq $i $j] || ![dict exists $cl 0 $i $j] || ![dict exists $cl 1 $i $j]} { error "$where: no clock-to-Q or clear result" }
             lassign [dict get $cq $i $j] d1 t1 e1 v1 d2 t2 e2 v2
             foreach v {d1 t1 e1 v1 d2 t2 e2 v2} { $N [set $v] "$v of clock-to-Q at $where" }
-            if {abs($v1 - $vdd) > $settle || abs($v2) > $settle} { error "$where: Q not settled at a clock-to-Q window's end ($v1, $v2 V)" }
+            if {![::iffy::char::settled $v1 $vdd $vdd] || ![::iffy::char::settled $v2 0 $vdd]} { error "$where: Q not settled at a clock-to-Q window's end ($v1, $v2 V)" }
             dict set row cell_rise $j [expr {$d1 * 1e9}]
             dict set row rise_transition $j [expr {$t1 * 1e9}]
             dict set row rise_power $j [expr {-$e1 * $vdd * 1e12 - $half_cv2 - [lindex $ck_rise $i]}]
@@ -1496,8 +1499,8 @@ proc ::iffy::char::seq::collect {cell results vdd con caps} {
             foreach clk {0 1} {
                 lassign [dict get $cl $clk $i $j] d t e v vu vs
                 foreach x {d t e v vu vs} { $N [set $x] "$x of the clear (CLK $clk) at $where" }
-                if {abs($vs - $vdd) > $settle} { error "$where: Q not settled high when the clear's window opens with CLK $clk ($vs V)" }
-                if {abs($v) > $settle || abs($vu) > $settle} { error "$where: Q not cleared and held with CLK $clk ($v, $vu V)" }
+                if {![::iffy::char::settled $vs $vdd $vdd]} { error "$where: Q not settled high when the clear's window opens with CLK $clk ($vs V)" }
+                if {![::iffy::char::settled $v 0 $vdd] || ![::iffy::char::settled $vu 0 $vdd]} { error "$where: Q not cleared and held with CLK $clk ($v, $vu V)" }
                 dict set crow $clk cell_fall $j [expr {$d * 1e9}]
                 dict set crow $clk fall_transition $j [expr {$t * 1e9}]
                 dict set crow $clk fall_power $j [expr {-$e * $vdd * 1e12 - $half_cv2}]
@@ -1545,7 +1548,7 @@ proc ::iffy::char::seq::collect {cell results vdd con caps} {
         if {![dict exists $leak $name]} { error "$cell: no leakage in state $name" }
         lassign [dict get $leak $name] p p0 qe
         $N $p "$cell leakage in $name"; $N $p0 "$cell leakage before in $name"; $N $qe "$cell Q in $name"
-        if {abs($qe - [dict get $st Q] * $vdd) > $settle} { error "$cell: state $name did not set Q ($qe V)" }
+        if {![::iffy::char::settled $qe [expr {[dict get $st Q] * $vdd}] $vdd]} { error "$cell: state $name did not set Q ($qe V)" }
         if {abs($p - $p0) > $::iffy::char::seq::leak_settled * abs($p)} {
             error "$cell: leakage in $name still moving at the hold's end ($p0 -> $p W): lengthen leak_hold"
         }
@@ -1561,7 +1564,7 @@ proc ::iffy::char::seq::collect {cell results vdd con caps} {
             if {![dict exists $caps $p $e]} { error "$cell $p: no capacitance run ($e)" }
             lassign [dict get $caps $p $e] s0 q0 s1 q1
             foreach x {s0 q0 s1 q1} { $N [set $x] "$x of $cell $p capacitance ($e)" }
-            if {!($s0 > 0 && $s0 <= $sn && $sn < $s1)} { error "$cell $p ($e): the driver's loads give $s0 and $s1 ns, not either side of $sn ns" }
+            if {![cap_pair $s0 $s1 $sn]} { error "$cell $p ($e): the driver's loads give $s0 and $s1 ns, not either side of $sn ns within [expr {$::iffy::char::seq::cap_slew_gap * 1e3}] ps" }
             set q [expr {$q0 + ($sn - $s0) / ($s1 - $s0) * ($q1 - $q0)}]
             set c$e [expr {($e eq "rise" ? $q : -$q) / (0.5 * $vdd) * 1e12}]
         }

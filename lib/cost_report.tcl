@@ -131,14 +131,11 @@ proc ::iffy::report::cost::text {} {
 # projection's transients per flop, for comparing a regenerated report
 proc ::iffy::report::cost::counts {text} {
     set out {}
-    set corner ""
-    foreach line [split $text \n] {
-        if {[regexp {^## (\S+) \(} $line -> c]} { set corner $c; continue }
-        if {[regexp {^## The full core} $line]} { set corner projection; continue }
-        set f [lmap x [lrange [split $line |] 1 end-1] {string trim $x}]
-        if {$corner eq "projection" && [llength $f] >= 3 && [string is integer -strict [lindex $f 2]]} {
+    foreach {heading f} [::iffy::kit::md_rows $text] {
+        if {![string is integer -strict [lindex $f 2]]} continue
+        if {[string match "The full core*" $heading]} {
             dict set out "projection|[lindex $f 0]" [lindex $f 2]
-        } elseif {$corner ne "" && [llength $f] == 7 && [string is integer -strict [lindex $f 2]]} {
+        } elseif {[regexp {^(\S+) \(} $heading -> corner] && [llength $f] == 7} {
             dict set out "[lindex $f 0]|[lindex $f 1]|$corner" [list runs [lindex $f 2] points [lindex $f 3]]
         }
     }

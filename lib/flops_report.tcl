@@ -260,13 +260,9 @@ proc ::iffy::report::flops::write {{out {}}} {
 # Parse a report's text: {corner {row {unit u iffy x hd x hs x r_hd r r_hs r}}}
 proc ::iffy::report::flops::parse {text} {
     set out {}
-    set corner ""
-    foreach line [split $text \n] {
-        if {[regexp {^## (\S+) \(} $line -> c]} { set corner $c; continue }
-        if {[regexp {^## } $line]} { set corner ""; continue }
-        if {$corner eq "" || ![string match "| *" $line]} continue
-        set f [lmap x [lrange [split $line |] 1 end-1] {string trim $x}]
-        if {[llength $f] != 7 || [lindex $f 0] in {figure ---}} continue
+    foreach {heading f} [::iffy::kit::md_rows $text] {
+        if {![regexp {^(\S+) \(} $heading -> corner]} continue
+        if {[llength $f] != 7 || [lindex $f 0] eq "figure"} continue
         lassign $f name unit a b c rb rc
         dict set out $corner $name [dict create unit $unit iffy $a hd $b hs $c r_hd $rb r_hs $rc]
     }

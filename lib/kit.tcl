@@ -262,6 +262,22 @@ proc ::iffy::kit::spice_close {h} {
     return $cpu
 }
 
+# The table rows of a markdown TEXT (the reports): {heading fields ...},
+# HEADING the text of the "## " heading above the row ("" before any),
+# FIELDS its cells, trimmed; the header's rule rows (---) left out
+proc ::iffy::kit::md_rows {text} {
+    set out {}
+    set heading ""
+    foreach line [split $text \n] {
+        if {[regexp {^## (.*)$} $line -> heading]} continue
+        if {![string match "|*|" [string trimright $line]]} continue
+        set f [lmap x [lrange [split [string trimright $line] |] 1 end-1] {string trim $x}]
+        if {[string match ---* [lindex $f 0]]} continue
+        lappend out $heading $f
+    }
+    return $out
+}
+
 proc ::iffy::kit::read_file {path} {
     set f [open $path]; set s [read $f]; close $f; return $s
 }

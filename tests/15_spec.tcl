@@ -24,40 +24,62 @@ proc ::iffy::test::spec::same {a b} {
 # A number of the spec in the code's units: um -> nm (integer)
 proc ::iffy::test::spec::nm {name} { return [expr {round([::iffy::spec::get $name] * 1000)}] }
 
+# What is wrong with spec row NAME (ROW) against its source, the mission's
+# TEXT for a mission row: a list of problems, empty when it holds
+proc ::iffy::test::spec::row_problems {name row text} {
+    if {![dict exists $row value] || ![dict exists $row source]} { return [list "$name has no value or no source"] }
+    set out {}
+    switch -- [dict get $row source] {
+        mission {
+            set q [expr {[dict exists $row quote] ? [dict get $row quote] : ""}]
+            if {$q eq "" || [string first $q $text] < 0} { lappend out "$name: '$q' is not in the mission" }
+            # the value as written is in the quote (numbers and names alike)
+            foreach v [dict get $row value] {
+                if {![regexp "(^|\[^0-9.\])[string map {. \\.} $v](\[^0-9\]|$)" $q]} { lappend out "$name: $v is not what the mission says ('$q')" }
+            }
+        }
+        kit {
+            set f [::iffy::kit::path [dict get $row file]]
+            if {![file exists $f]} { return [list "$name: the kit has no $f"] }
+            set pats {}
+            if {[dict exists $row pattern]} { lappend pats [dict get $row pattern] }
+            if {[dict exists $row patterns]} { lappend pats {*}[dict get $row patterns] }
+            if {[llength $pats]} {
+                set body [::iffy::kit::read_file $f]
+                foreach p $pats { if {![regexp -- $p $body]} { lappend out "$name: $f does not hold /$p/" } }
+            }
+        }
+        spec {
+            if {![dict exists $row why] || [string trim [dict get $row why]] eq ""} { lappend out "$name does not say why it holds" }
+        }
+        default { lappend out "$name: unknown source [dict get $row source]" }
+    }
+    return $out
+}
+
 case spec_rows_hold_their_sources {
     set text [::iffy::test::spec::mission]
     set n 0
     foreach name [::iffy::spec::names] {
         set row [dict get $::iffy::spec::rows $name]
-        assert {[dict exists $row value] && [dict exists $row source]} "$name has a value and a source"
-        switch -- [dict get $row source] {
-            mission {
-                set q [dict get $row quote]
-                assert {[string first $q $text] >= 0} "$name: '$q' is in the mission"
-                # the value as written is in the quote (numbers and names alike)
-                foreach v [dict get $row value] {
-                    assert {[regexp "(^|\[^0-9.\])[string map {. \\.} $v](\[^0-9\]|$)" $q]} "$name: $v is what the mission says ('$q')"
-                }
-                incr n
-            }
-            kit {
-                set f [::iffy::kit::path [dict get $row file]]
-                assert {[file exists $f]} "$name: the kit has $f"
-                set pats {}
-                if {[dict exists $row pattern]} { lappend pats [dict get $row pattern] }
-                if {[dict exists $row patterns]} { lappend pats {*}[dict get $row patterns] }
-                if {[llength $pats]} {
-                    set body [::iffy::kit::read_file $f]
-                    foreach p $pats { assert {[regexp -- $p $body]} "$name: $f holds /$p/" }
-                }
-            }
-            spec {
-                assert {[dict exists $row why] && [dict get $row why] ne ""} "$name says why it holds"
-            }
-            default { error "$name: unknown source [dict get $row source]" }
-        }
+        set p [::iffy::test::spec::row_problems $name $row $text]
+        assert {$p eq {}} [join $p "; "]
+        if {[dict get $row source] eq "mission"} { incr n }
     }
     assert {$n >= 15} "the mission's figures are all there ($n rows)"
+    # planted rows, each wrong one way: every one is refused
+    foreach {why row} {
+        "a spec row without a why"   {value 16 source spec}
+        "a spec row with an empty why" {value 16 source spec why " "}
+        "a source no longer taken"   {value 16 source issue issue 15 why "set once"}
+        "a quote not in the mission" {value 60 source mission quote "ends within 61 minutes"}
+        "a value not in its quote"   {value 61 source mission quote "ends within 60 minutes"}
+        "a kit pattern not in its file" {value 10 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib pattern {violation_delay_degrade_pct : 11\.0+;}}
+    } {
+        set p [::iffy::test::spec::row_problems planted $row $text]
+        assert {[llength $p]} "$why is refused"
+        puts "    $why: [join $p {; }]"
+    }
 }
 
 case spec_kit_values_in_their_files {
@@ -145,6 +167,11 @@ case spec_flop_characterization {
         "constraint resolution [expr {$::iffy::char::seq::resolution * 1000}] ps is the spec's [::iffy::spec::get constraint_resolution_ps] ps"
     assert {$::iffy::char::seq::search_runs == [::iffy::spec::get constraint_search_runs]} \
         "a constraint search's bound, $::iffy::char::seq::search_runs runs, is the spec's [::iffy::spec::get constraint_search_runs]"
+    assert {abs($::iffy::char::seq::cap_slew_gap - [::iffy::spec::get cap_slew_gap_ps] / 1000.0) < 1e-12 && $::iffy::char::seq::cap_runs == [::iffy::spec::get cap_search_runs]} \
+        "pin capacitance read within [expr {$::iffy::char::seq::cap_slew_gap * 1000}] ps of slew in at most $::iffy::char::seq::cap_runs runs: the spec's [::iffy::spec::get cap_slew_gap_ps] ps and [::iffy::spec::get cap_search_runs]"
+    foreach v {::iffy::char::settle_frac ::iffy::bench::settle_frac} {
+        assert {abs([set $v] - [::iffy::spec::get settle_pct] / 100.0) < 1e-12} "$v [expr {[set $v] * 100}]% is the spec's [::iffy::spec::get settle_pct]%"
+    }
     set cs $::iffy::char::seq::con_slews
     assert {[llength $cs] >= [::iffy::spec::get constraint_grid_min]} "at least [::iffy::spec::get constraint_grid_min] constraint slews: $cs"
     assert {[lindex $cs end] == [lindex $::iffy::char::slews end] && [lindex $cs 0] == [lindex $::iffy::char::slews 0]} \
@@ -340,6 +367,34 @@ case unmet_tells_the_truth {
         set line [lsearch -inline [split $unmet \n] "| $row |*"]
         if {$needs ni $have} { assert {$line ne ""} "UNMET.md lists the $row (no $needs yet)" }
     }
+    # the planted faults and phase-2 items not built yet: a row each, named
+    # as the mission names it, for as long as what it needs is missing (a
+    # structure is built once `struct` takes its kind)
+    regexp {struct kinds: ([^"]*)"} [info body ::iffy::cli::cmd_struct] -> kinds
+    set kinds [lmap k [split $kinds ,] {string trim $k}]
+    set seq [::iffy::catalog::of_kind seq]
+    foreach {quote row built} [list \
+            "The tap cell is removed from the array" "planted fault: the tap cell removed from the array" [expr {"array" in $kinds}] \
+            "The master-latch feedback node is cut in dfbbp_1" "planted fault: dfbbp_1's master-latch feedback node cut" [expr {"dfbbp_1" in $have}]] {
+        assert {[string first $quote $text] >= 0} "the mission plants: $quote"
+        set line [lsearch -inline [split $unmet \n] "| $row |*"]
+        if {!$built} { assert {$line ne ""} "UNMET.md lists '$row' while it is not built" }
+    }
+    assert {[regexp {Phase 2: ([^.]*)\.} $text -> p2]} "the mission lists phase 2"
+    set items [lmap x [split [string map {", and " ", "} $p2] ,] {regsub -all {^a |\s+for the shuttle$} [string trim $x] ""}]
+    assert {[llength $items] == 4} "four phase-2 items: $items"
+    set rows [lmap l [split $unmet \n] {expr {[regexp {^\| phase 2: ([^|]*?) \|} $l -> r] ? $r : [continue]}}]
+    foreach item $items {
+        switch -- $item {
+            "scan variants"      { set built [llength [lsearch -all -glob $seq sdf*]] }
+            "drive-4 flops"      { set built [llength [lsearch -all -glob $seq *_4]] }
+            "hvt leakage arrays" { set built [llength [lsearch -all -glob $kinds *hvt*]] }
+            "tap-spacing sweep structure" { set built [llength [lsearch -all -glob $kinds *sweep*]] }
+            default { error "phase 2 names '$item', which this test does not know how to find built" }
+        }
+        if {!$built} { assert {$item in $rows} "UNMET.md lists phase 2's $item while it is not built" }
+    }
+    foreach r $rows { assert {$r in $items} "UNMET.md's phase-2 row '$r' is one of the mission's: $items" }
     # corners: the template's against the kit's model sections
     set secs [regexp -all -inline -line {^\.lib (\S+)$} [::iffy::kit::read_file [::iffy::kit::path $::iffy::tpl::model_file]]]
     # (mc and the *_mm sections are Monte Carlo statistics, not corners)

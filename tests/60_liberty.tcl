@@ -425,8 +425,14 @@ case char_seq_search_sound {
     # the rule on records, each way it can fail
     set good [dict create value 0.0215 runs {{0.03 1 -0.5} {0.0209 0 0.03} {0.0215 1 -0.01}} slope ""]
     ::iffy::char::seq::sound $good good
+    # the pair at the resolution, and just inside it, counts; just past it, not
+    foreach gap {1.0 0.99} {
+        set f [expr {0.0215 - $gap * $res}]
+        ::iffy::char::seq::sound [dict create value 0.0215 runs [list {0.03 1 -0.5} [list $f 0 0.03] {0.0215 1 -0.01}] slope ""] "$gap resolution"
+    }
+    set f [expr {0.0215 - 1.01 * $res}]
     foreach {why runs value} [list \
-            "more than the resolution" {{0.03 1 -0.5} {0.0204 0 0.03} {0.0215 1 -0.01}} 0.0215 \
+            "more than the resolution" [list {0.03 1 -0.5} [list $f 0 0.03] {0.0215 1 -0.01}] 0.0215 \
             "no run failed" {{0.03 1 -0.5} {0.0215 1 -0.01}} 0.0215 \
             "no run passed" {{0.0204 0 0.03} {0.0209 0 0.01}} "" \
             "not monotonic" {{0.03 1 -0.5} {0.0209 0 0.03} {0.0215 1 -0.01} {0.025 0 0.2}} 0.0215 \
@@ -456,7 +462,66 @@ case char_seq_capacitance_search {
         assert {$s0 <= $sn && $sn < $s1 && $s1 - $s0 <= $gap} "edge $k: $s0 and $s1 ns either side of $sn within [expr {$gap * 1e3}] ps"
     }
     puts "    both edges bracketed in [dict get $r runs] runs"
-    assert {[catch {::iffy::char::seq::cap_search {apply {{c} { list 0.01 0 0.01 0 }}} $sn flat} msg] && [string match "*after*runs*" $msg]} "a slew that never reaches $sn ns: $msg"
+    set rc [catch {::iffy::char::seq::cap_search {apply {{c} { list 0.01 0 0.01 0 }}} $sn flat} msg]
+    assert {$rc == 1 && [string match "*after*runs*" $msg]} "a slew that never reaches $sn ns: $msg"
+    # the bound, both ways: the search above, needing N runs, closes under
+    # a bound of N and is an error under N - 1
+    set n [dict get $r runs]
+    set bound $::iffy::char::seq::cap_runs
+    set ::iffy::char::seq::cap_runs $n
+    set rc [catch {::iffy::char::seq::cap_search $probe $sn fake} msg]
+    set ::iffy::char::seq::cap_runs [expr {$n - 1}]
+    set rc2 [catch {::iffy::char::seq::cap_search $probe $sn fake} msg2]
+    set ::iffy::char::seq::cap_runs $bound
+    assert {$rc == 0 && $rc2 == 1 && [string match "*after [expr {$n - 1}] runs*" $msg2]} "$n runs close under a bound of $n ($msg), not under [expr {$n - 1}] ($msg2)"
+    # the pair the Liberty's reader takes: either side of the slew, within
+    # the gap; just past each limit it is refused
+    foreach {s0 s1 ok why} [list \
+            [expr {$sn - 0.5 * $gap}] [expr {$sn + 0.5 * $gap}] 1 "the gap, either side" \
+            [expr {$sn - 0.49 * $gap}] [expr {$sn + 0.5 * $gap}] 1 "1% inside the gap" \
+            [expr {$sn - 0.51 * $gap}] [expr {$sn + 0.5 * $gap}] 0 "1% past the gap" \
+            $sn [expr {$sn + 0.5 * $gap}] 1 "the lower run at the slew" \
+            [expr {$sn - 0.5 * $gap}] $sn 0 "the upper run at the slew, not above it" \
+            [expr {$sn + 0.01 * $gap}] [expr {$sn + 0.5 * $gap}] 0 "both above the slew" \
+            [expr {$sn - 0.5 * $gap}] [expr {$sn - 0.01 * $gap}] 0 "both below the slew"] {
+        assert {[::iffy::char::seq::cap_pair $s0 $s1 $sn] == $ok} "$why ($s0, $s1 ns): [expr {$ok ? "taken" : "refused"}]"
+    }
+}
+
+case char_settled_edges {
+    # a level read where a window ends counts as settled within settle_pct
+    # of VDD of its rail, either way; just past it, not
+    set fr $::iffy::char::settle_frac
+    foreach vdd {1.8 1.6} {
+        foreach level [list 0 $vdd] {
+            foreach sign {1 -1} {
+                foreach {k ok} {0.99 1 1.01 0} {
+                    set v [expr {$level + $sign * $k * $fr * $vdd}]
+                    assert {[::iffy::char::settled $v $level $vdd] == $ok} "$v V against $level V at $vdd V: [expr {$ok ? "settled" : "not settled"}]"
+                }
+            }
+        }
+    }
+}
+
+# The transients a cost record R accounts, summed over cells and kinds, and
+# the transients its session's ngspice log shows it ran: {sum logged}
+proc ::iffy::test::lib::runs_logged {R} {
+    set sum 0
+    dict for {cell kinds} [dict get $R cost] { dict for {kind k} $kinds { incr sum [dict get $k runs] } }
+    set log [::iffy::kit::read_file [dict get $R log]]
+    return [list $sum [regexp -all -line {^Initial Transient Solution$} $log]]
+}
+
+# The differences between a regenerated cost report's counts FRESH and the
+# committed ones COMMITTED (::iffy::report::cost::counts), one line each
+proc ::iffy::test::lib::count_diff {fresh committed} {
+    set diff {}
+    dict for {k v} $fresh {
+        if {![dict exists $committed $k] || [dict get $committed $k] ne $v} { lappend diff "$k: [expr {[dict exists $committed $k] ? [dict get $committed $k] : {missing}}] committed, $v now" }
+    }
+    dict for {k v} $committed { if {![dict exists $fresh $k]} { lappend diff "$k: no longer reported" } }
+    return $diff
 }
 
 case char_progress_and_cost {
@@ -476,6 +541,19 @@ case char_progress_and_cost {
             assert {[dict get $R cost dfrtp_1 $kind runs] > 0} "$corner records the runs of $kind"
         }
         assert {[dict get $R cost dfrtp_1 clock-to-Q runs] == 81 && [dict get $R cost dfrtp_1 clear runs] == 162} "one run per clock-to-Q point, two per clear point"
+        # the transients accounted are the ones ngspice ran (its own log:
+        # one initial transient solution per transient; the logic cells'
+        # leakage states are operating points, not transients)
+        lassign [::iffy::test::lib::runs_logged $R] sum logged
+        assert {$sum == $logged} "$corner: $sum transients accounted, $logged in ngspice's log"
+        puts "    $corner: $sum transients, each in ngspice's log"
+        # one kind's count one off, either way: caught
+        foreach d {1 -1} {
+            set P $R
+            dict set P cost dfrtp_1 clear runs [expr {[dict get $R cost dfrtp_1 clear runs] + $d}]
+            lassign [::iffy::test::lib::runs_logged $P] sum logged
+            assert {$sum != $logged} "$corner: the clear's runs planted [expr {$d > 0 ? "one over" : "one under"}] disagree with the log"
+        }
     }
 }
 
@@ -488,12 +566,22 @@ case char_cost_report_regenerated {
     set fresh [::iffy::report::cost::counts [::iffy::kit::read_file $f]]
     set committed [::iffy::report::cost::counts [::iffy::kit::read_file [::iffy::report::cost::path]]]
     assert {[dict size $fresh] > 30} "the report's rows read back ([dict size $fresh])"
-    set diff {}
-    dict for {k v} $fresh {
-        if {![dict exists $committed $k] || [dict get $committed $k] ne $v} { lappend diff "$k: [expr {[dict exists $committed $k] ? [dict get $committed $k] : {missing}}] committed, $v now" }
-    }
-    dict for {k v} $committed { if {![dict exists $fresh $k]} { lappend diff "$k: no longer reported" } }
+    set diff [::iffy::test::lib::count_diff $fresh $committed]
     assert {$diff eq {}} "reports/char_cost.md holds this run's counts (tclsh iffy.tcl report cost): [join [lrange $diff 0 5] {; }]"
+    # a committed count one off either way, a row missing or extra, a
+    # projection one off: each caught
+    set k dfrtp_1|clear|[lindex $::iffy::tpl::ci_corners 0]
+    set row [dict get $fresh $k]
+    set proj [dict get $fresh projection|dfrtp_1]
+    foreach {why planted} [list \
+            "runs one over"   [dict replace $fresh $k [dict replace $row runs [expr {[dict get $row runs] + 1}]]] \
+            "runs one under"  [dict replace $fresh $k [dict replace $row runs [expr {[dict get $row runs] - 1}]]] \
+            "points one over" [dict replace $fresh $k [dict replace $row points [expr {[dict get $row points] + 1}]]] \
+            "a row missing"   [dict remove $fresh $k] \
+            "a row this run does not report" [dict replace $fresh dfrtp_1|preset|[lindex $::iffy::tpl::ci_corners 0] $row] \
+            "the projection one under" [dict replace $fresh projection|dfrtp_1 [expr {$proj - 1}]]] {
+        assert {[llength [::iffy::test::lib::count_diff $fresh $planted]]} "$why is caught"
+    }
 }
 
 case liberty_table_rows_fit_indices {

@@ -95,6 +95,12 @@ namespace eval ::iffy::spec {
             why "every constraint is a passing offset with a failing one simulated no more than 1 ps below it"}
         constraint_search_runs {value 25 source spec
             why "a constraint point's search ends in fewer than 25 transients: a start at one end of the widest bracket (2.3 ns) with the boundary at the other and not one pushout read takes 22 (steps out doubling from 1 ps, halvings back to 1 ps); dfrtp_1's points take 2 to 13; one that reaches the bound is an error, never a value"}
+        cap_slew_gap_ps {value 2 source spec
+            why "a flip-flop pin's charge is read between two runs of its driving gate, one either side of the nominal slew (0.15 ns) and no more than 2 ps apart: the charge moves about 0.3% per ps of slew there (D's fall: 2.61 fF at 0.05 ns, 3.62 at 0.15) and is interpolated to the nominal slew between the two, so only the curve's bend over 2 ps is left, far under the regeneration limit's 1%"}
+        cap_search_runs {value 12 source spec
+            why "the driving-gate loads of one pin's two edges are found within 12 runs (dfrtp_1 takes 6 or 7 a pin); a pin still open then is an error, never a value"}
+        settle_pct {value 2 source spec
+            why "an output, or Q, read where a window ends (or where it must hold) counts as settled within 2% of VDD of its level: an edge still 2% from its rail has left at most 2% of its charge and a few ps of its delay unmeasured, and one further off makes the run an error (window too short), never a figure"}
         flop_area_sites {value 21 source spec
             why "dfrtp_1 at most 0.95 x the kit's hs dfrtp_1 (23 sites): a target, kept in UNMET.md while missed"}
         flop_clk_q_ratio {value 0.85 source spec

@@ -12,7 +12,8 @@ command line takes the short name. Two routed shuttle structures are signed off:
 oscillator and the 64-stage dfrtp_1 chain for clock-to-Q. No release is cut while `UNMET.md`
 holds a row: it lists what the mission asks that is not met yet (today: two of the five
 first-release cells, the NAND-enabled ring and the dfbbp array, 14 of the full core's 17 cells,
-the corners beyond tt, ss and ff).
+the corners beyond tt, ss and ff, the planted faults that wait on the array and on dfbbp_1, and
+phase 2: scan variants, drive-4 flops, hvt leakage arrays, the tap-spacing sweep).
 
 Needs the sky130A kit in `$PDK_ROOT` (`PDK`, if set, must be `sky130A`) and the machine's EDA
 tools: Magic 8.3, Netgen, ngspice 45, KLayout, OpenROAD and OpenSTA, OpenROAD-flow-scripts in
@@ -75,7 +76,7 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | `views/` | committed views, regenerated and compared by CI: `iffy.lef`, `iffy__tt_027C_1v80.lib`, `iffy__ss_125C_1v60.lib`, `iffy.v` |
 | `reports/` | short committed reports (tap pitch margin; the flip-flop beside the kit's; characterization's cost) |
 | `tests/NN_*.tcl` | the tests, cheap to expensive; `tests/cases/` inputs the project writes (the spec, planted faults, vectors, cells as a broken build leaves them) |
-| `UNMET.md` | the one list of figures not yet met |
+| `UNMET.md` | the one list of what is not met or built yet (`tests/15_spec.tcl` holds its cell, structure, fault and phase-2 rows to the mission) |
 
 Generated files go to `build/` (ignored): `.mag`, GDS, per-cell LEF, run folders (`build/run/<job>`,
 one per job, so parallel jobs never share one).
@@ -212,8 +213,9 @@ one per job, so parallel jobs never share one).
   corner and kind the transients, points, transients per point and seconds of the last `char` of
   each CI corner, and the full core's nine flip-flops projected at those rates (their asynchronous
   pins adding their arcs, constraints, widths, states and capacitance). CI writes it again from
-  its own characterization and holds every count to the committed file; the seconds are shown,
-  not compared.
+  its own characterization and holds every count to the committed file, and the transients
+  accounted to the ones ngspice's own log of the session shows it ran; the seconds are shown, not
+  compared.
 - **Flip-flop views** (`tests/70_seq_views.tcl`): each flip-flop's Verilog model is generated
   from its Liberty: the behaviour from the `ff` group (clear wins over the clock, the rising edge
   of `clocked_on` loads `next_state`), CLK->Q and RESET_B->Q specify delays at the nominal point,
@@ -342,7 +344,11 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | block capacitance | 1% per net (spec) | one net 2% and 1.1% low, 1.1% high / 0.9% low and high; Magic's hierarchical netlist fails |
 | Magic DRC and the kit's deck | li.1 and li.3, 0.17 um (kit) | li1 0.165 um wide and 0.165 um apart / 0.17 um, in Magic fast and full and the deck |
 | LVS | W and L to 5e-5 (spec) | one finger 5 nm wider, and narrower; buf_2's A and X swapped; dfrtp_1's D and RESET_B swapped (also on the vectors) / the cell as drawn; the one-step W passes at the kit's 1% |
-| flip-flop constraints | 10% pushout (the kit's), 1 ps resolution and a search bound of 25 runs (spec), at least 3 x 3 (the kit's) | the spec test pins each; a search needing N runs passes under a bound of N + 1 and fails under N; a start at one end of the widest bracket, with no pushout read, closes under the bound; planted records fail (a pair 1.1 ps apart, no failing run, no passing run, a failing run above a passing one, a value not the smallest passing run); a boundary outside the bracket fails characterization |
+| flip-flop constraints | 10% pushout (the kit's), 1 ps resolution and a search bound of 25 runs (spec), at least 3 x 3 (the kit's) | the spec test pins each; a search needing N runs passes under a bound of N + 1 and fails under N; a start at one end of the widest bracket, with no pushout read, closes under the bound; a pass and a fail 1.0 and 0.99 ps apart count, 1.01 ps apart fails; planted records fail (no failing run, no passing run, a failing run above a passing one, a value not the smallest passing run); a boundary outside the bracket fails characterization |
+| flip-flop pin capacitance | the two runs either side of 0.15 ns within 2 ps, found in at most 12 runs (spec) | a pair 2.02 ps apart, an upper run at the slew, both runs on one side / 2.0 and 1.98 ps, the lower run at the slew; a search needing N runs closes under a bound of N and fails under N - 1 |
+| settled levels | 2% of VDD from the level a window ends at (spec; characterization and the logic bench) | 1.01 x above and below each rail at 1.8 and 1.6 V / 0.99 x; the spec test pins both tools' figure |
+| characterization cost | the committed counts of `reports/char_cost.md`; the transients accounted against ngspice's log | one kind's runs or points one over and one under, a row missing or extra, the projection one under / the regenerated report; the clear's runs one over and under disagree with the log / the record as written |
+| spec rows | each row holds its source (the mission's words, the kit's file, or a why) | a row without a why or with an empty one, a source no longer taken, a quote not in the mission, a value not in its quote, a kit pattern not in its file / every row of the spec |
 | LEF | pins on their shapes, the regenerated LEF | every signal pin moved 5 nm right, left, up, down |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
 | tap pitch in Magic | LU.2/LU.3 | one site past the pitch fires LU.2/LU.3 / the row at the pitch is clean |
