@@ -11,17 +11,19 @@
 #     its own supply source (its energy is the DUT's alone), its output
 #     loaded by a capacitor of known value, its input driven by a real gate:
 #     a PWL source into a chain of our own extracted inv_2 whose last stage
-#     drives the pin through a 0 V ammeter, with extra capacitance on that
-#     net to make slow edges (the driver strengths). Side inputs of a
-#     multi-input cell sit at values that sensitize the arc, found by the
-#     bench's own evaluation of the catalog function;
+#     drives the pin, with extra capacitance on that net to make slow edges
+#     (the driver strengths). Side inputs of a multi-input cell sit at
+#     values that sensitize the arc, found by the bench's own evaluation of
+#     the catalog function;
 #   - for every input state of every logic cell, a static copy with its own
 #     supply: its leakage and its output level. A tie cell (no inputs, no
 #     arc) has its one state's static copy and nothing else.
 # Each switching copy sees one rising and one falling input edge. The slew
 # that actually arrives at the pin (20-80%) is measured in the deck, and each
 # Liberty figure is looked up at that slew and the known load from the
-# COMMITTED Liberty file by the bench's own bilinear interpolation.
+# COMMITTED Liberty file by the bench's own bilinear interpolation. The pins'
+# capacitances come from a second deck per corner, of their own definition
+# (cap_deck).
 namespace eval ::iffy::bench {
     # Driver chain: stages of DRIVER from the PWL source to the DUT pin; the
     # last stage drives the pin net, loaded by one of DRIVE_CAPS (pF) on top
@@ -39,9 +41,9 @@ namespace eval ::iffy::bench {
     # before the pin's 50% point grows with its slew: inv_2's A took 4.6 fF
     # at 0.03 ns and 5.4 fF at 0.75 ns), so the Liberty scalar means one
     # condition. This library's: slew 0.15 ns at the pin, 0.008 pF on the
-    # output (README, "Characterization"). The bench drives each pin at
-    # CAP_DRIVES around it at that load and interpolates its measured
-    # capacitance to that slew between the two bracketing strengths.
+    # output (README, "Characterization"); the capacitance deck below
+    # (cap_deck) measures it there. CAP_DRIVES put four more points of each
+    # arc around that slew at that load, for the tables.
     variable cap_condition {slew 0.15 load 0.008}
     variable cap_drives {0.02 0.04 0.07 0.1}
     # The source edge into the chain, the edge times and each edge's window
@@ -56,19 +58,12 @@ namespace eval ::iffy::bench {
     # out 7% long against a fixed 1 ps run (10 ps: 26%). With chgtol 1e-18 the
     # truncation-error control places the steps on the edges: against a fixed
     # 1 ps step (itself within 0.8% of 2 ps) this deck's slews, delays,
-    # transitions, supply charges and pin charges agree within 0.3%, 0.14%,
-    # 2.5% (0.55 ps on a 22 ps edge), 0.4% and 0.04%, at an eighth of the cost.
+    # transitions and supply charges agree within 0.3%, 0.14%, 2.5% (0.55 ps
+    # on a 22 ps edge) and 0.4%, at an eighth of the cost.
     variable tstep 5p
     variable tmax 50p
     variable options {reltol=3e-4 chgtol=1e-18}
     variable settle_frac 0.02
-    # `.meas integ` takes only fixed limits, and the pin's charge is wanted up
-    # to its measured 50% point, so the ammeter's current is integrated in the
-    # deck: a current-controlled current source (gain 1) into CQ farads, whose
-    # voltage (charge / CQ) `.meas find ... when` reads at that point. The
-    # resistor only gives the node a DC path (1e12 x 10 fF = 10 ms).
-    variable cq 1e-14
-    variable rq 1e12
     # Cells per deck: one deck per corner today (the model load, ~6 s, is
     # most of a deck's cost); more cells split into decks of this many.
     variable cells_per_deck 8
@@ -86,7 +81,7 @@ namespace eval ::iffy::bench {
         energy {rel 0.04 abs 0.0005 unit pJ
             why "worst measured 1.4% where |E| > 5 fJ and 0.18 fJ absolute near zero (fall_power crosses zero, where only a floor can compare); the windows over which bench and characterization integrate the supply differ, and leakage over a 5 ns window is up to 0.09 fJ at ss. 4% and 0.5 fJ are about three times the worst, and far inside a factor of 2 and the rise/fall gap"}
         capacitance {rel 0.01 abs 0 unit pF
-            why "worst measured 0.19% at the library's condition; the bench's pin charge is good to 0.04% of a 1 ps run. 1% is 5x the worst and under half the smallest rise/fall gap of the library (buf_2 at ss, 2.3%), so a swap is caught. No floor: a pin's capacitance is never near zero"}
+            why "pin capacitance by delay matching on the bench's own deck (cap_deck): worst measured 0.51% (dfrtp_1's RESET_B falling at ss; the logic cells 0.22%), each search good to about 0.1%. 1% is twice the worst and under the rise/fall gap of every pin (1.9% and up) but dfrtp_1's RESET_B at tt (0.14%), so a swap is caught wherever one can be seen. No floor: a pin's capacitance is never near zero"}
         leakage {rel 0.01 abs 0.0001 unit nW
             why "every input state is a DC operating point of the same netlist and models: measured within 0.002%. 1% leaves room for solver settings; the 0.1 pW floor (1.4% of the smallest state, inv_2 with A low at tt, whose 3.9 pA is a few times ngspice's 1 pA current tolerance) keeps that state from being judged finer than the solver promises"}
         sense {exact 1
@@ -251,8 +246,9 @@ proc ::iffy::bench::instance {name netlist cell supply nodes} {
 
 # The points of CELLS: every arc (input -> output with a sensitizing state)
 # at every grid drive and load, and at every capacitance drive at the
-# capacitance condition's load. Each point is a DUT of its own with a driver
-# chain of its own. Returns a list of dicts
+# capacitance condition's load (role cap: table points near the nominal
+# one). Each point is a DUT of its own with a driver chain of its own.
+# Returns a list of dicts
 #   {id pN cell C pin P out O role grid|cap sides {..} drive D load L}
 proc ::iffy::bench::points {cells} {
     variable drive_caps; variable loads; variable cap_drives; variable cap_condition
@@ -289,7 +285,7 @@ proc ::iffy::bench::edges {} {
 #   {id sN cell C state {..}}
 proc ::iffy::bench::deck {dir name cells corner nets} {
     variable driver; variable driver_stages; variable source_ramp; variable window
-    variable tstep; variable tmax; variable options; variable cq; variable rq
+    variable tstep; variable tmax; variable options
     set vdd [::iffy::tpl::corner $corner vdd]
     set temp [::iffy::tpl::corner $corner temp]
     set section [::iffy::tpl::corner $corner section]
@@ -322,14 +318,11 @@ proc ::iffy::bench::deck {dir name cells corner nets} {
             # the driver chain, and the drive's extra load on its last net
             set prev src
             for {set k 1} {$k <= $driver_stages} {incr k} {
-                set node [expr {$k == $driver_stages ? "${id}_drv" : "${id}_c$k"}]
+                set node [expr {$k == $driver_stages ? "${id}_in" : "${id}_c$k"}]
                 append s [instance x${id}_d$k [dict get $nets $driver] $driver vdrv [dict create $din $prev $dout $node]]\n
                 set prev $node
             }
-            if {$drive > 0} { append s "c${id}_drv ${id}_drv 0 [format %.6gp $drive]\n" }
-            # the ammeter into the DUT pin, and its charge integrator
-            append s "vam_$id ${id}_drv ${id}_in 0\n"
-            append s "f${id}_q 0 ${id}_q vam_$id 1\nc${id}_q ${id}_q 0 $cq\nr${id}_q ${id}_q 0 $rq\n"
+            if {$drive > 0} { append s "c${id}_drv ${id}_in 0 [format %.6gp $drive]\n" }
             # the DUT on its own supply
             append s "vdd_$id ${id}_vdd 0 $vdd\n"
             set nodes [dict create $pin ${id}_in]
@@ -349,9 +342,7 @@ proc ::iffy::bench::deck {dir name cells corner nets} {
                     "${m}_trans trig v($y) val=$lo cross=1 td=$td targ v($y) val=$hi cross=1 td=$td" \
                     "${m}_in0 find v(${id}_in) at=$td" "${m}_in1 find v(${id}_in) at=$t1" \
                     "${m}_out0 find v($y) at=$td" "${m}_out1 find v($y) at=$t1" \
-                    "${m}_supply integ i(vdd_$id) from=$td to=$t1" \
-                    "${m}_q0 find v(${id}_q) at=$td" \
-                    "${m}_q50 find v(${id}_q) when v(${id}_in)=$half cross=1 td=$td"
+                    "${m}_supply integ i(vdd_$id) from=$td to=$t1"
             }
         }
     }
@@ -402,8 +393,10 @@ proc ::iffy::bench::m {meas name what} {
 
 # --- simulation ------------------------------------------------------------------
 # Simulate CORNERS: extraction once, the decks (one per corner and group of
-# cells) side by side through ::iffy::kit::parallel. Returns and keeps
-#   corner -> {vdd V seconds S points {..results..} statics {..}}
+# cells, and one per corner for the pins' capacitances) side by side through
+# ::iffy::kit::parallel. Returns and keeps
+#   corner -> {vdd V seconds S points {..results..} statics {..}
+#              caps {CELL {PIN {rise {cap C ..} fall {..}}}}}
 proc ::iffy::bench::simulate {corners} {
     variable measured; variable driver; variable cells_per_deck
     set cells [cells]
@@ -426,16 +419,33 @@ proc ::iffy::bench::simulate {corners} {
             lappend decks $d
             lappend jobs [list $dir [dict get $d log] ngspice -b [dict get $d deck]]
         }
+        # the pins' capacitances: a deck of their own, every logic cell's pins
+        set name bench_cap_$corner
+        set dir [::iffy::kit::rundir $name]
+        ::iffy::kit::spiceinit $dir
+        set d [cap_deck $dir $name $corner $nets [cap_probes [::iffy::catalog::logic] $nets]]
+        dict set d corner $corner
+        dict set d log [file join $dir $name.log]
+        dict set d caps 1
+        lappend decks $d
+        lappend jobs [list $dir [dict get $d log] ngspice -b [dict get $d deck]]
     }
     set t0 [clock milliseconds]
     set codes [::iffy::kit::parallel $jobs]
     set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     set out {}
-    foreach corner $corners { dict set out $corner [dict create points {} statics {} seconds $seconds processes 0] }
+    foreach corner $corners { dict set out $corner [dict create points {} statics {} caps {} seconds $seconds processes 0] }
     foreach d $decks rc $codes {
         set corner [dict get $d corner]
         dict set out $corner processes [expr {[dict get $out $corner processes] + 1}]
         if {$rc != 0} { error "bench: ngspice exited $rc on [dict get $d deck], see [dict get $d log]" }
+        if {[dict exists $d caps]} {
+            set r [cap_results $d [dict get $d log]]
+            foreach p [dict get $d probes] {
+                dict set out $corner caps [dict get $p cell] [dict get $p pin] [dict get $p edge] [dict get $r [dict get $p id]]
+            }
+            continue
+        }
         set meas [read_meas [dict get $d log]]
         set r [results $d $meas]
         dict set out $corner vdd [dict get $d vdd]
@@ -449,7 +459,7 @@ proc ::iffy::bench::simulate {corners} {
 # Results of one deck from its measures: per point and edge the figures in
 # Liberty units (ns, pF, pJ), and the direction the output moved.
 proc ::iffy::bench::results {d meas} {
-    variable settle_frac; variable cq
+    variable settle_frac
     set vdd [dict get $d vdd]
     set points {}
     foreach p [dict get $d points] {
@@ -458,7 +468,7 @@ proc ::iffy::bench::results {d meas} {
         set where "[dict get $p cell] [dict get $p pin]->[dict get $p out] $id"
         foreach ed {r f} {
             set x ${id}_$ed
-            foreach k {slew delay trans in0 in1 out0 out1 supply q0 q50} {
+            foreach k {slew delay trans in0 in1 out0 out1 supply} {
                 set $k [m $meas ${x}_$k "$where edge $ed"]
             }
             # the input must have swung rail to rail, the output must start
@@ -472,15 +482,10 @@ proc ::iffy::bench::results {d meas} {
                     error "bench: $where: output at $v V at a window's edge ($ed): not settled, lengthen the window"
                 }
             }
-            # the charge into the pin up to its 50% point: positive on a rising
-            # edge, negative on a falling one
-            set q [expr {($q50 - $q0) * $cq * ($ed eq "r" ? 1 : -1)}]
-            if {$q <= 0} { error "bench: $where: the pin took a charge of the wrong sign on edge $ed" }
             set dir [expr {$out1 > $out0 ? "rise" : "fall"}]
             set e [dict create dir $dir slew [expr {abs($slew) * 1e9}] \
                        delay [expr {$delay * 1e9}] trans [expr {abs($trans) * 1e9}] \
-                       energy [expr {-$supply * $vdd * 1e12 - 0.5 * $load * $vdd * $vdd}] \
-                       cap [expr {$q / (0.5 * $vdd) * 1e12}]]
+                       energy [expr {-$supply * $vdd * 1e12 - 0.5 * $load * $vdd * $vdd}]]
             dict set p $ed $e
         }
         lappend points $p
@@ -500,6 +505,266 @@ proc ::iffy::bench::results {d meas} {
         lappend statics $s
     }
     return [dict create points $points statics $statics]
+}
+
+# --- pin capacitance: delay matching on a deck of the bench's own ------------------
+# The library defines an input's capacitance by delay matching (README): the
+# pin driven by a real gate whose net is loaded to the library's slew at the
+# pin (cap_condition), the gate's delay read (its input 50% to the pin's
+# 50%), and the capacitance is the lumped capacitor that, in the pin's
+# place on the same gate and load, gives the same delay. The bench does the
+# same with its own driver (the chain above) and its own search, in one
+# ngspice process per deck. Per pin and edge, a probe: a copy of the cell
+# driven through a chain, extra capacitance ca on the pin net, the cell's
+# other pins holding the pin's state; and in a second circuit the same
+# chain alone, its last net loaded by cb and the lumped cc. Every probe of
+# a deck is in its circuits, so a run is one transient for all of them. A
+# control block runs the cells' circuit cap_slew_runs times for ca, the
+# first two at cap_start, each next one the secant estimate of the slew's
+# capacitance; the delay and ca at the slew exactly by the secant through
+# the last two; then the lumped circuit cap_match_runs times with cb at that
+# ca for cc, the first with none, the second along the delay's growth with
+# ca, the rest by secant; cc is the secant estimate through the last two. A
+# search that has not closed by then (the last slew run within
+# cap_slew_close of the slew, the last step of cc within cap_close of it)
+# is an error, never a figure.
+namespace eval ::iffy::bench {
+    # pF: the extra capacitance of the first two slew runs, either side of
+    # every pin's (0.026 to 0.078 pF at tt and ss)
+    variable cap_start {0.02 0.08}
+    # the runs of each search, a count: the fourth slew run lay within
+    # 0.03 ps of the library's slew and the third lumped run within 0.06%
+    # of the capacitor (inv_2, buf_2, dfrtp_1 at tt and ss)
+    variable cap_slew_runs 4
+    variable cap_match_runs 3
+    # closed: the last slew run within cap_slew_close (ns) of the library's
+    # slew, the lumped capacitor's last step within cap_close of it
+    variable cap_slew_close 0.002
+    variable cap_close 0.001
+    # each probe's pin moves at these source times (ns), the run ending
+    # cap_tail after the second: past the slowest edge a drive of the
+    # search gives and the cell's settling
+    variable cap_edges {0.3 2.8}
+    variable cap_tail 2.5
+    # the deck's maximum steps, the cells' runs and the lumped ones, and its
+    # truncation-error options: a capacitance is a delay difference over
+    # the driver's delay per pF (1.4 to 3 ps/fF), so it asks ten times the
+    # delays' precision. With the other decks' reltol (3e-4) a pin's figure
+    # moved 0.35% against a 1 ps run at reltol 1e-4; at 1e-4 and 5 ps it
+    # stays within 0.13% of it. The lumped circuit, inverters alone, takes
+    # steps no switching cell forces on it: at 5 ps dfrtp_1's CLK rise came
+    # out 0.4% low and the search did not close; at 1 ps (the chains' cost
+    # alone) within 0.1%.
+    variable cap_tmax {5p 1p}
+    variable cap_options {reltol=1e-4 chgtol=1e-18}
+}
+
+# The nodes of probe ID's chain on SIDE (a: the cell's copy, b: the
+# lumped one), {in out} per stage: from its source ID_SIDE_s through
+# ID_SIDE_cK to its last net ID_SIDE_in.
+proc ::iffy::bench::chain_nodes {id side} {
+    variable driver_stages
+    set prev ${id}_${side}_s
+    set nodes {}
+    for {set k 1} {$k <= $driver_stages} {incr k} {
+        set node [expr {$k == $driver_stages ? "${id}_${side}_in" : "${id}_${side}_c$k"}]
+        lappend nodes $prev $node
+        set prev $node
+    }
+    return $nodes
+}
+
+# The capacitance deck of PROBES at CORNER into DIR as NAME.sp. A probe:
+# {id ID cell C pin P edge rise|fall init 0|1 dut TEXT ?at {T1 T2}?}: the
+# pin starts at level INIT and moves at both source times AT (cap_edges
+# unless given); EDGE is the one measured; TEXT the cell's copy and
+# whatever holds its other pins, with its pin on node ID_a_in
+# (::iffy::bench::instance). NETS: cell -> extracted netlist, the driver's
+# among them. Returns {deck PATH probes .. vdd V}.
+proc ::iffy::bench::cap_deck {dir name corner nets probes} {
+    variable driver; variable source_ramp; variable cap_condition; variable cap_start; variable cap_slew_runs
+    variable cap_match_runs; variable cap_edges; variable cap_tail; variable cap_tmax; variable tstep; variable cap_options
+    set vdd [::iffy::tpl::corner $corner vdd]
+    set half [format %.6g [expr {$vdd / 2.0}]]
+    set lo [format %.6g [expr {0.2 * $vdd}]]; set hi [format %.6g [expr {0.8 * $vdd}]]
+    set din [::iffy::catalog::get $driver inputs]; set dout [::iffy::catalog::get $driver outputs]
+    set dinv [expr {[evaluate [dict get [::iffy::catalog::get $driver function] $dout] [list $din 1]] == 0}]
+    set stages $::iffy::bench::driver_stages
+    set tend 0.0
+    foreach p $probes { set tend [expr {max($tend, [lindex [expr {[dict exists $p at] ? [dict get $p at] : $cap_edges}] 1] + $cap_tail)}] }
+    # the two circuits' heads: the models by the kit's own route, the netlists
+    set cells [lsort -unique [lmap p $probes {dict get $p cell}]]
+    set head "* written by lib/bench.tcl; models by the kit's own route\n"
+    append head ".lib [::iffy::kit::path $::iffy::tpl::model_file] [::iffy::tpl::corner $corner section]\n"
+    append head ".include [dict get $nets $driver]\n"
+    set a "* iffy-taps bench, pin capacitance by delay matching: [join $cells {, }] at $corner, driven\n$head"
+    foreach c $cells { if {$c ne $driver} { append a ".include [dict get $nets $c]\n" } }
+    set b "* iffy-taps bench, pin capacitance by delay matching: the lumped equivalents at $corner\n$head"
+    foreach x {a b} { append $x ".temp [::iffy::tpl::corner $corner temp]\nvdrv vdrv 0 $vdd\nvhigh high 0 $vdd\n" }
+    set meas {}
+    foreach p $probes {
+        set id [dict get $p id]
+        lassign [expr {[dict exists $p at] ? [dict get $p at] : $cap_edges}] t1 t2
+        # the source's levels for the pin's: the chain inverts or not
+        set flip [expr {$dinv && ($stages % 2)}]
+        set v0 [expr {([dict get $p init] ^ $flip) * $vdd}]; set v1 [expr {$vdd - $v0}]
+        foreach side {a b} {
+            append $side "vs_${id}_$side ${id}_${side}_s 0 pwl(0 $v0 [ns $t1] $v0 [ns [expr {$t1 + $source_ramp}]] $v1 [ns $t2] $v1 [ns [expr {$t2 + $source_ramp}]] $v0)\n"
+            set k 0
+            foreach {from to} [chain_nodes $id $side] {
+                append $side [instance x${id}_$side[incr k] [dict get $nets $driver] $driver vdrv [dict create $din $from $dout $to]]\n
+            }
+        }
+        append a "ca_$id ${id}_a_in 0 1e-15\n[dict get $p dut]"
+        append b "cb_$id ${id}_b_in 0 1e-15\ncc_$id ${id}_b_in 0 1e-18\n"
+        # the measured edge: which of the two, its direction at the pin and
+        # at the last stage's input
+        set edge [dict get $p edge]
+        set first [expr {[dict get $p init] ? "fall" : "rise"}]
+        set td [ns [expr {$edge eq $first ? $t1 : $t2}]]
+        set idir [expr {$dinv == ($edge eq "rise") ? "fall" : "rise"}]
+        set elo [expr {$edge eq "rise" ? $lo : $hi}]; set ehi [expr {$edge eq "rise" ? $hi : $lo}]
+        set din_a [lindex [chain_nodes $id a] end-1]; set din_b [lindex [chain_nodes $id b] end-1]
+        dict set meas $id [list \
+            a "meas tran ms_$id trig v(${id}_a_in) val=$elo $edge=1 td=$td targ v(${id}_a_in) val=$ehi $edge=1 td=$td" \
+            a "meas tran md_$id trig v($din_a) val=$half $idir=1 td=$td targ v(${id}_a_in) val=$half $edge=1 td=$td" \
+            b "meas tran mg_$id trig v($din_b) val=$half $idir=1 td=$td targ v(${id}_b_in) val=$half $edge=1 td=$td"]
+    }
+    set lump [file join $dir ${name}_lump.cir]
+    ::iffy::kit::write_file $lump "$b.end\n"
+    set ids [lmap p $probes {dict get $p id}]
+    set S [format %.9e [expr {[dict get $cap_condition slew] * 1e-9}]]
+    # a run: the transient, the measures of SIDE, their values kept past
+    # `destroy all` (through strings: 6 digits)
+    set run [list apply {{ids meas side tran} {
+        set s [list $tran]
+        foreach id $ids { foreach {sd m} [dict get $meas $id] { if {$sd eq $side} { lappend s $m } } }
+        set names [concat {*}[lmap id $ids {expr {$side eq "a" ? [list ms_$id md_$id] : [list mg_$id]}}]]
+        foreach n $names { lappend s "set kv_$n = \"\$&$n\"" }
+        lappend s "destroy all"
+        foreach n $names { lappend s "let $n = \$kv_$n" }
+        return $s
+    }}]
+    lassign $cap_tmax tmax_a tmax_b
+    # the slew runs, on the cells' circuit
+    set c [list "option $cap_options"]
+    foreach id $ids { lappend c "let qa_$id = [format %.6g [expr {[lindex $cap_start 0] * 1e-12}]]" }
+    for {set n 1} {$n <= $cap_slew_runs} {incr n} {
+        foreach id $ids { lappend c "alter ca_$id = \$&qa_$id" }
+        lappend c {*}[{*}$run $ids $meas a "tran $tstep [ns $tend] 0 $tmax_a"]
+        foreach id $ids {
+            lappend c "let c${n}_$id = qa_$id" "let s${n}_$id = ms_$id" "let d${n}_$id = md_$id" \
+                      "echo \"IFBC slew $n $id \$&c${n}_$id \$&s${n}_$id \$&d${n}_$id\""
+            if {$n == 1} {
+                lappend c "let qa_$id = [format %.6g [expr {[lindex $cap_start 1] * 1e-12}]]"
+            } else {
+                set m [expr {$n - 1}]
+                lappend c "let qa_$id = c${n}_$id + ($S - s${n}_$id) * (c${n}_$id - c${m}_$id) / (s${n}_$id - s${m}_$id)"
+            }
+        }
+    }
+    # the delay and ca at the slew: the secant through the last two slew
+    # runs; the delay's growth with ca through the two before (the last two
+    # lie too close together for a slope)
+    set n $cap_slew_runs; set m [expr {$n - 1}]; set l [expr {$n - 2}]
+    foreach id $ids {
+        lappend c "let w_$id = ($S - s${m}_$id) / (s${n}_$id - s${m}_$id)" \
+                  "let cx_$id = c${m}_$id + w_$id * (c${n}_$id - c${m}_$id)" \
+                  "let dx_$id = d${m}_$id + w_$id * (d${n}_$id - d${m}_$id)" \
+                  "let kx_$id = (d${m}_$id - d${l}_$id) / (c${m}_$id - c${l}_$id)" \
+                  "let qc_$id = 1e-18" \
+                  "echo \"IFBC target $id \$&cx_$id \$&dx_$id \$&kx_$id\""
+    }
+    # the lumped runs, on the lumped circuit
+    lappend c "source $lump" "option $cap_options"
+    for {set n 1} {$n <= $cap_match_runs} {incr n} {
+        foreach id $ids { lappend c "alter cb_$id = \$&cx_$id" "alter cc_$id = \$&qc_$id" }
+        lappend c {*}[{*}$run $ids $meas b "tran $tstep [ns $tend] 0 $tmax_b"]
+        foreach id $ids {
+            lappend c "let l${n}_$id = qc_$id" "let g${n}_$id = mg_$id" "echo \"IFBC lump $n $id \$&l${n}_$id \$&g${n}_$id\""
+            if {$n == 1} {
+                lappend c "let qc_$id = l1_$id + (dx_$id - g1_$id) / kx_$id"
+            } else {
+                set m [expr {$n - 1}]
+                lappend c "let qc_$id = l${n}_$id + (dx_$id - g${n}_$id) * (l${n}_$id - l${m}_$id) / (g${n}_$id - g${m}_$id)"
+            }
+        }
+    }
+    foreach id $ids { lappend c "echo \"IFBC cap $id \$&qc_$id\"" }
+    set path [file join $dir $name.sp]
+    ::iffy::kit::write_file $path "$a.control\n[join $c \n]\n.endc\n.end\n"
+    return [dict create deck $path probes $probes vdd $vdd]
+}
+
+# The figures of a capacitance deck D from its LOG: {ID {cap C slew S runs
+# {..}} ..} (pF, ns), each search checked to have closed
+proc ::iffy::bench::cap_results {d log} {
+    variable cap_condition; variable cap_slew_close; variable cap_close; variable cap_slew_runs; variable cap_match_runs
+    set got {}
+    foreach line [split [::iffy::kit::read_file $log] \n] {
+        if {![string match "IFBC *" $line]} continue
+        set w [lrange $line 1 end]
+        switch -- [lindex $w 0] {
+            slew   { lassign $w - n id c s dl; dict set got $id slew $n [list $c $s $dl] }
+            target { lassign $w - id c dl k; dict set got $id target [list $c $dl $k] }
+            lump   { lassign $w - n id c g; dict set got $id lump $n [list $c $g] }
+            cap    { lassign $w - id c; dict set got $id cap $c }
+        }
+    }
+    set sn [expr {[dict get $cap_condition slew] * 1e-9}]
+    set out {}
+    foreach p [dict get $d probes] {
+        set id [dict get $p id]
+        set where "bench: [dict get $p cell] [dict get $p pin] [dict get $p edge] capacitance ($id)"
+        foreach k {slew target lump cap} { if {![dict exists $got $id $k]} { error "$where: no $k result in $log" } }
+        foreach v [concat {*}[dict values [dict get $got $id slew]] [dict get $got $id target] {*}[dict values [dict get $got $id lump]] [dict get $got $id cap]] {
+            if {![string is double -strict $v]} { error "$where: a run measured nothing ('$v'), see $log" }
+        }
+        if {[dict size [dict get $got $id slew]] != $cap_slew_runs || [dict size [dict get $got $id lump]] != $cap_match_runs} { error "$where: runs missing in $log" }
+        lassign [dict get $got $id slew $cap_slew_runs] - s
+        if {abs($s - $sn) > $cap_slew_close * 1e-9} { error "$where: the slew search ended at [expr {$s * 1e9}] ns, not within [expr {$cap_slew_close * 1e3}] ps of [dict get $cap_condition slew] ns" }
+        set c [dict get $got $id cap]
+        lassign [dict get $got $id lump $cap_match_runs] cl
+        if {$c <= 0 || abs($c - $cl) > $cap_close * $c} { error "$where: the lumped capacitor moved from $cl to $c F in its last step" }
+        dict set out $id [dict create cap [expr {$c * 1e12}] slew [expr {$s * 1e9}] cd [expr {[lindex [dict get $got $id target] 0] * 1e12}]]
+    }
+    return $out
+}
+
+# The probes of CELLS' inputs (logic cells) in a capacitance deck: per
+# input and edge, the cell with its other inputs at values that sensitize
+# the input (the bench's own evaluator), every output at the capacitance
+# condition's load, on the drivers' supply
+proc ::iffy::bench::cap_probes {cells nets} {
+    variable cap_condition
+    set out {}
+    set n 0
+    foreach c $cells {
+        foreach pin [::iffy::catalog::get $c inputs] {
+            set sens {}
+            foreach o [::iffy::catalog::get $c outputs] {
+                set sens [sensitize $c $pin $o]
+                if {[llength $sens]} break
+            }
+            if {![llength $sens]} { error "bench: $c $pin moves no output" }
+            set sides [lindex $sens 0]
+            foreach edge {rise fall} {
+                set id k$n
+                incr n
+                set nodes [dict create $pin ${id}_a_in]
+                dict for {sp sv} $sides { dict set nodes $sp [expr {$sv ? "high" : 0}] }
+                set t ""
+                foreach o [::iffy::catalog::get $c outputs] {
+                    set on ${id}_[string tolower $o]
+                    dict set nodes $o $on
+                    append t "cl_$on $on 0 [format %.6gp [dict get $cap_condition load]]\n"
+                }
+                append t [instance x${id}_dut [dict get $nets $c] $c vdrv $nodes]\n
+                lappend out [dict create id $id cell $c pin $pin edge $edge init 0 dut $t]
+            }
+        }
+    }
+    return $out
 }
 
 # --- the Liberty file under test --------------------------------------------------
@@ -684,7 +949,6 @@ proc ::iffy::bench::check_header {file corner} {
 # the rows (see row); a header the bench cannot read its figures with (units,
 # thresholds, operating point) raises.
 proc ::iffy::bench::check {file corner} {
-    variable cap_condition
     check_header $file $corner
     set L [liberty_figures $file]
     set sim [measured $corner]
@@ -735,22 +999,10 @@ proc ::iffy::bench::check {file corner} {
                     }
                 }
             }
-            # pin capacitance at the library's condition
-            set caps {}
-            foreach ed {r f} entry {rise_capacitance fall_capacitance} {
-                set xs {}
-                foreach p $pts {
-                    if {[dict get $p role] eq "cap"} { lappend xs [list [dict get $p $ed slew] [dict get $p $ed cap]] }
-                }
-                lassign [cap_at [lsort -real -index 0 $xs] [dict get $cap_condition slew] "$c $pin $entry"] sc s0 s1
-                dict set caps $entry $sc
-                set lv [expr {[dict exists $lc inputs $pin $entry] ? [dict get $lc inputs $pin $entry] : "missing"}]
-                lappend rows [row $c $entry [format "%s, from slews %.3f-%.3f" $pin $s0 $s1] \
-                                  [dict get $cap_condition slew] [dict get $cap_condition load] $sc $lv]
-            }
-            set mean [expr {([dict get $caps rise_capacitance] + [dict get $caps fall_capacitance]) / 2.0}]
-            set lv [expr {[dict exists $lc inputs $pin capacitance] ? [dict get $lc inputs $pin capacitance] : "missing"}]
-            lappend rows [row $c capacitance "$pin" [dict get $cap_condition slew] [dict get $cap_condition load] $mean $lv]
+        }
+        # pin capacitance at the library's condition: the capacitance deck's
+        if {[llength [::iffy::catalog::get $c inputs]]} {
+            lappend rows {*}[cap_rows $c [dict get $lc inputs] [dict get $sim caps $c]]
         }
         # leakage and function: the static copies
         set statics {}
@@ -790,6 +1042,28 @@ proc ::iffy::bench::check {file corner} {
                 lappend rows [row $c function "$out at [state_name [dict get $s state]]" {} {} $level $lib]
             }
         }
+    }
+    return $rows
+}
+
+# The rows of CELL's pin capacitances: SIM {PIN {rise {cap C slew S cd D}
+# fall {..}}} (a capacitance deck's) against the Liberty's LIB {PIN
+# {rise_capacitance C ..}}, each edge and their mean
+proc ::iffy::bench::cap_rows {cell lib sim} {
+    variable cap_condition
+    set rows {}
+    dict for {pin edges} $sim {
+        set both {}
+        foreach e {rise fall} {
+            set f [dict get $edges $e]
+            lappend both [dict get $f cap]
+            set lv [expr {[dict exists $lib $pin ${e}_capacitance] ? [dict get $lib $pin ${e}_capacitance] : "missing"}]
+            lappend rows [row $cell ${e}_capacitance [format "%s, driver loaded %.4f pF" $pin [dict get $f cd]] \
+                              [dict get $f slew] [dict get $cap_condition load] [dict get $f cap] $lv]
+        }
+        set lv [expr {[dict exists $lib $pin capacitance] ? [dict get $lib $pin capacitance] : "missing"}]
+        lappend rows [row $cell capacitance $pin [dict get $cap_condition slew] [dict get $cap_condition load] \
+                          [expr {([lindex $both 0] + [lindex $both 1]) / 2.0}] $lv]
     }
     return $rows
 }

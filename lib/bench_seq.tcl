@@ -15,9 +15,12 @@
 # what a waveform at the pin does, and the gate's waveform is what it is
 # given; but a gate on the pin is also pushed back by the pin (the master's
 # gate kicks D as the clock closes it), and that moved setup of D rising by
-# 4.5 ps at 0.04 ns (3.5 -> 8.1 ps), by the driver's strength, which no
-# table can hold for every driver. A control block runs every transient on that circuit, altering
-# the sources, the drive capacitors and the load between runs:
+# 4.5 ps at 0.04 ns (3.5 -> 8.1 ps), by the driver's strength. A table
+# must hold for any driver all the same: the drive check (below) searches
+# setup and hold again with a real gate straight on D, drive_factor times
+# stronger and weaker, in processes of its own. A control block runs every
+# transient on that circuit, altering the sources, the drive capacitors and
+# the load between runs:
 #   calibration  each input toggled at a few drive capacitances; the drive
 #                for a wanted slew is read off those by linear interpolation
 #                (the slew a real gate makes is what it is: a grid point is
@@ -158,8 +161,9 @@ proc ::iffy::bench::seq::drive_of {spec edge} {
 # The deck's circuit for the flop NET (subcircuit SUBCKT) at CORNER: models
 # by the kit's own route, the driver netlist, one chain per input, the load,
 # the supplies. Every source, drive capacitor and the load are altered by
-# the control block.
-proc ::iffy::bench::seq::circuit {net subckt corner drv_net} {
+# the control block. DIRECT {PIN GATE}: PIN's last stage is the drive
+# check's GATE, straight on the pin (drive_stage).
+proc ::iffy::bench::seq::circuit {net subckt corner drv_net {direct {}}} {
     variable nodes; variable out
     set vdd [::iffy::tpl::corner $corner vdd]
     set s "* iffy-taps flip-flop bench: $subckt at $corner ($vdd V, [::iffy::tpl::corner $corner temp] C)\n"
@@ -173,31 +177,40 @@ proc ::iffy::bench::seq::circuit {net subckt corner drv_net} {
     dict for {pin n} $nodes {
         append s "vs_$n s_$n 0 pwl(0 0 1 0)\n"
         set prev s_$n
-        for {set k 1} {$k <= $::iffy::bench::driver_stages} {incr k} {
+        set stages [expr {$::iffy::bench::driver_stages - [dict exists $direct $pin]}]
+        for {set k 1} {$k <= $stages} {incr k} {
             set node [expr {$k == $::iffy::bench::driver_stages ? "${n}_drv" : "${n}_c$k"}]
             append s [::iffy::bench::instance x${n}_d$k $drv_net $drv vdrv [dict create $din $prev $dout $node]]\n
             set prev $node
+        }
+        if {[dict exists $direct $pin]} {
+            append s [drive_stage [dict get $direct $pin] x${n}_d$::iffy::bench::driver_stages $prev $n $drv_net] "cd_$n $n 0 1e-21\n"
+            continue
         }
         # the gate's edge reaches the pin through an ideal buffer: its shape,
         # not its drive impedance (see buffered above)
         append s "cd_$n ${n}_drv 0 1e-21\nbbuf_$n ${n}_buf 0 v = v(${n}_drv)\nvam_$n ${n}_buf $n 0\n"
     }
     append s "cl_q q 0 1e-21\n"
-    # the flop, its pins by name from its own subcircuit line
+    append s "xdut [dut_conn $net $subckt vdut [dict merge $nodes [list $out q]]] $subckt\n"
+    return $s
+}
+
+# The flop's instance line nodes, in its own subcircuit's pin order: the
+# supplies on VDD and 0, every other pin on its node in MAP ({PIN node})
+proc ::iffy::bench::seq::dut_conn {net subckt vdd map} {
     set conn {}
     foreach p [::iffy::lvs::subckt_pins $net $subckt] {
         switch -- $p {
-            VPWR - VPB { lappend conn vdut }
+            VPWR - VPB { lappend conn $vdd }
             VGND - VNB { lappend conn 0 }
             default {
-                if {$p eq $out} { lappend conn q } elseif {[dict exists $nodes $p]} { lappend conn [dict get $nodes $p] } else {
-                    error "$subckt: pin $p is none of the flop's ([dict keys $nodes] $out)"
-                }
+                if {![dict exists $map $p]} { error "$subckt: pin $p is none of the flop's ([dict keys $map])" }
+                lappend conn [dict get $map $p]
             }
         }
     }
-    append s "xdut $conn $subckt\n"
-    return $s
+    return $conn
 }
 
 # Level of an input's source for the pin level L: the chain inverts or not
@@ -280,7 +293,9 @@ proc ::iffy::bench::seq::echo_line {kind tag names} {
 # measured at the pin. Then, for every wanted slew, the drive read off the
 # samples (linear between the two that bracket it; past the ends, the end
 # segment extended, and the grid run's measured slew shows how close it came).
-proc ::iffy::bench::seq::calibration_lines {wanted vdd} {
+# SCALE {PIN F}: PIN's samples are F x cal_caps (a driver F times inv_2's
+# strength: the same slews; the layout budgets the unscaled capacitance).
+proc ::iffy::bench::seq::calibration_lines {wanted vdd {scale {}}} {
     variable cal_caps; variable nodes; variable t_first
     set lo [format %.6g [expr {0.2 * $vdd}]]; set hi [format %.6g [expr {0.8 * $vdd}]]
     set s {}
@@ -290,7 +305,8 @@ proc ::iffy::bench::seq::calibration_lines {wanted vdd} {
         set t $t_first
         set pins {}
         foreach pin {D CLK RESET_B} {
-            dict set pins $pin [dict create init 0 drive [list cap $c] edges [list [list $t 0] [list [expr {$t + $g}] 0]]]
+            set f [expr {[dict exists $scale $pin] ? [dict get $scale $pin] : 1}]
+            dict set pins $pin [dict create init 0 drive [list cap [expr {$f * $c}]] edges [list [list $t 0] [list [expr {$t + $g}] 0]]]
             set t [expr {$t + 2 * $g}]
         }
         set run [dict create tag cal$k load 0.008 tend $t pins $pins]
@@ -308,12 +324,15 @@ proc ::iffy::bench::seq::calibration_lines {wanted vdd} {
         incr k
     }
     # each wanted slew: the drive (F) that makes it, by piecewise-linear
-    # inverse interpolation over the samples (slew grows with the drive)
+    # inverse interpolation over the samples (slew grows with the drive),
+    # and the segment's slope (F/s, NAME_k)
     foreach w $wanted {
         lassign $w pin edge slew
         set n [dict get $nodes $pin]
         set name [cal_name $pin [list $edge $slew]]
         set S [s $slew]
+        set f [expr {[dict exists $scale $pin] ? [dict get $scale $pin] : 1}]
+        set caps [lmap c $cal_caps {expr {$f * $c}}]
         set sv {}
         for {set i 0} {$i < [llength $cal_caps]} {incr i} {
             lappend sv [expr {$edge eq "m" ? "((c_${n}_r_$i + c_${n}_f_$i) / 2)" : "c_${n}_${edge}_$i"}]
@@ -321,12 +340,14 @@ proc ::iffy::bench::seq::calibration_lines {wanted vdd} {
         set seg [list apply {{caps sv S i} {
             set c0 [format %.6g [expr {[lindex $caps $i] * 1e-12}]]; set c1 [format %.6g [expr {[lindex $caps $i+1] * 1e-12}]]
             set s0 [lindex $sv $i]; set s1 [lindex $sv $i+1]
-            return "$c0 + ($S - $s0) * ($c1 - $c0) / ($s1 - $s0)"
+            return [list "$c0 + ($S - $s0) * ($c1 - $c0) / ($s1 - $s0)" "($c1 - $c0) / ($s1 - $s0)"]
         }}]
         set last [expr {[llength $cal_caps] - 2}]
-        lappend s "let $name = [{*}$seg $cal_caps $sv $S $last]"
+        lassign [{*}$seg $caps $sv $S $last] c k
+        lappend s "let $name = $c" "let ${name}_k = $k"
         for {set i [expr {$last - 1}]} {$i >= 0} {incr i -1} {
-            lappend s "if $S lt [lindex $sv [expr {$i + 1}]]" "let $name = [{*}$seg $cal_caps $sv $S $i]" "end"
+            lassign [{*}$seg $caps $sv $S $i] c k
+            lappend s "if $S lt [lindex $sv [expr {$i + 1}]]" "let $name = $c" "let ${name}_k = $k" "end"
         }
         lappend s "if $name lt 1e-21" "let $name = 1e-21" "end"
         lappend s [echo_line drive "$pin.$edge.$slew" [list $name]]
@@ -340,7 +361,9 @@ proc ::iffy::bench::seq::calibration_lines {wanted vdd} {
 # leave it as it is, D moves while CLK is low, and the clear comes with
 # CLK low and D = 1 (every pin's charge in the state the library states it
 # for: CLK's when Q holds, D's while CLK is low, RESET_B's rise after the
-# clear and its fall clearing Q).
+# clear and its fall clearing Q); D also moves once each way with CLK high,
+# for its charge there (reports/flops.md: D's capacitance in both clock
+# states).
 namespace eval ::iffy::bench::seq {
     variable arc_events {
         {RESET_B r rb_rise}
@@ -355,6 +378,8 @@ namespace eval ::iffy::bench::seq {
         {CLK f -}
         {D r d_rise}
         {CLK r q_rise2}
+        {D f d_fall_hi}
+        {D r d_rise_hi}
         {CLK f -}
         {RESET_B f clear}
         {RESET_B r -}
@@ -854,7 +879,8 @@ proc ::iffy::bench::seq::extracted {dir cells} {
     return $out
 }
 
-# Simulate JOBS = {{key {net N subckt S corner C drv D [what W]}} ...}, at most
+# Simulate JOBS = {{key {net N subckt S corner C drv D [what W] [gate G]}} ...}
+# (gate: the drive check's deck, G on D), at most
 # ::iffy::kit::jobs ngspice processes at once (one per job). Returns
 # {key results ...}, each results the parsed figures (see results).
 proc ::iffy::bench::seq::run_jobs {jobs} {
@@ -863,8 +889,12 @@ proc ::iffy::bench::seq::run_jobs {jobs} {
         set name bench_seq_[string map {" " _} $key]
         set dir [::iffy::kit::rundir $name]
         ::iffy::kit::spiceinit $dir
-        set what [expr {[dict exists $j what] ? [dict get $j what] : "full"}]
-        set d [deck $dir $name [dict get $j net] [dict get $j subckt] [dict get $j corner] [dict get $j drv] $what]
+        if {[dict exists $j gate]} {
+            set d [drive_deck $dir $name [dict get $j net] [dict get $j subckt] [dict get $j corner] [dict get $j drv] [dict get $j gate]]
+        } else {
+            set what [expr {[dict exists $j what] ? [dict get $j what] : "full"}]
+            set d [deck $dir $name [dict get $j net] [dict get $j subckt] [dict get $j corner] [dict get $j drv] $what]
+        }
         dict set d log [file join $dir $name.log]
         dict set decks $key $d
         lappend js [list $dir [dict get $d log] ngspice -b [dict get $d deck]]
@@ -876,7 +906,11 @@ proc ::iffy::bench::seq::run_jobs {jobs} {
     foreach {key j} $jobs rc $codes {
         set d [dict get $decks $key]
         if {$rc != 0} { error "bench: ngspice exited $rc on [dict get $d deck], see [dict get $d log]" }
-        set r [results $d [read_log [dict get $d log]]]
+        if {[dict exists $d gate]} {
+            set r [drive_results $d [read_log [dict get $d log]]]
+        } else {
+            set r [results $d [read_log [dict get $d log]]]
+        }
         dict set r seconds $seconds
         dict set r processes [llength $js]
         dict set out $key $r
@@ -899,12 +933,17 @@ proc ::iffy::bench::seq::measured {cell corner} {
             foreach c $cells { foreach k $corners {
                 lappend jobs "$c $k" [dict create net [file normalize [dict get $x $c net]] subckt [dict get $x $c subckt] corner $k drv $drv]
             }}
+            # the drive check: a process per gate, beside the bench's own
+            foreach c $cells { foreach k $corners { foreach g $::iffy::bench::seq::drive_gates {
+                lappend jobs "$c $k $g" [dict create net [file normalize [dict get $x $c net]] subckt [dict get $x $c subckt] corner $k drv $drv gate $g]
+            }}}
             set r [run_jobs $jobs]
         } msg]} {
             foreach c $cells { foreach k $corners { dict set failure "$c $k" $msg } }
             error $msg $::errorInfo
         }
-        dict for {k v} $r { dict set measured $k $v }
+        dict for {k v} $r { if {[llength $k] == 2} { dict set measured $k $v } }
+        dict for {k v} $r { if {[llength $k] == 3} { dict set measured [lrange $k 0 1] drive [lindex $k 2] $v } }
     }
     return [dict get $measured "$cell $corner"]
 }
@@ -985,27 +1024,14 @@ proc ::iffy::bench::seq::results {d log} {
                         cap [expr {([dict get $E hold_fall_q1 cap] + [dict get $E hold_fall_q0 cap]) / 2.0}]] \
             d_rise [dict create slew [dict get $E d_rise slew] cap [dict get $E d_rise cap]] \
             d_fall [dict create slew [dict get $E d_fall slew] cap [dict get $E d_fall cap]] \
+            d_rise_hi [dict create slew [dict get $E d_rise_hi slew] cap [dict get $E d_rise_hi cap]] \
+            d_fall_hi [dict create slew [dict get $E d_fall_hi slew] cap [dict get $E d_fall_hi cap]] \
             rb_rise [dict create slew [dict get $E rb_rise slew] cap [dict get $E rb_rise cap]] \
             rb_fall [dict create slew [dict get $E clear slew] cap [dict get $E clear cap]]]
         dict set out arcs $tag $r
     }
     # the constraints
-    dict for {tag sr} [dict get $P searches] {
-        if {![dict exists $log con $tag]} { error "bench: no result of the $tag search" }
-        set kv [dict get $log con $tag]
-        set where "[dict get $sr name] at [dict get $sr point]"
-        foreach f {xhi xvh srh sch gen_ok lo_moved hi_moved w n dref} { set $f [num $kv $f $where] }
-        if {$gen_ok != 1} { error "bench: $where: even the generous offset fails the criterion" }
-        if {$hi_moved != 1} { error "bench: $where: no offset in the bracket passed (widen it)" }
-        if {$lo_moved != 1} { error "bench: $where: no offset in the bracket failed (widen it)" }
-        if {$w > $::iffy::char::seq::resolution * 1e-9 * 1.0001} { error "bench: $where: the search ended [expr {$w * 1e12}] ps wide (n = $n)" }
-        if {$xvh != 1 || $srh <= 0 || $sch <= 0} { error "bench: $where: the passing run's edges did not both cross (a pulse narrower than its edges)" }
-        set S [scenario [dict get $sr name] [dict get $sr sc] [dict get $sr sp]]
-        set slew [expr {$sch * 1e9}]; set rslew [expr {$srh * 1e9}]
-        if {[string match width_* [dict get $sr name]]} { set slew [expr {($slew + $rslew) / 2.0}]; set rslew $slew }
-        dict set out cons $tag [dict create name [dict get $sr name] point [dict get $sr point] x [expr {$xhi * 1e9}] \
-            ref_slew $rslew con_slew $slew dref [expr {$dref * 1e9}] steps $n]
-    }
+    dict for {tag sr} [dict get $P searches] { dict set out cons $tag [search_result $tag $sr $log] }
     # leakage, and the levels of Q the states were held at
     set kv [dict get $log leak leak]
     set k 0
@@ -1023,6 +1049,200 @@ proc ::iffy::bench::seq::results {d log} {
         incr k
     }
     return $out
+}
+
+# The figures of search TAG ({name N sc .. sp .. point P}) from the parsed
+# log, after checking that it closed between a failing and a passing run:
+# {name N point P x X ref_slew S con_slew S dref D steps N} (ns)
+proc ::iffy::bench::seq::search_result {tag sr log} {
+    if {![dict exists $log con $tag]} { error "bench: no result of the $tag search" }
+    set kv [dict get $log con $tag]
+    set where "[dict get $sr name] at [dict get $sr point]"
+    foreach f {xhi xvh srh sch gen_ok lo_moved hi_moved w n dref} { set $f [num $kv $f $where] }
+    if {$gen_ok != 1} { error "bench: $where: even the generous offset fails the criterion" }
+    if {$hi_moved != 1} { error "bench: $where: no offset in the bracket passed (widen it)" }
+    if {$lo_moved != 1} { error "bench: $where: no offset in the bracket failed (widen it)" }
+    if {$w > $::iffy::char::seq::resolution * 1e-9 * 1.0001} { error "bench: $where: the search ended [expr {$w * 1e12}] ps wide (n = $n)" }
+    if {$xvh != 1 || $srh <= 0 || $sch <= 0} { error "bench: $where: the passing run's edges did not both cross (a pulse narrower than its edges)" }
+    set slew [expr {$sch * 1e9}]; set rslew [expr {$srh * 1e9}]
+    if {[string match width_* [dict get $sr name]]} { set slew [expr {($slew + $rslew) / 2.0}]; set rslew $slew }
+    return [dict create name [dict get $sr name] point [dict get $sr point] x [expr {$xhi * 1e9}] \
+                ref_slew $rslew con_slew $slew dref [expr {$dref * 1e9}] steps $n]
+}
+
+# --- the drive check ------------------------------------------------------------------
+# A constraint table must hold whatever gate drives the pin, not only for the
+# buffered edge the bench gives it (see the top: the master's gate kicks D as
+# the clock closes it, and how far depends on the driver's strength). At the
+# report's point (report_point, Q at con_load) setup and hold of D, both
+# edges, are searched again with D driven straight by a real gate, no
+# buffer, once drive_factor times stronger than the bench's last stage and
+# once as many times weaker, its extra capacitance calibrated to the point's
+# slew at the pin for each edge; CLK and RESET_B are driven as in the bench.
+# One ngspice process per flop, corner and gate; the figures are held to the
+# committed tables at the measured slews by the bench's own verdict.
+namespace eval ::iffy::bench::seq {
+    variable drive_factor 4
+    variable drive_gates {strong weak}
+    variable drive_constraints {setup_r setup_f hold_r hold_f}
+    # weak: one finger each, drains and sources as long as inv_2's outer ones
+    # (0.265 um). The pfet is a quarter of inv_2's 2 x 1.12 um at L 0.15; the
+    # nfet the smallest the kit's models bin at L 0.15 (0.42 um: a quarter,
+    # 0.37, finds no model). Its output's slew per pF is 3.7-4.2 times
+    # inv_2's at tt and ss, rising and falling (0.03-0.1 pF); one finger of
+    # each at L 0.30, a quarter of the W/L too, falls only 2.9 times slower
+    # (the nfet's current does not halve with its length: velocity
+    # saturation). strong: drive_factor extracted inv_2 in parallel, 4.1-4.3
+    # times inv_2's drive.
+    variable weak_gate {.subckt iffy_bench_weak A Y VGND VNB VPB VPWR
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1113 pd=1.37 as=0.1113 ps=1.37
+XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.56 l=0.15 ad=0.1484 pd=1.65 as=0.1484 ps=1.65
+.ends}
+}
+
+# GATE's strength in units of the bench's last stage
+proc ::iffy::bench::seq::drive_strength {gate} {
+    variable drive_factor
+    switch -- $gate {
+        strong { return [expr {double($drive_factor)}] }
+        weak { return [expr {1.0 / $drive_factor}] }
+        default { error "bench: no drive-check gate $gate" }
+    }
+}
+
+# Netlist lines of GATE as instance INST from node IN to node OUT (both
+# invert, as the bench's last stage does: the chain's polarity holds)
+proc ::iffy::bench::seq::drive_stage {gate inst in out drv_net} {
+    variable drive_factor; variable weak_gate
+    set drv $::iffy::bench::driver
+    set nodes [dict create [::iffy::catalog::get $drv inputs] $in [::iffy::catalog::get $drv outputs] $out]
+    switch -- $gate {
+        strong {
+            set s ""
+            for {set i 1} {$i <= $drive_factor} {incr i} { append s [::iffy::bench::instance ${inst}_$i $drv_net $drv vdrv $nodes]\n }
+            return $s
+        }
+        weak { return "$weak_gate\n$inst $in $out 0 0 vdrv vdrv iffy_bench_weak\n" }
+        default { error "bench: no drive-check gate $gate" }
+    }
+}
+
+# The drive check's deck for NET/SUBCKT at CORNER with GATE on D, into DIR
+# as NAME.sp: the calibration (D's samples scaled by the gate's strength)
+# and one search per constraint at the report's point.
+proc ::iffy::bench::seq::drive_deck {dir name net subckt corner drv_net gate} {
+    variable drive_constraints; variable report_point
+    set vdd [::iffy::tpl::corner $corner vdd]
+    lassign $report_point sc sp
+    set searches {}; set wanted {}
+    foreach c $drive_constraints {
+        dict set searches ${c}_$gate [dict create name $c sc $sc sp $sp point $gate]
+        dict for {pin p} [dict get [scenario $c $sc $sp] run pins] {
+            lassign [dict get $p drive] how v e
+            if {$how eq "slew"} { lappend wanted [list $pin $e $v] }
+        }
+    }
+    set wanted [lsort -unique $wanted]
+    set s [circuit $net $subckt $corner $drv_net [list D $gate]]
+    append s ".control\n"
+    set c [list "option $::iffy::bench::options"]
+    lappend c {*}[calibration_lines $wanted $vdd [list D [drive_strength $gate]]]
+    foreach w $wanted { lassign $w pin e v; set n [cal_name $pin [list $e $v]]; lappend c "let ${n}_0 = $n" }
+    dict for {tag sr} $searches {
+        lappend c {*}[drive_cal_lines $tag $sr $vdd]
+        lappend c {*}[search_lines [dict get $sr name] $tag [dict get $sr sc] [dict get $sr sp] $vdd]
+    }
+    append s [join $c \n]\n.endc\n.end\n
+    set path [file join $dir $name.sp]
+    ::iffy::kit::write_file $path $s
+    return [dict create deck $path gate $gate searches $searches wanted $wanted vdd $vdd corner $corner]
+}
+
+# D's drive for search TAG (SR {name .. sc .. sp ..}) calibrated in the
+# search's own state: the calibration runs move D while CLK is low, and a
+# hold moves it with CLK high, where the flop's pin takes less charge (the
+# weak gate's rise calibrated to 0.15 ns came out 0.096 ns there, ss). Two
+# generous runs, each followed by a step along the calibration's slope by
+# the slew it missed (one step left 3% at ss, two leave 1.5% at worst, the
+# slew's own resolution on a weak gate's edge; a secant through both runs
+# extrapolated that noise). The search's own generous run then measures
+# the slew its figure is read at.
+proc ::iffy::bench::seq::drive_cal_lines {tag sr vdd} {
+    set S [scenario [dict get $sr name] [dict get $sr sc] [dict get $sr sp]]
+    lassign [dict get $S run pins D drive] how v e
+    set n [cal_name D [list $e $v]]
+    set want [s $v]
+    set s [list "* drive check $tag: D's drive in the search's state" "let $n = ${n}_0"]
+    foreach k {1 2} {
+        lappend s "let dref = 0" "let u = [s [lindex [dict get $S u] 2]]" {*}[search_run_lines $S $vdd 1]
+        lappend s "let c$k = $n" "let s$k = sc_" "let $n = $n + ($want - sc_) * ${n}_k"
+        lappend s "if (sc_ le 0) + ($n lt 1e-21)" "let $n = c$k" "end"
+    }
+    lappend s [echo_line dcal $tag [list s1 s2 $n]]
+    return $s
+}
+
+# The drive check's figures from its parsed log: {gate G drives {PIN.EDGE.SLEW
+# pF ..} cons {TAG {.. probe_slew S drive C}} runs N}: per search the slew
+# (ns) the calibration's second run met and D's drive (pF) it then took; N
+# the deck's transients
+proc ::iffy::bench::seq::drive_results {d log} {
+    variable cal_caps
+    set out [dict create gate [dict get $d gate] drives {} cons {}]
+    foreach w [dict get $d wanted] {
+        lassign $w pin edge slew
+        dict set out drives "$pin.$edge.$slew" [expr {[num [dict get $log drive "$pin.$edge.$slew"] [cal_name $pin [list $edge $slew]] "drive for $w"] * 1e12}]
+    }
+    set runs [llength $cal_caps]
+    dict for {tag sr} [dict get $d searches] {
+        set c [search_result $tag $sr $log]
+        if {![dict exists $log dcal $tag]} { error "bench: no drive calibration of $tag" }
+        set kv [dict get $log dcal $tag]
+        lassign [dict get [scenario [dict get $sr name] [dict get $sr sc] [dict get $sr sp]] run pins D drive] how v e
+        set n [cal_name D [list $e $v]]
+        dict set c probe_slew [expr {[num $kv s2 "$tag's calibration"] * 1e9}]
+        dict set c drive [expr {[num $kv $n "$tag's calibration"] * 1e12}]
+        dict set out cons $tag $c
+        # the calibration's two generous runs, the search's own and its steps
+        incr runs [expr {3 + [dict get $c steps]}]
+    }
+    dict set out runs $runs
+    return $out
+}
+
+# The row of one drive-check figure C ({name .. point GATE x .. ref_slew ..
+# con_slew ..}) against constraint table T (the bench's verdict)
+proc ::iffy::bench::seq::drive_row {cell c t} {
+    set def [dict get $::iffy::bench::seq::constraints [dict get $c name]]
+    set at [dict create slew [dict get $c ref_slew] pin_slew [dict get $c con_slew]]
+    return [row $cell "[dict get $def type] [dict get $def pin]" [dict get $def table] \
+                "[dict get $c name] [dict get $c point] gate on D ([placement $t $at])" $at [dict get $c x] [read_at $t $at]]
+}
+
+# The drive check's rows of CELL in the file L from SIM's drive figures: a
+# row each gate and constraint; a gate or constraint not simulated fails.
+# TABLES {{GATE NAME} T ..}, when given, holds each figure's table in place
+# of the file's.
+proc ::iffy::bench::seq::drive_rows {cell L sim {tables {}}} {
+    variable drive_gates; variable drive_constraints
+    set rows {}
+    foreach gate $drive_gates {
+        foreach name $drive_constraints {
+            set def [dict get $::iffy::bench::seq::constraints $name]
+            if {![dict exists $sim drive $gate cons ${name}_$gate]} {
+                lappend rows [dict create cell $cell group "[dict get $def type] [dict get $def pin]" entry [dict get $def table] \
+                                  what "$name $gate gate on D" at {} sim missing lib "" kind [dict get $::iffy::bench::kind_of [dict get $def table]] ok 0]
+                continue
+            }
+            if {[dict exists $tables [list $gate $name]]} {
+                set t [dict get $tables [list $gate $name]]
+            } else {
+                set t [table $L [timing_of $L [dict get $def pin] CLK [dict get $def type]] [dict get $def table]]
+            }
+            lappend rows [drive_row $cell [dict get $sim drive $gate cons ${name}_$gate] $t]
+        }
+    }
+    return $rows
 }
 
 # --- the Liberty file under test ------------------------------------------------------
@@ -1143,6 +1363,96 @@ proc ::iffy::bench::seq::read_at {t at} {
     return [::iffy::bench::interpolate $t {*}$xy]
 }
 
+# --- pin capacitance: delay matching ---------------------------------------------------
+# Each input's capacitance as the library defines it (README: delay
+# matching), on a deck of the bench's own (::iffy::bench::cap_deck, the
+# logic bench's driver chain and search): per pin and edge a copy of the
+# flop, the pin driven through the chain with no buffer (what the pin does
+# to its driver is the figure), its other pins set by ramps to the state
+# the edge is measured in, D with CLK low, CLK with Q holding (the clear
+# released, D low), RESET_B clearing Q = 1 (loaded by a clock pulse) and
+# releasing it; Q at the capacitance condition's load.
+namespace eval ::iffy::bench::seq {
+    # the pin's two edges (source times, ns), once its state is set and
+    # settled: 2.3 ns after the clock pulse that loads Q (0.3 ns after it,
+    # dfrtp_1's master was still moving and RESET_B's fall read 2.7% low)
+    variable cap_at {3.0 5.5}
+    # per pin: its level before its edges, and the other pins' {level
+    # {times it toggles}}
+    variable cap_states {
+        D       {init 0 others {CLK {0 {}} RESET_B {1 {}}}}
+        CLK     {init 0 others {D {0 {}} RESET_B {0 {0.2}}}}
+        RESET_B {init 1 others {D {1 {}} CLK {0 {0.2 0.7}}}}
+    }
+    variable cap_measured {}
+}
+
+# The probes of the flop NET (subcircuit SUBCKT, cell CELL) for
+# ::iffy::bench::cap_deck: every input, each edge
+proc ::iffy::bench::seq::cap_probes {cell net subckt vdd} {
+    variable cap_states; variable cap_at; variable nodes; variable out; variable ramp
+    set load [dict get $::iffy::bench::cap_condition load]
+    set probes {}
+    set n 0
+    dict for {pin st} $cap_states {
+        foreach edge {rise fall} {
+            set id f$n
+            incr n
+            set t "cl_${id}_q ${id}_q 0 [format %.6gp $load]\n"
+            dict for {p other} [dict get $st others] {
+                lassign $other level times
+                set v [expr {$level * $vdd}]
+                set pts [list 0 $v]
+                foreach tt $times {
+                    set w [expr {$vdd - $v}]
+                    lappend pts [format %.6gn $tt] $v [format %.6gn [expr {$tt + $ramp}]] $w
+                    set v $w
+                }
+                append t "vst_${id}_[dict get $nodes $p] ${id}_[dict get $nodes $p] 0 pwl($pts)\n"
+            }
+            set map [list $out ${id}_q]
+            dict for {p nd} $nodes { dict set map $p ${id}_$nd }
+            dict set map $pin ${id}_a_in
+            append t "x${id}_dut [dut_conn $net $subckt vdrv $map] $subckt\n"
+            lappend probes [dict create id $id cell $cell pin $pin edge $edge init [dict get $st init] at $cap_at dut $t]
+        }
+    }
+    return $probes
+}
+
+# The pins' capacitances of the catalog's flop CELL at CORNER: {PIN {rise
+# {cap C slew S cd D} fall {..}}} (every flop at every CI corner simulated
+# now, one ngspice process each, if this session has none)
+proc ::iffy::bench::seq::cap_measured {cell corner} {
+    variable cap_measured
+    if {![dict exists $cap_measured "$cell $corner"]} {
+        set cells [::iffy::catalog::of_kind seq]
+        set x [extracted [::iffy::kit::rundir bench_seq_cap_extract] $cells]
+        set nets [dict create $::iffy::bench::driver [file normalize [dict get $x $::iffy::bench::driver net]]]
+        set jobs {}; set decks {}
+        foreach c $cells {
+            dict set nets $c [file normalize [dict get $x $c net]]
+            foreach k [lsort -unique [concat $::iffy::tpl::ci_corners $corner]] {
+                set name bench_seq_cap_${c}_$k
+                set dir [::iffy::kit::rundir $name]
+                ::iffy::kit::spiceinit $dir
+                set d [::iffy::bench::cap_deck $dir $name $k $nets [cap_probes $c [dict get $nets $c] [dict get $x $c subckt] [::iffy::tpl::corner $k vdd]]]
+                dict set d log [file join $dir $name.log]
+                lappend decks "$c $k" $d
+                lappend jobs [list $dir [dict get $d log] ngspice -b [dict get $d deck]]
+            }
+        }
+        foreach {key d} $decks rc [::iffy::kit::parallel $jobs] {
+            if {$rc != 0} { error "bench: ngspice exited $rc on [dict get $d deck], see [dict get $d log]" }
+            set r [::iffy::bench::cap_results $d [dict get $d log]]
+            set caps {}
+            foreach p [dict get $d probes] { dict set caps [dict get $p pin] [dict get $p edge] [dict get $r [dict get $p id]] }
+            dict set cap_measured $key $caps
+        }
+    }
+    return [dict get $cap_measured "$cell $corner"]
+}
+
 # --- the verdict rows ------------------------------------------------------------------
 # A row: where (the group: the arc, the pin, the timing type), the entry,
 # what point, the figures and the verdict under ::iffy::bench::ok.
@@ -1212,7 +1522,6 @@ proc ::iffy::bench::seq::check {file corner {cell dfrtp_1} {sim {}}} {
     # --- the arcs, at every arc run
     set cq [timing_of $L Q CLK rising_edge]; set pq [power_of $L Q CLK]
     set ck [expr {[dict exists $L clk_power CLK] ? [dict get $L clk_power CLK] : {}}]
-    set capxs {}
     dict for {tag a} [dict get $sim arcs] {
         set load [dict get $a load]
         set arcs [list q_rise rise CLK->Q $cq $pq q_fall fall CLK->Q $cq $pq]
@@ -1235,25 +1544,20 @@ proc ::iffy::bench::seq::check {file corner {cell dfrtp_1} {sim {}}} {
             set t [table $L $ck $entry]
             lappend rows [row $cell "CLK power" $entry "$tag ([placement $t $at])" $at [dict get $f energy] [read_at $t $at]]
         }
-        if {abs($load - $cap_load) < 1e-12} {
-            foreach {pin fig} {CLK clk_rise CLK clk_fall D d_rise D d_fall RESET_B rb_rise RESET_B rb_fall} {
-                dict lappend capxs $pin.[string range $fig end-3 end] [list [dict get $a $fig slew] [dict get $a $fig cap]]
-            }
-        }
     }
-    # --- pin capacitances at the library's condition
-    foreach pin {D CLK RESET_B} {
+    # --- pin capacitances at the library's condition, by delay matching
+    dict for {pin edges} [cap_measured $cell $corner] {
         set both {}
         foreach e {rise fall} {
-            lassign [::iffy::bench::cap_at [lsort -real -index 0 [dict get $capxs $pin.$e]] $cap_slew "$cell $pin $e"] c s0 s1
-            dict set both $e $c
+            set f [dict get $edges $e]
+            lappend both [dict get $f cap]
             set lv [expr {[dict exists $L caps $pin] ? [dict get $L caps $pin ${e}_capacitance] : "missing"}]
-            lappend rows [row $cell "pin $pin" ${e}_capacitance [format "%s, from slews %.3f-%.3f" $pin $s0 $s1] \
-                              [dict create slew $cap_slew load $cap_load] $c $lv]
+            lappend rows [row $cell "pin $pin" ${e}_capacitance [format "%s, driver loaded %.4f pF" $pin [dict get $f cd]] \
+                              [dict create slew [dict get $f slew] load $cap_load] [dict get $f cap] $lv]
         }
         set lv [expr {[dict exists $L caps $pin] ? [dict get $L caps $pin capacitance] : "missing"}]
         lappend rows [row $cell "pin $pin" capacitance $pin [dict create slew $cap_slew load $cap_load] \
-                          [expr {([dict get $both rise] + [dict get $both fall]) / 2.0}] $lv]
+                          [expr {([lindex $both 0] + [lindex $both 1]) / 2.0}] $lv]
     }
     # --- constraints and pulse widths
     dict for {tag c} [dict get $sim cons] {
@@ -1264,6 +1568,8 @@ proc ::iffy::bench::seq::check {file corner {cell dfrtp_1} {sim {}}} {
         set at [dict create slew [dict get $c ref_slew] pin_slew [dict get $c con_slew]]
         lappend rows [row $cell "$type $pin" [dict get $def table] "[dict get $c name] [dict get $c point] ([placement $t $at])" $at [dict get $c x] [read_at $t $at]]
     }
+    # --- setup and hold with a real gate straight on D (the drive check)
+    lappend rows {*}[drive_rows $cell $L $sim]
     # --- leakage per state and the mean
     set sum 0.0
     foreach st [dict get $sim leak] {

@@ -344,10 +344,10 @@ proc ::iffy::char::window {slew load} {
 # falling edge one window later, both the input-edge shape of slew SLEW (the
 # session's first entry made the pw_* vectors). Each window holds its whole
 # input edge, so the supply energy over it is the edge's. Echoes one line
-#   IFFY arc TAG d1 t1 e1 q1 v1 d2 t2 e2 q2 v2
+#   IFFY arc TAG d1 t1 e1 v1 d2 t2 e2 v2
 # (edge 1 = input rising, edge 2 = input falling): delay, output transition,
-# supply charge (integral of i(vdd)), input charge up to the input's 50%
-# point, output at window end.
+# supply charge (integral of i(vdd)), output at window end. (The input's
+# capacitance is measured on a circuit of its own: pin_caps.)
 proc ::iffy::char::transient {cell pin out sens slew load vdd tag} {
     variable t0; variable tstep; variable edge_span
     set lead [lindex $edge_span 0]
@@ -383,12 +383,9 @@ proc ::iffy::char::transient {cell pin out sens slew load vdd tag} {
             lappend s "meas tran t$e trig v($o) val=$hi fall=1 td=$td targ v($o) val=$lo fall=1 td=$td"
         }
         lappend s "meas tran e$e integ i(vdd) from=$td to=$tend"
-        # the input's charge from the window's start to its 50% point (te1,
-        # te2: the edge's own 50%), for the pin capacitance (see run)
-        lappend s "meas tran q$e integ i(vin_$in) from=$td to=[si [expr {$e == 1 ? $te1 : $te2}]]"
         lappend s "meas tran v$e find v($o) at=$tend"
     }
-    lappend s "echo \"IFFY arc $tag \$&d1 \$&t1 \$&e1 \$&q1 \$&v1 \$&d2 \$&t2 \$&e2 \$&q2 \$&v2\""
+    lappend s "echo \"IFFY arc $tag \$&d1 \$&t1 \$&e1 \$&v1 \$&d2 \$&t2 \$&e2 \$&v2\""
     lappend s "destroy all"
     return $s
 }
@@ -483,6 +480,334 @@ proc ::iffy::char::leak_nw {p vdd} {
     return [expr {$p * 1e9}]
 }
 
+# --- input pin capacitance, by delay matching ------------------------------------------
+# A pin's capacitance is the load STA adds for it to its driver's net, and it
+# is right when the driver's delay comes out right. So each input, each edge
+# of it (rise_capacitance: the pin rising; fall_capacitance: falling), is
+# measured so, for every kind of cell alike (pin_caps):
+#   1. the pin is driven by the library's DRIVER (our extracted inv_2), its
+#      input given the grid's fastest edge, its output an extra capacitance
+#      cdrv found (cap_search) so that the pin's edge has the nominal slew,
+#      the cell's other inputs holding the pin's state and every output the
+#      nominal load; the driver's delay, its input's 50% to the pin's 50%,
+#      is read at that slew (between two runs either side of it, within
+#      cap_slew_gap);
+#   2. a lumped capacitor takes the pin's place on the same driver with the
+#      same cdrv, and the one that gives the same delay is found
+#      (match_search): that capacitor is the pin's capacitance.
+# `capacitance` is the mean of the two edges. The charge a pin takes up to
+# its edge's 50% point over VDD/2 (the definition before, and the search's
+# start) is one-sided, blind to what the pin does to its driver after that
+# point; here it reads 0.1-0.6% under the delay-matched figure on every pin
+# at tt and ss.
+namespace eval ::iffy::char {
+    # the driver's own max_capacitance (pF): the search's loads stay under it
+    variable cap_drive_max 0.12
+    # the two runs the delay is read between lie either side of the nominal
+    # slew, no further apart than this (ns)
+    variable cap_slew_gap 0.002
+    # the slew search's bound, a count of runs for both edges of a pin
+    variable cap_runs 12
+    # the lumped search ends once its next estimate moves the capacitor by
+    # no more than this share of it, within cap_match_runs runs (both edges
+    # of a pin at once: one driver copy each)
+    variable cap_match_res 0.001
+    variable cap_match_runs 8
+    # time (ns) from a pin's edge to the next, and after it: the slowest edge
+    # the search's loads give, and the cell's settling
+    variable cap_room 2.3
+    # the runs' maximum step and truncation-error options: against 1 ps and
+    # reltol 1e-4 (three times the cost) inv_2's and buf_2's pins moved by
+    # 0.05% at most
+    variable cap_tmax 5p
+    variable cap_options {reltol=1e-3 chgtol=1e-16}
+}
+
+# Whether DRIVER's output moves against its input
+proc ::iffy::char::inverting {driver} {
+    set in [::iffy::catalog::get $driver inputs]; set out [::iffy::catalog::get $driver outputs]
+    if {[llength $in] != 1 || [llength $out] != 1} { error "driver $driver must have one input and one output" }
+    return [expr {[eval_fn [dict get [::iffy::catalog::get $driver function] $out] [list $in 1]] == 0}]
+}
+
+# The circuit of PIN's capacitance runs. The cell's: PIN driven by DRIVER
+# (vin_PIN on its input PIN_src, cdrv on its output, vam_PIN the pin's
+# current into it), the other inputs straight from their sources vin_X,
+# every output loaded by cl_Y. LUMPED: the cell left out, two copies of the
+# driver on PIN_src, copy K loaded by cdrvK and the lumped cpinK (one per
+# edge of the pin), and the other inputs' sources kept, so the same run
+# lines drive both circuits.
+proc ::iffy::char::pin_circuit {dir cell netlist driver dnet models vdd temp pin lumped} {
+    set full [::iffy::catalog::full $cell]
+    set pins [::iffy::lvs::subckt_pins $netlist $full]
+    set dfull [::iffy::catalog::full $driver]
+    set dpins [::iffy::lvs::subckt_pins $dnet $dfull]
+    set din [lindex [::iffy::catalog::get $driver inputs] 0]; set dout [lindex [::iffy::catalog::get $driver outputs] 0]
+    set n [string tolower $pin]
+    set s "* $full, pin $pin driven by $dfull[expr {$lumped ? ", the pin a lumped capacitor" : ""}] (lib/char.tcl)\n"
+    append s ".include $models\n.include $dnet\n"
+    if {!$lumped} { append s ".include $netlist\n" }
+    append s ".temp $temp\n.options nomod\nvdd vpwr 0 $vdd\n"
+    foreach p [::iffy::catalog::get $cell inputs] {
+        if {[lsearch -exact $pins $p] < 0} { error "$full extraction has no pin $p: $pins" }
+        set m [string tolower $p]
+        if {$p ne $pin} { append s "vin_$m $m 0 pwl(0 0 1n 0 2n 0)\n"; continue }
+        append s "vin_$m ${m}_src 0 pwl(0 0 1n 0 2n 0)\n"
+        if {$lumped} {
+            foreach k {1 2} {
+                append s "xdrv$k [connect $dpins [dict create $din ${m}_src $dout ${m}_l$k]] $dfull\n"
+                append s "cdrv$k ${m}_l$k 0 1f\ncpin$k ${m}_l$k 0 1f\n"
+            }
+        } else {
+            append s "xdrv [connect $dpins [dict create $din ${m}_src $dout ${m}_drv]] $dfull\n"
+            append s "cdrv ${m}_drv 0 1f\nvam_$m ${m}_drv $m 0\n"
+        }
+    }
+    if {$lumped} {
+        append s ".end\n"
+        set path [file join $dir lump_$n.cir]
+        ::iffy::kit::write_file $path $s
+        return $path
+    }
+    foreach p [::iffy::catalog::get $cell outputs] {
+        if {[lsearch -exact $pins $p] < 0} { error "$full extraction has no pin $p: $pins" }
+        append s "cl_[string tolower $p] [string tolower $p] 0 1f\n"
+    }
+    append s "xdut [connect $pins] $full\n.end\n"
+    set path [file join $dir cap_$n.cir]
+    ::iffy::kit::write_file $path $s
+    return $path
+}
+
+# Measurement lines of one capacitance run of PIN: RUN is what the cell's
+# kind gives ({lines L edges {E1 E2} froms {T1 T2}}: the waveforms, loads and
+# transient; the pin's two edges in order; where each edge's measurements
+# start, ns). On the cell's circuit (NODES pin) each edge's 20-80% time at
+# the pin, the driver's delay and the pin's charge up to its 50% point;
+# echoes IFFY pcrun S1 D1 Q1 S2 D2 Q2 (ns, ns, C). On the lumped circuit
+# (NODES lump) edge K's delay at copy K; echoes IFFY pclump D1 D2 (ns).
+proc ::iffy::char::pin_meas {pin run vdd nodes driver} {
+    lassign [thresholds $vdd] half lo20 hi80
+    set n [string tolower $pin]
+    set inv [inverting $driver]
+    set s {}
+    set echo {}
+    foreach edge [dict get $run edges] from [dict get $run froms] k {1 2} {
+        set td [si $from]
+        set sdir [expr {$inv == ($edge eq "rise") ? "fall" : "rise"}]
+        set at [expr {$nodes eq "pin" ? $n : "${n}_l$k"}]
+        lappend s "meas tran cap_d$k trig v(${n}_src) val=$half $sdir=1 td=$td targ v($at) val=$half $edge=1 td=$td" \
+                  "let cap_d${k}_ns = cap_d$k * 1e9"
+        if {$nodes eq "lump"} { lappend echo "\$&cap_d${k}_ns"; continue }
+        set lo [expr {$edge eq "rise" ? $lo20 : $hi80}]; set hi [expr {$edge eq "rise" ? $hi80 : $lo20}]
+        lappend s "meas tran cap_s$k trig v($n) val=$lo $edge=1 td=$td targ v($n) val=$hi $edge=1 td=$td" \
+                  "let cap_s${k}_ns = cap_s$k * 1e9" \
+                  "meas tran cap_t$k when v($n)=$half $edge=1 td=$td" "set cap_t = \"\$&cap_t$k\"" \
+                  "meas tran cap_q$k integ i(vam_$n) from=$td to=\$cap_t"
+        lappend echo "\$&cap_s${k}_ns \$&cap_d${k}_ns \$&cap_q$k"
+    }
+    lappend s "echo \"IFFY [expr {$nodes eq "pin" ? "pcrun" : "pclump"}] [join $echo]\"" "destroy all"
+    return $s
+}
+
+# One run of the cell's circuit of PIN with CD (pF) on the driver: {{S D
+# Q} {S D Q}}, per edge in RUN's order
+proc ::iffy::char::pin_probe {h pin vdd run driver cd} {
+    set r [::iffy::kit::spice_do $h [concat [list "alter cdrv = [format %.6gp $cd]"] [dict get $run lines] [pin_meas $pin $run $vdd pin $driver]]]
+    if {[llength $r] != 1 || [lindex $r 0 0] ne "pcrun"} { error "$pin capacitance at $cd pF: no result from ngspice ($r)" }
+    set v [lrange [lindex $r 0] 1 end]
+    if {[llength $v] != 6} { error "$pin capacitance at $cd pF: $v" }
+    foreach x $v { number $x "$pin capacitance run at $cd pF" }
+    return [list [lrange $v 0 2] [lrange $v 3 5]]
+}
+
+# One run of the lumped circuit of PIN: copy K's driver loaded by element K
+# of CDS and of CS (pF); {D1 D2} (ns). (No cell, so no output to load.)
+proc ::iffy::char::lump_probe {h pin vdd run driver cds cs} {
+    set s {}
+    foreach k {1 2} cd $cds c $cs { lappend s "alter cdrv$k = [format %.9gp $cd]" "alter cpin$k = [format %.9gp $c]" }
+    set lines [lsearch -all -inline -not -glob [dict get $run lines] "alter cl_*"]
+    set r [::iffy::kit::spice_do $h [concat $s $lines [pin_meas $pin $run $vdd lump $driver]]]
+    if {[llength $r] != 1 || [lindex $r 0 0] ne "pclump"} { error "$pin lumped capacitor at $cs pF: no result from ngspice ($r)" }
+    set v [lrange [lindex $r 0] 1 end]
+    foreach x $v { number $x "$pin lumped capacitor at $cs pF" }
+    return $v
+}
+
+# Whether the runs at slews S0 and S1 (ns) hold the nominal slew SN between
+# them, one either side, within cap_slew_gap: what a pin's delay is read
+# between
+proc ::iffy::char::cap_pair {s0 s1 sn} {
+    variable cap_slew_gap
+    return [expr {$s0 > 0 && $s0 <= $sn && $sn < $s1 && $s1 - $s0 <= $cap_slew_gap * (1 + 1e-9)}]
+}
+
+# The driver loads (pF) that put each of a pin's edges within cap_slew_gap
+# either side of the nominal slew SN. PROBE is a command prefix run with a
+# load that returns {{slew ...} {slew ...}} (ns first), one per edge. Each
+# next load is the slew's estimate (a straight line through the two runs
+# closest to SN, or from the origin through the one run) moved a third of
+# the gap past SN, to the side not yet held. Returns {1 {C0 {S0 ..} C1 {S1
+# ..}} 2 {...} runs N}: per edge the runs below and above SN; an edge still
+# open at cap_runs runs is an error.
+proc ::iffy::char::cap_search {probe sn {where "pin capacitance"}} {
+    variable cap_drive_max; variable cap_slew_gap; variable cap_runs
+    set runs {}
+    set out {}
+    foreach k {1 2} {
+        while {1} {
+            # this edge's runs below and above the slew, the closest each side
+            set below {}; set above {}
+            foreach r $runs {
+                set c [lindex $r 0]; set e [lindex $r $k]; set sl [lindex $e 0]
+                if {$sl <= $sn && ($below eq {} || $sl > [lindex $below 1 0])} { set below [list $c $e] }
+                if {$sl > $sn && ($above eq {} || $sl < [lindex $above 1 0])} { set above [list $c $e] }
+            }
+            if {$below ne {} && $above ne {} && [cap_pair [lindex $below 1 0] [lindex $above 1 0] $sn]} {
+                dict set out $k [concat $below $above]
+                break
+            }
+            if {[llength $runs] >= $cap_runs} { error "$where: no two runs within [expr {$cap_slew_gap * 1e3}] ps either side of $sn ns after $cap_runs runs" }
+            # the slew's straight line in the load: through the two runs
+            # closest to SN, else from the origin through the one
+            set near [lsort -real -index 1 [lmap r $runs {list [lindex $r 0] [expr {abs([lindex $r $k 0] - $sn)}] [lindex $r $k 0]}]]
+            if {[llength $near] >= 2 && [lindex $near 0 0] != [lindex $near 1 0]} {
+                lassign [lindex $near 0] c1 - s1; lassign [lindex $near 1] c2 - s2
+                set slope [expr {($s2 - $s1) / ($c2 - $c1)}]
+            } elseif {[llength $near]} {
+                lassign [lindex $near 0] c1 - s1
+                set slope [expr {$s1 / max($c1, 1e-6)}]
+            } else {
+                set c1 0.0; set s1 0.0; set slope ""
+            }
+            if {$slope eq "" || $slope <= 0} {
+                set c [expr {$cap_drive_max / 8.0}]
+            } else {
+                set c [expr {$c1 + ($sn - $s1) / $slope}]
+                # a third of the gap past the slew, to the side not held
+                set off [expr {$cap_slew_gap / 3.0 / $slope}]
+                if {$below ne {} && ($above eq {} || $sn - [lindex $below 1 0] <= [lindex $above 1 0] - $sn)} {
+                    set c [expr {$c + $off}]
+                } else {
+                    set c [expr {$c - $off}]
+                }
+            }
+            set c [expr {min(max($c, 1e-6), $cap_drive_max)}]
+            lappend runs [list $c {*}[{*}$probe $c]]
+        }
+    }
+    dict set out runs [llength $runs]
+    return $out
+}
+
+# What an edge's pair of runs (cap_search: {C0 {S0 D0 Q0} C1 {S1 D1 Q1}})
+# says at the slew SN, each linear between the two: {cd C delay D q Q slope
+# K} (pF, ns, C; K the delay's growth with the driver's load, ns/pF)
+proc ::iffy::char::cap_target {pair sn} {
+    lassign $pair c0 e0 c1 e1
+    lassign $e0 s0 d0 q0; lassign $e1 s1 d1 q1
+    set w [expr {($sn - $s0) / ($s1 - $s0)}]
+    return [dict create cd [expr {$c0 + $w * ($c1 - $c0)}] delay [expr {$d0 + $w * ($d1 - $d0)}] \
+                q [expr {$q0 + $w * ($q1 - $q0)}] slope [expr {($d1 - $d0) / ($c1 - $c0)}]]
+}
+
+# The lumped capacitors (pF) that give each edge's target delay. TARGETS:
+# per edge {delay D slope K start C} (ns, ns/pF, pF); PROBE a command
+# prefix run with {C1 C2} that returns {D1 D2}. Each edge's next capacitor
+# is its secant estimate through its last two runs (from its first run,
+# along K); an edge is closed by the run after which its estimate moves by
+# no more than cap_match_res of itself. Returns {1 C 2 C runs N}; an edge
+# still open at cap_match_runs runs is an error.
+proc ::iffy::char::match_search {probe targets {where "pin capacitance"}} {
+    variable cap_match_res; variable cap_match_runs
+    set est [list [dict get $targets 1 start] [dict get $targets 2 start]]
+    set seen {1 {} 2 {}}
+    set out {}
+    set n 0
+    while {[dict size $out] < 2} {
+        if {$n >= $cap_match_runs} {
+            error "$where: the lumped capacitor still moves by more than [expr {$cap_match_res * 100}]% after $cap_match_runs runs ([join [lmap k {1 2} {dict get $seen $k}] { / }])"
+        }
+        set ds [{*}$probe $est]
+        incr n
+        foreach k {1 2} d $ds {
+            if {[dict exists $out $k]} continue
+            set c [lindex $est $k-1]
+            dict lappend seen $k [list $c $d]
+            set want [dict get $targets $k delay]
+            set slope [dict get $targets $k slope]
+            set pts [dict get $seen $k]
+            if {[llength $pts] >= 2} {
+                lassign [lindex $pts end-1] cp dp
+                if {abs($c - $cp) > $cap_match_res * abs($c)} { set slope [expr {($d - $dp) / ($c - $cp)}] }
+            }
+            if {$slope <= 0} { error "$where: the driver's delay does not grow with its load (edge $k: $pts)" }
+            set e [expr {$c + ($want - $d) / $slope}]
+            if {$e <= 0} { error "$where: edge $k's lumped capacitor came out $e pF (runs $pts)" }
+            if {abs($e - $c) <= $cap_match_res * $e} { dict set out $k $e }
+            lset est $k-1 $e
+        }
+    }
+    dict set out runs $n
+    return $out
+}
+
+# PIN's capacitances in session H by delay matching (see above), on the
+# cell's circuit and the lumped one written into DIR. RUN: the pin's runs
+# as the cell's kind gives them (pin_meas); SETUP: control lines each circuit
+# needs once sourced. Returns {EDGE C EDGE C runs N} (pF; N transients).
+proc ::iffy::char::pin_caps {h dir cell netlist driver dnet models vdd temp pin run {setup {}}} {
+    variable cap_options
+    set sn [lindex [nominal_point] 0]
+    set where "$cell $pin capacitance"
+    set cir [pin_circuit $dir $cell $netlist $driver $dnet $models $vdd $temp $pin 0]
+    ::iffy::kit::spice_do $h [concat [list "source $cir" "option $cap_options"] $setup]
+    set r [cap_search [list ::iffy::char::pin_probe $h $pin $vdd $run $driver] $sn $where]
+    set targets {}
+    foreach k {1 2} {
+        set t [cap_target [dict get $r $k] $sn]
+        # the charge up to the pin's 50% point over VDD/2 starts the search
+        dict set t start [expr {abs([dict get $t q]) / (0.5 * $vdd) * 1e12}]
+        dict set targets $k $t
+    }
+    set cir [pin_circuit $dir $cell $netlist $driver $dnet $models $vdd $temp $pin 1]
+    ::iffy::kit::spice_do $h [concat [list "source $cir" "option $cap_options"] $setup]
+    set cds [lmap k {1 2} {dict get $targets $k cd}]
+    set m [match_search [list ::iffy::char::lump_probe $h $pin $vdd $run $driver $cds] $targets $where]
+    ::iffy::kit::spice_do $h [list "option reltol=1e-3 chgtol=1e-14"]
+    set out {}
+    foreach k {1 2} edge [dict get $run edges] { dict set out $edge [dict get $m $k] }
+    dict set out runs [expr {[dict get $r runs] + [dict get $m runs]}]
+    dict set out targets $targets
+    return $out
+}
+
+# A logic cell's capacitance runs of PIN: the driver's input takes the
+# grid's fastest edge (the session's pw_* vectors), rising then falling
+# cap_room later; the other inputs hold SIDES ({PIN 0|1 ...}: a state in
+# which the pin moves an output); every output carries the nominal load.
+# Returns the run as pin_meas takes it.
+proc ::iffy::char::pin_run {cell pin sides vdd} {
+    variable t0; variable slews; variable edge_span; variable tstep; variable cap_room; variable cap_tmax; variable driver
+    set f [lindex $slews 0]
+    set lead [lindex $edge_span 0]
+    set te1 [expr {$t0 + $lead * $f}]; set te2 [expr {$te1 + $cap_room}]
+    set tend [expr {$te2 + $cap_room}]
+    set s {}
+    foreach p [::iffy::catalog::get $cell inputs] {
+        if {$p eq $pin} {
+            lappend s "let pw_in = pw_v + [sec $te1] * pw_r + [sec $te2] * pw_f + [sec $f] * pw_s + [sec [expr {$tend + 1}]] * pw_e"
+        } else {
+            lappend s "let pw_in = pw_k + [expr {[dict get $sides $p] ? $vdd : 0}] * pw_m"
+        }
+        lappend s "alter @vin_[string tolower $p]\[pwl\] = pw_in"
+    }
+    foreach o [::iffy::catalog::get $cell outputs] { lappend s "alter cl_[string tolower $o] = [format %.6gp [lindex [nominal_point] 1]]" }
+    lappend s "tran $tstep [si $tend] 0 $cap_tmax"
+    set edges [expr {[inverting $driver] ? {fall rise} : {rise fall}}]
+    return [dict create lines $s edges $edges froms [list $t0 [expr {$te2 - $lead * $f}]]]
+}
+
 # --- what a session costs, and what it is doing ---------------------------------
 # Every kind of run a session makes is accounted per cell: transients,
 # points (table entries or states), ngspice's CPU seconds and wall seconds.
@@ -541,6 +866,7 @@ proc ::iffy::char::run {cells corner temp} {
         account $h $driver "input edge" 1 1 $m
         set plan {}
         set seq {}
+        set pincaps {}
         foreach c $cells {
             set m [meter $h]
             if {[::iffy::catalog::get $c kind] eq "seq"} {
@@ -576,6 +902,20 @@ proc ::iffy::char::run {cells corner temp} {
             lappend results {*}[::iffy::kit::spice_do $h [concat [list "source [circuit $dir $c [dict get $nets $c] $models $vdd $temp]"] $lines]]
             account $h $c arcs $n $n $m
             say "$c: $n arc points"
+            # each input's capacitance, by delay matching, in a state in
+            # which it moves an output
+            set m [meter $h]
+            set runs 0
+            foreach pin [::iffy::catalog::get $c inputs] {
+                if {![dict exists $plan $c $pin]} { error "$c: input $pin never switched an output" }
+                set sides [dict get [lindex [dict values [dict get $plan $c $pin]] 0] sides]
+                set r [pin_caps $h $dir $c [dict get $nets $c] $driver [dict get $nets $driver] $models $vdd $temp $pin [pin_run $c $pin $sides $vdd]]
+                dict set pincaps $c $pin [dict filter $r key rise fall]
+                incr runs [dict get $r runs]
+            }
+            set np [llength [::iffy::catalog::get $c inputs]]
+            account $h $c "pin capacitance" $runs [expr {2 * $np}] $m
+            say "$c pin capacitance: $np pins in $runs runs, [since $m]"
         }
     } on error {msg opts} {
         catch {::iffy::kit::spice_close $h}
@@ -615,7 +955,6 @@ proc ::iffy::char::run {cells corner temp} {
             continue
         }
         set cd [dict create pins {} inputs {} leakage {}]
-        set cin {}
         dict for {pin outs} [dict get $plan $c] {
             dict for {out sens} $outs {
                 set pos [expr {[dict get $sens sense] eq "positive_unate"}]
@@ -628,9 +967,9 @@ proc ::iffy::char::run {cells corner temp} {
                             error "no result for $c $pin->$out at slew $i load $j"
                         }
                         set load [lindex $loads $j]
-                        lassign [dict get $raw $c $pin $out $i $j] d1 t1 e1 q1 v1 d2 t2 e2 q2 v2
+                        lassign [dict get $raw $c $pin $out $i $j] d1 t1 e1 v1 d2 t2 e2 v2
                         set where "$c $pin->$out slew [lindex $slews $i] load $load"
-                        foreach x {d1 t1 e1 q1 v1 d2 t2 e2 q2 v2} { number [set $x] "$x of $where" }
+                        foreach x {d1 t1 e1 v1 d2 t2 e2 v2} { number [set $x] "$x of $where" }
                         # each window must end with the output settled at its rail
                         set end1 [expr {$pos ? $vdd : 0}]; set end2 [expr {$pos ? 0 : $vdd}]
                         if {![settled $v1 $end1 $vdd] || ![settled $v2 $end2 $vdd]} {
@@ -646,28 +985,15 @@ proc ::iffy::char::run {cells corner temp} {
                         dict set row cell_$r2 $j [expr {$d2 * 1e9}]
                         dict set row ${r2}_transition $j [expr {$t2 * 1e9}]
                         dict set row ${r2}_power $j [expr {-$e2 * $vdd * 1e12 - $half_cv2}]
-                        # input charge over each edge's first half swing -> capacitance (pF)
-                        dict set cin $pin $i $j [list [expr {-$q1 / (0.5 * $vdd) * 1e12}] [expr {$q2 / (0.5 * $vdd) * 1e12}]]
                     }
                     dict for {kind vals} $row { dict lappend rows $kind [dict values $vals] }
                 }
                 dict set cd pins $out arcs $pin [dict create sense [dict get $sens sense] tables $rows]
             }
         }
-        # input pin capacitance at the nominal point: the charge the pin takes
-        # from the start of its edge to the edge's 50% point, over VDD/2 (as
-        # CCS's receiver_capacitance1). That is the load a driver has seen by
-        # the time its own output crosses 50%, where its delay is measured.
-        # The whole-swing charge (5.45 fF for inv_2 A at ss, against 4.8 here)
-        # also holds the Miller charge that arrives once the receiver's output
-        # swings, after the driver's delay point: as an NLDM load it made a
-        # chain of inv_2 (each driven and loaded by real gates) 7-8% slower in
-        # the tables than in simulation, with the table itself exact at its
-        # point. The value depends a little on slew and load.
-        lassign $nominal ni nj
+        # input pin capacitance (pF): each edge's lumped equivalent (pin_caps)
         foreach pin [::iffy::catalog::get $c inputs] {
-            if {![dict exists $cin $pin $ni $nj]} { error "$c: input $pin never switched an output" }
-            lassign [dict get $cin $pin $ni $nj] rc fc
+            lassign [lmap e {rise fall} {number [dict get $pincaps $c $pin $e] "$c $pin capacitance ($e)"}] rc fc
             dict set cd inputs $pin [dict create rise_capacitance $rc fall_capacitance $fc \
                 capacitance [expr {($rc + $fc) / 2.0}]]
         }

@@ -18,7 +18,8 @@
 #               widths (CLK high and low, RESET_B low) over the pin's slew,
 #               each the smallest passing offset under the one criterion
 #               below, found by search
-#   capacitance of each input at the nominal slew; leakage in every state
+#   capacitance of each input at the nominal slew, by delay matching
+#               (::iffy::char::pin_caps); leakage in every state
 namespace eval ::iffy::char::seq {
     # THE constraint criterion, for every constraint and pulse width (the
     # kit's own: violation_delay_degrade_pct 10). An offset passes when Q
@@ -774,13 +775,27 @@ proc ::iffy::char::seq::settle {load} {
 proc ::iffy::char::seq::bracket {kind sc sp} {
     set L [lead]; set T [trail]
     switch -glob -- $kind {
-        setup_* - recovery {
+        setup_* {
             return [list [expr {-(0.25 + 0.3 * $sc + 0.1 * $sp)}] [expr {0.25 + 0.2 * $sc + 0.5 * $sp}] \
                          [expr {0.5 + $T * $sp + $L * $sc}]]
         }
-        hold_* - removal {
+        recovery {
+            # the clear released after the clock edge still lets the edge
+            # load D until the master's keeper has pulled M high (see
+            # removal): -0.17 ns at the nominal point at tt
+            return [list [expr {-(0.6 + 0.4 * $sc + 0.4 * $sp)}] [expr {0.25 + 0.2 * $sc + 0.5 * $sp}] \
+                         [expr {0.5 + $T * $sp + $L * $sc}]]
+        }
+        hold_* {
             return [list [expr {-(0.25 + 0.3 * $sc + 0.3 * $sp)}] [expr {0.25 + 0.3 * $sc + 0.3 * $sp}] \
                          [expr {0.5 + $T * $sc + $L * $sp}]]
+        }
+        removal {
+            # the clear holds the master's keeper until it has pulled M
+            # high through two series pfets: 0.33 ns at the nominal point at
+            # tt, 0.47 at ss
+            return [list [expr {-(0.25 + 0.3 * $sc + 0.3 * $sp)}] [expr {0.8 + 0.4 * $sc + 0.4 * $sp}] \
+                         [expr {1.2 + $T * $sc + $L * $sp}]]
         }
         mpw_* {
             # a runt 1 ps wide loads nothing; a pulse whose edges are whole
@@ -1023,67 +1038,25 @@ proc ::iffy::char::seq::clear_lines {sp load clk vdd tag} {
     return $s
 }
 
-# --- pin capacitance, driven by a gate ------------------------------------------------
-# A flop pin's charge up to its edge's 50% point depends on the edge's shape
-# (D's fall at tt: 2.61 fF at 0.05 ns, 3.62 at 0.15, 4.17 at 0.3; through
-# the master's gate it sees the NAND's Miller charge), and the measured
-# inv_2 edge stretched to 0.15 ns is not the edge a gate makes at 0.15 ns:
-# it took 2.6% more charge. So each pin is driven as STA's nets drive it: by
-# our inv_2 with a capacitor on its output, the capacitor found (see
-# cap_search) so that the edge at the pin has the nominal slew, and the
-# charge read there (interpolated to the slew exactly between two runs, one
-# either side of it, within cap_slew_gap). The pin's state is the one its
-# edge meets its constraint or arc in: D with CLK low (the master open),
-# CLK with Q holding, RESET_B clearing Q = 1 and releasing it.
-namespace eval ::iffy::char::seq {
-    variable cap_drive_max 0.12      ;# pF: the driver's own max_capacitance
-    # the two runs the charge is read between lie either side of the
-    # nominal slew, no further apart than this (ns)
-    variable cap_slew_gap 0.002
-    # the search's bound, a count of runs for both edges of a pin
-    variable cap_runs 12
-}
-
-# The circuit of a pin-capacitance run: PIN driven through DRIVER's netlist
-# (vin_PIN its input, cdrv its load, vam_PIN the pin's current), the other
-# inputs straight from their sources.
-proc ::iffy::char::seq::cap_circuit {dir cell netlist driver dnet models vdd temp pin} {
-    set full [::iffy::catalog::full $cell]
-    set pins [::iffy::lvs::subckt_pins $netlist $full]
-    set dfull [::iffy::catalog::full $driver]
-    set dpins [::iffy::lvs::subckt_pins $dnet $dfull]
-    set n [string tolower $pin]
-    set conn [::iffy::char::connect $pins]
-    set dconn [::iffy::char::connect $dpins [dict create [lindex [::iffy::catalog::get $driver inputs] 0] ${n}_src \
-                                                  [lindex [::iffy::catalog::get $driver outputs] 0] ${n}_drv]]
-    set s "* $full, pin $pin driven by $dfull (lib/char_seq.tcl)\n"
-    append s ".include $models\n.include $netlist\n.include $dnet\n.temp $temp\n.options nomod\nvdd vpwr 0 $vdd\n"
-    foreach p [::iffy::catalog::get $cell inputs] {
-        set m [string tolower $p]
-        if {$p eq $pin} {
-            append s "vin_$m ${m}_src 0 pwl(0 0 1n 0 2n 0)\nxdrv $dconn $dfull\ncdrv ${m}_drv 0 1f\nvam_$m ${m}_drv $m 0\n"
-        } else {
-            append s "vin_$m $m 0 pwl(0 0 1n 0 2n 0)\n"
-        }
-    }
-    append s "cl_q q 0 [format %.6gp [nominal_load]]\nxdut $conn $full\n.end\n"
-    set path [file join $dir cap_$n.cir]
-    ::iffy::kit::write_file $path $s
-    return $path
-}
-
-# PIN's capacitance run with CD (pF) on the driver: both of the pin's edges
-# (cap_edges), each read for its 20-80% time and its charge up to its 50%
-# point. The lines echo
-#   IFFY pcrun SLEW1 Q1 SLEW2 Q2   (ns, C)
-proc ::iffy::char::seq::cap_lines {pin cd vdd} {
-    variable gap; variable load_pulse; variable cap_drive_max
+# --- pin capacitance: the pins' states --------------------------------------------------
+# Each input's capacitance is measured as every cell's is, by delay matching
+# (::iffy::char::pin_caps): driven by our inv_2 loaded to the nominal slew at
+# the pin, then replaced by the lumped capacitor that gives that driver the
+# same delay. The flop gives the state each pin's edges are measured in: the
+# one its edge meets its constraint or arc in, D with CLK low (the master
+# open), CLK with Q holding, RESET_B clearing Q = 1 and releasing it. (The
+# edge a gate makes matters to a flop pin: D's charge up to its 50% point
+# took 2.6% more from the measured inv_2 edge stretched to 0.15 ns than from
+# a gate's edge of that slew, through the master's gate.)
+#
+# PIN's runs, as pin_caps takes them: {lines L edges {E1 E2} froms {T1 T2}}.
+# The driver's input moves the other way from the pin, fast (its own
+# shape: the driver makes the pin's edge of it), each edge with time enough
+# after it for the slowest edge the driver's load may give.
+proc ::iffy::char::seq::cap_lines {pin vdd} {
+    variable load_pulse
     set f [fast]; set L [lead]
-    set n [string tolower $pin]
-    # the pin's edges: its driver's input moves the other way, fast (its
-    # own shape: the driver makes the pin's edge of it); time enough after
-    # each for the slowest edge the driver's load may give
-    set room [expr {$gap + 2.0}]
+    set room $::iffy::char::cap_room
     set t1 1.5; set t2 [expr {$t1 + $room}]
     switch -- $pin {
         D {
@@ -1102,101 +1075,12 @@ proc ::iffy::char::seq::cap_lines {pin cd vdd} {
         default { error "no capacitance run for pin $pin" }
     }
     set scen [dict create tag cap_$pin load [nominal_load] settle 0 until [expr {$t2 + $room}] pins $pins straight 1]
-    lassign [fixed_run $scen $vdd] plan runs
+    set plan [plan $scen 0 0]
     set sh [dict get $plan shift]
-    lassign [::iffy::char::thresholds $vdd] half lo20 hi80
-    set s [concat [list "alter cdrv = [format %.6gp $cd]"] $runs]
-    foreach edge [cap_edges $pin] ts [list $t1 $t2] k {1 2} {
-        set from [::iffy::char::si [expr {$sh + $ts - $L * $f}]]
-        set lo [expr {$edge eq "rise" ? $lo20 : $hi80}]; set hi [expr {$edge eq "rise" ? $hi80 : $lo20}]
-        lappend s "meas tran ps$k trig v($n) val=$lo $edge=1 td=$from targ v($n) val=$hi $edge=1 td=$from" \
-                  "meas tran pt$k when v($n)=$half $edge=1 td=$from" \
-                  "set seq_pt = \"\$&pt$k\"" \
-                  "meas tran pq$k integ i(vam_$n) from=$from to=\$seq_pt" \
-                  "let ps${k}_ns = ps$k * 1e9"
-    }
-    lappend s "echo \"IFFY pcrun \$&ps1_ns \$&pq1 \$&ps2_ns \$&pq2\"" "destroy all"
-    return $s
-}
-
-# Whether the runs at slews S0 and S1 (ns) hold the nominal slew SN between
-# them, one either side, within cap_slew_gap: what a pin's charge is read
-# between
-proc ::iffy::char::seq::cap_pair {s0 s1 sn} {
-    variable cap_slew_gap
-    return [expr {$s0 > 0 && $s0 <= $sn && $sn < $s1 && $s1 - $s0 <= $cap_slew_gap * (1 + 1e-9)}]
-}
-
-# PIN's two edges in a capacitance run, in order: its driver's input starts
-# high for D and CLK (the pin low, so it rises first), low for RESET_B
-proc ::iffy::char::seq::cap_edges {pin} {
-    return [expr {$pin in {D CLK} ? {rise fall} : {fall rise}}]
-}
-
-# The driver loads (pF) that put each of a pin's edges within cap_slew_gap
-# either side of the nominal slew SN. PROBE is a command prefix run with a
-# load that returns {slew1 q1 slew2 q2}. Each next load is the slew's
-# estimate (a straight line through the two runs closest to SN, or from the
-# origin through the one run) moved a third of the gap past SN, to the
-# side not yet held. Returns {1 {s0 q0 s1 q1} 2 {...} runs N}: per edge the
-# runs below and above SN; an edge still open at cap_runs runs is an error.
-proc ::iffy::char::seq::cap_search {probe sn {where "pin capacitance"}} {
-    variable cap_drive_max; variable cap_slew_gap; variable cap_runs
-    set runs {}
-    set out {}
-    foreach k {1 2} {
-        while {1} {
-            # this edge's runs below and above the slew, the closest each side
-            set below {}; set above {}
-            foreach r $runs {
-                set c [lindex $r 0]; set sl [lindex $r [expr {2 * $k - 1}]]; set q [lindex $r [expr {2 * $k}]]
-                if {$sl <= $sn && ($below eq {} || $sl > [lindex $below 1])} { set below [list $c $sl $q] }
-                if {$sl > $sn && ($above eq {} || $sl < [lindex $above 1])} { set above [list $c $sl $q] }
-            }
-            if {$below ne {} && $above ne {} && [cap_pair [lindex $below 1] [lindex $above 1] $sn]} {
-                dict set out $k [list [lindex $below 1] [lindex $below 2] [lindex $above 1] [lindex $above 2]]
-                break
-            }
-            if {[llength $runs] >= $cap_runs} { error "$where: no two runs within [expr {$cap_slew_gap * 1e3}] ps either side of $sn ns after $cap_runs runs" }
-            # the slew's straight line in the load: through the two runs
-            # closest to SN, else from the origin through the one
-            set near [lsort -real -index 1 [lmap r $runs {list [lindex $r 0] [expr {abs([lindex $r [expr {2 * $k - 1}]] - $sn)}] [lindex $r [expr {2 * $k - 1}]]}]]
-            if {[llength $near] >= 2 && [lindex $near 0 0] != [lindex $near 1 0]} {
-                lassign [lindex $near 0] c1 - s1; lassign [lindex $near 1] c2 - s2
-                set slope [expr {($s2 - $s1) / ($c2 - $c1)}]
-            } elseif {[llength $near]} {
-                lassign [lindex $near 0] c1 - s1
-                set slope [expr {$s1 / max($c1, 1e-6)}]
-            } else {
-                set c1 0.0; set s1 0.0; set slope ""
-            }
-            if {$slope eq "" || $slope <= 0} {
-                set c [expr {$cap_drive_max / 8.0}]
-            } else {
-                set c [expr {$c1 + ($sn - $s1) / $slope}]
-                # a third of the gap past the slew, to the side not held
-                set off [expr {$cap_slew_gap / 3.0 / $slope}]
-                if {$below ne {} && ($above eq {} || $sn - [lindex $below 1] <= [lindex $above 1] - $sn)} {
-                    set c [expr {$c + $off}]
-                } else {
-                    set c [expr {$c - $off}]
-                }
-            }
-            set c [expr {min(max($c, 1e-6), $cap_drive_max)}]
-            lappend runs [list $c {*}[{*}$probe $c]]
-        }
-    }
-    dict set out runs [llength $runs]
-    return $out
-}
-
-# One capacitance run of PIN at load CD in session H: {slew1 q1 slew2 q2}
-proc ::iffy::char::seq::cap_probe {h pin vdd cd} {
-    set r [::iffy::kit::spice_do $h [cap_lines $pin $cd $vdd]]
-    if {[llength $r] != 1 || [lindex $r 0 0] ne "pcrun"} { error "$pin capacitance at $cd pF: no result from ngspice ($r)" }
-    set v [lrange [lindex $r 0] 1 end]
-    foreach x $v { ::iffy::char::number $x "$pin capacitance run at $cd pF" }
-    return $v
+    # (the driver's input starts high for D and CLK: the pin rises first)
+    set edges [expr {$pin in {D CLK} ? {rise fall} : {fall rise}}]
+    return [dict create lines [apply_lines $scen $plan $vdd $::iffy::char::cap_tmax] edges $edges \
+                froms [lmap t [list $t1 $t2] {expr {$sh + $t - $L * $f}}]]
 }
 
 # Leakage in state STATE {CLK c D d RESET_B r Q q} (RESET_B = 0 forces Q =
@@ -1266,8 +1150,8 @@ proc ::iffy::char::seq::state_name {st} {
 # --- the session's part for one flop ---------------------------------------------
 # Characterize the flop CELL (extracted netlist NETLIST) in the running
 # ngspice session H: the input edges' shapes (from DRIVER's netlist DNET),
-# then the flop's arcs, constraints, pulse widths and leakage, then one
-# circuit per input for its capacitance, each kind accounted and reported
+# then the flop's arcs, constraints, pulse widths and leakage, then each
+# input's capacitance (its own circuit and its lumped equivalent's), each kind accounted and reported
 # as it goes (char::account, char::say). Returns what collect makes of it.
 # The start of one kind of work in session H: the run count from zero,
 # and the meter reading its cost is measured from
@@ -1367,17 +1251,16 @@ proc ::iffy::char::seq::characterize {h dir cell netlist driver dnet models vdd 
     lappend results {*}[::iffy::kit::spice_do $h $s]
     done $h $cell leakage [llength [states]] $m "leakage: [llength [states]] states"
     ::iffy::kit::spice_do $h [list "option reltol=1e-3 chgtol=1e-14"]
-    # each input's capacitance, driven by a gate
+    # each input's capacitance, by delay matching on a gate, in its state
     set caps {}
     set m [begin $h]
     set inputs [::iffy::catalog::get $cell inputs]
     foreach p $inputs {
-        ::iffy::kit::spice_do $h [concat [list "source [cap_circuit $dir $cell $netlist $driver $dnet $models $vdd $temp $p]" "option $table_options"] [prelude_lines $vdd]]
-        set r [cap_search [list ::iffy::char::seq::cap_probe $h $p $vdd] [nominal_slew] "$cell $p capacitance"]
-        lassign [cap_edges $p] e1 e2
-        dict set caps $p $e1 [dict get $r 1]
-        dict set caps $p $e2 [dict get $r 2]
-        ::iffy::kit::spice_do $h [list "option reltol=1e-3 chgtol=1e-14"]
+        # (the waveforms' bases are built again on each circuit)
+        set setup [prelude_lines $vdd]
+        set r [::iffy::char::pin_caps $h $dir $cell $netlist $driver $dnet $models $vdd $temp $p [cap_lines $p $vdd] $setup]
+        dict set caps $p [dict filter $r key rise fall]
+        incr runs [dict get $r runs]
     }
     done $h $cell "pin capacitance" [expr {2 * [llength $inputs]}] $m "pin capacitance: [llength $inputs] pins in $runs runs"
     return [collect $cell $results $vdd $con $caps]
@@ -1448,8 +1331,8 @@ proc ::iffy::char::seq::point_search {h kind sc sp vdd dref guess hint where} {
 
 # --- reading the results back -------------------------------------------------
 # From the session's IFFY lines RESULTS (shapes, arcs, leakage), the searches
-# CON ({type {constraint {i {j search}}}}) and the capacitance runs CAPS
-# ({pin {rise {s0 q0 s1 q1} fall ..}}), the data the Liberty writer takes
+# CON ({type {constraint {i {j search}}}}) and the pins' capacitances CAPS
+# ({pin {rise C fall C}}, pF), the data the Liberty writer takes
 # for CELL (see ::iffy::liberty::write): {kind seq inputs .. leakage ..
 # clock_power .. pins {Q {arcs ..}} constraints .. widths .. con_slews ..}
 proc ::iffy::char::seq::collect {cell results vdd con caps} {
@@ -1554,22 +1437,15 @@ proc ::iffy::char::seq::collect {cell results vdd con caps} {
         }
         dict set lk $name [expr {$p * 1e9}]
     }
-    # input capacitances (pF): the charge up to the pin's 50% point over
-    # VDD/2, at the nominal slew between the two runs either side of it
-    # (the ammeter's current flows into the pin: positive on a rising edge)
-    set sn [nominal_slew]
+    # input capacitances (pF), each edge's lumped equivalent
     set inputs {}
     foreach p [::iffy::catalog::get $cell inputs] {
         foreach e {rise fall} {
-            if {![dict exists $caps $p $e]} { error "$cell $p: no capacitance run ($e)" }
-            lassign [dict get $caps $p $e] s0 q0 s1 q1
-            foreach x {s0 q0 s1 q1} { $N [set $x] "$x of $cell $p capacitance ($e)" }
-            if {![cap_pair $s0 $s1 $sn]} { error "$cell $p ($e): the driver's loads give $s0 and $s1 ns, not either side of $sn ns within [expr {$::iffy::char::seq::cap_slew_gap * 1e3}] ps" }
-            set q [expr {$q0 + ($sn - $s0) / ($s1 - $s0) * ($q1 - $q0)}]
-            set c$e [expr {($e eq "rise" ? $q : -$q) / (0.5 * $vdd) * 1e12}]
+            if {![dict exists $caps $p $e]} { error "$cell $p: no capacitance ($e)" }
+            set c$e [$N [dict get $caps $p $e] "$cell $p capacitance ($e)"]
         }
         set rc $crise; set fc $cfall
-        if {$rc <= 0 || $fc <= 0} { error "$cell $p: the pin took charge of the wrong sign ($rc, $fc pF)" }
+        if {$rc <= 0 || $fc <= 0} { error "$cell $p: a capacitance not above zero ($rc, $fc pF)" }
         dict set inputs $p [dict create rise_capacitance $rc fall_capacitance $fc capacitance [expr {($rc + $fc) / 2.0}]]
     }
     return [dict create kind seq inputs $inputs leakage $lk \

@@ -107,7 +107,10 @@ proc ::iffy::cli::cmd_lvs {{name ""} args} {
         set r [::iffy::lvs::supply $name]
     }
     puts "[expr {[dict get $r match] ? {match} : {mismatch}}]: [dict get $r verdict]"
-    return [expr {[dict get $r match] ? 0 : 1}]
+    # an input pin of the extraction on anything but gates fails, whatever Netgen says
+    set inputs [expr {[dict exists $r inputs] ? [dict get $r inputs] : {}}]
+    if {[dict size $inputs]} { puts "FAIL [::iffy::lvs::input_line $name $inputs]" }
+    return [expr {[dict get $r match] && ![dict size $inputs] ? 0 : 1}]
 }
 
 proc ::iffy::cli::cmd_char {{name ""} args} {

@@ -34,22 +34,45 @@ namespace eval ::iffy::report::flops {
         {energy per CLK->Q transition} fJ "supply energy of a clock edge that moves Q, less 1/2 C V^2 of the load; mean of Q rising and falling" 2
         {CLK energy, Q holds} fJ "supply energy of a clock edge that leaves Q as it is; mean of rising and falling edges, Q low and high" 2
         leakage          nW  "mean of the twelve states (each held until settled)" 3
-        {D capacitance}  fF  "charge to the pin's 50% over VDD/2, mean of both edges, CLK low" 3
-        {CLK capacitance} fF "the same, Q holding" 3
+        {D capacitance}  fF  "charge to the pin's 50% over VDD/2, mean of both edges, CLK low (the same measure for the three cells)" 3
+        {D capacitance, CLK high} fF "the same, CLK high (the master closed)" 3
+        {D capacitance spread} % "largest over smallest, less 1, of D's charge per edge: CLK low at the runs' slews (0.04, 0.15, 0.3 ns rising; 0.15 falling) and CLK high at 0.15; the worse edge" 1
+        {CLK capacitance} fF "the same as D's, Q holding" 3
+        overhead         ps  "the register's overhead: setup plus CLK->Q of the same edge (D rising: Q rising), the worse edge" 1
     }
-    # the spec's targets (tests/cases/spec.tcl holds them as
-    # flop_clk_q_ratio and flop_area_sites): CLK->Q at most 0.85 x hd's, rise
-    # and fall, tt and ss; at most 21 sites (0.95 x hs dfrtp_1's 23). And the
-    # UNMET.md row each keeps while missed.
+    # the spec's targets (tests/cases/spec.tcl holds each, named beside it):
+    # CLK->Q at most 0.85 x hd's, rise and fall (flop_clk_q_ratio); at most
+    # 21 sites, 0.95 x hs dfrtp_1's 23 (flop_area_sites); D's capacitance at
+    # most 1.2 x hd's (flop_d_cap_ratio) and within 10% of itself across the
+    # clock's state and the slews (flop_d_cap_spread_pct); hold of D, both
+    # edges, at most 0 ps (flop_hold_max_ps); the overhead at most hs's
+    # (flop_overhead_ratio); RESET_B->Q at most 1.2 x hd's
+    # (flop_clear_ratio); each at tt and ss. And the UNMET.md row each keeps
+    # while missed.
     variable clk_q_target 0.85
     variable area_sites_target 21
+    variable d_cap_target 1.2
+    variable d_spread_target 10
+    variable hold_target 0
+    variable overhead_target 1.0
+    variable clear_target 1.2
     variable unmet_rows {
-        clk_q "dfrtp_1 clock-to-Q against sky130_fd_sc_hd__dfrtp_1"
-        area  "dfrtp_1 area against sky130_fd_sc_hs__dfrtp_1"
+        clk_q    "dfrtp_1 clock-to-Q against sky130_fd_sc_hd__dfrtp_1"
+        area     "dfrtp_1 area against sky130_fd_sc_hs__dfrtp_1"
+        d_cap    "dfrtp_1 D capacitance against sky130_fd_sc_hd__dfrtp_1"
+        d_spread "dfrtp_1 D capacitance across clock state and slew"
+        hold     "dfrtp_1 hold of D"
+        overhead "dfrtp_1 register overhead against sky130_fd_sc_hs__dfrtp_1"
+        clear    "dfrtp_1 RESET_B->Q against sky130_fd_sc_hd__dfrtp_1"
     }
     # ratios are printed unless the denominator is this close to zero (in
     # the row's unit): a ratio to an offset within 2 ps of zero says nothing
-    variable ratio_floor {ps 2.0 fJ 0 nW 0 fF 0 um^2 0}
+    variable ratio_floor {ps 2.0 fJ 0 nW 0 fF 0 um^2 0 % 0.5}
+    # the arc runs D's spread is read from: the run per edge at CLK low
+    # (the grid runs' slews), and per edge the run that also moves D with
+    # CLK high
+    variable spread_runs {g04 rise g15 rise g30 rise g15f fall}
+    variable hi_runs {rise g15 fall g15f}
 }
 
 proc ::iffy::report::flops::path {} { return [file join [::iffy::kit::root] reports flops.md] }
@@ -117,6 +140,26 @@ proc ::iffy::report::flops::figures {r area} {
         }
         dict set caps $pin [expr {([lindex $m 0] + [lindex $m 1]) / 2.0}]
     }
+    # D's charge in both clock states and at every run's slew (the arc runs
+    # at the capacitance condition's load), per edge
+    set d_hi {}
+    set spread 0.0
+    foreach {edge lo_fig hi_fig} {rise d_rise d_rise_hi fall d_fall d_fall_hi} {
+        set xs {}
+        dict for {tag a} [dict get $r arcs] {
+            if {abs([dict get $a load] - [dict get $::iffy::bench::cap_condition load]) > 1e-12} continue
+            set s_lo [dict get $a $lo_fig slew]
+            if {[dict exists $::iffy::report::flops::spread_runs $tag] && [dict get $::iffy::report::flops::spread_runs $tag] eq $edge} {
+                lappend xs [dict get $a $lo_fig cap]
+            }
+            if {$tag eq [dict get $::iffy::report::flops::hi_runs $edge]} {
+                lappend xs [dict get $a $hi_fig cap]
+                lappend d_hi [dict get $a $hi_fig cap]
+            }
+        }
+        if {[llength $xs] < 2} { error "flops report: D's $edge charge in [llength $xs] runs" }
+        set spread [expr {max($spread, [::tcl::mathfunc::max {*}$xs] / [::tcl::mathfunc::min {*}$xs] - 1.0)}]
+    }
     set leak 0.0
     foreach s [dict get $r leak] { set leak [expr {$leak + [dict get $s leakage]}] }
     set leak [expr {$leak / [llength [dict get $r leak]]}]
@@ -135,7 +178,10 @@ proc ::iffy::report::flops::figures {r area} {
         {CLK energy, Q holds} [expr {($ck_r + $ck_f) / 2.0 * 1e3}] \
         leakage $leak \
         {D capacitance} [expr {[dict get $caps D] * 1e3}] \
+        {D capacitance, CLK high} [expr {([lindex $d_hi 0] + [lindex $d_hi 1]) / 2.0 * 1e3}] \
+        {D capacitance spread} [expr {$spread * 100.0}] \
         {CLK capacitance} [expr {[dict get $caps CLK] * 1e3}] \
+        overhead [expr {max([dict get $con setup_r] + [dict get $g q_rise delay], [dict get $con setup_f] + [dict get $g q_fall delay]) * 1e3}] \
         slews [list [dict get $g q_rise slew] [dict get $g clear slew]]]
 }
 
@@ -184,22 +230,50 @@ proc ::iffy::report::flops::ratio {a b unit} {
     return [format %.3f [expr {$a / $b}]]
 }
 
-# The targets from the figures: {clk_q {met 0|1 text ..} area {..}}
+# The targets from the figures G: {KEY {label L limit X value V where W
+# met 0|1} ...} in report order, each judged at every CI corner (its worst)
 proc ::iffy::report::flops::targets {G} {
-    variable clk_q_target; variable area_sites_target
-    set lim $clk_q_target
-    set worst 0.0; set where ""
-    foreach corner $::iffy::tpl::ci_corners {
-        foreach k {{CLK->Q rise} {CLK->Q fall}} {
-            set q [expr {[dict get $G corners $corner iffy $k] / [dict get $G corners $corner hd $k]}]
-            if {$q > $worst} { set worst $q; set where "$k at $corner" }
+    variable clk_q_target; variable area_sites_target; variable d_cap_target
+    variable d_spread_target; variable hold_target; variable overhead_target
+    variable clear_target
+    set corners $::iffy::tpl::ci_corners
+    # the worst of a figure over corners and rows: {value where}
+    set worst {apply {{G corners rows how} {
+        set w {}; set at ""
+        foreach corner $corners {
+            foreach k $rows {
+                set v [{*}$how [dict get $G corners $corner] $k]
+                if {$w eq {} || $v > $w} { set w $v; set at "$k at $corner" }
+            }
         }
-    }
+        return [list $w $at]
+    }}}
+    set to_hd {apply {{F k} { expr {[dict get $F iffy $k] / [dict get $F hd $k]} }}}
+    set to_hs {apply {{F k} { expr {[dict get $F iffy $k] / [dict get $F hs $k]} }}}
+    set own {apply {{F k} { dict get $F iffy $k }}}
+    set T {}
+    lassign [{*}$worst $G $corners {{CLK->Q rise} {CLK->Q fall}} $to_hd] v at
+    dict set T clk_q [dict create label "CLK->Q iffy/hd, rise and fall, tt and ss" limit "at most $clk_q_target" \
+        value "worst [format %.3f $v] ($at)" met [expr {$v <= $clk_q_target}]]
     set sites [dict get $G sites iffy]
-    set max $area_sites_target
-    return [dict create \
-        clk_q [dict create met [expr {$worst <= $lim}] limit $lim value [format %.3f $worst] where $where] \
-        area [dict create met [expr {$sites <= $max}] limit $max value $sites where "[dict get $G sites hs] sites in hs"]]
+    dict set T area [dict create label "area in sites (0.95 x hs dfrtp_1's 23)" limit "at most $area_sites_target" \
+        value $sites met [expr {$sites <= $area_sites_target}]]
+    lassign [{*}$worst $G $corners {{D capacitance}} $to_hd] v at
+    dict set T d_cap [dict create label "D capacitance iffy/hd, tt and ss" limit "at most $d_cap_target" \
+        value "worst [format %.3f $v] ($at)" met [expr {$v <= $d_cap_target}]]
+    lassign [{*}$worst $G $corners {{D capacitance spread}} $own] v at
+    dict set T d_spread [dict create label "D capacitance spread over CLK high and low and the slews, tt and ss" limit "at most $d_spread_target%" \
+        value "worst [format %.1f $v]% ($at)" met [expr {$v <= $d_spread_target}]]
+    lassign [{*}$worst $G $corners {{hold D rise} {hold D fall}} $own] v at
+    dict set T hold [dict create label "hold of D, rise and fall, tt and ss" limit "at most $hold_target ps" \
+        value "worst [format %.1f $v] ps ($at)" met [expr {$v <= $hold_target}]]
+    lassign [{*}$worst $G $corners {overhead} $to_hs] v at
+    dict set T overhead [dict create label "overhead (setup + CLK->Q, worse edge) iffy/hs, tt and ss" limit "at most $overhead_target" \
+        value "worst [format %.3f $v] ($at)" met [expr {$v <= $overhead_target}]]
+    lassign [{*}$worst $G $corners {{RESET_B->Q}} $to_hd] v at
+    dict set T clear [dict create label "RESET_B->Q iffy/hd, tt and ss" limit "at most $clear_target" \
+        value "worst [format %.3f $v] ($at)" met [expr {$v <= $clear_target}]]
+    return $T
 }
 
 proc ::iffy::report::flops::text {G} {
@@ -234,17 +308,11 @@ proc ::iffy::report::flops::text {G} {
     append s "\nWhat each row is:\n\n"
     foreach {name unit why digits} $rows { append s "- $name: $why\n" }
     set T [targets $G]
-    append s "\n## Targets (the spec's flop_clk_q_ratio and flop_area_sites)\n\n| target | limit | measured | verdict |\n|---|---|---|---|\n"
-    append s "| CLK->Q iffy/hd, rise and fall, tt and ss | at most [dict get $T clk_q limit] | worst [dict get $T clk_q value] ([dict get $T clk_q where]) | [expr {[dict get $T clk_q met] ? "met" : "missed"}] |\n"
-    append s "| area in sites (0.95 x hs dfrtp_1's 23) | at most [dict get $T area limit] | [dict get $T area value] | [expr {[dict get $T area met] ? "met" : "missed"}] |\n"
-    foreach corner $::iffy::tpl::ci_corners {
-        set r {}
-        foreach k {{CLK->Q rise} {CLK->Q fall}} {
-            lappend r [format %.3f [expr {[dict get $G corners $corner iffy $k] / [dict get $G corners $corner hd $k]}]]
-        }
-        append s "\nCLK->Q iffy/hd at $corner: rise [lindex $r 0], fall [lindex $r 1] (target at most [dict get $T clk_q limit]).\n"
+    append s "\n## Targets (the spec's flop_clk_q_ratio, flop_area_sites, flop_d_cap_ratio, flop_d_cap_spread_pct,\nflop_hold_max_ps, flop_overhead_ratio and flop_clear_ratio)\n\n| target | limit | measured | verdict |\n|---|---|---|---|\n"
+    dict for {key t} $T {
+        append s "| [dict get $t label] | [dict get $t limit] | [dict get $t value] | [expr {[dict get $t met] ? "met" : "missed"}] |\n"
     }
-    append s "\nSites: iffy [dict get $G sites iffy], hd [dict get $G sites hd] (0.46 um), hs [dict get $G sites hs]; target at most [dict get $T area limit].\n"
+    append s "\nSites: iffy [dict get $G sites iffy], hd [dict get $G sites hd] (0.46 um), hs [dict get $G sites hs].\n"
     append s "UNMET.md keeps a row for each target missed and none for a target met.\n"
     return $s
 }

@@ -171,3 +171,19 @@ proc ::iffy::klayout::lef_pins {job lef {gdsdir {}}} {
     if {[llength $names] != [dict size $macros]} { error "LEF check reported [dict size $macros] of [llength $names] macros, see $dir/lefpins.log" }
     return $macros
 }
+
+# --- pin label sizes -----------------------------------------------------------
+
+# The texts of each GDS in GDS_FILES: {FILE {gds FILE texts N zero {{cell
+# layer string} ..} sizes {..}} ..}. A text of size 0 (GDS magnification 0)
+# is what Magic reads back as "Invalid text magnification 0".
+proc ::iffy::klayout::text_sizes {job gds_files} {
+    set dir [::iffy::kit::rundir $job]
+    set out [checks [file join $dir texts.log] texts {*}[lmap g $gds_files { file normalize $g }]]
+    set files {}
+    foreach line [split $out \n] {
+        if {[lindex $line 0] eq "gds"} { set d [lrange $line 1 end]; dict set files [dict get $d gds] $d }
+    }
+    if {[dict size $files] != [llength $gds_files]} { error "text check reported [dict size $files] of [llength $gds_files] files, see $dir/texts.log" }
+    return $files
+}

@@ -66,14 +66,18 @@ proc ::iffy::lvs::schematic {name} {
     return [file join [::iffy::kit::root] cells $name.spice]
 }
 
-# A logic cell on its own: its extraction against its schematic.
+# A logic cell on its own: its extraction against its schematic, and the
+# extraction's input pins on gates only (input_terminals: inputs holds the
+# pins that touch anything else, empty when none does).
 proc ::iffy::lvs::cell {name {layout_build {}}} {
     ::iffy::catalog::require_built $name
     set full [::iffy::catalog::full $name]
     set dir [::iffy::kit::rundir lvs_$name]
     if {$layout_build eq {}} { set layout_build [list load $full] }
     set lay [extract $dir $layout_build $full]
-    return [compare $dir $lay $full [schematic $name] $full]
+    set r [compare $dir $lay $full [schematic $name] $full]
+    dict set r inputs [input_terminals $lay $full [::iffy::catalog::get $name inputs]]
+    return $r
 }
 
 # Taps and fill have no devices; what they must get right is the supplies.
@@ -167,4 +171,100 @@ proc ::iffy::lvs::canonical {net} {
     set path [file rootname $net].canonical.spice
     ::iffy::kit::write_file $path [join $out \n]\n
     return $path
+}
+
+# --- input pins drive gates only ---------------------------------------------
+# A cell's input pins drive transistor gates only, so each pin is a
+# capacitance its Liberty can hold for any driver: a pin on a drain or
+# source (a transmission gate's input) is a load that changes with the
+# cell's state and pushes current back into whatever drives it.
+
+# Element lines of the subcircuit CELL in the SPICE text of FILE, "+"
+# continuations joined, comments dropped: {pins {..} elements {line ..}}.
+proc ::iffy::lvs::subckt_body {file cell} {
+    set lines {}
+    foreach l [split [::iffy::kit::read_file $file] \n] {
+        if {[string match +* $l] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else {
+            lappend lines $l
+        }
+    }
+    set pins {}; set body {}; set inside 0; set found 0
+    foreach l $lines {
+        set t [string trim $l]
+        if {$t eq "" || [string match {\**} $t]} continue
+        set w [string tolower [lindex $t 0]]
+        if {!$inside} {
+            if {$w eq ".subckt" && [string equal -nocase [lindex $t 1] $cell]} {
+                set inside 1; set found 1
+                # parameters (name=value) are not pins
+                set pins [lsearch -all -inline -not [lrange $t 2 end] *=*]
+            }
+            continue
+        }
+        if {$w eq ".ends"} break
+        lappend body $t
+    }
+    if {!$found} { return -code error -errorcode IFFY_CHECK "no .subckt $cell in $file" }
+    return [list pins $pins elements $body]
+}
+
+# For each pin of INPUTS of the subcircuit CELL in FILE, the device
+# terminals it touches that are not transistor gates: a dict PIN ->
+# {{DEVICE TERMINAL} ..}, holding only the pins that touch one, so an empty
+# result is a pass. Transistors are the template's nfet and pfet, whose
+# nodes are D G S B; any other element on a pin is reported as itself
+# (its node index), except capacitors, which the extraction writes for
+# wiring. It cannot pass on nothing: a subcircuit with no transistor, an
+# input not among its pins, or one on no transistor's gate is an error
+# (IFFY_CHECK).
+proc ::iffy::lvs::input_terminals {file cell inputs} {
+    set sub [subckt_body $file $cell]
+    set fets [list $::iffy::tpl::nfet $::iffy::tpl::pfet]
+    set terms {drain gate source bulk}
+    set faults {}; set gated {}; set ndev 0
+    foreach p $inputs {
+        if {$p ni [dict get $sub pins]} {
+            return -code error -errorcode IFFY_CHECK "input $p is not a pin of .subckt $cell in $file (pins: [dict get $sub pins])"
+        }
+    }
+    foreach e [dict get $sub elements] {
+        set name [lindex $e 0]
+        set kind [string toupper [string index $name 0]]
+        if {$kind eq "C"} continue
+        set words [lsearch -all -inline -not [lrange $e 1 end] *=*]
+        set model [lindex $words end]
+        set nodes [lrange $words 0 end-1]
+        set fet [expr {$kind in {X M} && $model in $fets && [llength $nodes] == 4}]
+        if {$fet} { incr ndev }
+        foreach p $inputs {
+            foreach i [lsearch -all -exact $nodes $p] {
+                if {$fet && $i == 1} {
+                    dict set gated $p 1
+                } elseif {$fet} {
+                    dict lappend faults $p [list $name [lindex $terms $i]]
+                } else {
+                    dict lappend faults $p [list $name "node [expr {$i + 1}] of $model"]
+                }
+            }
+        }
+    }
+    if {$ndev == 0} { return -code error -errorcode IFFY_CHECK "no transistor in .subckt $cell in $file: nothing to check" }
+    foreach p $inputs {
+        if {![dict exists $gated $p] && ![dict exists $faults $p]} {
+            return -code error -errorcode IFFY_CHECK "input $p of .subckt $cell in $file reaches no transistor"
+        }
+    }
+    return $faults
+}
+
+# One line saying what input_terminals found wrong for cell NAME ("" when nothing)
+proc ::iffy::lvs::input_line {name faults} {
+    if {![dict size $faults]} { return "" }
+    set parts {}
+    dict for {p ts} $faults {
+        lappend parts "input $p reaches [join [lmap t $ts { join $t { } }] {, }]"
+    }
+    return "$name: [join $parts {; }] (an input drives transistor gates only)"
 }

@@ -26,6 +26,15 @@
 namespace eval ::iffy::struct {
     variable tolerance 0.05      ;# predicted vs simulated figure
     variable cap_tolerance 0.01  ;# sign-off netlist vs flat extraction, total capacitance per net
+    # The target beyond the gate (the spec's structure_target_pct): every
+    # structure's prediction within 2% of its simulation at tt and ss. The
+    # sign-off says whether it is met; UNMET.md holds a structure's row
+    # (target_row) exactly while it is missed.
+    variable target 0.02
+    variable target_rows {
+        ro    "ring oscillator period from Liberty"
+        chain "64-stage dfrtp_1 chain delay from Liberty"
+    }
 }
 source [file join [file dirname [file normalize [info script]]] netcap.tcl]
 
@@ -395,13 +404,33 @@ proc ::iffy::struct::def_move {def inst sites out} {
 # --- sign-off ---------------------------------------------------------------------
 # The structure prediction gate: the Liberty-predicted figure PREDICTED (a
 # period, a delay) lies within tolerance of the simulated SIMULATED (both in
-# seconds).
-proc ::iffy::struct::figure_ok {predicted simulated} {
+# seconds); with LIMIT, within that share instead (the target).
+proc ::iffy::struct::figure_ok {predicted simulated {limit {}}} {
     variable tolerance
+    if {$limit eq {}} { set limit $tolerance }
     if {![string is double -strict $predicted] || ![string is double -strict $simulated] || $simulated <= 0} {
         error "figure_ok: not a pair of figures: '$predicted' '$simulated'"
     }
-    return [expr {abs($predicted - $simulated) <= $tolerance * $simulated}]
+    return [expr {abs($predicted - $simulated) <= $limit * $simulated}]
+}
+
+# The name of structure KIND's row in UNMET.md while its target is missed
+proc ::iffy::struct::target_row {kind} {
+    variable target; variable target_rows
+    return "[dict get $target_rows $kind] within [format %g [expr {$target * 100}]]%"
+}
+
+# The target on FIGURES (a sign-off's, {CORNER {predicted S simulated S
+# error R ..}}): {met 0|1 text T}, T the errors corner by corner, as the
+# sign-off prints them and UNMET.md states them
+proc ::iffy::struct::target_met {figures} {
+    variable target
+    set met 1; set text {}
+    dict for {c d} $figures {
+        if {![figure_ok [dict get $d predicted] [dict get $d simulated] $target]} { set met 0 }
+        lappend text [format "%+.1f%% %s" [expr {[dict get $d error] * 100}] $c]
+    }
+    return [list met $met text [join $text {, }]]
 }
 
 # Why caps_vs_flat said no, in one line
@@ -433,7 +462,7 @@ proc ::iffy::struct::timed {var step script} {
 #   {ok 0|1 run {..} topology {..} rows {..} drc {..} klayout {..} netlist F
 #    lvs {..} caps {..} figures {CORNER {..} ..} seconds {..}}
 proc ::iffy::struct::signoff {run kind n cell} {
-    variable tolerance
+    variable tolerance; variable target
     set top [dict get $run top]
     set gds [dict get $run gds]
     set out [list run $run]
@@ -491,6 +520,10 @@ proc ::iffy::struct::signoff {run kind n cell} {
                   [expr {[dict get $d error] * 100}] [expr {$hit ? "  ok" : "  MISS (limit [expr {$tolerance * 100}]%)"}]]
         if {!$hit} { set ok 0 }
     }
+    set t [target_met $p]
+    puts [format "target:  within %g%% at %s: %s (%s)%s" [expr {$target * 100}] [join [dict keys $p] { and }] \
+              [expr {[dict get $t met] ? "met" : "missed"}] [dict get $t text] \
+              [expr {[dict get $t met] ? "" : "; UNMET.md: [target_row $kind]"}]]
     foreach line [::iffy::${kind}::report $p] { puts $line }
     dict set out seconds $times
     puts "seconds: route [format %.1f [dict get $run seconds]], [join [lmap {s t} $times {format "%s %.1f" $s $t}] {, }]"

@@ -16,6 +16,7 @@ namespace eval ::iffy::tpl {
     variable m1_offset 185            ;# first met1 track from the cell origin
     variable li_pitch  480            ;# li1 vertical tracks sit on site centres
     variable li_offset 240
+    variable pin_layer li1            ;# signal pins (LEF) are this layer alone
 
     # Supply rails: met1 centred on the cell's bottom (VGND) and top (VPWR) edge,
     # doubled by a li1 strap with one mcon per site.

@@ -113,6 +113,7 @@ case spec_template {
 
 case spec_layers {
     # rails on met1, signal pins on li1, in the committed LEF
+    assert {$::iffy::tpl::pin_layer eq [::iffy::spec::get pin_layer]} "the template's pin layer is the spec's"
     set lef [::iffy::kit::read_file [file join [::iffy::kit::root] views iffy.lef]]
     foreach c [::iffy::catalog::names] {
         set full [::iffy::catalog::full $c]
@@ -154,8 +155,9 @@ case spec_tolerances {
         assert {[dict get $::iffy::liberty::floor $k] == 0} "no $k floor (spec: [::iffy::spec::get liberty_regen_floors_other why])"
     }
     assert {[lsort [dict keys $::iffy::liberty::floor]] eq {cap energy power time}} "no other figure kind: [dict keys $::iffy::liberty::floor]"
-    # structure prediction 5%
+    # structure prediction 5%, and the 2% target
     assert {$::iffy::struct::tolerance == [::iffy::spec::get structure_prediction_pct] / 100.0} "structure prediction 5%"
+    assert {abs($::iffy::struct::target - [::iffy::spec::get structure_target_pct] / 100.0) < 1e-12} "structure target [expr {$::iffy::struct::target * 100}]% is the spec's [::iffy::spec::get structure_target_pct]%"
     assert {$::iffy::struct::cap_tolerance == [::iffy::spec::get block_cap_pct] / 100.0} "block capacitance per net 1%"
 }
 
@@ -167,8 +169,6 @@ case spec_flop_characterization {
         "constraint resolution [expr {$::iffy::char::seq::resolution * 1000}] ps is the spec's [::iffy::spec::get constraint_resolution_ps] ps"
     assert {$::iffy::char::seq::search_runs == [::iffy::spec::get constraint_search_runs]} \
         "a constraint search's bound, $::iffy::char::seq::search_runs runs, is the spec's [::iffy::spec::get constraint_search_runs]"
-    assert {abs($::iffy::char::seq::cap_slew_gap - [::iffy::spec::get cap_slew_gap_ps] / 1000.0) < 1e-12 && $::iffy::char::seq::cap_runs == [::iffy::spec::get cap_search_runs]} \
-        "pin capacitance read within [expr {$::iffy::char::seq::cap_slew_gap * 1000}] ps of slew in at most $::iffy::char::seq::cap_runs runs: the spec's [::iffy::spec::get cap_slew_gap_ps] ps and [::iffy::spec::get cap_search_runs]"
     foreach v {::iffy::char::settle_frac ::iffy::bench::settle_frac} {
         assert {abs([set $v] - [::iffy::spec::get settle_pct] / 100.0) < 1e-12} "$v [expr {[set $v] * 100}]% is the spec's [::iffy::spec::get settle_pct]%"
     }
@@ -202,6 +202,23 @@ case spec_flop_characterization {
     }
 }
 
+case spec_pin_capacitance {
+    # delay matching's searches, in characterization (lib/char.tcl) and on
+    # the bench (lib/bench.tcl): where each reads the slew, when its lumped
+    # capacitor counts as found, and its bounds
+    set gap [expr {[::iffy::spec::get cap_slew_gap_ps] / 1000.0}]
+    foreach v {::iffy::char::cap_slew_gap ::iffy::bench::cap_slew_close} {
+        assert {abs([set $v] - $gap) < 1e-12} "$v [expr {[set $v] * 1000}] ps is the spec's [::iffy::spec::get cap_slew_gap_ps] ps"
+    }
+    foreach v {::iffy::char::cap_match_res ::iffy::bench::cap_close} {
+        assert {abs([set $v] - [::iffy::spec::get cap_match_pct] / 100.0) < 1e-12} "$v [expr {[set $v] * 100}]% is the spec's [::iffy::spec::get cap_match_pct]%"
+    }
+    assert {$::iffy::char::cap_runs == [::iffy::spec::get cap_search_runs]} "characterization's slew search bound $::iffy::char::cap_runs is the spec's [::iffy::spec::get cap_search_runs]"
+    assert {$::iffy::char::cap_match_runs == [::iffy::spec::get cap_match_runs]} "characterization's lumped search bound $::iffy::char::cap_match_runs is the spec's [::iffy::spec::get cap_match_runs]"
+    assert {[list $::iffy::bench::cap_slew_runs $::iffy::bench::cap_match_runs] eq [::iffy::spec::get bench_cap_runs]} \
+        "the bench's searches run $::iffy::bench::cap_slew_runs and $::iffy::bench::cap_match_runs times: the spec's [::iffy::spec::get bench_cap_runs]"
+}
+
 case spec_tie {
     # the tie test's limit and conditions (lib/tie.tcl)
     assert {abs($::iffy::tie::level - [::iffy::spec::get tie_level_pct] / 100.0) < 1e-12} "tie level: $::iffy::tie::level is [::iffy::spec::get tie_level_pct]% of VDD"
@@ -230,6 +247,16 @@ case spec_bench_tolerances {
     foreach kind {sense function type} { assert {[dict get $T $kind exact] == 1} "bench $kind is exact" }
     set kinds [concat [dict keys $want] sense function type]
     assert {[lsort [dict keys $T]] eq [lsort $kinds]} "no bench kind without a spec row: [dict keys $T]"
+}
+
+case spec_bench_drive_check {
+    # the flop bench's drive check (lib/bench_seq.tcl): its gates' strength
+    # against the bench's last stage, both ways
+    assert {$::iffy::bench::seq::drive_factor == [::iffy::spec::get bench_drive_factor]} \
+        "drive check gates $::iffy::bench::seq::drive_factor x inv_2 either way: the spec's [::iffy::spec::get bench_drive_factor]"
+    foreach {g f} [list strong [::iffy::spec::get bench_drive_factor] weak [expr {1.0 / [::iffy::spec::get bench_drive_factor]}]] {
+        assert {abs([::iffy::bench::seq::drive_strength $g] - $f) < 1e-12} "the $g gate is $f x inv_2"
+    }
 }
 
 case spec_liberty_headers {

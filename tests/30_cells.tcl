@@ -1,5 +1,6 @@
 # Stage 30: every cell, DRC in both rule sets and LVS; the abutment array;
-# the planted layout faults that DRC and LVS must catch.
+# the planted layout faults that DRC and LVS must catch; input pins on
+# transistor gates only.
 
 foreach c [::iffy::catalog::names] {
     case drc_$c [list apply {{c} {
@@ -196,4 +197,105 @@ case fault_uncontacted_tap {
     set rules [::iffy::drc::rules $r full]
     assert {"nwell.4" in $rules && "LU.3" in $rules} "full DRC reports nwell.4 and LU.3: $rules"
     assert {"licon.16" ni $rules} "licon.16 cannot fire in Magic's tech file (if it ever does, update the docs)"
+}
+
+# --- input pins drive gates only (::iffy::lvs::input_terminals) -------------
+case gates_only_every_cell {
+    # every cell with transistors, on its extraction: each input pin on
+    # transistor gates only; every offending cell and pin is listed
+    set bad {}; set checked {}; set n 0
+    foreach c [::iffy::catalog::active] {
+        set full [::iffy::catalog::full $c]
+        set net [::iffy::lvs::extract [::iffy::kit::rundir gates_only_$c] [list load $full] $full]
+        set inputs [::iffy::catalog::get $c inputs]
+        set f [::iffy::lvs::input_terminals $net $full $inputs]
+        lappend checked "$c ([llength $inputs] inputs)"
+        incr n [llength $inputs]
+        if {[dict size $f]} { lappend bad [::iffy::lvs::input_line $c $f] }
+    }
+    puts "    checked: [join $checked {, }]"
+    assert {$n > 0} "some input was checked"
+    assert {![llength $bad]} "[llength $bad] cell(s) with an input on more than gates: [join $bad { | }]"
+}
+
+case gates_only_fault_dfrtp_1_d_on_transmission_gate {
+    # the flip-flop's earlier schematic: D on the master's transmission gate
+    # (XN3, XP3 drains); CLK and RESET_B reach gates only
+    set sch [file join [::iffy::kit::root] tests cases faults dfrtp_1_d_on_transmission_gate.spice]
+    set f [::iffy::lvs::input_terminals $sch iffy__dfrtp_1 [::iffy::catalog::get dfrtp_1 inputs]]
+    puts "    [::iffy::lvs::input_line dfrtp_1 $f]"
+    assert {[dict keys $f] eq {D}} "D and only D is named: [dict keys $f]"
+    assert {[lsort [dict get $f D]] eq {{XN3 drain} {XP3 drain}}} "D's non-gate terminals: [dict get $f D]"
+}
+
+# A two-input NAND in the form ext2spice writes (parameters, a "+"
+# continuation, parasitic capacitors), its device lines passed through MAP.
+proc ::iffy::test::nand2 {{map {}}} {
+    set s [string map $map {* nand2: Y = !(A & B)
+.subckt nand2 A B Y VGND VNB VPB VPWR
+XN1 Y A mid VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.0
++ as=0.1 ps=1.0 w=0.64 l=0.15
+XN2 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+XP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+XP2 VPWR B Y VPB sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
+C0 A Y 0.1f
+C1 B mid 0.1f
+.ends
+}]
+    return [::iffy::test::spice_file $s]
+}
+
+# TEXT written to a file of its own under build/run; returns its path
+proc ::iffy::test::spice_file {text} {
+    variable spice_files
+    set n [incr spice_files]
+    set f [file join [::iffy::kit::rundir gates_only_netlist_$n] netlist.spice]
+    ::iffy::kit::write_file $f $text
+    return $f
+}
+
+case gates_only_just_inside_and_one_past {
+    # just inside: both inputs on gates only (their parasitic capacitors
+    # are wiring, not terminals): nothing reported
+    set f [::iffy::lvs::input_terminals [::iffy::test::nand2] nand2 {A B}]
+    assert {$f eq {}} "the NAND's inputs reach gates only: $f"
+    # one device past: XN2's drain moved from mid onto B; A stays clean
+    set f [::iffy::lvs::input_terminals [::iffy::test::nand2 {"XN2 mid B" "XN2 B B"}] nand2 {A B}]
+    puts "    [::iffy::lvs::input_line nand2 $f]"
+    assert {[dict keys $f] eq {B} && [dict get $f B] eq {{XN2 drain}}} "B alone, on XN2's drain: $f"
+    # and a source, and a bulk, each on A alone
+    foreach {map want} {{"XP1 Y A VPWR" "XP1 Y A A"} {XP1 source} {"XN1 Y A mid VNB" "XN1 Y A mid A"} {XN1 bulk}} {
+        set f [::iffy::lvs::input_terminals [::iffy::test::nand2 [list {*}$map]] nand2 {A B}]
+        assert {[dict keys $f] eq {A} && [dict get $f A] eq [list $want]} "A alone, on $want: $f"
+    }
+}
+
+case gates_only_never_vacuous {
+    # no transistor, an input not among the pins, an input on no device, a
+    # subcircuit not in the file: each is an error, never an empty (passing) result
+    set cases [list \
+        "no transistor"         [::iffy::test::spice_file ".subckt nand2 A B Y\nC0 A Y 0.1f\nC1 B Y 0.1f\n.ends\n"] nand2 {A B} "*no transistor*" \
+        "input not a pin"       [::iffy::test::nand2] nand2 {A C}   "*input C is not a pin*" \
+        "input on no device"    [::iffy::test::nand2 {"Y VGND VNB VPB VPWR" "Y VGND VNB VPB VPWR Z"}] nand2 {A Z} "*input Z*reaches no transistor*" \
+        "no such subcircuit"    [::iffy::test::nand2] nand3 {A B}   "*no .subckt nand3*"]
+    foreach {what file cell inputs want} $cases {
+        set rc [catch {::iffy::lvs::input_terminals $file $cell $inputs} msg opts]
+        assert {$rc == 1 && [dict get $opts -errorcode] eq "IFFY_CHECK" && [string match $want $msg]} "$what is a failed check: $rc $msg"
+    }
+}
+
+case gates_only_lvs_fails_on_planted_layout {
+    # `lvs inv_2` on a build whose inv_2 has A also on an extra nfet's
+    # source: exit 1 and one line naming the cell, the pin and the device
+    set dir [::iffy::kit::rundir gates_only_planted]
+    ::iffy::kit::magic $dir [::iffy::test::fault_copy inv_2 inv_2_a_on_source]
+    set b [file join $dir build]
+    file mkdir $b/mag
+    foreach m [glob [file join [::iffy::kit::build] mag *.mag]] { file copy $m $b/mag }
+    file copy -force [file join $dir fault_inv_2_a_on_source.mag] $b/mag/iffy__inv_2.mag
+    ::iffy::test::with_env [list IFFY_BUILD $b] { lassign [::iffy::test::cli lvs inv_2] rc out }
+    puts "    [join [split $out \n] "\n    "]"
+    set lines [lsearch -all -inline [split $out \n] FAIL*]
+    assert {$rc == 1 && [llength $lines] == 1} "lvs exits 1 with one FAIL line: $rc $out"
+    assert {[regexp {^FAIL inv_2: input A reaches X\d+ source \(} [lindex $lines 0]]} "naming inv_2, A and the extra nfet's source: [lindex $lines 0]"
 }

@@ -150,3 +150,34 @@ case lef_fault_size_and_site {
     set p [::iffy::test::lef::problems lef_fault_site_check $dir/site.lef]
     assert {[llength $p] == 2 && [string match "SITE unit is not *" [lindex $p 1]]} "other SITE caught: $p"
 }
+
+case lef_signal_pins_on_pin_layer_alone {
+    # Magic writes a port with every shape of its net; the build keeps a
+    # signal pin's pin-layer (li1) shapes and moves the rest to OBS, a power
+    # pin as it is. On a LEF as Magic writes it: a signal pin with a met1
+    # run, a power pin on met1 and li1, with and without an OBS section.
+    namespace eval ::iffy::lay {}
+    source [file join [::iffy::kit::root] lib magic layout.tcl]
+    set dir [::iffy::kit::rundir lef_signal_pins_on_pin_layer_alone]
+    set pin "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n        RECT 0.1 0.1 0.3 0.5 ;\n      LAYER met1 ;\n        RECT 0.1 0.2 2.0 0.3 ;\n    END\n  END A\n"
+    set pwr "  PIN VPWR\n    DIRECTION INOUT ;\n    USE POWER ;\n    PORT\n      LAYER met1 ;\n        RECT 0.0 3.1 2.4 3.5 ;\n      LAYER li1 ;\n        RECT 0.0 3.2 2.4 3.4 ;\n    END\n  END VPWR\n"
+    foreach obs [list "  OBS\n      LAYER li1 ;\n        RECT 1.0 1.0 1.2 1.5 ;\n  END\n" ""] {
+        set f [file join $dir t.lef]
+        ::iffy::kit::write_file $f "MACRO t\n$pin$pwr${obs}END t\n"
+        ::iffy::lay::signal_pins_on_pin_layer $f
+        set t [::iffy::kit::read_file $f]
+        set a ""; set p ""; set o ""
+        regexp "PIN A\n(.*?)END A" $t -> a
+        regexp "PIN VPWR\n(.*?)END VPWR" $t -> p
+        regexp "\n  OBS\n(.*?)\n  END\nEND t" $t -> o
+        assert {![string match "*met1*" $a] && [string match "*LAYER li1 ;\n        RECT 0.1 0.1 0.3 0.5*" $a]} "A keeps its li1 alone: $t"
+        assert {[string match "*LAYER met1*LAYER li1*" $p]} "VPWR keeps both layers: $t"
+        assert {[string match "*LAYER met1 ;\n        RECT 0.1 0.2 2.0 0.3 ;*" $o]} "A's met1 run is an obstruction: $t"
+        if {$obs ne ""} { assert {[string match "*RECT 1.0 1.0 1.2 1.5*" $o]} "the OBS it had stays: $t" }
+    }
+    # the committed dfrtp_1: RESET_B's met1 among the obstructions, its pin li1
+    set lef [::iffy::kit::read_file [::iffy::test::lef::committed]]
+    set rb ""; set obs ""
+    regexp "MACRO iffy__dfrtp_1\n.*?PIN RESET_B\n(.*?)END RESET_B.*?\n  OBS\n(.*?)\n  END\nEND iffy__dfrtp_1" $lef -> rb obs
+    assert {$rb ne "" && ![string match "*met1*" $rb] && [string match "*LAYER met1*" $obs]} "RESET_B on li1, the met1 that joins its gates an obstruction"
+}

@@ -1,7 +1,8 @@
 # Stage 50: the kit's KLayout deck (feol, beol, offgrid on) on every cell
 # between taps and on the abutment array, and on li1 one grid step under its
 # width and spacing rules (caught) and at them (clean); the XOR of diff, poly, li1 and met1
-# against the kit's same-size cells. Each check has a planted fault beside it.
+# against the kit's same-size cells; every GDS text's size. Each check has a
+# planted fault beside it.
 
 namespace eval ::iffy::test::kl {
     variable faults [file join [::iffy::kit::root] tests cases klayout faults.py]
@@ -111,6 +112,48 @@ case klayout_pins_copied_to_drawn {
     # and the repaired copy is covered: a second pass finds nothing to add
     set out [::iffy::klayout::checks $dir/pins3.log pins $dir/fixed.gds $dir/fixed2.gds]
     assert {[regexp {pins_copied 0} $out]} "repaired copy has its pins on 20: $out"
+}
+
+# --- pin labels carry a text size -------------------------------------------
+
+# The "Invalid text magnification" lines Magic prints reading GDS_FILES back
+# (each file must be read, "Library name: ..." once per file: a file Magic
+# never read says nothing)
+proc ::iffy::test::kl::magic_reads {job gds_files} {
+    set dir [::iffy::kit::rundir $job]
+    ::iffy::kit::magic $dir "gds readonly true\n[join [lmap g $gds_files { list gds read [file normalize $g] }] \n]"
+    set log [split [::iffy::kit::read_file [file join $dir magic.log]] \n]
+    set read [llength [lsearch -all $log "Library name: *"]]
+    if {$read != [llength $gds_files]} { error "Magic read $read of [llength $gds_files] GDS files, see $dir/magic.log" }
+    return [lsearch -all -inline $log "*Invalid text magnification*"]
+}
+
+case gds_pin_labels_sized {
+    # every text of every built cell's GDS has a size (magnification) above 0,
+    # and Magic reads each back without "Invalid text magnification"
+    set files [lmap c [::iffy::catalog::names] { file join [::iffy::kit::build] gds [::iffy::catalog::full $c].gds }]
+    set bad {}
+    dict for {f d} [::iffy::klayout::text_sizes gds_texts $files] {
+        puts "  [file tail $f]: [dict get $d texts] texts, sizes [dict get $d sizes] nm"
+        if {[dict get $d texts] == 0} { lappend bad "[file tail $f] holds no text" }
+        foreach t [dict get $d zero] { lappend bad "[file tail $f]: [join $t { }] has size 0" }
+    }
+    assert {![llength $bad]} [join $bad {; }]
+    set lines [::iffy::test::kl::magic_reads gds_texts_magic $files]
+    assert {![llength $lines]} "Magic reads the GDS back with: [join $lines { | }]"
+}
+
+case gds_fault_label_size_0 {
+    # a copy of inv_2 whose A label was written with size 0: A and only A is
+    # reported, and Magic reading it back says so too
+    set top fault_inv_2_label_size_0
+    set gds [::iffy::drc::assembly_gds gds_fault_label_size_0 [::iffy::test::fault_copy inv_2 inv_2_label_size_0]]
+    set d [dict get [::iffy::klayout::text_sizes gds_fault_texts [list $gds]] [file normalize $gds]]
+    puts "  $top: [dict get $d texts] texts, sizes [dict get $d sizes] nm, zero [dict get $d zero]"
+    assert {[dict get $d zero] eq [list [list $top 67/5 A]]} "A on li1 alone has size 0: [dict get $d zero]"
+    set lines [::iffy::test::kl::magic_reads gds_fault_texts_magic [list $gds]]
+    puts "  magic: [join $lines { | }]"
+    assert {[llength $lines] == 1 && [string match "*\"$top\"*magnification 0*" [lindex $lines 0]]} "Magic reports the one label: $lines"
 }
 
 # --- XOR against the kit ----------------------------------------------------

@@ -450,31 +450,35 @@ case char_seq_search_sound {
     assert {[catch {::iffy::char::seq::con_value $con c setup_rising rise_constraint 0 0}]} "an unsound one is an error"
 }
 
-case char_seq_capacitance_search {
+case char_capacitance_search {
     # the driver loads whose runs bracket the nominal slew within the gap,
     # for each edge; a slew that never reaches it is an error at the bound
-    set sn [::iffy::char::seq::nominal_slew]
-    set gap $::iffy::char::seq::cap_slew_gap
-    set probe {apply {{c} { list [expr {0.02 + 2.9 * $c}] [expr {-1e-15 * (1 + $c)}] [expr {0.03 + 2.1 * $c + 3 * $c * $c}] [expr {1e-15 * (1 + 2 * $c)}] }}}
-    set r [::iffy::char::seq::cap_search $probe $sn fake]
+    set sn [lindex [::iffy::char::nominal_point] 0]
+    set gap $::iffy::char::cap_slew_gap
+    set probe {apply {{c} { list [list [expr {0.02 + 2.9 * $c}] [expr {0.03 + 2.4 * $c}] -1e-15] [list [expr {0.03 + 2.1 * $c + 3 * $c * $c}] [expr {0.03 + 1.4 * $c}] 1e-15] }}}
+    set r [::iffy::char::cap_search $probe $sn fake]
     foreach k {1 2} {
-        lassign [dict get $r $k] s0 q0 s1 q1
-        assert {$s0 <= $sn && $sn < $s1 && $s1 - $s0 <= $gap} "edge $k: $s0 and $s1 ns either side of $sn within [expr {$gap * 1e3}] ps"
+        lassign [dict get $r $k] c0 e0 c1 e1
+        set s0 [lindex $e0 0]; set s1 [lindex $e1 0]
+        assert {$s0 <= $sn && $sn < $s1 && $s1 - $s0 <= $gap} "edge $k: $s0 and $s1 ns either side of $sn ns within [expr {$gap * 1e3}] ps"
+        # what the pair says at the slew: the load and the delay, linear between the two
+        set t [::iffy::char::cap_target [dict get $r $k] $sn]
+        near [expr {$k == 1 ? 0.02 + 2.9 * [dict get $t cd] : 0.03 + 2.1 * [dict get $t cd] + 3 * [dict get $t cd] ** 2}] $sn 0 1e-6 "edge $k: the load read at the slew gives it"
     }
     puts "    both edges bracketed in [dict get $r runs] runs"
-    set rc [catch {::iffy::char::seq::cap_search {apply {{c} { list 0.01 0 0.01 0 }}} $sn flat} msg]
+    set rc [catch {::iffy::char::cap_search {apply {{c} { list {0.01 0.01 0} {0.01 0.01 0} }}} $sn flat} msg]
     assert {$rc == 1 && [string match "*after*runs*" $msg]} "a slew that never reaches $sn ns: $msg"
     # the bound, both ways: the search above, needing N runs, closes under
     # a bound of N and is an error under N - 1
     set n [dict get $r runs]
-    set bound $::iffy::char::seq::cap_runs
-    set ::iffy::char::seq::cap_runs $n
-    set rc [catch {::iffy::char::seq::cap_search $probe $sn fake} msg]
-    set ::iffy::char::seq::cap_runs [expr {$n - 1}]
-    set rc2 [catch {::iffy::char::seq::cap_search $probe $sn fake} msg2]
-    set ::iffy::char::seq::cap_runs $bound
+    set bound $::iffy::char::cap_runs
+    set ::iffy::char::cap_runs $n
+    set rc [catch {::iffy::char::cap_search $probe $sn fake} msg]
+    set ::iffy::char::cap_runs [expr {$n - 1}]
+    set rc2 [catch {::iffy::char::cap_search $probe $sn fake} msg2]
+    set ::iffy::char::cap_runs $bound
     assert {$rc == 0 && $rc2 == 1 && [string match "*after [expr {$n - 1}] runs*" $msg2]} "$n runs close under a bound of $n ($msg), not under [expr {$n - 1}] ($msg2)"
-    # the pair the Liberty's reader takes: either side of the slew, within
+    # the pair the delay is read between: either side of the slew, within
     # the gap; just past each limit it is refused
     foreach {s0 s1 ok why} [list \
             [expr {$sn - 0.5 * $gap}] [expr {$sn + 0.5 * $gap}] 1 "the gap, either side" \
@@ -484,8 +488,56 @@ case char_seq_capacitance_search {
             [expr {$sn - 0.5 * $gap}] $sn 0 "the upper run at the slew, not above it" \
             [expr {$sn + 0.01 * $gap}] [expr {$sn + 0.5 * $gap}] 0 "both above the slew" \
             [expr {$sn - 0.5 * $gap}] [expr {$sn - 0.01 * $gap}] 0 "both below the slew"] {
-        assert {[::iffy::char::seq::cap_pair $s0 $s1 $sn] == $ok} "$why ($s0, $s1 ns): [expr {$ok ? "taken" : "refused"}]"
+        assert {[::iffy::char::cap_pair $s0 $s1 $sn] == $ok} "$why ($s0, $s1 ns): [expr {$ok ? "taken" : "refused"}]"
     }
+}
+
+# A fake lumped circuit: the driver's delay (ns) for lumped capacitors CS
+# (pF), straight in each with a bend, {K1 K2} its slopes (ns/pF)
+proc ::iffy::test::lib::fake_lump {ks cs} {
+    return [lmap k $ks c $cs {expr {0.1 + $k * $c + 30.0 * $c * $c}}]
+}
+
+case char_capacitance_match {
+    # the lumped capacitor that gives each edge its target delay, found by
+    # secant from the pin's charge; closed only by a step under the
+    # resolution, within the bound, else an error
+    set ks {2.4 1.4}
+    set want {0.0041 0.0035}
+    set targets {}
+    foreach k {1 2} kk $ks c $want {
+        dict set targets $k [dict create delay [expr {0.1 + $kk * $c + 30.0 * $c * $c}] slope [expr {$kk * 1.05}] start [expr {$c * 0.95}]]
+    }
+    set probe [list ::iffy::test::lib::fake_lump $ks]
+    set r [::iffy::char::match_search $probe $targets fake]
+    set res $::iffy::char::cap_match_res
+    foreach k {1 2} c $want {
+        near [dict get $r $k] $c $res 0 "edge $k: $c pF within the resolution"
+    }
+    set n [dict get $r runs]
+    puts "    both edges matched in $n runs"
+    # the bound, both ways
+    set bound $::iffy::char::cap_match_runs
+    set ::iffy::char::cap_match_runs $n
+    set rc [catch {::iffy::char::match_search $probe $targets fake} msg]
+    set ::iffy::char::cap_match_runs [expr {$n - 1}]
+    set rc2 [catch {::iffy::char::match_search $probe $targets fake} msg2]
+    set ::iffy::char::cap_match_runs $bound
+    assert {$rc == 0 && $rc2 == 1 && [string match "*after [expr {$n - 1}] runs*" $msg2]} "$n runs close under a bound of $n ($msg), not under [expr {$n - 1}] ($msg2)"
+    # the closing step, at the resolution's edges: with the slope exact the
+    # first run's estimate is the capacitor itself, so one run closes a
+    # search started 0.99 x the resolution from it and not one started
+    # 1.01 x from it
+    foreach {f closes} {0.99 1 1.01 0} {
+        set t {}
+        foreach k {1 2} c $want kk $ks { dict set t $k [dict create delay [expr {0.1 + $kk * $c}] slope $kk start [expr {$c * (1 - $f * $res)}]] }
+        set ::iffy::char::cap_match_runs 1
+        set rc [catch {::iffy::char::match_search [list apply {{ks cs} {lmap k $ks c $cs {expr {0.1 + $k * $c}}}} $ks] $t fake} msg]
+        set ::iffy::char::cap_match_runs $bound
+        assert {($rc == 0) == $closes} "started [expr {$f}] x the resolution off: [expr {$closes ? "closes" : "does not close"}] in one run ($msg)"
+    }
+    # a delay that does not grow with the load is an error
+    assert {[catch {::iffy::char::match_search {apply {{cs} {list 0.1 0.1}}} $targets fake} msg] && [string match "*does not grow*" $msg]} "a flat delay: $msg"
 }
 
 case char_settled_edges {
@@ -539,6 +591,12 @@ case char_progress_and_cost {
         set R [::iffy::report::cost::record $corner]
         foreach kind {clock-to-Q clear {clock power} leakage {pin capacitance}} {
             assert {[dict get $R cost dfrtp_1 $kind runs] > 0} "$corner records the runs of $kind"
+        }
+        # every logic cell's pins too, each in its own runs
+        foreach c [::iffy::catalog::logic] {
+            set np [llength [::iffy::catalog::get $c inputs]]
+            assert {[llength [lsearch -all -glob [split $text \n] "  char *: $c pin capacitance: $np pins in * runs*"]] == 1} "$corner says $c's pin capacitance"
+            assert {[dict get $R cost $c "pin capacitance" runs] > 0 && [dict get $R cost $c "pin capacitance" points] == 2 * $np} "$corner records $c's pin capacitance runs, two points a pin"
         }
         assert {[dict get $R cost dfrtp_1 clock-to-Q runs] == 81 && [dict get $R cost dfrtp_1 clear runs] == 162} "one run per clock-to-Q point, two per clear point"
         # the transients accounted are the ones ngspice ran (its own log:

@@ -109,7 +109,7 @@ case tie_fault_hi_lo_swapped {
     set r [::iffy::test::lvs_fault $cell conb_1_hi_lo_swapped]
     set mag [dict get $r mag]
     set orig [::iffy::kit::read_file [file join [::iffy::kit::build] mag $full.mag]]
-    assert {[regexp {flabel locali ([-0-9 ]+) 0 FreeSans 0 0 0 0 HI\n} $orig -> hi0] && [regexp {flabel locali ([-0-9 ]+) 0 FreeSans 0 0 0 0 LO\n} $mag -> lo1] && $lo1 eq $hi0} "the copy's LO label sits where HI was"
+    assert {[regexp {flabel locali ([-0-9 ]+) 0 FreeSans \d+ 0 0 0 HI\n} $orig -> hi0] && [regexp {flabel locali ([-0-9 ]+) 0 FreeSans \d+ 0 0 0 LO\n} $mag -> lo1] && $lo1 eq $hi0} "the copy's LO label sits where HI was"
     assert {![dict get $r match]} "LVS catches HI and LO swapped: [dict get $r verdict]"
     puts "    LVS: [dict get $r verdict]"
     set res [::iffy::tie::simulate $::iffy::tpl::ci_corners [list $cell [dict get $r as_cell]] tie_fault_swapped]

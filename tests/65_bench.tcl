@@ -108,7 +108,7 @@ case bench_tolerance_delay_is_mission {
 
 case bench_deck_text {
     # the deck is the bench's own: the kit's model route, real-gate drivers,
-    # an ammeter and a supply per DUT, .meas statements and no control block
+    # a supply per DUT, .meas statements and no control block
     set dir [::iffy::kit::rundir bench_deck_text]
     set nets {}
     foreach c [lsort -unique [concat [::iffy::bench::cells] $::iffy::bench::driver]] {
@@ -124,12 +124,62 @@ case bench_deck_text {
         assert {[regexp -all -line {^\.tran } $text] == 1} "one transient"
         set np [llength [dict get $d points]]
         set ns [llength [dict get $d statics]]
-        assert {[regexp -all -line {^vam_p\d+ } $text] == $np} "an ammeter per point"
         assert {[regexp -all -line {^vdd_[ps]\d+ } $text] == $np + $ns} "a supply per DUT"
         assert {[regexp -all -line {^xp\d+_dut } $text] == $np} "a DUT per point"
         assert {[regexp -all -line "^xp\\d+_d$::iffy::bench::driver_stages .*[::iffy::catalog::full $::iffy::bench::driver]\$" $text] == $np} "every pin driven by a gate"
         assert {[regexp -all -line {^\.meas tran p\d+_[rf]_slew trig v\(p\d+_in\)} $text] == 2 * $np} "the slew measured at each pin, both edges"
         assert {[regexp -all -line {pwl} $text] == 1} "one PWL source, into the chains"
+        # the pins' capacitances, on a deck of their own: per input and edge
+        # the cell driven by a chain of the driver, and in a second circuit
+        # the chain alone with a lumped capacitor, run by a control block
+        set probes [::iffy::bench::cap_probes [::iffy::catalog::logic] $nets]
+        set d [::iffy::bench::cap_deck $dir cap_$corner $corner $nets $probes]
+        set text [::iffy::kit::read_file [dict get $d deck]]
+        set lump [::iffy::kit::read_file [file join $dir cap_${corner}_lump.cir]]
+        set ni 0
+        foreach c [::iffy::catalog::logic] { incr ni [llength [::iffy::catalog::get $c inputs]] }
+        assert {[llength $probes] == 2 * $ni} "a probe per input and edge ([llength $probes])"
+        assert {[string first "\n$lib\n" $text] >= 0 && [string first "\n$lib\n" $lump] >= 0} "$corner: both circuits load the models by '$lib'"
+        assert {[regexp -all -line {^xk\d+_dut } $text] == [llength $probes] && [regexp -all -line {_dut } $lump] == 0} "a cell per probe, none in the lumped circuit"
+        set drv [::iffy::catalog::full $::iffy::bench::driver]
+        foreach x [list $text $lump] side {a b} {
+            assert {[regexp -all -line "^xk\\d+_$side\\d+ .*$drv\$" $x] == $::iffy::bench::driver_stages * [llength $probes]} "every probe's pin ($side) driven by a chain of $::iffy::bench::driver_stages"
+        }
+        assert {[regexp -all -line {^cc_k\d+ } $lump] == [llength $probes]} "a lumped capacitor per probe"
+        assert {[string first ".control" $text] >= 0 && [regexp -line "^source .*cap_${corner}_lump.cir\$" $text]} "a control block that takes the lumped circuit second"
+        assert {[regexp -all -line {^tran } $text] == $::iffy::bench::cap_slew_runs + $::iffy::bench::cap_match_runs} "the searches' runs, a count"
+    }
+}
+
+# A capacitance deck's log as its control block echoes it, for one probe:
+# the last slew run at SLEW (ns), the lumped capacitor's last two estimates
+# C0 and C (pF)
+proc ::iffy::test::bench::cap_log {file slew c0 c} {
+    set s ""
+    for {set n 1} {$n <= $::iffy::bench::cap_slew_runs} {incr n} { append s "IFBC slew $n k0 3e-14 [format %.9e [expr {$slew * 1e-9}]] 1.1e-10\n" }
+    append s "IFBC target k0 3e-14 1.1e-10 2400\n"
+    for {set n 1} {$n <= $::iffy::bench::cap_match_runs} {incr n} { append s "IFBC lump $n k0 [format %.9e [expr {$c0 * 1e-12}]] 1.1e-10\n" }
+    append s "IFBC cap k0 [format %.9e [expr {$c * 1e-12}]]\n"
+    ::iffy::kit::write_file $file $s
+    return $file
+}
+
+case bench_capacitance_search_closes {
+    # a capacitance search counts only when it has closed: its last slew run
+    # within the gap of the library's slew (2.02 ps off fails, 1.98 passes),
+    # its lumped capacitor's last step within the resolution (1.01 x fails,
+    # 0.99 x passes); anything else is an error, never a figure
+    set dir [::iffy::kit::rundir bench_capacitance_search_closes]
+    set d [dict create probes [list [dict create id k0 cell inv_2 pin A edge rise]]]
+    set sn [dict get $::iffy::bench::cap_condition slew]
+    set gap $::iffy::bench::cap_slew_close; set res $::iffy::bench::cap_close
+    foreach {ds f ok why} [list 0 0 1 "closed" [expr {1.01 * $gap}] 0 0 "slew 1.01 x the gap off" [expr {-0.99 * $gap}] 0 1 "slew 0.99 x the gap off" \
+                               0 1.01 0 "a last step of 1.01 x the resolution" 0 0.99 1 "a last step of 0.99 x the resolution"] {
+        set c 0.004
+        set log [::iffy::test::bench::cap_log [file join $dir k0.log] [expr {$sn + $ds}] [expr {$c * (1 - $f * $res)}] $c]
+        set rc [catch {::iffy::bench::cap_results $d $log} msg]
+        assert {($rc == 0) == $ok} "$why: [expr {$ok ? "a figure" : "an error"}] ($msg)"
+        if {$ok} { near [dict get $msg k0 cap] $c 1e-9 0 "$why: the lumped capacitor in pF" }
     }
 }
 

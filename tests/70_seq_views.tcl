@@ -598,9 +598,9 @@ case seq_fault_d_reset_swapped {
     set full [::iffy::catalog::full $cell]
     set r [::iffy::test::lvs_fault $cell dfrtp_1_d_reset_swapped]
     set mag [dict get $r mag]
-    assert {[regexp {flabel locali ([-0-9 ]+) 0 FreeSans 0 0 0 0 D\n} $mag -> dbox] && [regexp {flabel locali ([-0-9 ]+) 0 FreeSans 0 0 0 0 RESET_B\n} $mag -> rbox]} "the copy still has pins D and RESET_B"
+    assert {[regexp {flabel locali ([-0-9 ]+) 0 FreeSans \d+ 0 0 0 D\n} $mag -> dbox] && [regexp {flabel locali ([-0-9 ]+) 0 FreeSans \d+ 0 0 0 RESET_B\n} $mag -> rbox]} "the copy still has pins D and RESET_B"
     set orig [::iffy::kit::read_file [file join [::iffy::kit::build] mag $full.mag]]
-    assert {[regexp {flabel locali ([-0-9 ]+) 0 FreeSans 0 0 0 0 D\n} $orig -> d0] && $rbox eq $d0 && $dbox ne $d0} "the copy's RESET_B label sits where D was"
+    assert {[regexp {flabel locali ([-0-9 ]+) 0 FreeSans \d+ 0 0 0 D\n} $orig -> d0] && $rbox eq $d0 && $dbox ne $d0} "the copy's RESET_B label sits where D was"
     assert {![dict get $r match]} "LVS catches D and RESET_B swapped: [dict get $r verdict]"
     puts "    LVS: [dict get $r verdict]"
     # the copy's extraction, named as the cell, through the vectors

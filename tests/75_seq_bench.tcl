@@ -112,6 +112,82 @@ case seq_bench_deck_text {
     }
 }
 
+case seq_bench_drive_check_deck_text {
+    # the drive check's decks: D driven straight by the gate (no buffer, no
+    # ammeter), the strong gate drive_factor of our inv_2 in parallel, the
+    # weak one of the kit's devices; CLK and RESET_B as in the bench; D's
+    # calibration samples scaled by the gate's strength; a search of each of
+    # the four constraints at the report's point, each after D's drive is
+    # calibrated in its own state
+    set dir [::iffy::kit::rundir seq_bench_drive_check_deck_text]
+    set x [::iffy::bench::seq::extracted $dir [list $::iffy::test::seqb::cell]]
+    set drv [file normalize [dict get $x $::iffy::bench::driver net]]
+    set inv [::iffy::catalog::full $::iffy::bench::driver]
+    set k $::iffy::bench::driver_stages
+    foreach corner $::iffy::tpl::ci_corners {
+        foreach gate $::iffy::bench::seq::drive_gates {
+            set d [::iffy::bench::seq::drive_deck $dir drive_${gate}_$corner [file normalize [dict get $x $::iffy::test::seqb::cell net]] \
+                       [::iffy::catalog::full $::iffy::test::seqb::cell] $corner $drv $gate]
+            set text [::iffy::kit::read_file [dict get $d deck]]
+            assert {![regexp -line {^(bbuf|vam)_d } $text] && [regexp -line {^cd_d d 0 } $text]} "$corner $gate: D's extra capacitance on the pin, no buffer or ammeter"
+            foreach n {clk rb} {
+                assert {[regexp -line "^bbuf_$n ${n}_buf 0 v = v\\(${n}_drv\\)\$" $text] && [regexp -line "^vam_$n ${n}_buf $n 0\$" $text]} "$corner $gate: $n as in the bench"
+            }
+            set last [regexp -all -inline -line "^xd_d$k\\S* .*\$" $text]
+            if {$gate eq "strong"} {
+                assert {[llength $last] == $::iffy::bench::seq::drive_factor} "$corner: $::iffy::bench::seq::drive_factor gates on D: $last"
+                foreach l $last { assert {[lindex $l end] eq $inv && [lsearch -exact $l d] >= 0 && [lsearch -exact $l d_c[expr {$k - 1}]] >= 0} "$corner: $l is $inv from the chain onto the pin" }
+            } else {
+                assert {[llength $last] == 1 && [lrange [lindex $last 0] 1 2] eq [list d_c[expr {$k - 1}] d] && [lindex $last 0 end] eq "iffy_bench_weak"} "$corner: the weak gate from the chain onto the pin: $last"
+                set body [regexp -inline {\.subckt iffy_bench_weak [^\n]*\n(.*?)\.ends} $text]
+                set devs [lsort [lmap l [split [string trim [lindex $body 1]] \n] {lindex $l 5}]]
+                assert {$devs eq {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}} "$corner: the weak gate is one nfet and one pfet of the kit: $devs"
+            }
+            # calibration: D's samples are the gate's strength x the bench's
+            set f [::iffy::bench::seq::drive_strength $gate]
+            set cds [lmap l [regexp -all -inline -line {^alter cd_d = [0-9.e+-]+$} $text] {lindex $l end}]
+            set want [lmap c $::iffy::bench::seq::cal_caps {expr {max($f * $c, 1e-9) * 1e-12}}]
+            assert {[llength $cds] == [llength $want]} "$corner $gate: one calibration run per sample ($cds)"
+            foreach a $cds b $want { near $a $b 1e-5 0 "$corner $gate: D's calibration sample" }
+            set clks [lmap l [regexp -all -inline -line {^alter cd_clk = [0-9.e+-]+$} $text] {lindex $l end}]
+            foreach a $clks c $::iffy::bench::seq::cal_caps { near $a [expr {max($c, 1e-9) * 1e-12}] 1e-5 0 "$corner $gate: CLK's calibration sample as the bench's" }
+            foreach name $::iffy::bench::seq::drive_constraints {
+                assert {[string first "IFB dcal ${name}_$gate " $text] >= 0 && [string first "IFB con ${name}_$gate " $text] > [string first "IFB dcal ${name}_$gate " $text]} "$corner $gate: $name calibrated, then searched"
+                assert {[dict get $d searches ${name}_$gate sc] == [lindex $::iffy::bench::seq::report_point 0] && [dict get $d searches ${name}_$gate sp] == [lindex $::iffy::bench::seq::report_point 1]} "$corner $gate: $name at the report's point"
+            }
+            assert {[regexp -line "^option $::iffy::bench::options\$" $text]} "$corner $gate: the bench's options"
+        }
+    }
+}
+
+case seq_bench_capacitance_deck_text {
+    # the flop's pins' capacitances on the bench's own delay-matching deck:
+    # per input and edge a flop, its pin driven straight by the chain (no
+    # buffer: what the pin does to its driver is the figure), its other
+    # pins by ramps into the pin's state, Q at the capacitance condition's
+    # load; the lumped circuit holds chains and capacitors alone
+    set cell $::iffy::test::seqb::cell
+    set dir [::iffy::kit::rundir seq_bench_capacitance_deck_text]
+    set x [::iffy::bench::seq::extracted $dir [list $cell]]
+    set nets [dict create $cell [file normalize [dict get $x $cell net]] $::iffy::bench::driver [file normalize [dict get $x $::iffy::bench::driver net]]]
+    foreach corner $::iffy::tpl::ci_corners {
+        set probes [::iffy::bench::seq::cap_probes $cell [dict get $nets $cell] [dict get $x $cell subckt] [::iffy::tpl::corner $corner vdd]]
+        assert {[llength $probes] == 2 * [llength [::iffy::catalog::get $cell inputs]]} "$corner: a probe per input and edge"
+        set d [::iffy::bench::cap_deck $dir cap_$corner $corner $nets $probes]
+        set text [::iffy::kit::read_file [dict get $d deck]]
+        set lump [::iffy::kit::read_file [file join $dir cap_${corner}_lump.cir]]
+        assert {![regexp -line {^(bbuf|vam)_} $text]} "$corner: no buffer, no ammeter"
+        foreach p $probes {
+            set id [dict get $p id]
+            assert {[regexp -line "^x${id}_dut .*${id}_a_in .*[dict get $x $cell subckt]\$" $text]} "$corner [dict get $p pin] [dict get $p edge]: the pin on the chain's last net"
+            assert {[regexp -line "^cl_${id}_q ${id}_q 0 [format %.6gp [dict get $::iffy::bench::cap_condition load]]\$" $text]} "$corner $id: Q at the condition's load"
+            set ramps [regexp -all -line "^vst_${id}_" $text]
+            assert {$ramps == [llength [::iffy::catalog::get $cell inputs]] - 1} "$corner $id: the other pins by ramps ($ramps)"
+        }
+        assert {[regexp -all -line {_dut } $lump] == 0 && [regexp -all -line {^cc_f\d+ } $lump] == [llength $probes]} "$corner: the lumped circuit, chains and capacitors alone"
+    }
+}
+
 # --- the simulation ---------------------------------------------------------------
 
 proc ::iffy::test::seqb::rows {corner} {
@@ -173,6 +249,11 @@ foreach corner $::iffy::tpl::ci_corners {
             lassign $w f pct err where
             puts [format "    %s worst %-18s %8.2f%% (%.3g, %s): %.2f of its tolerance" $corner $e $pct $err $where $f]
         }
+        # the drive check: a row per gate and constraint (above), what it cost
+        set drows [lmap r $rows {expr {[string match "* gate on D*" [dict get $r what]] ? $r : [continue]}}]
+        assert {[llength $drows] == [llength $::iffy::bench::seq::drive_gates] * [llength $::iffy::bench::seq::drive_constraints]} "$corner: the drive check's rows ([llength $drows])"
+        puts [format "    %s drive check: %s transients (an ngspice process per gate)" $corner \
+                  [join [lmap g $::iffy::bench::seq::drive_gates {format "%s %d" $g [dict get $m drive $g runs]}] ", "]]
         set bad [lmap r $rows {expr {[dict get $r ok] ? [continue] : [::iffy::bench::seq::format_row $corner $r]}}]
         assert {[llength $bad] == 0} "[llength $bad] of [llength $rows] figures off: [join [lrange $bad 0 5] { | }]"
     }} $corner]
@@ -184,7 +265,8 @@ case seq_bench_one_process_per_corner {
         set m [::iffy::bench::seq::measured $::iffy::test::seqb::cell $corner]
         incr n
     }
-    assert {[dict get $m processes] == [llength [::iffy::catalog::of_kind seq]] * $n} "one ngspice process per flop and corner ([dict get $m processes])"
+    set per [expr {1 + [llength $::iffy::bench::seq::drive_gates]}]
+    assert {[dict get $m processes] == [llength [::iffy::catalog::of_kind seq]] * $n * $per} "one ngspice process per flop and corner, and one per drive-check gate ([dict get $m processes])"
     puts [format "    the flop bench at %s: %.1f s wall on %d slot(s)" [join $::iffy::tpl::ci_corners {, }] [dict get $m seconds] [::iffy::kit::jobs]]
 }
 
@@ -465,18 +547,173 @@ case seq_bench_fault_constraint_at_its_limit {
     assert {[dict size $done] == 2} "a constraint the committed file passes where 5% binds and one where 2 ps does ([dict keys $done])"
 }
 
+# --- the drive check at its limit ---------------------------------------------------
+# The figures just past the bench's limit around SIM (x1.051 / x0.949, or
+# +-2.1 ps where the 2 ps floor binds) and just inside (x1.049 / x0.951,
+# +-1.9 ps): {target pass ...}
+proc ::iffy::test::seqb::limit_cases {sim} {
+    if {0.05 * abs($sim) < 0.002} {
+        return [list [expr {$sim + 0.0021}] 0 [expr {$sim - 0.0021}] 0 [expr {$sim + 0.0019}] 1 [expr {$sim - 0.0019}] 1]
+    }
+    return [list [expr {$sim * 1.051}] 0 [expr {$sim * 0.949}] 0 [expr {$sim * 1.049}] 1 [expr {$sim * 0.951}] 1]
+}
+
+# table T with every entry moved by DELTA
+proc ::iffy::test::seqb::shifted {t delta} {
+    dict set t values [lmap row [dict get $t values] {lmap v $row {expr {$v + $delta}}}]
+    return $t
+}
+
+# The drive check's comparison at CORNER fed, for each figure, the committed
+# table moved to read that figure itself, and for figure KEY ({GATE NAME})
+# moved to read TARGET instead: its rows
+proc ::iffy::test::seqb::drive_plant {corner key target} {
+    set cell $::iffy::test::seqb::cell
+    set m [::iffy::bench::seq::measured $cell $corner]
+    set L [::iffy::bench::seq::liberty_flop [::iffy::views::liberty $corner] [::iffy::catalog::full $cell]]
+    set tables {}
+    foreach gate $::iffy::bench::seq::drive_gates {
+        foreach name $::iffy::bench::seq::drive_constraints {
+            set c [dict get $m drive $gate cons ${name}_$gate]
+            set def [dict get $::iffy::bench::seq::constraints $name]
+            set t [::iffy::bench::seq::table $L [::iffy::bench::seq::timing_of $L D CLK [dict get $def type]] [dict get $def table]]
+            set reading [::iffy::bench::seq::read_at $t [dict create slew [dict get $c ref_slew] pin_slew [dict get $c con_slew]]]
+            set want [expr {[list $gate $name] eq $key ? $target : [dict get $c x]}]
+            dict set tables [list $gate $name] [shifted $t [expr {$want - $reading}]]
+        }
+    }
+    return [::iffy::bench::seq::drive_rows $cell $L $m $tables]
+}
+
+case seq_bench_drive_check_at_its_limit {
+    # the comparison fed tables that read every drive-check figure exactly
+    # but one, moved just past the bench's limit: that one fails, named by
+    # its gate and constraint, and the other seven pass; moved just inside,
+    # all eight pass. Each of the eight in turn, at each CI corner.
+    set n [expr {[llength $::iffy::bench::seq::drive_gates] * [llength $::iffy::bench::seq::drive_constraints]}]
+    foreach corner $::iffy::tpl::ci_corners {
+        set m [::iffy::bench::seq::measured $::iffy::test::seqb::cell $corner]
+        foreach gate $::iffy::bench::seq::drive_gates {
+            foreach name $::iffy::bench::seq::drive_constraints {
+                set sim [dict get $m drive $gate cons ${name}_$gate x]
+                foreach {target want} [::iffy::test::seqb::limit_cases $sim] {
+                    set rows [::iffy::test::seqb::drive_plant $corner [list $gate $name] $target]
+                    assert {[llength $rows] == $n} "$corner: the comparison gives $n rows ([llength $rows])"
+                    set me [lsearch -inline -glob -index 1 [lmap r $rows {list $r [dict get $r what]}] "$name $gate gate on D*"]
+                    near [dict get [lindex $me 0] lib] $target 0 1e-9 "$corner $name $gate: the table reads [format %.6f $target]"
+                    set failed [lmap r $rows {expr {[dict get $r ok] ? [continue] : [dict get $r what]}}]
+                    set what [format "%s %s %s: sim %.6f ns, table %.6f" $corner $gate $name $sim $target]
+                    if {$want} {
+                        assert {$failed eq {}} "$what must pass with the rest: $failed"
+                    } else {
+                        assert {[llength $failed] == 1 && [string match "$name $gate gate on D*" [lindex $failed 0]]} "$what must fail alone: $failed"
+                    }
+                }
+                puts [format "    %s %-6s %-7s sim %8.4f ns: %s" $corner $gate $name $sim \
+                          [expr {0.05 * abs($sim) < 0.002 ? "+-2.1 ps fails alone, +-1.9 ps passes" : "x1.051 / x0.949 fails alone, x1.049 / x0.951 passes"}]]
+            }
+        }
+        # a gate not simulated fails its four rows, never passes them
+        set gate [lindex $::iffy::bench::seq::drive_gates end]
+        set L [::iffy::bench::seq::liberty_flop [::iffy::views::liberty $corner] [::iffy::catalog::full $::iffy::test::seqb::cell]]
+        set rows [::iffy::bench::seq::drive_rows $::iffy::test::seqb::cell $L [dict remove $m drive]]
+        assert {[llength $rows] == $n && ![llength [lmap r $rows {expr {[dict get $r ok] ? 1 : [continue]}}]]} "$corner: no drive figures, every row fails"
+        set rows [::iffy::bench::seq::drive_rows $::iffy::test::seqb::cell $L [dict set m drive [dict remove [dict get $m drive] $gate]]]
+        set failed [lmap r $rows {expr {[dict get $r ok] ? [continue] : [dict get $r what]}}]
+        assert {[llength $failed] >= [llength $::iffy::bench::seq::drive_constraints] && [llength [lsearch -all -glob $failed "* $gate gate on D*"]] == [llength $::iffy::bench::seq::drive_constraints]} \
+            "$corner: the $gate gate not simulated fails its rows: $failed"
+    }
+}
+
+case seq_bench_fault_drive_check_at_its_limit {
+    # through the whole check, on a copy of the committed file: the table
+    # behind a drive-check figure the file passes (the first, per corner)
+    # moved to read just past the limit at its point fails that figure,
+    # just inside passes it; no row of another table changes
+    set shown 0
+    foreach corner $::iffy::tpl::ci_corners {
+        set r [lindex [lmap x [::iffy::test::seqb::rows $corner] {expr {[string match "* gate on D*" [dict get $x what]] && [dict get $x ok] ? $x : [continue]}}] 0]
+        if {$r eq ""} { puts "    $corner: the committed file passes no drive-check figure"; continue }
+        set sim [dict get $r sim]
+        foreach {target want} [::iffy::test::seqb::limit_cases $sim] {
+            set f [::iffy::test::seqb::plant_reading seq_bench_fault_drive_check $corner $r $target]
+            lassign [::iffy::test::seqb::diff $f $corner] new changed rows
+            set got [lindex [lsearch -inline -exact -index 0 [lmap x $rows {list [::iffy::test::seqb::key $x] $x}] [::iffy::test::seqb::key $r]] 1]
+            near [dict get $got lib] $target 0 2e-6 "the planted table reads [format %.6f $target] at [dict get $r what]"
+            assert {[dict get $got ok] == $want} "$corner [dict get $r group] [dict get $r what]: sim $sim, Liberty [format %.6f $target] must [expr {$want ? "pass" : "fail"}]"
+            foreach c $changed {
+                assert {[dict get $c group] eq [dict get $r group] && [dict get $c entry] eq [dict get $r entry]} "only that table's figures change: [::iffy::bench::seq::format_row $corner $c]"
+            }
+            if {!$want} { puts "    $corner [format %.6f $target]: [join [lmap c $changed {::iffy::bench::seq::format_row $corner $c}] "\n        "]" }
+        }
+        incr shown
+    }
+    assert {$shown > 0} "a drive-check figure the committed file passes, at some corner"
+}
+
 # --- reports/flops.md: dfrtp_1 beside the kit's, on the same bench ------------------
 namespace eval ::iffy::test::seqb {
     # committed figures against fresh ones: 2%, or these floors where a
     # figure is small (an offset near zero, a leakage near a pW)
     variable report_rel 0.02
-    variable report_floor {ps 1.0 fJ 0.5 nW 0.05 fF 0.02 um^2 0}
+    variable report_floor {ps 1.0 fJ 0.5 nW 0.05 fF 0.02 um^2 0 % 0.5}
     variable fresh {}
 }
 
+# Figures that meet every target with room: ours at 0.5 x hd's and hs's
+# delays, capacitance and overhead, hold -10 ps, spread 5%, 20 sites
+proc ::iffy::test::seqb::met_figures {} {
+    set G [dict create sites {iffy 20 hd 20 hs 23} corners {}]
+    foreach corner $::iffy::tpl::ci_corners {
+        foreach k {hd hs} {
+            dict set G corners $corner $k [dict create {CLK->Q rise} 400.0 {CLK->Q fall} 400.0 {D capacitance} 2.0 \
+                {D capacitance spread} 5.0 {hold D rise} -50.0 {hold D fall} -50.0 overhead 500.0 {RESET_B->Q} 300.0]
+        }
+        dict set G corners $corner iffy [dict create {CLK->Q rise} 200.0 {CLK->Q fall} 200.0 {D capacitance} 1.0 \
+            {D capacitance spread} 5.0 {hold D rise} -10.0 {hold D fall} -10.0 overhead 250.0 {RESET_B->Q} 150.0]
+    }
+    return $G
+}
+
 case seq_flops_targets_are_the_spec {
-    assert {$::iffy::report::flops::clk_q_target == [::iffy::spec::get flop_clk_q_ratio]} "CLK->Q target is the spec's [::iffy::spec::get flop_clk_q_ratio]"
-    assert {$::iffy::report::flops::area_sites_target == [::iffy::spec::get flop_area_sites]} "area target is the spec's [::iffy::spec::get flop_area_sites] sites"
+    foreach {var row} {clk_q_target flop_clk_q_ratio area_sites_target flop_area_sites d_cap_target flop_d_cap_ratio
+                       d_spread_target flop_d_cap_spread_pct hold_target flop_hold_max_ps overhead_target flop_overhead_ratio
+                       clear_target flop_clear_ratio} {
+        assert {[set ::iffy::report::flops::$var] == [::iffy::spec::get $row]} "$var is the spec's $row ([::iffy::spec::get $row])"
+    }
+    assert {[lsort [dict keys $::iffy::report::flops::unmet_rows]] eq [lsort [dict keys [::iffy::report::flops::targets [::iffy::test::seqb::met_figures]]]]} "an UNMET.md row for every target"
+}
+
+case seq_flops_targets_at_their_limits {
+    # each target's verdict, one figure at one corner moved just past its
+    # limit (the rest met): that target alone is missed; just inside, met
+    set R $::iffy::report::flops::clk_q_target; set A $::iffy::report::flops::area_sites_target
+    set C $::iffy::report::flops::d_cap_target; set S $::iffy::report::flops::d_spread_target
+    set H $::iffy::report::flops::hold_target; set O $::iffy::report::flops::overhead_target
+    set X $::iffy::report::flops::clear_target
+    set T0 [::iffy::report::flops::targets [::iffy::test::seqb::met_figures]]
+    dict for {key t} $T0 { assert {[dict get $t met]} "$key met on the met figures" }
+    set corner [lindex $::iffy::tpl::ci_corners end]
+    foreach {key path past inside} [list \
+        clk_q    {corners CORNER iffy {CLK->Q fall}} [expr {400.0 * $R * 1.001}] [expr {400.0 * $R * 0.999}] \
+        area     {sites iffy} [expr {$A + 1}] $A \
+        d_cap    {corners CORNER iffy {D capacitance}} [expr {2.0 * $C * 1.001}] [expr {2.0 * $C * 0.999}] \
+        d_spread {corners CORNER iffy {D capacitance spread}} [expr {$S + 0.01}] [expr {$S - 0.01}] \
+        hold     {corners CORNER iffy {hold D fall}} [expr {$H + 0.1}] [expr {$H - 0.1}] \
+        hold     {corners CORNER iffy {hold D rise}} [expr {$H + 0.1}] [expr {$H - 0.1}] \
+        overhead {corners CORNER iffy overhead} [expr {500.0 * $O * 1.001}] [expr {500.0 * $O * 0.999}] \
+        clear    {corners CORNER iffy {RESET_B->Q}} [expr {300.0 * $X * 1.001}] [expr {300.0 * $X * 0.999}]] {
+        set p [string map [list CORNER $corner] $path]
+        foreach {v want} [list $past 0 $inside 1] {
+            set G [::iffy::test::seqb::met_figures]
+            dict set G {*}$p $v
+            set T [::iffy::report::flops::targets $G]
+            dict for {k t} $T {
+                set expect [expr {$k eq $key ? $want : 1}]
+                assert {[dict get $t met] == $expect} "$key at $v ($p): $k [expr {[dict get $t met] ? "met" : "missed"}]"
+            }
+        }
+    }
 }
 
 # The fresh report: the command run in this session (its bench results
@@ -544,8 +781,9 @@ case seq_flops_unmet_agrees {
     # one it finds met
     set text [::iffy::test::seqb::fresh]
     set unmet [::iffy::kit::read_file [file join [::iffy::kit::root] UNMET.md]]
-    foreach {key pat} {clk_q {| CLK->Q iffy/hd*} area {| area in sites*}} {
-        set line [lsearch -inline [split $text \n] $pat]
+    set T [::iffy::report::flops::targets [::iffy::test::seqb::met_figures]]
+    dict for {key t} $T {
+        set line [lsearch -inline -glob [split $text \n] "| [string map {* \\* ? \\? [ \\[ ] \\]} [dict get $t label]] |*"]
         assert {$line ne ""} "the report states the $key target"
         set verdict [string trim [lindex [split $line |] 4]]
         assert {$verdict in {met missed}} "$key: met or missed ($verdict)"

@@ -27,6 +27,27 @@ proc ::iffy::test::structure::caps {kind n cell netlist} {
     return [::iffy::struct::caps_vs_flat $netlist [dict get $s run top] [flat $kind $n $cell]]
 }
 
+# What is wrong with UNMET.md's TEXT about structure KIND's 2% target, its
+# sign-off FIGURES ({CORNER {error R ..}}) at hand: the row present while the
+# target is met, absent while missed, or stating errors other than those
+# measured (to 0.1%). A list of problems, empty when it agrees.
+proc ::iffy::test::structure::unmet_problems {kind figures text} {
+    set t [::iffy::struct::target_met $figures]
+    set row [::iffy::struct::target_row $kind]
+    set line [lsearch -inline -glob [split $text \n] "| $row |*"]
+    if {[dict get $t met]} {
+        return [expr {$line eq "" ? {} : [list "the target is met ([dict get $t text]) and UNMET.md has its row"]}]
+    }
+    if {$line eq ""} { return [list "the target is missed ([dict get $t text]) and UNMET.md has no row '$row'"] }
+    set out {}
+    set measured [lindex [split $line |] 3]
+    dict for {c d} $figures {
+        if {![regexp "(\[-+\]\[0-9.\]+)% $c" $measured -> pct]} { lappend out "UNMET.md states no $c error: $measured"; continue }
+        if {abs($pct - [dict get $d error] * 100) > 0.1} { lappend out "UNMET.md states $pct% at $c, measured [format %+.2f [expr {[dict get $d error] * 100}]]%" }
+    }
+    return $out
+}
+
 # Declare the shared cases of the N-stage structure KIND of CELL, each named
 # PREFIX_...; NETS is a command prefix that, given the sign-off, names the
 # structure's own nets in its netlist (the ring's loop, the chain's Qs).
@@ -161,6 +182,45 @@ proc ::iffy::test::structure::cases {prefix kind n cell nets} {
                 puts [format "    %s: predicted = simulated %.1f ps x %.3f -> %s" $corner [expr {$sim * 1e12}] $k \
                           [expr {$got ? "pass" : "fail"}]]
                 assert {$got == $want} "$corner x $k: figure_ok $got, expected $want"
+            }
+        }
+    }} {*}$args]
+
+    case ${prefix}_figure_target [list apply {{kind n cell} {
+        # the spec's 2% target: UNMET.md holds the structure's row exactly
+        # while the sign-off finds it missed, the errors it states those
+        # measured (to 0.1%); planted copies of UNMET.md that disagree fail;
+        # on planted predictions around the real figures just past 2%
+        # either way misses, just inside meets
+        set s [::iffy::test::structure::signoff $kind $n $cell]
+        set figs [dict get $s figures]
+        set t [::iffy::struct::target_met $figs]
+        set row [::iffy::struct::target_row $kind]
+        set unmet [::iffy::kit::read_file [file join [::iffy::kit::root] UNMET.md]]
+        set p [::iffy::test::structure::unmet_problems $kind $figs $unmet]
+        puts "    within [expr {$::iffy::struct::target * 100}]%: [expr {[dict get $t met] ? "met" : "missed"}] ([dict get $t text])"
+        assert {$p eq {}} [join $p "; "]
+        set lines [split $unmet \n]
+        set at [lsearch -glob $lines "| $row |*"]
+        if {$at >= 0} {
+            set planted [list "the row taken out" [join [lreplace $lines $at $at] \n]]
+            foreach {c d} $figs {
+                set e [format %+.1f [expr {[dict get $d error] * 100 + ([dict get $d error] < 0 ? -0.2 : 0.2)}]]
+                set l [regsub "\[-+\]\[0-9.\]+% $c" [lindex $lines $at] "$e% $c"]
+                lappend planted "its $c error stated as $e%" [join [lreplace $lines $at $at $l] \n]
+            }
+        } else {
+            set planted [list "a row for a target met" "$unmet| $row | planted | +0.0% tt |\n"]
+        }
+        foreach {why text} $planted {
+            set q [::iffy::test::structure::unmet_problems $kind $figs $text]
+            puts "    UNMET.md with $why: [join $q {; }]"
+            assert {$q ne {}} "UNMET.md with $why is caught"
+        }
+        foreach corner $::iffy::tpl::ci_corners {
+            set sim [dict get $figs $corner simulated]
+            foreach {k want} {1.021 0 0.979 0 1.019 1 0.981 1} {
+                assert {[::iffy::struct::figure_ok [expr {$sim * $k}] $sim $::iffy::struct::target] == $want} "$corner x $k: within the target [expr {$want ? "" : "not "}]"
             }
         }
     }} {*}$args]

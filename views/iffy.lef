@@ -219,7 +219,7 @@ MACRO iffy__dfrtp_1
   CLASS CORE ;
   FOREIGN iffy__dfrtp_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 9.120 BY 3.330 ;
+  SIZE 9.600 BY 3.330 ;
   SYMMETRY X ;
   SITE iffy_site ;
   PIN VGND
@@ -228,12 +228,14 @@ MACRO iffy__dfrtp_1
     PORT
       LAYER li1 ;
         RECT 0.605 0.085 0.775 0.550 ;
-        RECT 3.325 0.085 3.495 0.550 ;
-        RECT 7.370 0.085 7.540 0.550 ;
-        RECT 8.320 0.085 8.490 0.890 ;
-        RECT 0.000 -0.085 9.120 0.085 ;
+        RECT 1.670 0.085 1.840 0.550 ;
+        RECT 4.320 0.085 4.490 0.550 ;
+        RECT 4.840 0.085 5.010 0.550 ;
+        RECT 6.925 0.085 7.095 0.550 ;
+        RECT 8.805 0.085 8.975 0.890 ;
+        RECT 0.000 -0.085 9.600 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 9.120 0.240 ;
+        RECT 0.000 -0.240 9.600 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -241,15 +243,16 @@ MACRO iffy__dfrtp_1
     USE POWER ;
     PORT
       LAYER li1 ;
-        RECT 0.000 3.245 9.120 3.415 ;
+        RECT 0.000 3.245 9.600 3.415 ;
         RECT 0.605 2.345 0.775 3.245 ;
-        RECT 3.325 2.805 3.495 3.245 ;
-        RECT 4.235 2.785 4.405 3.245 ;
-        RECT 6.340 2.885 6.670 3.245 ;
-        RECT 7.370 2.785 7.540 3.245 ;
-        RECT 8.320 2.090 8.490 3.245 ;
+        RECT 1.590 2.865 1.920 3.245 ;
+        RECT 3.760 2.885 4.090 3.245 ;
+        RECT 4.760 2.865 5.090 3.245 ;
+        RECT 6.845 2.885 7.175 3.245 ;
+        RECT 8.145 2.885 8.475 3.245 ;
+        RECT 8.805 2.090 8.975 3.245 ;
       LAYER met1 ;
-        RECT 0.000 3.090 9.120 3.570 ;
+        RECT 0.000 3.090 9.600 3.570 ;
     END
   END VPWR
   PIN VPB
@@ -257,7 +260,7 @@ MACRO iffy__dfrtp_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.700 9.310 3.330 ;
+        RECT -0.190 1.700 9.790 3.330 ;
     END
   END VPB
   PIN VNB
@@ -265,13 +268,13 @@ MACRO iffy__dfrtp_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 9.120 1.360 ;
+        RECT 0.000 0.000 9.600 1.360 ;
     END
   END VNB
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.196500 ;
+    ANTENNAGATEAREA 0.228000 ;
     PORT
       LAYER li1 ;
         RECT 0.515 1.500 0.805 1.830 ;
@@ -280,25 +283,20 @@ MACRO iffy__dfrtp_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.327600 ;
+    ANTENNAGATEAREA 0.187500 ;
     PORT
       LAYER li1 ;
-        RECT 1.595 0.280 1.840 3.050 ;
+        RECT 1.595 1.500 1.765 1.830 ;
     END
   END D
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.318000 ;
+    ANTENNAGATEAREA 0.319500 ;
     PORT
       LAYER li1 ;
-        RECT 3.510 1.065 3.840 1.235 ;
-        RECT 3.665 1.010 3.840 1.065 ;
-        RECT 3.665 0.840 4.165 1.010 ;
-        RECT 6.640 0.845 6.970 1.015 ;
-        RECT 3.665 0.425 3.840 0.840 ;
-        RECT 6.720 0.425 6.890 0.845 ;
-        RECT 3.665 0.255 6.890 0.425 ;
+        RECT 4.095 0.720 4.265 1.380 ;
+        RECT 7.355 0.840 7.540 1.380 ;
     END
   END RESET_B
   PIN Q
@@ -307,10 +305,16 @@ MACRO iffy__dfrtp_1
     ANTENNADIFFAREA 0.470250 ;
     PORT
       LAYER li1 ;
-        RECT 8.750 0.255 8.965 3.075 ;
+        RECT 9.235 0.255 9.445 3.075 ;
     END
   END Q
   OBS
+      LAYER met1 ;
+        RECT 4.035 0.995 4.325 1.040 ;
+        RECT 7.295 0.995 7.585 1.040 ;
+        RECT 4.035 0.855 7.585 0.995 ;
+        RECT 4.035 0.810 4.325 0.855 ;
+        RECT 7.295 0.810 7.585 0.855 ;
       LAYER li1 ;
         RECT 0.175 1.115 0.345 3.015 ;
         RECT 0.810 1.115 0.980 1.195 ;
@@ -318,49 +322,55 @@ MACRO iffy__dfrtp_1
         RECT 0.175 0.330 0.345 0.945 ;
         RECT 0.810 0.865 0.980 0.945 ;
         RECT 1.150 0.330 1.320 3.015 ;
-        RECT 2.010 0.765 2.180 2.120 ;
-        RECT 2.350 1.750 2.520 3.050 ;
-        RECT 2.690 1.950 2.860 2.280 ;
-        RECT 3.805 2.220 3.975 3.050 ;
-        RECT 4.755 2.220 4.925 3.050 ;
-        RECT 3.090 2.050 4.925 2.220 ;
-        RECT 2.350 1.580 4.360 1.750 ;
-        RECT 2.350 0.280 2.520 1.580 ;
-        RECT 2.690 1.050 2.860 1.380 ;
-        RECT 4.755 0.835 4.925 2.050 ;
-        RECT 5.095 1.870 5.265 2.200 ;
-        RECT 5.435 1.750 5.605 3.050 ;
-        RECT 5.990 2.700 6.160 3.050 ;
-        RECT 6.850 2.700 7.020 3.050 ;
-        RECT 5.990 2.530 7.020 2.700 ;
-        RECT 5.775 2.030 5.945 2.360 ;
-        RECT 5.435 1.580 7.630 1.750 ;
-        RECT 5.095 1.130 5.265 1.460 ;
-        RECT 5.435 0.835 5.605 1.580 ;
-        RECT 7.800 1.380 7.970 3.050 ;
-        RECT 6.125 1.210 7.970 1.380 ;
-        RECT 4.675 0.665 5.005 0.835 ;
-        RECT 5.355 0.665 5.685 0.835 ;
-        RECT 7.800 0.280 7.970 1.210 ;
+        RECT 2.175 0.280 2.345 3.050 ;
+        RECT 2.515 0.995 2.685 2.120 ;
+        RECT 2.855 1.750 3.025 3.050 ;
+        RECT 3.410 2.700 3.580 3.050 ;
+        RECT 4.320 2.700 4.490 3.050 ;
+        RECT 3.410 2.530 4.490 2.700 ;
+        RECT 3.195 1.950 3.365 2.280 ;
+        RECT 5.270 2.220 5.440 3.050 ;
+        RECT 3.605 2.050 5.440 2.220 ;
+        RECT 4.930 1.750 5.100 1.830 ;
+        RECT 2.855 1.580 5.100 1.750 ;
+        RECT 2.855 0.280 3.025 1.580 ;
+        RECT 4.930 1.500 5.100 1.580 ;
+        RECT 3.195 1.050 3.365 1.380 ;
+        RECT 5.270 0.280 5.440 2.050 ;
+        RECT 5.610 1.770 5.780 2.120 ;
+        RECT 5.950 1.750 6.120 3.050 ;
+        RECT 6.290 2.085 6.460 2.415 ;
+        RECT 7.645 2.220 7.815 3.050 ;
+        RECT 6.690 2.050 8.395 2.220 ;
+        RECT 7.885 1.750 8.055 1.830 ;
+        RECT 5.950 1.580 8.055 1.750 ;
+        RECT 5.610 1.185 5.780 1.515 ;
+        RECT 5.950 0.280 6.120 1.580 ;
+        RECT 7.885 1.500 8.055 1.580 ;
+        RECT 8.225 1.380 8.395 2.050 ;
+        RECT 8.895 1.380 9.065 1.460 ;
+        RECT 8.225 1.210 9.065 1.380 ;
+        RECT 8.225 0.280 8.395 1.210 ;
+        RECT 8.895 1.130 9.065 1.210 ;
       LAYER met1 ;
         RECT 0.115 2.105 0.405 2.150 ;
-        RECT 1.950 2.105 2.240 2.150 ;
-        RECT 2.630 2.105 2.920 2.150 ;
-        RECT 5.035 2.105 5.325 2.150 ;
-        RECT 0.115 1.965 5.325 2.105 ;
-        RECT 5.715 2.080 6.005 2.310 ;
+        RECT 2.455 2.105 2.745 2.150 ;
+        RECT 3.135 2.105 3.425 2.150 ;
+        RECT 5.550 2.105 5.840 2.150 ;
+        RECT 0.115 1.965 5.840 2.105 ;
+        RECT 6.230 2.080 6.520 2.310 ;
         RECT 0.115 1.920 0.405 1.965 ;
-        RECT 1.950 1.920 2.240 1.965 ;
-        RECT 2.630 1.920 2.920 1.965 ;
-        RECT 5.035 1.920 5.325 1.965 ;
+        RECT 2.455 1.920 2.745 1.965 ;
+        RECT 3.135 1.920 3.425 1.965 ;
+        RECT 5.550 1.920 5.840 1.965 ;
         RECT 1.090 1.365 1.380 1.410 ;
-        RECT 2.630 1.365 2.920 1.410 ;
-        RECT 5.035 1.365 5.325 1.410 ;
-        RECT 5.790 1.365 5.930 2.080 ;
-        RECT 1.090 1.225 5.930 1.365 ;
+        RECT 3.135 1.365 3.425 1.410 ;
+        RECT 5.550 1.365 5.840 1.410 ;
+        RECT 6.305 1.365 6.445 2.080 ;
+        RECT 1.090 1.225 6.445 1.365 ;
         RECT 1.090 1.180 1.380 1.225 ;
-        RECT 2.630 1.180 2.920 1.225 ;
-        RECT 5.035 1.180 5.325 1.225 ;
+        RECT 3.135 1.180 3.425 1.225 ;
+        RECT 5.550 1.180 5.840 1.225 ;
   END
 END iffy__dfrtp_1
 

@@ -59,15 +59,15 @@ module iffy__dfrtp_1 (D, CLK, RESET_B, Q);
     // a timing check failed: the state is unknown
     always @(notifier) IQ <= 1'bx;
     specify
-        (posedge CLK => (Q : CLK)) = (0.301, 0.302);
-        if (~CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.416);
-        if (CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.324);
-        $setuphold(posedge CLK &&& no_async, posedge D, 0.022, 0.069, notifier);
-        $setuphold(posedge CLK &&& no_async, negedge D, 0.062, -0.020, notifier);
-        $recrem(posedge RESET_B, posedge CLK, -0.070, 0.108, notifier);
-        $width(posedge CLK &&& no_async, 0.161, 0, notifier);
-        $width(negedge CLK &&& no_async, 0.199, 0, notifier);
-        $width(negedge RESET_B, 0.360, 0, notifier);
+        (posedge CLK => (Q : CLK)) = (0.324, 0.325);
+        if (~CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.203);
+        if (CLK) (negedge RESET_B => (Q +: RESET_B)) = (0.202);
+        $setuphold(posedge CLK &&& no_async, posedge D, 0.061, -0.031, notifier);
+        $setuphold(posedge CLK &&& no_async, negedge D, 0.087, -0.025, notifier);
+        $recrem(posedge RESET_B, posedge CLK, -0.181, 0.331, notifier);
+        $width(posedge CLK &&& no_async, 0.177, 0, notifier);
+        $width(negedge CLK &&& no_async, 0.182, 0, notifier);
+        $width(negedge RESET_B, 0.208, 0, notifier);
     endspecify
 `endif
 endmodule

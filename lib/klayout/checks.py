@@ -18,6 +18,11 @@
         every PIN rect lies on drawn shapes of its layer that belong to a net
         carrying the pin's own label. Prints Tcl-list lines (see lefpins()).
 
+    checks.py texts GDS...
+        Every text of each GDS: one Tcl-list line per file,
+        gds FILE texts N zero {{CELL LAYER STRING} ...} sizes {SIZE ...},
+        zero naming the texts whose size (the GDS magnification) is 0.
+
 Lengths are integer database units (1 nm in every library read here).
 """
 import re
@@ -309,6 +314,23 @@ def lefpins(lef, gdsdir, site_name, site, height):
                                    ("problems", "{" + " ".join(tcl(b) for b in bad) + "}")]))
 
 
+# --- text sizes ----------------------------------------------------------------
+def texts(paths):
+    for path in paths:
+        ly = read(path)
+        n, zero, sizes = 0, [], set()
+        for cell in ly.each_cell():
+            for li in ly.layer_indexes():
+                info = ly.get_info(li)
+                for s in cell.shapes(li).each(db.Shapes.STexts):
+                    n += 1
+                    sizes.add(s.text.size)
+                    if s.text.size <= 0:
+                        zero.append("{" + " ".join(tcl(x) for x in (cell.name, f"{info.layer}/{info.datatype}", s.text.string)) + "}")
+        print("gds " + tcl_dict([("gds", tcl(path)), ("texts", n), ("zero", "{" + " ".join(zero) + "}"),
+                                 ("sizes", "{" + " ".join(map(str, sorted(sizes))) + "}")]))
+
+
 def main(argv):
     if argv[:1] == ["pins"] and len(argv) == 3:
         pins(argv[1], argv[2])
@@ -318,6 +340,8 @@ def main(argv):
         xor(argv[1:i], kits)
     elif argv[:1] == ["lefpins"] and len(argv) == 6:
         lefpins(argv[1], argv[2], argv[3], int(argv[4]), int(argv[5]))
+    elif argv[:1] == ["texts"] and len(argv) > 1:
+        texts(argv[1:])
     else:
         raise SystemExit(__doc__)
 

@@ -5,6 +5,12 @@
 namespace eval ::iffy::lay {
     variable cell {}
     variable width 0
+    # Text height (nm) of every pin label. GDS carries it as the text's
+    # magnification, and a label of size 0 reads back in Magic as "Invalid
+    # text magnification 0". li1's minimum width (li.1, 0.17 um): no label is
+    # taller than the narrowest pin shape it can name, and it is the size the
+    # kit's hs cells give their pins.
+    variable label_size 170
 }
 
 proc ::iffy::lay::iu {nm} {
@@ -48,8 +54,10 @@ proc ::iffy::lay::cut_column {type x y0 y1} {
 # Port label over a rectangle of LAYER. CLASS input|output|inout, USE
 # signal|power|ground.
 proc ::iffy::lay::pin {name layer x0 y0 x1 y1 class use} {
+    variable label_size
     box_nm $x0 $y0 $x1 $y1
-    label $name FreeSans 0 0 0 0 center $layer
+    # the size in um, whatever units Magic was left in
+    label $name FreeSans [format %.3fum [expr {$label_size / 1000.0}]] 0 0 0 center $layer
     select area label
     port make
     port class $class
@@ -146,6 +154,48 @@ proc ::iffy::lay::finish {builddir} {
     gds write ../gds/$cell.gds
     lef write ../lef/$cell.lef
     cd $here
+    signal_pins_on_pin_layer $builddir/lef/$cell.lef
+}
+
+# Magic writes a port with every shape of its net; a signal pin is the
+# template's pin layer alone (li1), so the rest of its net inside the cell
+# (dfrtp_1's RESET_B joins its two gates on met1) goes to the obstructions,
+# where a router must keep clear of it as of any other wire.
+proc ::iffy::lay::signal_pins_on_pin_layer {file} {
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set out {}; set moved {}
+    set pin ""; set signal 0; set keep 1; set layer ""; set buf {}
+    foreach line $lines {
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} { set signal 0; set buf [list $line]; continue }
+        if {$pin ne ""} {
+            if {[regexp {^\s*USE\s+SIGNAL} $line]} { set signal 1 }
+            if {[regexp {^\s*LAYER\s+(\S+)\s*;} $line -> layer]} {
+                set keep [expr {!$signal || $layer eq $::iffy::tpl::pin_layer}]
+                if {$keep} { lappend buf $line }
+                continue
+            }
+            if {[regexp {^\s*RECT\s} $line] && !$keep} { dict lappend moved $layer $line; continue }
+            if {[regexp {^\s*END\s+(\S+)} $line -> name] && $name eq $pin} {
+                lappend buf $line; lappend out {*}$buf; set pin ""; set keep 1; continue
+            }
+            lappend buf $line
+            continue
+        }
+        if {[regexp {^\s*OBS\s*$} $line]} {
+            lappend out $line
+            dict for {l rects} $moved { lappend out "      LAYER $l ;" {*}$rects }
+            set moved {}
+            continue
+        }
+        if {[dict size $moved] && [regexp {^END\s} $line]} {
+            lappend out "  OBS"
+            dict for {l rects} $moved { lappend out "      LAYER $l ;" {*}$rects }
+            lappend out "  END"
+            set moved {}
+        }
+        lappend out $line
+    }
+    set f [open $file w]; puts -nonewline $f [join $out \n]; close $f
 }
 
 # erase LAYER X0 Y0 X1 Y1 (nm); used by the planted-fault cases

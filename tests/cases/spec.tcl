@@ -32,6 +32,8 @@ namespace eval ::iffy::spec {
         resim_pct {value 5 source mission quote "within 5% or 2 ps of its table, whichever is larger"}
         resim_floor_ps {value 2 source mission quote "within 5% or 2 ps of its table, whichever is larger"}
         structure_prediction_pct {value 5 source mission quote "checked against ngspice on the extracted ring within 5%"}
+        structure_target_pct {value 2 source spec
+            why "a target beyond the mission's 5% gate: every routed structure's figure predicted from the Liberty within 2% of ngspice on its extraction at tt and ss, so that what STA reads off the library is what the silicon structure will show; the sign-off states it met or missed, and UNMET.md keeps a structure's row while it is missed"}
         ci_minutes {value 60 source mission quote "ends within 60 minutes"}
         ring_sdc {value {no clock} source spec
             why "the mission's ring oscillator runs free: its SDC states no clock, nothing for the flow to time or repair"}
@@ -82,9 +84,11 @@ namespace eval ::iffy::spec {
         bench_energy {value {4 % 0.5 fJ} source spec
             why "worst measured 1.4% where |E| > 5 fJ, and 0.18 fJ near zero, where fall_power crosses zero and only a floor can compare"}
         bench_capacitance {value {1 % 0 pF} source spec
-            why "worst measured 0.19%; under half the smallest rise/fall gap (2.3%), so a swap is caught; no floor: a pin's capacitance is never near zero"}
+            why "pin capacitance by delay matching, on the bench's own deck and search: worst measured 0.51% (dfrtp_1's RESET_B falling at ss), twice under the limit; the rise/fall gap is larger on every pin (1.9% and up) but dfrtp_1's RESET_B at tt (0.14%), so a swap is caught wherever one can be seen; no floor: a pin's capacitance is never near zero"}
         bench_leakage {value {1 % 0.1 pW} source spec
             why "DC states of the same netlist and models agree within 0.002%; the floor is 1.4% of the smallest state (3.9 pA, a few times ngspice's 1 pA current tolerance); a tie's state, 0 in the file and round-off in the bench, is held to the floor alone"}
+        bench_drive_factor {value 4 source spec
+            why "the flip-flop bench holds setup and hold of D to the committed tables also with a real gate straight on the pin, this many times stronger and weaker than the bench's last stage (inv_2): the master's gate kicks D as the clock closes it and how far D gives depends on the driver (setup of D rising moved 4.5 ps at 0.04 ns between inv_2 through a buffer and inv_2 on the pin), and a table must hold whatever drives the pin; four inv_2 in parallel stand for a drive-4 gate, and a one-finger inverter of the kit's smallest nfet for a gate far weaker than any of the library's"}
         constraint_degrade_pct {value 10 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
             pattern {violation_delay_degrade_pct : 10\.0+;}
             why "the one criterion for every flip-flop constraint and pulse width: clock-to-Q may push out 10% past its value at a generous offset (the kit's own)"}
@@ -96,15 +100,31 @@ namespace eval ::iffy::spec {
         constraint_search_runs {value 25 source spec
             why "a constraint point's search ends in fewer than 25 transients: a start at one end of the widest bracket (2.3 ns) with the boundary at the other and not one pushout read takes 22 (steps out doubling from 1 ps, halvings back to 1 ps); dfrtp_1's points take 2 to 13; one that reaches the bound is an error, never a value"}
         cap_slew_gap_ps {value 2 source spec
-            why "a flip-flop pin's charge is read between two runs of its driving gate, one either side of the nominal slew (0.15 ns) and no more than 2 ps apart: the charge moves about 0.3% per ps of slew there (D's fall: 2.61 fF at 0.05 ns, 3.62 at 0.15) and is interpolated to the nominal slew between the two, so only the curve's bend over 2 ps is left, far under the regeneration limit's 1%"}
+            why "a pin's driver delay and load are read at the nominal slew (0.15 ns) between runs of its driving gate no more than 2 ps from it (characterization: one either side, 2 ps apart at most; the bench: its last run within 2 ps), each interpolated linearly to the slew: over 2 ps the delay and the load are straight to far under the capacitance's 1%"}
         cap_search_runs {value 12 source spec
-            why "the driving-gate loads of one pin's two edges are found within 12 runs (dfrtp_1 takes 6 or 7 a pin); a pin still open then is an error, never a value"}
+            why "the driving-gate loads of one pin's two edges are found within 12 runs (dfrtp_1 and the logic cells take 4 to 6 a pin); a pin still open then is an error, never a value"}
+        cap_match_pct {value 0.1 source spec
+            why "a pin's lumped capacitor (delay matching) is taken once a secant step moves it by no more than 0.1% of itself (characterization's search and the bench's alike): ten times under the regeneration limit and the bench's tolerance (1%), and above the runs' own noise (0.05% of a pin between a 5 ps and a 1 ps step)"}
+        cap_match_runs {value 8 source spec
+            why "characterization's lumped search closes both edges of a pin within 8 runs (the logic cells and dfrtp_1 take 3 or 4: the first at the pin's charge to its 50% point, then secant steps); a pin still open then is an error, never a value"}
+        bench_cap_runs {value {4 3} source spec
+            why "the bench's capacitance searches run a fixed count, 4 runs of the driver's load for the slew (two starts, two secant steps) and 3 of the lumped capacitor (none, one step along the delay's growth, one secant step), then must have closed (cap_slew_gap_ps, cap_match_pct): every pin of the library closes with the last slew run within 0.03 ps and the last lumped step within 0.06%"}
         settle_pct {value 2 source spec
             why "an output, or Q, read where a window ends (or where it must hold) counts as settled within 2% of VDD of its level: an edge still 2% from its rail has left at most 2% of its charge and a few ps of its delay unmeasured, and one further off makes the run an error (window too short), never a figure"}
         flop_area_sites {value 21 source spec
             why "dfrtp_1 at most 0.95 x the kit's hs dfrtp_1 (23 sites): a target, kept in UNMET.md while missed"}
         flop_clk_q_ratio {value 0.85 source spec
             why "CLK->Q rise and fall at most 0.85 x sky130_fd_sc_hd__dfrtp_1 on the same bench at tt and ss: a target, reported in reports/flops.md and kept in UNMET.md while missed"}
+        flop_d_cap_ratio {value 1.2 source spec
+            why "D's capacitance at most 1.2 x sky130_fd_sc_hd__dfrtp_1's on the same bench at tt and ss: D is one small inverter's gates, no heavier on its net than the kit's flop: a target, reported in reports/flops.md and kept in UNMET.md while missed"}
+        flop_d_cap_spread_pct {value 10 source spec
+            why "D's capacitance within 10% of itself with CLK high and low and across the bench's slews at tt and ss: a pin that is a gate is one capacitance whatever the clock does, which a Liberty can hold for any driver: a target, reported in reports/flops.md and kept in UNMET.md while missed"}
+        flop_hold_max_ps {value 0 source spec
+            why "hold of D, both edges, at most 0 ps at the reference point at tt and ss: a flop-to-flop path with no logic between then needs no hold buffer: a target, reported in reports/flops.md and kept in UNMET.md while missed"}
+        flop_overhead_ratio {value 1.0 source spec
+            why "setup plus CLK->Q of the same edge (the register's overhead, the worse edge) at most sky130_fd_sc_hs__dfrtp_1's on the same bench at tt and ss: the cycle a register costs no more than the fast kit flop's: a target, reported in reports/flops.md and kept in UNMET.md while missed"}
+        flop_clear_ratio {value 1.2 source spec
+            why "RESET_B->Q at most 1.2 x sky130_fd_sc_hd__dfrtp_1's on the same bench at tt and ss: the clear reaches Q through one pfet and the output inverter: a target, reported in reports/flops.md and kept in UNMET.md while missed"}
         tie_level_pct {value 1 source spec
             why "how far a tie output may sit from its rail, as a share of VDD, at the end of every supply ramp and while carrying tie_load_ua: a gate it drives 1% off its rail (18 mV tt, 16 mV ss) leaks at most 10^(18/90) = 1.6 times what it leaks at the rail (about 90 mV per decade below threshold at 27 C, more at 125 C); conb_1's worst is 0.26% (ss, 1 uA)"}
         tie_load_ua {value 1 source spec

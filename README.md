@@ -6,8 +6,8 @@
 An open standard-cell library for sky130A on a 3.33 um row, drawn in Tcl on Magic 8.3, with
 test structures that prove it holds its wells (taps). Six cells go through every sign-off step
 today: `inv_2`, `buf_2`, the tie `conb_1` (HI = 1, LO = 0, three sites), `tapvpwrvgnd_1`,
-`fill_1` and the first flip-flop, `dfrtp_1` (rising edge, active-low asynchronous reset, 19
-sites). Every view names them `iffy__<cell>`; the
+`fill_1` and the first flip-flop, `dfrtp_1` (rising edge, active-low asynchronous reset, 20
+sites, its D buffered so that every input is a gate). Every view names them `iffy__<cell>`; the
 command line takes the short name. Two routed shuttle structures are signed off: a ring
 oscillator and the 64-stage dfrtp_1 chain for clock-to-Q. No release is cut while `UNMET.md`
 holds a row: it lists what the mission asks that is not met yet (today: two of the five
@@ -67,7 +67,7 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | `lib/bench_seq.tcl` | the flip-flop bench: arcs, constraints, pulse widths, energies, pin capacitance and leakage of a flop on its own deck |
 | `lib/flops_report.tcl` | `reports/flops.md`: dfrtp_1 beside the kit's hd and hs dfrtp_1 on the flip-flop bench |
 | `lib/cost_report.tcl` | `reports/char_cost.md`: what characterization spends per cell, corner and kind of run, and the full core's flip-flops projected |
-| `lib/lef.tcl`, `lib/klayout.tcl`, `lib/klayout/checks.py` | the library LEF; the kit's KLayout deck, XOR against the kit's cells, LEF pins on their shapes |
+| `lib/lef.tcl`, `lib/klayout.tcl`, `lib/klayout/checks.py` | the library LEF; the kit's KLayout deck, XOR against the kit's cells, LEF pins on their shapes, every GDS text's size (a pin label of size 0 reads back in Magic as "Invalid text magnification 0") |
 | `lib/rowcheck.tcl` | the tap policy on placed rows, and the tightness row behind `reports/tap_pitch.md` |
 | `lib/route.tcl`, `platform/` | the routed structures through OpenROAD-flow-scripts on the project's own platform (the flow and the floorplan, the same for every structure) |
 | `lib/struct.tcl`, `lib/netcap.tcl` | the one sign-off of every routed structure, and the block netlist that keeps every capacitance |
@@ -118,10 +118,24 @@ one per job, so parallel jobs never share one).
 - **Characterization** drives each logic cell's extracted netlist in one ngspice session per corner
   (one thread) over a slew x load grid: delays at 50%, transitions 20-80%, internal energy, input
   capacitance, leakage. Inputs are driven not by linear ramps but by the real edge of a chain of
-  our own inv_2 (captured in the same session), stretched to each slew index; a pin's capacitance is
-  the charge it takes up to its edge's 50% point over VDD/2, the load a driver has seen by the time
-  its delay is measured. (With linear ramps and whole-swing pin charge the ring prediction missed
-  ngspice by 5.4% at ss; with both it agrees within 0.3%.) CI re-characterizes tt and ss and holds
+  our own inv_2 (captured in the same session), stretched to each slew index. **Pin capacitance is
+  defined by delay matching**: for each input pin and each edge of it (`rise_capacitance`: the pin
+  rising; `fall_capacitance`: falling), the pin is driven by a real gate, our extracted inv_2 (its
+  input given the grid's fastest edge), with extra capacitance on the gate's output found so that the
+  pin's edge has the library's reference slew, 0.15 ns 20-80%, and the gate's delay (its input's 50%
+  to the pin's 50%) is measured; the pin's capacitance is the lumped capacitor which, put in the
+  pin's place on the same gate with the same extra capacitance, gives the same delay. `capacitance`
+  is the mean of the two edges. The cell's other inputs hold a state in which the pin moves an
+  output, every output carries the nominal load (0.008 pF); a flip-flop's pins are measured in the
+  state each one's edge meets its arc or constraint in (below). One procedure does it for every kind
+  of cell (`char::pin_caps`): the gate's load by a search that ends with two runs no more than 2 ps
+  either side of the slew (delay and load read between them), then the capacitor by secant on a
+  circuit of the gate alone, started at the pin's charge up to its 50% point over VDD/2 and closed
+  once a step moves it by no more than 0.1%, within 12 and 8 runs (both edges of a pin at once), an
+  error past either. The charge up to the 50% point (the definition before) is one-sided, blind to
+  what the pin does to its driver after that point; at 0.15 ns on inv_2 it comes within 0.6%
+  of the delay-matched figure on every pin. (With linear ramps and whole-swing pin charge the ring
+  prediction missed ngspice by 5.4% at ss.) CI re-characterizes tt and ss and holds
   every committed figure within 1% (or 0.5 ps for times, 1e-5 pJ for energies, which cross zero);
   OpenSTA and yosys-abc must read each file with no warning or error (one ABC line speaks of the
   library's gate set, not the file: that it holds no two-input AND, NAND, OR or NOR, accepted
@@ -171,10 +185,10 @@ one per job, so parallel jobs never share one).
   removal of RESET_B over CLK slew x the constrained pin's slew (5 x 5 over 0.01, 0.04, 0.15,
   0.55 and 1.5 ns: a constraint bends hard at fast slews, and the kit's 3 x 3 read 9-15 ps off
   between its indices on the bench); minimum pulse widths of CLK high and low and RESET_B low
-  over the same slews; pin capacitances at 0.15 ns, each pin driven by our inv_2 whose load
-  capacitor is searched until two runs lie within 2 ps either side of that slew at the pin (a
-  flop pin's charge depends on its edge's shape: D, through the master's gate, took 2.6% more
-  from the stretched edge than from a gate's); leakage in all 12 states of CLK, D, RESET_B and
+  over the same slews; pin capacitances by delay matching at 0.15 ns as every cell's, each pin in
+  the state its edge meets its arc or constraint in (D with CLK low, CLK with Q holding, RESET_B
+  clearing Q = 1 and releasing it), driven by a gate and not a stretched edge (D's charge through
+  the master's gate took 2.6% more from the stretched edge than from a gate's); leakage in all 12 states of CLK, D, RESET_B and
   Q, set by the pins themselves and held 60 us (the stacks' inner nodes move by leakage alone:
   after 5 ns the supply drew up to 25 times its DC current), averaged over the last tenth and
   required equal to the tenth before (the holds cost under a second a corner, so a DC operating
@@ -244,7 +258,8 @@ one per job, so parallel jobs never share one).
   row passes the tap-pitch check, Magic DRC fast and full 0 on the flattened block, the kit's
   KLayout deck 0, Netgen LVS of the Magic extraction against the flow's netlist, and the figure
   predicted from the Liberty tables (with the extracted wire loads) against ngspice on the
-  extraction within 5% at tt and ss (`struct::figure_ok`). The netlist behind LVS, the prediction
+  extraction within 5% at tt and ss (`struct::figure_ok`), and the target beyond it, 2% (a line of
+  its own, `target:`, met or missed; `UNMET.md` keeps a structure's row while missed). The netlist behind LVS, the prediction
   and ngspice keeps every capacitance: Magic's hierarchical netlist drops the parasitics of
   device-less subcells (the router's vias, the taps) and the neighbours' effect on unrouted cell
   nodes (the ring's nets lost 10-18%), so its top-level capacitors are taken from a flat
@@ -274,11 +289,19 @@ one per job, so parallel jobs never share one).
   own deck (the kit's `.lib ... sky130.lib.spice <section>`, `.meas` statements), each cell's pin
   driven by a real gate (a PWL source into two of our extracted inv_2, extra capacitance on the pin
   net for slow edges, within the driver's max_capacitance), the slew that arrives at the pin
-  measured there, a known capacitor as load, a supply and a 0 V ammeter per DUT. Per arc 9 grid
-  points off the table's indices (3 drives x 3 loads) and 4 at the pin-capacitance condition
+  measured there, a known capacitor as load, a supply per DUT. Per arc 9 grid
+  points off the table's indices (3 drives x 3 loads) and 4 near the pin-capacitance condition
   (0.15 ns, 0.008 pF), both edges; every figure read from the committed file at the measured slew
   and load by the bench's own bilinear interpolation (a tie has no arc: its one static state
-  alone). Checked: cell_rise/fall,
+  alone). The pins' capacitances come from a deck of their own per corner, the library's definition
+  done with the bench's own driver and search (`bench::cap_deck`): per input and edge the cell
+  driven by the chain, and in a second circuit the chain alone with a lumped capacitor; a control
+  block runs 4 times for the chains' extra capacitance (two starts, then secant on the slew at the
+  pin), reads delay and load at 0.15 ns through the last two, then 3 times for the capacitor (none,
+  a step along the delay's growth with the load, a secant step) and takes the secant estimate; a
+  search whose last slew run lies more than 2 ps off or whose last step moved the capacitor by more
+  than 0.1% is an error (1 ps maximum step on the lumped circuit, which no switching cell forces
+  small: at 5 ps CLK's rise read 0.4% low). Checked: cell_rise/fall,
   rise/fall_transition, rise/fall_power, rise/fall and mean pin capacitance, leakage per state and
   its mean, timing_sense, and the function in every input state (the bench's own evaluator). One
   verdict, `::iffy::bench::ok sim lib kind`, with one tolerance per kind and its reason; delays
@@ -301,7 +324,11 @@ one per job, so parallel jobs never share one).
   constraint bends most (false position on the logarithm of the measured pushout, halving where
   none, to the resolution; constrained slews kept at or under 0.3 ns, where the pushout is steep), and one run through
   the twelve states, each held until its supply current has settled (30 us: the stacked nodes drift by
-  leakage only). Every figure is read from the committed file at the measured slews and load by the
+  leakage only). The pins' capacitances come from the logic bench's capacitance deck
+  (`bench::cap_deck`), one process per flop and corner: per input and edge a flop, its pin driven
+  straight by the chain (no buffer: what the pin does to its driver is the figure), its other pins
+  set by ramps into the state characterization measures it in, Q at 0.008 pF (the arc runs' charge
+  up to each pin's 50% point feeds `reports/flops.md` alone). Every figure is read from the committed file at the measured slews and load by the
   bench's own interpolation and held to `::iffy::bench::ok` (constraints and pulse widths as delays:
   5% or 2 ps); the ff group and Q's function against what the flop did at every event, the timing
   types and senses against the clock edge that moved Q and the level the clear forced. Planted into
@@ -309,16 +336,28 @@ one per job, so parallel jobs never share one).
   halved, minimums for maximums (leakage, a table's smallest column or row everywhere), and a constraint
   moved to x1.051/x0.949 or +-2.1 ps of the bench's figure (fails) and x1.049/x0.951 or +-1.9 ps
   (passes); each must fail only in the entry planted, in rows the committed file passes. Both corners
-  run side by side in about 80 s.
+  run side by side in about 80 s, their capacitance decks in about 45 s more. The drive check holds
+  the tables also for real gates on the pin: at
+  (0.15, 0.15) and Q at 0.008 pF, setup and hold of D (both edges) searched again with D driven
+  straight by a gate, no buffer, `drive_factor` (the spec's 4) times stronger than the bench's inv_2
+  (four of them in parallel) and as many times weaker (a one-finger inverter of the kit's devices, nfet
+  0.42/0.15, pfet 0.56/0.15), D's capacitance calibrated to 0.15 ns at the pin in each search's own
+  state; each figure read from the committed table at its measured slews and held to the same
+  `::iffy::bench::ok`. One ngspice process per gate and corner, about 95 transients a corner beside
+  the bench's own; planted: each of the eight figures in turn fed a table just past the limit fails
+  alone, just inside passes, and one through the whole check on a copy of the file.
 - **The flip-flops beside the kit** (`tclsh iffy.tcl report flops`, `reports/flops.md`): a comparison,
   not a gate. sky130_fd_sc_hd__dfrtp_1 (the kit's GDS) and sky130_fd_sc_hs__dfrtp_1 (the flow's hs GDS)
   are read in Magic with the kit's magicrc, extracted as our cells are and run on the flip-flop bench
   beside dfrtp_1 at tt and ss, at CLK slew 0.15 ns, Q load 0.008 pF and constrained slews 0.15 ns. CI
   regenerates it and holds the committed figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.05 nW,
-  0.02 fF). The targets, CLK->Q at most 0.85 x hd's (rise and fall, tt and ss) and at most
-  21 sites (0.95 x hs dfrtp_1's 23), are stated there; `UNMET.md` holds the row "dfrtp_1 clock-to-Q
-  against sky130_fd_sc_hd__dfrtp_1" or "dfrtp_1 area against sky130_fd_sc_hs__dfrtp_1" exactly while
-  the report finds that target missed.
+  0.02 fF, 0.5 points of a %). The targets, each at tt and ss, are stated there with their verdicts:
+  CLK->Q at most 0.85 x hd's (rise and fall), at most 21 sites (0.95 x hs dfrtp_1's 23), D's
+  capacitance at most 1.2 x hd's and within 10% of itself with CLK high and low and across the
+  bench's slews (0.04, 0.15, 0.3 ns), hold of D (both edges) at most 0 ps, the register's overhead
+  (setup plus CLK->Q of the same edge, the worse edge) at most hs's, and RESET_B->Q at most 1.2 x
+  hd's; `UNMET.md` holds a target's row (`::iffy::report::flops::unmet_rows`) exactly while the
+  report finds it missed.
 - **Planted faults**, each on a copy: a li1 spacing cut in inv_2 (DRC), inv_2's only input contact
   removed (LVS), buf_2's inner node cut (LVS), dfrtp_1's D and RESET_B swapped (LVS, and the
   vectors against the model), conb_1's HI and LO labels swapped (LVS, and the tie's DC and
@@ -341,11 +380,15 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | Liberty regeneration | 1% or 0.5 ps (mission); 1e-5 pJ for energies | each kind (delay, transition, energy, capacitance, leakage; the flop's clock-to-Q, setup, removal, pulse width, clock energy and leakage) x1.011 and x0.989 / x1.009 and x0.991, at tt and ss; +-0.51 ps / +-0.49 ps on a time where 1% is under the floor (a delay, a transition, a constraint near zero), and the same at the energy floor; the x1.011 cases pass at 2% |
 | the bench | delays max(5%, 2 ps) (mission); one row per other kind | x1.051 and x0.949 / x1.049 and x0.951 on real bench figures, +-2.1 ps / +-1.9 ps where the floor binds, and the same pattern for every kind; planted copies x2, x0.5, rise/fall swaps, swapped sense, wrong function, minimums for maximums |
 | structure prediction | 5% (mission) | predicted x1.051 and x0.949 / x1.049 and x0.951 of the simulated ring period and chain delay, tt and ss |
+| structure target | 2% (spec), a target: the sign-off says met or missed, `UNMET.md` holds a structure's row exactly while missed, with the errors measured | predicted x1.021 and x0.979 miss / x1.019 and x0.981 meet; a row present for a target met, absent for one missed, or stating errors more than 0.1% off the sign-off's, fails |
 | block capacitance | 1% per net (spec) | one net 2% and 1.1% low, 1.1% high / 0.9% low and high; Magic's hierarchical netlist fails |
 | Magic DRC and the kit's deck | li.1 and li.3, 0.17 um (kit) | li1 0.165 um wide and 0.165 um apart / 0.17 um, in Magic fast and full and the deck |
 | LVS | W and L to 5e-5 (spec) | one finger 5 nm wider, and narrower; buf_2's A and X swapped; dfrtp_1's D and RESET_B swapped (also on the vectors) / the cell as drawn; the one-step W passes at the kit's 1% |
+| input pins | every input pin of a cell with transistors on transistor gates only, in its extraction (`lvs::input_terminals`; `lvs` fails naming the cell, the pin and the device terminals): a pin is then a capacitance its Liberty can hold for any driver, where one on a drain or source (a transmission gate's input) is a load that moves with the cell's state and drives back into its driver (the library's rule) | dfrtp_1's earlier schematic, D on a transmission gate's source/drain (D alone named, not CLK or RESET_B); a NAND with one drain on B (B alone), a source or a bulk on A; inv_2 with A on an extra nfet's source (`lvs` exits 1); a netlist with no transistor, an input not among the pins or on no device (a failed check, never an empty pass) / the NAND with both inputs on gates and their parasitic capacitors |
+| flip-flop targets | CLK->Q 0.85 x hd, 21 sites, D capacitance 1.2 x hd and 10% spread, hold 0 ps, overhead 1.0 x hs, RESET_B->Q 1.2 x hd (spec), each a target: its verdict in `reports/flops.md`, its row in `UNMET.md` exactly while missed | each target's figure at one corner just past its limit (x1.001 of a ratio, +0.01 points of spread, +0.1 ps of hold, one site) misses that target alone / just inside meets every target |
+| flip-flop drive check | a gate 4 x inv_2 stronger and weaker straight on D (spec), setup and hold both edges at (0.15, 0.15) held to the bench's max(5%, 2 ps) | each of the eight figures (gate x constraint), tt and ss, against a table reading x1.051 / x0.949 or +-2.1 ps where the floor binds: it fails alone / x1.049 / x0.951, +-1.9 ps: all pass; through the check on a copy of the file, the same for one figure the file passes; a gate not simulated fails its rows |
 | flip-flop constraints | 10% pushout (the kit's), 1 ps resolution and a search bound of 25 runs (spec), at least 3 x 3 (the kit's) | the spec test pins each; a search needing N runs passes under a bound of N + 1 and fails under N; a start at one end of the widest bracket, with no pushout read, closes under the bound; a pass and a fail 1.0 and 0.99 ps apart count, 1.01 ps apart fails; planted records fail (no failing run, no passing run, a failing run above a passing one, a value not the smallest passing run); a boundary outside the bracket fails characterization |
-| flip-flop pin capacitance | the two runs either side of 0.15 ns within 2 ps, found in at most 12 runs (spec) | a pair 2.02 ps apart, an upper run at the slew, both runs on one side / 2.0 and 1.98 ps, the lower run at the slew; a search needing N runs closes under a bound of N and fails under N - 1 |
+| pin capacitance (delay matching) | the gate's delay read within 2 ps of 0.15 ns, the gate's load found in at most 12 runs; the lumped capacitor closed by a step of at most 0.1%, in at most 8 runs; the bench's searches 4 and 3 runs (spec) | a pair 2.02 ps apart, an upper run at the slew, both runs on one side / 2.0 and 1.98 ps, the lower run at the slew; a load or capacitor search needing N runs closes under a bound of N and fails under N - 1; a capacitor 1.01 x the step off after its run fails, 0.99 x passes; on the bench, a last slew run 2.02 ps off and a last step of 1.01 x 0.1% fail, 1.98 ps and 0.99 x pass |
 | settled levels | 2% of VDD from the level a window ends at (spec; characterization and the logic bench) | 1.01 x above and below each rail at 1.8 and 1.6 V / 0.99 x; the spec test pins both tools' figure |
 | characterization cost | the committed counts of `reports/char_cost.md`; the transients accounted against ngspice's log | one kind's runs or points one over and one under, a row missing or extra, the projection one under / the regenerated report; the clear's runs one over and under disagree with the log / the record as written |
 | spec rows | each row holds its source (the mission's words, the kit's file, or a why) | a row without a why or with an empty one, a source no longer taken, a quote not in the mission, a value not in its quote, a kit pattern not in its file / every row of the spec |

@@ -19,41 +19,47 @@ the clock edge; hold and removal: after it; negative is the other side). Areas f
 
 | figure | unit | iffy dfrtp_1 | hd dfrtp_1 | hs dfrtp_1 | iffy/hd | iffy/hs |
 |---|---|---|---|---|---|---|
-| area | um^2 | 30.37 | 25.02 | 36.76 | 1.214 | 0.826 |
-| CLK->Q rise | ps | 299.7 | 424.6 | 237.9 | 0.706 | 1.260 |
-| CLK->Q fall | ps | 300.8 | 453.5 | 231.3 | 0.663 | 1.300 |
-| setup D rise | ps | 22.4 | 79.0 | 139.1 | 0.284 | 0.161 |
-| setup D fall | ps | 62.3 | 140.6 | 182.9 | 0.443 | 0.341 |
-| hold D rise | ps | 68.8 | -51.9 | -95.7 | -1.326 | -0.719 |
-| hold D fall | ps | -20.4 | -55.6 | -107.9 | 0.367 | 0.189 |
-| recovery | ps | -70.0 | -233.2 | 133.7 | 0.300 | -0.524 |
-| removal | ps | 107.8 | 353.2 | -108.4 | 0.305 | -0.994 |
-| RESET_B->Q | ps | 416.1 | 290.4 | 303.1 | 1.433 | 1.373 |
-| energy per CLK->Q transition | fJ | 38.61 | 36.57 | 50.26 | 1.056 | 0.768 |
-| CLK energy, Q holds | fJ | 22.27 | 21.58 | 24.72 | 1.032 | 0.901 |
-| leakage | nW | 1.025 | 0.063 | 1.737 | 16.270 | 0.590 |
-| D capacitance | fF | 3.953 | 1.839 | 1.542 | 2.150 | 2.564 |
-| CLK capacitance | fF | 2.002 | 1.642 | 2.577 | 1.219 | 0.777 |
+| area | um^2 | 31.97 | 25.02 | 36.76 | 1.278 | 0.870 |
+| CLK->Q rise | ps | 322.2 | 424.6 | 237.9 | 0.759 | 1.354 |
+| CLK->Q fall | ps | 324.1 | 453.5 | 231.3 | 0.715 | 1.401 |
+| setup D rise | ps | 60.8 | 79.0 | 139.1 | 0.770 | 0.437 |
+| setup D fall | ps | 87.2 | 140.6 | 182.9 | 0.620 | 0.477 |
+| hold D rise | ps | -30.6 | -51.9 | -95.7 | 0.590 | 0.320 |
+| hold D fall | ps | -26.0 | -55.6 | -107.9 | 0.468 | 0.241 |
+| recovery | ps | -180.1 | -233.2 | 133.7 | 0.772 | -1.347 |
+| removal | ps | 330.9 | 353.2 | -108.4 | 0.937 | -3.053 |
+| RESET_B->Q | ps | 202.4 | 290.4 | 303.1 | 0.697 | 0.668 |
+| energy per CLK->Q transition | fJ | 43.92 | 36.57 | 50.26 | 1.201 | 0.874 |
+| CLK energy, Q holds | fJ | 24.85 | 21.58 | 24.72 | 1.152 | 1.005 |
+| leakage | nW | 1.723 | 0.063 | 1.737 | 27.349 | 0.992 |
+| D capacitance | fF | 1.943 | 1.839 | 1.542 | 1.057 | 1.260 |
+| D capacitance, CLK high | fF | 1.951 | 1.836 | 1.543 | 1.063 | 1.264 |
+| D capacitance spread | % | 4.6 | 6.0 | 5.8 | 0.767 | 0.793 |
+| CLK capacitance | fF | 2.215 | 1.642 | 2.577 | 1.349 | 0.860 |
+| overhead | ps | 411.3 | 594.1 | 414.2 | 0.692 | 0.993 |
 
 ## ss (125 C, 1.60 V)
 
 | figure | unit | iffy dfrtp_1 | hd dfrtp_1 | hs dfrtp_1 | iffy/hd | iffy/hs |
 |---|---|---|---|---|---|---|
-| area | um^2 | 30.37 | 25.02 | 36.76 | 1.214 | 0.826 |
-| CLK->Q rise | ps | 433.9 | 691.6 | 347.3 | 0.627 | 1.249 |
-| CLK->Q fall | ps | 440.3 | 746.6 | 345.6 | 0.590 | 1.274 |
-| setup D rise | ps | 36.0 | 149.0 | 243.8 | 0.242 | 0.148 |
-| setup D fall | ps | 77.1 | 212.0 | 252.7 | 0.364 | 0.305 |
-| hold D rise | ps | 100.8 | -101.3 | -152.0 | -0.995 | -0.663 |
-| hold D fall | ps | -8.2 | -64.7 | -115.1 | 0.127 | 0.071 |
-| recovery | ps | -83.7 | -385.1 | 243.6 | 0.217 | -0.344 |
-| removal | ps | 153.7 | 554.7 | -191.5 | 0.277 | -0.803 |
-| RESET_B->Q | ps | 588.5 | 427.6 | 446.7 | 1.376 | 1.317 |
-| energy per CLK->Q transition | fJ | 31.38 | 29.37 | 40.88 | 1.068 | 0.768 |
-| CLK energy, Q holds | fJ | 17.88 | 17.23 | 19.91 | 1.038 | 0.898 |
-| leakage | nW | 16.434 | 0.173 | 25.545 | 94.994 | 0.643 |
-| D capacitance | fF | 3.646 | 1.786 | 1.501 | 2.041 | 2.429 |
-| CLK capacitance | fF | 1.955 | 1.601 | 2.489 | 1.221 | 0.785 |
+| area | um^2 | 31.97 | 25.02 | 36.76 | 1.278 | 0.870 |
+| CLK->Q rise | ps | 469.9 | 691.6 | 347.3 | 0.679 | 1.353 |
+| CLK->Q fall | ps | 471.8 | 746.6 | 345.6 | 0.632 | 1.365 |
+| setup D rise | ps | 93.5 | 149.0 | 243.8 | 0.628 | 0.384 |
+| setup D fall | ps | 99.5 | 212.0 | 252.7 | 0.469 | 0.394 |
+| hold D rise | ps | -41.3 | -101.3 | -152.0 | 0.408 | 0.272 |
+| hold D fall | ps | -5.8 | -64.7 | -115.1 | 0.090 | 0.050 |
+| recovery | ps | -265.1 | -385.1 | 243.6 | 0.688 | -1.088 |
+| removal | ps | 467.8 | 554.7 | -191.5 | 0.843 | -2.443 |
+| RESET_B->Q | ps | 264.6 | 427.6 | 446.6 | 0.619 | 0.592 |
+| energy per CLK->Q transition | fJ | 35.72 | 29.37 | 40.88 | 1.216 | 0.874 |
+| CLK energy, Q holds | fJ | 19.94 | 17.23 | 19.91 | 1.157 | 1.002 |
+| leakage | nW | 26.630 | 0.173 | 25.545 | 153.931 | 1.042 |
+| D capacitance | fF | 1.899 | 1.786 | 1.501 | 1.063 | 1.265 |
+| D capacitance, CLK high | fF | 1.896 | 1.766 | 1.493 | 1.074 | 1.270 |
+| D capacitance spread | % | 3.1 | 5.0 | 3.8 | 0.620 | 0.816 |
+| CLK capacitance | fF | 2.167 | 1.601 | 2.489 | 1.354 | 0.871 |
+| overhead | ps | 571.3 | 958.7 | 598.3 | 0.596 | 0.955 |
 
 What each row is:
 
@@ -70,19 +76,24 @@ What each row is:
 - energy per CLK->Q transition: supply energy of a clock edge that moves Q, less 1/2 C V^2 of the load; mean of Q rising and falling
 - CLK energy, Q holds: supply energy of a clock edge that leaves Q as it is; mean of rising and falling edges, Q low and high
 - leakage: mean of the twelve states (each held until settled)
-- D capacitance: charge to the pin's 50% over VDD/2, mean of both edges, CLK low
-- CLK capacitance: the same, Q holding
+- D capacitance: charge to the pin's 50% over VDD/2, mean of both edges, CLK low (the same measure for the three cells)
+- D capacitance, CLK high: the same, CLK high (the master closed)
+- D capacitance spread: largest over smallest, less 1, of D's charge per edge: CLK low at the runs' slews (0.04, 0.15, 0.3 ns rising; 0.15 falling) and CLK high at 0.15; the worse edge
+- CLK capacitance: the same as D's, Q holding
+- overhead: the register's overhead: setup plus CLK->Q of the same edge (D rising: Q rising), the worse edge
 
-## Targets (the spec's flop_clk_q_ratio and flop_area_sites)
+## Targets (the spec's flop_clk_q_ratio, flop_area_sites, flop_d_cap_ratio, flop_d_cap_spread_pct,
+flop_hold_max_ps, flop_overhead_ratio and flop_clear_ratio)
 
 | target | limit | measured | verdict |
 |---|---|---|---|
-| CLK->Q iffy/hd, rise and fall, tt and ss | at most 0.85 | worst 0.706 (CLK->Q rise at tt) | met |
-| area in sites (0.95 x hs dfrtp_1's 23) | at most 21 | 19 | met |
+| CLK->Q iffy/hd, rise and fall, tt and ss | at most 0.85 | worst 0.759 (CLK->Q rise at tt) | met |
+| area in sites (0.95 x hs dfrtp_1's 23) | at most 21 | 20 | met |
+| D capacitance iffy/hd, tt and ss | at most 1.2 | worst 1.063 (D capacitance at ss) | met |
+| D capacitance spread over CLK high and low and the slews, tt and ss | at most 10% | worst 4.6% (D capacitance spread at tt) | met |
+| hold of D, rise and fall, tt and ss | at most 0 ps | worst -5.8 ps (hold D fall at ss) | met |
+| overhead (setup + CLK->Q, worse edge) iffy/hs, tt and ss | at most 1.0 | worst 0.993 (overhead at tt) | met |
+| RESET_B->Q iffy/hd, tt and ss | at most 1.2 | worst 0.697 (RESET_B->Q at tt) | met |
 
-CLK->Q iffy/hd at tt: rise 0.706, fall 0.663 (target at most 0.85).
-
-CLK->Q iffy/hd at ss: rise 0.627, fall 0.590 (target at most 0.85).
-
-Sites: iffy 19, hd 20 (0.46 um), hs 23; target at most 21.
+Sites: iffy 20, hd 20 (0.46 um), hs 23.
 UNMET.md keeps a row for each target missed and none for a target met.
