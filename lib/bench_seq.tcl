@@ -865,6 +865,16 @@ namespace eval ::iffy::bench::seq {
     # simulated results per {cell corner} for the session (planted copies reuse them)
     variable measured {}
     variable failure {}
+    variable nets {}
+}
+
+# The session's extraction of the catalog's flops and the driver (see
+# extracted), made once: the bench, its drive check and capacitance deck,
+# and reports/flops.md all read it
+proc ::iffy::bench::seq::nets {} {
+    variable nets
+    if {$nets eq {}} { set nets [extracted [::iffy::kit::rundir bench_seq_extract] [::iffy::catalog::of_kind seq]] }
+    return $nets
 }
 
 # Extract the catalog's flops (sign-off extraction, as the logic bench)
@@ -879,8 +889,9 @@ proc ::iffy::bench::seq::extracted {dir cells} {
     return $out
 }
 
-# Simulate JOBS = {{key {net N subckt S corner C drv D [what W] [gate G]}} ...}
-# (gate: the drive check's deck, G on D), at most
+# Simulate JOBS = {{key {net N subckt S corner C drv D [what W] [gate G]
+# [caps {cell C nets N}]}} ...} (gate: the drive check's deck, G on D; caps:
+# the pins' capacitance deck of flop C, NETS every netlist it includes), at most
 # ::iffy::kit::jobs ngspice processes at once (one per job). Returns
 # {key results ...}, each results the parsed figures (see results).
 proc ::iffy::bench::seq::run_jobs {jobs} {
@@ -889,7 +900,11 @@ proc ::iffy::bench::seq::run_jobs {jobs} {
         set name bench_seq_[string map {" " _} $key]
         set dir [::iffy::kit::rundir $name]
         ::iffy::kit::spiceinit $dir
-        if {[dict exists $j gate]} {
+        if {[dict exists $j caps]} {
+            set k [dict get $j corner]
+            set probes [cap_probes [dict get $j caps cell] [dict get $j net] [dict get $j subckt] [::iffy::tpl::corner $k vdd]]
+            set d [::iffy::bench::cap_deck $dir $name $k [dict get $j caps nets] $probes]
+        } elseif {[dict exists $j gate]} {
             set d [drive_deck $dir $name [dict get $j net] [dict get $j subckt] [dict get $j corner] [dict get $j drv] [dict get $j gate]]
         } else {
             set what [expr {[dict exists $j what] ? [dict get $j what] : "full"}]
@@ -906,7 +921,11 @@ proc ::iffy::bench::seq::run_jobs {jobs} {
     foreach {key j} $jobs rc $codes {
         set d [dict get $decks $key]
         if {$rc != 0} { error "bench: ngspice exited $rc on [dict get $d deck], see [dict get $d log]" }
-        if {[dict exists $d gate]} {
+        if {[dict exists $j caps]} {
+            set c [::iffy::bench::cap_results $d [dict get $d log]]
+            set r {}
+            foreach p [dict get $d probes] { dict set r caps [dict get $p pin] [dict get $p edge] [dict get $c [dict get $p id]] }
+        } elseif {[dict exists $d gate]} {
             set r [drive_results $d [read_log [dict get $d log]]]
         } else {
             set r [results $d [read_log [dict get $d log]]]
@@ -927,23 +946,35 @@ proc ::iffy::bench::seq::measured {cell corner} {
         set cells [::iffy::catalog::of_kind seq]
         set corners [lsort -unique [concat $::iffy::tpl::ci_corners $corner]]
         if {[catch {
-            set x [extracted [::iffy::kit::rundir bench_seq_extract] $cells]
+            set x [nets]
             set drv [file normalize [dict get $x $::iffy::bench::driver net]]
             set jobs {}
             foreach c $cells { foreach k $corners {
                 lappend jobs "$c $k" [dict create net [file normalize [dict get $x $c net]] subckt [dict get $x $c subckt] corner $k drv $drv]
             }}
-            # the drive check: a process per gate, beside the bench's own
-            foreach c $cells { foreach k $corners { foreach g $::iffy::bench::seq::drive_gates {
-                lappend jobs "$c $k $g" [dict create net [file normalize [dict get $x $c net]] subckt [dict get $x $c subckt] corner $k drv $drv gate $g]
-            }}}
+            # the drive check: a process per gate, beside the bench's own;
+            # and the pins' capacitance deck, one more
+            foreach c $cells { foreach k $corners {
+                set net [file normalize [dict get $x $c net]]
+                foreach g $::iffy::bench::seq::drive_gates {
+                    lappend jobs "$c $k $g" [dict create net $net subckt [dict get $x $c subckt] corner $k drv $drv gate $g]
+                }
+                lappend jobs "$c $k caps" [dict create net $net subckt [dict get $x $c subckt] corner $k drv $drv \
+                                               caps [dict create cell $c nets [dict create $c $net $::iffy::bench::driver $drv]]]
+            }}
             set r [run_jobs $jobs]
         } msg]} {
             foreach c $cells { foreach k $corners { dict set failure "$c $k" $msg } }
             error $msg $::errorInfo
         }
         dict for {k v} $r { if {[llength $k] == 2} { dict set measured $k $v } }
-        dict for {k v} $r { if {[llength $k] == 3} { dict set measured [lrange $k 0 1] drive [lindex $k 2] $v } }
+        dict for {k v} $r {
+            if {[lindex $k 2] eq "caps"} {
+                dict set measured [lrange $k 0 1] caps [dict get $v caps]
+            } elseif {[llength $k] == 3} {
+                dict set measured [lrange $k 0 1] drive [lindex $k 2] $v
+            }
+        }
     }
     return [dict get $measured "$cell $corner"]
 }
@@ -1384,7 +1415,6 @@ namespace eval ::iffy::bench::seq {
         CLK     {init 0 others {D {0 {}} RESET_B {0 {0.2}}}}
         RESET_B {init 1 others {D {1 {}} CLK {0 {0.2 0.7}}}}
     }
-    variable cap_measured {}
 }
 
 # The probes of the flop NET (subcircuit SUBCKT, cell CELL) for
@@ -1421,36 +1451,10 @@ proc ::iffy::bench::seq::cap_probes {cell net subckt vdd} {
 }
 
 # The pins' capacitances of the catalog's flop CELL at CORNER: {PIN {rise
-# {cap C slew S cd D} fall {..}}} (every flop at every CI corner simulated
-# now, one ngspice process each, if this session has none)
+# {cap C slew S cd D} fall {..}}}, from the deck that runs beside the
+# bench's own (measured)
 proc ::iffy::bench::seq::cap_measured {cell corner} {
-    variable cap_measured
-    if {![dict exists $cap_measured "$cell $corner"]} {
-        set cells [::iffy::catalog::of_kind seq]
-        set x [extracted [::iffy::kit::rundir bench_seq_cap_extract] $cells]
-        set nets [dict create $::iffy::bench::driver [file normalize [dict get $x $::iffy::bench::driver net]]]
-        set jobs {}; set decks {}
-        foreach c $cells {
-            dict set nets $c [file normalize [dict get $x $c net]]
-            foreach k [lsort -unique [concat $::iffy::tpl::ci_corners $corner]] {
-                set name bench_seq_cap_${c}_$k
-                set dir [::iffy::kit::rundir $name]
-                ::iffy::kit::spiceinit $dir
-                set d [::iffy::bench::cap_deck $dir $name $k $nets [cap_probes $c [dict get $nets $c] [dict get $x $c subckt] [::iffy::tpl::corner $k vdd]]]
-                dict set d log [file join $dir $name.log]
-                lappend decks "$c $k" $d
-                lappend jobs [list $dir [dict get $d log] ngspice -b [dict get $d deck]]
-            }
-        }
-        foreach {key d} $decks rc [::iffy::kit::parallel $jobs] {
-            if {$rc != 0} { error "bench: ngspice exited $rc on [dict get $d deck], see [dict get $d log]" }
-            set r [::iffy::bench::cap_results $d [dict get $d log]]
-            set caps {}
-            foreach p [dict get $d probes] { dict set caps [dict get $p pin] [dict get $p edge] [dict get $r [dict get $p id]] }
-            dict set cap_measured $key $caps
-        }
-    }
-    return [dict get $cap_measured "$cell $corner"]
+    return [dict get [measured $cell $corner] caps]
 }
 
 # --- the verdict rows ------------------------------------------------------------------

@@ -85,7 +85,6 @@ namespace eval ::iffy::char::seq {
     variable shape_fit {0.005 0.05}
 }
 
-proc ::iffy::char::seq::nominal_slew {} { return [lindex [::iffy::char::nominal_point] 0] }
 proc ::iffy::char::seq::nominal_load {} { return [lindex [::iffy::char::nominal_point] 1] }
 proc ::iffy::char::seq::lead {} { return [lindex $::iffy::char::edge_span 0] }
 proc ::iffy::char::seq::trail {} { return [lindex $::iffy::char::edge_span 1] }
@@ -499,9 +498,9 @@ namespace eval ::iffy::char::seq {
     # to 10); a pulse width or a removal, whose pushout reads only within a
     # few ps of the boundary (removal's never), in up to 13. The bound
     # admits the worst a start can be without a single reading: at one end
-    # of the widest bracket (hold at 1.5 ns slews, 2.3 ns) with the
+    # of the widest bracket (removal at 1.5 ns slews, 3.15 ns) with the
     # boundary at the other, steps out doubling from 1 ps and halvings back
-    # to 1 ps take 22 runs (tests/60_liberty.tcl runs it).
+    # to 1 ps take 24 runs (tests/60_liberty.tcl runs it).
     variable search_runs 25
     variable runs 0          ;# transients run so far in the session
 }

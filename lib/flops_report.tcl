@@ -189,8 +189,7 @@ proc ::iffy::report::flops::figures {r area} {
 proc ::iffy::report::flops::gather {} {
     variable cell; variable kit
     set dir [::iffy::kit::rundir flops_report_extract]
-    set x [::iffy::bench::seq::extracted $dir {}]
-    set drv [file normalize [dict get $x $::iffy::bench::driver net]]
+    set drv [file normalize [dict get [::iffy::bench::seq::nets] $::iffy::bench::driver net]]
     set jobs {}
     foreach key [dict keys $kit] {
         set net [file normalize [extract_kit $dir $key]]

@@ -133,6 +133,20 @@ proc ::iffy::lvs::subckt_pins {file cell} {
     error "no .subckt $cell in $file"
 }
 
+# The lines of the SPICE file FILE, each "+" continuation joined to the
+# line it continues
+proc ::iffy::lvs::spice_lines {file} {
+    set lines {}
+    foreach l [split [::iffy::kit::read_file $file] \n] {
+        if {[string match +* $l] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else {
+            lappend lines $l
+        }
+    }
+    return $lines
+}
+
 # The extracted netlist NET with each subcircuit's element lines in one
 # order (sorted by their nodes and values, then names), written beside it as
 # *.canonical.spice. Magic writes the same elements in an order that changes
@@ -142,14 +156,7 @@ proc ::iffy::lvs::subckt_pins {file cell} {
 # only its order is fixed. Characterization, the vectors and the benches
 # read their cells so.
 proc ::iffy::lvs::canonical {net} {
-    set lines {}
-    foreach l [split [::iffy::kit::read_file $net] \n] {
-        if {[string match +* $l] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $l 1 end]"
-        } else {
-            lappend lines $l
-        }
-    }
+    set lines [spice_lines $net]
     set out {}; set body {}; set inside 0
     foreach l $lines {
         set w [string tolower [lindex $l 0]]
@@ -182,14 +189,7 @@ proc ::iffy::lvs::canonical {net} {
 # Element lines of the subcircuit CELL in the SPICE text of FILE, "+"
 # continuations joined, comments dropped: {pins {..} elements {line ..}}.
 proc ::iffy::lvs::subckt_body {file cell} {
-    set lines {}
-    foreach l [split [::iffy::kit::read_file $file] \n] {
-        if {[string match +* $l] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $l 1 end]"
-        } else {
-            lappend lines $l
-        }
-    }
+    set lines [spice_lines $file]
     set pins {}; set body {}; set inside 0; set found 0
     foreach l $lines {
         set t [string trim $l]

@@ -71,7 +71,7 @@ case spec_rows_hold_their_sources {
     foreach {why row} {
         "a spec row without a why"   {value 16 source spec}
         "a spec row with an empty why" {value 16 source spec why " "}
-        "a source no longer taken"   {value 16 source issue issue 15 why "set once"}
+        "a source the spec does not take" {value 16 source folklore why "set once"}
         "a quote not in the mission" {value 60 source mission quote "ends within 61 minutes"}
         "a value not in its quote"   {value 61 source mission quote "ends within 60 minutes"}
         "a kit pattern not in its file" {value 10 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib pattern {violation_delay_degrade_pct : 11\.0+;}}

@@ -374,6 +374,23 @@ proc ::iffy::test::lib::fake_probe {b x} {
     return [list $ok $g]
 }
 
+# A run bound held both ways: SCRIPT (run in the caller) closes with the
+# bound variable VAR at PASS and is an error saying PATTERN at FAIL, one run
+# fewer; VAR is put back whatever happens.
+proc ::iffy::test::lib::bound_both_ways {var pass fail pattern script} {
+    set saved [set $var]
+    try {
+        set $var $pass
+        set rc [catch {uplevel 1 $script} msg]
+        set $var $fail
+        set rc2 [catch {uplevel 1 $script} msg2]
+    } finally {
+        set $var $saved
+    }
+    assert {$rc == 0} "a bound of $pass: a value ($msg)"
+    assert {$rc2 == 1 && [string match $pattern $msg2]} "a bound of $fail: an error saying $pattern ($msg2)"
+}
+
 case char_seq_search_sound {
     # a search ends on a passing run and a failing one no more than the
     # resolution below it, both simulated, in fewer runs than its bound;
@@ -410,13 +427,9 @@ case char_seq_search_sound {
     # of N + 1 and is an error under N
     set r [::iffy::char::seq::search [list ::iffy::test::lib::fake_probe 0.0213] -0.3 0.3 "" "" fake]
     set n [llength [dict get $r runs]]
-    set ::iffy::char::seq::search_runs [expr {$n + 1}]
-    set rc [catch {::iffy::char::seq::search [list ::iffy::test::lib::fake_probe 0.0213] -0.3 0.3 "" "" fake} msg]
-    set ::iffy::char::seq::search_runs $n
-    set rc2 [catch {::iffy::char::seq::search [list ::iffy::test::lib::fake_probe 0.0213] -0.3 0.3 "" "" fake} msg2]
-    set ::iffy::char::seq::search_runs $bound
-    assert {$rc == 0} "$n runs under a bound of [expr {$n + 1}]: a value ($msg)"
-    assert {$rc2 == 1 && [string match "*reached its bound*" $msg2]} "$n runs under a bound of $n: an error ($msg2)"
+    ::iffy::test::lib::bound_both_ways ::iffy::char::seq::search_runs [expr {$n + 1}] $n "*reached its bound*" {
+        ::iffy::char::seq::search [list ::iffy::test::lib::fake_probe 0.0213] -0.3 0.3 "" "" fake
+    }
     # a boundary outside the bracket ends without a pair: an error
     foreach {b why} {-0.5 "no run failed" 0.5 "no run passed"} {
         assert {[catch {::iffy::char::seq::search [list ::iffy::test::lib::fake_probe $b] -0.3 0.3 0.0 "" fake} msg]} "boundary at $b ns: $why is an error"
@@ -471,13 +484,9 @@ case char_capacitance_search {
     # the bound, both ways: the search above, needing N runs, closes under
     # a bound of N and is an error under N - 1
     set n [dict get $r runs]
-    set bound $::iffy::char::cap_runs
-    set ::iffy::char::cap_runs $n
-    set rc [catch {::iffy::char::cap_search $probe $sn fake} msg]
-    set ::iffy::char::cap_runs [expr {$n - 1}]
-    set rc2 [catch {::iffy::char::cap_search $probe $sn fake} msg2]
-    set ::iffy::char::cap_runs $bound
-    assert {$rc == 0 && $rc2 == 1 && [string match "*after [expr {$n - 1}] runs*" $msg2]} "$n runs close under a bound of $n ($msg), not under [expr {$n - 1}] ($msg2)"
+    ::iffy::test::lib::bound_both_ways ::iffy::char::cap_runs $n [expr {$n - 1}] "*after [expr {$n - 1}] runs*" {
+        ::iffy::char::cap_search $probe $sn fake
+    }
     # the pair the delay is read between: either side of the slew, within
     # the gap; just past each limit it is refused
     foreach {s0 s1 ok why} [list \
@@ -518,12 +527,9 @@ case char_capacitance_match {
     puts "    both edges matched in $n runs"
     # the bound, both ways
     set bound $::iffy::char::cap_match_runs
-    set ::iffy::char::cap_match_runs $n
-    set rc [catch {::iffy::char::match_search $probe $targets fake} msg]
-    set ::iffy::char::cap_match_runs [expr {$n - 1}]
-    set rc2 [catch {::iffy::char::match_search $probe $targets fake} msg2]
-    set ::iffy::char::cap_match_runs $bound
-    assert {$rc == 0 && $rc2 == 1 && [string match "*after [expr {$n - 1}] runs*" $msg2]} "$n runs close under a bound of $n ($msg), not under [expr {$n - 1}] ($msg2)"
+    ::iffy::test::lib::bound_both_ways ::iffy::char::cap_match_runs $n [expr {$n - 1}] "*after [expr {$n - 1}] runs*" {
+        ::iffy::char::match_search $probe $targets fake
+    }
     # the closing step, at the resolution's edges: with the slope exact the
     # first run's estimate is the capacitor itself, so one run closes a
     # search started 0.99 x the resolution from it and not one started

@@ -265,8 +265,8 @@ case seq_bench_one_process_per_corner {
         set m [::iffy::bench::seq::measured $::iffy::test::seqb::cell $corner]
         incr n
     }
-    set per [expr {1 + [llength $::iffy::bench::seq::drive_gates]}]
-    assert {[dict get $m processes] == [llength [::iffy::catalog::of_kind seq]] * $n * $per} "one ngspice process per flop and corner, and one per drive-check gate ([dict get $m processes])"
+    set per [expr {1 + [llength $::iffy::bench::seq::drive_gates] + 1}]
+    assert {[dict get $m processes] == [llength [::iffy::catalog::of_kind seq]] * $n * $per} "one ngspice process per flop and corner, one per drive-check gate and one for the capacitance deck, all in one batch ([dict get $m processes])"
     puts [format "    the flop bench at %s: %.1f s wall on %d slot(s)" [join $::iffy::tpl::ci_corners {, }] [dict get $m seconds] [::iffy::kit::jobs]]
 }
 

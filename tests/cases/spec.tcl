@@ -98,7 +98,7 @@ namespace eval ::iffy::spec {
         constraint_resolution_ps {value 1 source spec
             why "every constraint is a passing offset with a failing one simulated no more than 1 ps below it"}
         constraint_search_runs {value 25 source spec
-            why "a constraint point's search ends in fewer than 25 transients: a start at one end of the widest bracket (2.3 ns) with the boundary at the other and not one pushout read takes 22 (steps out doubling from 1 ps, halvings back to 1 ps); dfrtp_1's points take 2 to 13; one that reaches the bound is an error, never a value"}
+            why "a constraint point's search ends in fewer than 25 transients: a start at one end of the widest bracket (removal at 1.5 ns slews, 3.15 ns) with the boundary at the other and not one pushout read takes 24 (steps out doubling from 1 ps, halvings back to 1 ps); dfrtp_1's points take 2 to 13; one that reaches the bound is an error, never a value"}
         cap_slew_gap_ps {value 2 source spec
             why "a pin's driver delay and load are read at the nominal slew (0.15 ns) between runs of its driving gate no more than 2 ps from it (characterization: one either side, 2 ps apart at most; the bench: its last run within 2 ps), each interpolated linearly to the slew: over 2 ps the delay and the load are straight to far under the capacitance's 1%"}
         cap_search_runs {value 12 source spec

@@ -210,7 +210,7 @@ one per job, so parallel jobs never share one).
   so that the following one closes the point. A result counts only when sound: a passing run at
   the value and a failing one no more than the 1 ps resolution below it were both simulated,
   every run above it passed and every one below failed, in fewer runs than the bound (25, a
-  spec row: the worst start, at one end of the widest bracket with no pushout read, takes 22);
+  spec row: the worst start, at one end of the widest bracket with no pushout read, takes 24);
   anything else is an error, never a value. A table's point costs about 4 runs with the row's
   generous run (2 to 10), a pulse width 7 to 10 (its pushout reads only within a few ps of the
   boundary), where a bisection on pass and fail alone costs 10 or 11. Each flop input is
@@ -325,7 +325,7 @@ one per job, so parallel jobs never share one).
   none, to the resolution; constrained slews kept at or under 0.3 ns, where the pushout is steep), and one run through
   the twelve states, each held until its supply current has settled (30 us: the stacked nodes drift by
   leakage only). The pins' capacitances come from the logic bench's capacitance deck
-  (`bench::cap_deck`), one process per flop and corner: per input and edge a flop, its pin driven
+  (`bench::cap_deck`), one process per flop and corner in the bench's own batch: per input and edge a flop, its pin driven
   straight by the chain (no buffer: what the pin does to its driver is the figure), its other pins
   set by ramps into the state characterization measures it in, Q at 0.008 pF (the arc runs' charge
   up to each pin's 50% point feeds `reports/flops.md` alone). Every figure is read from the committed file at the measured slews and load by the
@@ -336,7 +336,8 @@ one per job, so parallel jobs never share one).
   halved, minimums for maximums (leakage, a table's smallest column or row everywhere), and a constraint
   moved to x1.051/x0.949 or +-2.1 ps of the bench's figure (fails) and x1.049/x0.951 or +-1.9 ps
   (passes); each must fail only in the entry planted, in rows the committed file passes. Both corners
-  run side by side in about 80 s, their capacitance decks in about 45 s more. The drive check holds
+  run side by side, with the drive check's and the capacitance decks' processes in the same batch (one
+  extraction serves them all and `reports/flops.md`). The drive check holds
   the tables also for real gates on the pin: at
   (0.15, 0.15) and Q at 0.008 pF, setup and hold of D (both edges) searched again with D driven
   straight by a gate, no buffer, `drive_factor` (the spec's 4) times stronger than the bench's inv_2
