@@ -82,8 +82,8 @@ namespace eval ::iffy::bench {
             why "worst measured 1.4% where |E| > 5 fJ and 0.18 fJ absolute near zero (fall_power crosses zero, where only a floor can compare); the windows over which bench and characterization integrate the supply differ, and leakage over a 5 ns window is up to 0.09 fJ at ss. 4% and 0.5 fJ are about three times the worst, and far inside a factor of 2 and the rise/fall gap"}
         capacitance {rel 0.01 abs 0 unit pF
             why "pin capacitance by delay matching on the bench's own deck (cap_deck): worst measured 0.51% (dfrtp_1's RESET_B falling at ss; the logic cells 0.22%), each search good to about 0.1%. 1% is twice the worst and under the rise/fall gap of every pin (1.9% and up) but dfrtp_1's RESET_B at tt (0.14%), so a swap is caught wherever one can be seen. No floor: a pin's capacitance is never near zero"}
-        leakage {rel 0.01 abs 0.0001 unit nW
-            why "every input state is a DC operating point of the same netlist and models: measured within 0.002%. 1% leaves room for solver settings; the 0.1 pW floor (1.4% of the smallest state, inv_2 with A low at tt, whose 3.9 pA is a few times ngspice's 1 pA current tolerance) keeps that state from being judged finer than the solver promises"}
+        leakage {rel 0.01 abs 1e-6 unit nW
+            why "every input state is a DC state of the same netlist and models, each tool at the template's leakage gmin (its figure unmoved at a thousandth of it): measured within 0.03% on the logic cells, 0.38% on dfrtp_1's held states. 1% leaves room for solver settings; the 1 fW floor is 5.7 times the round-off the bench reads on the tie (0.18 fW at tt, where nothing holds a voltage; 0 in the file) and 0.17% of the smallest real state (inv_2 with A low at tt, 0.59 pW), so 1% binds on every state of every other cell"}
         sense {exact 1
             why "a direction: the output either rose or fell when the input rose, at every point"}
         function {exact 1
@@ -281,9 +281,12 @@ proc ::iffy::bench::edges {} {
 }
 
 # Write the deck of CELLS at CORNER into DIR; NETS: cell -> extracted netlist.
-# Returns {deck PATH points {...} statics {...}}; statics are
+# It runs at ngspice's junction conductance GMIN (S), the template's
+# leakage gmin unless given; ARCS 0 leaves the arcs out (the static copies
+# alone, for their leakage at another gmin). Returns {deck PATH points
+# {...} statics {...} gmin G}; statics are
 #   {id sN cell C state {..}}
-proc ::iffy::bench::deck {dir name cells corner nets} {
+proc ::iffy::bench::deck {dir name cells corner nets {gmin {}} {arcs 1}} {
     variable driver; variable driver_stages; variable source_ramp; variable window
     variable tstep; variable tmax; variable options
     set vdd [::iffy::tpl::corner $corner vdd]
@@ -311,7 +314,8 @@ proc ::iffy::bench::deck {dir name cells corner nets} {
     append s ".temp $temp\n"
     append s "vdrv vdrv 0 $vdd\nvhigh high 0 $vdd\n"
     append s "vsrc src 0 pwl(0 $v0 [ns $tr] $v0 [ns [expr {$tr + $source_ramp}]] $v1 [ns $tf] $v1 [ns [expr {$tf + $source_ramp}]] $v0)\n"
-    set points [points $cells]
+    if {$gmin eq ""} { set gmin $::iffy::tpl::leak_gmin }
+    set points [expr {$arcs ? [points $cells] : {}}]
     set meas {}
     foreach p $points {
         dict with p {
@@ -364,13 +368,13 @@ proc ::iffy::bench::deck {dir name cells corner nets} {
             }
         }
     }
-    append s ".options $options\n"
+    append s ".options $options gmin=$gmin\n"
     append s ".tran $tstep [ns $tend] 0 $tmax\n"
     foreach m $meas { append s ".meas tran $m\n" }
     append s ".end\n"
     set path [file join $dir $name.sp]
     ::iffy::kit::write_file $path $s
-    return [dict create deck $path points $points statics $statics vdd $vdd]
+    return [dict create deck $path points $points statics $statics vdd $vdd gmin $gmin]
 }
 
 # The measure results in an ngspice log: {name value ...}; names lower case.
@@ -392,8 +396,9 @@ proc ::iffy::bench::m {meas name what} {
 }
 
 # --- simulation ------------------------------------------------------------------
-# Simulate CORNERS: extraction once, the decks (one per corner and group of
-# cells, and one per corner for the pins' capacitances) side by side through
+# Simulate CORNERS: extraction once, the decks (two per corner and group of
+# cells: the arcs and static copies, and the static copies again at the
+# smaller leakage gmin; one per corner for the pins' capacitances) side by side through
 # ::iffy::kit::parallel. Returns and keeps
 #   corner -> {vdd V seconds S points {..results..} statics {..}
 #              caps {CELL {PIN {rise {cap C ..} fall {..}}}}}
@@ -413,11 +418,17 @@ proc ::iffy::bench::simulate {corners} {
             set name bench_${corner}_[expr {$i / $cells_per_deck}]
             set dir [::iffy::kit::rundir $name]
             ::iffy::kit::spiceinit $dir
-            set d [deck $dir $name $group $corner $nets]
-            dict set d corner $corner
-            dict set d log [file join $dir $name.log]
-            lappend decks $d
-            lappend jobs [list $dir [dict get $d log] ngspice -b [dict get $d deck]]
+            # the group's deck at the leakage gmin, and its static copies
+            # again at the smaller gmin that must not move their leakage
+            lassign [::iffy::tpl::leak_gmins] gmin gfine
+            foreach {tail g arcs} [list "" $gmin 1 _fine $gfine 0] {
+                set d [deck $dir $name$tail $group $corner $nets $g $arcs]
+                dict set d corner $corner
+                dict set d fine [expr {!$arcs}]
+                dict set d log [file join $dir $name$tail.log]
+                lappend decks $d
+                lappend jobs [list $dir [dict get $d log] ngspice -b [dict get $d deck]]
+            }
         }
         # the pins' capacitances: a deck of their own, every logic cell's pins
         set name bench_cap_$corner
@@ -434,7 +445,7 @@ proc ::iffy::bench::simulate {corners} {
     set codes [::iffy::kit::parallel $jobs]
     set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
     set out {}
-    foreach corner $corners { dict set out $corner [dict create points {} statics {} caps {} seconds $seconds processes 0] }
+    foreach corner $corners { dict set out $corner [dict create points {} statics {} fine {} caps {} seconds $seconds processes 0] }
     foreach d $decks rc $codes {
         set corner [dict get $d corner]
         dict set out $corner processes [expr {[dict get $out $corner processes] + 1}]
@@ -450,10 +461,46 @@ proc ::iffy::bench::simulate {corners} {
         set r [results $d $meas]
         dict set out $corner vdd [dict get $d vdd]
         dict set out $corner points [concat [dict get $out $corner points] [dict get $r points]]
-        dict set out $corner statics [concat [dict get $out $corner statics] [dict get $r statics]]
+        set key [expr {[dict get $d fine] ? "fine" : "statics"}]
+        dict set out $corner $key [concat [dict get $out $corner $key] [dict get $r statics]]
+    }
+    dict for {corner r} $out {
+        dict set out $corner statics [leak_unmoved [dict get $r statics] [dict get $r fine]]
+        dict unset out $corner fine
     }
     dict for {corner r} $out { dict set measured $corner $r }
     return $out
+}
+
+# The static copies STATICS (at the leakage gmin), each given its leakage
+# at the smaller gmin from FINE (the same copies there) as leakage_fine,
+# once that has not moved it (unmoved).
+proc ::iffy::bench::leak_unmoved {statics fine} {
+    set at {}
+    foreach f $fine { dict set at [list [dict get $f cell] [dict get $f state]] [dict get $f leakage] }
+    if {[dict size $at] != [llength $statics]} { error "bench: [llength $statics] static copies at the leakage gmin, [dict size $at] at the smaller one" }
+    set out {}
+    foreach s $statics {
+        set k [list [dict get $s cell] [dict get $s state]]
+        set where "[dict get $s cell] [state_name [dict get $s state]]"
+        if {![dict exists $at $k]} { error "bench: no leakage of $where at the smaller gmin" }
+        dict set s leakage_fine [unmoved $where [dict get $s leakage] [dict get $at $k]]
+        lappend out $s
+    }
+    return $out
+}
+
+# A leakage figure P (nW, at the leakage gmin) of WHERE against PF, the same
+# state at the smaller gmin: PF once it has not moved (::iffy::tpl::gmin_unmoved,
+# to the bench's leakage floor, under which lies the solver's round-off); a
+# figure that moves holds ngspice's junction gmin, not the circuit's
+# leakage, and is an error.
+proc ::iffy::bench::unmoved {where p pf} {
+    variable tolerance
+    if {![::iffy::tpl::gmin_unmoved $p $pf [dict get $tolerance leakage abs]]} {
+        error "bench: leakage of $where is $p nW, and $pf nW at 1/$::iffy::tpl::leak_gmin_step of its gmin: it holds ngspice's junction gmin, not the circuit's leakage"
+    }
+    return $pf
 }
 
 # Results of one deck from its measures: per point and edge the figures in

@@ -103,22 +103,22 @@ namespace eval ::iffy::bench::seq {
     variable slew_budget {0.03 5.5}
     # Leakage: each state held this long (ns), the supply current averaged
     # over its last quarter and, to show it has settled, over the quarter
-    # before (the two must agree within LEAK_SETTLED). The flop's stacked
+    # before (the two must agree within LEAK_SETTLED). A flop's stacked
     # nodes (between series devices that are both off) are left at whatever
-    # a switching event gave them and drift back only by leakage: at tt the
-    # supply current after a 5 ns hold is 1.6-9.8 nW where its DC value is
-    # 0.7-1.7 nW, and it takes ~10 us to settle within 0.5%. So each state
-    # is held 30 us, with the maximum step a twentieth of the hold (the
-    # transient only has to follow that drift; the edges are refined by
-    # ngspice's error control whatever the maximum).
-    variable hold 30000.0
+    # a switching event gave them and drift back only by leakage, the slower
+    # the less the flop leaks: dfrtp_1 settles within 0.05% in 30 us, the
+    # kit's hd dfrtp_1 (18 pW at tt) drifts 4.3% between the quarters of a
+    # 30 us hold, 1.2% of a 120 us and 0.13% of a 1 ms one, its mean
+    # 0.0185, 0.01775 and 0.01755 nW. So each state is held 1 ms, with the
+    # maximum step a twentieth of the hold (the transient only has to follow
+    # that drift; the edges are refined by ngspice's error control whatever
+    # the maximum, and the run costs what a 30 us one does).
+    variable hold 1000000.0
     variable leak_settled 0.005
-    # (the report beside the kit's cells compares; it takes 2%: the kit's
-    # hd dfrtp_1 leaks 63 pW in one state at tt and drifts 0.8% there)
-    variable leak_settled_report 0.02
     # ngspice's absolute current tolerance for that run (A): its default
-    # (1 pA) is a sizeable share of the smallest states (1 nW at 1.8 V is
-    # 0.6 nA), and a solution is only as good as that tolerance.
+    # (1 pA) is a sizeable share of the smallest states (the kit's hd
+    # dfrtp_1 draws a few pA at tt), and a solution is only as good as that
+    # tolerance.
     variable leak_abstol 1e-16
     # The search for a constraint: at most this many runs past the bracket's
     # ends; it stops once the bracket is no wider than the resolution.
@@ -746,19 +746,26 @@ proc ::iffy::bench::seq::leak_lines {plan vdd} {
     set run [setup_lines [dict get $plan run] $vdd]
     set tmax [format %.6gn [expr {$hold / 20.0}]]
     set run [lmap l $run {regsub {^(tran \S+ \S+ 0) \S+$} $l "\\1 $tmax"}]
-    set s [list "* leakage" "option abstol=$leak_abstol" {*}$run]
-    set keep {}
-    set k 0
+    set s [list "* leakage, at the template's leakage gmin and at the smaller one that must not move it"]
     set q [expr {$hold / 4.0}]
-    foreach st [dict get $plan states] {
-        lassign $st state tend
-        lappend s "meas tran l${k}_i avg i(vdd_dut) from=[s [expr {$tend - $q}]] to=[s $tend]"
-        lappend s "meas tran l${k}_j avg i(vdd_dut) from=[s [expr {$tend - 2 * $q}]] to=[s [expr {$tend - $q}]]"
-        lappend s "meas tran l${k}_q find v(q) at=[s $tend]"
-        lappend keep l${k}_i l${k}_j l${k}_q
-        incr k
+    foreach g [::iffy::tpl::leak_gmins] tag {leak fine} {
+        lappend s "option abstol=$leak_abstol gmin=$g" {*}$run
+        set keep {}
+        set k 0
+        foreach st [dict get $plan states] {
+            lassign $st state tend
+            lappend s "meas tran l${k}_i avg i(vdd_dut) from=[s [expr {$tend - $q}]] to=[s $tend]"
+            lappend keep l${k}_i
+            if {$tag eq "leak"} {
+                lappend s "meas tran l${k}_j avg i(vdd_dut) from=[s [expr {$tend - 2 * $q}]] to=[s [expr {$tend - $q}]]"
+                lappend s "meas tran l${k}_q find v(q) at=[s $tend]"
+                lappend keep l${k}_j l${k}_q
+            }
+            incr k
+        }
+        lappend s [echo_line leak $tag $keep] "destroy all"
     }
-    lappend s [echo_line leak leak $keep] "destroy all" "option abstol=1e-12"
+    lappend s "option abstol=1e-12 gmin=1e-12"
     return $s
 }
 
@@ -991,14 +998,13 @@ proc ::iffy::bench::seq::num {kv name where} {
 # pJ, nW), after checking that every run did what it was planned to do.
 #   arcs {TAG {load L points {...}}}: per arc run the figures below
 #   cons {TAG {name N point P x X ref_slew S con_slew S ...}}
-#   leak {{state {C D R Q} leakage P q LEVEL} ...}
+#   leak {{state {C D R Q} leakage P leakage_fine P q LEVEL} ...}
 #   events {{pins {..} edge PIN.DIR q_before Q q_after Q} ...}: what the
 #          flop did at each event (for the ff group and function)
 proc ::iffy::bench::seq::results {d log} {
     variable nodes; variable arc_init
     set vdd [dict get $d vdd]
     set P [dict get $d plan]
-    set what [dict get $d what]
     set settle [expr {0.02 * $vdd}]
     set half [expr {$vdd / 2.0}]
     set out [dict create vdd $vdd drives {} arcs {} cons {} leak {} events {}]
@@ -1063,20 +1069,25 @@ proc ::iffy::bench::seq::results {d log} {
     }
     # the constraints
     dict for {tag sr} [dict get $P searches] { dict set out cons $tag [search_result $tag $sr $log] }
-    # leakage, and the levels of Q the states were held at
+    # leakage, and the levels of Q the states were held at; each state's
+    # figure once the smaller gmin has not moved it (to the bench's floor)
     set kv [dict get $log leak leak]
+    if {![dict exists $log leak fine]} { error "bench: no leakage run at the smaller gmin" }
+    set kf [dict get $log leak fine]
     set k 0
     foreach st [dict get $P leak states] {
         lassign $st state tend
         set i [num $kv l${k}_i "leakage state $k"]; set ql [num $kv l${k}_q "Q in leakage state $k"]
         set j [num $kv l${k}_j "leakage state $k, the quarter before"]
-        set lim [expr {$what eq "report" ? $::iffy::bench::seq::leak_settled_report : $::iffy::bench::seq::leak_settled}]
-        if {abs($i - $j) > $lim * abs($i)} {
+        set f [num $kf l${k}_i "leakage state $k at the smaller gmin"]
+        set p [expr {-$i * $vdd * 1e9}]
+        set pf [::iffy::bench::unmoved "the state {CLK D RESET_B Q} = {$state}" $p [expr {-$f * $vdd * 1e9}]]
+        if {abs($i - $j) > $::iffy::bench::seq::leak_settled * abs($i)} {
             error "bench: leakage state $state has not settled: [expr {-$j * $vdd * 1e9}] then [expr {-$i * $vdd * 1e9}] nW"
         }
         if {min(abs($ql), abs($vdd - $ql)) > $settle} { error "bench: leakage state $state: Q at $ql V" }
         lassign $state c dd r qq
-        dict lappend out leak [dict create state [dict create CLK $c D $dd RESET_B $r Q $qq] leakage [expr {-$i * $vdd * 1e9}] q [expr {$ql > $half}]]
+        dict lappend out leak [dict create state [dict create CLK $c D $dd RESET_B $r Q $qq] leakage $p leakage_fine $pf q [expr {$ql > $half}]]
         incr k
     }
     return $out

@@ -391,27 +391,35 @@ proc ::iffy::char::transient {cell pin out sens slew load vdd tag} {
 }
 
 # Control lines for the cell's leakage in every input state (DC operating
-# point). Leakage currents are a few pA, near ngspice's default current
-# tolerance (1 pA), so the operating points run with a tighter abstol,
-# LEAK_ABSTOL (A). A cell with no inputs (a tie) has one state, named "".
+# point), at each of the template's leakage gmins (::iffy::tpl::leak_gmins:
+# the figure's, and the smaller one that must not move it). Leakage
+# currents go down to a third of a pA (inv_2 with A low at tt), under
+# ngspice's default current tolerance (1 pA), so the operating points run
+# with a tighter abstol, LEAK_ABSTOL (A); both go back to ngspice's
+# defaults after. Echoes
+#   IFFY leak CELL GMIN STATE watts
+# per gmin and state; a cell with no inputs (a tie) has one state, named "".
 namespace eval ::iffy::char { variable leak_abstol 1e-16 }
 proc ::iffy::char::leakage_lines {cell vdd} {
     variable leak_abstol
     set inputs [::iffy::catalog::get $cell inputs]
     set n [llength $inputs]
-    set s [list "option abstol=$leak_abstol"]
-    for {set k 0} {$k < (1 << $n)} {incr k} {
-        set state {}
-        set i 0
-        foreach p $inputs {
-            set b [expr {($k >> $i) & 1}]
-            lappend state "$p=$b"
-            lappend s "alter @vin_[string tolower $p]\[pwl\] = [pwl $vdd $b]"
-            incr i
+    set s {}
+    foreach g [::iffy::tpl::leak_gmins] {
+        lappend s "option abstol=$leak_abstol gmin=$g"
+        for {set k 0} {$k < (1 << $n)} {incr k} {
+            set state {}
+            set i 0
+            foreach p $inputs {
+                set b [expr {($k >> $i) & 1}]
+                lappend state "$p=$b"
+                lappend s "alter @vin_[string tolower $p]\[pwl\] = [pwl $vdd $b]"
+                incr i
+            }
+            lappend s "op" "let pleak = -i(vdd) * $vdd" "echo \"IFFY leak $cell $g [join $state ,] \$&pleak\"" "destroy all"
         }
-        lappend s "op" "let pleak = -i(vdd) * $vdd" "echo \"IFFY leak $cell [join $state ,] \$&pleak\"" "destroy all"
     }
-    lappend s "option abstol=1e-12"
+    lappend s "option abstol=1e-12 gmin=1e-12"
     return $s
 }
 
@@ -469,15 +477,50 @@ proc ::iffy::char::number {x what} {
 # A state's leakage (W) as the Liberty states it (nW). A supply current
 # under LEAK_RESOLUTION (A) is below what the operating point resolves and
 # is written as 0. That is where a tie sits, whose devices hold no voltage
-# across any channel or junction: ngspice returned its own round-off, whole
-# multiples of 6.9e-18 A of either sign up to 5.6e-17 A (tt, ss, ff), the
-# same at any abstol from 1e-12 to 1e-20. 1 fA is 18 times that, and 3900
-# times under the smallest leakage any other cell has (inv_2, 3.9 pA).
+# across any channel or junction: ngspice returned its own round-off, of
+# either sign and up to 5.6e-17 A (tt, ss, ff), at any abstol from 1e-12 to
+# 1e-20 and at the leakage gmin as at the default. 1 fA is 18 times that, and 330
+# times under the smallest leakage any other cell has at tt and ss (inv_2
+# with A low at tt, 0.33 pA).
 namespace eval ::iffy::char { variable leak_resolution 1e-15 }
 proc ::iffy::char::leak_nw {p vdd} {
     variable leak_resolution
     if {abs($p) < $leak_resolution * $vdd} { return 0.0 }
     return [expr {$p * 1e9}]
+}
+
+# The logic cells' and ties' leakage from a session's IFFY lines RESULTS
+# (leakage_lines): {CELL {STATE nW ...}}, each state's figure at the
+# leakage gmin once the smaller one has not moved it (leak_figure)
+proc ::iffy::char::leak_results {results vdd} {
+    set at {}
+    foreach r $results {
+        if {[lindex $r 0] ne "leak"} continue
+        # (a cell without inputs echoes no state: its one state is "")
+        set c [lindex $r 1]; set g [lindex $r 2]; set state [join [lrange $r 3 end-1]]; set p [lindex $r end]
+        dict set at $c $state $g [leak_nw [number $p "leakage of $c in $state at gmin $g"] $vdd]
+    }
+    set leak {}
+    dict for {c states} $at {
+        dict for {state a} $states { dict set leak $c $state [leak_figure $c $state $a] }
+    }
+    return $leak
+}
+
+# A state's leakage (nW) from AT {GMIN nW ...}, its figure at each of the
+# template's leakage gmins: the first, once the second has not moved it
+# (::iffy::tpl::gmin_unmoved); a figure that moves is ngspice's gmin, not
+# the circuit's, and an error.
+proc ::iffy::char::leak_figure {cell state at} {
+    lassign [::iffy::tpl::leak_gmins] g gf
+    foreach x [list $g $gf] {
+        if {![dict exists $at $x]} { error "no leakage of $cell in state '$state' at gmin $x" }
+    }
+    set p [dict get $at $g]; set pf [dict get $at $gf]
+    if {![::iffy::tpl::gmin_unmoved $p $pf]} {
+        error "leakage of $cell in state '$state' is $p nW at gmin $g and $pf nW at $gf: it holds ngspice's junction gmin, not the circuit's leakage"
+    }
+    return $p
 }
 
 # --- input pin capacitance, by delay matching ------------------------------------------
@@ -930,20 +973,13 @@ proc ::iffy::char::run {cells corner temp} {
     set data [dict create corner $corner temp $temp vdd $vdd slews $slews loads $loads \
                   seconds $seconds cpu $cpu cost $cost log [file join $dir char_$corner.log] edge [edge_check $results] cells {}]
     set raw {}
-    set leak {}
     foreach r $results {
-        switch -- [lindex $r 0] {
-            arc {
-                lassign $r - c pin out i j
-                dict set raw $c $pin $out $i $j [lrange $r 6 end]
-            }
-            leak {
-                # (a cell without inputs echoes no state: its one state is "")
-                set c [lindex $r 1]; set state [join [lrange $r 2 end-1]]; set p [lindex $r end]
-                dict set leak $c $state [leak_nw [number $p "leakage of $c in $state"] $vdd]
-            }
+        if {[lindex $r 0] eq "arc"} {
+            lassign $r - c pin out i j
+            dict set raw $c $pin $out $i $j [lrange $r 6 end]
         }
     }
+    set leak [leak_results $results $vdd]
     foreach c $cells {
         if {[::iffy::catalog::get $c kind] eq "seq"} {
             dict set data cells $c [dict get $seq $c]

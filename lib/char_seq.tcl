@@ -1087,11 +1087,15 @@ proc ::iffy::char::seq::cap_lines {pin vdd} {
 # by a clock edge, then CLK and D moved to their levels) and held LEAK_HOLD.
 # The supply current is a DC figure only once the stacks' inner nodes,
 # which only leakage moves, have settled: after a 5 ns hold it read up to
-# 25 times the DC operating point; they take ~10 us. Echoes
+# 25 times the DC operating point; they take ~10 us. The run is made at
+# each of the template's leakage gmins (::iffy::tpl::leak_gmins), the
+# second to show the first has not moved the figure. Echoes
 #   IFFY sl TAG watts watts_before q_end
+#   IFFY slf TAG watts_at_the_smaller_gmin
 # (the supply power averaged over the hold's last tenth, and over the tenth
 # before it: the caller requires them equal to leak_settled). (A hold costs
-# a tenth of a second: 1.4 s of a corner's session for the twelve states.)
+# under a tenth of a second: about 2 s of a corner's session for the twelve
+# states at both gmins.)
 namespace eval ::iffy::char::seq {
     variable leak_hold 60000.0      ;# ns
     variable leak_settled 0.005
@@ -1118,17 +1122,27 @@ proc ::iffy::char::seq::leak_lines {state vdd tag} {
         set t [expr {$t + $step}]
     }
     set scen [dict create tag $tag load [nominal_load] settle 0 until [expr {$t + $leak_hold}] pins $pins]
-    # the edges and the long hold alike on the edge-following step, at most
-    # a fiftieth of the hold
-    lassign [fixed_run $scen $vdd [::iffy::char::si [expr {$leak_hold / 50.0}]]] plan runs
-    set tend [dict get $plan tend]
+    set s {}
     set w [expr {$leak_hold / 10.0}]
-    set s [list "option abstol=1e-16" {*}$runs]
-    lappend s "meas tran il integ i(vdd) from=[::iffy::char::si [expr {$tend - $w}]] to=[::iffy::char::si $tend]"
-    lappend s "meas tran il0 integ i(vdd) from=[::iffy::char::si [expr {$tend - 2 * $w}]] to=[::iffy::char::si [expr {$tend - $w}]]"
-    lappend s "meas tran qe find v(q) at=[::iffy::char::si [expr {$tend - 0.01}]]"
-    lappend s "let pl = -il / [::iffy::char::sec $w] * $vdd" "let pl0 = -il0 / [::iffy::char::sec $w] * $vdd"
-    lappend s "echo \"IFFY sl $tag \$&pl \$&pl0 \$&qe\"" "destroy all" "option abstol=1e-12"
+    foreach g [::iffy::tpl::leak_gmins] kind {sl slf} {
+        # the edges and the long hold alike on the edge-following step, at
+        # most a fiftieth of the hold
+        lassign [fixed_run $scen $vdd [::iffy::char::si [expr {$leak_hold / 50.0}]]] plan runs
+        set tend [dict get $plan tend]
+        lappend s "option abstol=1e-16 gmin=$g" {*}$runs
+        lappend s "meas tran il integ i(vdd) from=[::iffy::char::si [expr {$tend - $w}]] to=[::iffy::char::si $tend]"
+        lappend s "let pl = -il / [::iffy::char::sec $w] * $vdd"
+        if {$kind eq "sl"} {
+            lappend s "meas tran il0 integ i(vdd) from=[::iffy::char::si [expr {$tend - 2 * $w}]] to=[::iffy::char::si [expr {$tend - $w}]]"
+            lappend s "meas tran qe find v(q) at=[::iffy::char::si [expr {$tend - 0.01}]]"
+            lappend s "let pl0 = -il0 / [::iffy::char::sec $w] * $vdd"
+            lappend s "echo \"IFFY sl $tag \$&pl \$&pl0 \$&qe\""
+        } else {
+            lappend s "echo \"IFFY slf $tag \$&pl\""
+        }
+        lappend s "destroy all"
+    }
+    lappend s "option abstol=1e-12 gmin=1e-12"
     return $s
 }
 
@@ -1348,6 +1362,7 @@ proc ::iffy::char::seq::collect {cell results vdd con caps} {
             cl  { dict set cl [lindex $r 2] [lindex $r 3] [lindex $r 4] [lrange $r 5 end] }
             ck  { dict set ck [lindex $r 2] [lrange $r 3 end] }
             sl  { dict set leak [lindex $r 2] [lrange $r 3 end] }
+            slf { dict lappend leak [lindex $r 2] [lindex $r 3] }
         }
     }
     # the clock's own energy per edge when Q holds (pJ), per slew
@@ -1428,13 +1443,15 @@ proc ::iffy::char::seq::collect {cell results vdd con caps} {
     foreach st [states] {
         set name [state_name $st]
         if {![dict exists $leak $name]} { error "$cell: no leakage in state $name" }
-        lassign [dict get $leak $name] p p0 qe
+        lassign [dict get $leak $name] p p0 qe pf
         $N $p "$cell leakage in $name"; $N $p0 "$cell leakage before in $name"; $N $qe "$cell Q in $name"
+        $N $pf "$cell leakage in $name at the smaller gmin"
         if {![::iffy::char::settled $qe [expr {[dict get $st Q] * $vdd}] $vdd]} { error "$cell: state $name did not set Q ($qe V)" }
         if {abs($p - $p0) > $::iffy::char::seq::leak_settled * abs($p)} {
             error "$cell: leakage in $name still moving at the hold's end ($p0 -> $p W): lengthen leak_hold"
         }
-        dict set lk $name [expr {$p * 1e9}]
+        lassign [::iffy::tpl::leak_gmins] g gf
+        dict set lk $name [::iffy::char::leak_figure $cell $name [dict create $g [expr {$p * 1e9}] $gf [expr {$pf * 1e9}]]]
     }
     # input capacitances (pF), each edge's lumped equivalent
     set inputs {}

@@ -33,7 +33,7 @@ namespace eval ::iffy::report::flops {
         {RESET_B->Q}     ps  "RESET_B 50% falling to Q 50% falling, CLK low" 1
         {energy per CLK->Q transition} fJ "supply energy of a clock edge that moves Q, less 1/2 C V^2 of the load; mean of Q rising and falling" 2
         {CLK energy, Q holds} fJ "supply energy of a clock edge that leaves Q as it is; mean of rising and falling edges, Q low and high" 2
-        leakage          nW  "mean of the twelve states (each held until settled)" 3
+        leakage          nW  "mean of the twelve states (each held until settled; unmoved by a thousandth of its gmin)" 4
         {D capacitance}  fF  "charge to the pin's 50% over VDD/2, mean of both edges, CLK low (the same measure for the three cells)" 3
         {D capacitance, CLK high} fF "the same, CLK high (the master closed)" 3
         {D capacitance spread} % "largest over smallest, less 1, of D's charge per edge: CLK low at the runs' slews (0.04, 0.15, 0.3 ns rising; 0.15 falling) and CLK high at 0.15; the worse edge" 1
@@ -286,7 +286,7 @@ proc ::iffy::report::flops::text {G} {
     append s "the wanted slew, calibrated per cell and pin, their edge given to the pin through an ideal buffer) and\n"
     append s "constraint criterion (clock-to-Q pushed out at most\n"
     append s "[expr {round($::iffy::char::seq::degrade * 100)}]% past its value at a generous offset, found to [expr {$::iffy::char::seq::resolution * 1000}] ps). Made by `tclsh iffy.tcl report flops`;\n"
-    append s "CI regenerates it and holds this file's figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.05 nW,\n"
+    append s "CI regenerates it and holds this file's figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.2 pW,\n"
     append s "0.02 fF where a figure is small).\n\n"
     lassign $::iffy::bench::seq::report_point rsc rsp
     append s "Reference point: CLK slew $rsc ns (its rising edge, 20-80%), Q load 0.008 pF, D and RESET_B slews\n"

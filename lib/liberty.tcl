@@ -623,7 +623,7 @@ proc ::iffy::liberty::segment {xs x} {
 #   energy  1e-5 pJ: internal energies cross zero (fall_power), where only an
 #           absolute floor can compare; 1.6% of the smallest switching energy
 #           the grid holds (1/2 C V^2 of 0.5 fF at 1.6 V = 6.4e-4 pJ).
-# Capacitance and leakage have none: their smallest figures (1.9 fF, 7 pW)
+# Capacitance and leakage have none: their smallest figures (1.9 fF, 0.59 pW)
 # are far from zero, so 1% alone applies. (A tie's leakage is 0: below the
 # operating point's resolution, ::iffy::char::leak_nw; it must stay 0.)
 # Everything else (indices, areas, names, functions, units) must be equal.

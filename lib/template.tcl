@@ -84,6 +84,37 @@ namespace eval ::iffy::tpl {
     variable ci_corners {tt ss}
     # The one model set, used for our cells and for any kit cell measured beside them.
     variable model_file libs.tech/combined/sky130.lib.spice
+
+    # Leakage is run at its own gmin. ngspice puts a conductance gmin across
+    # every pn junction of the models (1e-12 S by default, for convergence);
+    # it is no part of the circuit, and at 1.8 V it passes 1.8 pA through
+    # each reverse-biased junction, more than all of inv_2's leakage with A
+    # low at tt (0.33 pA). So every leakage run (characterization and both
+    # benches) sets gmin to LEAK_GMIN (S) and runs again at LEAK_GMIN /
+    # LEAK_GMIN_STEP: a figure is the circuit's only when that moves it by no
+    # more than LEAK_GMIN_MOVED of itself (gmin_unmoved); else it is an error,
+    # never a figure. inv_2 with A low at tt: 7.07 pW at 1e-12, 0.599 at
+    # 1e-15, 0.593 at 1e-18 (1.1% under 1e-15) and at every gmin below; at ff
+    # -40 C (20.8 fW) 1e-18 still reads 0.8% over 1e-21, and nothing moves
+    # below 1e-21.
+    variable leak_gmin 1e-21
+    variable leak_gmin_step 1000
+    variable leak_gmin_moved 0.01
+}
+
+# The gmins of a leakage run: the figure's, then the one that must not move it
+proc ::iffy::tpl::leak_gmins {} {
+    variable leak_gmin; variable leak_gmin_step
+    return [list $leak_gmin [expr {$leak_gmin / double($leak_gmin_step)}]]
+}
+
+# Whether a leakage figure P (at leak_gmin) is the circuit's: FINE, the
+# same state at the smaller gmin, within LEAK_GMIN_MOVED of it, or within
+# FLOOR (the caller's resolution, in P's unit: under it a difference is the
+# solver's round-off)
+proc ::iffy::tpl::gmin_unmoved {p fine {floor 0}} {
+    variable leak_gmin_moved
+    return [expr {abs($p - $fine) <= max($leak_gmin_moved * abs($fine), $floor)}]
 }
 
 proc ::iffy::tpl::um {nm} {

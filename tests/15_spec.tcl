@@ -232,7 +232,7 @@ case spec_bench_tolerances {
     # figure, every other kind at its spec row; every kind pinned, none unlisted
     set T $::iffy::bench::tolerance
     # each row: {percent % floor unit}, the floor in the bench's own unit
-    set scale {ps 0.001 fJ 0.001 pW 0.001 pF 1}
+    set scale {ps 0.001 fJ 0.001 fW 1e-6 pF 1}
     set want [list delay [list [::iffy::spec::get resim_pct] % [::iffy::spec::get resim_floor_ps] ps]]
     foreach kind {transition energy capacitance leakage} { lappend want $kind [::iffy::spec::get bench_$kind] }
     set units {delay ns transition ns energy pJ capacitance pF leakage nW}
@@ -247,6 +247,16 @@ case spec_bench_tolerances {
     foreach kind {sense function type} { assert {[dict get $T $kind exact] == 1} "bench $kind is exact" }
     set kinds [concat [dict keys $want] sense function type]
     assert {[lsort [dict keys $T]] eq [lsort $kinds]} "no bench kind without a spec row: [dict keys $T]"
+}
+
+case spec_leak_gmin {
+    # the gmin every leakage run takes, the step down that must not move a
+    # figure, and how far it may move (lib/template.tcl)
+    lassign [::iffy::spec::get leak_gmin] g - step pct -
+    assert {$::iffy::tpl::leak_gmin == $g} "leakage gmin $::iffy::tpl::leak_gmin S is the spec's $g S"
+    assert {$::iffy::tpl::leak_gmin_step == $step} "the gmin step $::iffy::tpl::leak_gmin_step is the spec's $step"
+    assert {abs($::iffy::tpl::leak_gmin_moved - $pct / 100.0) < 1e-12} "a figure may move [expr {$::iffy::tpl::leak_gmin_moved * 100}]%: the spec's $pct%"
+    assert {[::iffy::tpl::leak_gmins] eq [list $g [expr {$g / double($step)}]]} "the runs' gmins: [::iffy::tpl::leak_gmins]"
 }
 
 case spec_bench_drive_check {

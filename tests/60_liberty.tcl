@@ -225,7 +225,92 @@ case char_leak_resolution {
         set nw [::iffy::char::leak_nw $p $vdd]
         assert {$want ? abs($nw - $p * 1e9) < 1e-12 * abs($p * 1e9) : $nw == 0} "$i A at $vdd V: [expr {$want ? {kept} : {zero}}] ($nw nW)"
     }
-    assert {$res < 3.9e-12 / 1000} "the resolution stays far under the smallest leakage of any other cell"
+    # far under the smallest leakage any other cell has in a committed file
+    set least {}
+    foreach corner $::iffy::tpl::ci_corners {
+        foreach cg [::iffy::liberty::children [::iffy::liberty::read [::iffy::views::liberty $corner]] cell] {
+            foreach lp [::iffy::liberty::children $cg leakage_power] {
+                set v [::iffy::liberty::attr $lp value]
+                if {$v > 0} { lappend least [expr {$v * 1e-9 / [::iffy::tpl::corner $corner vdd]}] }
+            }
+        }
+    }
+    set least [tcl::mathfunc::min {*}$least]
+    assert {$res < $least / 100} "the resolution $res A stays a hundred times under the smallest leakage of any other cell, $least A"
+}
+
+# The committed figure of inv_2's leakage with A low at CORNER (nW)
+proc ::iffy::test::lib::inv_2_low_leakage {corner} {
+    set L [::iffy::liberty::read [::iffy::views::liberty $corner]]
+    foreach lp [::iffy::liberty::children [::iffy::liberty::child $L cell [::iffy::catalog::full inv_2]] leakage_power] {
+        if {[::iffy::liberty::attr $lp when] eq "!A"} { return [::iffy::liberty::attr $lp value] }
+    }
+    error "no leakage of inv_2 with A low in the $corner file"
+}
+
+case leak_gmin_verdict {
+    # a leakage figure counts only once a thousandth of its gmin has not
+    # moved it by more than 1% (lib/template.tcl): characterization's
+    # (leak_figure) and the benches' (bench::unmoved) verdicts, around the
+    # committed tt figure of inv_2 with A low: x1.011 and x0.989 of the
+    # figure at the smaller gmin are refused, x1.009 and x0.991 taken; under
+    # the bench's floor (the solver's round-off, where the tie sits) +-1.05 x
+    # the floor is refused, +-0.95 x taken
+    lassign [::iffy::tpl::leak_gmins] g gf
+    set fine [::iffy::test::lib::inv_2_low_leakage tt]
+    set moved $::iffy::tpl::leak_gmin_moved
+    foreach {f ok} [list [expr {1 + 1.1 * $moved}] 0 [expr {1 - 1.1 * $moved}] 0 [expr {1 + 0.9 * $moved}] 1 [expr {1 - 0.9 * $moved}] 1] {
+        set p [expr {$fine * $f}]
+        assert {[::iffy::tpl::gmin_unmoved $p $fine] == $ok} "$p nW against $fine nW at the smaller gmin (x[format %.3f $f])"
+        set rc [catch {::iffy::char::leak_figure inv_2 A=0 [dict create $g $p $gf $fine]} msg]
+        assert {$rc == !$ok} "characterization [expr {$ok ? "takes" : "refuses"}] x[format %.3f $f]: $msg"
+        if {$ok} { assert {$msg == $p} "characterization's figure is the one at the leakage gmin: $msg" }
+        set rc [catch {::iffy::bench::unmoved "inv_2 !A" $p $fine} msg]
+        assert {$rc == !$ok} "the bench [expr {$ok ? "takes" : "refuses"}] x[format %.3f $f]: $msg"
+    }
+    set floor [dict get $::iffy::bench::tolerance leakage abs]
+    set roundoff [expr {0.18 * $floor}]
+    foreach {d ok} {1.05 0 -1.05 0 0.95 1 -0.95 1} {
+        set rc [catch {::iffy::bench::unmoved "conb_1" [expr {$roundoff + $d * $floor}] $roundoff} msg]
+        assert {$rc == !$ok} "the bench [expr {$ok ? "takes" : "refuses"}] a tie's [format %+.2f $d] x the floor: $msg"
+    }
+    assert {![catch {::iffy::char::leak_figure conb_1 {} [dict create $g 0.0 $gf 0.0]}]} "characterization takes a tie's 0 at both gmins"
+    assert {[catch {::iffy::char::leak_figure inv_2 A=0 [dict create $g $fine]}]} "a state without its run at the smaller gmin is an error"
+}
+
+case leak_gmin_refused_on_inv_2 {
+    # on the real circuit: inv_2's operating points at tt, in characterization's
+    # own lines (leakage_lines) and reading (leak_results). At the template's
+    # gmin its figure is taken and is the committed one; with the gmin planted
+    # at ngspice's default (1e-12 S), and at 1e-15 S (where A low still moves
+    # 1.1% at a thousandth of it), characterization refuses to write one.
+    set corner tt
+    set vdd [::iffy::tpl::corner $corner vdd]; set temp [::iffy::tpl::corner $corner temp]
+    set dir [::iffy::kit::rundir leak_gmin_inv_2]
+    set models [::iffy::char::models $dir $corner]
+    set net [dict get [::iffy::char::extract $dir inv_2] inv_2]
+    set h [::iffy::kit::spice_open $dir leak]
+    set saved $::iffy::tpl::leak_gmin
+    try {
+        set cir [::iffy::char::circuit $dir inv_2 $net $models $vdd $temp]
+        foreach g [list $saved 1e-12 1e-15] {
+            set ::iffy::tpl::leak_gmin $g
+            set r [::iffy::kit::spice_do $h [concat [list "source $cir"] [::iffy::char::leakage_lines inv_2 $vdd]]]
+            set rc [catch {::iffy::char::leak_results $r $vdd} msg]
+            if {$g == $saved} {
+                assert {$rc == 0} "at the template's gmin $g the figures are taken: $msg"
+                set want [::iffy::test::lib::inv_2_low_leakage $corner]
+                near [dict get $msg inv_2 A=0] $want 0.01 0 "inv_2 with A low at $g S is the committed figure"
+                puts "    gmin $g S: inv_2 with A low [dict get $msg inv_2 A=0] nW (committed $want), taken"
+            } else {
+                assert {$rc == 1 && [string match "*inv_2 in state 'A=0'*junction gmin*" $msg]} "at gmin $g S inv_2 with A low is refused: $msg"
+                puts "    gmin $g S: $msg"
+            }
+        }
+    } finally {
+        set ::iffy::tpl::leak_gmin $saved
+        ::iffy::kit::spice_close $h
+    }
 }
 
 case liberty_read_catches_warning_only {

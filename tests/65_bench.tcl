@@ -6,7 +6,9 @@
 # every figure x2 and x0.5, rise/fall swaps, timing sense swapped, a wrong
 # function, a minimum written for a maximum. The tie's leakage and
 # constants are checked the same way (its leakage is 0 to the solver, so it
-# is planted just past and just inside the leakage floor). The verdict
+# is planted just past and just inside the leakage floor). Every leakage
+# figure is the one a thousandth of the leakage gmin does not move, and the
+# bench run at ngspice's default gmin refuses its own. The verdict
 # function is held to its tolerances around real bench results, and the
 # delay tolerance to the mission's figure.
 
@@ -122,6 +124,7 @@ case bench_deck_text {
         assert {[string first "\n$lib\n" $text] >= 0} "$corner deck loads the models by '$lib'"
         assert {[string first ".control" $text] < 0 && [string first "models_" $text] < 0} "no control block, no flattened model file"
         assert {[regexp -all -line {^\.tran } $text] == 1} "one transient"
+        assert {[regexp -all -line "^\\.options .* gmin=$::iffy::tpl::leak_gmin\$" $text] == 1 && [dict get $d gmin] == $::iffy::tpl::leak_gmin} "at the template's leakage gmin"
         set np [llength [dict get $d points]]
         set ns [llength [dict get $d statics]]
         assert {[regexp -all -line {^vdd_[ps]\d+ } $text] == $np + $ns} "a supply per DUT"
@@ -541,4 +544,63 @@ foreach entry $::iffy::test::bench::tables {
         ::iffy::test::bench::caught min_load_$entry [list $entry] [list b [string map [list @E $entry] \
             {::iffy::test::bench::map_tables $b @E {row {lrepeat [llength $row] [lindex $row 0]}}}]]
     }} $entry]
+}
+
+# --- leakage, the circuit's and not ngspice's gmin ----------------------------------
+case bench_leakage_unmoved_by_gmin {
+    # every static state the bench holds a leakage entry to was simulated at
+    # the template's leakage gmin and again at a thousandth of it, and moved
+    # no more than 1% (to the floor, where the tie's round-off sits): among
+    # them inv_2 with A low at tt, whose committed figure must be that one
+    lassign [::iffy::tpl::leak_gmins] g gf
+    set floor [dict get $::iffy::bench::tolerance leakage abs]
+    set n 0
+    foreach corner $::iffy::tpl::ci_corners {
+        foreach s [dict get [::iffy::bench::measured $corner] statics] {
+            set p [dict get $s leakage]; set pf [dict get $s leakage_fine]
+            set where "$corner [dict get $s cell] [::iffy::bench::state_name [dict get $s state]]"
+            assert {[::iffy::tpl::gmin_unmoved $p $pf $floor]} "$where: $p nW at gmin $g, $pf nW at $gf"
+            incr n
+        }
+    }
+    set s [lindex [lmap s [dict get [::iffy::bench::measured tt] statics] {
+        expr {[dict get $s cell] eq "inv_2" && [dict get $s state] eq {A 0} ? $s : [continue]}}] 0]
+    set p [dict get $s leakage]; set pf [dict get $s leakage_fine]
+    near $p $pf 0.01 0 "inv_2 with A low at tt: unchanged within 1% with gmin $gf"
+    set lib [lindex [lmap r [::iffy::test::bench::rows tt] {expr {[dict get $r cell] eq "inv_2" && [dict get $r entry] eq "leakage_power" && [dict get $r what] eq "when !A" ? [dict get $r lib] : [continue]}}] 0]
+    near $lib $pf 0.01 0 "the committed tt file holds inv_2's leakage with A low"
+    puts [format "    %d states at both corners unmoved; inv_2 with A low at tt: %.6g nW at gmin %g, %.6g at %g, %.6g in the file" $n $p $g $pf $gf $lib]
+}
+
+case bench_leakage_default_gmin_refused {
+    # the bench's static copies at tt run at ngspice's default gmin (1e-12 S)
+    # and a thousandth of it: the bench refuses the figures (inv_2 with A low
+    # reads eleven times its own leakage there); and a copy of the committed
+    # tt file with that state written as the default gmin gives it fails the
+    # bench in that entry alone
+    set corner tt
+    set dir [::iffy::kit::rundir bench_default_gmin]
+    ::iffy::kit::spiceinit $dir
+    set nets {}
+    foreach c [::iffy::bench::cells] {
+        dict set nets $c [::iffy::lvs::canonical [::iffy::lvs::extract $dir [list load [::iffy::catalog::full $c]] [::iffy::catalog::full $c]]]
+    }
+    set decks {}; set jobs {}
+    foreach g {1e-12 1e-15} {
+        set d [::iffy::bench::deck $dir static_$g [::iffy::bench::cells] $corner $nets $g 0]
+        assert {[llength [dict get $d points]] == 0 && [regexp -line "^\\.options .*gmin=$g\$" [::iffy::kit::read_file [dict get $d deck]]]} "the static copies alone, at gmin $g"
+        lappend decks $d
+        lappend jobs [list $dir [file join $dir static_$g.log] ngspice -b [dict get $d deck]]
+    }
+    assert {[::iffy::kit::parallel $jobs] eq {0 0}} "ngspice ran both"
+    lassign [lmap d $decks j $jobs {dict get [::iffy::bench::results $d [::iffy::bench::read_meas [lindex $j 1]]] statics}] coarse fine
+    set rc [catch {::iffy::bench::leak_unmoved $coarse $fine} msg]
+    assert {$rc == 1 && [string match "*inv_2 !A is*junction gmin*" $msg]} "the bench refuses its figures at the default gmin: $msg"
+    puts "    $msg"
+    set p [lindex [lmap s $coarse {expr {[dict get $s cell] eq "inv_2" && [dict get $s state] eq {A 0} ? [dict get $s leakage] : [continue]}}] 0]
+    set lam [list b [string map [list @V [format %.8f $p]] {regsub {(leakage_power \(\) \{\s+value : )[0-9.]+(;\s+when : "!A";)} $b {\1@V\2}}]]
+    lassign [::iffy::test::bench::failing [::iffy::test::bench::plant bench_default_gmin_lib $corner inv_2 $lam] $corner] rows bad
+    assert {[llength $bad] == 1 && [dict get [lindex $bad 0] cell] eq "inv_2" && [dict get [lindex $bad 0] entry] eq "leakage_power" && [dict get [lindex $bad 0] what] eq "when !A"} \
+        "the file with inv_2's A-low leakage at the default gmin ($p nW) fails there alone: [lmap r $bad {::iffy::bench::format_row $corner $r}]"
+    puts "    [::iffy::bench::format_row $corner [lindex $bad 0]]"
 }

@@ -102,10 +102,13 @@ case seq_bench_deck_text {
             assert {[regexp -line "^bbuf_$n ${n}_buf 0 v = v\\(${n}_drv\\)\$" $text] && [regexp -line "^vam_$n ${n}_buf $n 0\$" $text]} "$n through an ideal buffer and an ammeter"
         }
         assert {[regexp -line "^option $::iffy::bench::options\$" $text]} "the bench's options"
-        # every transient at the bench's steps (the leakage holds: a longer maximum, said why)
+        # every transient at the bench's steps (the leakage holds: a longer
+        # maximum, said why; run at the leakage gmin and at a thousandth of it)
         set trans [regexp -all -inline -line {^tran .*$} $text]
         set other [lmap t $trans {expr {[lindex $t 1] eq $::iffy::bench::tstep && [lindex $t 4] eq $::iffy::bench::tmax ? [continue] : $t}}]
-        assert {[llength $trans] > 20 && [llength $other] == 1} "every run at tstep $::iffy::bench::tstep tmax $::iffy::bench::tmax but the leakage run: $other"
+        assert {[llength $trans] > 20 && [llength $other] == 2} "every run at tstep $::iffy::bench::tstep tmax $::iffy::bench::tmax but the two leakage runs: $other"
+        lassign [::iffy::tpl::leak_gmins] g gf
+        assert {[regexp -all -line "^option abstol=\\S+ gmin=$g\$" $text] == 1 && [regexp -all -line "^option abstol=\\S+ gmin=$gf\$" $text] == 1} "the leakage runs at gmin $g and $gf"
         # the criterion: the deadline is (1 + degrade) x the generous delay, the search ends at the resolution
         assert {[string first "[expr {1 + $::iffy::char::seq::degrade}] * dref" $text] >= 0} "deadline from ::iffy::char::seq::degrade"
         assert {[string first "hi - lo gt [expr {$::iffy::char::seq::resolution * 1e-9}]" $text] >= 0} "searches end at ::iffy::char::seq::resolution"
@@ -654,9 +657,10 @@ case seq_bench_fault_drive_check_at_its_limit {
 # --- reports/flops.md: dfrtp_1 beside the kit's, on the same bench ------------------
 namespace eval ::iffy::test::seqb {
     # committed figures against fresh ones: 2%, or these floors where a
-    # figure is small (an offset near zero, a leakage near a pW)
+    # figure is small (an offset near zero; a leakage to 0.2 pW, twice the
+    # report's last digit and 1.1% of the smallest, the kit's hd dfrtp_1 at tt)
     variable report_rel 0.02
-    variable report_floor {ps 1.0 fJ 0.5 nW 0.05 fF 0.02 um^2 0 % 0.5}
+    variable report_floor {ps 1.0 fJ 0.5 nW 0.0002 fF 0.02 um^2 0 % 0.5}
     variable fresh {}
 }
 
@@ -755,6 +759,24 @@ case seq_flops_report_fresh {
     assert {[string match "*comparison, not a gate*" $text] && [string match "*Magic*" $text] && [string match "*$::iffy::tpl::model_file*" $text]} "says how it was made and that it is no gate"
 }
 
+# The committed report's figures C against the fresh P (both parsed): the
+# ones further off than 2% (or the floors), each "corner row cell: committed
+# A, fresh B"
+proc ::iffy::test::seqb::report_off {C P} {
+    variable report_rel; variable report_floor
+    set out {}
+    foreach corner [dict keys $P] {
+        dict for {name r} [dict get $P $corner] {
+            set floor [dict get $report_floor [dict get $r unit]]
+            foreach k {iffy hd hs} {
+                set a [dict get $C $corner $name $k]; set b [dict get $r $k]
+                if {abs($a - $b) > max($report_rel * abs($b), $floor)} { lappend out "$corner $name $k: committed $a, fresh $b" }
+            }
+        }
+    }
+    return $out
+}
+
 case seq_flops_report_committed {
     # the committed report holds the same rows, its figures within 2% (or
     # the floors) of the fresh ones: the bench's figures move a little
@@ -766,14 +788,41 @@ case seq_flops_report_committed {
     assert {[lsort [dict keys $C]] eq [lsort [dict keys $P]]} "the same corners"
     foreach corner [dict keys $P] {
         assert {[lsort [dict keys [dict get $C $corner]]] eq [lsort [dict keys [dict get $P $corner]]]} "$corner: the same rows"
-        dict for {name r} [dict get $P $corner] {
-            set floor [dict get $::iffy::test::seqb::report_floor [dict get $r unit]]
-            foreach k {iffy hd hs} {
-                set a [dict get $C $corner $name $k]; set b [dict get $r $k]
-                assert {abs($a - $b) <= max($::iffy::test::seqb::report_rel * abs($b), $floor)} "$corner $name $k: committed $a, fresh $b"
+    }
+    set off [::iffy::test::seqb::report_off $C $P]
+    assert {![llength $off]} [join $off "; "]
+}
+
+case seq_flops_report_leakage_planted {
+    # each cell's leakage in the committed report, at each corner, moved just
+    # past the comparison (x1.021, x0.979 of the fresh figure, the relative
+    # part binding on every one) fails there alone, just inside (x1.019,
+    # x0.981) passes; and the kit's hd dfrtp_1 written as ngspice's default
+    # gmin gave it at tt (0.063 nW) fails
+    set P [::iffy::report::flops::parse [::iffy::test::seqb::fresh]]
+    set C [::iffy::report::flops::parse [::iffy::kit::read_file [::iffy::report::flops::path]]]
+    set rel $::iffy::test::seqb::report_rel
+    foreach corner [dict keys $P] {
+        foreach k {iffy hd hs} {
+            set b [dict get $P $corner leakage $k]
+            assert {$rel * $b > [dict get $::iffy::test::seqb::report_floor nW]} "$corner $k: 2% of its leakage, $b nW, lies over the floor"
+            foreach {f ok} [list [expr {1 + 1.05 * $rel}] 0 [expr {1 - 1.05 * $rel}] 0 [expr {1 + 0.95 * $rel}] 1 [expr {1 - 0.95 * $rel}] 1] {
+                set X $P
+                dict set X $corner leakage $k [expr {$b * $f}]
+                set off [::iffy::test::seqb::report_off $X $P]
+                if {$ok} {
+                    assert {![llength $off]} "$corner $k leakage x[format %.3f $f] passes: $off"
+                } else {
+                    assert {[llength $off] == 1 && [string match "$corner leakage $k:*" [lindex $off 0]]} "$corner $k leakage x[format %.3f $f] fails there alone: $off"
+                }
             }
         }
     }
+    set X $C
+    dict set X tt leakage hd 0.063
+    set off [::iffy::test::seqb::report_off $X $P]
+    assert {[lsearch -glob $off "tt leakage hd:*"] >= 0} "hd's leakage at the default gmin (0.063 nW) fails: $off"
+    puts "    [join $off {; }]"
 }
 
 case seq_flops_unmet_agrees {

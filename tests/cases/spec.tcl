@@ -72,7 +72,7 @@ namespace eval ::iffy::spec {
         liberty_regen_energy_floor_pj {value 1e-5 source spec
             why "internal energies cross zero (fall_power), where 1% means nothing; 1e-5 pJ is 1.6% of the smallest switching energy on the grid (1/2 C V^2 of 0.5 fF at 1.6 V)"}
         liberty_regen_floors_other {value {} source spec
-            why "capacitance and leakage have no floor: their smallest figures (1.9 fF, 7 pW) are far from zero, so 1% alone applies; a tie's leakage, under the operating point's resolution, is written as 0 and must stay 0"}
+            why "capacitance and leakage have no floor: their smallest figures (1.9 fF, 0.59 pW) are far from zero, so 1% alone applies; a tie's leakage, under the operating point's resolution, is written as 0 and must stay 0"}
         max_transition {value {last slew index} source spec
             why "default_max_transition and every pin's max_transition are the slew grid's end: no table is read past its grid"}
         max_capacitance {value {last load index} source spec
@@ -85,8 +85,10 @@ namespace eval ::iffy::spec {
             why "worst measured 1.4% where |E| > 5 fJ, and 0.18 fJ near zero, where fall_power crosses zero and only a floor can compare"}
         bench_capacitance {value {1 % 0 pF} source spec
             why "pin capacitance by delay matching, on the bench's own deck and search: worst measured 0.51% (dfrtp_1's RESET_B falling at ss), twice under the limit; the rise/fall gap is larger on every pin (1.9% and up) but dfrtp_1's RESET_B at tt (0.14%), so a swap is caught wherever one can be seen; no floor: a pin's capacitance is never near zero"}
-        bench_leakage {value {1 % 0.1 pW} source spec
-            why "DC states of the same netlist and models agree within 0.002%; the floor is 1.4% of the smallest state (3.9 pA, a few times ngspice's 1 pA current tolerance); a tie's state, 0 in the file and round-off in the bench, is held to the floor alone"}
+        leak_gmin {value {1e-21 S 1000 1 %} source spec
+            why "every leakage figure (characterization, both benches, reports/flops.md) is run at ngspice gmin 1e-21 S and again at a thousandth of it, and is an error unless the two agree within 1%: a figure is the circuit's only once making gmin smaller no longer moves it. ngspice's default, 1e-12 S across each pn junction, passes 1.8 pA per reverse-biased junction at 1.8 V, and there inv_2 with A low at tt reads 11.9 times its own leakage (7.07 against 0.593 pW); at 1e-15 that state still moves 1.1% to 1e-18, and at ff -40 C 1e-18 still moves 0.8% to 1e-21"}
+        bench_leakage {value {1 % 1 fW} source spec
+            why "DC states of the same netlist and models, each at the leakage gmin, agree within 0.03% (logic cells) and 0.38% (dfrtp_1's held states); the floor is 5.7 times the round-off of the tie's state (0 in the file, 0.18 fW in the bench at tt) and 0.17% of the smallest real state (inv_2 with A low at tt, 0.59 pW), so 1% binds on every other state"}
         bench_drive_factor {value 4 source spec
             why "the flip-flop bench holds setup and hold of D to the committed tables also with a real gate straight on the pin, this many times stronger and weaker than the bench's last stage (inv_2): the master's gate kicks D as the clock closes it and how far D gives depends on the driver (setup of D rising moved 4.5 ps at 0.04 ns between inv_2 through a buffer and inv_2 on the pin), and a table must hold whatever drives the pin; four inv_2 in parallel stand for a drive-4 gate, and a one-finger inverter of the kit's smallest nfet for a gate far weaker than any of the library's"}
         constraint_degrade_pct {value 10 source kit file libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

@@ -154,7 +154,7 @@ one per job, so parallel jobs never share one).
   grid's max_capacitance and max_transition, no timing; its Verilog model assigns the Liberty's
   constants and runs beside the logic cells on the vectors. Its leakage is 0: no device holds a
   voltage across a channel or junction, and the operating point returns its own round-off
-  (multiples of 6.9e-18 A, up to 5.6e-17), so a supply current under 1 fA
+  (of either sign, up to 5.6e-17 A), so a supply current under 1 fA
   (`::iffy::char::leak_resolution`) is written as 0; the bench holds it to its own deck's
   simulation. In place of the logic comparison (the mission's "stated DC or transient test"), on
   its extraction with parasitics at tt and ss: the supply ramps from 0 V (every node at 0 V) over
@@ -191,8 +191,8 @@ one per job, so parallel jobs never share one).
   the master's gate took 2.6% more from the stretched edge than from a gate's); leakage in all 12 states of CLK, D, RESET_B and
   Q, set by the pins themselves and held 60 us (the stacks' inner nodes move by leakage alone:
   after 5 ns the supply drew up to 25 times its DC current), averaged over the last tenth and
-  required equal to the tenth before (the holds cost under a second a corner, so a DC operating
-  point would save nothing worth its nodesets). The tables' runs take 5 ps as their maximum
+  required equal to the tenth before, at the leakage gmin and again at a thousandth of it (the holds
+  cost about 2 s a corner, so a DC operating point would save nothing worth its nodesets). The tables' runs take 5 ps as their maximum
   step: against the same runs at 1 ps every delay, transition and internal energy lies within
   the regeneration limit (10 ps left 30 past it, fast transitions and energies that are small
   differences of large supply charges); each window lasts the input edge's span, 0.5 ns and
@@ -284,6 +284,19 @@ one per job, so parallel jobs never share one).
   next stage's clock slew) and the buffer's, against ngspice on the extraction (reset low, then
   released; one linear clk ramp of the stated transition; 15 ps step, measured against 2 ps: +0.37% at tt, +0.15% at ss). The RESET_B-to-last-Q
   delay (the clear arc with the clock high) is printed beside it, predicted and simulated.
+- **Leakage is the circuit's, not the solver's.** ngspice puts a conductance gmin (1e-12 S by
+  default, for convergence) across every pn junction; at 1.8 V it passes 1.8 pA through each
+  reverse-biased junction, more than inv_2's own leakage with A low (0.33 pA at tt), which it read
+  as 7.07 pW, 11.9 times the circuit's 0.593 pW. Every leakage run, in characterization and in both
+  benches, sets gmin to the template's 1e-21 S (`::iffy::tpl::leak_gmin`) and runs again at a
+  thousandth of it; a figure that moves by more than 1% there (`::iffy::tpl::gmin_unmoved`; the
+  benches down to their 1 fW floor, under which the tie's round-off lies) is an error, never a
+  figure. Each tool checks its own figures so, and a tool run at the default gmin refuses them
+  instead of agreeing with another that shares its error: inv_2's operating points at 1e-12 and
+  1e-15 S in characterization's own lines (A low still moves 1.1% from 1e-15 to 1e-18), the bench's
+  static copies at 1e-12 S, and a file holding inv_2's A-low leakage at the default gmin, which
+  fails the bench in that entry alone. `reports/flops.md` takes the kit's flops' leakage through
+  the same flip-flop bench.
 - **The bench** (`lib/bench.tcl`, `tests/65_bench.tcl`) holds every committed Liberty entry type
   against a simulation that shares nothing with characterization but the sign-off extraction: its
   own deck (the kit's `.lib ... sky130.lib.spice <section>`, `.meas` statements), each cell's pin
@@ -323,8 +336,9 @@ one per job, so parallel jobs never share one).
   at a grid point (0.15, 0.15), the library's nominal slew, and off the grid at (0.02, 0.02), where a
   constraint bends most (false position on the logarithm of the measured pushout, halving where
   none, to the resolution; constrained slews kept at or under 0.3 ns, where the pushout is steep), and one run through
-  the twelve states, each held until its supply current has settled (30 us: the stacked nodes drift by
-  leakage only). The pins' capacitances come from the logic bench's capacitance deck
+  the twelve states, each held until its supply current has settled (1 ms: the stacked nodes drift by
+  leakage only, and the kit's hd dfrtp_1, which leaks 18 pW at tt, still drifts 1.2% after 120 us),
+  at the leakage gmin and again at a thousandth of it. The pins' capacitances come from the logic bench's capacitance deck
   (`bench::cap_deck`), one process per flop and corner in the bench's own batch: per input and edge a flop, its pin driven
   straight by the chain (no buffer: what the pin does to its driver is the figure), its other pins
   set by ramps into the state characterization measures it in, Q at 0.008 pF (the arc runs' charge
@@ -351,8 +365,9 @@ one per job, so parallel jobs never share one).
   not a gate. sky130_fd_sc_hd__dfrtp_1 (the kit's GDS) and sky130_fd_sc_hs__dfrtp_1 (the flow's hs GDS)
   are read in Magic with the kit's magicrc, extracted as our cells are and run on the flip-flop bench
   beside dfrtp_1 at tt and ss, at CLK slew 0.15 ns, Q load 0.008 pF and constrained slews 0.15 ns. CI
-  regenerates it and holds the committed figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.05 nW,
-  0.02 fF, 0.5 points of a %). The targets, each at tt and ss, are stated there with their verdicts:
+  regenerates it and holds the committed figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.2 pW,
+  0.02 fF, 0.5 points of a %; each cell's leakage x1.021 and x0.979 at either corner fails, x1.019
+  and x0.981 passes, and hd's at ngspice's default gmin, 0.063 nW at tt, fails). The targets, each at tt and ss, are stated there with their verdicts:
   CLK->Q at most 0.85 x hd's (rise and fall), at most 21 sites (0.95 x hs dfrtp_1's 23), D's
   capacitance at most 1.2 x hd's and within 10% of itself with CLK high and low and across the
   bench's slews (0.04, 0.15, 0.3 ns), hold of D (both edges) at most 0 ps, the register's overhead
@@ -394,6 +409,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | characterization cost | the committed counts of `reports/char_cost.md`; the transients accounted against ngspice's log | one kind's runs or points one over and one under, a row missing or extra, the projection one under / the regenerated report; the clear's runs one over and under disagree with the log / the record as written |
 | spec rows | each row holds its source (the mission's words, the kit's file, or a why) | a row without a why or with an empty one, a source no longer taken, a quote not in the mission, a value not in its quote, a kit pattern not in its file / every row of the spec |
 | LEF | pins on their shapes, the regenerated LEF | every signal pin moved 5 nm right, left, up, down |
+| leakage gmin | a figure unchanged within 1% when the 1e-21 S gmin is made 1000 times smaller (spec) | the figure at the leakage gmin x1.011 and x0.989 of the one at the smaller gmin, refused by characterization and both benches; under the benches' 1 fW floor +-1.05 x the floor; inv_2 at tt with gmin 1e-12 and 1e-15 S (A low moves 1.1%) refused by characterization, the bench's static copies at 1e-12 S refused / x1.009 and x0.991, +-0.95 x the floor; inv_2 at 1e-21 S taken, the committed figure |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
 | tap pitch in Magic | LU.2/LU.3 | one site past the pitch fires LU.2/LU.3 / the row at the pitch is clean |
 | Verilog vs ngspice | samples at 0.75 and 1.35 x the table delay | delays x2 and x0.5, an inverted function, the tie's constants swapped / the model as generated, tt and ss |

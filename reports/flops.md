@@ -7,7 +7,7 @@ cells read from their GDS) and run on the flip-flop bench of `lib/bench_seq.tcl`
 the wanted slew, calibrated per cell and pin, their edge given to the pin through an ideal buffer) and
 constraint criterion (clock-to-Q pushed out at most
 10% past its value at a generous offset, found to 1.0 ps). Made by `tclsh iffy.tcl report flops`;
-CI regenerates it and holds this file's figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.05 nW,
+CI regenerates it and holds this file's figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.2 pW,
 0.02 fF where a figure is small).
 
 Reference point: CLK slew 0.15 ns (its rising edge, 20-80%), Q load 0.008 pF, D and RESET_B slews
@@ -31,7 +31,7 @@ the clock edge; hold and removal: after it; negative is the other side). Areas f
 | RESET_B->Q | ps | 202.4 | 290.4 | 303.1 | 0.697 | 0.668 |
 | energy per CLK->Q transition | fJ | 43.92 | 36.57 | 50.26 | 1.201 | 0.874 |
 | CLK energy, Q holds | fJ | 24.85 | 21.58 | 24.72 | 1.152 | 1.005 |
-| leakage | nW | 1.723 | 0.063 | 1.737 | 27.349 | 0.992 |
+| leakage | nW | 1.6777 | 0.0176 | 1.6855 | 95.324 | 0.995 |
 | D capacitance | fF | 1.943 | 1.839 | 1.542 | 1.057 | 1.260 |
 | D capacitance, CLK high | fF | 1.951 | 1.836 | 1.543 | 1.063 | 1.264 |
 | D capacitance spread | % | 4.6 | 6.0 | 5.8 | 0.767 | 0.793 |
@@ -54,7 +54,7 @@ the clock edge; hold and removal: after it; negative is the other side). Areas f
 | RESET_B->Q | ps | 264.6 | 427.6 | 446.6 | 0.619 | 0.592 |
 | energy per CLK->Q transition | fJ | 35.72 | 29.37 | 40.88 | 1.216 | 0.874 |
 | CLK energy, Q holds | fJ | 19.94 | 17.23 | 19.91 | 1.157 | 1.002 |
-| leakage | nW | 26.630 | 0.173 | 25.545 | 153.931 | 1.042 |
+| leakage | nW | 26.5946 | 0.1372 | 25.5049 | 193.838 | 1.043 |
 | D capacitance | fF | 1.899 | 1.786 | 1.501 | 1.063 | 1.265 |
 | D capacitance, CLK high | fF | 1.896 | 1.766 | 1.493 | 1.074 | 1.270 |
 | D capacitance spread | % | 3.1 | 5.0 | 3.8 | 0.620 | 0.816 |
@@ -75,7 +75,7 @@ What each row is:
 - RESET_B->Q: RESET_B 50% falling to Q 50% falling, CLK low
 - energy per CLK->Q transition: supply energy of a clock edge that moves Q, less 1/2 C V^2 of the load; mean of Q rising and falling
 - CLK energy, Q holds: supply energy of a clock edge that leaves Q as it is; mean of rising and falling edges, Q low and high
-- leakage: mean of the twelve states (each held until settled)
+- leakage: mean of the twelve states (each held until settled; unmoved by a thousandth of its gmin)
 - D capacitance: charge to the pin's 50% over VDD/2, mean of both edges, CLK low (the same measure for the three cells)
 - D capacitance, CLK high: the same, CLK high (the master closed)
 - D capacitance spread: largest over smallest, less 1, of D's charge per edge: CLK low at the runs' slews (0.04, 0.15, 0.3 ns rising; 0.15 falling) and CLK high at 0.15; the worse edge
