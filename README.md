@@ -320,8 +320,9 @@ one per job, so parallel jobs never share one).
   verdict, `::iffy::bench::ok sim lib kind`, with one tolerance per kind and its reason; delays
   at the mission's max(5%, 2 ps). Planted into copies, every figure x2 and x0.5, the four
   rise/fall swaps, a swapped timing sense, a wrong function and two minimums written for
-  maximums must each fail it, in the entry planted. Both corners simulate side by side in about
-  20 s.
+  maximums must each fail it, in the entry planted. Both corners simulate side by side (six
+  ngspice processes: each corner's arcs and static copies, the static copies at the smaller
+  leakage gmin, the capacitance deck) in about 70 s on 2 cores.
 - **The flip-flop bench** (`lib/bench_seq.tcl`, `tests/75_seq_bench.tcl`) does for flops what the bench
   does for logic cells, sharing nothing with `lib/char_seq.tcl` but the criterion (`::iffy::char::seq::
   degrade`, 10% pushout) and its resolution (`::iffy::char::seq::resolution`). One ngspice process per flop
