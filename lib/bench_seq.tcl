@@ -721,6 +721,13 @@ namespace eval ::iffy::bench::seq {
     }
 }
 
+# Whether a held state's supply current I (the hold's last quarter) has
+# settled: within LEAK_SETTLED of itself from J, the quarter before
+proc ::iffy::bench::seq::leak_settled_ok {i j} {
+    variable leak_settled
+    return [expr {abs($i - $j) <= $leak_settled * abs($i)}]
+}
+
 proc ::iffy::bench::seq::leak_plan {} {
     variable leak_steps; variable t_first; variable hold
     set fast {cap 0}
@@ -1082,7 +1089,7 @@ proc ::iffy::bench::seq::results {d log} {
         set f [num $kf l${k}_i "leakage state $k at the smaller gmin"]
         set p [expr {-$i * $vdd * 1e9}]
         set pf [::iffy::bench::unmoved "the state {CLK D RESET_B Q} = {$state}" $p [expr {-$f * $vdd * 1e9}]]
-        if {abs($i - $j) > $::iffy::bench::seq::leak_settled * abs($i)} {
+        if {![leak_settled_ok $i $j]} {
             error "bench: leakage state $state has not settled: [expr {-$j * $vdd * 1e9}] then [expr {-$i * $vdd * 1e9}] nW"
         }
         if {min(abs($ql), abs($vdd - $ql)) > $settle} { error "bench: leakage state $state: Q at $ql V" }

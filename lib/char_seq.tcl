@@ -1100,6 +1100,13 @@ namespace eval ::iffy::char::seq {
     variable leak_hold 60000.0      ;# ns
     variable leak_settled 0.005
 }
+# Whether a held state's supply power P (the hold's last tenth) has settled:
+# within LEAK_SETTLED of itself from P0, the tenth before
+proc ::iffy::char::seq::leak_settled_ok {p p0} {
+    variable leak_settled
+    return [expr {abs($p - $p0) <= $leak_settled * abs($p)}]
+}
+
 proc ::iffy::char::seq::leak_lines {state vdd tag} {
     variable gap; variable leak_hold
     set f [fast]; set step [expr {[span $f] + $gap}]
@@ -1447,7 +1454,7 @@ proc ::iffy::char::seq::collect {cell results vdd con caps} {
         $N $p "$cell leakage in $name"; $N $p0 "$cell leakage before in $name"; $N $qe "$cell Q in $name"
         $N $pf "$cell leakage in $name at the smaller gmin"
         if {![::iffy::char::settled $qe [expr {[dict get $st Q] * $vdd}] $vdd]} { error "$cell: state $name did not set Q ($qe V)" }
-        if {abs($p - $p0) > $::iffy::char::seq::leak_settled * abs($p)} {
+        if {![leak_settled_ok $p $p0]} {
             error "$cell: leakage in $name still moving at the hold's end ($p0 -> $p W): lengthen leak_hold"
         }
         lassign [::iffy::tpl::leak_gmins] g gf

@@ -65,6 +65,13 @@ namespace eval ::iffy::report::flops {
         overhead "dfrtp_1 register overhead against sky130_fd_sc_hs__dfrtp_1"
         clear    "dfrtp_1 RESET_B->Q against sky130_fd_sc_hd__dfrtp_1"
     }
+    # CI holds the committed report to a fresh one: every figure within
+    # REGEN_REL of the fresh one, or within the floor of its unit where a
+    # figure is small (an offset near zero; a leakage to 0.2 pW, twice the
+    # report's last digit and 1.1% of the smallest, the kit's hd dfrtp_1 at
+    # tt): the bench's figures move a little between machines
+    variable regen_rel 0.02
+    variable regen_floor {ps 1.0 fJ 0.5 nW 0.0002 fF 0.02 um^2 0 % 0.5}
     # ratios are printed unless the denominator is this close to zero (in
     # the row's unit): a ratio to an offset within 2 ps of zero says nothing
     variable ratio_floor {ps 2.0 fJ 0 nW 0 fF 0 um^2 0 % 0.5}
@@ -286,8 +293,7 @@ proc ::iffy::report::flops::text {G} {
     append s "the wanted slew, calibrated per cell and pin, their edge given to the pin through an ideal buffer) and\n"
     append s "constraint criterion (clock-to-Q pushed out at most\n"
     append s "[expr {round($::iffy::char::seq::degrade * 100)}]% past its value at a generous offset, found to [expr {$::iffy::char::seq::resolution * 1000}] ps). Made by `tclsh iffy.tcl report flops`;\n"
-    append s "CI regenerates it and holds this file's figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.2 pW,\n"
-    append s "0.02 fF where a figure is small).\n\n"
+    append s "CI regenerates it and holds this file's figures to the fresh ones within [regen_limits].\n\n"
     lassign $::iffy::bench::seq::report_point rsc rsp
     append s "Reference point: CLK slew $rsc ns (its rising edge, 20-80%), Q load 0.008 pF, D and RESET_B slews\n"
     append s "$rsp ns; delays and offsets 50% to 50% at the pins; constraints as Liberty states them (setup: D before\n"
@@ -322,6 +328,38 @@ proc ::iffy::report::flops::write {{out {}}} {
     set G [gather]
     ::iffy::kit::write_file $out [text $G]
     return $G
+}
+
+# The comparison's limits as the report states them: "2% (or 1 ps, ...)"
+proc ::iffy::report::flops::regen_limits {} {
+    variable regen_rel; variable regen_floor
+    set floors {}
+    dict for {unit f} $regen_floor {
+        if {$f == 0} continue
+        switch -- $unit {
+            nW      { lappend floors "[format %g [expr {$f * 1000}]] pW" }
+            %       { lappend floors "$f points of a %" }
+            default { lappend floors "[format %g $f] $unit" }
+        }
+    }
+    return "[format %g [expr {$regen_rel * 100}]]% (or [join $floors {, }] where a figure is small)"
+}
+
+# The figures of report C (parsed) off those of the fresh report P by more
+# than the comparison allows: each "corner row cell: committed A, fresh B"
+proc ::iffy::report::flops::regen_off {C P} {
+    variable regen_rel; variable regen_floor
+    set out {}
+    foreach corner [dict keys $P] {
+        dict for {name r} [dict get $P $corner] {
+            set floor [dict get $regen_floor [dict get $r unit]]
+            foreach k {iffy hd hs} {
+                set a [dict get $C $corner $name $k]; set b [dict get $r $k]
+                if {abs($a - $b) > max($regen_rel * abs($b), $floor)} { lappend out "$corner $name $k: committed $a, fresh $b" }
+            }
+        }
+    }
+    return $out
 }
 
 # Parse a report's text: {corner {row {unit u iffy x hd x hs x r_hd r r_hs r}}}

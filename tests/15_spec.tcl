@@ -259,6 +259,29 @@ case spec_leak_gmin {
     assert {[::iffy::tpl::leak_gmins] eq [list $g [expr {$g / double($step)}]]} "the runs' gmins: [::iffy::tpl::leak_gmins]"
 }
 
+case spec_leak_settled {
+    # a held state's leakage counts once it has settled (both tools' figure)
+    foreach v {::iffy::char::seq::leak_settled ::iffy::bench::seq::leak_settled} {
+        assert {abs([set $v] - [::iffy::spec::get leak_settled_pct] / 100.0) < 1e-12} "$v [expr {[set $v] * 100}]% is the spec's [::iffy::spec::get leak_settled_pct]%"
+    }
+}
+
+case spec_flops_report_regen {
+    # reports/flops.md against its regeneration (lib/flops_report.tcl)
+    set row [::iffy::spec::get flops_report_regen]
+    lassign $row pct
+    assert {abs($::iffy::report::flops::regen_rel - $pct / 100.0) < 1e-12} "the report's 2%: [expr {$::iffy::report::flops::regen_rel * 100}]%"
+    # the floors, in the report's units
+    set want {}
+    foreach {v u} [lrange $row 2 end] {
+        switch -- $u { pW { dict set want nW [expr {$v / 1000.0}] } default { dict set want $u $v } }
+    }
+    dict set want um^2 0
+    set F $::iffy::report::flops::regen_floor
+    assert {[lsort [dict keys $F]] eq [lsort [dict keys $want]]} "a floor for every unit and no other: [dict keys $F]"
+    dict for {u v} $want { assert {abs([dict get $F $u] - $v) < 1e-12} "the report's floor in $u: [dict get $F $u], the spec's $v" }
+}
+
 case spec_bench_drive_check {
     # the flop bench's drive check (lib/bench_seq.tcl): its gates' strength
     # against the bench's last stage, both ways

@@ -278,6 +278,22 @@ case leak_gmin_verdict {
     assert {[catch {::iffy::char::leak_figure inv_2 A=0 [dict create $g $fine]}]} "a state without its run at the smaller gmin is an error"
 }
 
+case leak_settled_verdict {
+    # a held state's leakage counts once the end of its hold is within 0.5%
+    # of the stretch before, in characterization (leak_settled_ok on the
+    # hold's tenths) and in the flip-flop bench (on its quarters): 1.01 x the
+    # limit off either way is still moving, 0.99 x has settled; on a real
+    # figure, dfrtp_1's committed mean at tt
+    set L [::iffy::liberty::read [::iffy::views::liberty tt]]
+    set p [::iffy::liberty::attr [::iffy::liberty::child $L cell [::iffy::catalog::full dfrtp_1]] cell_leakage_power]
+    foreach {tool lim} [list ::iffy::char::seq $::iffy::char::seq::leak_settled ::iffy::bench::seq $::iffy::bench::seq::leak_settled] {
+        foreach {f ok} {1.01 0 -1.01 0 0.99 1 -0.99 1} {
+            set before [expr {$p * (1 + $f * $lim)}]
+            assert {[${tool}::leak_settled_ok $p $before] == $ok} "$tool: $p after [format %.6g $before] ([format %+.2f $f] x the limit) [expr {$ok ? "has settled" : "is still moving"}]"
+        }
+    }
+}
+
 case leak_gmin_refused_on_inv_2 {
     # on the real circuit: inv_2's operating points at tt, in characterization's
     # own lines (leakage_lines) and reading (leak_results). At the template's

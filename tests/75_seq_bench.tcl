@@ -656,11 +656,6 @@ case seq_bench_fault_drive_check_at_its_limit {
 
 # --- reports/flops.md: dfrtp_1 beside the kit's, on the same bench ------------------
 namespace eval ::iffy::test::seqb {
-    # committed figures against fresh ones: 2%, or these floors where a
-    # figure is small (an offset near zero; a leakage to 0.2 pW, twice the
-    # report's last digit and 1.1% of the smallest, the kit's hd dfrtp_1 at tt)
-    variable report_rel 0.02
-    variable report_floor {ps 1.0 fJ 0.5 nW 0.0002 fF 0.02 um^2 0 % 0.5}
     variable fresh {}
 }
 
@@ -759,24 +754,6 @@ case seq_flops_report_fresh {
     assert {[string match "*comparison, not a gate*" $text] && [string match "*Magic*" $text] && [string match "*$::iffy::tpl::model_file*" $text]} "says how it was made and that it is no gate"
 }
 
-# The committed report's figures C against the fresh P (both parsed): the
-# ones further off than 2% (or the floors), each "corner row cell: committed
-# A, fresh B"
-proc ::iffy::test::seqb::report_off {C P} {
-    variable report_rel; variable report_floor
-    set out {}
-    foreach corner [dict keys $P] {
-        dict for {name r} [dict get $P $corner] {
-            set floor [dict get $report_floor [dict get $r unit]]
-            foreach k {iffy hd hs} {
-                set a [dict get $C $corner $name $k]; set b [dict get $r $k]
-                if {abs($a - $b) > max($report_rel * abs($b), $floor)} { lappend out "$corner $name $k: committed $a, fresh $b" }
-            }
-        }
-    }
-    return $out
-}
-
 case seq_flops_report_committed {
     # the committed report holds the same rows, its figures within 2% (or
     # the floors) of the fresh ones: the bench's figures move a little
@@ -789,8 +766,9 @@ case seq_flops_report_committed {
     foreach corner [dict keys $P] {
         assert {[lsort [dict keys [dict get $C $corner]]] eq [lsort [dict keys [dict get $P $corner]]]} "$corner: the same rows"
     }
-    set off [::iffy::test::seqb::report_off $C $P]
+    set off [::iffy::report::flops::regen_off $C $P]
     assert {![llength $off]} [join $off "; "]
+    assert {[string first "within [::iffy::report::flops::regen_limits]." [::iffy::kit::read_file $f]] >= 0} "the report states the comparison's limits: [::iffy::report::flops::regen_limits]"
 }
 
 case seq_flops_report_leakage_planted {
@@ -801,15 +779,15 @@ case seq_flops_report_leakage_planted {
     # gmin gave it at tt (0.063 nW) fails
     set P [::iffy::report::flops::parse [::iffy::test::seqb::fresh]]
     set C [::iffy::report::flops::parse [::iffy::kit::read_file [::iffy::report::flops::path]]]
-    set rel $::iffy::test::seqb::report_rel
+    set rel $::iffy::report::flops::regen_rel
     foreach corner [dict keys $P] {
         foreach k {iffy hd hs} {
             set b [dict get $P $corner leakage $k]
-            assert {$rel * $b > [dict get $::iffy::test::seqb::report_floor nW]} "$corner $k: 2% of its leakage, $b nW, lies over the floor"
+            assert {$rel * $b > [dict get $::iffy::report::flops::regen_floor nW]} "$corner $k: 2% of its leakage, $b nW, lies over the floor"
             foreach {f ok} [list [expr {1 + 1.05 * $rel}] 0 [expr {1 - 1.05 * $rel}] 0 [expr {1 + 0.95 * $rel}] 1 [expr {1 - 0.95 * $rel}] 1] {
                 set X $P
                 dict set X $corner leakage $k [expr {$b * $f}]
-                set off [::iffy::test::seqb::report_off $X $P]
+                set off [::iffy::report::flops::regen_off $X $P]
                 if {$ok} {
                     assert {![llength $off]} "$corner $k leakage x[format %.3f $f] passes: $off"
                 } else {
@@ -820,7 +798,7 @@ case seq_flops_report_leakage_planted {
     }
     set X $C
     dict set X tt leakage hd 0.063
-    set off [::iffy::test::seqb::report_off $X $P]
+    set off [::iffy::report::flops::regen_off $X $P]
     assert {[lsearch -glob $off "tt leakage hd:*"] >= 0} "hd's leakage at the default gmin (0.063 nW) fails: $off"
     puts "    [join $off {; }]"
 }

@@ -337,7 +337,8 @@ one per job, so parallel jobs never share one).
   at a grid point (0.15, 0.15), the library's nominal slew, and off the grid at (0.02, 0.02), where a
   constraint bends most (false position on the logarithm of the measured pushout, halving where
   none, to the resolution; constrained slews kept at or under 0.3 ns, where the pushout is steep), and one run through
-  the twelve states, each held until its supply current has settled (1 ms: the stacked nodes drift by
+  the twelve states, each held until its supply current has settled (its last quarter within 0.5% of
+  the one before, the spec's leak_settled_pct, as characterization's tenths are; 1 ms: the stacked nodes drift by
   leakage only, and the kit's hd dfrtp_1, which leaks 18 pW at tt, still drifts 1.2% after 120 us),
   at the leakage gmin and again at a thousandth of it. The pins' capacitances come from the logic bench's capacitance deck
   (`bench::cap_deck`), one process per flop and corner in the bench's own batch: per input and edge a flop, its pin driven
@@ -367,7 +368,8 @@ one per job, so parallel jobs never share one).
   are read in Magic with the kit's magicrc, extracted as our cells are and run on the flip-flop bench
   beside dfrtp_1 at tt and ss, at CLK slew 0.15 ns, Q load 0.008 pF and constrained slews 0.15 ns. CI
   regenerates it and holds the committed figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.2 pW,
-  0.02 fF, 0.5 points of a %; each cell's leakage x1.021 and x0.979 at either corner fails, x1.019
+  0.02 fF, 0.5 points of a %: `::iffy::report::flops::regen_rel` and `regen_floor`, pinned to the
+  spec's flops_report_regen, and stated in the report from them; each cell's leakage x1.021 and x0.979 at either corner fails, x1.019
   and x0.981 passes, and hd's at ngspice's default gmin, 0.063 nW at tt, fails). The targets, each at tt and ss, are stated there with their verdicts:
   CLK->Q at most 0.85 x hd's (rise and fall), at most 21 sites (0.95 x hs dfrtp_1's 23), D's
   capacitance at most 1.2 x hd's and within 10% of itself with CLK high and low and across the
@@ -411,6 +413,8 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | spec rows | each row holds its source (the mission's words, the kit's file, or a why) | a row without a why or with an empty one, a source no longer taken, a quote not in the mission, a value not in its quote, a kit pattern not in its file / every row of the spec |
 | LEF | pins on their shapes, the regenerated LEF | every signal pin moved 5 nm right, left, up, down |
 | leakage gmin | a figure unchanged within 1% when the 1e-21 S gmin is made 1000 times smaller (spec) | the figure at the leakage gmin x1.011 and x0.989 of the one at the smaller gmin, refused by characterization and both benches; under the benches' 1 fW floor +-1.05 x the floor; inv_2 at tt with gmin 1e-12 and 1e-15 S (A low moves 1.1%) refused by characterization, the bench's static copies at 1e-12 S refused / x1.009 and x0.991, +-0.95 x the floor; inv_2 at 1e-21 S taken, the committed figure |
+| held leakage settled | a flop state's supply current at the hold's end within 0.5% of the stretch before (spec), characterization and the flip-flop bench | 1.01 x the limit off either way / 0.99 x, each tool |
+| flip-flop report regeneration | 2%, or 1 ps, 0.5 fJ, 0.2 pW, 0.02 fF, 0.5 points of a % (spec) | each cell's leakage at either corner x1.021 and x0.979, alone; hd's at the default gmin (0.063 nW at tt) / x1.019 and x0.981 |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
 | tap pitch in Magic | LU.2/LU.3 | one site past the pitch fires LU.2/LU.3 / the row at the pitch is clean |
 | Verilog vs ngspice | samples at 0.75 and 1.35 x the table delay | delays x2 and x0.5, an inverted function, the tie's constants swapped / the model as generated, tt and ss |

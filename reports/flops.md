@@ -7,8 +7,7 @@ cells read from their GDS) and run on the flip-flop bench of `lib/bench_seq.tcl`
 the wanted slew, calibrated per cell and pin, their edge given to the pin through an ideal buffer) and
 constraint criterion (clock-to-Q pushed out at most
 10% past its value at a generous offset, found to 1.0 ps). Made by `tclsh iffy.tcl report flops`;
-CI regenerates it and holds this file's figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.2 pW,
-0.02 fF where a figure is small).
+CI regenerates it and holds this file's figures to the fresh ones within 2% (or 1 ps, 0.5 fJ, 0.2 pW, 0.02 fF, 0.5 points of a % where a figure is small).
 
 Reference point: CLK slew 0.15 ns (its rising edge, 20-80%), Q load 0.008 pF, D and RESET_B slews
 0.15 ns; delays and offsets 50% to 50% at the pins; constraints as Liberty states them (setup: D before
