@@ -50,53 +50,77 @@ proc ::iffy::drc::rules {r style} {
     return [dict keys [dict get $r ${style}_rules]]
 }
 
-# A sequence of NODES (cells, or cells in an orientation) in which every
-# ordered pair (a, b), a == b included, stands side by side once: an Euler
-# circuit of the complete directed graph with loops (Hierholzer,
-# deterministic).
-proc ::iffy::drc::all_pairs {cells} {
-    set out {}
-    foreach a $cells { dict set out $a $cells }
-    set stack [list [lindex $cells 0]]
-    set path {}
-    while {[llength $stack]} {
-        set v [lindex $stack end]
-        set nexts [dict get $out $v]
-        if {[llength $nexts]} {
-            dict set out $v [lrange $nexts 1 end]
-            lappend stack [lindex $nexts 0]
-        } else {
-            lappend path $v
-            set stack [lrange $stack 0 end-1]
-        }
-    }
-    return [lreverse $path]
-}
-
 # The abutment array: four rows sharing rails, alternately of the N kind
 # (each cell as drawn, N, and, where the template's LEF symmetry lets a
-# placer mirror it in x, FN) and of the FS kind (FS, and S where mirrored),
-# mixed as such a placer fills a row (the flow's detail placement runs
-# optimize_mirroring). Each row holds every ordered pair of (cell,
-# orientation) of its kind side by side, closed by a tap at each end;
-# the second row of each kind starts its circuit half way round, so other
-# cells meet across the shared rails. SYMMETRY (LEF's X, Y) stands in for
-# the template's. Returns {rows {{KIND {{CELL ORIENT} ...}} ...} build
+# placer mirror it in x, FN) and of the FS kind (FS, and S where mirrored).
+# The rows are built together so that they all break at common x positions,
+# the corners. With the n nodes (cell, orientation) of a row's kind in
+# catalog order, at corner s = i n + j (0 .. n^2-1) row r has node
+# (i + r) mod n on its left and node (j + r) mod n on its right. Over the
+# corners every row so holds each ordered pair of nodes side by side, and
+# across every shared rail each node stands diagonal to each, both ways
+# (lower left with upper right, upper left with lower right), taps
+# included, while the cells facing each other across the rail at a corner
+# always differ: a cell diagonal to its own kind has other cells beside it,
+# never a third of its kind that would merge their shapes. Between two
+# corners each row holds its right node of the one and left node of the
+# next, padded with fill to the widest row's width plus one site; a pad's
+# fill becomes a tap wherever the next cell would pass the derived pitch,
+# and every row starts and ends with a tap. SYMMETRY (LEF's X, Y) stands in
+# for the template's. Returns {rows {{KIND {{CELL ORIENT} ...}} ...} build
 # <Magic Tcl>} (CELL a full name).
 proc ::iffy::drc::array_layout {top {symmetry {}}} {
     if {$symmetry eq {}} { set symmetry $::iffy::tpl::lef_symmetry }
     set tap [::iffy::catalog::full [lindex [::iffy::catalog::of_kind tap] 0]]
-    set rows {}
-    foreach {kind half} {N 0 FS 0 N 1 FS 1} {
-        set orients [orientations $kind $symmetry]
-        set nodes {}
-        foreach c [::iffy::catalog::names] { foreach o $orients { lappend nodes [list [::iffy::catalog::full $c] $o] } }
-        # a closed circuit: rotate it to start where this row starts
-        set cyc [lrange [all_pairs $nodes] 0 end-1]
-        set i [expr {$half * [llength $cyc] / 2}]
-        set s [concat [lrange $cyc $i end] [lrange $cyc 0 $i]]
-        lappend rows [list $kind [tapped $s [list $tap $kind]]]
+    set fill [::iffy::catalog::full [lindex [::iffy::catalog::of_kind fill] 0]]
+    set kinds {N FS N FS}
+    foreach kind [lsort -unique $kinds] {
+        set nodes($kind) {}
+        foreach c [::iffy::catalog::names] {
+            foreach o [orientations $kind $symmetry] { lappend nodes($kind) [list [::iffy::catalog::full $c] $o] }
+        }
     }
+    set n [llength $nodes(N)]
+    set corners [expr {$n * $n}]
+    # the cells between corner s-1 and corner s, per row: {right-of-(s-1) left-of-s}
+    set segs {}
+    for {set s 0} {$s <= $corners} {incr s} {
+        set seg {}
+        foreach kind $kinds r {0 1 2 3} {
+            if {$s == 0} {
+                set right [list $tap $kind]
+            } else {
+                set right [lindex $nodes($kind) [expr {(($s - 1) % $n + $r) % $n}]]
+            }
+            if {$s == $corners} {
+                set left [list $tap $kind]
+            } else {
+                set left [lindex $nodes($kind) [expr {(($s / $n) + $r) % $n}]]
+            }
+            lappend seg [list $right $left]
+        }
+        lappend segs $seg
+    }
+    set rowseq {{} {} {} {}}
+    foreach seg $segs {
+        set widest 0
+        foreach pair $seg {
+            set w 0
+            foreach item $pair { incr w [sites [lindex $item 0]] }
+            set widest [expr {max($widest, $w)}]
+        }
+        foreach pair $seg kind $kinds r {0 1 2 3} {
+            lassign $pair right left
+            set pad [expr {$widest + 1 - [sites [lindex $right 0]] - [sites [lindex $left 0]]}]
+            set row [lindex $rowseq $r]
+            lappend row $right
+            for {set i 0} {$i < $pad / [sites $fill]} {incr i} { lappend row [list $fill $kind pad] }
+            lappend row $left
+            lset rowseq $r $row
+        }
+    }
+    set rows {}
+    foreach kind $kinds seq $rowseq { lappend rows [list $kind [tap_pads $seq [list $tap $kind]]] }
     set build "::iffy::asm::new_top [list $top]\n"
     set y 0
     foreach r $rows {
@@ -104,6 +128,41 @@ proc ::iffy::drc::array_layout {top {symmetry {}}} {
         incr y $::iffy::tpl::height
     }
     return [list rows $rows build $build]
+}
+
+# Width of a full-named cell in sites
+proc ::iffy::drc::sites {full} {
+    set c [string range $full [string length $::iffy::tpl::prefix] end]
+    return [expr {[::iffy::catalog::width $c] / $::iffy::tpl::site}]
+}
+
+# SEQ ({CELL ORIENT ?pad?} ..., full names) as a row that holds its wells:
+# walking from its first tap, wherever the next cell would stand past the
+# derived tap pitch, the last pad fill since the last tap becomes TAP
+# ({CELL ORIENT}); the pad marks are dropped.
+proc ::iffy::drc::tap_pads {seq tap} {
+    set pitch [::iffy::tpl::max_tap_pitch_sites]
+    set tapc [lindex $tap 0]
+    set run 0; set lastpad -1
+    for {set i 0} {$i < [llength $seq]} {incr i} {
+        lassign [lindex $seq $i] c o role
+        set cw [sites $c]
+        if {$c eq $tapc} {
+            set run 0; set lastpad -1
+        } elseif {$run + $cw > $pitch} {
+            if {$lastpad < 0} { error "no pad between taps to hold one before $c" }
+            set padc [lindex $seq $lastpad 0]
+            if {[sites $padc] != [sites $tapc]} { error "$tapc does not fit a pad of $padc" }
+            lset seq $lastpad [list $tapc $o]
+            set run 0
+            foreach item [lrange $seq $lastpad [expr {$i - 1}]] { incr run [sites [lindex $item 0]] }
+            set lastpad -1
+            if {$run + $cw > $pitch} { error "$c stands past the tap pitch even after the last pad" }
+        }
+        if {$role eq "pad"} { set lastpad $i }
+        incr run $cw
+    }
+    return [lmap item $seq { lrange $item 0 1 }]
 }
 
 # The orientations a placer may give a cell in a row of KIND (N or FS)
@@ -114,33 +173,6 @@ proc ::iffy::drc::orientations {kind {symmetry {}}} {
     set o [list $kind]
     if {"Y" in $symmetry} { lappend o [dict get {N FN FS S} $kind] }
     return $o
-}
-
-# SEQ ({CELL ORIENT} ..., full names) as a row that holds its wells: TAP
-# ({CELL ORIENT}) at each end and wherever the next cell would stand past
-# the derived tap pitch; each pair a tap so parts is placed again at the
-# row's end, followed by a tap, so every pair of SEQ still abuts.
-proc ::iffy::drc::tapped {seq tap} {
-    set pitch [::iffy::tpl::max_tap_pitch_sites]
-    set site $::iffy::tpl::site
-    set w [expr {[::iffy::catalog::width [string range [lindex $tap 0] [string length $::iffy::tpl::prefix] end]] / $site}]
-    set out [list $tap]; set run $w; set parted {}
-    foreach item $seq {
-        set c [string range [lindex $item 0] [string length $::iffy::tpl::prefix] end]
-        set cw [expr {[::iffy::catalog::width $c] / $site}]
-        if {[lindex $item 0] eq [lindex $tap 0]} {
-            set run 0
-        } elseif {$run + $cw > $pitch} {
-            lappend parted [list [lindex $out end] $item]
-            lappend out $tap
-            set run $w
-        }
-        lappend out $item
-        incr run $cw
-    }
-    if {[lindex $out end] ne $tap} { lappend out $tap }
-    foreach p $parted { lappend out {*}$p $tap }
-    return $out
 }
 
 proc ::iffy::drc::array {} {

@@ -36,9 +36,8 @@ namespace eval ::iffy::tpl {
     # axis, for the flipped rows (FS). Not Y (mirrored in x, FN and S): the
     # flow's detail placement mirrors cells that allow it (optimize_mirroring),
     # and mirrored as drawn, inv_2 and buf_2 bring two poly-contact NPC
-    # shapes within npc.2's 0.27 um of a neighbour's, and dfrtp_1 beside a
-    # tap breaks nsdm/psdm spacing (tests/50_klayout.tcl proves it on the
-    # array mirrored). The abutment array holds every pair
+    # shapes within npc.2's 0.27 um of a neighbour's (tests/50_klayout.tcl
+    # proves it on the array mirrored). The abutment array holds every pair
     # in every orientation allowed here.
     variable lef_symmetry {X}
 
@@ -46,9 +45,16 @@ namespace eval ::iffy::tpl {
     # implants are the inverse of a logic cell's (PSDM round the P-tap below,
     # NSDM round the N-tap above) and stop this far short of the implant edge,
     # so they never meet a neighbour's implant of the same type corner to
-    # corner (nsdm.2 / psdm.2 spacing, 0.38 um).
+    # corner (spacing 0.38 um: nsdm.1 / psdm.1 in the kit's KLayout deck).
     variable tap_sites       1
     variable tap_implant_gap 380
+    # At each rail the tap carries the logic cells' own implant this deep
+    # (NSDM at VGND, PSDM at VPWR), its inverse implants lying between, so
+    # every cell meets a shared rail with the same implant: two taps diagonal
+    # across a rail hold their inverse implants twice this apart, never
+    # corner to corner, and at a row's outer rail the band alone holds the
+    # implants' width (0.38 um: nsdm.2 / psdm.2 in the kit's KLayout deck).
+    variable tap_rail_band   380
     variable tap_contact_x0  155      ;# licon column left edge inside the tap cell
     variable tap_contact_x1  325
 
@@ -150,6 +156,17 @@ proc ::iffy::tpl::max_tap_end_sites {} {
     return [expr {($lu_limit - $worst - 1) / $site}]
 }
 
+# The tap cell's two tap diffusions, each 0.125 um inside its own implant
+# (which lies between the rail band and the implant gap): {ptap {y0 y1}
+# ntap {y0 y1}} in nm from the cell's bottom edge.
+proc ::iffy::tpl::tap_diffs {} {
+    variable height; variable implant_edge; variable tap_implant_gap; variable tap_rail_band
+    set enc 125
+    return [list \
+        ptap [list [expr {$tap_rail_band + $enc}] [expr {$implant_edge - $tap_implant_gap - $enc}]] \
+        ntap [list [expr {$implant_edge + $tap_implant_gap + $enc}] [expr {$height - $tap_rail_band - $enc}]]]
+}
+
 # Farthest diff-to-contact distance a row at the maximum pitch can have (nm).
 proc ::iffy::tpl::tap_pitch_worst_distance {{sites {}}} {
     variable site; variable tap_contact_x0; variable tap_contact_x1
@@ -208,7 +225,7 @@ proc ::iffy::tpl::corner_tag {name {temp {}}} {
 proc ::iffy::tpl::export {} {
     set out {}
     foreach v {prefix kit site_name height site m1_pitch m1_offset rail_width li_rail_width
-               nwell_bottom nwell_overhang implant_edge tap_sites tap_implant_gap tap_contact_x0 tap_contact_x1 lu_limit} {
+               nwell_bottom nwell_overhang implant_edge tap_sites tap_implant_gap tap_rail_band tap_contact_x0 tap_contact_x1 lu_limit} {
         lappend out $v [set ::iffy::tpl::$v]
     }
     lappend out max_tap_pitch_sites [max_tap_pitch_sites] max_tap_end_sites [max_tap_end_sites]

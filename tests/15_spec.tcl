@@ -101,6 +101,7 @@ case spec_template {
     assert {[set ${T}::height] == [::iffy::test::spec::nm row_height_um]} "row height"
     assert {[set ${T}::site] == [::iffy::test::spec::nm site_um]} "site"
     assert {[set ${T}::m1_pitch] == [::iffy::test::spec::nm met1_pitch_um]} "met1 pitch"
+    assert {[set ${T}::tap_rail_band] == [::iffy::test::spec::nm tap_rail_band_um]} "the tap's implant band at the rails"
     assert {[set ${T}::gate_length] == [::iffy::test::spec::nm gate_length_um]} "gate length"
     assert {[set ${T}::nfet_wmin_stdc] == [::iffy::test::spec::nm nfet_wmin_stdc_um]} "nfet W under areaid.standardc"
     assert {[set ${T}::nfet_wmin] == [::iffy::test::spec::nm nfet_wmin_um]} "nfet W elsewhere"

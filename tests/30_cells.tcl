@@ -21,26 +21,113 @@ case drc_lone_cell_fires_full_only {
     assert {"nwell.4" in $rules && "LU.2" in $rules && "LU.3" in $rules} "full reports nwell.4, LU.2, LU.3: $rules"
 }
 
+# The cells diagonal at each corner across the shared rails of the array's
+# ROWS ({KIND {{CELL ORIENT} ...}} bottom up), read from the cells' widths as
+# placed, where the cells facing each other across the rail differ on both
+# sides (so neither diagonal cell merges with a third of its kind):
+# {rising {RAIL {{LOWER-LEFT UPPER-RIGHT} ...} ...} falling {RAIL
+# {{UPPER-LEFT LOWER-RIGHT} ...} ...}}; RAIL counts the shared rails from
+# the bottom.
+proc ::iffy::test::array_diagonals {rows} {
+    set breaks {}
+    foreach r $rows {
+        set x 0; set prev {}; set b {}
+        foreach item [lindex $r 1] {
+            if {$prev ne {}} { dict set b $x [list $prev $item] }
+            set prev $item
+            incr x [::iffy::catalog::width [string range [lindex $item 0] [string length $::iffy::tpl::prefix] end]]
+        }
+        lappend breaks $b
+    }
+    set rising {}; set falling {}
+    for {set i 0} {$i < [llength $breaks] - 1} {incr i} {
+        set lo [lindex $breaks $i]; set up [lindex $breaks $i+1]
+        set rs {}; set fs {}
+        dict for {x pair} $lo {
+            if {![dict exists $up $x]} { continue }
+            lassign $pair ll lr
+            lassign [dict get $up $x] ul ur
+            if {[lindex $ll 0] eq [lindex $ul 0] || [lindex $lr 0] eq [lindex $ur 0]} { continue }
+            dict set rs [list $ll $ur] 1
+            dict set fs [list $ul $lr] 1
+        }
+        lappend rising $i [dict keys $rs]; lappend falling $i [dict keys $fs]
+    }
+    return [list rising $rising falling $falling]
+}
+
+# What the array's ROWS lack of every ordered pair of cells (in each
+# orientation SYMMETRY gives a row of its kind) side by side in each row and
+# diagonal, both ways, across each shared rail (array_diagonals); {} when
+# nothing.
+proc ::iffy::test::array_lacks {rows {symmetry {}}} {
+    set nodes {}
+    foreach kind {N FS} {
+        dict set nodes $kind {}
+        foreach c [::iffy::catalog::names] { foreach o [::iffy::drc::orientations $kind $symmetry] {
+            dict lappend nodes $kind [list [::iffy::catalog::full $c] $o]
+        }}
+    }
+    set lacks {}
+    foreach r $rows {
+        lassign $r kind seq
+        set have {}
+        for {set i 0} {$i < [llength $seq] - 1} {incr i} { dict set have [lrange $seq $i $i+1] 1 }
+        foreach x [dict get $nodes $kind] { foreach y [dict get $nodes $kind] {
+            if {![dict exists $have [list $x $y]]} { lappend lacks "a row of kind $kind abuts $x $y" }
+        }}
+    }
+    set d [array_diagonals $rows]
+    for {set i 0} {$i < [llength $rows] - 1} {incr i} {
+        set lo [dict get $nodes [lindex $rows $i 0]]; set up [dict get $nodes [lindex $rows $i+1 0]]
+        foreach dir {rising falling} {
+            set have {}
+            foreach p [dict get $d $dir $i] { dict set have $p 1 }
+            foreach a $lo { foreach b $up {
+                set p [expr {$dir eq "rising" ? [list $a $b] : [list $b $a]}]
+                if {![dict exists $have $p]} { lappend lacks "rail $i: $dir diagonal $p" }
+            }}
+        }
+    }
+    return $lacks
+}
+
 case drc_abutment_array {
     set a [::iffy::drc::array_layout abutment_array]
     # every ordered pair of cells, in every orientation a placer may give
     # each in a row of its kind (the template's LEF symmetry), stands side
-    # by side in each row
-    set kinds {}
-    foreach r [dict get $a rows] {
-        lassign $r kind seq
-        dict incr kinds $kind
-        set orients [::iffy::drc::orientations $kind]
-        set have {}
-        for {set i 0} {$i < [llength $seq] - 1} {incr i} { dict set have [lrange $seq $i $i+1] 1 }
-        foreach x [::iffy::catalog::names] { foreach ox $orients { foreach y [::iffy::catalog::names] { foreach oy $orients {
-            set pair [list [list [::iffy::catalog::full $x] $ox] [list [::iffy::catalog::full $y] $oy]]
-            assert {[dict exists $have $pair]} "a row of kind $kind abuts $pair"
-        }}}}
-    }
-    assert {$kinds eq {N 2 FS 2}} "two rows of each kind, sharing rails: $kinds"
+    # by side in each row, and diagonal both ways across each shared rail
+    set kinds [lmap r [dict get $a rows] { lindex $r 0 }]
+    assert {$kinds eq {N FS N FS}} "four rows sharing rails, flipped in turn: $kinds"
+    set lacks [::iffy::test::array_lacks [dict get $a rows]]
+    assert {![llength $lacks]} "[llength $lacks] missing, first: [lrange $lacks 0 2]"
     set r [::iffy::drc::run drc_array [dict get $a build]]
     assert {[::iffy::drc::clean $r]} "abutment array: [::iffy::drc::line $r] [dict get $r fast_rules] [dict get $r full_rules]"
+}
+
+case abutment_array_check_planted {
+    set rows [dict get [::iffy::drc::array_layout abutment_array] rows]
+    # one inv_2 of the second row made conb_1 (as wide): what it stood
+    # beside and diagonal to is lacking, and only that
+    set inv [::iffy::catalog::full inv_2]
+    set seq [lindex $rows 1 1]
+    set i [lsearch -index 0 $seq $inv]
+    lset seq $i 0 [::iffy::catalog::full conb_1]
+    set lacks [::iffy::test::array_lacks [lreplace $rows 1 1 [list [lindex $rows 1 0] $seq]]]
+    puts "  one inv_2 swapped: [llength $lacks] lacking, e.g. [lindex $lacks 0]"
+    assert {[llength $lacks] > 0} "a swapped cell is noticed"
+    foreach l $lacks { assert {[string first $inv $l] >= 0} "only pairs with inv_2 lack: $l" }
+    # the second row the first one's sequence in its own orientation: every
+    # pair still stands side by side, but at every corner of the rail the
+    # two share the facing cells are the same, so no diagonal counts there
+    set copy [lmap item [lindex $rows 0 1] { list [lindex $item 0] [lindex $rows 1 0] }]
+    set lacks [::iffy::test::array_lacks [lreplace $rows 1 1 [list [lindex $rows 1 0] $copy]]]
+    set kinds [lsort -unique [lmap l $lacks { lindex [regexp -inline {^rail \d+: \S+ diagonal} $l] 0 }]]
+    puts "  second row a copy of the first: [llength $lacks] lacking: [join $kinds {, }]"
+    assert {$kinds eq {{rail 0: falling diagonal} {rail 0: rising diagonal}}} \
+        "only the diagonals across the rail the copy shares lack: $kinds"
+    set n [llength [::iffy::catalog::names]]
+    assert {[llength $lacks] == 2 * $n * $n} "every one of them, [expr {2 * $n * $n}]: [llength $lacks]"
 }
 
 # --- planted faults, each on a copy -----------------------------------------

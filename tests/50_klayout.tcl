@@ -1,6 +1,7 @@
 # Stage 50: the kit's KLayout deck (feol, beol, offgrid on) on every cell
-# between taps and on the abutment array, and on li1 one grid step under its
-# width and spacing rules (caught) and at them (clean); the XOR of diff, poly, li1 and met1
+# between taps, on the abutment array and on two taps diagonal across a rail,
+# and on li1 one grid step under its width and spacing rules (caught) and at
+# them (clean); the XOR of diff, poly, li1 and met1
 # against the kit's same-size cells; every GDS text's size. Each check has a
 # planted fault beside it.
 
@@ -16,9 +17,38 @@ proc ::iffy::test::kl::fault {log args} {
     return [string trim [::iffy::kit::read_file $log]]
 }
 
+# Two rows sharing one RAIL (VGND: the lower row flipped; VPWR: the upper),
+# each cell placed as drawn in its row's orientation, a tap cell TAP (a full
+# name, or a planted copy) in each with the one ending where the other
+# begins, diagonal across the rail, inv_2 around them:
+#   upper: inv_2 inv_2 TAP        lower: inv_2 TAP inv_2
+proc ::iffy::test::kl::diagonal_taps_build {top rail tap} {
+    set inv [::iffy::catalog::full inv_2]
+    set wi [::iffy::catalog::width inv_2]
+    set wt [::iffy::catalog::width [lindex [::iffy::catalog::of_kind tap] 0]]
+    lassign [dict get {VGND {FS N} VPWR {N FS}} $rail] lo up
+    set h $::iffy::tpl::height
+    set s "::iffy::asm::new_top $top\n"
+    foreach {c x y o} [list $inv 0 0 $lo  $tap $wi 0 $lo  $inv [expr {$wi + $wt}] 0 $lo \
+                           $inv [expr {$wt - $wi}] $h $up  $inv $wt $h $up  $tap [expr {$wi + $wt}] $h $up] {
+        append s "::iffy::asm::place $c $x $y $o\n"
+    }
+    return $s
+}
+
+# Magic Tcl making the tap cell's planted copy with rail bands BAND nm deep
+# (tests/cases/faults/tap_rail_band.tcl); returns {build copy-name}.
+proc ::iffy::test::kl::tap_band_copy {band} {
+    set name fault_tap_band_$band
+    set script [file join [::iffy::kit::root] tests cases faults tap_rail_band.tcl]
+    set tap [::iffy::catalog::full [lindex [::iffy::catalog::of_kind tap] 0]]
+    return [list "set ::fault_tap_band $band\n::iffy::asm::edited_copy $tap $name [list $script]\n" $name]
+}
+
 # All deck runs of this stage in one batch (the deck's start-up dominates on
-# small layouts): each cell between taps, the abutment array, and the copy
-# of inv_2-between-taps with one li1 strap narrowed below li.1.
+# small layouts): each cell between taps, the abutment array, the copy of
+# inv_2-between-taps with one li1 strap narrowed below li.1, taps diagonal
+# across a rail and the planted taps beside them.
 proc ::iffy::test::kl::drc_all {} {
     variable drc
     if {[dict size $drc]} { return $drc }
@@ -37,6 +67,26 @@ proc ::iffy::test::kl::drc_all {} {
     set bad [file join $dir drc_inv_2.gds]
     puts "  [fault $dir/fault.log narrow $src $bad [::iffy::catalog::full inv_2] 67/20 140]"
     lappend runs [list fault_li1 $bad drc_inv_2]
+    # two tap cells diagonal across a shared rail of each kind; the same
+    # with a planted tap whose inverse implants run to the rails (band 0);
+    # and three taps abutted whose bands are one grid step short
+    set tap [::iffy::catalog::full [lindex [::iffy::catalog::of_kind tap] 0]]
+    lassign [tap_band_copy 0] none none_cell
+    set narrow_band [expr {$::iffy::tpl::tap_rail_band - 5}]
+    lassign [tap_band_copy $narrow_band] narrow narrow_cell
+    foreach rail {VGND VPWR} {
+        set top diagonal_taps_$rail
+        lappend runs [list $top [::iffy::drc::assembly_gds klgds_$top [diagonal_taps_build $top $rail $tap]] $top]
+        set top diagonal_band0_$rail
+        lappend runs [list $top [::iffy::drc::assembly_gds klgds_$top "$none[diagonal_taps_build $top $rail $none_cell]"] $top]
+    }
+    # the abutment array with that tap in every tap's place
+    set a [::iffy::drc::array_layout abutment_array]
+    set build [string map [list "$tap " "$none_cell "] [dict get $a build]]
+    lappend runs [list array_band0 [::iffy::drc::assembly_gds klgds_array_band0 "$none$build"] abutment_array]
+    set top tap_band_narrow
+    lappend runs [list $top [::iffy::drc::assembly_gds klgds_$top \
+        "${narrow}::iffy::asm::new_top $top\n::iffy::asm::row [list [list $narrow_cell $narrow_cell $narrow_cell]]"] $top]
     # li1 width and spacing one grid step under the kit's rule, and at it
     foreach {name kind size rule verdict} [::iffy::test::li1_rule_cases] {
         lappend runs [list $name [::iffy::drc::assembly_gds klgds_$name [::iffy::test::li1_rule_build $name $kind $size]] $name]
@@ -58,6 +108,41 @@ foreach c [concat [::iffy::catalog::names] array] {
         puts "  klayout $c: [::iffy::test::kl::show $r]"
         assert {[dict get $r total] == 0} "kit deck on $c: [::iffy::test::kl::show $r], see [dict get $r report]"
     }} $c]
+}
+
+foreach rail {VGND VPWR} {
+    case klayout_diagonal_taps_$rail [list apply {{rail} {
+        # two tap cells meet at one corner across a shared rail: clean, as
+        # the kit's own cells are in that placement; a tap whose inverse
+        # implants run to the rails meets the other's corner to corner
+        set all [::iffy::test::kl::drc_all]
+        set r [dict get $all diagonal_taps_$rail]
+        set bad [dict get $all diagonal_band0_$rail]
+        puts "  klayout taps diagonal across $rail: [::iffy::test::kl::show $r]; planted without rail bands: [::iffy::test::kl::show $bad]"
+        assert {[dict get $r total] == 0} "taps diagonal across $rail: [::iffy::test::kl::show $r], see [dict get $r report]"
+        assert {[dict get $bad total] > 0 && [lsort [dict keys [dict get $bad rules]]] eq {nsdm.1 nsdm.2 psdm.1 psdm.2}} \
+            "a tap without rail bands fails the implants' spacing and width alone: [::iffy::test::kl::show $bad]"
+    }} $rail]
+}
+
+case klayout_array_holds_diagonal_taps {
+    # the abutment array places taps diagonal across its shared rails: with
+    # a tap whose inverse implants run to the rails it fails as the two
+    # rows above do
+    set r [dict get [::iffy::test::kl::drc_all] array_band0]
+    puts "  klayout array with that tap: [::iffy::test::kl::show $r]"
+    assert {[dict get $r total] > 0 && [lsort [dict keys [dict get $r rules]]] eq {nsdm.1 nsdm.2 psdm.1 psdm.2}} \
+        "the array with taps lacking rail bands fails the implants' spacing and width alone: [::iffy::test::kl::show $r]"
+}
+
+case klayout_tap_rail_band_narrow {
+    # the rail band one grid step short of the template's depth is too
+    # narrow where it stands alone (three such taps abutted); at the depth
+    # every cell between taps and the array are clean (klayout_drc_*)
+    set r [dict get [::iffy::test::kl::drc_all] tap_band_narrow]
+    puts "  klayout tap with its rail bands [expr {$::iffy::tpl::tap_rail_band - 5}] nm deep: [::iffy::test::kl::show $r]"
+    assert {[dict get $r total] > 0 && [lsort [dict keys [dict get $r rules]]] eq {nsdm.2 psdm.2}} \
+        "the narrowed band fails the implants' width alone: [::iffy::test::kl::show $r]"
 }
 
 case klayout_mirrored_abutment {

@@ -386,7 +386,7 @@ MACRO iffy__tapvpwrvgnd_1
     USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.085 0.335 1.055 ;
+        RECT 0.145 0.085 0.335 1.015 ;
         RECT 0.000 -0.085 0.480 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.480 0.240 ;
@@ -400,7 +400,7 @@ MACRO iffy__tapvpwrvgnd_1
         RECT -0.190 1.700 0.670 3.330 ;
       LAYER li1 ;
         RECT 0.000 3.245 0.480 3.415 ;
-        RECT 0.145 2.305 0.335 3.245 ;
+        RECT 0.145 2.350 0.335 3.245 ;
       LAYER met1 ;
         RECT 0.000 3.090 0.480 3.570 ;
     END

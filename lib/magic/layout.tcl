@@ -96,6 +96,28 @@ proc ::iffy::lay::begin {name nsites {kind core}} {
     wells $kind
 }
 
+# The tap cell's implants: the inverse of a logic cell's (PSDM round its
+# P-tap below the implant edge, NSDM round its N-tap above, each stopping
+# tap_implant_gap short of that edge), except in a band BAND deep at each
+# rail, which carries the logic cells' own (NSDM at VGND, PSDM at VPWR), so
+# cells meet across a shared rail on one implant whatever stands diagonal to
+# what. BAND is the template's tap_rail_band but for planted faults.
+proc ::iffy::lay::tap_implants {band} {
+    set T ::iffy::tpl
+    set w [expr {[set ${T}::tap_sites] * [set ${T}::site]}]
+    set h [set ${T}::height]
+    set ie [set ${T}::implant_edge]
+    set gap [set ${T}::tap_implant_gap]
+    set nsdm [list 0 [iu [expr {$ie + $gap}]] [iu $w] [iu [expr {$h - $band}]]]
+    set psdm [list 0 [iu $band] [iu $w] [iu [expr {$ie - $gap}]]]
+    if {$band > 0} {
+        lappend nsdm 0 0 [iu $w] [iu $band]
+        lappend psdm 0 [iu [expr {$h - $band}]] [iu $w] [iu $h]
+    }
+    property MASKHINTS_NSDM {*}$nsdm
+    property MASKHINTS_PSDM {*}$psdm
+}
+
 # STRAP: also the li1 strap with its mcons. Fill leaves it out: it has no
 # device to feed, and the met1 rail alone keeps the row's supply continuous.
 proc ::iffy::lay::rails {strap} {
@@ -117,8 +139,8 @@ proc ::iffy::lay::rails {strap} {
     }
 }
 
-# nwell over the pfet half, implants split at the template edge. The tap cell
-# draws its own implants (its taps invert them) and passes kind welltap.
+# nwell over the pfet half, implants split at the template edge; a tap
+# cell's (kind welltap) are its own (tap_implants).
 proc ::iffy::lay::wells {kind} {
     variable width
     set T ::iffy::tpl
@@ -127,7 +149,9 @@ proc ::iffy::lay::wells {kind} {
     set nb [set ${T}::nwell_bottom]
     set ie [set ${T}::implant_edge]
     paint nwell [expr {-$ov}] $nb [expr {$width + $ov}] $h
-    if {$kind ne "welltap"} {
+    if {$kind eq "welltap"} {
+        tap_implants [set ${T}::tap_rail_band]
+    } else {
         property MASKHINTS_NSDM 0 0 [iu $width] [iu $ie]
         property MASKHINTS_PSDM 0 [iu $ie] [iu $width] [iu $h]
     }

@@ -64,6 +64,9 @@ namespace eval ::iffy::spec {
             pattern {width \*li 170 "Local interconnect width < %d \(li\.1\)"}}
         li1_spacing_um {value 0.17 source kit file libs.tech/klayout/drc/sky130A_mr.drc
             pattern {li_outside_or_touching_areaidce\.space\(0\.17, euclidian\)\.output\("li\.3"}}
+        tap_rail_band_um {value 0.38 source kit file libs.tech/klayout/drc/sky130A_mr.drc
+            patterns {{width\(0\.38, euclidian\)\.output\("nsdm\.2"} {width\(0\.38, euclidian\)\.output\("psdm\.2"}}
+            why "the depth of the logic cells' implant the tap cell keeps at each rail: at a row's outer rail the band stands alone and must hold the implant's width (nsdm.2 / psdm.2 in the kit's deck, 0.38 um), and two taps diagonal across a shared rail then hold their inverse implants twice that apart, past the 0.38 um spacing"}
         grid_nm {value 5 source kit file libs.tech/magic/sky130A.magicrc pattern {scalegrid 1 2}
             why "Magic's internal unit: half a 10 nm lambda"}
 

@@ -4,8 +4,7 @@
 # can tell. (The test asserts the copy has no N-tap contact left.)
 set x0 $::iffy::tpl::tap_contact_x0
 set x1 $::iffy::tpl::tap_contact_x1
-set y0 [expr {$::iffy::tpl::implant_edge + $::iffy::tpl::tap_implant_gap + 125}]
-set y1 3080
+lassign [dict get [::iffy::tpl::tap_diffs] ntap] y0 y1
 erase nsc $x0 $y0 $x1 $y1
 paint nsubdiff $x0 $y0 $x1 $y1
 paint locali $x0 $y0 $x1 $y1

@@ -91,18 +91,31 @@ one per job, so parallel jobs never share one).
   checks the same assemblies from GDS, implants included. The totals `drc` prints are Magic's
   `drc count total` (error tiles, every rule's areas merged); the per-rule lines under them count
   the boxes `drc listall why` gives, which overlap, and say so.
-- **Abutment array**: four rows sharing rails, two of the N kind and two of the FS kind, each a
-  sequence in which every ordered pair of cells, in every orientation a placer may give them in
-  such a row, stands side by side; taps at both ends and wherever the next cell would pass the
-  derived pitch (a pair a tap parts is placed again at the row's end). The orientations come from
-  the template's LEF symmetry (`lef_symmetry`, X: flipped rows, no mirroring in x). Its GDS, for the
+- **Abutment array**: four rows sharing rails, two of the N kind and two of the FS kind, built
+  together so that they break at common corners. At each corner every row sets a chosen cell on
+  its left and on its right, so that over the corners every ordered pair of cells, in every
+  orientation a placer may give them in a row of its kind, stands side by side in each row and
+  diagonal both ways across every shared rail, taps included; the cells facing each other across
+  the rail at a corner always differ, so a cell diagonal to its own kind has other cells beside it.
+  Between corners each row is padded with fill to a common width, a pad's fill becoming a tap
+  wherever the next cell would pass the derived pitch; every row starts and ends with a tap. The
+  orientations come from the template's LEF symmetry (`lef_symmetry`, X: flipped rows, no
+  mirroring in x). Its GDS, for the
   kit's deck, is written without Magic's hierarchical processing, which adds shapes where
   subcells' generated layers meet and so mends what the flow's merge (each cell's own GDS placed
   as it is) leaves open: the routed chain showed two conb_1 side by side with their poly contacts'
   NPC 0.26 um apart (npc.2, 0.27 um), which the array as Magic wrote it passed. The same array
   with every cell also mirrored in x fails the deck (inv_2's and buf_2's input contacts' NPC meet a
-  neighbour's, npc.2; dfrtp_1 mirrored beside a tap, nsdm/psdm.1 and .2), and a test holds the LEF to
-  forbidding mirroring exactly while it does.
+  neighbour's, npc.2), and a test holds the LEF to forbidding mirroring exactly while it does.
+- **Taps diagonal across a rail**: the tap cell's implants are the inverse of a logic cell's
+  (PSDM round its P-tap, NSDM round its N-tap) but for a band 0.38 um deep at each rail
+  (`tap_rail_band`, the implants' width in the kit's deck), which carries the logic cells' own
+  implant there (NSDM at VGND, PSDM at VPWR). Every cell so meets a shared rail on one implant:
+  without the band, two taps diagonal across a rail (as a placer's tap policy, or one tap moved a
+  site, sets them) meet implant corner to corner and fail the deck's nsdm/psdm spacing and width,
+  as the kit's own tap cell, with its band, does not. Two rows sharing each kind of rail with taps
+  so placed, and the array, run through the deck; the tap with no band fails both, and with its
+  band one grid step short of 0.38 um it fails the width where the band stands alone.
 - **LVS** extracts with every coupling capacitance (`ext2spice cthresh 0`) and compares with the
   hand-written schematic in Netgen (the kit's setup plus `ignore class c`: parasitic capacitors are
   wiring, not schematic devices; and W and L held to the template's 5e-5, where the kit's 1% would
@@ -416,6 +429,8 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | held leakage settled | a flop state's supply current at the hold's end within 0.5% of the stretch before (spec), characterization and the flip-flop bench | 1.01 x the limit off either way / 0.99 x, each tool |
 | flip-flop report regeneration | 2%, or 1 ps, 0.5 fJ, 0.2 pW, 0.02 fF, 0.5 points of a % (spec) | each cell's leakage at either corner x1.021 and x0.979, alone; hd's at the default gmin (0.063 nW at tt) / x1.019 and x0.981 |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
+| taps diagonal across a rail | the tap's rail band 0.38 um (the kit's deck: nsdm.2 / psdm.2 width) | the tap with no band, diagonal across a VGND and a VPWR rail and in the abutment array (nsdm/psdm.1 and .2); the band 0.375 um, three taps abutted (nsdm.2, psdm.2) / the band at 0.38 um: the two assemblies, every cell between taps, the array |
+| abutment array coverage | every ordered pair side by side in each row, diagonal both ways across each shared rail with the facing cells differing | one inv_2 swapped for conb_1 (only its pairs lack); the second row a copy of the first (the diagonals across the rail they share lack, all 72) / the array as built |
 | tap pitch in Magic | LU.2/LU.3 | one site past the pitch fires LU.2/LU.3 / the row at the pitch is clean |
 | Verilog vs ngspice | samples at 0.75 and 1.35 x the table delay | delays x2 and x0.5, an inverted function, the tie's constants swapped / the model as generated, tt and ss |
 | the tie's levels | 1% of VDD from its rail, after supply ramps of 10 ps, 1 ns, 1 us (10 ns settle) and carrying 1 uA (spec) | 1.01 x the limit above and below each rail / 0.99 x, tt and ss; HI and LO swapped on a layout copy fail every ramp and DC point; the tie's leakage +-1.05 x the bench's floor / +-0.95 x |
