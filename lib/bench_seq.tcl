@@ -502,8 +502,9 @@ proc ::iffy::bench::seq::scenario {name sc sp} {
             # a clock pulse loads D's old level; D moves x before the clock
             # edge. Always a pulse, also where the clear has left Q right:
             # the master keeper's inner node keeps what the last clock edge
-            # left it, and setup of D rising came out 2.6 ps less (19.3 ps
-            # against 21.9 at tt, 0.15 ns) after the clear alone; a flop in
+            # left it, and on the earlier dfrtp_1 setup of D rising came out
+            # 2.6 ps less (19.3 ps against 21.9 at tt, 0.15 ns) after the
+            # clear alone; a flop in
             # use has been clocked
             set t1 [expr {$T0 + $sf}]; set t2 [expr {$t1 + $sgc}]; set t3 [expr {$t2 + $sgc}]
             set load [list [list $t1 0] [list $t2 0]]

@@ -76,10 +76,11 @@ namespace eval ::iffy::char::seq {
     # (Q carries the nominal load while constraints are measured.)
     # The flop's input edges: at each slew of the grid, the shape our inv_2
     # makes at that slew (see shape_lines). Delays hardly see an edge's
-    # shape; constraints do: setup of D rising at 0.15 ns read 24 ps on the
-    # logic cells' edge (the unloaded stage's, stretched), 11 ps on a linear
-    # ramp, 21.7 ps on the edge of a stage loaded to about that slew, and
-    # 21.9 ps on the bench (a gate's edge through an ideal buffer). The
+    # shape; constraints do: on the earlier dfrtp_1 (D on a transmission
+    # gate) setup of D rising at 0.15 ns read 24 ps on the logic cells' edge
+    # (the unloaded stage's, stretched), 11 ps on a linear ramp, 21.7 ps on
+    # the edge of a stage loaded to about that slew, and 21.9 ps on the
+    # bench (a gate's edge through an ideal buffer). The
     # loads (pF) of two runs that fit each edge's slew against its load,
     # linearly.
     variable shape_fit {0.005 0.05}
@@ -1044,8 +1045,8 @@ proc ::iffy::char::seq::clear_lines {sp load clk vdd tag} {
 # same delay. The flop gives the state each pin's edges are measured in: the
 # one its edge meets its constraint or arc in, D with CLK low (the master
 # open), CLK with Q holding, RESET_B clearing Q = 1 and releasing it. (The
-# edge a gate makes matters to a flop pin: D's charge up to its 50% point
-# took 2.6% more from the measured inv_2 edge stretched to 0.15 ns than from
+# edge a gate makes matters to a flop pin: on the earlier dfrtp_1, D's
+# charge up to its 50% point took 2.6% more from the measured inv_2 edge stretched to 0.15 ns than from
 # a gate's edge of that slew, through the master's gate.)
 #
 # PIN's runs, as pin_caps takes them: {lines L edges {E1 E2} froms {T1 T2}}.

@@ -76,6 +76,7 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | `views/` | committed views, regenerated and compared by CI: `iffy.lef`, `iffy__tt_027C_1v80.lib`, `iffy__ss_125C_1v60.lib`, `iffy.v` |
 | `reports/` | short committed reports (tap pitch margin; the flip-flop beside the kit's; characterization's cost) |
 | `tests/NN_*.tcl` | the tests, cheap to expensive; `tests/cases/` inputs the project writes (the spec, planted faults, vectors, cells as a broken build leaves them) |
+| `tests/cases/readme_figures.tcl` | every figure this README states in a unit of time, capacitance, power, energy or current (its gates table aside), with its source: the library's as the command that measures it wrote it (the committed Liberty, `reports/flops.md`, each remade and compared by CI), a setting as the code or spec holds it, or a study or earlier drawing, said so in its sentence; `tests/17_readme.tcl` holds the README to it |
 | `UNMET.md` | the one list of what is not met or built yet (`tests/15_spec.tcl` holds its cell, structure, fault and phase-2 rows to the mission) |
 
 Generated files go to `build/` (ignored): `.mag`, GDS, per-cell LEF, run folders (`build/run/<job>`,
@@ -178,36 +179,38 @@ one per job, so parallel jobs never share one).
   this runs ngspice in pipe mode: each constraint run is chosen from the runs before it
   (`kit::spice_open`, `spice_do`; everything sent is kept as a batch deck beside the log). Every
   measured input edge has the shape our inv_2 makes at that slew: the session first takes the
-  edge of the logic cells' chain stage under a load fitted to each slew of the grid (constraints
-  see an edge's shape: setup of D rising at 0.15 ns read 24 ps on the logic cells' stretched
-  edge, 11 ps on a linear ramp, 21.7 ps on a gate's edge of that slew, 21.9 ps on the bench),
+  edge of the logic cells' chain stage under a load fitted to each slew of the grid (constraints see an edge's shape: on the earlier dfrtp_1, D on a transmission gate, setup of D
+  rising at 0.15 ns read 24 ps on the logic cells' stretched edge, 11 ps on a linear ramp, 21.7 ps
+  on a gate's edge of that slew, 21.9 ps on the bench; the cell as drawn reads 60.7 ps at
+  (0.15, 0.15) in the tt Liberty),
   each run only as long as its slew needs. The edges that only set the flop's state take the
   fastest slew and sit just before the measured ones (in the constraint runs straight ramps: a
   19-point edge costs ngspice as many steps as a measured one, since it cuts its step at every
   PWL point; in the tables' runs the measured shape, since the state they leave in the flop's
   floating nodes moves the next clock edge's energy by 1%); a clock pulse loads the old level
   before every setup and hold (the master keeper's inner node keeps what the last clock edge
-  left it: after the clear alone setup of D rising read 2.6 ps less). CLK->Q (rising_edge;
+  left it: on the earlier dfrtp_1, after the clear alone setup of D rising read 2.6 ps less). CLK->Q (rising_edge;
   cell_rise/fall and transitions over CLK slew x Q load, the logic cells' 9 x 9 grid); the clear
-  from RESET_B twice, with CLK low and with CLK high (`when "!CLK"` / `when "CLK"`: the clear
-  reaches Q through the slave's keeper or through the open slave gate, 0.42 against 0.32 ns at
-  tt, so each state has its own arc; STA times the worse, the model and the bench the one that
-  holds); internal energies (a CLK->Q table holds the supply energy less 1/2 C V^2 less the
+  from RESET_B twice, with CLK low and with CLK high (`when "!CLK"` / `when "CLK"`: the path the clear takes to Q depends on the clock: on the earlier dfrtp_1, through the slave's
+  keeper or through the open slave gate, 0.42 against 0.32 ns at tt; the cell as drawn clears
+  through the slave NAND in both states, 0.203 ns against 0.202 ns at the nominal point at tt, and
+  keeps an arc per state so that a drawing whose states part is timed as it is; STA times the
+  worse, the model and the bench the one that holds); internal energies (a CLK->Q table holds the supply energy less 1/2 C V^2 less the
   clock's own energy for that edge, which CLK's internal_power carries: the energy of a clock
   edge when Q holds, mean of Q low and high); setup and hold of D (rise and fall), recovery and
   removal of RESET_B over CLK slew x the constrained pin's slew (5 x 5 over 0.01, 0.04, 0.15,
-  0.55 and 1.5 ns: a constraint bends hard at fast slews, and the kit's 3 x 3 read 9-15 ps off
+  0.55 and 1.5 ns: a constraint bends hard at fast slews: on the earlier dfrtp_1 the kit's 3 x 3 read 9-15 ps off
   between its indices on the bench); minimum pulse widths of CLK high and low and RESET_B low
   over the same slews; pin capacitances by delay matching at 0.15 ns as every cell's, each pin in
   the state its edge meets its arc or constraint in (D with CLK low, CLK with Q holding, RESET_B
-  clearing Q = 1 and releasing it), driven by a gate and not a stretched edge (D's charge through
-  the master's gate took 2.6% more from the stretched edge than from a gate's); leakage in all 12 states of CLK, D, RESET_B and
-  Q, set by the pins themselves and held 60 us (the stacks' inner nodes move by leakage alone:
-  after 5 ns the supply drew up to 25 times its DC current), averaged over the last tenth and
+  clearing Q = 1 and releasing it), driven by a gate and not a stretched edge (on the earlier dfrtp_1, D's charge through the master's transmission gate took 2.6% more from
+  the stretched edge than from a gate's); leakage in all 12 states of CLK, D, RESET_B and
+  Q, set by the pins themselves and held 60 us (the stacks' inner nodes move by leakage alone: on the earlier dfrtp_1, after 5 ns the supply drew
+  up to 25 times its DC current), averaged over the last tenth and
   required equal to the tenth before, at the leakage gmin and again at a thousandth of it (the holds
   cost about 2 s a corner, so a DC operating point would save nothing worth its nodesets). The tables' runs take 5 ps as their maximum
-  step: against the same runs at 1 ps every delay, transition and internal energy lies within
-  the regeneration limit (10 ps left 30 past it, fast transitions and energies that are small
+  step: on the earlier dfrtp_1, against the same runs at 1 ps every delay, transition and internal
+  energy lay within the regeneration limit (10 ps left 30 past it, fast transitions and energies that are small
   differences of large supply charges); each window lasts the input edge's span, 0.5 ns and
   60 ns/pF of load (at 25 Q had settled, but the tail's energy cut took the bench past its
   tolerance at ss), and is checked to end with Q settled (the clear's also to open with Q
@@ -230,8 +233,8 @@ one per job, so parallel jobs never share one).
   driven through `max(min(a, h), l)` of three sources, so a pulse narrower than its own two edges
   is the runt a gate would make of it (a high pulse is a rising edge and a falling one, their
   minimum). The searches' runs let ngspice's step control follow the edges (`reltol 3e-4`,
-  `chgtol 1e-17`, 50 ps maximum step; at 1e-16 a slow point of hold moved 4 ps, at 1e-17 by 0.1
-  ps). Characterization, the vectors and the benches read each cell's extraction in one fixed
+  `chgtol 1e-17`, 50 ps maximum step; on the earlier dfrtp_1, at 1e-16 a slow point of hold moved 4 ps, at 1e-17
+  by 0.1 ps). Characterization, the vectors and the benches read each cell's extraction in one fixed
   element order (`lvs::canonical`): Magic writes it in an order that changes from run to run.
   Each session says what it is doing as it goes (cell, kind, points done of total, seconds; both
   corners' lines pass through `char::corners`) and leaves its cost beside its Liberty: transients
@@ -295,7 +298,7 @@ one per job, so parallel jobs never share one).
   simulation use too. The figure is the chain delay, clk 50% to out 50%: predicted stage by stage
   from the clock-to-Q tables (each Q's load its wire and the next clock pin, its transition the
   next stage's clock slew) and the buffer's, against ngspice on the extraction (reset low, then
-  released; one linear clk ramp of the stated transition; 15 ps step, measured against 2 ps: +0.37% at tt, +0.15% at ss). The RESET_B-to-last-Q
+  released; one linear clk ramp of the stated transition; 15 ps step: on the chain of the earlier dfrtp_1, against 2 ps, +0.37% at tt, +0.15% at ss). The RESET_B-to-last-Q
   delay (the clear arc with the clock high) is printed beside it, predicted and simulated.
 - **Leakage is the circuit's, not the solver's.** ngspice puts a conductance gmin (1e-12 S by
   default, for convergence) across every pn junction; at 1.8 V it passes 1.8 pA through each
@@ -327,7 +330,7 @@ one per job, so parallel jobs never share one).
   a step along the delay's growth with the load, a secant step) and takes the secant estimate; a
   search whose last slew run lies more than 2 ps off or whose last step moved the capacitor by more
   than 0.1% is an error (1 ps maximum step on the lumped circuit, which no switching cell forces
-  small: at 5 ps CLK's rise read 0.4% low). Checked: cell_rise/fall,
+  small: at 5 ps dfrtp_1's CLK rise read 0.4% low). Checked: cell_rise/fall,
   rise/fall_transition, rise/fall_power, rise/fall and mean pin capacitance, leakage per state and
   its mean, timing_sense, and the function in every input state (the bench's own evaluator). One
   verdict, `::iffy::bench::ok sim lib kind`, with one tolerance per kind and its reason; delays
@@ -342,7 +345,7 @@ one per job, so parallel jobs never share one).
   and corner runs one circuit (the extracted flop, every input given the edge of two of our inv_2 with extra
   capacitance on the last net through an ideal buffer, a 0 V ammeter into the pin, a load on Q, its own
   supply; the buffer because a table holds what a waveform at the pin does, while a gate on the pin is
-  also kicked back by it: D driven straight by the gate moved setup by 4.5 ps at 0.04 ns, by the
+  also kicked back by it: on the earlier dfrtp_1, D driven straight by the gate moved setup by 4.5 ps at 0.04 ns, by the
   driver's strength, which no table holds for every driver) under a control
   block of its own: calibration runs (the drive for a wanted slew read off sampled drives), arc runs (reset
   released, Q loaded high and low, clock edges that leave Q as it is, D moved while CLK is low, the clear
@@ -427,7 +430,8 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | LEF | pins on their shapes, the regenerated LEF | every signal pin moved 5 nm right, left, up, down |
 | leakage gmin | a figure unchanged within 1% when the 1e-21 S gmin is made 1000 times smaller (spec) | the figure at the leakage gmin x1.011 and x0.989 of the one at the smaller gmin, refused by characterization and both benches; under the benches' 1 fW floor +-1.05 x the floor; inv_2 at tt with gmin 1e-12 and 1e-15 S (A low moves 1.1%) refused by characterization, the bench's static copies at 1e-12 S refused / x1.009 and x0.991, +-0.95 x the floor; inv_2 at 1e-21 S taken, the committed figure |
 | held leakage settled | a flop state's supply current at the hold's end within 0.5% of the stretch before (spec), characterization and the flip-flop bench | 1.01 x the limit off either way / 0.99 x, each tool |
-| flip-flop report regeneration | 2%, or 1 ps, 0.5 fJ, 0.2 pW, 0.02 fF, 0.5 points of a % (spec) | each cell's leakage at either corner x1.021 and x0.979, alone; hd's at the default gmin (0.063 nW at tt) / x1.019 and x0.981 |
+| flip-flop report regeneration | 2%, or 1 ps, 0.5 fJ, 0.2 pW, 0.02 fF, 0.5 points of a % (spec) | each cell's leakage at either corner x1.021 and x0.979, alone; hd's at the default gmin / x1.019 and x0.981 |
+| README figures | each figure the library's as written, rounded as written; each setting the code's or spec's; each study naming what it was measured on; none without a source | the clear's 0.42 ns against 0.32 ns (the earlier drawing) stated as the library's; 0.204 for 0.203; a figure no fragment holds; a study's sentence without its cell; a setting changed in the code / the README as written |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
 | taps diagonal across a rail | the tap's rail band 0.38 um (the kit's deck: nsdm.2 / psdm.2 width) | the tap with no band, diagonal across a VGND and a VPWR rail and in the abutment array (nsdm/psdm.1 and .2); the band 0.375 um, three taps abutted (nsdm.2, psdm.2) / the band at 0.38 um: the two assemblies, every cell between taps, the array |
 | abutment array coverage | every ordered pair side by side in each row, diagonal both ways across each shared rail with the facing cells differing | one inv_2 swapped for conb_1 (only its pairs lack); the second row a copy of the first (the diagonals across the rail they share lack, all 72) / the array as built |
