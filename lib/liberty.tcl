@@ -62,6 +62,34 @@ proc ::iffy::liberty::area {cell} {
     return [format %.4f [expr {[::iffy::catalog::width $cell] * $::iffy::tpl::height / 1.0e6}]]
 }
 
+# What is wrong with the `area` of the cells of Liberty FILE against the
+# layout, read from LEF (each MACRO's SIZE: its boundary, width by height):
+# every cell has a macro, and its area is width x height (um^2) to the four
+# decimals the file writes. A list of problems naming cell and area, empty
+# when every cell holds.
+proc ::iffy::liberty::area_problems {file lef} {
+    set sizes {}
+    set macro {}
+    foreach line [split [::iffy::kit::read_file $lef] \n] {
+        if {[regexp {^MACRO (\S+)} $line -> macro]} continue
+        if {$macro ne {} && [regexp {^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;} $line -> w h]} { dict set sizes $macro [list $w $h] }
+        if {[regexp {^END (\S+)} $line -> e] && $e eq $macro} { set macro {} }
+    }
+    set out {}
+    set cells [children [read $file] cell]
+    if {![llength $cells]} { return [list "$file holds no cell"] }
+    foreach c $cells {
+        set name [unq [lindex $c 1 0]]
+        set a [attr $c area {}]
+        if {$a eq {}} { lappend out "$name has no area"; continue }
+        if {![dict exists $sizes $name]} { lappend out "$name (area $a) has no macro in $lef"; continue }
+        lassign [dict get $sizes $name] w h
+        set want [format %.4f [expr {$w * $h}]]
+        if {[format %.4f $a] ne $want} { lappend out "$name: area $a, the layout's $w x $h = $want um^2" }
+    }
+    return $out
+}
+
 # Liberty `when` of a leakage state "A=0,B=1" -> "!A&B"
 proc ::iffy::liberty::when {state} {
     set t {}

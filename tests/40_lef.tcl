@@ -1,8 +1,10 @@
 # Stage 40: the library LEF. The committed views/iffy.lef equals the one
 # `make cells` regenerates; every macro is the size of its cell's boundary on
 # the template's site; every pin rect lies on drawn shapes of its layer on
-# the net that carries the pin's label in the cell's GDS. Planted faults in
-# copies: a pin moved off its shape, a wrong SIZE and SITE.
+# the net that carries the pin's label in the cell's GDS; every cell's
+# Liberty area at each CI corner is its macro's SIZE, width x height.
+# Planted faults in copies: a pin moved off its shape, a wrong SIZE and
+# SITE, an area one written step off, a Liberty writer doubling every area.
 
 namespace eval ::iffy::test::lef {}
 
@@ -180,4 +182,96 @@ case lef_signal_pins_on_pin_layer_alone {
     set rb ""; set obs ""
     regexp "MACRO iffy__dfrtp_1\n.*?PIN RESET_B\n(.*?)END RESET_B.*?\n  OBS\n(.*?)\n  END\nEND iffy__dfrtp_1" $lef -> rb obs
     assert {$rb ne "" && ![string match "*met1*" $rb] && [string match "*LAYER met1*" $obs]} "RESET_B on li1, the met1 that joins its gates an obstruction"
+}
+
+# --- the Liberty's area is the layout's ------------------------------------------
+proc ::iffy::test::lef::liberty {corner} {
+    return [file join [::iffy::kit::root] views $::iffy::tpl::prefix[::iffy::tpl::corner_tag $corner].lib]
+}
+
+# The area line of cell FULL in Liberty TEXT: {LINES INDEX AREA}
+proc ::iffy::test::lef::area_line {text full} {
+    set lines [split $text \n]
+    set i [lsearch -exact $lines "    cell (\"$full\") [format %c 123]"]
+    if {$i < 0 || ![regexp {^\s*area : ([0-9.]+);$} [lindex $lines $i+1] -> a]} { error "no area line of $full" }
+    return [list $lines [expr {$i + 1}] $a]
+}
+
+# TEXT with cell FULL's area written as A
+proc ::iffy::test::lef::with_area {text full a} {
+    lassign [area_line $text $full] lines i
+    lset lines $i "        area : $a;"
+    return [join $lines \n]
+}
+
+foreach corner $::iffy::tpl::ci_corners {
+    case liberty_area_is_the_layouts_$corner [list apply {{corner} {
+        set p [::iffy::liberty::area_problems [::iffy::test::lef::liberty $corner] [::iffy::test::lef::committed]]
+        assert {![llength $p]} [join $p "; "]
+    }} $corner]
+}
+
+case liberty_area_one_step_off {
+    # each cell's area one written step (0.0001 um^2) above and below the
+    # layout's, in a copy: that cell alone is reported
+    set text [::iffy::kit::read_file [::iffy::test::lef::liberty tt]]
+    set dir [::iffy::kit::rundir liberty_area_step]
+    foreach cell [::iffy::catalog::names] {
+        set full [::iffy::catalog::full $cell]
+        set a [lindex [::iffy::test::lef::area_line $text $full] 2]
+        foreach step {0.0001 -0.0001} {
+            set b [format %.4f [expr {$a + $step}]]
+            set f [file join $dir $cell$step.lib]
+            ::iffy::kit::write_file $f [::iffy::test::lef::with_area $text $full $b]
+            set p [::iffy::liberty::area_problems $f [::iffy::test::lef::committed]]
+            assert {[llength $p] == 1 && [string match "$full: area $b,*" [lindex $p 0]]} "$full at $b: $p"
+        }
+    }
+}
+
+case liberty_area_writer_doubled {
+    # the writer's area proc made to double every area (the fixture patch,
+    # git apply) on a copy of lib/ and the committed Liberty files, their
+    # area lines written again by the patched writer: the check reports
+    # every cell at every corner
+    set dir [::iffy::kit::rundir liberty_area_x2]
+    set copy [file join $dir copy]
+    file mkdir $copy/views
+    file copy [file join [::iffy::kit::root] lib] $copy/lib
+    foreach corner $::iffy::tpl::ci_corners { file copy [::iffy::test::lef::liberty $corner] $copy/views }
+    set patch [file join [::iffy::kit::root] tests fixtures liberty_area_x2.patch]
+    set rc [::iffy::kit::run $dir/apply.log git -C $copy apply $patch]
+    assert {$rc == 0} "the patch applies to the copy (see $dir/apply.log)"
+    # the copy's own code, with this file's two helpers, writes the area
+    # lines again and checks them
+    set script "source [list [file join $copy lib iffy.tcl]]\nnamespace eval ::iffy::test::lef {}\n"
+    foreach p {area_line with_area} {
+        append script "proc ::iffy::test::lef::$p [list [info args ::iffy::test::lef::$p]] [list [info body ::iffy::test::lef::$p]]\n"
+    }
+    append script [string map [list @LEF@ [list [::iffy::test::lef::committed]]] {
+        foreach corner $::iffy::tpl::ci_corners {
+            set f [file join [::iffy::kit::root] views $::iffy::tpl::prefix[::iffy::tpl::corner_tag $corner].lib]
+            set text [::iffy::kit::read_file $f]
+            foreach cell [::iffy::catalog::names] {
+                set text [::iffy::test::lef::with_area $text [::iffy::catalog::full $cell] [::iffy::liberty::area $cell]]
+            }
+            ::iffy::kit::write_file $f $text
+            set p [::iffy::liberty::area_problems $f @LEF@]
+            puts "$corner [llength $p] [list $p]"
+        }
+    }]
+    set script_file [file join $dir rewrite.tcl]
+    ::iffy::kit::write_file $script_file $script
+    # the copy reads the cells built here
+    ::iffy::test::with_env [list IFFY_BUILD [::iffy::kit::build]] {
+        set rc [::iffy::kit::run $dir/rewrite.log tclsh $script_file]
+    }
+    set out [::iffy::kit::read_file $dir/rewrite.log]
+    assert {$rc == 0} "the copy rewrote its Liberty: $out"
+    set n [llength [::iffy::catalog::names]]
+    foreach corner $::iffy::tpl::ci_corners {
+        assert {[regexp "(?n)^$corner (\\d+) (.*)$" $out -> k probs] && $k == $n} "$corner: every cell's area reported: $out"
+        foreach pr [lindex $probs 0] { assert {[string match "*: area *, the layout's *" $pr]} "$corner names the area: $pr" }
+    }
+    puts "  [lindex [split [string trim $out] \n] 0]"
 }

@@ -75,7 +75,7 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | `requirements.txt` | the PyPI packages the project imports (`make venv`) |
 | `views/` | committed views, regenerated and compared by CI: `iffy.lef`, `iffy__tt_027C_1v80.lib`, `iffy__ss_125C_1v60.lib`, `iffy.v` |
 | `reports/` | short committed reports (tap pitch margin; the flip-flop beside the kit's; characterization's cost) |
-| `tests/NN_*.tcl` | the tests, cheap to expensive; `tests/cases/` inputs the project writes (the spec, planted faults, vectors, cells as a broken build leaves them) |
+| `tests/NN_*.tcl` | the tests, cheap to expensive; `tests/cases/` inputs the project writes (the spec, planted faults, vectors, cells as a broken build leaves them); `tests/fixtures/` files taken from elsewhere (a patch that makes the Liberty writer double every area) |
 | `tests/cases/readme_figures.tcl` | every figure this README states in a unit of time, capacitance, power, energy or current (its gates table aside), with its source: the library's as the command that measures it wrote it (the committed Liberty, `reports/flops.md`, each remade and compared by CI), a setting as the code or spec holds it, or a study or earlier drawing, said so in its sentence; `tests/17_readme.tcl` holds the README to it |
 | `UNMET.md` | the one list of what is not met or built yet (`tests/15_spec.tcl` holds its cell, structure, fault and phase-2 rows to the mission) |
 
@@ -314,6 +314,8 @@ one per job, so parallel jobs never share one).
   fails the bench in that entry alone. `reports/flops.md` takes the kit's flops' leakage through
   the same flip-flop bench.
 - **The bench** (`lib/bench.tcl`, `tests/65_bench.tcl`) holds every committed Liberty entry type
+  that a circuit gives (a cell's `area` is its layout's: `liberty::area_problems` holds it, at
+  each CI corner, to its macro's SIZE in the LEF, width x height to the file's four decimals)
   against a simulation that shares nothing with characterization but the sign-off extraction: its
   own deck (the kit's `.lib ... sky130.lib.spice <section>`, `.meas` statements), each cell's pin
   driven by a real gate (a PWL source into two of our extracted inv_2, extra capacitance on the pin
@@ -432,6 +434,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | held leakage settled | a flop state's supply current at the hold's end within 0.5% of the stretch before (spec), characterization and the flip-flop bench | 1.01 x the limit off either way / 0.99 x, each tool |
 | flip-flop report regeneration | 2%, or 1 ps, 0.5 fJ, 0.2 pW, 0.02 fF, 0.5 points of a % (spec) | each cell's leakage at either corner x1.021 and x0.979, alone; hd's at the default gmin / x1.019 and x0.981 |
 | README figures | each figure the library's as written, rounded as written; each setting the code's or spec's; each study naming what it was measured on; none without a source | the clear's 0.42 ns against 0.32 ns (the earlier drawing) stated as the library's; 0.204 for 0.203; a figure no fragment holds; a study's sentence without its cell; a setting changed in the code / the README as written |
+| Liberty area | each cell's `area` its LEF macro's SIZE, width x height, to the four decimals written | each cell's area one step (0.0001 um^2) above and below in a copy, that cell alone; the writer's `area` doubled (a patch applied to a copy of `lib/`, the copy's Liberty area lines written again by it): every cell at tt and ss / the committed files |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
 | taps diagonal across a rail | the tap's rail band 0.38 um (the kit's deck: nsdm.2 / psdm.2 width) | the tap with no band, diagonal across a VGND and a VPWR rail and in the abutment array (nsdm/psdm.1 and .2); the band 0.375 um, three taps abutted (nsdm.2, psdm.2) / the band at 0.38 um: the two assemblies, every cell between taps, the array |
 | abutment array coverage | every ordered pair side by side in each row, diagonal both ways across each shared rail with the facing cells differing | one inv_2 swapped for conb_1 (only its pairs lack); the second row a copy of the first (the diagonals across the rail they share lack, all 72) / the array as built |
