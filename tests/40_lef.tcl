@@ -239,9 +239,7 @@ case liberty_area_writer_doubled {
     file mkdir $copy/views
     file copy [file join [::iffy::kit::root] lib] $copy/lib
     foreach corner $::iffy::tpl::ci_corners { file copy [::iffy::test::lef::liberty $corner] $copy/views }
-    set patch [file join [::iffy::kit::root] tests fixtures liberty_area_x2.patch]
-    set rc [::iffy::kit::run $dir/apply.log git -C $copy apply $patch]
-    assert {$rc == 0} "the patch applies to the copy (see $dir/apply.log)"
+    ::iffy::test::apply_fixture_patch $copy liberty_area_x2.patch
     # the copy's own code, with this file's two helpers, writes the area
     # lines again and checks them
     set script "source [list [file join $copy lib iffy.tcl]]\nnamespace eval ::iffy::test::lef {}\n"

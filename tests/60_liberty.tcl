@@ -405,6 +405,180 @@ proc ::iffy::test::lib::spice {corner} {
     return [dict get $spice $corner]
 }
 
+# --- every specify delay and limit of a model against its Liberty -------------
+# What is wrong with the specify blocks of Verilog TEXT against Liberty LIB
+# (parsed), read at the point the model's header states (which must be the
+# library's nominal point): each delay (combinational, clock edge, clear or
+# preset under its condition) and each timing check's limit ($setuphold,
+# $recrem, $width) against its table, as written (three decimals); every
+# line of a specify block read; every delay and constraint table of the
+# Liberty met by one. Returns {problems {...} checked N}.
+proc ::iffy::test::lib::specify_problems {text lib} {
+    set out {}
+    set num {(-?[0-9]+\.[0-9]+|-?[0-9]+)}
+    if {![regexp {input slew ([0-9.]+) ns, load ([0-9.]+) pF} $text -> slew load]} {
+        return [list problems [list "the model's header states no slew and load"] checked 0]
+    }
+    lassign [::iffy::char::nominal_point] ns nl
+    if {abs($slew - $ns) > 1e-9 || abs($load - $nl) > 1e-12} { lappend out "the header's point ($slew ns, $load pF) is not the nominal ($ns, $nl)" }
+    set covered {}
+    set checked 0
+    # compare WRITTEN with the table's VALUE (ns); KEY marks the table met
+    set cmp {{what written value key} {
+        upvar out out covered covered checked checked
+        incr checked
+        dict set covered $key 1
+        if {abs($value - $written) > 0.0005 + 1e-9} { lappend out "$what: $written, the Liberty's [format %.4f $value]" }
+    }}
+    foreach chunk [lrange [split [string map [list endmodule \x01] $text] \x01] 0 end-1] {
+        if {![regexp {module (\S+) \(} $chunk -> cell]} continue
+        set body [string range $chunk [string first "module $cell" $chunk] end]
+        foreach {- spec} [regexp -all -inline {specify\n(.*?)endspecify} $body] {
+            foreach line [split [string trim $spec] \n] {
+                set line [string trim $line]
+                if {$line eq ""} continue
+                if {[regexp "^\\((\\w+) => (\\w+)\\) = \\($num, $num\\);$" $line -> a y r f]} {
+                    foreach kind {cell_rise cell_fall} w [list $r $f] {
+                        set v [::iffy::liberty::delay $lib $cell $y $a combinational $kind $slew $load]
+                        apply $cmp "$cell ($a => $y) $kind" $w $v [list $cell $y $a combinational {} $kind]
+                    }
+                } elseif {[regexp "^\\((posedge|negedge) (\\w+) => \\((\\w+) : \\w+\\)\\) = \\($num, $num\\);$" $line -> e c q r f]} {
+                    set type [expr {$e eq "posedge" ? "rising_edge" : "falling_edge"}]
+                    foreach kind {cell_rise cell_fall} w [list $r $f] {
+                        set v [::iffy::liberty::delay $lib $cell $q $c $type $kind $slew $load]
+                        apply $cmp "$cell ($e $c => $q) $kind" $w $v [list $cell $q $c $type {} $kind]
+                    }
+                } elseif {[regexp "^if \\((\[^)\]*)\\) \\((posedge|negedge) (\\w+) => \\((\\w+) \[+-\]?: \\w+\\)\\) = \\($num\\);$" $line -> cond e c q d]} {
+                    set when [string map {~ ! && & " " ""} $cond]
+                    set t [::iffy::liberty::timing $lib $cell $q $c [lindex {clear preset} [expr {[::iffy::liberty::timings $lib $cell $q $c preset $when] ne {}}]] $when]
+                    set type [::iffy::liberty::attr $t timing_type]
+                    set kind [expr {$type eq "clear" ? "cell_fall" : "cell_rise"}]
+                    set v [::iffy::liberty::delay $lib $cell $q $c $type $kind $slew $load $when]
+                    apply $cmp "$cell if ($cond) ($e $c => $q) $kind" $d $v [list $cell $q $c $type $when $kind]
+                } elseif {[regexp "^\\\$setuphold\\((posedge|negedge) (\\w+)(?: &&& \\w+)?, (posedge|negedge) (\\w+), $num, $num, \\w+\\);$" $line -> ce c de d su ho]} {
+                    set sfx [expr {$ce eq "posedge" ? "rising" : "falling"}]
+                    set kind [expr {$de eq "posedge" ? "rise_constraint" : "fall_constraint"}]
+                    foreach type [list setup_$sfx hold_$sfx] w [list $su $ho] {
+                        set v [::iffy::liberty::constraint $lib $cell $d $c $type $kind $slew $slew]
+                        apply $cmp "$cell \$setuphold $ce $c $de $d $type" $w $v [list $cell $d $c $type {} $kind]
+                    }
+                } elseif {[regexp "^\\\$recrem\\((posedge|negedge) (\\w+), (posedge|negedge) (\\w+)(?: &&& \\w+)?, $num, $num, \\w+\\);$" $line -> de d ce c rec rem]} {
+                    set sfx [expr {$ce eq "posedge" ? "rising" : "falling"}]
+                    set kind [expr {$de eq "posedge" ? "rise_constraint" : "fall_constraint"}]
+                    foreach type [list recovery_$sfx removal_$sfx] w [list $rec $rem] {
+                        set v [::iffy::liberty::constraint $lib $cell $d $c $type $kind $slew $slew]
+                        apply $cmp "$cell \$recrem $de $d $ce $c $type" $w $v [list $cell $d $c $type {} $kind]
+                    }
+                } elseif {[regexp "^\\\$width\\((posedge|negedge) (\\w+)(?: &&& \\w+)?, $num, $num, \\w+\\);$" $line -> e p w -]} {
+                    set kind [expr {$e eq "posedge" ? "rise_constraint" : "fall_constraint"}]
+                    set tab [::iffy::liberty::table_of [::iffy::liberty::timing $lib $cell $p $p min_pulse_width] $kind $lib]
+                    set v [::iffy::liberty::lookup1 $tab $slew]
+                    apply $cmp "$cell \$width $e $p" $w $v [list $cell $p $p min_pulse_width {} $kind]
+                } else {
+                    lappend out "$cell: a specify line not read: $line"
+                }
+            }
+        }
+    }
+    # every delay and constraint table of the Liberty is met
+    foreach c [::iffy::liberty::children $lib cell] {
+        set cell [::iffy::liberty::unq [lindex $c 1 0]]
+        foreach p [::iffy::liberty::children $c pin] {
+            set pin [::iffy::liberty::unq [lindex $p 1 0]]
+            foreach t [::iffy::liberty::children $p timing] {
+                set rel [::iffy::liberty::unq [::iffy::liberty::attr $t related_pin]]
+                set type [::iffy::liberty::attr $t timing_type combinational]
+                set when [::iffy::liberty::unq [::iffy::liberty::attr $t when {}]]
+                if {$type in {clear preset}} { set key [list $cell $pin $rel $type $when] } else { set key [list $cell $pin $rel $type {}] }
+                foreach kind {cell_rise cell_fall rise_constraint fall_constraint} {
+                    if {[catch {::iffy::liberty::child2 $t $kind}]} continue
+                    if {![dict exists $covered [concat $key $kind]]} { lappend out "$cell: no specify entry for $pin $type $kind against $rel[expr {$when ne {} ? " when $when" : ""}]" }
+                }
+            }
+        }
+    }
+    return [list problems $out checked $checked]
+}
+
+foreach corner $::iffy::tpl::ci_corners {
+    case verilog_specify_is_the_liberty_$corner [list apply {{corner} {
+        # the model of this corner (the committed one at tt, else generated
+        # from the corner's Liberty): every delay and limit, each cell,
+        # arc and edge
+        set r [::iffy::test::lib::specify_problems [::iffy::kit::read_file [::iffy::test::lib::model $corner]] \
+                   [::iffy::liberty::read [::iffy::views::liberty $corner]]]
+        puts "  $corner: [dict get $r checked] figures checked"
+        assert {[dict get $r checked] > 0 && ![llength [dict get $r problems]]} [join [dict get $r problems] "; "]
+    }} $corner]
+}
+
+case verilog_specify_one_step_off {
+    # each figure of the committed model's specify blocks one written step
+    # (0.001 ns) above and below, in a copy: that figure alone is reported
+    set text [::iffy::kit::read_file [::iffy::views::verilog]]
+    set lib [::iffy::liberty::read [::iffy::views::liberty [::iffy::views::verilog_corner]]]
+    set n 0
+    set at 0
+    while {[regexp -start $at -indices {specify\n.*?endspecify} $text span]} {
+        lassign $span a b
+        foreach m [regexp -all -inline -indices -- {-?[0-9]+\.[0-9]{3}} [string range $text $a $b]] {
+            lassign $m ma mb
+            set ma [expr {$a + $ma}]; set mb [expr {$a + $mb}]
+            set old [string range $text $ma $mb]
+            foreach step {0.001 -0.001} {
+                set new [format %.3f [expr {$old + $step}]]
+                set r [::iffy::test::lib::specify_problems [string replace $text $ma $mb $new] $lib]
+                set p [dict get $r problems]
+                assert {[llength $p] == 1 && [string match "*: $new, the Liberty's*" [lindex $p 0]]} "$old made $new at $ma: $p"
+            }
+            incr n
+        }
+        set at [expr {$b + 1}]
+    }
+    puts "  $n figures, each one step above and below, caught alone"
+    assert {$n >= 17} "every figure of the specify blocks was moved ($n)"
+}
+
+case verilog_specify_terms_planted {
+    set text [::iffy::kit::read_file [::iffy::views::verilog]]
+    set lib [::iffy::liberty::read [::iffy::views::liberty [::iffy::views::verilog_corner]]]
+    # buf_2's arc left out: its two tables are met by nothing
+    regexp {\n( *\(A => X\) = [^\n]*)\n} $text -> line
+    set p [dict get [::iffy::test::lib::specify_problems [string map [list "$line\n" ""] $text] $lib] problems]
+    puts "  arc left out: $p"
+    assert {[llength $p] == 2 && [string match "iffy__buf_2: no specify entry for X combinational cell_rise against A" [lindex $p 0]]
+            && [string match "iffy__buf_2: no specify entry for X combinational cell_fall against A" [lindex $p 1]]} "both of buf_2's tables unmet: $p"
+    # the same arc in a form the check does not read (a full connection)
+    set p [dict get [::iffy::test::lib::specify_problems [string map [list $line [string map {=> *>} $line]] $text] $lib] problems]
+    assert {[llength $p] == 3 && [string match "iffy__buf_2: a specify line not read: *" [lindex $p 0]]} "the line not read, and its tables unmet: $p"
+    # the header's point off the nominal (the next load of the grid)
+    set p [dict get [::iffy::test::lib::specify_problems [regsub {load ([0-9.]+) pF} $text {load 0.016 pF}] $lib] problems]
+    assert {[string match "the header's point *is not the nominal*" [lindex $p 0]]} "the header's point is refused: [lindex $p 0]"
+}
+
+case verilog_specify_fall_from_previous_slew {
+    # the Verilog writer made to take each logic cell's fall delay one slew
+    # index below the nominal point (the fixture patch, git apply) on a copy
+    # of lib/, the model written again by it from the committed Liberty: the
+    # check names every logic cell's fall delay, and nothing else
+    set dir [::iffy::kit::rundir verilog_fall_patch]
+    file copy [file join [::iffy::kit::root] lib] $dir/lib
+    ::iffy::test::apply_fixture_patch $dir verilog_fall_from_previous_slew.patch
+    set lib [::iffy::views::liberty [::iffy::views::verilog_corner]]
+    ::iffy::kit::write_file $dir/write.tcl "source [list $dir/lib/iffy.tcl]\n::iffy::views::write_verilog [list $lib] [list $dir/iffy.v]\n"
+    ::iffy::test::with_env [list IFFY_BUILD [::iffy::kit::build]] {
+        set rc [::iffy::kit::run $dir/write.log tclsh $dir/write.tcl]
+    }
+    assert {$rc == 0} "the copy wrote its model (see $dir/write.log)"
+    set r [::iffy::test::lib::specify_problems [::iffy::kit::read_file $dir/iffy.v] [::iffy::liberty::read $lib]]
+    set p [dict get $r problems]
+    puts "  [join $p {; }]"
+    set logic [lmap c [::iffy::catalog::logic] { ::iffy::catalog::full $c }]
+    set named [lsort -unique [lmap x $p { lindex $x 0 }]]
+    foreach x $p { assert {[string match "* cell_fall: *" $x]} "only fall delays: $x" }
+    assert {[llength $p] == [llength $named] && $named eq [lsort $logic]} "one fall delay per logic cell, each named: $named ($logic)"
+}
+
 foreach corner $::iffy::tpl::ci_corners {
     case verilog_matches_ngspice_$corner [list apply {{corner} {
         set vec [::iffy::test::lib::vectors]

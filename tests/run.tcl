@@ -42,6 +42,21 @@ proc ::iffy::test::with_env {changes script} {
     return -options $opts $res
 }
 
+# Apply the patch in tests/fixtures/NAME to the copy in DIR (its paths
+# relative to DIR, as `git apply` reads them outside a repository: git is
+# kept from finding the project's own repository above DIR, where it would
+# skip every path outside DIR's place in it). An error unless it applied.
+proc ::iffy::test::apply_fixture_patch {dir name} {
+    set patch [file join [::iffy::kit::root] tests fixtures $name]
+    with_env [list GIT_CEILING_DIRECTORIES [file dirname [file normalize $dir]]] {
+        set rc [::iffy::kit::run $dir/apply.log git -C $dir apply -v $patch]
+    }
+    set log [::iffy::kit::read_file $dir/apply.log]
+    if {$rc != 0 || ![regexp {Applied patch \S+ cleanly} $log] || [regexp {Skipped} $log]} {
+        error "$name did not apply to $dir: $log"
+    }
+}
+
 proc ::iffy::test::case {name body} {
     variable passed; variable failed; variable failures; variable pattern; variable file
     if {![string match $pattern $name]} { return }

@@ -154,7 +154,11 @@ one per job, so parallel jobs never share one).
   OpenSTA and yosys-abc must read each file with no warning or error (one ABC line speaks of the
   library's gate set, not the file: that it holds no two-input AND, NAND, OR or NOR, accepted
   exactly while the file holds none, a problem once it holds one); the Verilog model's specify
-  delays come from the tt Liberty (at ss, a model generated from the ss Liberty) and one vector file
+  delays come from the tt Liberty (at ss, a model generated from the ss Liberty), and each figure
+  of every specify block, every cell, arc and edge (delays, the clear's per clock state, setup and
+  hold, recovery and removal, pulse widths), is read back against its Liberty table at the point
+  the model's header states, which must be the nominal, as written (three decimals), every table
+  met by a line and every line read (`tests/60_liberty.tcl`, `specify_problems`); one vector file
   drives both Icarus on the model and ngspice on the extracted netlists at tt and ss, each output
   sampled at 0.75 and 1.35 times its arc's table delay and when settled, so a model whose delays are
   off by a factor outside that window disagrees.
@@ -439,6 +443,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | taps diagonal across a rail | the tap's rail band 0.38 um (the kit's deck: nsdm.2 / psdm.2 width) | the tap with no band, diagonal across a VGND and a VPWR rail and in the abutment array (nsdm/psdm.1 and .2); the band 0.375 um, three taps abutted (nsdm.2, psdm.2) / the band at 0.38 um: the two assemblies, every cell between taps, the array |
 | abutment array coverage | every ordered pair side by side in each row, diagonal both ways across each shared rail with the facing cells differing | one inv_2 swapped for conb_1 (only its pairs lack); the second row a copy of the first (the diagonals across the rail they share lack, all 72) / the array as built |
 | tap pitch in Magic | LU.2/LU.3 | one site past the pitch fires LU.2/LU.3 / the row at the pitch is clean |
+| Verilog specify figures | each the Liberty table's at the nominal point, to the three decimals written | each figure of the model one step (0.001 ns) above and below, alone; the writer taking the fall delay one slew index low (a patch applied to a copy of `lib/`): inv_2's and buf_2's fall delays alone; an arc left out, a line not read, the header's load off the nominal / the committed model at tt, the ss model |
 | Verilog vs ngspice | samples at 0.75 and 1.35 x the table delay | delays x2 and x0.5, an inverted function, the tie's constants swapped / the model as generated, tt and ss |
 | the tie's levels | 1% of VDD from its rail, after supply ramps of 10 ps, 1 ns, 1 us (10 ns settle) and carrying 1 uA (spec) | 1.01 x the limit above and below each rail / 0.99 x, tt and ss; HI and LO swapped on a layout copy fail every ramp and DC point; the tie's leakage +-1.05 x the bench's floor / +-0.95 x |
 | Liberty read | no warning, no error (OpenSTA, yosys-abc) | a file that only warns; a broken function; ABC's gate-set notice on a file with a two-input gate, and a library ABC will not use |
