@@ -455,19 +455,18 @@ proc ::iffy::test::lib::specify_problems {text lib} {
                     set kind [expr {$type eq "clear" ? "cell_fall" : "cell_rise"}]
                     set v [::iffy::liberty::delay $lib $cell $q $c $type $kind $slew $load $when]
                     apply $cmp "$cell if ($cond) ($e $c => $q) $kind" $d $v [list $cell $q $c $type $when $kind]
-                } elseif {[regexp "^\\\$setuphold\\((posedge|negedge) (\\w+)(?: &&& \\w+)?, (posedge|negedge) (\\w+), $num, $num, \\w+\\);$" $line -> ce c de d su ho]} {
-                    set sfx [expr {$ce eq "posedge" ? "rising" : "falling"}]
-                    set kind [expr {$de eq "posedge" ? "rise_constraint" : "fall_constraint"}]
-                    foreach type [list setup_$sfx hold_$sfx] w [list $su $ho] {
-                        set v [::iffy::liberty::constraint $lib $cell $d $c $type $kind $slew $slew]
-                        apply $cmp "$cell \$setuphold $ce $c $de $d $type" $w $v [list $cell $d $c $type {} $kind]
+                } elseif {[regexp "^\\\$(setuphold|recrem)\\((posedge|negedge) (\\w+)(?: &&& \\w+)?, (posedge|negedge) (\\w+)(?: &&& \\w+)?, $num, $num, \\w+\\);$" $line -> check e1 p1 e2 p2 lim1 lim2]} {
+                    # $setuphold names the clock first, $recrem the constrained pin
+                    if {$check eq "setuphold"} {
+                        lassign [list $e1 $p1 $e2 $p2 setup hold] ce c de d t1 t2
+                    } else {
+                        lassign [list $e2 $p2 $e1 $p1 recovery removal] ce c de d t1 t2
                     }
-                } elseif {[regexp "^\\\$recrem\\((posedge|negedge) (\\w+), (posedge|negedge) (\\w+)(?: &&& \\w+)?, $num, $num, \\w+\\);$" $line -> de d ce c rec rem]} {
                     set sfx [expr {$ce eq "posedge" ? "rising" : "falling"}]
                     set kind [expr {$de eq "posedge" ? "rise_constraint" : "fall_constraint"}]
-                    foreach type [list recovery_$sfx removal_$sfx] w [list $rec $rem] {
+                    foreach type [list ${t1}_$sfx ${t2}_$sfx] w [list $lim1 $lim2] {
                         set v [::iffy::liberty::constraint $lib $cell $d $c $type $kind $slew $slew]
-                        apply $cmp "$cell \$recrem $de $d $ce $c $type" $w $v [list $cell $d $c $type {} $kind]
+                        apply $cmp "$cell \$$check $de $d $ce $c $type" $w $v [list $cell $d $c $type {} $kind]
                     }
                 } elseif {[regexp "^\\\$width\\((posedge|negedge) (\\w+)(?: &&& \\w+)?, $num, $num, \\w+\\);$" $line -> e p w -]} {
                     set kind [expr {$e eq "posedge" ? "rise_constraint" : "fall_constraint"}]
