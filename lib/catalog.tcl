@@ -14,7 +14,7 @@ namespace eval ::iffy::catalog {
         inv_2         {kind logic inputs A outputs Y function {Y {!A}}}
         buf_2         {kind logic inputs A outputs X function {X {A}}}
         conb_1        {kind tie inputs {} outputs {HI LO} function {HI 1 LO 0}}
-        dfrtp_1       {kind seq inputs {D CLK RESET_B} outputs Q function {Q IQ}
+        dfrtp_1       {kind seq inputs {CLK D RESET_B} outputs Q function {Q IQ}
                        ff {state {IQ IQ_N} clocked_on CLK next_state D clear !RESET_B}}
         tapvpwrvgnd_1 {kind tap}
         fill_1        {kind fill}
@@ -67,6 +67,21 @@ proc ::iffy::catalog::get {name {key {}}} {
     }
     if {$key eq {}} { return [dict get $cells $name] }
     return [dict get $cells $name $key]
+}
+
+# The library's port order for cell NAME, which every netlist view holds
+# (the schematic's .subckt line; the Verilog module its signals alone; the
+# layout its signals, after the rails Magic numbers first): the inputs
+# and outputs as listed here, then the supplies, the kit's VGND VNB VPB VPWR
+# (a tap or fill cell: its rails VGND VPWR). A tool that wires a subcircuit
+# by position reads this order.
+proc ::iffy::catalog::ports {name} {
+    if {![is_active $name]} { return {VGND VPWR} }
+    return [concat [signals $name] {VGND VNB VPB VPWR}]
+}
+proc ::iffy::catalog::signals {name} {
+    if {![is_active $name]} { return {} }
+    return [concat [get $name inputs] [get $name outputs]]
 }
 
 # full view name of a short cell name

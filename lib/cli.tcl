@@ -110,7 +110,10 @@ proc ::iffy::cli::cmd_lvs {{name ""} args} {
     # an input pin of the extraction on anything but gates fails, whatever Netgen says
     set inputs [expr {[dict exists $r inputs] ? [dict get $r inputs] : {}}]
     if {[dict size $inputs]} { puts "FAIL [::iffy::lvs::input_line $name $inputs]" }
-    return [expr {[dict get $r match] && ![dict size $inputs] ? 0 : 1}]
+    # a port out of the library's order fails, whatever Netgen says
+    set ports [dict get $r ports]
+    if {[llength $ports]} { puts "FAIL [::iffy::lvs::ports_line $name $ports]" }
+    return [expr {[dict get $r match] && ![dict size $inputs] && ![llength $ports] ? 0 : 1}]
 }
 
 proc ::iffy::cli::cmd_char {{name ""} args} {

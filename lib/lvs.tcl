@@ -77,7 +77,39 @@ proc ::iffy::lvs::cell {name {layout_build {}}} {
     set lay [extract $dir $layout_build $full]
     set r [compare $dir $lay $full [schematic $name] $full]
     dict set r inputs [input_terminals $lay $full [::iffy::catalog::get $name inputs]]
+    dict set r ports [port_problems $name $lay]
     return $r
+}
+
+# What is wrong with the port order of cell NAME (short) against the
+# library's (::iffy::catalog::ports): its schematic's .subckt line must be
+# it, and the layout's extraction LAY (if given) must hold the same ports
+# with its signals in the same order. Netgen pairs top-level pins by name,
+# so a schematic with two ports exchanged in its .subckt line still
+# matches; anything that wires the subcircuit by position would not.
+proc ::iffy::lvs::port_problems {name {lay {}}} {
+    set full [::iffy::catalog::full $name]
+    set want [::iffy::catalog::ports $name]
+    set out {}
+    set sch [subckt_pins [schematic $name] $full]
+    if {$sch ne $want} { lappend out "the schematic's .subckt ports are {$sch}, the library's {$want}" }
+    if {$lay ne {}} {
+        set got [subckt_pins $lay $full]
+        if {[lsort $got] ne [lsort $want]} {
+            lappend out "the layout's ports are {$got}, the library's {$want}"
+        } else {
+            set sig [lmap p $got { expr {$p in [::iffy::catalog::signals $name] ? $p : [continue]} }]
+            if {$sig ne [::iffy::catalog::signals $name]} {
+                lappend out "the layout's signal ports are in the order {$sig}, the library's {[::iffy::catalog::signals $name]}"
+            }
+        }
+    }
+    return $out
+}
+
+# The line `lvs` prints for port problems P of cell NAME
+proc ::iffy::lvs::ports_line {name p} {
+    return "$name port order: [join $p {; }]"
 }
 
 # Taps and fill have no devices; what they must get right is the supplies.
@@ -122,7 +154,9 @@ proc ::iffy::lvs::supply {name} {
     }
     append s ".ends\n"
     ::iffy::kit::write_file $sch $s
-    return [compare $dir $lay $top $sch $top]
+    set r [compare $dir $lay $top $sch $top]
+    dict set r ports [port_problems $name]
+    return $r
 }
 
 # Pin order of a subcircuit in a SPICE file

@@ -10,6 +10,7 @@ foreach c [::iffy::catalog::names] {
     case lvs_$c [list apply {{c} {
         set r [expr {[::iffy::catalog::is_active $c] ? [::iffy::lvs::cell $c] : [::iffy::lvs::supply $c]}]
         assert {[dict get $r match]} "$c: [dict get $r verdict] (see [dict get $r report])"
+        assert {![llength [dict get $r ports]]} [::iffy::lvs::ports_line $c [dict get $r ports]]
     }} $c]
 }
 
@@ -128,6 +129,66 @@ case abutment_array_check_planted {
         "only the diagonals across the rail the copy shares lack: $kinds"
     set n [llength [::iffy::catalog::names]]
     assert {[llength $lacks] == 2 * $n * $n} "every one of them, [expr {2 * $n * $n}]: [llength $lacks]"
+}
+
+# `tclsh iffy.tcl lvs CELL` on a copy of the project (lib/, cells/,
+# iffy.tcl) whose cells/CELL.spice EDIT (a script, given the copy's folder)
+# has changed, reading the cells built here: {rc output}
+proc ::iffy::test::lvs_on_copy {job cell edit} {
+    set dir [::iffy::kit::rundir $job]
+    set root [::iffy::kit::root]
+    foreach f {lib cells iffy.tcl} { file copy [file join $root $f] [file join $dir $f] }
+    apply $edit $dir
+    ::iffy::test::with_env [list IFFY_BUILD [::iffy::kit::build]] {
+        set rc [::iffy::kit::run $dir/lvs.log tclsh [file join $dir iffy.tcl] lvs $cell]
+    }
+    return [list $rc [::iffy::kit::read_file $dir/lvs.log]]
+}
+
+case lvs_ports_swapped_in_subckt_line {
+    # two ports exchanged in a schematic's .subckt line, the device lines
+    # untouched: Netgen, pairing pins by name, still matches; lvs fails on
+    # the port order. dfrtp_1's D and RESET_B (the fixture patch), buf_2's
+    # A and X.
+    set cases [list \
+        dfrtp_1 {{dir} { ::iffy::test::apply_fixture_patch $dir dfrtp_1_ports_swapped.patch }} {D RESET_B} \
+        buf_2 {{dir} {
+            set f [file join $dir cells buf_2.spice]
+            set t [::iffy::kit::read_file $f]
+            set line [lindex [regexp -inline -line {^\.subckt iffy__buf_2 .*$} $t] 0]
+            ::iffy::kit::write_file $f [string map [list $line [string map {" A X " " X A "} $line]] $t]
+        }} {A X}]
+    foreach {cell edit pair} $cases {
+        lassign [::iffy::test::lvs_on_copy lvs_ports_$cell $cell $edit] rc out
+        puts "  $cell, [join $pair { and }] exchanged: exit $rc; [join [lmap l [split [string trim $out] \n] { expr {[string match FAIL* $l] || [string match *match:* $l] ? $l : [continue]} }] {; }]"
+        assert {$rc == 1} "$cell with [join $pair { and }] exchanged: lvs exits 1 ($rc): $out"
+        assert {[regexp {(?n)^match: Circuits match uniquely} $out]} "Netgen alone still matches: $out"
+        assert {[regexp {(?n)^FAIL iffy__\S+|^FAIL \S+ port order: the schematic's \.subckt ports are} $out]} "the port order is named: $out"
+    }
+    # the layout's side, on extractions written here: its signals in
+    # another order, and a port missing
+    set dir [::iffy::kit::rundir lvs_ports_layout]
+    set want [::iffy::catalog::signals dfrtp_1]
+    foreach {name ports expect} [list \
+        reordered [concat VGND VPWR VPB VNB [lreplace $want 0 1 [lindex $want 1] [lindex $want 0]]] "*the layout's signal ports are in the order*" \
+        missing [concat VGND VPWR VPB VNB [lrange $want 0 end-1]] "*the layout's ports are*"] {
+        set f [file join $dir $name.spice]
+        ::iffy::kit::write_file $f ".subckt iffy__dfrtp_1 $ports\n.ends\n"
+        set p [::iffy::lvs::port_problems dfrtp_1 $f]
+        assert {[llength $p] == 1 && [string match $expect [lindex $p 0]]} "layout $name: $p"
+    }
+    set f [file join $dir supplies_first.spice]
+    ::iffy::kit::write_file $f ".subckt iffy__dfrtp_1 VGND VPWR VPB VNB $want\n.ends\n"
+    assert {![llength [::iffy::lvs::port_problems dfrtp_1 $f]]} "the rails first, as Magic numbers them, pass"
+    # and the library's order itself: each cell's schematic, Verilog module
+    # and extraction agree with it (lvs_* above; the Verilog here)
+    set v [::iffy::kit::read_file [::iffy::views::verilog]]
+    foreach c [::iffy::catalog::names] {
+        set full [::iffy::catalog::full $c]
+        assert {[regexp "module $full \\((\[^)\]*)\\);" $v -> ports]} "$full has a module"
+        set ports [string map {, ""} $ports]
+        assert {$ports eq [::iffy::catalog::signals $c]} "$full's Verilog ports ($ports) in the library's order ([::iffy::catalog::signals $c])"
+    }
 }
 
 # --- planted faults, each on a copy -----------------------------------------

@@ -39,9 +39,9 @@ endmodule
 `endcelldefine
 
 `celldefine
-module iffy__dfrtp_1 (D, CLK, RESET_B, Q);
-    input D;
+module iffy__dfrtp_1 (CLK, D, RESET_B, Q);
     input CLK;
+    input D;
     input RESET_B;
     output Q;
     // the Liberty's ff (IQ, IQ_N): clocked_on "CLK", next_state "D", clear "!RESET_B"

@@ -27,7 +27,7 @@ folder, and the flow's Python scripts run on the same one. `.ci/run` installs al
 
     make cells                                  # rebuild every cell from cells/<name>.tcl
     tclsh iffy.tcl drc inv_2                    # 'fast N  full M': Magic DRC, both rule sets, cell between taps
-    tclsh iffy.tcl lvs inv_2                    # Magic extraction with parasitics vs cells/inv_2.spice (Netgen)
+    tclsh iffy.tcl lvs inv_2                    # Magic extraction with parasitics vs cells/inv_2.spice (Netgen), and the port order
     tclsh iffy.tcl lvs tapvpwrvgnd_1            # taps and fill: the supplies of a row they hold
     tclsh iffy.tcl char conb_1 -corner tt       # a tie: its leakage and constant outputs, no arc
     tclsh iffy.tcl char inv_2 -corner tt -temp 27     # Liberty of one corner into build/lib/
@@ -122,7 +122,12 @@ one per job, so parallel jobs never share one).
   wiring, not schematic devices; and W and L held to the template's 5e-5, where the kit's 1% would
   let a finger one 5 nm grid step off pass). Netgen exits 0 on every outcome, so the verdict is read
   from its report: a unique match with no property or pin errors; a setup it could not read is a
-  tool failure. Taps and fill, which have no devices, are
+  tool failure. Netgen pairs top-level pins by name, so `lvs` also holds the port order, which
+  anything that wires a subcircuit by position reads: the library's (`catalog::ports`: a cell's
+  inputs and outputs as the catalog lists them, then VGND VNB VPB VPWR; a tap's or fill's VGND
+  VPWR) is the schematic's .subckt line, the Verilog module's signals, and the extraction's ports
+  with its signals in that order (Magic numbers the rails, drawn first, before them); a port out
+  of it fails `lvs` whatever Netgen says. Taps and fill, which have no devices, are
   checked for the supplies: a row [tap inv_2] (and [tap fill_1 inv_2]) labelled only on the tap's
   rails must extract with inv_2's VPB on VPWR and VNB on VGND.
 - **Tap pitch**: the template derives the largest tap pitch in sites from the 15.0 um LU limit and
@@ -424,7 +429,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | structure target | 2% (spec), a target: the sign-off says met or missed, `UNMET.md` holds a structure's row exactly while missed, with the errors measured | predicted x1.021 and x0.979 miss / x1.019 and x0.981 meet; a row present for a target met, absent for one missed, or stating errors more than 0.1% off the sign-off's, fails |
 | block capacitance | 1% per net (spec) | one net 2% and 1.1% low, 1.1% high / 0.9% low and high; Magic's hierarchical netlist fails |
 | Magic DRC and the kit's deck | li.1 and li.3, 0.17 um (kit) | li1 0.165 um wide and 0.165 um apart / 0.17 um, in Magic fast and full and the deck |
-| LVS | W and L to 5e-5 (spec) | one finger 5 nm wider, and narrower; buf_2's A and X swapped; dfrtp_1's D and RESET_B swapped (also on the vectors) / the cell as drawn; the one-step W passes at the kit's 1% |
+| LVS | W and L to 5e-5 (spec); the library's port order | one finger 5 nm wider, and narrower; buf_2's A and X swapped; dfrtp_1's D and RESET_B swapped (also on the vectors); two ports exchanged in the .subckt line alone (dfrtp_1's D and RESET_B, buf_2's A and X: Netgen matches, `lvs` exits 1); an extraction with its signals reordered, and with a port missing / the cell as drawn; the one-step W passes at the kit's 1% |
 | input pins | every input pin of a cell with transistors on transistor gates only, in its extraction (`lvs::input_terminals`; `lvs` fails naming the cell, the pin and the device terminals): a pin is then a capacitance its Liberty can hold for any driver, where one on a drain or source (a transmission gate's input) is a load that moves with the cell's state and drives back into its driver (the library's rule) | dfrtp_1's earlier schematic, D on a transmission gate's source/drain (D alone named, not CLK or RESET_B); a NAND with one drain on B (B alone), a source or a bulk on A; inv_2 with A on an extra nfet's source (`lvs` exits 1); a netlist with no transistor, an input not among the pins or on no device (a failed check, never an empty pass) / the NAND with both inputs on gates and their parasitic capacitors |
 | flip-flop targets | CLK->Q 0.85 x hd, 21 sites, D capacitance 1.2 x hd and 10% spread, hold 0 ps, overhead 1.0 x hs, RESET_B->Q 1.2 x hd (spec), each a target: its verdict in `reports/flops.md`, its row in `UNMET.md` exactly while missed | each target's figure at one corner just past its limit (x1.001 of a ratio, +0.01 points of spread, +0.1 ps of hold, one site) misses that target alone / just inside meets every target |
 | flip-flop drive check | a gate 4 x inv_2 stronger and weaker straight on D (spec), setup and hold both edges at (0.15, 0.15) held to the bench's max(5%, 2 ps) | each of the eight figures (gate x constraint), tt and ss, against a table reading x1.051 / x0.949 or +-2.1 ps where the floor binds: it fails alone / x1.049 / x0.951, +-1.9 ps: all pass; through the check on a copy of the file, the same for one figure the file passes; a gate not simulated fails its rows |
