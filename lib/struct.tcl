@@ -456,6 +456,71 @@ proc ::iffy::struct::timed {var step script} {
     return $r
 }
 
+# --- which of the library's cells a routed block holds ----------------------------
+# The catalog's cells a routed block holds, read from its final layout: the
+# instance masters of its final Verilog netlist V and of its DEF's
+# COMPONENTS (where the physical cells, taps and fill, stand alone): a cell
+# with signals counts where the netlist instantiates it, a tap or fill where
+# the DEF places it. Returns {CELL {netlist N def M} ...} (short names,
+# cells present only); an error where the netlist and the DEF disagree on
+# a master's count.
+proc ::iffy::struct::cells_used {v def} {
+    set pre $::iffy::tpl::prefix
+    set nl {}
+    foreach {- m} [regexp -all -inline -line "^\\s*($pre\\S+)\\s+\\S+\\s*\\(" [::iffy::kit::read_file $v]] { dict incr nl $m }
+    set text [::iffy::kit::read_file $def]
+    set a [string first "\nCOMPONENTS " $text]
+    set b [string first "\nEND COMPONENTS" $text $a]
+    if {$a < 0 || $b < 0} { error "$def has no COMPONENTS" }
+    set comps [string range $text $a $b]
+    set dl {}
+    foreach {- m} [regexp -all -inline -line {^\s*-\s+\S+\s+(\S+)} $comps] { dict incr dl $m }
+    set out {}
+    foreach c [::iffy::catalog::names] {
+        set full [::iffy::catalog::full $c]
+        set a [expr {[dict exists $nl $full] ? [dict get $nl $full] : 0}]
+        set b [expr {[dict exists $dl $full] ? [dict get $dl $full] : 0}]
+        if {$a > 0 && $a != $b} { error "$v holds $a $full, $def places $b" }
+        # a cell with signals is the netlist's; a tap or fill the DEF's alone
+        set k [expr {[::iffy::catalog::is_active $c] ? $a : $b}]
+        if {$k > 0} { dict set out $c [list netlist $a def $b] }
+    }
+    return $out
+}
+
+# One line of what a block holds: "5 inv_2, 1 buf_2 (+ 4 tapvpwrvgnd_1 ...)"
+proc ::iffy::struct::cells_line {used} {
+    set parts {}
+    dict for {c d} $used { lappend parts "[dict get $d def] $c" }
+    set lacks [lmap c [::iffy::catalog::names] { expr {[dict exists $used $c] ? [continue] : $c} }]
+    return "[join $parts {, }][expr {[llength $lacks] ? "; lacks [join $lacks {, }]" : "; every cell of the library"}]"
+}
+
+# The mission asks that one routed block use every cell. What is wrong with
+# UNMET.md's TEXT about it, the routed blocks' cells at hand (BLOCKS: {NAME
+# USED ...}, USED as cells_used): while no block holds every cell its row
+# stands, naming each block's missing cells exactly; once one does, the row
+# goes. A list of problems, empty when it agrees.
+namespace eval ::iffy::struct { variable every_cell_row "a routed block that uses every cell" }
+proc ::iffy::struct::every_cell_problems {blocks text} {
+    variable every_cell_row
+    set line [lsearch -inline -glob [split $text \n] "| $every_cell_row |*"]
+    set parts {}
+    dict for {name used} $blocks {
+        set lacks [lmap c [::iffy::catalog::names] { expr {[dict exists $used $c] ? [continue] : $c} }]
+        if {![llength $lacks]} {
+            return [expr {$line eq "" ? {} : [list "$name uses every cell, yet UNMET.md has the row '$every_cell_row'"]}]
+        }
+        lappend parts "$name lacks [join $lacks {, }]"
+    }
+    set want "none: [join $parts {; }]"
+    if {$line eq ""} { return [list "no routed block uses every cell ($want) and UNMET.md has no row '$every_cell_row'"] }
+    set measured [string trim [lindex [split $line |] 3]]
+    if {$measured ne $want} { return [list "UNMET.md's row '$every_cell_row' states '$measured', the blocks hold '$want'"] }
+    return {}
+}
+
+
 # Every check on the flow's result RUN (as ::iffy::route::flow returns) of an
 # N-stage structure KIND (the namespace of its kind) of CELL. Prints one
 # line per check; returns
@@ -483,6 +548,12 @@ proc ::iffy::struct::signoff {run kind n cell} {
               [lsort -unique -integer $taps] [::iffy::tpl::max_tap_pitch_sites] [::iffy::tpl::max_tap_end_sites] \
               [expr {$bad eq {} ? "  ok" : "  FAIL: [join $bad {; }]"}]]
     if {$bad ne {}} { set ok 0 }
+
+    # which of the library's cells the block holds (the mission asks for one
+    # block of every cell: UNMET.md keeps its row while none is)
+    set used [cells_used [dict get $run v] [dict get $run def]]
+    dict set out cells $used
+    puts "cells:   [cells_line $used]"
 
     set r [timed times drc { drc ${top}_drc $gds $top }]
     dict set out drc $r

@@ -57,3 +57,53 @@ case chain_fault_d_reset_swapped {
     assert {![dict get $f lvs match]} "netgen fails on the swapped netlist: [dict get $f lvs verdict]"
     assert {![dict get $f topology ok]} "the chain's trace fails on the swapped netlist"
 }
+
+# --- a routed block of every cell ---------------------------------------------------
+# The blocks CI routes, each's cells read from its final netlist and DEF
+proc ::iffy::test::chain::blocks {} {
+    set out {}
+    foreach {kind n cell} [list ro $::iffy::test::ring::n $::iffy::test::ring::cell chain $::iffy::test::chain::n $::iffy::test::chain::cell] {
+        set run [dict get [::iffy::route::last_signoff $kind $n $cell] run]
+        dict set out [::iffy::route::design_name $kind $n $cell] [list v [dict get $run v] def [dict get $run def]]
+    }
+    return $out
+}
+
+case every_cell_block {
+    # The mission asks for one routed block that uses every cell: while none
+    # does, UNMET.md holds its row naming what each block lacks, exactly.
+    # Planted: the ring's final netlist with its buf_2 instance taken out,
+    # and its DEF with its taps taken out (each then lacks that cell too);
+    # a block holding every cell, with the row still there.
+    set unmet [::iffy::kit::read_file [file join [::iffy::kit::root] UNMET.md]]
+    set files [::iffy::test::chain::blocks]
+    set blocks {}
+    dict for {name f} $files {
+        set used [::iffy::struct::cells_used [dict get $f v] [dict get $f def]]
+        puts "    $name: [::iffy::struct::cells_line $used]"
+        dict set blocks $name $used
+    }
+    set p [::iffy::struct::every_cell_problems $blocks $unmet]
+    assert {![llength $p]} [join $p "; "]
+    set dir [::iffy::kit::rundir every_cell_planted]
+    set ring [lindex [dict keys $files] 0]
+    set buf [::iffy::catalog::full buf_2]
+    set tap [::iffy::catalog::full [lindex [::iffy::catalog::of_kind tap] 0]]
+    set v [file join $dir no_buf.v]
+    ::iffy::kit::write_file $v [regsub -all "\n\\s*$buf\\s+\\S+\\s*\\(\[^;\]*\\);" [::iffy::kit::read_file [dict get $files $ring v]] ""]
+    set def [file join $dir no_tap.def]
+    ::iffy::kit::write_file $def [regsub -all -line "^\\s*-\\s+\\S+\\s+$tap\\s.*;\$" [::iffy::kit::read_file [dict get $files $ring def]] ""]
+    foreach {what vf df gone} [list "buf_2 out of the netlist" $v [dict get $files $ring def] buf_2 \
+                                   "the taps out of the DEF" [dict get $files $ring v] $def [lindex [::iffy::catalog::of_kind tap] 0]] {
+        set used [::iffy::struct::cells_used $vf $df]
+        assert {![dict exists $used $gone]} "$what: the block no longer holds $gone: [::iffy::struct::cells_line $used]"
+        set p [::iffy::struct::every_cell_problems [dict replace $blocks $ring $used] $unmet]
+        puts "    $what: $p"
+        assert {[llength $p] == 1 && [string match "*states*the blocks hold*$gone*" [lindex $p 0]]} "$what: the row no longer agrees: $p"
+    }
+    set all {}
+    foreach c [::iffy::catalog::names] { dict set all $c {netlist 1 def 1} }
+    set p [::iffy::struct::every_cell_problems [dict replace $blocks every $all] $unmet]
+    assert {[llength $p] == 1 && [string match "every uses every cell, yet UNMET.md has the row*" [lindex $p 0]]} "a block of every cell drops the row: $p"
+    assert {![llength [::iffy::struct::every_cell_problems [dict create every $all] [string map [list "| $::iffy::struct::every_cell_row |" "| gone |"] $unmet]]]} "and without the row it passes"
+}

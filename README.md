@@ -291,7 +291,13 @@ one per job, so parallel jobs never share one).
   extraction of the same GDS less the cells' own, each cell staying as characterization extracted
   it (`lib/netcap.tcl`); every net's total is held within 1% of a separate flat extraction. The
   route prints one line per flow stage as it goes, the sign-off one line per check and the time
-  of each step.
+  of each step, and a line of the library's cells the block holds (`struct::cells_used`: a cell
+  with signals as its final netlist instantiates it, a tap or fill as its DEF places it). The
+  mission asks for one routed block that uses every cell; neither structure does (the ring has no
+  dfrtp_1 or conb_1, the chain no inv_2), so `UNMET.md` holds that row, naming what each block
+  lacks, and `tests/85_chain.tcl` holds the row to the blocks' final layouts
+  (`struct::every_cell_problems`: the row while no block holds every cell, exact, and gone once one
+  does).
 - **The ring** (`struct ro`): N stages of an inverting cell in a loop and a buf_2 on its output;
   the period, an edge twice round the loop with the slews carried round until they settle.
 - **The chain** (`struct chain`) is how the mission's "64-stage dfrtp shift chain for clock-to-Q"
@@ -444,6 +450,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | flip-flop report regeneration | 2%, or 1 ps, 0.5 fJ, 0.2 pW, 0.02 fF, 0.5 points of a % (spec) | each cell's leakage at either corner x1.021 and x0.979, alone; hd's at the default gmin / x1.019 and x0.981 |
 | README figures | each figure the library's as written, rounded as written; each setting the code's or spec's; each study naming what it was measured on; none without a source | the clear's 0.42 ns against 0.32 ns (the earlier drawing) stated as the library's; 0.204 for 0.203; a figure no fragment holds; a study's sentence without its cell; a setting changed in the code / the README as written |
 | Liberty area | each cell's `area` its LEF macro's SIZE, width x height, to the four decimals written | each cell's area one step (0.0001 um^2) above and below in a copy, that cell alone; the writer's `area` doubled (a patch applied to a copy of `lib/`, the copy's Liberty area lines written again by it): every cell at tt and ss / the committed files |
+| a block of every cell | `UNMET.md`'s row while no routed block holds every cell, naming each block's missing cells as its final netlist and DEF give them | the ring's netlist without its buf_2, its DEF without its taps (each then lacks that cell); a block holding every cell with the row still there / the blocks as routed, the row as written |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
 | taps diagonal across a rail | the tap's rail band 0.38 um (the kit's deck: nsdm.2 / psdm.2 width) | the tap with no band, diagonal across a VGND and a VPWR rail and in the abutment array (nsdm/psdm.1 and .2); the band 0.375 um, three taps abutted (nsdm.2, psdm.2) / the band at 0.38 um: the two assemblies, every cell between taps, the array |
 | abutment array coverage | every ordered pair side by side in each row, diagonal both ways across each shared rail with the facing cells differing | one inv_2 swapped for conb_1 (only its pairs lack); the second row a copy of the first (the diagonals across the rail they share lack, all 72) / the array as built |
