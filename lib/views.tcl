@@ -103,13 +103,17 @@ proc ::iffy::views::verilog_text {lib} {
                 append spec "        ($p => $o) = ([format %.3f $dr], [format %.3f $df]);\n"
             }
         }
-        append body "    specify\n$spec    endspecify\nendmodule\n`endcelldefine\n"
+        # under the same guard as a flip-flop's: Verilator takes no specify
+        # block and warns on one (SPECIFYIGN), which stops a design's lint
+        append body "`ifndef VERILATOR\n    specify\n$spec    endspecify\n`endif\nendmodule\n`endcelldefine\n"
     }
     if {$seq} {
         append s "// Flip-flops: delays at that slew and load, timing-check limits at that\n"
         append s "// slew on both pins; timing checks and the notifier are for simulators\n"
-        append s "// that take them (Verilator, which does not, sees the behaviour only).\n"
+        append s "// that take them.\n"
     }
+    append s "// Every specify block sits under `ifndef VERILATOR: Verilator, which takes\n"
+    append s "// none, sees the behaviour only.\n"
     append s "`timescale 1ns / 1ps\n$body"
     return $s
 }

@@ -367,6 +367,56 @@ case verilog_regenerated_equals_committed {
     assert {[regexp "\\(A => Y\\) = \\([format %.3f $new]," $v2]} "Verilog follows its Liberty: the halved $new"
 }
 
+# Verilator's lint of a design TOP (file, module top_all) reading the model
+# file V, as a user's build reads it: {rc output warnings}
+proc ::iffy::test::lib::verilator_lint {dir top v} {
+    set log [file join $dir lint.log]
+    set rc [::iffy::kit::run $log verilator --lint-only --top-module top_all $top $v]
+    set out [::iffy::kit::read_file $log]
+    return [list $rc $out [regexp -all -line {^%(Warning|Error)} $out]]
+}
+
+case verilog_model_lints_clean {
+    # the committed model as one file, read by Verilator beside a design
+    # that instantiates cells of it by name: the fixture design, and one
+    # written here instantiating every cell of the catalog with signals;
+    # exit 0 and no warning. Planted: the guard taken off one logic cell's
+    # specify block (SPECIFYIGN, exit 1).
+    set v [::iffy::views::verilog]
+    set dir [::iffy::kit::rundir verilog_lint]
+    set top [file join $dir top_every.v]
+    set t "`timescale 1ns / 1ps\nmodule top_all;\n"
+    foreach c [::iffy::catalog::names] {
+        set sig [::iffy::catalog::signals $c]
+        if {![llength $sig]} continue
+        set ins [::iffy::catalog::get $c inputs]
+        set conn {}
+        foreach p $sig {
+            append t "    [expr {$p in $ins ? "reg" : "wire"}] ${c}_$p;\n"
+            lappend conn ".$p\(${c}_$p\)"
+        }
+        append t "    [::iffy::catalog::full $c] u_$c ([join $conn {, }]);\n"
+    }
+    ::iffy::kit::write_file $top "${t}endmodule\n"
+    foreach {name design} [list fixture [file join [::iffy::kit::root] tests fixtures verilator_top_all.v] every $top] {
+        file mkdir [file join $dir $name]
+        lassign [::iffy::test::lib::verilator_lint [file join $dir $name] $design $v] rc out warn
+        puts "  $name design: exit $rc, $warn warnings"
+        assert {$rc == 0 && $warn == 0} "verilator --lint-only on $name design with [file tail $v]: exit $rc: [string range $out 0 600]"
+    }
+    set text [::iffy::kit::read_file $v]
+    set i [string first "module [::iffy::catalog::full [lindex [::iffy::catalog::logic] 0]] " $text]
+    set g [string first "`ifndef VERILATOR\n    specify" $text $i]
+    set e [string first "`endif\n" $text $g]
+    assert {$i >= 0 && $g > $i && $e > $g} "the first logic cell's specify block is guarded"
+    set bad [string replace [string replace $text $e [expr {$e + 6}] ""] $g [expr {$g + 17}] ""]
+    set f [file join $dir unguarded iffy.v]
+    ::iffy::kit::write_file $f $bad
+    lassign [::iffy::test::lib::verilator_lint [file join $dir unguarded] $top $f] rc out warn
+    puts "  one specify block unguarded: exit $rc, [lindex [regexp -inline -line {^%Warning-\S+} $out] 0]"
+    assert {$rc != 0 && [regexp {%Warning-SPECIFYIGN} $out]} "an unguarded specify block fails the lint: exit $rc: [string range $out 0 400]"
+}
+
 # Compare Icarus samples with ngspice samples; returns the disagreements.
 proc ::iffy::test::lib::disagreements {icarus spice} {
     set bad {}

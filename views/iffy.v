@@ -4,7 +4,9 @@
 // input slew 0.150000 ns, load 0.00800000 pF.
 // Flip-flops: delays at that slew and load, timing-check limits at that
 // slew on both pins; timing checks and the notifier are for simulators
-// that take them (Verilator, which does not, sees the behaviour only).
+// that take them.
+// Every specify block sits under `ifndef VERILATOR: Verilator, which takes
+// none, sees the behaviour only.
 `timescale 1ns / 1ps
 
 `celldefine
@@ -12,9 +14,11 @@ module iffy__inv_2 (A, Y);
     input A;
     output Y;
     assign Y = ~A;
+`ifndef VERILATOR
     specify
         (A => Y) = (0.079, 0.057);
     endspecify
+`endif
 endmodule
 `endcelldefine
 
@@ -23,9 +27,11 @@ module iffy__buf_2 (A, X);
     input A;
     output X;
     assign X = A;
+`ifndef VERILATOR
     specify
         (A => X) = (0.134, 0.151);
     endspecify
+`endif
 endmodule
 `endcelldefine
 

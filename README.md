@@ -260,7 +260,11 @@ one per job, so parallel jobs never share one).
   of `clocked_on` loads `next_state`), CLK->Q and RESET_B->Q specify delays at the nominal point,
   `$setuphold`, `$recrem` and `$width` limits read at the nominal slew, and a notifier that makes
   the state X (Icarus runs no timing checks; Verilator, which takes neither checks nor notifier,
-  lints the behaviour clean). `tests/cases/liberty/seq_vectors.txt` drives Icarus and ngspice at
+  lints the behaviour clean). Every specify block of the model, the logic cells' too, sits under
+  `ifndef VERILATOR, and the committed file as one lints with no warning (`verilator --lint-only`,
+  exit 0) beside a design that instantiates cells of it by name (a fixture design, and one
+  written from the catalog with every cell that has signals); a copy with one logic cell's guard
+  taken off fails it (SPECIFYIGN). `tests/cases/liberty/seq_vectors.txt` drives Icarus and ngspice at
   tt and ss (clock edges loading both ways, reset asserted and released between edges and held
   across one), sampled around the delay of the arc the `ff` group says switched, its rows held to
   the Liberty's constraints; a model ignoring the reset, one on the falling edge and one from a
@@ -456,6 +460,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | abutment array coverage | every ordered pair side by side in each row, diagonal both ways across each shared rail with the facing cells differing | one inv_2 swapped for conb_1 (only its pairs lack); the second row a copy of the first (the diagonals across the rail they share lack, all 72) / the array as built |
 | tap pitch in Magic | LU.2/LU.3 | one site past the pitch fires LU.2/LU.3 / the row at the pitch is clean |
 | Verilog specify figures | each the Liberty table's at the nominal point, to the three decimals written | each figure of the model one step (0.001 ns) above and below, alone; the writer taking the fall delay one slew index low (a patch applied to a copy of `lib/`): inv_2's and buf_2's fall delays alone; an arc left out, a line not read, the header's load off the nominal / the committed model at tt, the ss model |
+| Verilator lint | the committed model as one file beside a design: exit 0, no warning | one logic cell's specify block unguarded (SPECIFYIGN, exit 1) / the committed file with the fixture design and the catalog's design |
 | Verilog vs ngspice | samples at 0.75 and 1.35 x the table delay | delays x2 and x0.5, an inverted function, the tie's constants swapped / the model as generated, tt and ss |
 | the tie's levels | 1% of VDD from its rail, after supply ramps of 10 ps, 1 ns, 1 us (10 ns settle) and carrying 1 uA (spec) | 1.01 x the limit above and below each rail / 0.99 x, tt and ss; HI and LO swapped on a layout copy fail every ramp and DC point; the tie's leakage +-1.05 x the bench's floor / +-0.95 x |
 | Liberty read | no warning, no error (OpenSTA, yosys-abc) | a file that only warns; a broken function; ABC's gate-set notice on a file with a two-input gate, and a library ABC will not use |
