@@ -488,11 +488,17 @@ proc ::iffy::struct::cells_used {v def} {
     return $out
 }
 
-# One line of what a block holds: "5 inv_2, 1 buf_2 (+ 4 tapvpwrvgnd_1 ...)"
+# The catalog's cells a block's USED (as cells_used) does not hold
+proc ::iffy::struct::cells_lacked {used} {
+    return [lmap c [::iffy::catalog::names] { expr {[dict exists $used $c] ? [continue] : $c} }]
+}
+
+# One line of what a block holds: "5 inv_2, 1 buf_2, 8 tapvpwrvgnd_1, 252
+# fill_1; lacks conb_1, dfrtp_1"
 proc ::iffy::struct::cells_line {used} {
     set parts {}
-    dict for {c d} $used { lappend parts "[dict get $d def] $c" }
-    set lacks [lmap c [::iffy::catalog::names] { expr {[dict exists $used $c] ? [continue] : $c} }]
+    dict for {c d} $used { lappend parts "[dict get $d [expr {[::iffy::catalog::is_active $c] ? "netlist" : "def"}]] $c" }
+    set lacks [cells_lacked $used]
     return "[join $parts {, }][expr {[llength $lacks] ? "; lacks [join $lacks {, }]" : "; every cell of the library"}]"
 }
 
@@ -507,7 +513,7 @@ proc ::iffy::struct::every_cell_problems {blocks text} {
     set line [lsearch -inline -glob [split $text \n] "| $every_cell_row |*"]
     set parts {}
     dict for {name used} $blocks {
-        set lacks [lmap c [::iffy::catalog::names] { expr {[dict exists $used $c] ? [continue] : $c} }]
+        set lacks [cells_lacked $used]
         if {![llength $lacks]} {
             return [expr {$line eq "" ? {} : [list "$name uses every cell, yet UNMET.md has the row '$every_cell_row'"]}]
         }
@@ -519,7 +525,6 @@ proc ::iffy::struct::every_cell_problems {blocks text} {
     if {$measured ne $want} { return [list "UNMET.md's row '$every_cell_row' states '$measured', the blocks hold '$want'"] }
     return {}
 }
-
 
 # Every check on the flow's result RUN (as ::iffy::route::flow returns) of an
 # N-stage structure KIND (the namespace of its kind) of CELL. Prints one

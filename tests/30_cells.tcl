@@ -163,7 +163,11 @@ case lvs_ports_swapped_in_subckt_line {
         puts "  $cell, [join $pair { and }] exchanged: exit $rc; [join [lmap l [split [string trim $out] \n] { expr {[string match FAIL* $l] || [string match *match:* $l] ? $l : [continue]} }] {; }]"
         assert {$rc == 1} "$cell with [join $pair { and }] exchanged: lvs exits 1 ($rc): $out"
         assert {[regexp {(?n)^match: Circuits match uniquely} $out]} "Netgen alone still matches: $out"
-        assert {[regexp {(?n)^FAIL iffy__\S+|^FAIL \S+ port order: the schematic's \.subckt ports are} $out]} "the port order is named: $out"
+        # the swapped order named: the library's with the pair exchanged
+        set want [::iffy::catalog::ports $cell]
+        lassign [lmap p $pair { lsearch $want $p }] i j
+        set swapped [lreplace [lreplace $want $i $i [lindex $want $j]] $j $j [lindex $want $i]]
+        assert {[string first "FAIL $cell port order: the schematic's .subckt ports are {$swapped}" $out] >= 0} "the swapped order is named: $out"
     }
     # the layout's side, on extractions written here: its signals in
     # another order, and a port missing

@@ -75,7 +75,7 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | `requirements.txt` | the PyPI packages the project imports (`make venv`) |
 | `views/` | committed views, regenerated and compared by CI: `iffy.lef`, `iffy__tt_027C_1v80.lib`, `iffy__ss_125C_1v60.lib`, `iffy.v` |
 | `reports/` | short committed reports (tap pitch margin; the flip-flop beside the kit's; characterization's cost) |
-| `tests/NN_*.tcl` | the tests, cheap to expensive; `tests/cases/` inputs the project writes (the spec, planted faults, vectors, cells as a broken build leaves them); `tests/fixtures/` files taken from elsewhere (a patch that makes the Liberty writer double every area) |
+| `tests/NN_*.tcl` | the tests, cheap to expensive; `tests/cases/` inputs the project writes (the spec, planted faults, vectors, cells as a broken build leaves them); `tests/fixtures/` files taken from elsewhere (planted faults as patches applied to copies of the project, a design that reads the Verilog model) |
 | `tests/cases/readme_figures.tcl` | every figure this README states in a unit of time, capacitance, power, energy or current (its gates table aside), with its source: the library's as the command that measures it wrote it (the committed Liberty, `reports/flops.md`, each remade and compared by CI), a setting as the code or spec holds it, or a study or earlier drawing, said so in its sentence; `tests/17_readme.tcl` holds the README to it |
 | `UNMET.md` | the one list of what is not met or built yet (`tests/15_spec.tcl` holds its cell, structure, fault and phase-2 rows to the mission) |
 
@@ -457,7 +457,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | a block of every cell | `UNMET.md`'s row while no routed block holds every cell, naming each block's missing cells as its final netlist and DEF give them | the ring's netlist without its buf_2, its DEF without its taps (each then lacks that cell); a block holding every cell with the row still there / the blocks as routed, the row as written |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
 | taps diagonal across a rail | the tap's rail band 0.38 um (the kit's deck: nsdm.2 / psdm.2 width) | the tap with no band, diagonal across a VGND and a VPWR rail and in the abutment array (nsdm/psdm.1 and .2); the band 0.375 um, three taps abutted (nsdm.2, psdm.2) / the band at 0.38 um: the two assemblies, every cell between taps, the array |
-| abutment array coverage | every ordered pair side by side in each row, diagonal both ways across each shared rail with the facing cells differing | one inv_2 swapped for conb_1 (only its pairs lack); the second row a copy of the first (the diagonals across the rail they share lack, all 72) / the array as built |
+| abutment array coverage | every ordered pair side by side in each row, diagonal both ways across each shared rail with the facing cells differing | one inv_2 swapped for conb_1 (only its pairs lack); the second row a copy of the first (the diagonals across the rail they share lack, every one) / the array as built |
 | tap pitch in Magic | LU.2/LU.3 | one site past the pitch fires LU.2/LU.3 / the row at the pitch is clean |
 | Verilog specify figures | each the Liberty table's at the nominal point, to the three decimals written | each figure of the model one step (0.001 ns) above and below, alone; the writer taking the fall delay one slew index low (a patch applied to a copy of `lib/`): inv_2's and buf_2's fall delays alone; an arc left out, a line not read, the header's load off the nominal / the committed model at tt, the ss model |
 | Verilator lint | the committed model as one file beside a design: exit 0, no warning | one logic cell's specify block unguarded (SPECIFYIGN, exit 1) / the committed file with the fixture design and the catalog's design |
