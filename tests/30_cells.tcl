@@ -135,14 +135,9 @@ case abutment_array_check_planted {
 # iffy.tcl) whose cells/CELL.spice EDIT (a script, given the copy's folder)
 # has changed, reading the cells built here: {rc output}
 proc ::iffy::test::lvs_on_copy {job cell edit} {
-    set dir [::iffy::kit::rundir $job]
-    set root [::iffy::kit::root]
-    foreach f {lib cells iffy.tcl} { file copy [file join $root $f] [file join $dir $f] }
+    set dir [::iffy::test::project_copy $job {lib cells iffy.tcl}]
     apply $edit $dir
-    ::iffy::test::with_env [list IFFY_BUILD [::iffy::kit::build]] {
-        set rc [::iffy::kit::run $dir/lvs.log tclsh [file join $dir iffy.tcl] lvs $cell]
-    }
-    return [list $rc [::iffy::kit::read_file $dir/lvs.log]]
+    return [::iffy::test::tclsh_on_copy $dir/lvs.log [file join $dir iffy.tcl] lvs $cell]
 }
 
 case lvs_ports_swapped_in_subckt_line {

@@ -231,45 +231,22 @@ case liberty_area_one_step_off {
 
 case liberty_area_writer_doubled {
     # the writer's area proc made to double every area (the fixture patch,
-    # git apply) on a copy of lib/ and the committed Liberty files, their
-    # area lines written again by the patched writer: the check reports
-    # every cell at every corner
-    set dir [::iffy::kit::rundir liberty_area_x2]
-    set copy [file join $dir copy]
-    file mkdir $copy/views
-    file copy [file join [::iffy::kit::root] lib] $copy/lib
-    foreach corner $::iffy::tpl::ci_corners { file copy [::iffy::test::lef::liberty $corner] $copy/views }
-    ::iffy::test::apply_fixture_patch $copy liberty_area_x2.patch
-    # the copy's own code, with this file's two helpers, writes the area
-    # lines again and checks them
-    set script "source [list [file join $copy lib iffy.tcl]]\nnamespace eval ::iffy::test::lef {}\n"
-    foreach p {area_line with_area} {
-        append script "proc ::iffy::test::lef::$p [list [info args ::iffy::test::lef::$p]] [list [info body ::iffy::test::lef::$p]]\n"
-    }
-    append script [string map [list @LEF@ [list [::iffy::test::lef::committed]]] {
-        foreach corner $::iffy::tpl::ci_corners {
-            set f [file join [::iffy::kit::root] views $::iffy::tpl::prefix[::iffy::tpl::corner_tag $corner].lib]
-            set text [::iffy::kit::read_file $f]
-            foreach cell [::iffy::catalog::names] {
-                set text [::iffy::test::lef::with_area $text [::iffy::catalog::full $cell] [::iffy::liberty::area $cell]]
-            }
-            ::iffy::kit::write_file $f $text
-            set p [::iffy::liberty::area_problems $f @LEF@]
-            puts "$corner [llength $p] [list $p]"
-        }
-    }]
-    set script_file [file join $dir rewrite.tcl]
-    ::iffy::kit::write_file $script_file $script
-    # the copy reads the cells built here
-    ::iffy::test::with_env [list IFFY_BUILD [::iffy::kit::build]] {
-        set rc [::iffy::kit::run $dir/rewrite.log tclsh $script_file]
-    }
-    set out [::iffy::kit::read_file $dir/rewrite.log]
-    assert {$rc == 0} "the copy rewrote its Liberty: $out"
+    # git apply) on a copy of lib/; the committed Liberty files given the
+    # areas that writer gives (as it would write them again): the check
+    # reports every cell at every corner
+    set dir [::iffy::test::project_copy liberty_area_x2 lib liberty_area_x2.patch]
+    ::iffy::kit::write_file $dir/areas.tcl "source [list $dir/lib/iffy.tcl]\nforeach c \[::iffy::catalog::names\] { puts \"\$c \[::iffy::liberty::area \$c\]\" }\n"
+    lassign [::iffy::test::tclsh_on_copy $dir/areas.log $dir/areas.tcl] rc out
+    assert {$rc == 0} "the copy's writer gave its areas: $out"
     set n [llength [::iffy::catalog::names]]
     foreach corner $::iffy::tpl::ci_corners {
-        assert {[regexp "(?n)^$corner (\\d+) (.*)$" $out -> k probs] && $k == $n} "$corner: every cell's area reported: $out"
-        foreach pr [lindex $probs 0] { assert {[string match "*: area *, the layout's *" $pr]} "$corner names the area: $pr" }
+        set text [::iffy::kit::read_file [::iffy::test::lef::liberty $corner]]
+        foreach {cell area} $out { set text [::iffy::test::lef::with_area $text [::iffy::catalog::full $cell] $area] }
+        set f [file join $dir [file tail [::iffy::test::lef::liberty $corner]]]
+        ::iffy::kit::write_file $f $text
+        set p [::iffy::liberty::area_problems $f [::iffy::test::lef::committed]]
+        if {$corner eq [lindex $::iffy::tpl::ci_corners 0]} { puts "  $corner: [join $p {; }]" }
+        assert {[llength $p] == $n} "$corner: every cell's area reported: $p"
+        foreach pr $p { assert {[string match "*: area *, the layout's *" $pr]} "$corner names the area: $pr" }
     }
-    puts "  [lindex [split [string trim $out] \n] 0]"
 }

@@ -610,15 +610,11 @@ case verilog_specify_fall_from_previous_slew {
     # index below the nominal point (the fixture patch, git apply) on a copy
     # of lib/, the model written again by it from the committed Liberty: the
     # check names every logic cell's fall delay, and nothing else
-    set dir [::iffy::kit::rundir verilog_fall_patch]
-    file copy [file join [::iffy::kit::root] lib] $dir/lib
-    ::iffy::test::apply_fixture_patch $dir verilog_fall_from_previous_slew.patch
+    set dir [::iffy::test::project_copy verilog_fall_patch lib verilog_fall_from_previous_slew.patch]
     set lib [::iffy::views::liberty [::iffy::views::verilog_corner]]
     ::iffy::kit::write_file $dir/write.tcl "source [list $dir/lib/iffy.tcl]\n::iffy::views::write_verilog [list $lib] [list $dir/iffy.v]\n"
-    ::iffy::test::with_env [list IFFY_BUILD [::iffy::kit::build]] {
-        set rc [::iffy::kit::run $dir/write.log tclsh $dir/write.tcl]
-    }
-    assert {$rc == 0} "the copy wrote its model (see $dir/write.log)"
+    lassign [::iffy::test::tclsh_on_copy $dir/write.log $dir/write.tcl] rc out
+    assert {$rc == 0} "the copy wrote its model: $out"
     set r [::iffy::test::lib::specify_problems [::iffy::kit::read_file $dir/iffy.v] [::iffy::liberty::read $lib]]
     set p [dict get $r problems]
     puts "  [join $p {; }]"

@@ -57,6 +57,27 @@ proc ::iffy::test::apply_fixture_patch {dir name} {
     }
 }
 
+# A copy of the project's FILES (paths under its root) in the run folder
+# JOB, with the fixture patch PATCH applied when given; returns the folder.
+proc ::iffy::test::project_copy {job files {patch {}}} {
+    set dir [::iffy::kit::rundir $job]
+    foreach f $files {
+        file mkdir [file dirname [file join $dir $f]]
+        file copy [file join [::iffy::kit::root] $f] [file join $dir $f]
+    }
+    if {$patch ne {}} { apply_fixture_patch $dir $patch }
+    return $dir
+}
+
+# `tclsh ARGS` on a copy (its own iffy.tcl, or a script sourcing its lib/),
+# reading the cells built here; output in LOG. Returns {rc output}.
+proc ::iffy::test::tclsh_on_copy {log args} {
+    with_env [list IFFY_BUILD [::iffy::kit::build]] {
+        set rc [::iffy::kit::run $log tclsh {*}$args]
+    }
+    return [list $rc [::iffy::kit::read_file $log]]
+}
+
 proc ::iffy::test::case {name body} {
     variable passed; variable failed; variable failures; variable pattern; variable file
     if {![string match $pattern $name]} { return }
