@@ -119,9 +119,12 @@ proc ::iffy::klayout::kit_libraries {} {
 # XOR of diff, poly, li1 and met1 of each GDS in OURS (one top cell each)
 # against every kit cell of the same size (the cell boundary: prBoundary
 # 235/4 as Magic writes it, 236/0 in the kit; the kit cells that have none
-# are sized by their met1 rails), in the four orientations.
+# are sized by their met1 rails), in the four orientations; which kit cells
+# are equal to ours is copy() of checks.py: the XOR empty on three layers of
+# four, or on diff and poly where they draw transistors.
 # Returns {libs {LIB {cells N sized_by .. heights ..} ...} cells {CELL {width
-# height compared {LIB n ...} equal {kitcell:orient ...} closest {...}} ...}}.
+# height compared {LIB n ...} transistors 0|1 equal {kitcell:orient ...}
+# most_layers_equal {...} closest {...}} ...}}.
 proc ::iffy::klayout::xor {job ours} {
     set dir [::iffy::kit::rundir $job]
     set args [list xor]

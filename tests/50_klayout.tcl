@@ -255,7 +255,7 @@ case xor_no_kit_cell_equal {
     }
     set bad {}
     dict for {cell d} [dict get $x cells] {
-        puts "  xor $cell ([dict get $d width] x [dict get $d height], [dict get $d sized_by]): compared [dict get $d compared] x 4 orientations; closest [dict get $d closest]"
+        puts "  xor $cell ([dict get $d width] x [dict get $d height], [dict get $d sized_by], transistors [dict get $d transistors]): compared [dict get $d compared] x 4 orientations; most layers equal [dict get $d most_layers_equal]; closest [dict get $d closest]"
         set v [::iffy::klayout::xor_verdict $d]
         if {$v ne ""} { lappend bad "$cell $v" }
     }
@@ -265,16 +265,35 @@ case xor_no_kit_cell_equal {
 case xor_fault_kit_cell_is_equal {
     # a kit cell copied under one of our names must be reported equal: hs
     # inv_2 as drawn, hs buf_2 mirrored (FN), and hd inv_2 (the hd library
-    # is searched too, though none of our 3.33 um cells has an hd size)
+    # is searched too, though none of our 3.33 um cells has an hd size); and
+    # a copy changed on one layer alone, whichever, or on both metals where
+    # the kit's transistors stay; a tap (no transistors) changed on one
+    # metal. The li1 square and the met1 square on inv_2 each leave a copy
+    # equal on diffusion, poly and the other metal.
     set dir [::iffy::kit::rundir xor_fault_src]
     set libs [::iffy::klayout::kit_libraries]
     set name [::iffy::catalog::full inv_2]
-    foreach {tag lib kitcell orient} {n hs sky130_fd_sc_hs__inv_2 N  fn hs sky130_fd_sc_hs__buf_2 FN  hd hd sky130_fd_sc_hd__inv_2 N} {
+    set inv sky130_fd_sc_hs__inv_2
+    set tap sky130_fd_sc_hs__tapvpwrvgnd_1
+    set li1 67/20:600,1400,770,1570
+    set met1 68/20:500,1300,800,1600
+    foreach {tag lib kitcell orient boxes} [list \
+            n        hs $inv N {} \
+            fn       hs sky130_fd_sc_hs__buf_2 FN {} \
+            hd       hd sky130_fd_sc_hd__inv_2 N {} \
+            li1add   hs $inv N [list $li1] \
+            met1add  hs $inv N [list $met1] \
+            diffadd  hs $inv N {65/20:150,1110,300,1200} \
+            polyadd  hs $inv N {66/20:1100,1400,1200,1500} \
+            metals   hs $inv N [list $li1 $met1] \
+            tap_li1  hs $tap N {67/20:90,1105,390,1300} \
+            tap_met1 hs $tap N {68/20:100,1500,380,1800}] {
         file mkdir $dir/$tag
-        puts "  [::iffy::test::kl::fault $dir/$tag.log kit_copy [dict get $libs $lib] $kitcell $dir/$tag/$name.gds $name $orient]"
+        puts "  $tag: [::iffy::test::kl::fault $dir/$tag.log kit_copy [dict get $libs $lib] $kitcell $dir/$tag/$name.gds $name $orient {*}$boxes]"
         set d [dict get [::iffy::klayout::xor xor_fault_$tag [list $dir/$tag/$name.gds]] cells $name]
-        assert {"$kitcell:$orient" in [dict get $d equal]} "$kitcell ($orient) under our name is equal: [dict get $d equal]"
-        assert {[string match "equal to*" [::iffy::klayout::xor_verdict $d]]} "and fails the verdict"
+        puts "    most layers equal [dict get $d most_layers_equal]; closest [dict get $d closest]"
+        assert {"$kitcell:$orient" in [dict get $d equal]} "$tag: $kitcell ($orient) under our name is equal: [dict get $d equal]"
+        assert {[string match "equal to*" [::iffy::klayout::xor_verdict $d]]} "$tag: and fails the verdict"
     }
 }
 

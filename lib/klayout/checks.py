@@ -9,8 +9,9 @@
     checks.py xor OURS.gds... -- LIB=KIT.gds...
         XOR of diff, poly, li1 and met1 of each of our cells (the top cell of
         each OURS.gds) against every kit cell of the same size, in all four
-        orientations of the kit cell inside its boundary. Prints one Tcl dict
-        per kit library and per cell.
+        orientations of the kit cell inside its boundary; a kit cell is equal
+        to ours as copy() says. Prints one Tcl dict per kit library and per
+        cell.
 
     checks.py lefpins LEF GDSDIR SITE_NAME SITE_NM HEIGHT_NM
         Every MACRO of LEF against GDSDIR/<macro>.gds: SIZE equals the cell
@@ -129,6 +130,18 @@ def layers_at_origin(ly, cell, box):
     return [region(ly, cell, ld).transformed(t) for _, ld in XOR_LAYERS]
 
 
+def copy(same, transistors):
+    """Whether a kit cell is equal to ours, given which layers' XOR is empty
+    (same: one flag per XOR_LAYERS) and whether our cell has transistors
+    (poly over diff). The mission's test is equality on diffusion, poly and
+    the first metal, and either li1 or met1 may be read as the first metal;
+    so a difference on any one layer alone hides no copy: three layers of
+    four equal is equal. Where diffusion and poly draw transistors and both
+    are the kit's, the devices are the kit cell's whatever its metal."""
+    d = dict(zip([n for n, _ in XOR_LAYERS], same))
+    return sum(same) >= 3 or (transistors and d["diff"] and d["poly"])
+
+
 def xor(ours, kits):
     # kit cells indexed by size
     by_size = {}
@@ -160,23 +173,31 @@ def xor(ours, kits):
         mine = layers_at_origin(ly, cell, box)
         if all(r.is_empty() for r in mine):
             raise SystemExit(f"{path}: {cell.name} has none of the compared layers")
+        transistors = not (mine[0] & mine[1]).is_empty()
         per_lib = {lib: 0 for lib, _ in kits}
-        equal, closest = [], None
+        equal, closest, most = [], None, None
         for lib, kly, kcell, kbox in by_size.get((box.width(), box.height()), []):
             per_lib[lib] += 1
             theirs = layers_at_origin(kly, kcell, kbox)
             for oname, t in orientations(box.width(), box.height()):
                 diff = [(a ^ b.transformed(t)) for a, b in zip(mine, theirs)]
                 area = sum(d.area() for d in diff)
-                if all(d.is_empty() for d in diff):
+                same = [d.is_empty() for d in diff]
+                if copy(same, transistors):
                     equal.append(f"{kcell.name}:{oname}")
+                if most is None or sum(same) > len(most[2]):
+                    most = (kcell.name, oname, [n for (n, _), e in zip(XOR_LAYERS, same) if e])
                 if closest is None or area < closest[0]:
                     per_layer = [d.area() for d in diff]
                     closest = (area, kcell.name, oname, per_layer)
         fields = [("cell", tcl(cell.name)), ("gds", tcl(path)), ("sized_by", tcl(src)),
                   ("width", box.width()), ("height", box.height()),
                   ("compared", "{" + tcl_dict(per_lib.items()) + "}"),
-                  ("orientations", 4), ("equal", "{" + " ".join(equal) + "}")]
+                  ("orientations", 4), ("transistors", int(transistors)),
+                  ("equal", "{" + " ".join(equal) + "}")]
+        if most:
+            fields.append(("most_layers_equal", "{" + tcl_dict([("cell", tcl(most[0])), ("orient", most[1]),
+                                                               ("layers", "{" + " ".join(most[2]) + "}")]) + "}"))
         if closest:
             layer_areas = " ".join(f"{n} {a / 1e6:.4f}" for (n, _), a in zip(XOR_LAYERS, closest[3]))
             fields.append(("closest", "{" + tcl_dict([("cell", tcl(closest[1])), ("orient", closest[2]),

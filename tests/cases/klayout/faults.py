@@ -6,9 +6,10 @@ to a copy under build/run; the input is never touched.
         than wide and is no pin (no shape of datatype 16 on it: the deck's
         run copies pins back onto the drawn layer) is cut to WIDTH_NM wide,
         keeping its left edge.
-    faults.py kit_copy KIT.gds KITCELL OUT NEWNAME [ORIENT]
+    faults.py kit_copy KIT.gds KITCELL OUT NEWNAME [ORIENT [LAYER/DT:X0,Y0,X1,Y1 ...]]
         KITCELL of a kit library copied alone into OUT under NEWNAME,
-        optionally placed mirrored (FN) inside its boundary.
+        optionally placed mirrored (FN) inside its boundary, with each box
+        given (nm, in the copy's coordinates) added on its layer.
     faults.py stretch IN OUT CELL
         CELL's boundary (235/4) made two rows high: a size no kit cell has.
     faults.py drop_drawn_pins IN OUT
@@ -45,7 +46,7 @@ def narrow(src, dst, cellname, ld, width):
     print(f"narrowed {cellname} {ld} {old} to {s.box}")
 
 
-def kit_copy(src, kitcell, dst, newname, orient="N"):
+def kit_copy(src, kitcell, dst, newname, orient="N", *boxes):
     kit = db.Layout()
     kit.read(src)
     c = kit.cell(kitcell)
@@ -62,8 +63,13 @@ def kit_copy(src, kitcell, dst, newname, orient="N"):
         if region_shapes.is_empty():
             continue
         out.cell(new.cell_index()).shapes(out.layer(info)).insert(region_shapes, t)
+    for b in boxes:
+        ld, xy = b.split(":")
+        num, dt = [int(x) for x in ld.split("/")]
+        new.shapes(out.layer(num, dt)).insert(db.Box(*[int(x) for x in xy.split(",")]))
     out.write(dst)
-    print(f"copied {kitcell} as {newname} ({orient})")
+    added = f" plus {' '.join(boxes)}" if boxes else ""
+    print(f"copied {kitcell} as {newname} ({orient}){added}")
 
 
 def stretch(src, dst, cellname):
@@ -103,7 +109,7 @@ if __name__ == "__main__":
     a = sys.argv[1:]
     if a[:1] == ["narrow"] and len(a) == 6:
         narrow(a[1], a[2], a[3], a[4], int(a[5]))
-    elif a[:1] == ["kit_copy"] and len(a) in (5, 6):
+    elif a[:1] == ["kit_copy"] and len(a) >= 5:
         kit_copy(*a[1:])
     elif a[:1] == ["stretch"] and len(a) == 4:
         stretch(*a[1:])

@@ -275,8 +275,18 @@ one per job, so parallel jobs never share one).
   vectors at tt and ss.
 - **XOR**: diff, poly, li1 and met1 of every cell against every same-size cell of
   sky130_fd_sc_hd (kit) and sky130_fd_sc_hs (the flow's platform), in four orientations; none may
-  be equal. Our cells are one row of 3.33 um, so no hd cell (2.72 um) is ever the same size; the
-  comparison counts are printed and a cell compared with nothing does not pass.
+  be equal. The mission asks for equality on diffusion, poly and first metal, and li1 or met1 may
+  be read as the first metal, so a kit cell is equal to ours when the XOR is empty on any three of
+  the four layers (a change on one layer alone hides no copy), or on diffusion and poly where they
+  draw transistors (the kit's devices, whatever the metal). A kit cell changed on two layers of
+  which one is diffusion or poly, or a tap or fill changed on both metals, is beyond this check.
+  Each of our cells is printed with the most layers any kit cell shares with it: none for the
+  logic cells and the flop, diffusion and poly (both empty) for the tap and the fill, whose rails
+  differ from the kit's. Planted: hs inv_2, hs buf_2 mirrored and hd inv_2 copied whole; hs inv_2
+  with one square added on li1, on met1, on diffusion, on poly
+  and on both metals; hs tapvpwrvgnd_1 with one square on li1 and on met1: each is equal. Our
+  cells are one row of 3.33 um, so no hd cell (2.72 um) is ever the same size; the comparison
+  counts are printed and a cell compared with nothing does not pass.
 - **The routed structures** (`struct ro`, `struct chain`) are placed and routed by OpenROAD from a
   structural netlist on `platform/` (the flow's sky130hs tech LEF copied into the run folder with
   our site), taps at the derived pitch, fill in every gap, OR_SEED fixed, every net kept as written
@@ -448,6 +458,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | settled levels | 2% of VDD from the level a window ends at (spec; characterization and the logic bench) | 1.01 x above and below each rail at 1.8 and 1.6 V / 0.99 x; the spec test pins both tools' figure |
 | characterization cost | the committed counts of `reports/char_cost.md`; the transients accounted against ngspice's log | one kind's runs or points one over and one under, a row missing or extra, the projection one under / the regenerated report; the clear's runs one over and under disagree with the log / the record as written |
 | spec rows | each row holds its source (the mission's words, the kit's file, or a why) | a row without a why or with an empty one, a source no longer taken, a quote not in the mission, a value not in its quote, a kit pattern not in its file / every row of the spec |
+| XOR against the kit | a kit cell is equal when the XOR is empty on three of diff, poly, li1 and met1, or on diff and poly where they draw transistors (the mission: diffusion, poly and first metal, li1 or met1) | hs inv_2 with one square added on li1, on met1, on diff, on poly, and on both metals; hs tapvpwrvgnd_1 with one square on li1 and on met1; copies whole, mirrored, and from hd / our cells, the tap and the fill sharing only their empty diff and poly with kit cells |
 | LEF | pins on their shapes, the regenerated LEF | every signal pin moved 5 nm right, left, up, down |
 | leakage gmin | a figure unchanged within 1% when the 1e-21 S gmin is made 1000 times smaller (spec) | the figure at the leakage gmin x1.011 and x0.989 of the one at the smaller gmin, refused by characterization and both benches; under the benches' 1 fW floor +-1.05 x the floor; inv_2 at tt with gmin 1e-12 and 1e-15 S (A low moves 1.1%) refused by characterization, the bench's static copies at 1e-12 S refused / x1.009 and x0.991, +-0.95 x the floor; inv_2 at 1e-21 S taken, the committed figure |
 | held leakage settled | a flop state's supply current at the hold's end within 0.5% of the stretch before (spec), characterization and the flip-flop bench | 1.01 x the limit off either way / 0.99 x, each tool |
