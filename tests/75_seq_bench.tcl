@@ -655,23 +655,9 @@ case seq_bench_fault_drive_check_at_its_limit {
 }
 
 # --- reports/flops.md: dfrtp_1 beside the kit's, on the same bench ------------------
+source [file join [file dirname [info script]] flops_worst.tcl]
 namespace eval ::iffy::test::seqb {
     variable fresh {}
-}
-
-# Figures that meet every target with room: ours at 0.5 x hd's and hs's
-# delays, capacitance and overhead, hold -10 ps, spread 5%, 20 sites
-proc ::iffy::test::seqb::met_figures {} {
-    set G [dict create sites {iffy 20 hd 20 hs 23} corners {}]
-    foreach corner $::iffy::tpl::ci_corners {
-        foreach k {hd hs} {
-            dict set G corners $corner $k [dict create {CLK->Q rise} 400.0 {CLK->Q fall} 400.0 {D capacitance} 2.0 \
-                {D capacitance spread} 5.0 {hold D rise} -50.0 {hold D fall} -50.0 overhead 500.0 {RESET_B->Q} 300.0]
-        }
-        dict set G corners $corner iffy [dict create {CLK->Q rise} 200.0 {CLK->Q fall} 200.0 {D capacitance} 1.0 \
-            {D capacitance spread} 5.0 {hold D rise} -10.0 {hold D fall} -10.0 overhead 250.0 {RESET_B->Q} 150.0]
-    }
-    return $G
 }
 
 case seq_flops_targets_are_the_spec {
@@ -680,37 +666,49 @@ case seq_flops_targets_are_the_spec {
                        clear_target flop_clear_ratio} {
         assert {[set ::iffy::report::flops::$var] == [::iffy::spec::get $row]} "$var is the spec's $row ([::iffy::spec::get $row])"
     }
-    assert {[lsort [dict keys $::iffy::report::flops::unmet_rows]] eq [lsort [dict keys [::iffy::report::flops::targets [::iffy::test::seqb::met_figures]]]]} "an UNMET.md row for every target"
+    assert {[lsort [dict keys $::iffy::report::flops::unmet_rows]] eq [lsort [dict keys [::iffy::report::flops::targets [::iffy::test::worst::met_figures]]]]} "an UNMET.md row for every target"
+    assert {[lsort [concat area [dict keys $::iffy::test::worst::target_rows]]] eq [lsort [dict keys $::iffy::report::flops::unmet_rows]]} "the worst-value checks hold every target"
+}
+
+# The report's judged worst values on figures given directly
+# (tests/flops_worst.tcl): the overhead's worse edge, D's spread, each
+# target's worst over corners and rows, each with the worst in every place
+case seq_flops_overhead_worse_edge {
+    set p [::iffy::test::worst::overhead_problems]
+    assert {![llength $p]} [join $p "; "]
+}
+
+case seq_flops_spread_largest_over_smallest {
+    set p [::iffy::test::worst::spread_problems]
+    assert {![llength $p]} [join $p "; "]
 }
 
 case seq_flops_targets_at_their_limits {
-    # each target's verdict, one figure at one corner moved just past its
-    # limit (the rest met): that target alone is missed; just inside, met
-    set R $::iffy::report::flops::clk_q_target; set A $::iffy::report::flops::area_sites_target
-    set C $::iffy::report::flops::d_cap_target; set S $::iffy::report::flops::d_spread_target
-    set H $::iffy::report::flops::hold_target; set O $::iffy::report::flops::overhead_target
-    set X $::iffy::report::flops::clear_target
-    set T0 [::iffy::report::flops::targets [::iffy::test::seqb::met_figures]]
-    dict for {key t} $T0 { assert {[dict get $t met]} "$key met on the met figures" }
-    set corner [lindex $::iffy::tpl::ci_corners end]
-    foreach {key path past inside} [list \
-        clk_q    {corners CORNER iffy {CLK->Q fall}} [expr {400.0 * $R * 1.001}] [expr {400.0 * $R * 0.999}] \
-        area     {sites iffy} [expr {$A + 1}] $A \
-        d_cap    {corners CORNER iffy {D capacitance}} [expr {2.0 * $C * 1.001}] [expr {2.0 * $C * 0.999}] \
-        d_spread {corners CORNER iffy {D capacitance spread}} [expr {$S + 0.01}] [expr {$S - 0.01}] \
-        hold     {corners CORNER iffy {hold D fall}} [expr {$H + 0.1}] [expr {$H - 0.1}] \
-        hold     {corners CORNER iffy {hold D rise}} [expr {$H + 0.1}] [expr {$H - 0.1}] \
-        overhead {corners CORNER iffy overhead} [expr {500.0 * $O * 1.001}] [expr {500.0 * $O * 0.999}] \
-        clear    {corners CORNER iffy {RESET_B->Q}} [expr {300.0 * $X * 1.001}] [expr {300.0 * $X * 0.999}]] {
-        set p [string map [list CORNER $corner] $path]
-        foreach {v want} [list $past 0 $inside 1] {
-            set G [::iffy::test::seqb::met_figures]
-            dict set G {*}$p $v
-            set T [::iffy::report::flops::targets $G]
-            dict for {k t} $T {
-                set expect [expr {$k eq $key ? $want : 1}]
-                assert {[dict get $t met] == $expect} "$key at $v ($p): $k [expr {[dict get $t met] ? "met" : "missed"}]"
-            }
+    set p [::iffy::test::worst::target_problems]
+    assert {![llength $p]} "[llength $p] problems: [join [lrange $p 0 9] {; }]"
+}
+
+case seq_flops_worst_values_planted {
+    # the report's code with the overhead taken from the better edge, and
+    # with each target's worst read at the last corner alone (patches on
+    # copies of lib/): the checks above find each, and only the one
+    set checks {overhead_problems spread_problems target_problems}
+    foreach {patch fails} {flops_overhead_better_edge.patch overhead_problems flops_worst_last_corner.patch target_problems} {
+        set dir [::iffy::test::project_copy [file rootname $patch] lib $patch]
+        set script [file join $dir worst.tcl]
+        ::iffy::kit::write_file $script [string map [list LIB [list [file join $dir lib iffy.tcl]] \
+            CHECKS [list [file join [::iffy::kit::root] tests flops_worst.tcl]] NAMES [list $checks]] {
+            source LIB
+            source CHECKS
+            foreach c NAMES { puts "$c [llength [::iffy::test::worst::$c]]" }
+        }]
+        lassign [::iffy::test::tclsh_on_copy $dir/worst.log $script] rc out
+        assert {$rc == 0} "the checks ran on the copy: $out"
+        puts "    $patch: [join [split [string trim $out] \n] {, }] problems"
+        foreach c $checks {
+            set n [lindex [lsearch -inline -index 0 [split $out \n] $c] 1]
+            assert {[string is integer -strict $n]} "$c counted on the copy: $out"
+            assert {($n > 0) == ($c eq $fails)} "$patch: $c gives $n problems"
         }
     }
 }
@@ -808,7 +806,7 @@ case seq_flops_unmet_agrees {
     # one it finds met
     set text [::iffy::test::seqb::fresh]
     set unmet [::iffy::kit::read_file [file join [::iffy::kit::root] UNMET.md]]
-    set T [::iffy::report::flops::targets [::iffy::test::seqb::met_figures]]
+    set T [::iffy::report::flops::targets [::iffy::test::worst::met_figures]]
     dict for {key t} $T {
         set line [lsearch -inline -glob [split $text \n] "| [string map {* \\* ? \\? [ \\[ ] \\]} [dict get $t label]] |*"]
         assert {$line ne ""} "the report states the $key target"

@@ -75,7 +75,7 @@ counting 0. The test runner counts a test that meets no kit as failed, never as 
 | `requirements.txt` | the PyPI packages the project imports (`make venv`) |
 | `views/` | committed views, regenerated and compared by CI: `iffy.lef`, `iffy__tt_027C_1v80.lib`, `iffy__ss_125C_1v60.lib`, `iffy.v` |
 | `reports/` | short committed reports (tap pitch margin; the flip-flop beside the kit's; characterization's cost) |
-| `tests/NN_*.tcl` | the tests, cheap to expensive; `tests/cases/` inputs the project writes (the spec, planted faults, vectors, cells as a broken build leaves them); `tests/fixtures/` files taken from elsewhere (planted faults as patches applied to copies of the project, a design that reads the Verilog model) |
+| `tests/NN_*.tcl` | the tests, cheap to expensive (`tests/structure.tcl` and `tests/flops_worst.tcl` hold checks two stages or a copy of `lib/` share); `tests/cases/` inputs the project writes (the spec, planted faults, vectors, cells as a broken build leaves them); `tests/fixtures/` files taken from elsewhere (planted faults as patches applied to copies of the project, a design that reads the Verilog model) |
 | `tests/cases/readme_figures.tcl` | every figure this README states in a unit of time, capacitance, power, energy or current (its gates table aside), with its source: the library's as the command that measures it wrote it (the committed Liberty, `reports/flops.md`, each remade and compared by CI), a setting as the code or spec holds it, or a study or earlier drawing, said so in its sentence; `tests/17_readme.tcl` holds the README to it |
 | `UNMET.md` | the one list of what is not met or built yet (`tests/15_spec.tcl` holds its cell, structure, fault and phase-2 rows to the mission) |
 
@@ -423,7 +423,12 @@ one per job, so parallel jobs never share one).
   bench's slews (0.04, 0.15, 0.3 ns), hold of D (both edges) at most 0 ps, the register's overhead
   (setup plus CLK->Q of the same edge, the worse edge) at most hs's, and RESET_B->Q at most 1.2 x
   hd's; `UNMET.md` holds a target's row (`::iffy::report::flops::unmet_rows`) exactly while the
-  report finds it missed.
+  report finds it missed. Each judged worst is tested on figures given directly
+  (`tests/flops_worst.tcl`, no simulation), unequal and with the worst in every place in turn: the
+  overhead with the rise edge the worse and then the fall edge, D's spread with each run the
+  largest and the smallest of its edge and each edge the wider, each target's worst at each corner
+  and row (its stated value and where, and its verdict just past and inside the limit); the
+  overhead taken from the better edge, or a worst read at the last corner alone, fails.
 - **Planted faults**, each on a copy: a li1 spacing cut in inv_2 (DRC), inv_2's only input contact
   removed (LVS), buf_2's inner node cut (LVS), dfrtp_1's D and RESET_B swapped (LVS, and the
   vectors against the model), conb_1's HI and LO labels swapped (LVS, and the tie's DC and
@@ -451,7 +456,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | Magic DRC and the kit's deck | li.1 and li.3, 0.17 um (kit) | li1 0.165 um wide and 0.165 um apart / 0.17 um, in Magic fast and full and the deck |
 | LVS | W and L to 5e-5 (spec); the library's port order | one finger 5 nm wider, and narrower; buf_2's A and X swapped; dfrtp_1's D and RESET_B swapped (also on the vectors); two ports exchanged in the .subckt line alone (dfrtp_1's D and RESET_B, buf_2's A and X: Netgen matches, `lvs` exits 1); an extraction with its signals reordered, and with a port missing / the cell as drawn; the one-step W passes at the kit's 1% |
 | input pins | every input pin of a cell with transistors on transistor gates only, in its extraction (`lvs::input_terminals`; `lvs` fails naming the cell, the pin and the device terminals): a pin is then a capacitance its Liberty can hold for any driver, where one on a drain or source (a transmission gate's input) is a load that moves with the cell's state and drives back into its driver (the library's rule) | dfrtp_1's earlier schematic, D on a transmission gate's source/drain (D alone named, not CLK or RESET_B); a NAND with one drain on B (B alone), a source or a bulk on A; inv_2 with A on an extra nfet's source (`lvs` exits 1); a netlist with no transistor, an input not among the pins or on no device (a failed check, never an empty pass) / the NAND with both inputs on gates and their parasitic capacitors |
-| flip-flop targets | CLK->Q 0.85 x hd, 21 sites, D capacitance 1.2 x hd and 10% spread, hold 0 ps, overhead 1.0 x hs, RESET_B->Q 1.2 x hd (spec), each a target: its verdict in `reports/flops.md`, its row in `UNMET.md` exactly while missed | each target's figure at one corner just past its limit (x1.001 of a ratio, +0.01 points of spread, +0.1 ps of hold, one site) misses that target alone / just inside meets every target |
+| flip-flop targets | CLK->Q 0.85 x hd, 21 sites, D capacitance 1.2 x hd and 10% spread, hold 0 ps, overhead 1.0 x hs, RESET_B->Q 1.2 x hd (spec), each a target: its verdict in `reports/flops.md`, its row in `UNMET.md` exactly while missed | each target's figure at each corner and row in turn just past its limit (x1.001 of a ratio, +0.01 points of spread, +0.1 ps of hold, one site) misses that target alone, the kit's figures differing by corner and row; that figure the worst but met is the one stated, with its corner and row; the overhead's worse edge and D's spread on unequal edges and runs, each order; the report's code with the better edge, and with the last corner alone, fails / just inside meets every target |
 | flip-flop drive check | a gate 4 x inv_2 stronger and weaker straight on D (spec), setup and hold both edges at (0.15, 0.15) held to the bench's max(5%, 2 ps) | each of the eight figures (gate x constraint), tt and ss, against a table reading x1.051 / x0.949 or +-2.1 ps where the floor binds: it fails alone / x1.049 / x0.951, +-1.9 ps: all pass; through the check on a copy of the file, the same for one figure the file passes; a gate not simulated fails its rows |
 | flip-flop constraints | 10% pushout (the kit's), 1 ps resolution and a search bound of 25 runs (spec), at least 3 x 3 (the kit's) | the spec test pins each; a search needing N runs passes under a bound of N + 1 and fails under N; a start at one end of the widest bracket, with no pushout read, closes under the bound; a pass and a fail 1.0 and 0.99 ps apart count, 1.01 ps apart fails; planted records fail (no failing run, no passing run, a failing run above a passing one, a value not the smallest passing run); a boundary outside the bracket fails characterization |
 | pin capacitance (delay matching) | the gate's delay read within 2 ps of 0.15 ns, the gate's load found in at most 12 runs; the lumped capacitor closed by a step of at most 0.1%, in at most 8 runs; the bench's searches 4 and 3 runs (spec) | a pair 2.02 ps apart, an upper run at the slew, both runs on one side / 2.0 and 1.98 ps, the lower run at the slew; a load or capacitor search needing N runs closes under a bound of N and fails under N - 1; a capacitor 1.01 x the step off after its run fails, 0.99 x passes; on the bench, a last slew run 2.02 ps off and a last step of 1.01 x 0.1% fail, 1.98 ps and 0.99 x pass |
