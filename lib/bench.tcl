@@ -25,18 +25,27 @@
 # capacitances come from a second deck per corner, of their own definition
 # (cap_deck).
 namespace eval ::iffy::bench {
-    # Driver chain: stages of DRIVER from the PWL source to the DUT pin; the
-    # last stage drives the pin net, loaded by one of DRIVE_CAPS (pF) on top
-    # of the pin itself. Three strengths: no extra load (the fastest edge an
-    # inv_2 makes), a few fanouts, and a heavy net. The heaviest stays inside
-    # the driver's own max_capacitance (0.12 pF with the pin): an overloaded
-    # driver's edge is one no legal netlist makes (at 0.2 pF the bench read
-    # 5-6% slower than the tables).
+    # Driver chain: stages of DRIVER from the PWL source to the DUT pin,
+    # every stage's output net loaded by one of DRIVE_CAPS (pF), the last on
+    # top of the pin itself. Five strengths: no extra load (the fastest edge
+    # an inv_2 makes), a few fanouts, a heavy net, and two slow nets that
+    # carry the pin's slew into the tables' outer rows (to about 1.1 ns
+    # rising and 0.75 falling at tt, 1.4 and 1.1 at ss, under the last
+    # index, 1.5 ns, at both corners). A net that slow is a weaker gate's
+    # (inv_2 reaches 0.45 ns at its max_capacitance), and such a gate is fed
+    # by a slow edge too: the first stage's load makes the last stage's input
+    # as slow as its output, so the edge has a chain's shape. A gate
+    # overloaded from a fast input makes another shape, one no chain makes:
+    # at 0.33 pF on the last stage alone the bench read inv_2's fall at
+    # (1.22 ns, 0.0013 pF) 10.6% under the table; with both stages loaded
+    # the worst of these points is 7.3% (1.6 ps) at (1.14 ns, 0.0013 pF).
     variable driver inv_2
     variable driver_stages 2
-    variable drive_caps {0 0.03 0.1}
-    # Output loads (pF): capacitors, off the table's grid points, spread over it.
-    variable loads {0.0013 0.011 0.05}
+    variable drive_caps {0 0.03 0.1 0.2 0.28}
+    # Output loads (pF): capacitors, off the table's grid points, spread over
+    # it to its last interval (0.064..0.12 pF, the largest a pin may carry:
+    # max_capacitance).
+    variable loads {0.0013 0.011 0.05 0.1}
     # Pin capacitance depends on the edge (the Miller charge that arrives
     # before the pin's 50% point grows with its slew: inv_2's A took 4.6 fF
     # at 0.03 ns and 5.4 fF at 0.75 ns), so the Liberty scalar means one
@@ -75,11 +84,11 @@ namespace eval ::iffy::bench {
     # committed tt and ss files against this bench.
     variable tolerance {
         delay {rel 0.05 abs 0.002 unit ns
-            why "the mission's figure for re-simulated delays: within 5% or 2 ps of the table, whichever is larger (worst measured: 4.8% tt, 3.7% ss, the table reading fast where the slew sits mid-way between its 2x-spaced indices and the edge is a heavily loaded gate's)"}
+            why "the mission's figure for re-simulated delays: within 5% or 2 ps of the table, whichever is larger (worst measured: 4.3% tt and 3.9% ss, 0.86 and 0.79 of it, the table reading fast where the slew sits mid-way between its indices and the edge is a heavily loaded gate's; 6.4% where the floor binds, 1.5 ps on inv_2's fall from a 1.07 ns input into the lightest load)"}
         transition {rel 0.07 abs 0.002 unit ns
-            why "worst measured 4.9% tt and 4.5% ss, for the same reasons as the delays (slew interpolation about 2%, the rest the edge's shape); 7% keeps 1.4x margin and still lies far inside a factor of 2 and the rise/fall gap. The 2 ps floor is the delay's: at the fastest edges (16-20 ps) the bench's own time step is good to 0.55 ps"}
+            why "worst measured 4.5% tt and 5.5% ss (inv_2's fall from a 0.51 ns input into 0.1 pF), for the same reasons as the delays (slew interpolation about 2%, the rest the edge's shape); 7% keeps 1.27x margin and still lies far inside a factor of 2 and the rise/fall gap. The 2 ps floor is the delay's: at the fastest edges (16-20 ps) the bench's own time step is good to 0.55 ps"}
         energy {rel 0.04 abs 0.0005 unit pJ
-            why "worst measured 1.4% where |E| > 5 fJ and 0.18 fJ absolute near zero (fall_power crosses zero, where only a floor can compare); the windows over which bench and characterization integrate the supply differ, and leakage over a 5 ns window is up to 0.09 fJ at ss. 4% and 0.5 fJ are about three times the worst, and far inside a factor of 2 and the rise/fall gap"}
+            why "worst measured 3.2% where |E| > 5 fJ and 0.34 fJ absolute near zero (fall_power crosses zero, where only a floor can compare); the windows over which bench and characterization integrate the supply differ, and leakage over a 5 ns window is up to 0.09 fJ at ss. 4% and 0.5 fJ are 1.3 and 1.5 times the worst, and far inside a factor of 2 and the rise/fall gap"}
         capacitance {rel 0.01 abs 0 unit pF
             why "pin capacitance by delay matching on the bench's own deck (cap_deck): worst measured 0.51% (dfrtp_1's RESET_B falling at ss; the logic cells 0.22%), each search good to about 0.1%. 1% is twice the worst and under the rise/fall gap of every pin (1.9% and up) but dfrtp_1's RESET_B at tt (0.14%), so a swap is caught wherever one can be seen. No floor: a pin's capacitance is never near zero"}
         leakage {rel 0.01 abs 1e-6 unit nW
@@ -324,9 +333,9 @@ proc ::iffy::bench::deck {dir name cells corner nets {gmin {}} {arcs 1}} {
             for {set k 1} {$k <= $driver_stages} {incr k} {
                 set node [expr {$k == $driver_stages ? "${id}_in" : "${id}_c$k"}]
                 append s [instance x${id}_d$k [dict get $nets $driver] $driver vdrv [dict create $din $prev $dout $node]]\n
+                if {$drive > 0} { append s "c${id}_drv$k $node 0 [format %.6gp $drive]\n" }
                 set prev $node
             }
-            if {$drive > 0} { append s "c${id}_drv ${id}_in 0 [format %.6gp $drive]\n" }
             # the DUT on its own supply
             append s "vdd_$id ${id}_vdd 0 $vdd\n"
             set nodes [dict create $pin ${id}_in]

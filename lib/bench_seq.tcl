@@ -50,8 +50,13 @@ namespace eval ::iffy::bench::seq {
     # Off-grid arc points: every input's drive capacitance x Q load (pF):
     # the logic bench's drives and loads, none on an index (the lightest
     # drive carries 3 fF: the buffered gate's own edge, 9 ps, lies under the
-    # tables' first slew)
-    variable off_points {{0.003 0.0013} {0.003 0.05} {0.03 0.011} {0.1 0.0013} {0.1 0.05}}
+    # tables' first slew), each chain loaded at every stage as the logic
+    # bench's (a {chain C} drive). The last four reach the tables' outer
+    # region: Q's load in the last interval (0.064..0.12 pF), and CLK's
+    # and RESET_B's edges past 0.55 ns (about 1.1 ns rising and 0.7
+    # falling at tt, 1.4 and 1.05 at ss).
+    variable off_points {{0.003 0.0013} {0.003 0.05} {0.03 0.011} {0.1 0.0013} {0.1 0.05}
+                         {0.003 0.1} {0.1 0.1} {0.28 0.011} {0.28 0.1}}
     # Grid arc points: {tag load {PIN.EDGE slew ...}}, the slew wanted of each
     # input's edge (r, f, or m: the mean of both, for a pulse). g15 puts the
     # rising clock, the falling clear and D's rise on 0.15 ns; g15f the
@@ -131,13 +136,15 @@ namespace eval ::iffy::bench::seq {
 proc ::iffy::bench::seq::s {ns} { return [format %.9e [expr {$ns * 1e-9}]] }
 
 # The slew (ns) the layout budgets for a drive: a wanted slew, or a fixed
-# capacitance's (pF) estimate.
+# capacitance's (pF) estimate; a {chain C} drive loads every stage, and
+# each stage's edge adds its time to the pin's.
 proc ::iffy::bench::seq::budget {drive} {
     variable slew_budget
     lassign $drive how v
     if {$how eq "slew"} { return [expr {1.2 * $v + 0.01}] }
     lassign $slew_budget a b
-    return [expr {$a + $b * $v}]
+    set n [expr {$how eq "chain" ? $::iffy::bench::driver_stages : 1}]
+    return [expr {$n * ($a + $b * $v)}]
 }
 
 proc ::iffy::bench::seq::gap {drive} {
@@ -183,6 +190,8 @@ proc ::iffy::bench::seq::circuit {net subckt corner drv_net {direct {}}} {
             append s [::iffy::bench::instance x${n}_d$k $drv_net $drv vdrv [dict create $din $prev $dout $node]]\n
             set prev $node
         }
+        # the stages before the last carry a {chain C} drive's capacitance
+        for {set k 1} {$k < $::iffy::bench::driver_stages} {incr k} { append s "cs${k}_$n ${n}_c$k 0 1e-21\n" }
         if {[dict exists $direct $pin]} {
             append s [drive_stage [dict get $direct $pin] x${n}_d$::iffy::bench::driver_stages $prev $n $drv_net] "cd_$n $n 0 1e-21\n"
             continue
@@ -225,8 +234,9 @@ proc ::iffy::bench::seq::flip {} {
 # --- one run ------------------------------------------------------------------------
 # A run: {tag T load C tend NS pins {PIN {init L drive D edges {{b a} ...}}}}
 # with each edge's 50%-ish source time b + a*u (ns; u the control vector
-# `u`, in seconds when a != 0) and drives {slew S} (a calibrated vector) or
-# {cap C} (pF). Control lines that set the circuit up and run the transient.
+# `u`, in seconds when a != 0) and drives {slew S} (a calibrated vector),
+# {cap C} (pF, on the last stage) or {chain C} (pF, on every stage).
+# Control lines that set the circuit up and run the transient.
 proc ::iffy::bench::seq::setup_lines {run vdd} {
     variable nodes; variable ramp
     set f [flip]
@@ -257,6 +267,8 @@ proc ::iffy::bench::seq::setup_lines {run vdd} {
         } else {
             lappend s "alter cd_$n = [format %.6g [expr {max($v, 1e-9) * 1e-12}]]"
         }
+        set stage [expr {$how eq "chain" ? max($v, 1e-9) * 1e-12 : 1e-21}]
+        for {set k 1} {$k < $::iffy::bench::driver_stages} {incr k} { lappend s "alter cs${k}_$n = [format %.6g $stage]" }
     }
     lappend s "alter cl_q = [format %.6g [expr {[dict get $run load] * 1e-12}]]"
     lappend s "tran $::iffy::bench::tstep [s [dict get $run tend]] 0 $::iffy::bench::tmax"
@@ -390,7 +402,7 @@ namespace eval ::iffy::bench::seq {
     variable arc_init {CLK 0 D 1 RESET_B 0}
 }
 
-# Plan of one arc run: drives per pin ({cap C} or {slew S EDGE}), load.
+# Plan of one arc run: drives per pin ({cap C}, {chain C} or {slew S EDGE}), load.
 # Returns {run .. events {{k pin edge role n t0 t1 switch} ...}}: n the count
 # of the pin's edges of that direction so far, t0..t1 the event's window
 # (ns), switch the way Q moves (rise, fall or "").
@@ -809,7 +821,7 @@ proc ::iffy::bench::seq::plan {{what full}} {
     set i 0
     foreach pt $off_points {
         lassign $pt c l
-        set drives [dict create CLK [list cap $c] D [list cap $c] RESET_B [list cap $c]]
+        set drives [dict create CLK [list chain $c] D [list chain $c] RESET_B [list chain $c]]
         dict set arcs o$i [arc_plan o$i $drives $l]
         incr i
     }

@@ -90,6 +90,48 @@ proc ::iffy::liberty::area_problems {file lef} {
     return $out
 }
 
+# Each signal pin's related_power_pin and related_ground_pin held to the
+# cell's pg_pin groups and to its extraction: the power pin a pg_pin of
+# type primary_power, the ground pin one of primary_ground, and each the
+# rail the pin's transistors reach that way (::iffy::lvs::pin_supplies: an
+# output's pull-up pfets and pull-down nfets, an input's gated stages) where
+# they reach one (a tie's HI has no pull-down). NETS: cell name -> its
+# extracted netlist. Returns the problems, {} when every pin holds; a file
+# with no signal pin, or a cell with pins and no netlist, is a problem.
+proc ::iffy::liberty::supply_problems {file nets} {
+    set out {}
+    set n 0
+    foreach c [children [read $file] cell] {
+        set name [unq [lindex $c 1 0]]
+        set pins [children $c pin]
+        if {![llength $pins]} continue
+        if {![dict exists $nets $name]} { lappend out "$name: no extraction to hold its pins' supplies to"; continue }
+        set pg {}
+        foreach g [children $c pg_pin] { dict set pg [lindex $g 1 0] [attr $g pg_type {}] }
+        # the rails the layout has (a pg_pin it lacks is reached by nothing)
+        set drawn [dict get [::iffy::lvs::subckt_body [dict get $nets $name] $name] pins]
+        set rails [lmap r [dict keys $pg] {expr {$r in $drawn ? $r : [continue]}}]
+        set reach [::iffy::lvs::pin_supplies [dict get $nets $name] $name [lmap p $pins {lindex $p 1 0}] $rails]
+        foreach p $pins {
+            set pin [lindex $p 1 0]
+            foreach {a type side how} {related_power_pin primary_power power "pull-up pfets" related_ground_pin primary_ground ground "pull-down nfets"} {
+                incr n
+                set v [attr $p $a {}]
+                set reached [dict get $reach $pin $side]
+                if {$v eq {}} {
+                    lappend out "$name $pin: no $a"
+                } elseif {![dict exists $pg $v] || [dict get $pg $v] ne $type} {
+                    lappend out "$name $pin: $a $v is no $type pg_pin (pg_pins: $pg)"
+                } elseif {[llength $reached] && $v ni $reached} {
+                    lappend out "$name $pin: $a $v, where its $how reach [join $reached {, }]"
+                }
+            }
+        }
+    }
+    if {$n == 0} { lappend out "$file: no signal pin to check" }
+    return $out
+}
+
 # Liberty `when` of a leakage state "A=0,B=1" -> "!A&B"
 proc ::iffy::liberty::when {state} {
     set t {}

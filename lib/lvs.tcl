@@ -293,6 +293,61 @@ proc ::iffy::lvs::input_terminals {file cell inputs} {
     return $faults
 }
 
+# The rails each of PINS (signal pins of the subcircuit CELL in FILE)
+# relates to, from its transistors: a dict PIN -> {power NETS ground NETS},
+# the rails of RAILS (the supply pins; a walk stops at them) reached
+# through a pfet (pulling up) and through an nfet (pulling down) from the
+# pin's channel-connected transistors: an output's own, an input's those of
+# the stages its gates drive. Transistors are the template's nfet and pfet,
+# nodes D G S B; the bulk is no channel. A pin or rail not in the
+# subcircuit, or no transistor, is an error (IFFY_CHECK).
+proc ::iffy::lvs::pin_supplies {file cell pins rails} {
+    set sub [subckt_body $file $cell]
+    foreach p [concat $pins $rails] {
+        if {$p ni [dict get $sub pins]} {
+            return -code error -errorcode IFFY_CHECK "$p is not a pin of .subckt $cell in $file (pins: [dict get $sub pins])"
+        }
+    }
+    set fets {}
+    set channel {}
+    foreach e [dict get $sub elements] {
+        set kind [string toupper [string index [lindex $e 0] 0]]
+        set words [lsearch -all -inline -not [lrange $e 1 end] *=*]
+        set model [lindex $words end]
+        if {$kind ni {X M} || [llength $words] != 5} continue
+        if {$model eq $::iffy::tpl::nfet} { set type n } elseif {$model eq $::iffy::tpl::pfet} { set type p } else continue
+        lassign $words d g s
+        foreach net [list $d $s] { dict lappend channel $net [llength $fets] }
+        lappend fets [list $type $d $g $s]
+    }
+    if {![llength $fets]} { return -code error -errorcode IFFY_CHECK "no transistor in .subckt $cell in $file: nothing to check" }
+    set out {}
+    foreach pin $pins {
+        # the nets to start from: the pin itself, or the channels its gates switch
+        set start [list $pin]
+        foreach f $fets { if {[lindex $f 2] eq $pin} { lappend start [lindex $f 1] [lindex $f 3] } }
+        set seen {}; set todo [lsort -unique $start]
+        set power {}; set ground {}
+        while {[llength $todo]} {
+            set net [lindex $todo 0]; set todo [lrange $todo 1 end]
+            if {[dict exists $seen $net] || $net in $rails} continue
+            dict set seen $net 1
+            foreach i [expr {[dict exists $channel $net] ? [dict get $channel $net] : {}}] {
+                lassign [lindex $fets $i] type d g s
+                foreach other [list $d $s] {
+                    if {$other in $rails} {
+                        if {$type eq "p"} { lappend power $other } else { lappend ground $other }
+                    } elseif {![dict exists $seen $other]} {
+                        lappend todo $other
+                    }
+                }
+            }
+        }
+        dict set out $pin [dict create power [lsort -unique $power] ground [lsort -unique $ground]]
+    }
+    return $out
+}
+
 # One line saying what input_terminals found wrong for cell NAME ("" when nothing)
 proc ::iffy::lvs::input_line {name faults} {
     if {![dict size $faults]} { return "" }

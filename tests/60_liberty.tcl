@@ -986,3 +986,120 @@ case liberty_table_rows_fit_indices {
         assert {($verdict eq "ok") == ($rc == 0)} "$tag: $verdict ($msg)"
     }
 }
+
+# --- each signal pin's supplies: its pg_pins and its transistors ---------------------
+namespace eval ::iffy::test::lib {
+    variable extracted {}    ;# full cell name -> its extracted netlist
+}
+
+# Every cell with signal pins, extracted as sign-off does (cached)
+proc ::iffy::test::lib::extractions {} {
+    variable extracted
+    if {![dict size $extracted]} {
+        set dir [::iffy::kit::rundir liberty_supplies_extract]
+        foreach c [::iffy::catalog::names] {
+            if {![llength [::iffy::catalog::signals $c]]} continue
+            set full [::iffy::catalog::full $c]
+            dict set extracted $full [::iffy::lvs::extract $dir [list load $full] $full]
+        }
+    }
+    return $extracted
+}
+
+# TEXT with ATTR of pin PIN of CELL (a full name) given VALUE, or left out
+# when VALUE is {}: the first such line after the pin group's head
+proc ::iffy::test::lib::with_related {text cell pin attr value} {
+    set a [string first "cell (\"$cell\")" $text]
+    set p [string first "pin (\"$pin\") \{" $text $a]
+    set next [string first "cell (\"" $text [expr {$a + 1}]]
+    if {$a < 0 || $p < 0 || ($next >= 0 && $p > $next)} { error "no pin $pin in cell $cell" }
+    if {![regexp -start $p -indices "\n\\s*$attr : \"\[^\"\]*\";" $text span]} { error "no $attr in $cell $pin" }
+    lassign $span s e
+    set line [expr {$value eq {} ? "" : [regsub {"[^"]*"} [string range $text $s $e] "\"$value\""]}]
+    return [string replace $text $s $e $line]
+}
+
+case liberty_supply_pins {
+    # each signal pin's related_power_pin and related_ground_pin: a pg_pin
+    # of the cell of type primary_power / primary_ground, and the rail its
+    # transistors reach that way in the extraction, at tt and ss
+    set nets [::iffy::test::lib::extractions]
+    foreach c [::iffy::catalog::names] {
+        set full [::iffy::catalog::full $c]
+        if {![dict exists $nets $full]} continue
+        set r [::iffy::lvs::pin_supplies [dict get $nets $full] $full [::iffy::catalog::signals $c] {VGND VNB VPB VPWR}]
+        puts "  $c: [join [lmap {p d} $r {format "%s up %s down %s" $p [dict get $d power] [dict get $d ground]}] {; }]"
+    }
+    foreach corner $::iffy::tpl::ci_corners {
+        set p [::iffy::liberty::supply_problems [::iffy::views::liberty $corner] $nets]
+        assert {![llength $p]} "$corner: [join $p {; }]"
+    }
+}
+
+# TEXT with a pg_pin NAME of TYPE added to CELL, before its first pin
+proc ::iffy::test::lib::with_pg_pin {text cell name type} {
+    set a [string first "cell (\"$cell\")" $text]
+    set p [string first "        pin (\"" $text $a]
+    if {$a < 0 || $p < 0} { error "no pin in cell $cell" }
+    return [string replace $text $p $p "        pg_pin (\"$name\") \{\n            pg_type : \"$type\";\n            voltage_name : \"$name\";\n        \}\n "]
+}
+
+case liberty_supply_pins_planted {
+    # every output of a logic cell and a flip-flop naming VGND its power and
+    # VPWR its ground (as a writer with the two swapped writes them), at tt
+    # and ss: both lines of each fail. Then, at tt, each line of each signal
+    # pin alone, one item past each term: naming the other primary rail, the
+    # pin's bulk, nothing, and a primary pg_pin of its kind that the layout
+    # lacks (its transistors reach another): that line alone fails; the same
+    # pg_pin named where no transistor pulls that way (the tie's HI has no
+    # pull-down, its LO no pull-up) passes
+    set nets [::iffy::test::lib::extractions]
+    set dir [::iffy::kit::rundir liberty_supply_pins_planted]
+    set outs {}
+    foreach c [concat [::iffy::catalog::logic] [::iffy::catalog::of_kind seq]] {
+        foreach o [::iffy::catalog::get $c outputs] { lappend outs [::iffy::catalog::full $c] $o }
+    }
+    foreach corner $::iffy::tpl::ci_corners {
+        set text [::iffy::kit::read_file [::iffy::views::liberty $corner]]
+        foreach {full o} $outs {
+            set text [::iffy::test::lib::with_related $text $full $o related_power_pin VGND]
+            set text [::iffy::test::lib::with_related $text $full $o related_ground_pin VPWR]
+        }
+        set f [file join $dir swapped_$corner.lib]
+        ::iffy::kit::write_file $f $text
+        set p [::iffy::liberty::supply_problems $f $nets]
+        puts "  $corner, every output swapped: [llength $p] problems"
+        assert {[llength $p] == [llength $outs]} "$corner: both lines of each of [expr {[llength $outs] / 2}] outputs: $p"
+        foreach {full o} $outs {
+            foreach a {related_power_pin related_ground_pin} {
+                assert {[llength [lsearch -all -glob $p "$full $o: $a *"]] == 1} "$corner: $full $o $a reported: $p"
+            }
+        }
+    }
+    set corner [lindex $::iffy::tpl::ci_corners 0]
+    set base [::iffy::kit::read_file [::iffy::views::liberty $corner]]
+    set n 0
+    foreach c [::iffy::catalog::names] {
+        set full [::iffy::catalog::full $c]
+        if {![dict exists $nets $full]} continue
+        set reach [::iffy::lvs::pin_supplies [dict get $nets $full] $full [::iffy::catalog::signals $c] {VGND VNB VPB VPWR}]
+        foreach pin [::iffy::catalog::signals $c] {
+            foreach {a type other bulk side} {related_power_pin primary_power VGND VPB power related_ground_pin primary_ground VPWR VNB ground} {
+                foreach v [list $other $bulk {} VX] {
+                    set text [expr {$v eq "VX" ? [::iffy::test::lib::with_pg_pin $base $full VX $type] : $base}]
+                    set f [file join $dir one.lib]
+                    ::iffy::kit::write_file $f [::iffy::test::lib::with_related $text $full $pin $a $v]
+                    set p [::iffy::liberty::supply_problems $f $nets]
+                    if {$v eq "VX" && ![llength [dict get $reach $pin $side]]} {
+                        assert {![llength $p]} "$full $pin $a VX, no transistor pulling that way: passes ($p)"
+                        puts "  $full $pin $a VX: no transistor pulls that way, passes"
+                        continue
+                    }
+                    assert {[llength $p] == 1 && [string match "$full $pin: *$a*" [lindex $p 0]]} "$full $pin $a '$v': that line alone fails: $p"
+                    incr n
+                }
+            }
+        }
+    }
+    puts "  $corner: $n single lines planted, each failing alone"
+}

@@ -246,6 +246,20 @@ foreach corner $::iffy::tpl::ci_corners {
             assert {[llength [lsort -unique $segs]] >= 3 && [llength [lsort -unique $lsegs]] >= 3} \
                 "$corner $arc: points in 3 or more slew and load segments ([lsort -unique $segs] / [lsort -unique $lsegs])"
             assert {$ongrid == 0} "$corner $arc: grid points lie off the table's indices"
+            # the outer region: each edge in the last load interval and past
+            # the third index from the end (0.55 ns), one past the second
+            # (0.9 ns), so no last column or row of a table goes unseen
+            set i1 [dict get $t index_1]; set i2 [dict get $t index_2]
+            foreach ed {r f} {
+                set far [lmap p $grid {expr {[dict get $p load] > [lindex $i2 end-1] ? $p : [continue]}}]
+                assert {[llength $far]} "$corner $arc $ed: points in the last load interval ([lindex $i2 end-1]..[lindex $i2 end] pF)"
+                set slow [tcl::mathfunc::max {*}[lmap p $grid {dict get $p $ed slew}]]
+                assert {$slow > [lindex $i1 end-2]} "$corner $arc $ed: the slowest slew [format %.3f $slow] ns lies past [lindex $i1 end-2] ns"
+                dict set reach $ed $slow
+            }
+            assert {max([dict get $reach r], [dict get $reach f]) > [lindex $i1 end-1]} "$corner $arc: a slew past [lindex $i1 end-1] ns"
+            puts [format "    %s %s: the slowest slews %.3f ns (in rising) and %.3f ns (in falling); loads to %.3f pF" $corner $arc \
+                      [dict get $reach r] [dict get $reach f] [tcl::mathfunc::max {*}[lmap p $grid {dict get $p load}]]]
         }
         # worst error per entry type (what the tolerances were chosen from)
         set worst {}
@@ -367,21 +381,26 @@ proc ::iffy::test::bench::plant {job corner cell lambda} {
     return $out
 }
 
-# every values(...) of table ENTRY in BLOCK through SCRIPT (a lambda on one row list)
-proc ::iffy::test::bench::map_tables {block entry lambda} {
+# every values(...) of table ENTRY in BLOCK through LAMBDA, on one row list
+# (only the tables of TEMPLATE, when given)
+proc ::iffy::test::bench::map_tables {block entry lambda {template {}}} {
+    return [map_values $block $entry [list rows [format {lmap r $rows {apply %s $r}} [list $lambda]]] $template]
+}
+
+# every values(...) of table ENTRY in BLOCK through LAMBDA, on the table's
+# list of rows (one list per slew index)
+proc ::iffy::test::bench::map_values {block entry lambda {template {}}} {
     set out ""
     set pos 0
     set n 0
-    while {[set t [string first "$entry (" $block $pos]] >= 0} {
+    set head [expr {$template eq {} ? "$entry (" : "$entry (\"$template\")"}]
+    while {[set t [string first $head $block $pos]] >= 0} {
         set v [string first "values(" $block $t]
         set e [string first ");" $block $v]
         append out [string range $block $pos [expr {$v + 6}]]
         set rows [regexp -all -inline {"[^"]*"} [string range $block [expr {$v + 7}] [expr {$e - 1}]]]
-        set new {}
-        foreach r $rows {
-            set nums [lmap x [split [string trim $r \"] ,] {string trim $x}]
-            lappend new "\"[join [apply $lambda $nums] {, }]\""
-        }
+        set nums [lmap r $rows {lmap x [split [string trim $r \"] ,] {string trim $x}}]
+        set new [lmap r [apply $lambda $nums] {string cat \" [join $r {, }] \"}]
         append out [join $new ", \\\n                           "]
         set pos $e
         incr n
@@ -543,6 +562,15 @@ foreach entry $::iffy::test::bench::tables {
         # figure grows (or, for fall_power, falls) with load
         ::iffy::test::bench::caught min_load_$entry [list $entry] [list b [string map [list @E $entry] \
             {::iffy::test::bench::map_tables $b @E {row {lrepeat [llength $row] [lindex $row 0]}}}]]
+    }} $entry]
+}
+
+foreach entry $::iffy::test::bench::tables {
+    case bench_fault_last_load_$entry [list apply {{entry} {
+        # the tables' outer region: the largest-load column (0.12 pF)
+        # written with the figures of the column before it (0.064 pF)
+        ::iffy::test::bench::caught last_load_$entry [list $entry] [list b [string map [list @E $entry] \
+            {::iffy::test::bench::map_tables $b @E {row {lset row end [lindex $row end-1]; set row}}}]]
     }} $entry]
 }
 

@@ -237,6 +237,19 @@ foreach corner $::iffy::tpl::ci_corners {
             }
         }
         assert {[llength [lsearch -all -exact [lmap r $rows {dict get $r entry}] leakage_power]] == 12} "$corner: the twelve states' leakage"
+        # the tables' outer region: Q's load in the last interval, and the
+        # related pin's slew past the third index from the end (0.55 ns),
+        # the clock's past the second (0.9 ns), for every arc and Q edge
+        set t [::iffy::liberty::timing_table [::iffy::liberty::read [::iffy::views::liberty $corner]] [::iffy::catalog::full $cell] Q CLK cell_rise]
+        set i1 [dict get $t index_1]; set i2 [dict get $t index_2]
+        foreach {g e far} [list CLK->Q cell_rise [lindex $i1 end-1] CLK->Q cell_fall [lindex $i1 end-1] \
+                              {RESET_B->Q CLK=0} cell_fall [lindex $i1 end-2] {RESET_B->Q CLK=1} cell_fall [lindex $i1 end-2]] {
+            set at [lmap r $rows {expr {[dict get $r group] eq $g && [dict get $r entry] eq $e ? [dict get $r at] : [continue]}}]
+            set loads [lmap a $at {dict get $a load}]; set slews [lmap a $at {dict get $a slew}]
+            assert {[tcl::mathfunc::max {*}$loads] > [lindex $i2 end-1]} "$corner $g $e: a load past [lindex $i2 end-1] pF ([tcl::mathfunc::max {*}$loads])"
+            assert {[tcl::mathfunc::max {*}$slews] > $far} "$corner $g $e: a slew past $far ns ([tcl::mathfunc::max {*}$slews])"
+            puts [format "    %s %s %s: slews to %.3f ns, loads to %.3f pF" $corner $g $e [tcl::mathfunc::max {*}$slews] [tcl::mathfunc::max {*}$loads]]
+        }
         # worst per entry type
         set worst {}
         foreach r $rows {
@@ -437,6 +450,16 @@ foreach entry {cell_rise cell_fall rise_transition fall_transition rise_power fa
         ::iffy::test::seqb::caught min_column_$entry [list $entry] [list b [string map [list @E $entry] \
             {::iffy::test::bench::map_tables $b @E {row {lrepeat [llength $row] [lindex $row 0]}}}]]
     }} $entry]
+}
+
+foreach {entry template} {cell_rise delay_9x9 cell_fall delay_9x9 rise_transition delay_9x9 fall_transition delay_9x9
+                          rise_power energy_9x9 fall_power energy_9x9} {
+    case seq_bench_fault_last_load_$entry [list apply {{entry template} {
+        # the tables' outer region: the largest-load column (0.12 pF) of
+        # Q's tables written with the figures of the column before it
+        ::iffy::test::seqb::caught last_load_$entry [list $entry] [list b [string map [list @E $entry @T $template] \
+            {::iffy::test::bench::map_tables $b @E {row {lset row end [lindex $row end-1]; set row}} @T}]]
+    }} $entry $template]
 }
 
 # every table ENTRY of BLOCK with its first row (the smallest index_1: input

@@ -59,6 +59,10 @@ namespace eval ::iffy::readme {
         {"the benches down to their 1 fW floor" setting {lindex [::iffy::spec::get bench_leakage] 2}}
         {"4 near the pin-capacitance condition (0.15 ns, 0.008 pF)" setting {
             list [dict get $::iffy::bench::cap_condition slew] [dict get $::iffy::bench::cap_condition load]}}
+        {"a load in the last interval (0.064 to 0.12 pF) and at a slew past 0.55 ns, and past 0.9 ns rising" setting {
+            list [lindex $::iffy::char::loads end] [lindex $::iffy::char::slews end-2] [lindex $::iffy::char::slews end-1]}}
+        {"a rising input passes 0.9 ns at both" setting {lindex $::iffy::char::slews end-1}}
+        {"CLK past 0.9 ns and RESET_B past 0.55 ns" setting {list [lindex $::iffy::char::slews end-1] [lindex $::iffy::char::slews end-2]}}
         {"reads delay and load at 0.15 ns through the last two" setting {dict get $::iffy::bench::cap_condition slew}}
         {"a search whose last slew run lies more than 2 ps off" setting {ps $::iffy::bench::cap_slew_close}}
         {"(1 ps maximum step on the lumped circuit" setting {ps [lindex $::iffy::bench::cap_tmax 1]}}

@@ -83,9 +83,9 @@ namespace eval ::iffy::spec {
         block_cap_pct {value 1 source spec
             why "the netlist that signs off a routed block (and feeds its prediction and ngspice run) holds every net's total capacitance within 1% of a flat extraction of the same GDS"}
         bench_transition {value {7 % 2 ps} source spec
-            why "the bench (lib/bench.tcl) against the committed transitions: worst measured 4.9% (tt), 1.4x margin, far inside a factor of 2 and the rise/fall gap; the delay's floor, where the fastest edges (16-20 ps) leave the bench's time step good to 0.55 ps"}
+            why "the bench (lib/bench.tcl) against the committed transitions: worst measured 5.5% (ss), 1.27x margin, far inside a factor of 2 and the rise/fall gap; the delay's floor, where the fastest edges (16-20 ps) leave the bench's time step good to 0.55 ps"}
         bench_energy {value {4 % 0.5 fJ} source spec
-            why "worst measured 1.4% where |E| > 5 fJ, and 0.18 fJ near zero, where fall_power crosses zero and only a floor can compare"}
+            why "worst measured 3.2% where |E| > 5 fJ, and 0.34 fJ near zero, where fall_power crosses zero and only a floor can compare"}
         bench_capacitance {value {1 % 0 pF} source spec
             why "pin capacitance by delay matching, on the bench's own deck and search: worst measured 0.51% (dfrtp_1's RESET_B falling at ss), twice under the limit; the rise/fall gap is larger on every pin (1.9% and up) but dfrtp_1's RESET_B at tt (0.14%), so a swap is caught wherever one can be seen; no floor: a pin's capacitance is never near zero"}
         leak_gmin {value {1e-21 S 1000 1 %} source spec

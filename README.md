@@ -344,14 +344,29 @@ one per job, so parallel jobs never share one).
   the same flip-flop bench.
 - **The bench** (`lib/bench.tcl`, `tests/65_bench.tcl`) holds every committed Liberty entry type
   that a circuit gives (a cell's `area` is its layout's: `liberty::area_problems` holds it, at
-  each CI corner, to its macro's SIZE in the LEF, width x height to the file's four decimals)
+  each CI corner, to its macro's SIZE in the LEF, width x height to the file's four decimals; each
+  signal pin's `related_power_pin` and `related_ground_pin` are its transistors':
+  `liberty::supply_problems` holds each, at each CI corner, to a pg_pin of its kind (primary_power,
+  primary_ground) and to the rail the pin's pull-up pfets and pull-down nfets reach in the
+  extraction, through the channels from the pin, or for an input from the stages its gates drive)
   against a simulation that shares nothing with characterization but the sign-off extraction: its
   own deck (the kit's `.lib ... sky130.lib.spice <section>`, `.meas` statements), each cell's pin
-  driven by a real gate (a PWL source into two of our extracted inv_2, extra capacitance on the pin
-  net for slow edges, within the driver's max_capacitance), the slew that arrives at the pin
-  measured there, a known capacitor as load, a supply per DUT. Per arc 9 grid
-  points off the table's indices (3 drives x 3 loads) and 4 near the pin-capacitance condition
-  (0.15 ns, 0.008 pF), both edges; every figure read from the committed file at the measured slew
+  driven by a real gate (a PWL source into two of our extracted inv_2, the same extra capacitance
+  on each stage's net for slow edges, so the last stage is fed as slow an edge as it makes: a
+  chain's shape, where a gate overloaded from a fast input makes another), the slew that arrives
+  at the pin measured there, a known capacitor as load, a supply per DUT. Per arc 20 grid points
+  off the table's indices (5 drives x 4 loads) and 4 near the pin-capacitance condition
+  (0.15 ns, 0.008 pF), both edges. The grid reaches the tables' outer region, where a placer or
+  STA may take a pin up to max_capacitance and max_transition: every arc and edge at a load in the
+  last interval (0.064 to 0.12 pF) and at a slew past 0.55 ns, and past 0.9 ns rising, at tt
+  and ss (the two slow drives load inv_2 beyond its own max_capacitance, standing in for the
+  weaker gate such a slow net has; `tests/65_bench.tcl` asserts the reach and prints it). Planted:
+  each table's last load column written with the figures of the column before it fails in that
+  entry, at tt and ss. The last slew row is held less: a rising input passes 0.9 ns at both
+  corners, a falling one at ss alone (one capacitor slows both edges of the chain, the fall less,
+  and more would take the rise past the table's end at ss), and there the row weighs little; a
+  last row written with the row before it can pass (buf_2's fall from a falling input does at
+  both corners). Every figure read from the committed file at the measured slew
   and load by the bench's own bilinear interpolation (a tie has no arc: its one static state
   alone). The pins' capacitances come from a deck of their own per corner, the library's definition
   done with the bench's own driver and search (`bench::cap_deck`): per input and edge the cell
@@ -380,7 +395,11 @@ one per job, so parallel jobs never share one).
   driver's strength, which no table holds for every driver) under a control
   block of its own: calibration runs (the drive for a wanted slew read off sampled drives), arc runs (reset
   released, Q loaded high and low, clock edges that leave Q as it is, D moved while CLK is low, the clear
-  at CLK low and high) at 5 off-grid and 6 grid drive/load points, a search per constraint and pulse width
+  at CLK low and high) at 9 off-grid and 6 grid drive/load points (off the grid each input's chain is
+  loaded at every stage, as the logic bench's, and four points reach the tables' outer region: Q in
+  the last load interval, CLK past 0.9 ns and RESET_B past 0.55 ns; planted, each of Q's tables'
+  last load column fails, at tt and ss; the last slew row is held as little as the logic bench
+  holds it), a search per constraint and pulse width
   at a grid point (0.15, 0.15), the library's nominal slew, and off the grid at (0.02, 0.02), where a
   constraint bends most (false position on the logarithm of the measured pushout, halving where
   none, to the resolution; constrained slews kept at or under 0.3 ns, where the pushout is steep), and one run through
@@ -449,7 +468,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | gate | limit (source) | just past (fails) / just inside (passes) |
 |---|---|---|
 | Liberty regeneration | 1% or 0.5 ps (mission); 1e-5 pJ for energies | each kind (delay, transition, energy, capacitance, leakage; the flop's clock-to-Q, setup, removal, pulse width, clock energy and leakage) x1.011 and x0.989 / x1.009 and x0.991, at tt and ss; +-0.51 ps / +-0.49 ps on a time where 1% is under the floor (a delay, a transition, a constraint near zero), and the same at the energy floor; the x1.011 cases pass at 2% |
-| the bench | delays max(5%, 2 ps) (mission); one row per other kind | x1.051 and x0.949 / x1.049 and x0.951 on real bench figures, +-2.1 ps / +-1.9 ps where the floor binds, and the same pattern for every kind; planted copies x2, x0.5, rise/fall swaps, swapped sense, wrong function, minimums for maximums |
+| the bench | delays max(5%, 2 ps) (mission); one row per other kind | x1.051 and x0.949 / x1.049 and x0.951 on real bench figures, +-2.1 ps / +-1.9 ps where the floor binds, and the same pattern for every kind; planted copies x2, x0.5, rise/fall swaps, swapped sense, wrong function, minimums for maximums, each table's last load column written with the figures of the one before, tt and ss (the last slew row is held less: the bench) |
 | structure prediction | 5% (mission) | predicted x1.051 and x0.949 / x1.049 and x0.951 of the simulated ring period and chain delay, tt and ss |
 | structure target | 2% (spec), a target: the sign-off says met or missed, `UNMET.md` holds a structure's row exactly while missed, with the errors measured | predicted x1.021 and x0.979 miss / x1.019 and x0.981 meet; a row present for a target met, absent for one missed, or stating errors more than 0.1% off the sign-off's, fails |
 | block capacitance | 1% per net (spec) | one net 2% and 1.1% low, 1.1% high / 0.9% low and high; Magic's hierarchical netlist fails |
@@ -470,6 +489,7 @@ just past its limit on each side, which must fail, and one just inside, which mu
 | flip-flop report regeneration | 2%, or 1 ps, 0.5 fJ, 0.2 pW, 0.02 fF, 0.5 points of a % (spec) | each cell's leakage at either corner x1.021 and x0.979, alone; hd's at the default gmin / x1.019 and x0.981 |
 | README figures | each figure the library's as written, rounded as written; each setting the code's or spec's; each study naming what it was measured on; none without a source | the clear's 0.42 ns against 0.32 ns (the earlier drawing) stated as the library's; 0.204 for 0.203; a figure no fragment holds; a study's sentence without its cell; a setting changed in the code / the README as written |
 | Liberty area | each cell's `area` its LEF macro's SIZE, width x height, to the four decimals written | each cell's area one step (0.0001 um^2) above and below in a copy, that cell alone; the writer's `area` doubled (a patch applied to a copy of `lib/`, the copy's Liberty area lines written again by it): every cell at tt and ss / the committed files |
+| Liberty supply pins | each signal pin's related_power_pin a primary_power pg_pin and the rail its pull-up pfets reach, its related_ground_pin a primary_ground pg_pin and the rail its pull-down nfets reach (the extraction) | every output of the logic cells and the flop naming VGND its power and VPWR its ground, tt and ss (both lines of each); at tt each line of each pin alone naming the other rail, the pin's bulk, nothing, or a pg_pin of its kind the layout lacks (that line alone) / the committed files; such a pg_pin named where no transistor pulls that way (the tie's HI ground, LO power) |
 | a block of every cell | `UNMET.md`'s row while no routed block holds every cell, naming each block's missing cells as its final netlist and DEF give them | the ring's netlist without its buf_2, its DEF without its taps (each then lacks that cell); a block holding every cell with the row still there / the blocks as routed, the row as written |
 | row check | 62 sites pitch, 30 sites at each row end (from LU.2/LU.3 15.0 um) | one site past each / exactly at each |
 | taps diagonal across a rail | the tap's rail band 0.38 um (the kit's deck: nsdm.2 / psdm.2 width) | the tap with no band, diagonal across a VGND and a VPWR rail and in the abutment array (nsdm/psdm.1 and .2); the band 0.375 um, three taps abutted (nsdm.2, psdm.2) / the band at 0.38 um: the two assemblies, every cell between taps, the array |
