@@ -29,8 +29,8 @@ namespace eval ::iffy::bench {
     # every stage's output net loaded by one of DRIVE_CAPS (pF), the last on
     # top of the pin itself. Five strengths: no extra load (the fastest edge
     # an inv_2 makes), a few fanouts, a heavy net, and two slow nets that
-    # carry the pin's slew into the tables' outer rows (to about 1.1 ns
-    # rising and 0.75 falling at tt, 1.4 and 1.1 at ss, under the last
+    # carry the pin's slew into the tables' outer rows (to about 1.07 ns
+    # rising and 0.72 falling at tt, 1.36 and 1.06 at ss, under the last
     # index, 1.5 ns, at both corners). A net that slow is a weaker gate's
     # (inv_2 reaches 0.45 ns at its max_capacitance), and such a gate is fed
     # by a slow edge too: the first stage's load makes the last stage's input
@@ -38,7 +38,8 @@ namespace eval ::iffy::bench {
     # overloaded from a fast input makes another shape, one no chain makes:
     # at 0.33 pF on the last stage alone the bench read inv_2's fall at
     # (1.22 ns, 0.0013 pF) 10.6% under the table; with both stages loaded
-    # the worst of these points is 7.3% (1.6 ps) at (1.14 ns, 0.0013 pF).
+    # the worst of these points is 6.4% (1.5 ps, under the 2 ps floor) at
+    # (1.07 ns, 0.0013 pF).
     variable driver inv_2
     variable driver_stages 2
     variable drive_caps {0 0.03 0.1 0.2 0.28}

@@ -248,7 +248,8 @@ foreach corner $::iffy::tpl::ci_corners {
             assert {$ongrid == 0} "$corner $arc: grid points lie off the table's indices"
             # the outer region: each edge in the last load interval and past
             # the third index from the end (0.55 ns), one past the second
-            # (0.9 ns), so no last column or row of a table goes unseen
+            # (0.9 ns): every table's last column is read with weight, its
+            # last row on the rising input
             set i1 [dict get $t index_1]; set i2 [dict get $t index_2]
             foreach ed {r f} {
                 set far [lmap p $grid {expr {[dict get $p load] > [lindex $i2 end-1] ? $p : [continue]}}]

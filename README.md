@@ -283,10 +283,10 @@ one per job, so parallel jobs never share one).
   Each of our cells is printed with the most layers any kit cell shares with it: none for the
   logic cells and the flop, diffusion and poly (both empty) for the tap and the fill, whose rails
   differ from the kit's. Planted: hs inv_2, hs buf_2 mirrored and hd inv_2 copied whole; hs inv_2
-  with one square added on li1, on met1, on diffusion, on poly
-  and on both metals; hs tapvpwrvgnd_1 with one square on li1 and on met1: each is equal. Our
-  cells are one row of 3.33 um, so no hd cell (2.72 um) is ever the same size; the comparison
-  counts are printed and a cell compared with nothing does not pass.
+  with one square added on li1, on met1, on diffusion, on poly and on both metals; hs
+  tapvpwrvgnd_1 with one square on li1 and on met1: each is equal. Our cells are one row of
+  3.33 um, so no hd cell (2.72 um) is ever the same size; the comparison counts are printed and a
+  cell compared with nothing does not pass.
 - **The routed structures** (`struct ro`, `struct chain`) are placed and routed by OpenROAD from a
   structural netlist on `platform/` (the flow's sky130hs tech LEF copied into the run folder with
   our site), taps at the derived pitch, fill in every gap, OR_SEED fixed, every net kept as written
@@ -384,7 +384,7 @@ one per job, so parallel jobs never share one).
   rise/fall swaps, a swapped timing sense, a wrong function and two minimums written for
   maximums must each fail it, in the entry planted. Both corners simulate side by side (six
   ngspice processes: each corner's arcs and static copies, the static copies at the smaller
-  leakage gmin, the capacitance deck) in about 70 s on 2 cores.
+  leakage gmin, the capacitance deck) in about 60 s on 2 cores.
 - **The flip-flop bench** (`lib/bench_seq.tcl`, `tests/75_seq_bench.tcl`) does for flops what the bench
   does for logic cells, sharing nothing with `lib/char_seq.tcl` but the criterion (`::iffy::char::seq::
   degrade`, 10% pushout) and its resolution (`::iffy::char::seq::resolution`). One ngspice process per flop
