@@ -279,7 +279,8 @@ one per job, so parallel jobs never share one).
   be read as the first metal, so a kit cell is equal to ours when the XOR is empty on any three of
   the four layers (a change on one layer alone hides no copy), or on diffusion and poly where they
   draw transistors (the kit's devices, whatever the metal). A kit cell changed on two layers of
-  which one is diffusion or poly, or a tap or fill changed on both metals, is beyond this check.
+  which one is diffusion or poly, a tap or fill changed on both metals, or a copy whose shapes
+  are moved inside its boundary, is beyond this check.
   Each of our cells is printed with the most layers any kit cell shares with it: none for the
   logic cells and the flop, diffusion and poly (both empty) for the tap and the fill, whose rails
   differ from the kit's. Planted: hs inv_2, hs buf_2 mirrored and hd inv_2 copied whole; hs inv_2
