@@ -1006,6 +1006,11 @@ proc ::iffy::test::lib::extractions {} {
     return $extracted
 }
 
+# The supply ports of cell C, as the catalog orders its ports (after its signals)
+proc ::iffy::test::lib::supplies {c} {
+    return [lrange [::iffy::catalog::ports $c] [llength [::iffy::catalog::signals $c]] end]
+}
+
 # TEXT with ATTR of pin PIN of CELL (a full name) given VALUE, or left out
 # when VALUE is {}: the first such line after the pin group's head
 proc ::iffy::test::lib::with_related {text cell pin attr value} {
@@ -1027,7 +1032,7 @@ case liberty_supply_pins {
     foreach c [::iffy::catalog::names] {
         set full [::iffy::catalog::full $c]
         if {![dict exists $nets $full]} continue
-        set r [::iffy::lvs::pin_supplies [dict get $nets $full] $full [::iffy::catalog::signals $c] {VGND VNB VPB VPWR}]
+        set r [::iffy::lvs::pin_supplies [dict get $nets $full] $full [::iffy::catalog::signals $c] [::iffy::test::lib::supplies $c]]
         puts "  $c: [join [lmap {p d} $r {format "%s up %s down %s" $p [dict get $d power] [dict get $d ground]}] {; }]"
     }
     foreach corner $::iffy::tpl::ci_corners {
@@ -1082,7 +1087,7 @@ case liberty_supply_pins_planted {
     foreach c [::iffy::catalog::names] {
         set full [::iffy::catalog::full $c]
         if {![dict exists $nets $full]} continue
-        set reach [::iffy::lvs::pin_supplies [dict get $nets $full] $full [::iffy::catalog::signals $c] {VGND VNB VPB VPWR}]
+        set reach [::iffy::lvs::pin_supplies [dict get $nets $full] $full [::iffy::catalog::signals $c] [::iffy::test::lib::supplies $c]]
         foreach pin [::iffy::catalog::signals $c] {
             foreach {a type other bulk side} {related_power_pin primary_power VGND VPB power related_ground_pin primary_ground VPWR VNB ground} {
                 foreach v [list $other $bulk {} VX] {
